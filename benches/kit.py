@@ -1,0 +1,119 @@
+# ==============================================================================
+# kit.py   Corner headers and ngspice runs for Whexa benches
+# ==============================================================================
+"""Inside sign-off the header and cell netlist come from $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST. Outside it, a development run writes the same model calls
+for a named corner and includes the circuits/ files itself."""
+
+import os
+import pathlib
+import re
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
+
+# ------------------------------------------------------------------ corners
+# name: (process, vdd, temp, res and cap)
+CORNERS = {
+    "tt": ("tt", 1.80, 27, "nom"),
+    "ss": ("ss", 1.71, 105, "high"),
+    "ff": ("ff", 1.89, -40, "low"),
+}
+
+LEAVES = ["bias", "pfd", "cp", "lpf", "vco", "cml2cmos", "prescaler", "counters"]
+PARENTS = ["whexa"]
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corner():
+    """Corner name, supply and temperature of this run."""
+    name = os.environ.get("SIGNOFF_CORNER", os.environ.get("WHEXA_CORNER", "tt"))
+    if "SIGNOFF_VDD" in os.environ:
+        return name, float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    if name not in CORNERS:
+        raise SimulationError(f"unknown corner {name}")
+    _, vdd, temp, _ = CORNERS[name]
+    return name, vdd, float(temp)
+
+
+def workdir(bench):
+    """Run folder: sign-off's own, or build/dev/BENCH/CORNER for a development run."""
+    path = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "dev" / bench / corner()[0]))
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def header(bench):
+    """Path of the model header for this run's corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        return pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    name, vdd, temp = corner()
+    process, _, _, rescap = CORNERS[name]
+    lines = [
+        f"* {name}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+    ]
+    continuous = MODELS / "continuous"
+    passives = "typical" if rescap == "nom" else rescap
+    lines += [f".include {continuous}/parameters_fet_{process}.spice",
+              f".include {continuous}/parameters_res_{rescap}.spice",
+              f".include {continuous}/parameters_cap_{rescap}.spice"]
+    for part in ["global", "fet", "bjt", "diodes", "resistors", "capacitors"]:
+        lines.append(f".include {continuous}/models_{part}.spice")
+    lines += [f".include {MODELS}/corners/{process}.spice",
+              f".include {MODELS}/corners/{process}/specialized_cells.spice",
+              f".include {MODELS}/rescap/res_{passives}__cap_{passives}.spice",
+              f".include {MODELS}/rescap/res_{passives}__cap_{passives}__lin.spice",
+              f".temp {temp:g}",
+              f".param vdd={vdd:g}"]
+    path = workdir(bench) / "header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def netlist(cells, parents=()):
+    """.include lines for the leaf cells (or sign-off's netlist) and then the parents."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        lines = [f".include {os.environ['SIGNOFF_NETLIST']}"]
+    else:
+        lines = [f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in cells]
+    lines += [f".include {ROOT / 'circuits' / (parent + '.spice')}" for parent in parents]
+    return "\n".join(lines)
+
+
+def run(deck, bench, name, timeout_s=None):
+    """Run one deck in batch mode and return its log. A failed run raises."""
+    folder = workdir(bench)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                            text=True, timeout=timeout_s)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines()
+              if line.lstrip().lower().startswith("error") or " failed" in line]
+    if result.returncode != 0 or errors:
+        raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return log
+
+
+def std_cells(names):
+    """Subcircuits of the kit's standard cells that benches use as loads."""
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \
+        "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.M | re.S)
+        if not match:
+            raise SimulationError(f"{name} is not in {library}")
+        found.append(match.group(0))
+    return "\n".join(found)

@@ -1,0 +1,285 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# loop.py   Closed-loop phase-step bench on transistors
+# ==============================================================================
+import argparse
+import pathlib
+import re
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import kit    # noqa: E402
+import phase  # noqa: E402
+
+BENCH = "loop"
+BEHAVIOURAL = kit.ROOT / "benches" / "behavioural"
+
+# ------------------------------------------------------------------ loop setting
+F_REF        = 50e6
+P, S         = 4, 4
+N            = 4 * P + S
+PERIOD       = 1 / F_REF
+STEP         = 0.5e-9      # reference leads the measured fb edge by this much
+TOLERANCE    = 3e-4        # preset frequency error allowed
+PUMP_OFF     = 2           # reference cycles with the pump off
+COMPARED     = 73          # compared cycles: index 0 to 72
+LAST_CYCLES  = 20          # power window
+WINDOW       = (0.55, 1.15)
+MAX_STEP     = 20e-12      # 50 points a cycle at 1 GHz
+SEARCH_RUNS  = 10
+
+LOADS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ==============================================================================
+# deck
+# ==============================================================================
+def cells(behavioural):
+    """Include lines: behavioural stand-ins for the named blocks, circuits for the rest."""
+    if not behavioural:
+        return kit.netlist(kit.LEAVES, kit.PARENTS)
+    lines = []
+    for cell in kit.LEAVES:
+        folder = BEHAVIOURAL if cell in behavioural else kit.ROOT / "circuits"
+        lines.append(f".include {folder / (cell + '.spice')}")
+    lines += [f".include {kit.ROOT / 'circuits' / (parent + '.spice')}" for parent in kit.PARENTS]
+    return "\n".join(lines)
+
+
+def level(bit, vdd):
+    return f"{vdd if bit else 0:g}"
+
+
+def deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural=()):
+    """Whole synthesiser at N = 20 with vctrl and vc1 preset.
+
+    pump_on is the time at which pump_en rises, or None to keep the pump off.
+    """
+    bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
+    p_bits = [(P >> index) & 1 for index in (2, 1, 0)]
+    s_bits = [(S >> index) & 1 for index in (2, 1, 0)]
+    pump = (f"pulse(0 {vdd:g} {pump_on:.6e} 100p 100p 1 2)" if pump_on is not None
+            else "dc 0")
+    statics = [("en", 1), ("hold", 0), ("bypass", 0)]
+    statics += [(f"band{3 - index}", bit) for index, bit in enumerate(bits)]
+    statics += [(f"p{2 - index}", bit) for index, bit in enumerate(p_bits)]
+    statics += [(f"s{2 - index}", bit) for index, bit in enumerate(s_bits)]
+    static_lines = "\n".join(
+        f"v{name:<7} d_{name:<7} 0  dc {level(bit, vdd)}\nr{name:<7} d_{name:<7} {name:<7} 1k"
+        for name, bit in statics)
+    return f"""Whexa closed loop, N = {N}, band {band}
+.include {kit.header(BENCH)}
+{cells(behavioural)}
+{kit.std_cells(LOADS)}
+
+* ------------------------------------------------------------------ supply
+vsup     vsup  0  dc {vdd:g}
+rsup     vsup  vdd  0.2
+vload    vload 0  dc {vdd:g}
+
+* ------------------------------------------------------------------ controls
+{static_lines}
+vpump    d_pump   0  {pump}
+rpump    d_pump   pump_en  1k
+vrst     d_rst    0  pulse({vdd:g} 0 1n 100p 100p 1 2)
+rrst     d_rst    div_rst  1k
+
+* ------------------------------------------------------------------ reference
+vref     d_ref  0  pulse(0 {vdd:g} {ref_delay:.6e} 100p 100p {PERIOD / 2 - 100e-12:.6e} {PERIOD:.6e})
+rref     d_ref  ref_clk  50
+
+* ------------------------------------------------------------------ synthesiser
+xdut vdd 0 ref_clk en pump_en hold div_rst bypass band3 band2 band1 band0
++ p2 p1 p0 s2 s1 s0 clk_out fb_clk whexa
+
+* ------------------------------------------------------------------ loads
+xout1  clk_out 0 0 vload vload out1 sky130_fd_sc_hd__clkbuf_4
+xout2  clk_out 0 0 vload vload out2 sky130_fd_sc_hd__clkbuf_4
+xout3  clk_out 0 0 vload vload out3 sky130_fd_sc_hd__clkbuf_4
+xout4  clk_out 0 0 vload vload out4 sky130_fd_sc_hd__clkbuf_4
+cwout  clk_out 0 100f
+xlogic fb_clk  0 0 0 vload vload fbq sky130_fd_sc_hd__dfxtp_1
+
+.ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
+.options method=trap
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def measure(log, name):
+    """Value of a 'name = number' line in an ngspice log; a missing one raises."""
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not found:
+        raise BenchError(f"ngspice printed no {name}")
+    return float(found[-1])
+
+
+# ==============================================================================
+# tuning
+# ==============================================================================
+def band_frequencies(vdd, vctrl, behavioural):
+    """Oscillator frequency of every band at vctrl, pump off, from clk_div edges."""
+    blocks = []
+    for band in range(16):
+        bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
+        alters = "\n".join(f"alter vband{3 - index} dc = {level(bit, vdd)}"
+                           for index, bit in enumerate(bits))
+        blocks.append(f"""{alters}
+tran 1p 45n 0 {MAX_STEP:g}
+meas tran span{band} trig v(xdut.clk_div) val={vdd / 2:g} rise=5 targ v(xdut.clk_div) val={vdd / 2:g} rise=15
+print span{band}""")
+    text = deck(vdd, 0, vctrl, 45e-9, 0, None, "\n".join(blocks), behavioural)
+    log = kit.run(text, BENCH, "bands")
+    return np.array([10 / measure(log, f"span{band}") for band in range(16)])
+
+
+def fb_frequency(vdd, band, vctrl, behavioural, name):
+    """Divided clock's frequency from fb edges 2 to 6, pump off."""
+    control = f"""tran 1p 140n 0 {MAX_STEP:g}
+meas tran fbspan trig v(fb_clk) val={vdd / 2:g} rise=2 targ v(fb_clk) val={vdd / 2:g} rise=6
+print fbspan"""
+    log = kit.run(deck(vdd, band, vctrl, 140e-9, 0, None, control, behavioural), BENCH, name)
+    return 4 / measure(log, "fbspan")
+
+
+def tune(vdd, behavioural):
+    """Band nearest the target at mid window, then vctrl by secant search."""
+    target = N * F_REF
+    middle = sum(WINDOW) / 2
+    frequencies = band_frequencies(vdd, middle, behavioural)
+    band = int(np.argmin(np.abs(frequencies - target)))
+    print(f"band_scan_mhz = {' '.join(f'{f / 1e6:.1f}' for f in frequencies)}", file=sys.stderr)
+
+    points = []
+    vctrl = middle
+    for run in range(SEARCH_RUNS):
+        if not WINDOW[0] - 0.1 <= vctrl <= WINDOW[1] + 0.1:
+            raise BenchError(f"band {band} needs vctrl {vctrl:.3f} V, outside the window")
+        frequency = fb_frequency(vdd, band, vctrl, behavioural, f"tune{run}")
+        points.append((vctrl, frequency))
+        error = frequency / F_REF - 1
+        if abs(error) <= TOLERANCE:
+            break
+        if len(points) == 1:
+            # The ring speeds up as vctrl falls; a first guess of 2 GHz/V at the ring.
+            vctrl += error * target / 2e9
+        else:
+            (v0, f0), (v1, f1) = points[-2], points[-1]
+            vctrl = v1 - (f1 - F_REF) * (v1 - v0) / (f1 - f0)
+    else:
+        raise BenchError(f"no vctrl in band {band} within {TOLERANCE:.2%} of {F_REF / 1e6:g} MHz "
+                         f"after {SEARCH_RUNS} runs")
+
+    if len(points) >= 2:
+        (v0, f0), (v1, f1) = points[-2], points[-1]
+        gain = N * (f1 - f0) / (v1 - v0)
+    else:
+        gain = float("nan")
+    return band, vctrl, error, gain
+
+
+# ==============================================================================
+# phase step
+# ==============================================================================
+def first_fb_edge(vdd, band, vctrl, behavioural):
+    """The first fb edge after the pump-off cycles, from a run with the pump off."""
+    t_stop = (PUMP_OFF + 1.5) * PERIOD
+    control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
+wrdata fb_edges.txt v(ref_clk) v(fb_clk)"""
+    kit.run(deck(vdd, band, vctrl, t_stop, 0, None, control, behavioural), BENCH, "edges")
+    t, waves = phase.read_wrdata(kit.workdir(BENCH) / "fb_edges.txt", ["ref_clk", "fb_clk"])
+    edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
+    late = edges[edges > (PUMP_OFF + 0.5) * PERIOD]
+    if not len(late):
+        raise BenchError("no fb edge after the pump-off cycles")
+    return float(late[0])
+
+
+def step_run(vdd, band, vctrl, behavioural):
+    t_fb = first_fb_edge(vdd, band, vctrl, behavioural)
+    t_ref = t_fb - STEP
+    ref_delay = t_ref % PERIOD
+    pump_on = t_ref - PERIOD / 2
+    t_stop = t_ref + (COMPARED - 1) * PERIOD + PERIOD / 4
+    window = (t_stop - LAST_CYCLES * PERIOD, t_stop)
+    control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
+wrdata loop_edges.txt v(ref_clk) v(fb_clk)
+wrdata loop_vctrl.txt v(xdut.vctrl)
+meas tran isupply avg i(vsup) from={window[0]:.6e} to={window[1]:.6e}
+print isupply"""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    log = kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural),
+                  BENCH, "step")
+    cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+
+    t, waves = phase.read_wrdata(kit.workdir(BENCH) / "loop_edges.txt", ["ref_clk", "fb_clk"])
+    ref_edges = phase.crossings(t, waves["ref_clk"], vdd / 2, "rise")
+    fb_edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
+    ref_edges = ref_edges[ref_edges > t_ref - PERIOD / 4]
+    fb_edges = fb_edges[fb_edges > t_ref - PERIOD / 2]
+    errors = phase.phase_errors(ref_edges, fb_edges, PERIOD)
+    figures = phase.loop_figures(errors)
+    if figures["compared_cycles"] < 70:
+        raise BenchError(f"{figures['compared_cycles']} compared cycles, 70 are needed")
+    figures["power_mw"] = -measure(log, "isupply") * vdd * 1e3
+    figures["cpu_s"] = cpu_s
+    record(errors, ref_edges[:len(errors)] - t_ref)
+    return figures
+
+
+def record(errors, times):
+    """Per-cycle error for the datasheet's plot, in the run folder."""
+    path = kit.workdir(BENCH) / "loop_errors.csv"
+    rows = ["cycle,time_ns,error_ps"]
+    rows += [f"{index},{time * 1e9:.4f},{error * 1e12:.3f}"
+             for index, (time, error) in enumerate(zip(times, errors))]
+    path.write_text("\n".join(rows) + "\n")
+
+
+# ==============================================================================
+# main
+# ==============================================================================
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Closed-loop phase step at one corner.")
+    parser.add_argument("--behavioural", default="",
+                        help="comma-separated blocks, or all, to replace by behavioural "
+                             "models (development only)")
+    arguments = parser.parse_args(argv)
+    stand_ins = sorted(path.stem for path in BEHAVIOURAL.glob("*.spice"))
+    behavioural = [name for name in arguments.behavioural.split(",") if name]
+    if behavioural == ["all"]:
+        behavioural = stand_ins
+    unknown = set(behavioural) - set(stand_ins)
+    if unknown:
+        parser.error(f"unknown blocks {sorted(unknown)}")
+
+    name, vdd, temp = kit.corner()
+    try:
+        band, vctrl, error, gain = tune(vdd, behavioural)
+        print(f"band = {band}")
+        print(f"vctrl_v = {vctrl:.5f}")
+        print(f"preset_error_pct = {error * 100:.4f}")
+        print(f"kvco_over_n_mhz_per_v = {gain / N / 1e6:.2f}")
+        figures = step_run(vdd, band, vctrl, behavioural)
+    except (BenchError, kit.SimulationError, ValueError) as failure:
+        print(f"loop: {failure}", file=sys.stderr)
+        return 1
+    for key in ("step_ps", "late_error_ps", "held_cycles", "compared_cycles", "power_mw", "cpu_s"):
+        value = figures[key]
+        print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,29 @@
+* ==============================================================================
+* whexa.spice   Synthesiser top, every block connected
+* ==============================================================================
+.subckt whexa vdd vss ref_clk en pump_en hold div_rst bypass band3 band2 band1 band0
++ p2 p1 p0 s2 s1 s0 clk_out fb_clk
+
+* ------------------------------------------------------------------ bias
+xbias  vdd vss en ib_cp ib_vco ib_buf  bias
+
+* ------------------------------------------------------------------ detector and pump
+* The ring speeds up as vctrl falls, so the detector's up pulse (reference
+* leading) drives the pump's sink and its dn pulse drives the source.
+xpfd   vdd vss ref_clk fb_clk up up_b dn dn_b  pfd
+xcp    vdd vss dn dn_b up up_b vctrl vc1 ib_cp pump_en hold  cp
+xlpf   vctrl vc1 vss  lpf
+
+* ------------------------------------------------------------------ oscillator
+xvco   vdd vss vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
+xbuf   vdd vss ring_p ring_n ib_buf en bypass ref_clk clk_div clk_out  cml2cmos
+
+* ------------------------------------------------------------------ divider
+xpre   vdd vss clk_div mc pre_out  prescaler
+xcnt   vdd vss pre_out p2 p1 p0 s2 s1 s0 div_rst mc fb_clk  counters
+
+* ------------------------------------------------------------------ wire loads
+cw_ref_clk  ref_clk  vss  15f   $ pad side to the detector and bypass mux
+cw_fb_clk   fb_clk   vss  20f   $ counters to detector and logic
+cw_clk_div  clk_div  vss  10f
+.ends whexa
