@@ -89,6 +89,14 @@ def netlist(cells, parents=()):
     return "\n".join(lines)
 
 
+def failures(log):
+    """Lines of an ngspice log that void the run."""
+    # Convergence aids that fail on the way print warnings; only errors count.
+    return [line for line in log.splitlines()
+            if not line.lstrip().lower().startswith("warning")
+            and any(word in line.lower() for word in ("error", " failed", "aborted", "too small"))]
+
+
 def run(deck, bench, name, timeout_s=None):
     """Run one deck in batch mode and return its log. A failed run raises."""
     folder = workdir(bench)
@@ -98,9 +106,7 @@ def run(deck, bench, name, timeout_s=None):
                             text=True, timeout=timeout_s)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if line.lstrip().lower().startswith("error") or " failed" in line]
-    if result.returncode != 0 or errors:
+    if result.returncode != 0 or failures(log):
         raise SimulationError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
     return log
 

@@ -67,7 +67,7 @@ def deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural=()):
     s_bits = [(S >> index) & 1 for index in (2, 1, 0)]
     pump = (f"pulse(0 {vdd:g} {pump_on:.6e} 100p 100p 1 2)" if pump_on is not None
             else "dc 0")
-    statics = [("en", 1), ("hold", 0), ("bypass", 0)]
+    statics = [("bias_en", 1), ("hold", 0), ("bypass", 0)]
     statics += [(f"band{3 - index}", bit) for index, bit in enumerate(bits)]
     statics += [(f"p{2 - index}", bit) for index, bit in enumerate(p_bits)]
     statics += [(f"s{2 - index}", bit) for index, bit in enumerate(s_bits)]
@@ -88,7 +88,9 @@ vload    vload 0  dc {vdd:g}
 {static_lines}
 vpump    d_pump   0  {pump}
 rpump    d_pump   pump_en  1k
-vrst     d_rst    0  pulse({vdd:g} 0 1n 100p 100p 1 2)
+ven      d_en     0  pulse(0 {vdd:g} 1n 100p 100p 1 2)
+ren      d_en     en       1k
+vrst     d_rst    0  pulse({vdd:g} 0 5n 100p 100p 1 2)
 rrst     d_rst    div_rst  1k
 
 * ------------------------------------------------------------------ reference
@@ -96,7 +98,7 @@ vref     d_ref  0  pulse(0 {vdd:g} {ref_delay:.6e} 100p 100p {PERIOD / 2 - 100e-
 rref     d_ref  ref_clk  50
 
 * ------------------------------------------------------------------ synthesiser
-xdut vdd 0 ref_clk en pump_en hold div_rst bypass band3 band2 band1 band0
+xdut vdd 0 ref_clk bias_en en pump_en hold div_rst bypass band3 band2 band1 band0
 + p2 p1 p0 s2 s1 s0 clk_out fb_clk whexa
 
 * ------------------------------------------------------------------ loads
@@ -128,20 +130,49 @@ def measure(log, name):
 # ==============================================================================
 # tuning
 # ==============================================================================
+def ring_deck(vdd, vctrl, control, behavioural=()):
+    """Bias, ring and converter alone, vctrl from the bench, for the band scan."""
+    return f"""Whexa ring and converter, band scan
+.include {kit.header(BENCH)}
+{cells(behavioural)}
+
+vsup     vdd   0  dc {vdd:g}
+vctrl    vctrl 0  dc {vctrl:.6f}
+ven      en    0  dc {vdd:g}
+vbypass  bypass 0 dc 0
+vref     ref   0  dc 0
+vband3   band3 0  dc 0
+vband2   band2 0  dc 0
+vband1   band1 0  dc 0
+vband0   band0 0  dc 0
+xbias  vdd 0 en ib_cp ib_vco ib_buf  bias
+rcp    vdd ib_cp  50k
+xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
+xbuf   vdd 0 ring_p ring_n ib_buf en bypass ref clk_div clk_out  cml2cmos
+cdiv   clk_div  0  15f
+cout   clk_out  0  110f
+.options method=trap
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
 def band_frequencies(vdd, vctrl, behavioural):
-    """Oscillator frequency of every band at vctrl, pump off, from clk_div edges."""
+    """Oscillator frequency of every band at vctrl, from clk_div edges."""
     blocks = []
     for band in range(16):
         bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
         alters = "\n".join(f"alter vband{3 - index} dc = {level(bit, vdd)}"
                            for index, bit in enumerate(bits))
         blocks.append(f"""{alters}
-tran 1p 45n 0 {MAX_STEP:g}
-meas tran span{band} trig v(xdut.clk_div) val={vdd / 2:g} rise=5 targ v(xdut.clk_div) val={vdd / 2:g} rise=15
+tran 1p 36n 0 {MAX_STEP:g}
+meas tran span{band} trig v(clk_div) val={vdd / 2:g} rise=3 targ v(clk_div) val={vdd / 2:g} rise=8
 print span{band}""")
-    text = deck(vdd, 0, vctrl, 45e-9, 0, None, "\n".join(blocks), behavioural)
-    log = kit.run(text, BENCH, "bands")
-    return np.array([10 / measure(log, f"span{band}") for band in range(16)])
+    log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural), BENCH, "bands")
+    return np.array([5 / measure(log, f"span{band}") for band in range(16)])
 
 
 def fb_frequency(vdd, band, vctrl, behavioural, name):

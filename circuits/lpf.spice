@@ -4,12 +4,9 @@
 .subckt lpf vctrl vc1 vss
 
 * ------------------------------------------------------------------ zero resistor
-* Four 1 kOhm units of res_high_po, the unit that the pump's V/R reference
-* repeats, so Icp R tracks over corners.
-xr1  vctrl  vr1    vss  sky130_fd_pr__res_high_po  w=1.41  l=3.13   $ 1 kOhm unit, head included
-xr2  vr1    vr2    vss  sky130_fd_pr__res_high_po  w=1.41  l=3.13
-xr3  vr2    vr3    vss  sky130_fd_pr__res_high_po  w=1.41  l=3.13
-xr4  vr3    vc1    vss  sky130_fd_pr__res_high_po  w=1.41  l=3.13
+* One segment of the pump's V/R reference, which stacks four, so Icp R tracks
+* over corners.
+xr    vctrl  vc1    vss  sky130_fd_pr__res_high_po  w=1.41  l=16.2   $ 4.0 kOhm at tt
 
 * ------------------------------------------------------------------ capacitors
 xc1  vc1    vss    sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=193  $ C1 350 pF, zero at fc/14

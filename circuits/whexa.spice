@@ -1,11 +1,11 @@
 * ==============================================================================
 * whexa.spice   Synthesiser top, every block connected
 * ==============================================================================
-.subckt whexa vdd vss ref_clk en pump_en hold div_rst bypass band3 band2 band1 band0
+.subckt whexa vdd vss ref_clk bias_en en pump_en hold div_rst bypass band3 band2 band1 band0
 + p2 p1 p0 s2 s1 s0 clk_out fb_clk
 
 * ------------------------------------------------------------------ bias
-xbias  vdd vss en ib_cp ib_vco ib_buf  bias
+xbias  vdd vss bias_en ib_cp ib_vco ib_buf  bias
 
 * ------------------------------------------------------------------ detector and pump
 * The ring speeds up as vctrl falls, so the detector's up pulse (reference
