@@ -10,7 +10,7 @@ CORNER  ?= tt
 all: setup loop
 
 setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------ main job
 # Closed loop on transistors at one corner, with the sign-off table it leaves
@@ -26,7 +26,7 @@ plots:
 	$(PYTHON) doc/plots/lock_transient.py build/signoff/whexa.sim.loop/spec/loop/$(CORNER)/loop_errors.csv doc/img/lock_transient.png
 
 # ------------------------------------------------------------------ tests
-test: pytest signoff
+test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -24,7 +24,7 @@ N            = 4 * P + S
 PERIOD       = 1 / F_REF
 STEP         = 0.5e-9      # reference leads the measured fb edge by this much
 TOLERANCE    = 3e-4        # preset frequency error allowed
-PUMP_OFF     = 2           # reference cycles with the pump off
+PUMP_OFF     = 5           # reference cycles with the pump off, while the ring settles
 COMPARED     = 73          # compared cycles: index 0 to 72
 LAST_CYCLES  = 20          # power window
 WINDOW       = (0.55, 1.15)
@@ -168,46 +168,69 @@ def band_frequencies(vdd, vctrl, behavioural):
         alters = "\n".join(f"alter vband{3 - index} dc = {level(bit, vdd)}"
                            for index, bit in enumerate(bits))
         blocks.append(f"""{alters}
-tran 1p 36n 0 {MAX_STEP:g}
-meas tran span{band} trig v(clk_div) val={vdd / 2:g} rise=3 targ v(clk_div) val={vdd / 2:g} rise=8
+tran 1p 60n 0 {MAX_STEP:g}
+meas tran span{band} trig v(clk_div) val={vdd / 2:g} rise=5 targ v(clk_div) val={vdd / 2:g} rise=10
 print span{band}""")
     log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural), BENCH, "bands")
     return np.array([5 / measure(log, f"span{band}") for band in range(16)])
 
 
-def fb_frequency(vdd, band, vctrl, behavioural, name):
-    """Divided clock's frequency from fb edges 2 to 6, pump off."""
-    control = f"""tran 1p 140n 0 {MAX_STEP:g}
-meas tran fbspan trig v(fb_clk) val={vdd / 2:g} rise=2 targ v(fb_clk) val={vdd / 2:g} rise=6
-print fbspan"""
-    log = kit.run(deck(vdd, band, vctrl, 140e-9, 0, None, control, behavioural), BENCH, name)
-    return 4 / measure(log, "fbspan")
+def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
+    """Divided clock's frequency over fb edges 5 to 8, pump off, and the mean
+    vctrl over the same cycles.
+
+    The ring's start draws vctrl down by about 1 mV, and the bank's plates
+    take some 100 ns to settle, so the first four fb cycles are passed over.
+    The run is long enough for eight fb edges at 0.85 of the estimated
+    oscillator frequency.
+    """
+    t_stop = 20e-9 + 7.6 * N / (0.85 * estimate)
+    control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
+wrdata {name}.txt v(fb_clk) v(xdut.vctrl)"""
+    kit.run(deck(vdd, band, vctrl, t_stop, 0, None, control, behavioural), BENCH, name)
+    t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{name}.txt", ["fb_clk", "xdut.vctrl"])
+    edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
+    if len(edges) < 8:
+        raise BenchError(f"{name}: {len(edges)} fb edges, 8 are needed")
+    start, stop = edges[4], edges[7]
+    inside = (t >= start) & (t <= stop)
+    mean_vctrl = np.trapezoid(waves["xdut.vctrl"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
+    return 3 / (stop - start), float(mean_vctrl)
 
 
 def tune(vdd, behavioural):
-    """Band nearest the target at mid window, then vctrl by secant search."""
+    """Band nearest the target at mid window, then the preset by secant search.
+
+    The idle pump's feedthrough holds vctrl a little off its preset while the
+    detector runs with the pump off, so the search works on the mean vctrl of
+    each run and corrects the next preset by that run's offset.
+    """
     target = N * F_REF
     middle = sum(WINDOW) / 2
     frequencies = band_frequencies(vdd, middle, behavioural)
     band = int(np.argmin(np.abs(frequencies - target)))
     print(f"band_scan_mhz = {' '.join(f'{f / 1e6:.1f}' for f in frequencies)}", file=sys.stderr)
 
+    # The ring speeds up as vctrl falls; a first guess of 2 GHz/V at the ring.
     points = []
-    vctrl = middle
+    estimate = frequencies[band]
+    preset = middle + (estimate - target) / 2e9
     for run in range(SEARCH_RUNS):
-        if not WINDOW[0] - 0.1 <= vctrl <= WINDOW[1] + 0.1:
-            raise BenchError(f"band {band} needs vctrl {vctrl:.3f} V, outside the window")
-        frequency = fb_frequency(vdd, band, vctrl, behavioural, f"tune{run}")
-        points.append((vctrl, frequency))
+        if not WINDOW[0] - 0.1 <= preset <= WINDOW[1] + 0.1:
+            raise BenchError(f"band {band} needs vctrl {preset:.3f} V, outside the window")
+        frequency, mean_vctrl = fb_frequency(vdd, band, preset, min(estimate, target),
+                                             behavioural, f"tune{run}")
+        points.append((mean_vctrl, frequency))
         error = frequency / F_REF - 1
+        estimate = N * frequency
         if abs(error) <= TOLERANCE:
             break
         if len(points) == 1:
-            # The ring speeds up as vctrl falls; a first guess of 2 GHz/V at the ring.
-            vctrl += error * target / 2e9
+            wanted = mean_vctrl + error * target / 2e9
         else:
             (v0, f0), (v1, f1) = points[-2], points[-1]
-            vctrl = v1 - (f1 - F_REF) * (v1 - v0) / (f1 - f0)
+            wanted = v1 - (f1 - F_REF) * (v1 - v0) / (f1 - f0)
+        preset = wanted - (mean_vctrl - preset)
     else:
         raise BenchError(f"no vctrl in band {band} within {TOLERANCE:.2%} of {F_REF / 1e6:g} MHz "
                          f"after {SEARCH_RUNS} runs")
@@ -217,30 +240,47 @@ def tune(vdd, behavioural):
         gain = N * (f1 - f0) / (v1 - v0)
     else:
         gain = float("nan")
-    return band, vctrl, error, gain
+    return band, preset, error, gain
 
 
 # ==============================================================================
 # phase step
 # ==============================================================================
-def first_fb_edge(vdd, band, vctrl, behavioural):
-    """The first fb edge after the pump-off cycles, from a run with the pump off."""
+def first_fb_edge(vdd, band, vctrl, ref_delay, behavioural):
+    """First fb edge after the pump-off cycles, from a run with the pump off,
+    and the delay of the reference's crossing behind its source edge."""
     t_stop = (PUMP_OFF + 1.5) * PERIOD
     control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
 wrdata fb_edges.txt v(ref_clk) v(fb_clk)"""
-    kit.run(deck(vdd, band, vctrl, t_stop, 0, None, control, behavioural), BENCH, "edges")
+    kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, None, control, behavioural), BENCH, "edges")
     t, waves = phase.read_wrdata(kit.workdir(BENCH) / "fb_edges.txt", ["ref_clk", "fb_clk"])
     edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
     late = edges[edges > (PUMP_OFF + 0.5) * PERIOD]
     if not len(late):
         raise BenchError("no fb edge after the pump-off cycles")
-    return float(late[0])
+    ref_edges = phase.crossings(t, waves["ref_clk"], vdd / 2, "rise")
+    if not len(ref_edges):
+        raise BenchError("no reference edge in the pump-off run")
+    return float(late[0]), float(ref_edges[0] - ref_delay)
+
+
+def place_reference(vdd, band, vctrl, behavioural):
+    """Source edge that puts the reference's crossing STEP ahead of the fb
+    edge, found with the pump off.
+
+    The detector's pulses reach vctrl through the idle pump, so the fb edge
+    depends a little on where the reference edges fall. The second pump-off
+    run has its reference where the step run will put it.
+    """
+    t_fb, lag = first_fb_edge(vdd, band, vctrl, 0.0, behavioural)
+    source = t_fb - STEP - lag
+    t_fb, lag = first_fb_edge(vdd, band, vctrl, source % PERIOD, behavioural)
+    return t_fb - STEP - lag, t_fb - STEP
 
 
 def step_run(vdd, band, vctrl, behavioural):
-    t_fb = first_fb_edge(vdd, band, vctrl, behavioural)
-    t_ref = t_fb - STEP
-    ref_delay = t_ref % PERIOD
+    source, t_ref = place_reference(vdd, band, vctrl, behavioural)
+    ref_delay = source % PERIOD
     pump_on = t_ref - PERIOD / 2
     t_stop = t_ref + (COMPARED - 1) * PERIOD + PERIOD / 4
     window = (t_stop - LAST_CYCLES * PERIOD, t_stop)

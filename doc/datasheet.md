@@ -42,7 +42,7 @@ The Kvco/N row comes from the loop bench's secant search at N = 20. It is 7 to 1
 
 ## 4. Closed loop
 
-The loop bench (benches/loop.py) runs the whole synthesiser on transistors at N = 20 (P = 4, S = 4). It first measures every band at mid window on the ring and converter, takes the band nearest 1 GHz, and searches vctrl with the pump held off until fb_clk is within 0.03 % of 50 MHz. It then presets C1 and C2 to that vctrl, raises en at 1 ns, keeps the pump off for two reference cycles, and places the reference edge 0.5 ns ahead of the fb edge measured in a pump-off run. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted, over 73 compared cycles.
+The loop bench (benches/loop.py) runs the whole synthesiser on transistors at N = 20 (P = 4, S = 4). It first measures every band at mid window on the ring and converter, takes the band nearest 1 GHz, and searches the preset of vctrl with the pump held off until fb_clk, over its fifth to eighth edges, is within 0.03 % of 50 MHz. It then presets C1 and C2, raises en at 1 ns, keeps the pump off for five reference cycles while the ring settles, and places the reference's crossing 0.5 ns ahead of the fb edge measured in a pump-off run with the same reference edges. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted, over 73 compared cycles.
 
 LOOP_TABLE
 
@@ -64,16 +64,19 @@ The bias cell is a beta multiplier with a 4:1 NMOS ratio and a 9.2 kOhm res_high
 
 ### 5.2 Oscillator and converter
 
-Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode-connected pfet_01v8_lvt of 6/0.35 um beside an equal one whose gate is vctrl. A quarter-size replica stage and its amplifier set the tails so that the low level of every stage equals vctrl. The table gives the figures of benches/vco_bench.py over a control window of 0.5 to 1.2 V, with the real prescaler on clk_div and four clkbuf_4 cells and 100 fF on clk_out.
+Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode-connected pfet_01v8_lvt of 6/0.35 um beside an equal one whose gate is vctrl. A quarter-size replica stage and its amplifier set the tails so that the low level of every stage equals vctrl. Each bank capacitor is switched to vss by an NMOS, and a clear bit holds its bottom plate at vdd through a long PMOS. The table gives the figures of benches/vco_bench.py over a control window of 0.5 to 1.2 V, with the real prescaler on clk_div and four clkbuf_4 cells and 100 fF on clk_out.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band 0 at window low, mid, high (MHz) | 2769, 1664, 562 | 1848, 1077, 324 | 4497, 2868, 1092 |
+| Band 0 at window low, mid, high (MHz) | 2241, 1229, 410 | 1491, 795, 241 | 3728, 2146, 781 |
 | Band 15 at window low, mid, high (MHz) | 977, 539, 174 | 633, 336, 97 | 1648, 955, 341 |
-| Largest, smallest band step (%) | 11.1, 4.6 | 11.9, 4.9 | 10.2, 4.4 |
-| Band and vctrl at 1.000 GHz | 5, 0.848 V | 1, 0.822 V | 14, 0.849 V |
-| Ring power at 1 GHz (mW) | 2.32 | 1.62 | 3.78 |
-| Converter power at 1 GHz (mW) | 1.24 | 1.11 | 1.35 |
+| Largest, smallest band step (%) | 13.3, 2.3 | 12.6, 2.6 | 14.7, 2.0 |
+| Band and vctrl at 1.000 GHz | 3, 0.869 V | 0, 0.747 V | 13, 0.856 V |
+| Kvco/20 there (MHz/V) | 126.4 | 110.5 | 107.4 |
+| Ring power at 1 GHz (mW) | 2.18 | 2.01 | 3.71 |
+| Converter power at 1 GHz (mW) | 1.25 | 1.10 | 1.35 |
+
+The pulled-up plates add capacitance that does not scale with the bits, so the steps are no longer binary. The step from band 7 to band 8 is the largest, and at ff it is 14.7 %, above the 14 % that the gain budget allows for. Every band still tunes over the whole window, so adjacent bands overlap many times over. At ss the fastest band reaches 1 GHz only 0.10 V below mid window.
 
 ### 5.3 Detector and pump
 
