@@ -22,8 +22,11 @@ loop:
 loop-behavioural:
 	WHEXA_CORNER=$(CORNER) $(PYTHON) benches/loop.py --behavioural all
 
+# Lock transient from the last loop run at CORNER (make loop first)
 plots:
-	$(PYTHON) doc/plots/lock_transient.py build/signoff/whexa.sim.loop/spec/loop/$(CORNER)/loop_errors.csv doc/img/lock_transient.png
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/lock_transient.py \
+		build/signoff/whexa.sim.loop/spec/loop/$(CORNER) doc/img/lock_transient.png \
+		"loop bench, transistors (schematic), $(CORNER)"
 
 # ------------------------------------------------------------------ tests
 test: setup pytest signoff

@@ -176,8 +176,7 @@ print span{band}""")
 
 
 def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
-    """Divided clock's frequency over fb edges 5 to 8, pump off, and the mean
-    vctrl over the same cycles.
+    """Divided clock's frequency over fb edges 5 to 8, pump off.
 
     The ring's start draws vctrl down by about 1 mV, and the bank's plates
     take some 100 ns to settle, so the first four fb cycles are passed over.
@@ -186,25 +185,17 @@ def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
     """
     t_stop = 20e-9 + 7.6 * N / (0.85 * estimate)
     control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
-wrdata {name}.txt v(fb_clk) v(xdut.vctrl)"""
+wrdata {name}.txt v(fb_clk)"""
     kit.run(deck(vdd, band, vctrl, t_stop, 0, None, control, behavioural), BENCH, name)
-    t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{name}.txt", ["fb_clk", "xdut.vctrl"])
+    t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{name}.txt", ["fb_clk"])
     edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
     if len(edges) < 8:
         raise BenchError(f"{name}: {len(edges)} fb edges, 8 are needed")
-    start, stop = edges[4], edges[7]
-    inside = (t >= start) & (t <= stop)
-    mean_vctrl = np.trapezoid(waves["xdut.vctrl"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
-    return 3 / (stop - start), float(mean_vctrl)
+    return 3 / (edges[7] - edges[4])
 
 
 def tune(vdd, behavioural):
-    """Band nearest the target at mid window, then the preset by secant search.
-
-    The idle pump's feedthrough holds vctrl a little off its preset while the
-    detector runs with the pump off, so the search works on the mean vctrl of
-    each run and corrects the next preset by that run's offset.
-    """
+    """Band nearest the target at mid window, then the preset by secant search."""
     target = N * F_REF
     middle = sum(WINDOW) / 2
     frequencies = band_frequencies(vdd, middle, behavioural)
@@ -218,19 +209,18 @@ def tune(vdd, behavioural):
     for run in range(SEARCH_RUNS):
         if not WINDOW[0] - 0.1 <= preset <= WINDOW[1] + 0.1:
             raise BenchError(f"band {band} needs vctrl {preset:.3f} V, outside the window")
-        frequency, mean_vctrl = fb_frequency(vdd, band, preset, min(estimate, target),
-                                             behavioural, f"tune{run}")
-        points.append((mean_vctrl, frequency))
+        frequency = fb_frequency(vdd, band, preset, min(estimate, target), behavioural,
+                                 f"tune{run}")
+        points.append((preset, frequency))
         error = frequency / F_REF - 1
         estimate = N * frequency
         if abs(error) <= TOLERANCE:
             break
         if len(points) == 1:
-            wanted = mean_vctrl + error * target / 2e9
+            preset += error * target / 2e9
         else:
             (v0, f0), (v1, f1) = points[-2], points[-1]
-            wanted = v1 - (f1 - F_REF) * (v1 - v0) / (f1 - f0)
-        preset = wanted - (mean_vctrl - preset)
+            preset = v1 - (f1 - F_REF) * (v1 - v0) / (f1 - f0)
     else:
         raise BenchError(f"no vctrl in band {band} within {TOLERANCE:.2%} of {F_REF / 1e6:g} MHz "
                          f"after {SEARCH_RUNS} runs")

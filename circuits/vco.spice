@@ -19,22 +19,22 @@ xcn    out_n  vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6   l=0.35  as=1.
 * Binary-weighted MIM units of 2.235 um, each with its switch to vss. A set
 * bit switches its capacitor in, so band 0 is the fastest. The fixed
 * capacitor sets the fastest band against the bank's 15 units.
-* A clear bit leaves its bottom plate to a long PMOS pull-up, which fixes its
+* A clear bit leaves its bottom plate to a weak PMOS pull-up, which fixes its
 * DC level. Left floating, the plate drifted after start-up and moved the
 * frequency by 0.2 % over 500 ns at a fixed vctrl.
 .subckt vco_bank vdd vss node band3 band2 band1 band0
 xcap3  node  bot3   sky130_fd_pr__cap_mim_m3_1  w=4.62   l=9.39
 xsw3   bot3  band3  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=0.15  as=2.32  ad=2.32  ps=16.58  pd=16.58
-xpu3   bot3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=10  as=0.12  ad=0.12  ps=1.42   pd=1.42   $ about 300 kOhm, far above the plate's reactance
+xpu3   bot3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2   as=0.12  ad=0.12  ps=1.42   pd=1.42   $ about 60 kOhm, far above the plate's reactance
 xcap2  node  bot2   sky130_fd_pr__cap_mim_m3_1  w=4.62   l=4.62
 xsw2   bot2  band2  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58   pd=8.58
-xpu2   bot2  band2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=10  as=0.12  ad=0.12  ps=1.42   pd=1.42
+xpu2   bot2  band2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2   as=0.12  ad=0.12  ps=1.42   pd=1.42
 xcap1  node  bot1   sky130_fd_pr__cap_mim_m3_1  w=2.235  l=4.62
 xsw1   bot1  band1  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58
-xpu1   bot1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=10  as=0.12  ad=0.12  ps=1.42   pd=1.42
+xpu1   bot1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2   as=0.12  ad=0.12  ps=1.42   pd=1.42
 xcap0  node  bot0   sky130_fd_pr__cap_mim_m3_1  w=2.235  l=2.235
 xsw0   bot0  band0  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58
-xpu0   bot0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=10  as=0.12  ad=0.12  ps=1.42   pd=1.42
+xpu0   bot0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2   as=0.12  ad=0.12  ps=1.42   pd=1.42
 xfix   node  vss    sky130_fd_pr__cap_mim_m3_1  w=3.75   l=3.75
 .ends vco_bank
 
