@@ -31,20 +31,32 @@ The loop is sized from the oscillator gain measured in the closed-loop bench at 
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| Kvco/N at the lock point (MHz/V) | KVCO_TT | KVCO_SS | KVCO_FF |
+| Kvco/N at the lock point (MHz/V) | 111.8 | 109.2 | 100.7 |
 | Icp up, dn at mid window (uA) | 24.60, 24.64 | 19.82, 19.83 | 30.75, 30.89 |
 | R (kOhm) | 4.009 | 4.727 | 3.356 |
 | Icp R (V) | 0.0987 | 0.0937 | 0.1034 |
 | C1 (pF) | 350.9 | 393.7 | 310.4 |
 | C2 (pF) | 6.23 | 6.99 | 5.51 |
 
-The Kvco/N row comes from the loop bench's secant search at N = 20. It is 7 to 14 % above the 100 MHz/V of the design point, which raises the loop gain by the same share. The product Icp R Kvco/N stays inside the 0.70 to 1.44 range that the filter tolerates.
+The Kvco/N row comes from the loop bench's secant search at N = 20 in the sign-off run. It is up to 12 % above the 100 MHz/V of the design point, which raises the loop gain by the same share. The product Icp R Kvco/N stays inside the 0.70 to 1.44 range that the filter tolerates.
 
 ## 4. Closed loop
 
 The loop bench (benches/loop.py) runs the whole synthesiser on transistors at N = 20 (P = 4, S = 4). It first measures every band at mid window on the ring and converter, takes the band nearest 1 GHz, and searches the preset of vctrl with the pump held off until fb_clk, over its fifth to eighth edges, is within 0.03 % of 50 MHz. It then presets C1 and C2, raises en at 1 ns, keeps the pump off for five reference cycles while the ring settles, and places the reference's crossing 0.5 ns ahead of the fb edge measured in a pump-off run with the same reference edges. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted, over 73 compared cycles.
 
-LOOP_TABLE
+The table gives the loop bench's figures from the sign-off run (`signoff run signoff/whexa.toml`), on the schematic. CPU time is that of the step run alone, on one core. The whole bench took under 18 minutes a corner.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Band, preset vctrl (V) | | 5, 0.8599 | 1, 0.8373 | 14, 0.8490 |
+| Preset frequency error (%) | within 0.03 | -0.0005 | 0.0091 | 0.0009 |
+| Error at the first compared edge (ps) | 450 to 550 | 500.2 | 499.6 | 499.4 |
+| Largest error from cycle 40 on (ps) | at most 50 | 48.0 | 65.3 | 46.0 |
+| Cycles after cycle 40 | at least 20 | 32 | 32 | 32 |
+| Supply power, last 20 cycles (mW) | at most 9 at tt | 4.02 | 3.13 | 5.75 |
+| CPU time of the step run (s) | | 603 | 565 | 686 |
+
+The error crosses zero by cycle 8 and undershoots to between -80 and -100 ps, then recovers slowly. The row lock is not met at ss, and the margin at tt is 2 ps. The loop settles with vctrl 0.1 to 0.3 mV above the preset from the pump-off runs, so it must also move C1 through R, and the recovery points to a static error of -17 to -31 ps, above what the pump bench measures alone. The attempts so far are recorded in doc/notes/lock-attempts.md.
 
 ![Lock transient at tt](img/lock_transient.png)
 
@@ -64,19 +76,19 @@ The bias cell is a beta multiplier with a 4:1 NMOS ratio and a 9.2 kOhm res_high
 
 ### 5.2 Oscillator and converter
 
-Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode-connected pfet_01v8_lvt of 6/0.35 um beside an equal one whose gate is vctrl. A quarter-size replica stage and its amplifier set the tails so that the low level of every stage equals vctrl. Each bank capacitor is switched to vss by an NMOS, and a clear bit holds its bottom plate at vdd through a long PMOS. The table gives the figures of benches/vco_bench.py over a control window of 0.5 to 1.2 V, with the real prescaler on clk_div and four clkbuf_4 cells and 100 fF on clk_out.
+Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode-connected pfet_01v8_lvt of 6/0.35 um beside an equal one whose gate is vctrl. A quarter-size replica stage and its amplifier set the tails so that the low level of every stage equals vctrl. Each bank capacitor is switched to vss by an NMOS, and a clear bit holds its bottom plate at vdd through a weak PMOS. The table gives the figures of benches/vco_bench.py over a control window of 0.5 to 1.2 V, with the real prescaler on clk_div, four clkbuf_4 cells and 100 fF on clk_out, and ideal 20 uA sinks in place of the bias cell.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band 0 at window low, mid, high (MHz) | 2241, 1229, 410 | 1491, 795, 241 | 3728, 2146, 781 |
+| Band 0 at window low, mid, high (MHz) | 2728, 1666, 648 | 1833, 1088, 381 | 4399, 2838, 1211 |
 | Band 15 at window low, mid, high (MHz) | 977, 539, 174 | 633, 336, 97 | 1648, 955, 341 |
-| Largest, smallest band step (%) | 13.3, 2.3 | 12.6, 2.6 | 14.7, 2.0 |
-| Band and vctrl at 1.000 GHz | 3, 0.869 V | 0, 0.747 V | 13, 0.856 V |
-| Kvco/20 there (MHz/V) | 126.4 | 110.5 | 107.4 |
-| Ring power at 1 GHz (mW) | 2.18 | 2.01 | 3.71 |
-| Converter power at 1 GHz (mW) | 1.25 | 1.10 | 1.35 |
+| Smallest, largest band step (%) | 5.0, 10.4 | 5.3, 11.0 | 4.6, 10.3 |
+| Band and vctrl at 1.000 GHz | 5, 0.861 V | 1, 0.837 V | 14, 0.850 V |
+| Kvco/20 there (MHz/V) | 108.9 | 103.5 | 105.6 |
+| Ring power at 1 GHz (mW) | 2.23 | 1.54 | 3.76 |
+| Converter power at 1 GHz (mW) | 1.24 | 1.11 | 1.36 |
 
-The pulled-up plates add capacitance that does not scale with the bits, so the steps are no longer binary. The step from band 7 to band 8 is the largest, and at ff it is 14.7 %, above the 14 % that the gain budget allows for. Every band still tunes over the whole window, so adjacent bands overlap many times over. At ss the fastest band reaches 1 GHz only 0.10 V below mid window.
+Every band tunes over the whole window, so adjacent bands overlap many times over. The bank's plate pull-ups (0.42/2 um, about 60 kOhm) were added after a frequency drift was found in the closed loop (doc/notes/vco-bank-plate-drift.md).
 
 ### 5.3 Detector and pump
 
