@@ -74,4 +74,4 @@ The following points apply when the blocks are connected in the loop:
 
 ## 5. Limitations
 
-The hold error at ss is 1.1 mV on vctrl and 2.0 mV on vc1 after 2 us, slightly over the 1 mV target, because the buffer is still settling. Icp R is 6.3 % low at ss and 3.4 % high at ff, mostly from the supply, within the 8 % share. The dummy-node follower cannot go below about 0.45 V, which leaves the dummy node up to 60 mV above vctrl at the low measurement points, where the static error is still under 5 ps. Frequency detection with missing edges, the mismatch run, the supply crossings and the loop with the real bias cell have not been simulated.
+The hold error at ss is 1.1 mV on vctrl and 2.0 mV on vc1 after 2 us, slightly over the 1 mV target, because the buffer is still settling. Icp R is 6.3 % low at ss and 3.4 % high at ff, mostly from the supply, within the 8 % share. The dummy-node follower cannot go below about 0.45 V, which leaves the dummy node up to 60 mV above vctrl at the low measurement points, where the static error is still under 5 ps. Frequency detection with missing edges, the mismatch run and the supply crossings have not been simulated. In the closed loop the pump runs from the real bias cell (section 4 of doc/datasheet.md).
