@@ -1,5 +1,5 @@
-# Behavioural divider: the step is not 0.5 ns
+# Behavioural loop: the step is not 0.5 ns
 
-With every block behavioural, the first compared edge gave a step of 448 ps where the bench placed the reference 500 ps ahead of the measured fb edge. The XSPICE bridges of the stand-in divider put each event on the next analog time point, so the fb edge moves by up to a time step in each bridge when the reference's breakpoints change the time points. The two passes of the bench differ only in their reference edges, so they place fb differently.
+With every block behavioural, the first compared edge gave a step of 448 ps where the bench meant to place the reference 500 ps ahead of the measured fb edge. The bridges of the stand-in divider were suspected first, since they put each event on the next analog time point. The transistor loop then showed the same shortfall (442 to 449 ps), and the cause was in the bench: it placed the start of the reference source's 100 ps ramp, whose crossing at vdd/2 comes about 50 ps later.
 
-This is a property of the stand-ins, not of the bench, and no fix was made to them. The transistor divider has no bridges, and its step is checked by the row lock_step.
+The bench now measures the lag of the reference's crossing behind its source edge in the pump-off run and places the source edge earlier by that much (doc/notes/loop-reference-placement.md). The behavioural loop then gave 501.2 ps, and the three sign-off corners 499.4 to 500.2 ps.
