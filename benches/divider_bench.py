@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from waveform import (MeasurementError, check_waveform, falling_edges,  # noqa: E402
-                      mean_power, rising_edges)
+from waveform import (MeasurementError, check_waveform, duty,  # noqa: E402
+                      falling_edges, mean_power, rising_edges)
 
 BENCH = "divider"
 
@@ -63,21 +63,6 @@ def edges_between(clock_edges, fb_edges):
         raise MeasurementError("clock record does not span the fb edges")
     counts = np.searchsorted(clock_edges, fb_edges, side="right")
     return [int(n) for n in np.diff(counts)]
-
-
-def duty(rises, falls):
-    """Mean high fraction over the complete periods between the first and last rise."""
-    rises = np.asarray(rises, dtype=float)
-    falls = np.asarray(falls, dtype=float)
-    if rises.size < 2:
-        raise MeasurementError("fewer than two rising edges")
-    highs = []
-    for start, stop in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > start) & (falls < stop)]
-        if inside.size != 1:
-            raise MeasurementError(f"{inside.size} falling edges in one period")
-        highs.append((inside[0] - start) / (stop - start))
-    return float(np.mean(highs))
 
 
 def launch_delay(clock_edges, out_edges, fb_edges):

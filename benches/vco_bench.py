@@ -15,8 +15,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit  # noqa: E402
-from waveform import (MeasurementError, check_waveform, falling_edges,  # noqa: E402
-                      mean_power, rising_edges)
+from waveform import (MeasurementError, check_waveform, duty,  # noqa: E402
+                      falling_edges, mean_power, rising_edges)
 
 BENCH = "vco"
 
@@ -82,13 +82,7 @@ def duty_cycle(time, volts, threshold, start, stop):
     rises = rises[(rises >= start) & (rises <= stop)]
     if rises.size < 2:
         raise MeasurementError("fewer than two rising edges in the window")
-    highs = []
-    for begin, end in zip(rises[:-1], rises[1:]):
-        inside = falls[(falls > begin) & (falls < end)]
-        if inside.size != 1:
-            raise MeasurementError(f"{inside.size} falling edges in one period")
-        highs.append((inside[0] - begin) / (end - begin))
-    return float(np.mean(highs))
+    return duty(rises, falls)
 
 
 def crossing_voltage(points, target):

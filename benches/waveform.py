@@ -44,3 +44,18 @@ def mean_power(time, current, vdd, start, stop):
     values = np.interp(grid, time, current)
     energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
     return -vdd * energy / (stop - start)
+
+
+def duty(rises, falls):
+    """Mean high fraction over the complete periods between the first and last rise."""
+    rises = np.asarray(rises, dtype=float)
+    falls = np.asarray(falls, dtype=float)
+    if rises.size < 2:
+        raise MeasurementError("fewer than two rising edges")
+    highs = []
+    for start, stop in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > start) & (falls < stop)]
+        if inside.size != 1:
+            raise MeasurementError(f"{inside.size} falling edges in one period")
+        highs.append((inside[0] - start) / (stop - start))
+    return float(np.mean(highs))
