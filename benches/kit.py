@@ -123,3 +123,51 @@ def std_cells(names):
             raise SimulationError(f"{name} is not in {library}")
         found.append(match.group(0))
     return "\n".join(found)
+
+
+# ------------------------------------------------------------------ hold voltage
+def measure(log, name):
+    """Value of the last 'name = number' line of an ngspice log; a missing one raises."""
+    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", log, re.M)
+    if not found:
+        raise SimulationError(f"ngspice printed no {name}")
+    return float(found[-1])
+
+
+def hold_voltage(bench, vdd):
+    """Voltage that the pump's hold path drives onto vctrl at this corner.
+
+    The band search runs at this voltage, so every bench that stands for the
+    search takes its operating point from here. The detector is idle and the
+    pump off, as during the chip's hold.
+    """
+    deck = f"""Whexa hold voltage
+.include {header(bench)}
+{netlist(["bias", "cp"])}
+vsup   vdd   0  dc {vdd:g}
+vbias  bias_en 0 dc {vdd:g}
+vhold  hold  0  dc {vdd:g}
+ven    en    0  dc 0
+vup    up    0  dc 0
+vupb   up_b  0  dc {vdd:g}
+vdn    dn    0  dc 0
+vdnb   dn_b  0  dc {vdd:g}
+xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
+xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp en hold  cp
+rvco   vdd ib_vco  10k
+rbuf   vdd ib_buf  10k
+.control
+set num_threads=1
+op
+print v(vctrl) v(vc1)
+let hold_v = v(vctrl)
+let hold_vc1 = v(vc1)
+print hold_v hold_vc1
+.endc
+.end
+"""
+    log = run(deck, bench, "hold_voltage")
+    volts = measure(log, "hold_v")
+    if not 0.1 < volts < vdd - 0.1 or abs(measure(log, "hold_vc1") - volts) > 0.01:
+        raise SimulationError(f"hold path gives {volts:.3f} V on vctrl, not a hold voltage")
+    return volts
