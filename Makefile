@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/whexa.toml
 CORNER  ?= tt
 
-.PHONY: all setup loop loop-behavioural plots test pytest signoff clean
+.PHONY: all setup loop loop-behavioural plots crossings test pytest signoff clean
 
 all: setup loop
 
@@ -13,10 +13,19 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------ main job
-# Closed loop on transistors at one corner, with the sign-off table it leaves
+# Closed loop on transistors at one corner. The table is printed whatever the
+# verdict, and the last line names the rows that are not met.
+LOOP_OUT := build/signoff/loop-$(CORNER)
+
 loop:
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	cat build/signoff/whexa.sim.loop/spec/table.md
+	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) || status=$$?; \
+	test -f $(LOOP_OUT)/spec/table.md || { echo "loop: no table in $(LOOP_OUT)"; exit 1; }; \
+	cat $(LOOP_OUT)/spec/table.md; echo; \
+	unmet=$$(awk -F'|' 'NR > 2 && $$9 !~ /^ *met *$$/ { gsub(/^ +| +$$/, "", $$2); printf "%s%s", sep, $$2; sep = "; " }' \
+		$(LOOP_OUT)/spec/table.md); \
+	if [ -n "$$unmet" ]; then echo "loop at $(CORNER): NOT MET: $$unmet"; exit 1; fi; \
+	if [ $$status -ne 0 ]; then echo "loop at $(CORNER): signoff sim exited with $$status"; exit $$status; fi; \
+	echo "loop at $(CORNER): every row met"
 
 # Development only: every block that has a stand-in in benches/behavioural
 loop-behavioural:
@@ -25,8 +34,22 @@ loop-behavioural:
 # Lock transient from the last loop run at CORNER (make loop first)
 plots:
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/lock_transient.py \
-		build/signoff/whexa.sim.loop/spec/loop/$(CORNER) doc/img/lock_transient.png \
+		$(LOOP_OUT)/spec/loop/$(CORNER) doc/img/lock_transient.png \
 		"loop bench, transistors (schematic), $(CORNER)"
+
+# ------------------------------------------------------------------ crossings
+# Each block's shortest bench once at every crossing, outside sign-off.
+# Logs and a summary land in build/crossings; failures are listed, not hidden.
+CROSSINGS      := ss_cold ff_hot tt_rc_high tt_rc_low
+BLOCK_BENCHES  := bands pfdcp hold divider
+CROSSING_CORES ?= 6
+
+crossings:
+	@mkdir -p build/crossings
+	@for crossing in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do echo "$$crossing $$bench"; done; done | \
+	xargs -P $(CROSSING_CORES) -L 1 sh -c 'WHEXA_CORNER=$$0 $(PYTHON) benches/$$1.py \
+		> build/crossings/$$0.$$1.log 2>&1 && echo "$$0 $$1 ran" || echo "$$0 $$1 FAILED"' \
+		| sort | tee build/crossings/summary.txt
 
 # ------------------------------------------------------------------ tests
 test: setup pytest signoff

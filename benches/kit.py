@@ -21,6 +21,15 @@ CORNERS = {
     "ff": ("ff", 1.89, -40, "low"),
 }
 
+# Crossings of the specification's ranges, run by `make crossings` outside sign-off
+CROSSINGS = {
+    "ss_cold":    ("ss", 1.71, -40, "high"),
+    "ff_hot":     ("ff", 1.71, 105, "low"),
+    "tt_rc_high": ("tt", 1.80, 27, "high"),
+    "tt_rc_low":  ("tt", 1.80, 27, "low"),
+}
+CORNERS.update(CROSSINGS)
+
 LEAVES = ["bias", "pfd", "cp", "lpf", "vco", "cml2cmos", "prescaler", "counters"]
 PARENTS = ["whexa"]
 

@@ -4,7 +4,6 @@
 # ==============================================================================
 import argparse
 import pathlib
-import re
 import resource
 import sys
 
@@ -27,9 +26,10 @@ TOLERANCE    = 3e-4        # preset frequency error allowed
 PUMP_OFF     = 5           # reference cycles with the pump off, while the ring settles
 COMPARED     = 73          # compared cycles: index 0 to 72
 LAST_CYCLES  = 20          # power window
-WINDOW       = (0.55, 1.15)
 MAX_STEP     = 20e-12      # 50 points a cycle at 1 GHz
 SEARCH_RUNS  = 10
+EN_RISE      = 2e-9
+KVCO_STEP    = 15e-3       # deliberate vctrl step for Kvco
 
 LOADS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
 
@@ -119,33 +119,32 @@ set num_threads=1
 """
 
 
-def measure(log, name):
-    """Value of a 'name = number' line in an ngspice log; a missing one raises."""
-    found = re.findall(rf"^{name}\s*=\s*([-+0-9.eE]+)", log, re.M)
-    if not found:
-        raise BenchError(f"ngspice printed no {name}")
-    return float(found[-1])
-
-
 # ==============================================================================
 # tuning
 # ==============================================================================
 def ring_deck(vdd, vctrl, control, behavioural=()):
-    """Bias, ring and converter alone, vctrl from the bench, for the band scan."""
+    """Bias, ring and converter alone, vctrl from the bench.
+
+    The bias is up from the start and the ring is started by a rising en, as
+    the sequencer does it. Enabled from its DC point, the symmetric ring can
+    stay there for the whole run.
+    """
     return f"""Whexa ring and converter, band scan
 .include {kit.header(BENCH)}
 {cells(behavioural)}
 
 vsup     vdd   0  dc {vdd:g}
 vctrl    vctrl 0  dc {vctrl:.6f}
-ven      en    0  dc {vdd:g}
+vbias_en bias_en 0 dc {vdd:g}
+ven      d_en  0  pulse(0 {vdd:g} {EN_RISE:g} 100p 100p 1 2)
+ren      d_en  en 1k
 vbypass  bypass 0 dc 0
 vref     ref   0  dc 0
 vband3   band3 0  dc 0
 vband2   band2 0  dc 0
 vband1   band1 0  dc 0
 vband0   band0 0  dc 0
-xbias  vdd 0 en ib_cp ib_vco ib_buf  bias
+xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 rcp    vdd ib_cp  50k
 xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
 xbuf   vdd 0 ring_p ring_n ib_buf en bypass ref clk_div clk_out  cml2cmos
@@ -172,7 +171,24 @@ tran 1p 60n 0 {MAX_STEP:g}
 meas tran span{band} trig v(clk_div) val={vdd / 2:g} rise=5 targ v(clk_div) val={vdd / 2:g} rise=10
 print span{band}""")
     log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural), BENCH, "bands")
-    return np.array([5 / measure(log, f"span{band}") for band in range(16)])
+    return np.array([5 / kit.measure(log, f"span{band}") for band in range(16)])
+
+
+def ring_gain(vdd, band, vctrl, behavioural):
+    """Kvco magnitude (Hz/V) of one band from a deliberate step of vctrl
+    centred on vctrl, ring and converter alone."""
+    bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
+    alters = "\n".join(f"alter vband{3 - index} dc = {level(bit, vdd)}"
+                       for index, bit in enumerate(bits))
+    blocks = [alters]
+    for name, volts in (("low", vctrl - KVCO_STEP / 2), ("high", vctrl + KVCO_STEP / 2)):
+        blocks.append(f"""alter vctrl dc = {volts:.6f}
+tran 1p 60n 0 {MAX_STEP:g}
+meas tran span_{name} trig v(clk_div) val={vdd / 2:g} rise=10 targ v(clk_div) val={vdd / 2:g} rise=40
+print span_{name}""")
+    log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural), BENCH, "kvco")
+    f_low, f_high = (30 / kit.measure(log, f"span_{name}") for name in ("low", "high"))
+    return (f_low - f_high) / KVCO_STEP
 
 
 def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
@@ -194,21 +210,34 @@ wrdata {name}.txt v(fb_clk)"""
     return 3 / (edges[7] - edges[4])
 
 
-def tune(vdd, behavioural):
-    """Band nearest the target at mid window, then the preset by secant search."""
+def search_band(frequencies, target):
+    """Band that the search keeps: nearest the target at the hold voltage."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (16,) or not np.all(np.isfinite(frequencies)) or \
+            np.any(frequencies <= 0):
+        raise BenchError("band scan must give 16 positive frequencies")
+    return int(np.argmin(np.abs(frequencies - target)))
+
+
+def lock_point(vdd, behavioural=()):
+    """Band that the search takes at the hold voltage, and the preset in it.
+
+    The preset is searched on the whole synthesiser with the pump off, until
+    the divided clock is within TOLERANCE of the reference.
+    """
     target = N * F_REF
-    middle = sum(WINDOW) / 2
-    frequencies = band_frequencies(vdd, middle, behavioural)
-    band = int(np.argmin(np.abs(frequencies - target)))
+    hold_v = kit.hold_voltage(BENCH, vdd)
+    frequencies = band_frequencies(vdd, hold_v, behavioural)
+    band = search_band(frequencies, target)
     print(f"band_scan_mhz = {' '.join(f'{f / 1e6:.1f}' for f in frequencies)}", file=sys.stderr)
 
     # The ring speeds up as vctrl falls; a first guess of 2 GHz/V at the ring.
     points = []
     estimate = frequencies[band]
-    preset = middle + (estimate - target) / 2e9
+    preset = hold_v + (estimate - target) / 2e9
     for run in range(SEARCH_RUNS):
-        if not WINDOW[0] - 0.1 <= preset <= WINDOW[1] + 0.1:
-            raise BenchError(f"band {band} needs vctrl {preset:.3f} V, outside the window")
+        if not 0.2 <= preset <= vdd - 0.2:
+            raise BenchError(f"band {band} needs vctrl {preset:.3f} V, outside the pump's reach")
         frequency = fb_frequency(vdd, band, preset, min(estimate, target), behavioural,
                                  f"tune{run}")
         points.append((preset, frequency))
@@ -225,12 +254,13 @@ def tune(vdd, behavioural):
         raise BenchError(f"no vctrl in band {band} within {TOLERANCE:.2%} of {F_REF / 1e6:g} MHz "
                          f"after {SEARCH_RUNS} runs")
 
-    if len(points) >= 2:
-        (v0, f0), (v1, f1) = points[-2], points[-1]
-        gain = N * (f1 - f0) / (v1 - v0)
-    else:
-        gain = float("nan")
-    return band, preset, error, gain
+    return {
+        "band":         band,
+        "vctrl":        preset,
+        "preset_error": error,
+        "hold_v":       hold_v,
+        "kvco_over_n":  ring_gain(vdd, band, preset, behavioural) / N,
+    }
 
 
 # ==============================================================================
@@ -268,7 +298,7 @@ def place_reference(vdd, band, vctrl, behavioural):
     return t_fb - STEP - lag, t_fb - STEP
 
 
-def step_run(vdd, band, vctrl, behavioural):
+def step_run(vdd, band, vctrl, behavioural=()):
     source, t_ref = place_reference(vdd, band, vctrl, behavioural)
     ref_delay = source % PERIOD
     pump_on = t_ref - PERIOD / 2
@@ -293,8 +323,9 @@ print isupply"""
     figures = phase.loop_figures(errors)
     if figures["compared_cycles"] < 70:
         raise BenchError(f"{figures['compared_cycles']} compared cycles, 70 are needed")
-    figures["power_mw"] = -measure(log, "isupply") * vdd * 1e3
+    figures["power_mw"] = -kit.measure(log, "isupply") * vdd * 1e3
     figures["cpu_s"] = cpu_s
+    figures["errors"] = errors
     record(errors, ref_edges[:len(errors)] - t_ref)
     return figures
 
@@ -327,19 +358,28 @@ def main(argv=None):
 
     name, vdd, temp = kit.corner()
     try:
-        band, vctrl, error, gain = tune(vdd, behavioural)
-        print(f"band = {band}")
-        print(f"vctrl_v = {vctrl:.5f}")
-        print(f"preset_error_pct = {error * 100:.4f}")
-        print(f"kvco_over_n_mhz_per_v = {gain / N / 1e6:.2f}")
-        figures = step_run(vdd, band, vctrl, behavioural)
+        point = lock_point(vdd, behavioural)
+        print_lock_point(point)
+        figures = step_run(vdd, point["band"], point["vctrl"], behavioural)
     except (BenchError, kit.SimulationError, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1
+    print_figures(figures)
+    return 0
+
+
+def print_lock_point(point):
+    print(f"band = {point['band']}")
+    print(f"hold_v = {point['hold_v']:.5f}")
+    print(f"vctrl_v = {point['vctrl']:.5f}")
+    print(f"preset_error_pct = {point['preset_error'] * 100:.4f}")
+    print(f"kvco_over_n_mhz_per_v = {point['kvco_over_n'] / 1e6:.2f}")
+
+
+def print_figures(figures):
     for key in ("step_ps", "late_error_ps", "held_cycles", "compared_cycles", "power_mw", "cpu_s"):
         value = figures[key]
         print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
-    return 0
 
 
 if __name__ == "__main__":

@@ -105,3 +105,160 @@ until it is.
 Two further points are carried as risks rather than faults: the headroom of
 the PMOS loads at ss with a large threshold, and the CPU time that the drawn
 PFD and pump will add once their analog configuration exists.
+
+Review of the first loop
+========================
+
+The first closed loop on transistors was reviewed by reading its netlists,
+benches and sign-off waveforms, with short runs of single blocks at one
+corner. The static error, not the loop's dynamics, used up the lock row:
+every run crossed zero by cycle 8 and then carried a tail of about 21 ps at
+cycle 40 on top of a static error of -25 ps at tt and -35 to -40 ps at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Reference edges of 60 ps (20 to 80 %) against fb edges of 101, 118
+       and 91 ps at tt, ss and ff. The precharged stage fires well above
+       vdd/2, so it sees the slower fb edge late and the loop settles with
+       fb ahead at the vdd/2 crossings: -20.5 ps (tt) and -27.2 ps (ss) at
+       the lock point, against +0.3 and +4.7 ps with equal edges. The pump
+       bench drove both inputs with equal edges and could not see it.
+     - blocks lock at ss
+     - Identical input buffers on ref and fb inside the pfd, and the
+       counters' fb driver sized to match the reference's edges.
+     - rows static_phase and lock; the pfdcp bench drives ref as the loop
+       does and fb from the counters' output stage, with unequal slews in
+       both orders
+   * - 12
+     - The search and hold run at the hold voltage (0.807, 0.632 and
+       0.974 V at tt, ss and ff), but the loop bench locked at mid window.
+       At ss the search takes a band at 0.632 V where Kvco/N is 75 MHz/V
+       and the loop gain 0.70 of nominal, which leaves 1.5 to 1.6 MHz of
+       bandwidth against a 1.5 MHz floor.
+     - blocks bandwidth_low, and makes the lock row describe a point the
+       product never reaches
+     - A hold voltage that fixes the ring's load overdrive, the loop bench
+       preset in the band chosen at the hold voltage, and Kvco taken from
+       a 15 mV step of vctrl.
+     - rows bandwidth_low, bandwidth_high and lock; Kvco/N at the hold
+       point printed by the bands bench, and at the lock point by the loop
+       bench
+   * - 13
+     - The pump bench drove the pump's source from the detector's up
+       output, while the top drives the sink from it. Its static error at
+       tt was +7.5 ps against +0.3 ps in the top's pairing, and the trims
+       had been set in the wrong one.
+     - makes detector_gain and static_phase untrue
+     - Every bench wires detector and pump exactly as the top does, and the
+       trims were set again.
+     - rows detector_gain and static_phase
+   * - 14
+     - The band scan held en high from t = 0. At ss, band 14 and 0.85 V,
+       with ngspice's default start-up file the ring stayed at its DC point
+       (both outputs 1.238 V) for the whole 60 ns.
+     - makes the bands and loop benches pass or fail by chance
+     - Every bench starts the ring with the bias up and then a rising en.
+     - longest start time over every band, printed by the bands bench
+   * - 15
+     - Held below the buffer's threshold, the reset one-shot left a dead
+       zone near 100 ps, because with no one-shot a 10 ps error must reach
+       the pump as a 10 ps pulse. The first cut let the one-shot through,
+       and both switches conducted about 400 ps at zero error.
+     - departs from the specification's detector
+     - Three recorded attempts with their analysis, and the overlap cut as
+       far as detector_gain allows.
+     - rows detector_gain and pfd_one_shot; peak, threshold and overlap
+       printed by the pfdcp bench
+   * - 16
+     - At ss the hold path left vctrl 1.1 mV and vc1 2.0 mV from the hold
+       voltage after 2 us.
+     - degrades cold start
+     - Faster hold buffer.
+     - row hold_settling (hold bench) at every corner
+   * - 17
+     - The oscillator bench ran on ideal 20 uA sinks and some divider cases
+       on a stronger clock than the converter's. Kvco/N came from a secant
+       over 0.27 to 0.70 mV and differed from the oscillator bench by -4.6
+       to +5.5 %.
+     - makes range and gain figures less true
+     - Bands bench on the bias cell, divider driven by the converter, Kvco
+       from a deliberate step.
+     - rows range_low, range_high, band_overlap and divider_count
+   * - 18
+     - A linear loop with the half-period delay gives 24 ps at cycle 40 at
+       nominal gain and up to 40 ps at the budget's floor (gain 0.78, R C
+       0.74), against the plan's 12 ps. With 20 ps of static error allowed
+       the lock row had no margin.
+     - blocks lock at the low end of the gain budget
+     - C1 raised to about 700 pF with R near 4.5 kOhm, chosen with the
+       model.
+     - rows lock, bandwidth_low, bandwidth_high and peaking
+   * - 19
+     - Run as a new user would, with an empty HOME, ``make`` ran the loop
+       at tt and stopped with exit 2 before printing its table, because
+       ``signoff sim`` exits non-zero while a row prints no value.
+     - hides every figure of the main command
+     - ``make`` prints the table whatever the verdict, and its last line
+       and exit status name the rows that are not met.
+     - the README's main command
+
+Cases from a second review of the plan
+======================================
+
+A second reading of the plan and the specification raised four cases, each
+worked by hand. Each is kept here with the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The loop runs at P = 4, S = 4, so mc never changes and six of the
+       nine ratios were never switched on transistors. A slow path from the
+       prescaler through the swallow counter to mc at ss would divide by 24
+       at P = 5, S = 3, and the loop would lock 50 MHz high with every row
+       passing.
+     - hides a wrong output frequency
+     - Divider bench on transistors, driven by the ring and converter, with
+       the exact count of every legal pair at the target and at the
+       search's extremes.
+     - row divider_count at every corner
+   * - C2
+     - With the slip count alone, a band that tops out at 995 MHz at N = 20
+       leaves fb at 49.75 MHz, slipping 0.64 edges in four windows, and
+       locked stays high while the output is 5 MHz off.
+     - defeats lock detection
+     - Lock also needs the ref-to-fb phase error inside a window throughout
+       the four windows, and is lost when it leaves it.
+     - logic bench case with a 1 % frequency error after lock
+   * - C3
+     - The detector was simulated only to 1 ns of error, though cold start
+       begins with errors of half a period and several percent of
+       frequency. A precharged detector can miss an edge during precharge
+       and give no output or the wrong sign.
+     - can stop cold start
+     - The pfdcp bench sweeps errors over a whole reference period of both
+       signs and a 10 % frequency offset each way, with fb's real pulse
+       width, and the cold-start model uses the measured curve.
+     - row detector_sign at every corner
+   * - C4
+     - After lock at N = 24, a DIV write for N = 18 started no search, so the
+       loop could relock 25 % lower in the same band with the loop gain
+       1.58 times nominal, past the budget's 1.44.
+     - moves bandwidth and peaking out of their limits while locked
+     - An accepted DIV write that changes N restarts the search whenever the
+       loop is enabled and manual_band is clear.
+     - logic bench case of a DIV change while locked
