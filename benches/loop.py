@@ -99,7 +99,7 @@ rref     d_ref  ref_clk  50
 
 * ------------------------------------------------------------------ synthesiser
 xdut vdd 0 ref_clk bias_en en pump_en hold div_rst bypass band3 band2 band1 band0
-+ p2 p1 p0 s2 s1 s0 clk_out fb_clk whexa
++ p2 p1 p0 s2 s1 s0 clk_out fb_clk phase_wide whexa
 
 * ------------------------------------------------------------------ loads
 xout1  clk_out 0 0 vload vload out1 sky130_fd_sc_hd__clkbuf_4
@@ -108,6 +108,7 @@ xout3  clk_out 0 0 vload vload out3 sky130_fd_sc_hd__clkbuf_4
 xout4  clk_out 0 0 vload vload out4 sky130_fd_sc_hd__clkbuf_4
 cwout  clk_out 0 100f
 xlogic fb_clk  0 0 0 vload vload fbq sky130_fd_sc_hd__dfxtp_1
+xwinff ref_clk phase_wide 0 0 vload vload pwq sky130_fd_sc_hd__dfxtp_1
 
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
 .options method=trap

@@ -2,7 +2,7 @@
 * whexa.spice   Synthesiser top, every block connected
 * ==============================================================================
 .subckt whexa vdd vss ref_clk bias_en en pump_en hold div_rst bypass band3 band2 band1 band0
-+ p2 p1 p0 s2 s1 s0 clk_out fb_clk
++ p2 p1 p0 s2 s1 s0 clk_out fb_clk phase_wide
 
 * ------------------------------------------------------------------ bias
 xbias  vdd vss bias_en ib_cp ib_vco ib_buf  bias
@@ -13,6 +13,9 @@ xbias  vdd vss bias_en ib_cp ib_vco ib_buf  bias
 xpfd   vdd vss ref_clk fb_clk up up_b dn dn_b  pfd
 xcp    vdd vss dn dn_b up up_b vctrl vc1 ib_cp pump_en hold  cp
 xlpf   vctrl vc1 vss  lpf
+
+* ------------------------------------------------------------------ phase window
+xwin   vdd vss up dn ref_clk phase_wide  phasewin
 
 * ------------------------------------------------------------------ oscillator
 xvco   vdd vss vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco

@@ -92,7 +92,7 @@ In TRACK the logic compares fb with ref over consecutive windows of 32 cycles. T
 | lock lost | phase_wide is seen high, or the slip count has moved by 2 edges or more since lock was declared |
 | after a loss | locked falls and lol is set, and lock must again be earned over four new windows |
 
-The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (0.64 edges over four windows at 49.75 MHz), which the phase window rules out. phase_wide must come from a window circuit beside the detector that goes high when an up or dn pulse lasts longer than 3 ns (PHASE_WINDOW_PS in the package) and stays high over the next reference cycle. That circuit is not yet among the analog blocks, and the top subcircuit has no such output. In the testbench phase_wide is driven from the model's detector pulse widths in this way.
+The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (0.64 edges over four windows at 49.75 MHz), which the phase window rules out. phase_wide must come from a window circuit beside the detector that goes high when an up or dn pulse lasts longer than 3 ns (PHASE_WINDOW_PS in the package) and stays high over the next reference cycle. The phase window (circuits/phasewin.spice) is that circuit: either pulse charges a capacitor through a res_high_po resistor and sets a latch once the ramp crosses an inverter's threshold, and the flag is held until just after the next rising edge of ref. Its threshold is 2.75, 4.0 and 2.0 ns at tt, ss and ff (development runs of benches/phasewin.py, schematic). In the testbench phase_wide is driven from the model's detector pulse widths in this way.
 
 ## 7. Modes
 
