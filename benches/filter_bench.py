@@ -6,8 +6,7 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import kit   # noqa: E402
-from loop import measure  # noqa: E402
+import kit  # noqa: E402
 
 BENCH = "filter"
 
@@ -39,7 +38,7 @@ print c1_pf c2_pf
 """
     log = kit.run(deck, BENCH, "filter")
     for name in ("r_kohm", "c1_pf", "c2_pf"):
-        print(f"{name} = {measure(log, name):.4g}")
+        print(f"{name} = {kit.measure(log, name):.4g}")
 
 
 if __name__ == "__main__":

@@ -30,10 +30,10 @@ xcrf  vref   vss    sky130_fd_pr__cap_mim_m3_1  w=10 l=10  $ filters supply nois
 
 * ------------------------------------------------------------------ V/R reference
 * Four segments of the loop filter resistor, so Icp = vref/(4 R) and Icp R = vref/4.
-xrr1  vs     r1     vss  sky130_fd_pr__res_high_po  w=1.41 l=16.2
-xrr2  r1     r2     vss  sky130_fd_pr__res_high_po  w=1.41 l=16.2
-xrr3  r2     r3     vss  sky130_fd_pr__res_high_po  w=1.41 l=16.2
-xrr4  r3     vss    vss  sky130_fd_pr__res_high_po  w=1.41 l=16.2
+xrr1  vs     r1     vss  sky130_fd_pr__res_high_po  w=1.41 l=18.33
+xrr2  r1     r2     vss  sky130_fd_pr__res_high_po  w=1.41 l=18.33
+xrr3  r2     r3     vss  sky130_fd_pr__res_high_po  w=1.41 l=18.33
+xrr4  r3     vss    vss  sky130_fd_pr__res_high_po  w=1.41 l=18.33
 
 * reference amplifier, PMOS input because vref is low
 xpot  ot     ib_cp  vdd    vdd  sky130_fd_pr__pfet_01v8      w=2.00 l=1.00 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 10 uA tail
@@ -87,32 +87,47 @@ xpb1  bm     bm     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.00 l=0.35 as=1.
 xpb2  dummy  bm     vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.00 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xcdm  dummy  vss    sky130_fd_pr__cap_mim_m3_1  w=22 l=22  $ 1 pF absorbs the pulse current the buffer cannot follow
 
-* ------------------------------------------------------------------ hold replica
-xprp  vhr    vhr    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ ring load replica
-xnrp  vhr    ntail  nrp    vss  sky130_fd_pr__nfet_01v8      w=1.50 l=1.00 as=0.44 ad=0.44 ps=3.58 pd=3.58
-xnre  nrp    hold   vss    vss  sky130_fd_pr__nfet_01v8      w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+* ------------------------------------------------------------------ hold reference
+* Eight equal segments give 5/8 vdd at vhr while hold is high.
+xrh1  vdd    h1     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrh2  h1     h2     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrh3  h2     vhr    vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrh4  vhr    h4     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrh5  h4     h5     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrh6  h5     h6     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrh7  h6     h7     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrh8  h7     hrs    vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xnhr  hrs    hold   vss    vss  sky130_fd_pr__nfet_01v8      w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+
+* ------------------------------------------------------------------ load replica
+* The buffer holds the source of an lvt PMOS at vhr with its gate on the hold bus,
+* so the bus sits one threshold-tracking Vgs below 5/8 vdd. Its own well and a low
+* current density keep that Vgs close to the ring load's threshold.
+xphf  vss    hbus   hfb    hfb  sky130_fd_pr__pfet_01v8_lvt  w=4.00 l=0.35 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xphs  hfb    ib_cp  hfs    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1.00 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ about 3 uA
+xphe  hfs    hold_b vdd    vdd  sky130_fd_pr__pfet_01v8      w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------ hold buffer
 * Symmetric amplifier with 10x output mirrors, on only while hold is high, so it can
-* slew 356 pF within the hold time. The tail is gated at its gate to save headroom at ss.
+* slew 700 pF within the hold time. The tail is gated at its gate to save headroom at ss.
 xnhg  htg    hold   ntail  vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnhz  htg    hold_b vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xnht  ht     htg    vss    vss  sky130_fd_pr__nfet_01v8      w=1.00 l=1.00 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=6
-xnh1  hp     vhr    ht     vss  sky130_fd_pr__nfet_01v8_lvt  w=16.0 l=0.50 as=4.64 ad=4.64 ps=32.6 pd=32.6
-xnh2  hm     hbus   ht     vss  sky130_fd_pr__nfet_01v8_lvt  w=16.0 l=0.50 as=4.64 ad=4.64 ps=32.6 pd=32.6
-xph1  hp     hp     vdd    vdd  sky130_fd_pr__pfet_01v8      w=4.00 l=1.00 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xph2  hm     hm     vdd    vdd  sky130_fd_pr__pfet_01v8      w=4.00 l=1.00 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xpho  hbus   hp     vdd    vdd  sky130_fd_pr__pfet_01v8      w=4.00 l=1.00 as=1.16 ad=1.16 ps=8.58 pd=8.58  m=10
-xph3  hn     hm     vdd    vdd  sky130_fd_pr__pfet_01v8      w=4.00 l=1.00 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnh3  hn     hn     vss    vss  sky130_fd_pr__nfet_01v8      w=2.00 l=1.00 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnho  hbus   hn     vss    vss  sky130_fd_pr__nfet_01v8      w=2.00 l=1.00 as=0.58 ad=0.58 ps=4.58 pd=4.58  m=10
+xnht  ht     htg    vss    vss  sky130_fd_pr__nfet_01v8      w=1.00 l=1.00 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=20  $ 200 uA
+xnh1  hp     vhr    ht     vss  sky130_fd_pr__nfet_01v8_lvt  w=16.0 l=0.50 as=4.64 ad=4.64 ps=32.6 pd=32.6  m=2  $ low Vgs leaves the tail in saturation
+xnh2  hm     hfb    ht     vss  sky130_fd_pr__nfet_01v8_lvt  w=16.0 l=0.50 as=4.64 ad=4.64 ps=32.6 pd=32.6  m=2
+xph1  hp     hp     vdd    vdd  sky130_fd_pr__pfet_01v8      w=10.0 l=0.50 as=2.90 ad=2.90 ps=20.6 pd=20.6  m=4   $ wide, so the pair's drains stay near 0.65 V at 100 uA
+xph2  hm     hm     vdd    vdd  sky130_fd_pr__pfet_01v8      w=10.0 l=0.50 as=2.90 ad=2.90 ps=20.6 pd=20.6  m=4
+xpho  hbus   hp     vdd    vdd  sky130_fd_pr__pfet_01v8      w=10.0 l=0.50 as=2.90 ad=2.90 ps=20.6 pd=20.6  m=40  $ 1 mA
+xph3  hn     hm     vdd    vdd  sky130_fd_pr__pfet_01v8      w=10.0 l=0.50 as=2.90 ad=2.90 ps=20.6 pd=20.6  m=4
+xnh3  hn     hn     vss    vss  sky130_fd_pr__nfet_01v8      w=3.00 l=0.50 as=0.87 ad=0.87 ps=6.58 pd=6.58  m=2
+xnho  hbus   hn     vss    vss  sky130_fd_pr__nfet_01v8      w=3.00 l=0.50 as=0.87 ad=0.87 ps=6.58 pd=6.58  m=20
 xphk  hp     hold   vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ parks the output devices off
 xphl  hm     hold   vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnhk  hn     hold_b vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ------------------------------------------------------------------ hold switches
 xnsc  vctrl  hold   hbus   vss  sky130_fd_pr__nfet_01v8      w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xns1  vc1    hold   hbus   vss  sky130_fd_pr__nfet_01v8      w=10.0 l=0.15 as=2.90 ad=2.90 ps=20.6 pd=20.6  $ 100 ohm against 350 pF
+xns1  vc1    hold   hbus   vss  sky130_fd_pr__nfet_01v8      w=10.0 l=0.15 as=2.90 ad=2.90 ps=20.6 pd=20.6  m=8  $ under 40 ohm against 700 pF
 
 * ------------------------------------------------------------------ wire loads
 cw_vctrl  vctrl  vss  10f  $ 100 um of met2 to the filter
