@@ -21,7 +21,7 @@ loop:
 	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) || status=$$?; \
 	test -f $(LOOP_OUT)/spec/table.md || { echo "loop: no table in $(LOOP_OUT)"; exit 1; }; \
 	cat $(LOOP_OUT)/spec/table.md; echo; \
-	unmet=$$(awk -F'|' 'NR > 2 && $$9 !~ /^ *met *$$/ { gsub(/^ +| +$$/, "", $$2); printf "%s%s", sep, $$2; sep = "; " }' \
+	unmet=$$(awk -F'|' 'NR > 2 && $$9 !~ /^ *met( |$$)/ { gsub(/^ +| +$$/, "", $$2); printf "%s%s", sep, $$2; sep = "; " }' \
 		$(LOOP_OUT)/spec/table.md); \
 	if [ -n "$$unmet" ]; then echo "loop at $(CORNER): NOT MET: $$unmet"; exit 1; fi; \
 	if [ $$status -ne 0 ]; then echo "loop at $(CORNER): signoff sim exited with $$status"; exit $$status; fi; \
