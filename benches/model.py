@@ -1,0 +1,624 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# model.py   Phase-domain model from block simulations
+# ==============================================================================
+import argparse
+import dataclasses
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+# The root goes ahead of benches/, since this file's name would hide the model package.
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent))
+from model.loop import (Loop, ParameterError, bandwidth_hz, crossover_hz,  # noqa: E402
+                        peaking_db, phase_margin_deg)
+from model.step import Pump, step_errors                         # noqa: E402
+from model import coldstart, timeloop                            # noqa: E402
+import kit                                                       # noqa: E402
+import loop as transistor_loop                                   # noqa: E402
+from waveform import MeasurementError, check_waveform, rising_edges  # noqa: E402
+
+BENCH = "model"
+
+# ------------------------------------------------------------------ loop setting
+F_REF            = 50e6
+PERIOD           = 1 / F_REF
+DIVIDES          = range(16, 25)
+LOOP_DIVIDE      = 20
+BANDS            = range(16)
+STEP             = 0.5e-9
+SETTLE_CYCLE     = 40
+COMPARED         = 73
+
+# ------------------------------------------------------------------ ring runs
+EN_RISE          = 1e-9
+EDGE             = 100e-12
+MAX_STEP         = 16e-12      # 50 points a cycle at 1.25 GHz
+SCAN_SETTLE      = 25e-9
+SCAN_STOP        = 45e-9
+SCAN_CYCLES      = 4
+LOCK_SETTLE      = 35e-9
+LOCK_CYCLES      = 40          # at least two periods of the time step's beat
+KVCO_STEP        = 15e-3
+SLOPE_GUESS      = 2.0         # Kvco/f per volt, only for the first lock run
+LOCK_TOLERANCE   = 3e-3
+LOCK_RUNS        = 4
+
+# ------------------------------------------------------------------ pump and detector
+SWEEP_STEP       = 0.005
+SWEEP_MARGIN     = 0.2         # from each rail
+DETECTOR_ERRORS  = [0.0, 100e-12, -100e-12, 300e-12, -300e-12]
+DETECTOR_STEP    = 20e-12
+FIRST_REF        = 5e-9
+WINDOW_TOLERANCE = 0.05
+
+LOADS = ["sky130_fd_sc_hd__clkbuf_4"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def level(bit, vdd):
+    return f"{vdd if bit else 0:g}"
+
+
+# ==============================================================================
+# measures
+# ==============================================================================
+def frequency(time, volts, threshold, start, min_cycles):
+    """Mean frequency of the whole cycles of rising crossings after start."""
+    time, volts = check_waveform(time, volts)
+    edges = rising_edges(time, volts, threshold)
+    edges = edges[edges >= start]
+    if edges.size - 1 < min_cycles:
+        raise MeasurementError(f"{max(edges.size - 1, 0)} cycles after {start * 1e9:.1f} ns, "
+                               f"{min_cycles} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def search_band(frequencies, target):
+    """Band that the search keeps at the hold voltage: the nearest to target."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.shape != (len(BANDS),) or not np.all(np.isfinite(frequencies)) \
+            or np.any(frequencies <= 0):
+        raise BenchError(f"band scan must give {len(BANDS)} positive frequencies")
+    return int(np.argmin(np.abs(frequencies - target)))
+
+
+def detector_fit(errors, charges, icp):
+    """Gain and static error from each cycle's net charge into vctrl.
+
+    Reference leading (positive error) sinks charge, so the charge falls
+    with error. The gain is the slope over -Icp, and the static error is the
+    error at which the fitted charge is zero.
+    """
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or np.unique(errors).size < 2:
+        raise BenchError("detector fit needs charges at two or more distinct errors")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise BenchError("detector charges hold a non-finite value")
+    if not (np.isfinite(icp) and icp > 0):
+        raise BenchError(f"pump current {icp} is not positive")
+    slope, offset = np.polyfit(errors, charges, 1)
+    if slope >= 0:
+        raise BenchError("net charge does not fall as the reference leads: wrong sign")
+    return -slope / icp, -offset / slope
+
+
+def spread(values):
+    """Least and greatest of a list of per-N figures; an empty or non-finite list raises."""
+    values = np.asarray(list(values), dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise BenchError("per-N figures missing or not finite")
+    return float(values.min()), float(values.max())
+
+
+def model_error_pct(model, transistors, last_cycle=SETTLE_CYCLE, step=STEP):
+    """Largest difference of the two per-cycle errors over cycles 0 to last_cycle, in % of step."""
+    model = np.asarray(model, dtype=float)
+    transistors = np.asarray(transistors, dtype=float)
+    if model.size <= last_cycle or transistors.size <= last_cycle:
+        raise BenchError(f"both error lists need cycles 0 to {last_cycle}")
+    difference = model[:last_cycle + 1] - transistors[:last_cycle + 1]
+    if not np.all(np.isfinite(difference)):
+        raise BenchError("error lists hold a non-finite value")
+    return float(np.max(np.abs(difference)) / abs(step) * 100)
+
+
+# ==============================================================================
+# ring: bias, oscillator and converter with their loads
+# ==============================================================================
+@dataclasses.dataclass
+class RingRun:
+    name: str
+    band: int
+    vctrl: float
+    stop: float
+    settle: float
+    cycles: int
+
+
+def ring_deck(vdd, runs):
+    blocks = []
+    for run in runs:
+        bits = [(run.band >> index) & 1 for index in range(4)]
+        alters = "\n".join(f"alter vband{index} dc = {level(bit, vdd)}" for index, bit in enumerate(bits))
+        blocks.append(f"""{alters}
+alter vctrl dc = {run.vctrl:.6f}
+tran 1p {run.stop:.6e} 0 {MAX_STEP:g}
+wrdata {run.name}.txt v(clk_div)""")
+    control = "\n".join(blocks)
+    bands = "\n".join(f"vband{index}  band{index}  0  dc 0" for index in range(4))
+    return f"""Whexa ring and converter at fixed vctrl
+.include {kit.header(BENCH)}
+{kit.netlist(["bias", "vco", "cml2cmos", "prescaler"])}
+{kit.std_cells(LOADS)}
+
+* ------------------------------------------------------------------ supplies
+vsup   vdd   0  dc {vdd:g}
+vload  vload 0  dc {vdd:g}
+
+* ------------------------------------------------------------------ enables
+* The bias is up at the operating point and the ring starts from en's edge.
+vbias  d_bias_en  0  dc {vdd:g}
+rbias  d_bias_en  bias_en  1k
+ven    d_en  0  pwl(0 0 {EN_RISE:.3e} 0 {EN_RISE + EDGE:.3e} {vdd:g})
+ren    d_en  en  1k
+
+* ------------------------------------------------------------------ band and control
+{bands}
+vctrl  vctrl  0  dc 0.9
+vbyp   bypass 0  dc 0
+vref   d_ref  0  dc 0
+rref   d_ref  ref  50
+
+* ------------------------------------------------------------------ devices
+xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
+xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco out_p out_n  vco
+xbuf   vdd 0 out_p out_n ib_buf en bypass ref clk_div clk_out  cml2cmos
+
+* ------------------------------------------------------------------ loads
+xlcp   ib_cp ib_cp vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vmc    mc  0  dc 0
+xdiv   vload 0 clk_div mc div_out  prescaler
+xo1    clk_out 0 0 vload vload o1  sky130_fd_sc_hd__clkbuf_4
+xo2    clk_out 0 0 vload vload o2  sky130_fd_sc_hd__clkbuf_4
+xo3    clk_out 0 0 vload vload o3  sky130_fd_sc_hd__clkbuf_4
+xo4    clk_out 0 0 vload vload o4  sky130_fd_sc_hd__clkbuf_4
+cwout  clk_out 0 100f
+
+.options method=trap
+.control
+set num_threads=1
+set wr_singlescale
+{control}
+.endc
+.end
+"""
+
+
+def ring_frequencies(vdd, runs, deck_name):
+    """Oscillator frequency of each run, from clk_div after its settling time."""
+    kit.run(ring_deck(vdd, runs), BENCH, deck_name)
+    folder = kit.workdir(BENCH)
+    found = []
+    for run in runs:
+        try:
+            data = np.loadtxt(folder / f"{run.name}.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"{run.name}: unreadable waveform ({error})") from None
+        if data.shape[1] != 2 or data.shape[0] < 2:
+            raise BenchError(f"{run.name}: unexpected waveform shape {data.shape}")
+        keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+        found.append(frequency(data[keep, 0], data[keep, 1], vdd / 2, run.settle, run.cycles))
+    return np.array(found)
+
+
+def band_scan(vdd, hold_v):
+    """Every band's frequency at the hold voltage, and Kvco of the end bands there."""
+    runs = [RingRun(f"scan{band:02d}", band, hold_v, SCAN_STOP, SCAN_SETTLE, SCAN_CYCLES)
+            for band in BANDS]
+    ends = (BANDS[0], BANDS[-1])
+    for band in ends:
+        for side, sign in (("low", -1), ("high", 1)):
+            runs.append(RingRun(f"scan{band:02d}_{side}", band, hold_v + sign * KVCO_STEP / 2,
+                                SCAN_STOP, SCAN_SETTLE, SCAN_CYCLES))
+    found = ring_frequencies(vdd, runs, "scan")
+    scan = found[:len(BANDS)]
+    gains = {band: (found[len(BANDS) + 2 * index] - found[len(BANDS) + 2 * index + 1]) / KVCO_STEP
+             for index, band in enumerate(ends)}
+    if min(gains.values()) <= 0:
+        raise BenchError("an end band does not speed up as vctrl falls")
+    return scan, gains
+
+
+def lock_points(vdd, hold_v, scan, divides):
+    """Band, vctrl and Kvco of each N's lock point.
+
+    Each round runs every unfinished N at vctrl +- KVCO_STEP / 2. Their mean
+    frequency checks the lock point, and their difference gives Kvco.
+    """
+    points = {}
+    estimates = {}
+    for n in divides:
+        band = search_band(scan, n * F_REF)
+        estimates[n] = (band, hold_v + (scan[band] / (n * F_REF) - 1) / SLOPE_GUESS)
+
+    for round_ in range(LOCK_RUNS):
+        runs = []
+        for n, (band, vctrl) in estimates.items():
+            if not 0.2 <= vctrl <= vdd - 0.2:
+                raise BenchError(f"N = {n} needs vctrl {vctrl:.3f} V in band {band}")
+            stop = LOCK_SETTLE + (LOCK_CYCLES + 3) / (0.9 * n * F_REF)
+            for side, sign in (("low", -1), ("high", 1)):
+                runs.append(RingRun(f"lock_n{n}_{side}", band, vctrl + sign * KVCO_STEP / 2,
+                                    stop, LOCK_SETTLE, LOCK_CYCLES))
+        found = ring_frequencies(vdd, runs, f"lock{round_}")
+
+        for index, (n, (band, vctrl)) in enumerate(list(estimates.items())):
+            f_low, f_high = found[2 * index], found[2 * index + 1]
+            kvco = (f_low - f_high) / KVCO_STEP
+            if kvco <= 0:
+                raise BenchError(f"band {band} does not speed up as vctrl falls")
+            middle = (f_low + f_high) / 2
+            if abs(middle / (n * F_REF) - 1) <= LOCK_TOLERANCE:
+                points[n] = {"band": band, "vctrl": vctrl, "kvco": kvco,
+                             "frequency_error": middle / (n * F_REF) - 1}
+                del estimates[n]
+            else:
+                estimates[n] = (band, vctrl + (middle - n * F_REF) / kvco)
+        if not estimates:
+            return points
+    raise BenchError(f"no lock point within {LOCK_TOLERANCE:.1%} for N = {sorted(estimates)}")
+
+
+# ==============================================================================
+# pump, detector and filter
+# ==============================================================================
+def pump_currents(vdd):
+    """Source and sink current into vctrl against vctrl, pump fed by the bias cell."""
+    start, stop, step = SWEEP_MARGIN, vdd - SWEEP_MARGIN, SWEEP_STEP
+    folder = kit.workdir(BENCH)
+    blocks = []
+    for name, up, dn in (("source", 1, 0), ("sink", 0, 1)):
+        blocks.append(f"""alter vup dc = {level(up, vdd)}
+alter vupb dc = {level(not up, vdd)}
+alter vdn dc = {level(dn, vdd)}
+alter vdnb dc = {level(not dn, vdd)}
+dc vmeas {start:g} {stop:g} {step:g}
+wrdata {folder / ('pump_' + name + '.txt')} i(vmeas)""")
+    blocks = "\n".join(blocks)
+    deck = f"""Whexa pump current against vctrl
+.include {kit.header(BENCH)}
+{kit.netlist(["bias", "cp", "lpf"])}
+vsup   vdd   0  dc {vdd:g}
+vbias  bias_en 0 dc {vdd:g}
+ven    en    0  dc {vdd:g}
+vhold  hold  0  dc 0
+vup    up    0  dc 0
+vupb   up_b  0  dc {vdd:g}
+vdn    dn    0  dc 0
+vdnb   dn_b  0  dc {vdd:g}
+xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
+xcp    vdd 0 up up_b dn dn_b vctrl vc1 ib_cp en hold  cp
+xlpf   vctrl vc1 0  lpf
+vmeas  vctrl 0 dc 0.9
+xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.control
+set num_threads=1
+{blocks}
+.endc
+.end
+"""
+    kit.run(deck, BENCH, "pump")
+    curves = {}
+    for name in ("source", "sink"):
+        try:
+            data = np.loadtxt(folder / f"pump_{name}.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"pump sweep unreadable ({error})") from None
+        if data.shape[1] != 2 or data.shape[0] < 10:
+            raise BenchError(f"pump sweep has shape {data.shape}")
+        curves[name] = data
+    volts = curves["source"][:, 0]
+    source = curves["source"][:, 1]
+    sink = -curves["sink"][:, 1]
+    return volts, source, sink
+
+
+def currents_at(curves, vctrl):
+    volts, source, sink = curves
+    if not volts[0] <= vctrl <= volts[-1]:
+        raise BenchError(f"vctrl {vctrl:.3f} V is outside the pump sweep")
+    up, down = float(np.interp(vctrl, volts, source)), float(np.interp(vctrl, volts, sink))
+    if up <= 0 or down <= 0:
+        raise BenchError(f"pump at {vctrl:.3f} V sources {up:.3g} A and sinks {down:.3g} A")
+    return up, down
+
+
+def fb_source(vdd, errors):
+    """PWL fb clock whose rising edge in cycle k lags the reference by errors[k]."""
+    points = [(0.0, 0.0)]
+    for k, error in enumerate(errors):
+        rise = FIRST_REF + k * PERIOD + error
+        fall = rise + PERIOD / 2
+        points += [(rise - EDGE / 2, 0.0), (rise + EDGE / 2, vdd),
+                   (fall - EDGE / 2, vdd), (fall + EDGE / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
+
+
+def detector(vdd, vctrl, icp):
+    """Gain and static error of pfd and cp as wired in the top, vctrl held.
+
+    Each error is held for two cycles and the second cycle's charge is kept,
+    so the detector starts every measured cycle from rest.
+    """
+    errors = [error for error in DETECTOR_ERRORS for _ in range(2)]
+    stop = FIRST_REF + len(errors) * PERIOD
+    measures = []
+    for index in range(1, len(errors), 2):
+        start = FIRST_REF + index * PERIOD - PERIOD / 4
+        measures.append(f"meas tran q{index} integ i(vmeas) from={start:.6e} to={start + PERIOD:.6e}")
+    deck = f"""Whexa detector and pump gain
+.include {kit.header(BENCH)}
+{kit.netlist(["bias", "pfd", "cp", "lpf"])}
+vsup   vdd   0  dc {vdd:g}
+vbias  bias_en 0 dc {vdd:g}
+ven    en    0  dc {vdd:g}
+vhold  hold  0  dc 0
+vref   d_ref 0  pulse(0 {vdd:g} {FIRST_REF - EDGE / 2:.6e} {EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.6e} {PERIOD:.6e})
+rref   d_ref ref_clk 50
+vfb    d_fb  0  {fb_source(vdd, errors)}
+rfb    d_fb  fb_clk  50
+cwref  ref_clk 0 15f
+cwfb   fb_clk  0 20f
+
+* The detector's up output drives the pump's sink, as in the top.
+xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
+xpfd   vdd 0 ref_clk fb_clk up up_b dn dn_b  pfd
+xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp en hold  cp
+xlpf   vctrl vc1 0  lpf
+vmeas  vctrl 0 dc {vctrl:.6f}
+xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.options method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-17
+.control
+set num_threads=1
+tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}
+{chr(10).join(measures)}
+{chr(10).join(f"print q{index}" for index in range(1, len(errors), 2))}
+.endc
+.end
+"""
+    log = kit.run(deck, BENCH, "detector")
+    charges = [kit.measure(log, f"q{index}") for index in range(1, len(errors), 2)]
+    return detector_fit(DETECTOR_ERRORS, charges, icp), charges
+
+
+def filter_values():
+    """R at DC, and C1 and C2 at 1 kHz with the other node grounded."""
+    deck = f"""Whexa loop filter values
+.include {kit.header(BENCH)}
+{kit.netlist(["lpf"])}
+xr     a  b  0  lpf
+va     a  0  dc 1
+vb     b  0  dc 0
+xc1    0  c  0  lpf
+vc     c  0  dc 0 ac 1
+xc2    d  0  0  lpf
+vd     d  0  dc 0 ac 1
+.control
+set num_threads=1
+op
+let r_ohm = -1 / i(va)
+print r_ohm
+ac lin 1 1k 1k
+let c1_f = -imag(i(vc)) / (2 * pi * 1e3)
+let c2_f = -imag(i(vd)) / (2 * pi * 1e3)
+print c1_f c2_f
+.endc
+.end
+"""
+    log = kit.run(deck, BENCH, "filter")
+    values = [kit.measure(log, name) for name in ("r_ohm", "c1_f", "c2_f")]
+    if not all(np.isfinite(value) and value > 0 for value in values):
+        raise BenchError(f"filter values {values} are not all positive")
+    return values
+
+
+# ==============================================================================
+# noise and cold start
+# ==============================================================================
+def jitter(vdd, point, loop):
+    """Integrated jitter (s) at one lock point, and the noise bench's details."""
+    import noise as noise_bench
+    from model import noise as noise_model
+
+    details = {}
+    sources = noise_bench.measure_sources(BENCH, vdd, point["band"], point["vctrl"], details=details)
+    for source, seconds in noise_model.jitter_by_source(loop, sources).items():
+        details[f"jitter_{source}_ps"] = seconds * 1e12
+    return noise_model.jitter_s(loop, sources), details
+
+
+def control_window(curves, centre, tolerance=WINDOW_TOLERANCE):
+    """Span of vctrl around centre over which both pump currents stay within
+    tolerance of their values at centre."""
+    volts, source, sink = curves
+    up, down = currents_at(curves, centre)
+    good = (np.abs(source / up - 1) <= tolerance) & (np.abs(sink / down - 1) <= tolerance)
+    index = int(np.argmin(np.abs(volts - centre)))
+    if not good[index]:
+        raise BenchError(f"pump currents move by more than {tolerance:.0%} next to {centre:.3f} V")
+    low = high = index
+    while low > 0 and good[low - 1]:
+        low -= 1
+    while high < volts.size - 1 and good[high + 1]:
+        high += 1
+    if low == index or high == index:
+        raise BenchError(f"no control window around {centre:.3f} V")
+    return float(volts[low]), float(volts[high])
+
+
+def cold_start_us(hold_v, scan, gains, curves, loop):
+    """Longest cold start over every N, from the sequencer's copy in the model.
+
+    The time loop takes Kvco/N as fref Kvco/f of the end bands at the hold
+    voltage.
+    """
+    low, high = control_window(curves, hold_v)
+    up, down = currents_at(curves, hold_v)
+    fastest, slowest = BANDS[0], BANDS[-1]
+    corner = timeloop.Corner(
+        name=kit.corner()[0], f_ref=F_REF,
+        fastest_hz=float(scan[fastest]), slowest_hz=float(scan[slowest]),
+        kvco_per_n_fastest=float(F_REF * gains[fastest] / scan[fastest]),
+        kvco_per_n_slowest=float(F_REF * gains[slowest] / scan[slowest]),
+        hold_v=hold_v, window_low_v=low, window_high_v=high, icp=(up + down) / 2,
+        r=loop.r, c1=loop.c1, c2=loop.c2, detector_gain=loop.detector_gain, bands=len(BANDS))
+    return max(coldstart.cold_start_us(corner, n) for n in DIVIDES), (low, high)
+
+
+# ==============================================================================
+# benches
+# ==============================================================================
+def show(name, value, digits=3):
+    print(f"{name} = {value:.{digits}f}")
+
+
+def model_bench(vdd):
+    hold_v = kit.hold_voltage(BENCH, vdd)
+    show("hold_v", hold_v, 4)
+
+    scan, gains = band_scan(vdd, hold_v)
+    for band, hz in zip(BANDS, scan):
+        show(f"band{band:02d}_mhz", hz / 1e6, 1)
+    for band, gain in gains.items():
+        show(f"band{band:02d}_kvco_n_mhz_per_v", F_REF * gain / scan[band] / 1e6, 2)
+
+    points = lock_points(vdd, hold_v, scan, DIVIDES)
+    curves = pump_currents(vdd)
+    r, c1, c2 = filter_values()
+    show("r_kohm", r / 1e3, 4)
+    show("c1_pf", c1 * 1e12, 2)
+    show("c2_pf", c2 * 1e12, 3)
+
+    middle = points[LOOP_DIVIDE]
+    source, sink = currents_at(curves, middle["vctrl"])
+    (gain, static), _ = detector(vdd, middle["vctrl"], (source + sink) / 2)
+    show("icp_ua", (source + sink) / 2 * 1e6)
+    show("detector_gain", gain, 4)
+    show("static_error_ps", static * 1e12, 2)
+
+    bandwidths, peaks, loops = [], [], {}
+    for n in DIVIDES:
+        point = points[n]
+        up, down = currents_at(curves, point["vctrl"])
+        loop = Loop(F_REF, n, (up + down) / 2, point["kvco"], r, c1, c2, gain)
+        loops[n] = loop
+        bandwidths.append(bandwidth_hz(loop))
+        peaks.append(peaking_db(loop))
+        print(f"band_N{n} = {point['band']}")
+        show(f"vctrl_v_N{n}", point["vctrl"], 4)
+        show(f"kvco_n_mhz_per_v_N{n}", point["kvco"] / n / 1e6, 2)
+        show(f"icp_up_ua_N{n}", up * 1e6)
+        show(f"icp_dn_ua_N{n}", down * 1e6)
+        show(f"bandwidth_mhz_N{n}", bandwidths[-1] / 1e6)
+        show(f"peaking_db_N{n}", peaks[-1])
+        show(f"phase_margin_deg_N{n}", phase_margin_deg(loops[n]), 1)
+        show(f"crossover_mhz_N{n}", crossover_hz(loops[n]) / 1e6)
+
+    low, high = spread(bandwidths)
+    show("bandwidth_min_mhz", low / 1e6)
+    show("bandwidth_max_mhz", high / 1e6)
+    show("peaking_db", spread(peaks)[1])
+
+    # A cold start that fails to lock leaves its figure unprinted, so its row fails.
+    try:
+        microseconds, (low, high) = cold_start_us(hold_v, scan, gains, curves, loops[LOOP_DIVIDE])
+    except (coldstart.ColdStartError, coldstart.PackageError, timeloop.ParameterError,
+            TypeError) as failure:
+        print(f"model: cold start: {failure}", file=sys.stderr)
+    else:
+        show("window_low_v", low)
+        show("window_high_v", high)
+        show("cold_start_us", microseconds, 2)
+
+    # Noise is measured at N = 20 only, since its ring runs dominate the bench's time.
+    seconds, details = jitter(vdd, middle, loops[LOOP_DIVIDE])
+    for key, value in details.items():
+        show(f"noise_{key}", value)
+    print("note: jitter_ps is an estimate from simulated sensitivities and device noise, "
+          "since ngspice's devices are silent in a transient")
+    show("jitter_ps", seconds * 1e12)
+
+
+def loop_bench(vdd):
+    point = transistor_loop.lock_point(vdd)
+    transistor_loop.print_lock_point(point)
+    curves = pump_currents(vdd)
+    source, sink = currents_at(curves, point["vctrl"])
+    (gain, static), _ = detector(vdd, point["vctrl"], (source + sink) / 2)
+    r, c1, c2 = filter_values()
+    show("icp_up_ua", source * 1e6)
+    show("icp_dn_ua", sink * 1e6)
+    show("detector_gain", gain, 4)
+    show("static_error_ps", static * 1e12, 2)
+    show("r_kohm", r / 1e3, 4)
+    show("c1_pf", c1 * 1e12, 2)
+    show("c2_pf", c2 * 1e12, 3)
+
+    # Run the model first, so that a failed transistor run still leaves its step in the log.
+    loop = Loop(F_REF, LOOP_DIVIDE, (source + sink) / 2, point["kvco_over_n"] * LOOP_DIVIDE,
+                r, c1, c2, gain)
+    model = step_errors(loop, Pump(source, sink, static), STEP, COMPARED,
+                        frequency_error=point["preset_error"])
+    for cycle in (0, 10, 20, 40, COMPARED - 1):
+        show(f"model_error_ps_cycle{cycle}", model[cycle] * 1e12, 1)
+
+    figures = transistor_loop.step_run(vdd, point["band"], point["vctrl"])
+    transistor_loop.print_figures(figures)
+    show("model_late_error_ps", np.max(np.abs(model[SETTLE_CYCLE:])) * 1e12, 1)
+    show("model_error_pct", model_error_pct(model, figures["errors"]), 2)
+    record(model, figures["errors"])
+
+
+def record(model, transistors):
+    """Both per-cycle errors side by side, in the run folder."""
+    rows = ["cycle,model_ps,transistors_ps"]
+    rows += [f"{k},{m * 1e12:.3f},{t * 1e12:.3f}" for k, (m, t) in enumerate(zip(model, transistors))]
+    (kit.workdir(BENCH) / "step_errors.csv").write_text("\n".join(rows) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Phase-domain model at one corner.")
+    parser.add_argument("--loop", action="store_true",
+                        help="compare the model's phase step with the transistor loop at N = 20")
+    arguments = parser.parse_args(argv)
+
+    name, vdd, temp = kit.corner()
+    print(f"note: corner {name}, vdd {vdd:g} V, {temp:g} C, parameters from schematic block runs")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        if arguments.loop:
+            loop_bench(vdd)
+        else:
+            model_bench(vdd)
+    except (BenchError, transistor_loop.BenchError, MeasurementError, ParameterError,
+            kit.SimulationError, ValueError) as failure:
+        print(f"model: {failure}", file=sys.stderr)
+        return 1
+    if not arguments.loop:
+        show("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,196 @@
+# ==============================================================================
+# test_model_bench.py   Tests of the model bench's measures
+# ==============================================================================
+import importlib.util
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+from waveform import MeasurementError  # noqa: E402
+
+# Loaded under its own name, since "model" is the model package.
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+PERIOD = 1e-9
+VDD    = 1.8
+
+
+def square(frequency, stop, step=5e-12, start=0.0):
+    t = np.arange(0.0, stop, step)
+    v = np.where(((t - start) * frequency) % 1 < 0.5, VDD, 0.0)
+    v[t < start] = 0.0
+    return t, v
+
+
+# ------------------------------------------------------------------ ring frequency
+def test_frequency_of_known_clock():
+    t, v = square(1.1e9, 60e-9)
+    assert bench.frequency(t, v, VDD / 2, 20e-9, 20) == pytest.approx(1.1e9, rel=1e-3)
+
+
+def test_frequency_ignores_start_before_settle():
+    t, v = square(1.1e9, 60e-9)
+    slow = t < 20e-9
+    v[slow] = np.where((t[slow] * 0.5e9) % 1 < 0.5, VDD, 0.0)
+    assert bench.frequency(t, v, VDD / 2, 22e-9, 20) == pytest.approx(1.1e9, rel=1e-3)
+
+
+def test_frequency_with_too_few_cycles_fails():
+    t, v = square(0.2e9, 60e-9)
+    with pytest.raises(MeasurementError):
+        bench.frequency(t, v, VDD / 2, 20e-9, 20)
+
+
+def test_frequency_of_garbled_waveform_fails():
+    t, v = square(1.1e9, 60e-9)
+    v[100] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.frequency(t, v, VDD / 2, 20e-9, 20)
+
+
+# ------------------------------------------------------------------ band search
+def test_search_takes_nearest_band():
+    frequencies = 1.6e9 / 1.07 ** np.arange(16)
+    target = 1.0e9
+    expected = int(np.argmin(np.abs(frequencies - target)))
+    assert bench.search_band(frequencies, target) == expected
+
+
+@pytest.mark.parametrize("lower, upper, expected", [(0.99e9, 1.02e9, 1), (0.97e9, 1.01e9, 0)])
+def test_search_keeps_nearer_neighbour(lower, upper, expected):
+    frequencies = np.full(16, 3e9)
+    frequencies[0], frequencies[1] = upper, lower
+    assert bench.search_band(frequencies, 1.0e9) == expected
+
+
+def test_search_with_missing_band_fails():
+    with pytest.raises(bench.BenchError):
+        bench.search_band(np.full(15, 1e9), 1e9)
+    frequencies = np.full(16, 1e9)
+    frequencies[3] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.search_band(frequencies, 1e9)
+
+
+# ------------------------------------------------------------------ detector
+def test_detector_fit_of_known_line():
+    icp, gain, static = 22e-6, 1.05, -12e-12
+    errors = np.array(bench.DETECTOR_ERRORS)
+    charges = -gain * icp * (errors - static)
+    found_gain, found_static = bench.detector_fit(errors, charges, icp)
+    assert found_gain == pytest.approx(gain, rel=1e-6)
+    assert found_static == pytest.approx(static, abs=1e-15)
+
+
+def test_detector_fit_with_wrong_sign_fails():
+    errors = np.array(bench.DETECTOR_ERRORS)
+    with pytest.raises(bench.BenchError):
+        bench.detector_fit(errors, 22e-6 * errors, 22e-6)
+
+
+def test_detector_fit_with_garbled_input_fails():
+    errors = np.array(bench.DETECTOR_ERRORS)
+    with pytest.raises(bench.BenchError):
+        bench.detector_fit(errors, -22e-6 * errors[:-1], 22e-6)
+    with pytest.raises(bench.BenchError):
+        bench.detector_fit(errors, np.full(errors.size, np.nan), 22e-6)
+    with pytest.raises(bench.BenchError):
+        bench.detector_fit(errors, -22e-6 * errors, 0.0)
+
+
+def test_fb_source_places_each_edge():
+    errors = [0.0, 100e-12, -300e-12]
+    text = bench.fb_source(VDD, errors)
+    values = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+    t, v = values[:, 0], values[:, 1]
+    assert np.all(np.diff(t) > 0)
+    fine = np.arange(0, t[-1], 1e-12)
+    wave = np.interp(fine, t, v)
+    rises = fine[1:][(wave[:-1] < VDD / 2) & (wave[1:] >= VDD / 2)]
+    expected = bench.FIRST_REF + np.arange(3) * bench.PERIOD + np.array(errors)
+    assert rises == pytest.approx(expected, abs=2e-12)
+
+
+# ------------------------------------------------------------------ pump currents
+def test_currents_at_interpolates_each_side():
+    volts = np.linspace(0.2, 1.6, 141)
+    curves = (volts, 20e-6 + 1e-6 * volts, 25e-6 - 2e-6 * volts)
+    up, down = bench.currents_at(curves, 0.85)
+    assert up == pytest.approx(20.85e-6)
+    assert down == pytest.approx(23.3e-6)
+
+
+def test_currents_outside_sweep_or_of_wrong_sign_fail():
+    volts = np.linspace(0.2, 1.6, 141)
+    with pytest.raises(bench.BenchError):
+        bench.currents_at((volts, np.full(141, 2e-5), np.full(141, 2e-5)), 1.7)
+    with pytest.raises(bench.BenchError):
+        bench.currents_at((volts, np.full(141, 2e-5), np.full(141, -2e-5)), 0.8)
+
+
+# ------------------------------------------------------------------ worst figures
+@pytest.mark.parametrize("values", [[1.9e6, 3.1e6, 2.4e6], [3.1e6, 2.4e6, 1.9e6]])
+def test_spread_in_either_order(values):
+    assert bench.spread(values) == (1.9e6, 3.1e6)
+
+
+def test_spread_of_empty_or_garbled_list_fails():
+    with pytest.raises(bench.BenchError):
+        bench.spread([])
+    with pytest.raises(bench.BenchError):
+        bench.spread([2e6, float("nan")])
+
+
+# ------------------------------------------------------------------ model agreement
+def test_model_error_of_known_difference():
+    transistors = np.linspace(500e-12, -20e-12, 73)
+    model = transistors.copy()
+    model[12] += 30e-12
+    assert bench.model_error_pct(model, transistors) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_error_takes_largest_of_either_sign(sign):
+    transistors = np.zeros(73)
+    model = np.zeros(73)
+    model[5] = sign * 40e-12
+    model[30] = -sign * 60e-12
+    assert bench.model_error_pct(model, transistors) == pytest.approx(12.0)
+    assert bench.model_error_pct(transistors, model) == pytest.approx(12.0)
+
+
+def test_model_error_stops_at_cycle_40():
+    model = np.zeros(73)
+    model[41] = 400e-12
+    assert bench.model_error_pct(model, np.zeros(73)) == 0.0
+
+
+def test_model_error_with_short_or_garbled_run_fails():
+    with pytest.raises(bench.BenchError):
+        bench.model_error_pct(np.zeros(73), np.zeros(30))
+    broken = np.zeros(73)
+    broken[3] = np.nan
+    with pytest.raises(bench.BenchError):
+        bench.model_error_pct(np.zeros(73), broken)
+
+
+# ------------------------------------------------------------------ control window
+def test_control_window_of_known_curves():
+    volts = np.round(np.arange(0.2, 1.6001, 0.005), 4)
+    source = np.where(volts < 1.3, 22e-6, 18e-6)
+    sink = np.where(volts > 0.4, 22e-6, 15e-6)
+    assert bench.control_window((volts, source, sink), 0.8) == pytest.approx((0.405, 1.295))
+
+
+def test_control_window_without_room_fails():
+    volts = np.round(np.arange(0.2, 1.6001, 0.005), 4)
+    source = 22e-6 * (1 + 20 * (volts - 0.8))
+    with pytest.raises(bench.BenchError):
+        bench.control_window((volts, source, np.full(volts.size, 22e-6)), 0.8)

@@ -1,0 +1,96 @@
+# Phase-domain model
+
+## 1. Design
+
+The model describes the loop at one lock point from figures that block simulations give at the corner being judged. It is a Python package (model/) on NumPy and SciPy with two parts: a linear loop in the frequency domain and a cycle-by-cycle phase step in the time domain. benches/model.py measures the parameters and runs both, as the sign-off benches `model` and `loop`.
+
+### 1.1 Linear loop
+
+The pump drives the filter impedance Z(s), which is R in series with C1, shunted by C2. The ring integrates vctrl with the gain Kvco (Hz/V at the ring), and the detector samples the phase error once a reference period, which is taken as a delay of half a period. The open loop is therefore
+
+    A(s) = g Icp / (2 pi) * Z(s) * 2 pi Kvco / (N s) * exp(-s T / 2)
+
+where g is the detector gain and T = 1/fref. The closed loop is A/(1 + A) and the error transfer 1/(1 + A). The -3 dB bandwidth is the lowest frequency at which |A/(1 + A)| falls through -3 dB, and the peaking is the largest gain of A/(1 + A) above 0 dB. Both are taken on a logarithmic grid from 1 kHz to fref/2.
+
+### 1.2 Phase step
+
+The phase step is computed one reference cycle at a time, with each pump pulse treated exactly. Reference edges fall at k T. Before the step the loop is locked with vctrl = vc1, and the step places fb edge 0 a time of 0.5 ns after reference edge 0. In every cycle the earlier edge starts a pulse of width g (e - e0), where e is the ref-to-fb error t_fb - t_ref and e0 is the static error. A positive width sinks the pump's down current and a negative width sources its up current. While a constant current I flows, the filter follows its exact solution. The total charge C1 vc1 + C2 vctrl grows as I t, and the difference vctrl - vc1 relaxes toward I R C1/(C1 + C2) with the time constant R C1 C2/(C1 + C2). The divided phase advances at the rate (f_lock - Kvco (vctrl - v_lock))/N, so the ring speeds up as vctrl falls. The fb edge is the time at which the divided phase completes its cycle. When the reference leads, that time depends on the pulse it ends, and it is found by root search (scipy.optimize.brentq) on the exact phase.
+
+The result is the error of each compared cycle, index 0 at the step, as the transistor loop bench reports it.
+
+## 2. Parameters
+
+Every parameter comes from a short simulation in the same run, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST. No result is shared between benches or kept between runs. The table lists each parameter and the deck that measures it.
+
+| Parameter | Deck | Method |
+|---|---|---|
+| Hold voltage | bias and cp, hold high | operating point (kit.hold_voltage) |
+| Band frequency at the hold voltage | bias, vco and cml2cmos, loaded by the prescaler and four clkbuf_4 with 100 fF | transient per band, ring started by a rising en after bias_en, clk_div cycles from 25 to 45 ns |
+| Band for each N | from the band scan | band whose frequency at the hold voltage is nearest N fref |
+| Lock point and Kvco | same ring deck | runs at vctrl +-7.5 mV, 40 clk_div cycles after 35 ns. The mean of the two is within 0.3 % of N fref, and their difference over 15 mV is Kvco |
+| Icp up and down | bias, cp and lpf, en high | DC sweep of vctrl from 0.2 V to 0.2 V below vdd with the pump steered to vctrl, read at each lock point |
+| Detector gain and static error | bias, pfd, cp and lpf wired as in the top, vctrl held at the N = 20 lock point | net charge per cycle at 0, +-100 and +-300 ps, each held two cycles, 100 ps edges through 50 Ohm. A straight-line fit gives the gain and the error of zero charge |
+| R, C1, C2 | lpf | R from the DC current, C1 and C2 from the 1 kHz admittance with the other node grounded |
+| Noise sources | benches/noise.py at the N = 20 lock point | measure_sources, then model.noise.jitter_s |
+| Cold start | model.coldstart with the measured band ends, Kvco/N of bands 0 and 15, window, Icp, R, C1, C2 | longest over N = 16 to 24 |
+
+The control window given to the cold start is the span around the hold voltage over which both pump currents stay within 5 % of their values at the hold voltage.
+
+## 3. Loop filter
+
+The filter was chosen with the model alone (python3 -m model.study) at N = 20, Kvco/N = 100 MHz/V and Icp R = 0.10 V, which the pump's V/R reference sets. The loop gain Icp R Kvco/N was moved from 0.78 to 1.26 of nominal and R C from 0.74 to 1.33, on a 5 by 5 grid. The late error is the largest phase error from cycle 40 to cycle 72 after the 0.5 ns step, with no static error. The table gives the worst value of each figure over the grid.
+
+| R (kOhm) | C1 (pF) | C2 (pF) | Bandwidth (MHz) | Peaking (dB) | Phase margin (deg) | Late error (ps) |
+|---|---|---|---|---|---|---|
+| 4.0 | 350 | 6.2 | 1.75 to 3.24 | 0.82 | 60.1 | 39.1 |
+| 4.5 | 700 | 6.25 | 1.71 to 3.24 | 0.40 | 59.1 | 22.4 |
+| 4.5 | 800 | 6.25 | 1.70 to 3.24 | 0.35 | 59.3 | 20.0 |
+| 4.5 | 1000 | 6.25 | 1.69 to 3.24 | 0.28 | 59.4 | 16.6 |
+| 5.0 | 700 | 6.25 | 1.73 to 3.24 | 0.48 | 57.4 | 20.6 |
+
+R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF is chosen. Against the first cut it removes 17 ps of the tail, which leaves 28 ps of the lock row's 50 ps for static error at the worst gain. The bandwidth is set by Icp R Kvco/N and hardly depends on the filter. A larger C1 shortens the tail further, but it slows the hold path's settling of vc1, which is already the slowest part of the 2 us hold at ss.
+
+## 4. Results
+
+The table gives the model bench's figures over N = 16 to 24. The tt column is from `signoff sim signoff/whexa.toml model --corner tt` on the schematic. The ss and ff columns are development runs of `python3 benches/model.py` on the schematic, outside sign-off's start-up file.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Least bandwidth (MHz) | at least 1.5 | 2.731 | 2.539 | 2.665 |
+| Greatest bandwidth (MHz) | at most 4.0 | 2.924 | 2.927 | 3.466 |
+| Greatest peaking (dB) | at most 2.0 | 0.236 | 0.220 | 0.300 |
+| Integrated jitter, N = 20 (ps rms) | at most 15 at ss | 20.4 | 22.6 | 19.6 |
+| Cold start, longest over N (us) | under 20 (stretch) | 10.22 | 12.78 | 13.26 |
+| R, C1, C2 (kOhm, pF, pF) | | 4.50, 700.0, 6.27 | 5.31, 785.4, 7.04 | 3.77, 619.1, 5.55 |
+| Hold voltage (V) | | 0.804 | 0.793 | 0.835 |
+| Kvco/N over N = 16 to 24 (MHz/V) | | 99.7 to 105.4 | 96.0 to 109.4 | 100.3 to 122.7 |
+| Icp, up and down at the N = 20 lock point (uA) | | 21.95, 21.96 | 17.67, 17.67 | 27.49, 27.55 |
+| Detector gain | | 1.109 | 1.127 | 1.060 |
+| Static error (ps) | | -12.5 | -18.5 | -2.3 |
+| CPU time of the bench (s) | | 535 | 456 | 650 |
+
+At ff every band is faster than 800 MHz at the hold voltage (band 15 gives 985 MHz), so N = 16 to 20 all lock in band 15, N = 16 at 0.09 V above the hold voltage with Kvco/N = 122.7 MHz/V. The greatest bandwidth comes from that lock point.
+
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a transient. It is computed at N = 20 alone, because the noise bench's ring runs take most of the bench's time. The jitter row is not met. The noise of the replica amplifier on the ring's tail bias (vbn) dominates. It gives 19.6 ps of the 22.6 ps at ss, where the ring's own devices give 10.5 ps, the filter resistor 3.4 ps and the pump 1.5 ps. This source reaches the output through 1/(1 + A), as the ring's own noise does. The loop bandwidth was not varied for it.
+
+## 5. Agreement with transistors
+
+The loop bench (`python3 benches/model.py --loop`) takes the N = 20 lock point from benches/loop.py, measures Icp, the detector's gain and static error and the filter there, and runs the model's step before the transistor loop's. model_error_pct is the largest difference of the two errors over cycles 0 to 40, as a share of the 0.5 ns step. Both error lists are written to step_errors.csv in the run folder.
+
+The table compares the two at tt, from one development run of `python3 benches/model.py --loop` on the schematic (band 6, vctrl 0.8214 V, Kvco/N 104.9 MHz/V, Icp 21.96 uA, detector gain 1.008, static error -7.9 ps).
+
+| Cycle | Model (ps) | Transistors (ps) |
+|---|---|---|
+| 0 | 499.1 | 527.0 |
+| 4 | 222.5 | 238.9 |
+| 8 | 46.3 | 47.1 |
+| 12 | -9.6 | -13.6 |
+| 20 | -23.4 | -25.6 |
+| 40 | -21.4 | -23.5 |
+| 72 | -18.8 | -20.3 |
+
+The largest difference over cycles 0 to 40 is at cycle 0, where the transistor bench placed its first compared edge 27 ps later than the 0.5 ns step, so model_error_pct is 5.72 % against the specification's 20 %. From cycle 40 on the model gives 21.4 ps and the transistors 23.5 ps. The transistor step took 513 s of CPU time and the whole bench 869 s.
+
+## 6. Limits of the model
+
+Kvco is taken as constant over the few millivolts that vctrl moves after a 0.5 ns step, and the pump currents as constant during a pulse. The time both pump switches conduct at zero error enters only through the fitted gain and static error. The static error is measured with equal 100 ps edges on both inputs, so an edge-rate difference in the loop is not in it. The noise sources belong to one band and lock point, and the jitter of other N is not computed.
