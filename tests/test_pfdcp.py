@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import pfdcp_bench as bench  # noqa: E402
+import pfdcp as bench  # noqa: E402
 
 
 # ------------------------------------------------------------------ integrate
@@ -43,25 +43,25 @@ def test_integrate_refuses_bad_input(time, current, start, stop):
 
 # ------------------------------------------------------------------ gains
 def test_gains_unity_and_offset_removed():
-    errors = np.array([-100, -10, 10, 100])
+    errors = np.array([-100e-12, -10e-12, 10e-12, 100e-12])
     offset = 0.1e-15
-    charges = 25e-6 * errors * 1e-12 + offset
+    charges = 25e-6 * errors + offset
     assert bench.gains(errors, charges, 25e-6, offset) == pytest.approx([1, 1, 1, 1])
 
 
 def test_gains_catch_half_current():
-    errors = np.array([-20, 20])
-    charges = 12.5e-6 * errors * 1e-12
+    errors = np.array([-20e-12, 20e-12])
+    charges = 12.5e-6 * errors
     assert bench.gains(errors, charges, 25e-6, 0.0) == pytest.approx([0.5, 0.5])
 
 
 def test_gains_refuse_zero_error_and_bad_current():
     with pytest.raises(bench.MeasurementError):
-        bench.gains([0, 10], [0, 1e-16], 25e-6, 0)
+        bench.gains([0, 10e-12], [0, 1e-16], 25e-6, 0)
     with pytest.raises(bench.MeasurementError):
-        bench.gains([10], [1e-16], 0, 0)
+        bench.gains([10e-12], [1e-16], 0, 0)
     with pytest.raises(bench.MeasurementError):
-        bench.gains([10, 20], [1e-16], 25e-6, 0)
+        bench.gains([10e-12, 20e-12], [1e-16], 25e-6, 0)
 
 
 def test_gain_error_finds_worst_in_either_order():
@@ -71,8 +71,10 @@ def test_gain_error_finds_worst_in_either_order():
 
 
 def test_gain_error_dead_zone_shows():
-    gains = [0.2, 0.9, 1.0, 1.0, 1.0, 1.0]
-    assert bench.gain_error_pct(gains) > 25
+    dead = 8e-12
+    errors = np.array([-1000, -100, -10, 10, 100, 1000]) * 1e-12
+    charges = 25e-6 * np.sign(errors) * np.maximum(np.abs(errors) - dead, 0)
+    assert bench.gain_error_pct(bench.gains(errors, charges, 25e-6, 0)) > 25
 
 
 def test_gain_error_refuses_bad_input():
@@ -103,6 +105,49 @@ def test_zero_crossing_refuses_no_sign_change_or_wrong_slope():
         bench.zero_crossing([0], [0])
 
 
+# ------------------------------------------------------------------ sign
+def test_wrong_sign_counts_each_miss():
+    assert bench.wrong_sign([-1, -1, 1, 1], [-2e-6, -1e-6, 3e-6, 1e-6]) == 0
+    assert bench.wrong_sign([-1, -1, 1, 1], [2e-6, -1e-6, 3e-6, -1e-6]) == 2
+
+
+def test_wrong_sign_counts_zero_current_as_wrong():
+    assert bench.wrong_sign([1, -1], [0.0, -1e-6]) == 1
+
+
+def test_wrong_sign_refuses_bad_input():
+    with pytest.raises(bench.MeasurementError):
+        bench.wrong_sign([], [])
+    with pytest.raises(bench.MeasurementError):
+        bench.wrong_sign([1, -1], [1e-6])
+    with pytest.raises(bench.MeasurementError):
+        bench.wrong_sign([1], [np.nan])
+    with pytest.raises(bench.MeasurementError):
+        bench.wrong_sign([0], [1e-6])
+
+
+def test_sign_plan_expects_current_out_of_vctrl_when_ref_leads():
+    edges, cases, stop = bench.sign_plan(20e-9)
+    phase = {label: (error, expected) for label, error, expected, *_ in cases}
+    assert phase["+19 ns"] == (pytest.approx(19e-9), -1)
+    assert phase["-0.5 ns"] == (pytest.approx(-0.5e-9), 1)
+    assert phase["fb fast"][1] == 1 and phase["fb slow"][1] == -1
+    assert len(cases) == 2 * len(bench.SIGN_ERRORS_NS) + 2
+
+
+def test_sign_plan_windows_hold_one_pulse_each():
+    edges, cases, stop = bench.sign_plan(20e-9)
+    times = sorted(time for time, _ in edges)
+    assert np.all(np.diff(times) > 2 * bench.REF_EDGE)
+    for label, error, expected, start, end, cycles in cases:
+        if error is None:
+            continue
+        inside = [time for time in times if start < time < end]
+        assert len(inside) == 1, label
+        assert inside[0] - start == pytest.approx(0.25e-9 + max(0.0, -error))
+        assert end - start > abs(error) + 0.75e-9
+
+
 # ------------------------------------------------------------------ window
 def test_window_of_flat_currents_with_falling_ends():
     v = np.round(np.arange(0, 1.801, 0.01), 3)
@@ -128,9 +173,67 @@ def test_window_refuses_bad_sweep():
         bench.control_window([0, 1], [1, 1], [1, 1])
     with pytest.raises(bench.MeasurementError):
         bench.control_window([0, 2, 1], [1, 1, 1], [1, 1, 1])
+    with pytest.raises(bench.MeasurementError):
+        bench.control_window([0, 1, 2], [1, np.nan, 1], [1, 1, 1])
 
 
-# ------------------------------------------------------------------ files and logs
+# ------------------------------------------------------------------ edges and overlap
+def test_both_on_measures_overlap_of_two_pulses():
+    time = np.linspace(0, 2e-9, 2001)
+    first = (time > 0.5e-9) & (time < 1.0e-9)
+    second = (time > 0.9e-9) & (time < 1.5e-9)
+    assert bench.both_on(time, first, second, 0, 2e-9) == pytest.approx(100e-12, abs=3e-12)
+    assert bench.both_on(time, second, first, 0, 2e-9) == pytest.approx(100e-12, abs=3e-12)
+
+
+def test_both_on_refuses_window_outside():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(bench.MeasurementError):
+        bench.both_on(time, time > 0, time > 0, 0, 2e-9)
+
+
+def test_threshold_of_an_inverter():
+    vin = np.linspace(0, 1.8, 181)
+    vout = np.clip(0.9 - 10 * (vin - 0.75), 0, 1.8)
+    assert bench.threshold(vin, vout) == pytest.approx(8.4 / 11, abs=1e-6)
+
+
+def test_threshold_refuses_no_or_many_crossings():
+    vin = np.linspace(0, 1.8, 19)
+    with pytest.raises(bench.MeasurementError):
+        bench.threshold(vin, vin + 0.5)
+    with pytest.raises(bench.MeasurementError):
+        bench.threshold(vin, 0.9 + np.sin(vin * 20))
+
+
+def test_nearest_edge_within_limit():
+    assert bench.nearest([1e-9, 2e-9], 1.96e-9, 50e-12) == pytest.approx(2e-9)
+    with pytest.raises(bench.MeasurementError):
+        bench.nearest([1e-9, 2e-9], 1.5e-9, 50e-12)
+    with pytest.raises(bench.MeasurementError):
+        bench.nearest([], 1e-9, 50e-12)
+
+
+def test_slew_of_a_ramp():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.clip((time - 0.2e-9) / 100e-12, 0, 1) * 1.8
+    assert bench.slew(time, wave, 1.8, 0.25e-9) == pytest.approx(60e-12, abs=2e-12)
+
+
+def test_reference_pwl_places_mid_swing_at_the_edge_time():
+    text = bench.reference_pwl(1.8, [(10e-9, 100e-12)], 40e-9)
+    values = np.array(text.split(), dtype=float).reshape(-1, 2)
+    crossing = np.interp(0.9, values[1:3, 1], values[1:3, 0])
+    assert crossing == pytest.approx(10e-9)
+    assert values[3, 0] == pytest.approx(10e-9 + bench.PERIOD / 2 - 50e-12)
+
+
+def test_reference_pwl_refuses_crowded_edges():
+    with pytest.raises(bench.MeasurementError):
+        bench.reference_pwl(1.8, [(10e-9, 100e-12), (10.1e-9, 100e-12)], 40e-9)
+
+
+# ------------------------------------------------------------------ files
 def test_read_columns(tmp_path):
     path = tmp_path / "wave.txt"
     path.write_text("0 1 0 2\n1 3 1 4\n")
@@ -148,12 +251,3 @@ def test_read_columns_refuses_missing_or_garbled(tmp_path):
     path.write_text("0 1\n1 2\n")
     with pytest.raises(bench.MeasurementError):
         bench.read_columns(path, 2)
-
-
-def test_figures_parse_and_refuse_missing():
-    log = "vhold               =  8.067638e-01\nvctrl = 8.07e-01 at= 2.01e-06\n"
-    assert bench.figures(log, ["vhold", "vctrl"]) == {"vhold": 0.8067638, "vctrl": 0.807}
-    with pytest.raises(bench.MeasurementError):
-        bench.figures(log, ["vc1"])
-    with pytest.raises(bench.MeasurementError):
-        bench.figures("vc1 = failed\n", ["vc1"])

@@ -6,9 +6,11 @@
 
 The detector (pfd) is the precharged type with the variable pulse-height circuit of "Phase Frequency Detector and Charge Pump for Low Jitter PLL Applications" (section 2.1.3). Each channel has a precharged node A and a dynamic output node q_b. A rising input edge discharges q_b, and a weak PMOS keeper driven by q_b holds node A against leakage while the channel is set. A NOR of both q_b nodes resets node A in each channel once the later edge has arrived. Only rising edges of ref and fb count.
 
-Each q_b drives a modified inverter with two series PMOS and a long NMOS voltage divider, then a phase buffer that gives a true and a complementary output. The divider lowers and slows the reset one-shot but still lets it cross the buffer threshold, so both pump switches turn on for about 400 ps at zero phase error and there is no dead zone. The reset path has a slow inverter pair so that the one-shot is complete before the reset ends.
+Both inputs first pass through the same two-inverter buffer (pfd_input), so the precharged stages see the same edge whatever the slews of ref and fb. The first inverter (4.2/1.5 um) has its threshold near vdd/2 and a light load, so its delay follows the input edge only weakly. The static error moves by 0.17 ps for every ps of difference in the 20 to 80 % times of the two inputs.
 
-The up buffer takes its true output from an inverter and its complement from a pass gate. The dn buffer has one extra inverter in front of the same pair, so its true output comes from the pass gate. The pass gate leads the inverter slightly, and this arrangement makes the PMOS and NMOS steering pairs lose the same conduction time. The width of the up pass gate trims the remaining static error.
+Each q_b drives a modified inverter with two series PMOS and a long NMOS voltage divider (0.42/1.0 um), then a buffer (pfd_inv) and a phase buffer that gives a true and a complementary output. The divider lowers and slows the reset one-shot but still lets it cross the buffer threshold, so both pump switches turn on briefly at zero phase error and there is no dead zone. The reset path has two inverters after the NOR, the first with 0.5 um channels. This delays the reset until the one-shot is close to full height, yet releases node A in time for an edge 1 ns after the later input.
+
+In each phase buffer a pass gate leads an inverter by about 10 ps, and the pass gate drives the pump's main switch, so the main switch closes before its dummy opens. In the top the detector's up drives the pump's NMOS sink and dn drives its PMOS source, since the ring speeds up as vctrl falls. The up buffer therefore has an extra inverter in front and takes up from its pass gate, and the dn buffer takes dn_b from its pass gate. The width of the dn pass gate (1.2/0.6 um) trims the static error.
 
 ### 1.2 Charge pump
 
@@ -27,8 +29,8 @@ The detector's ports are listed below in subcircuit order.
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref | input | reference clock, rising edges compared |
 | fb | input | divided clock, rising edges compared |
-| up, up_b | output | high (low) while ref leads, for the PMOS steering pair |
-| dn, dn_b | output | high (low) while fb leads, for the NMOS steering pair |
+| up, up_b | output | high (low) while ref leads, to the pump's NMOS sink pair in the top |
+| dn, dn_b | output | high (low) while fb leads, to the pump's PMOS source pair in the top |
 
 The pump's ports are listed below in subcircuit order.
 
@@ -44,34 +46,60 @@ The pump's ports are listed below in subcircuit order.
 
 ## 3. Measured performance
 
-The table gives the figures printed by benches/pfdcp_bench.py on the schematic, with an ideal 10 uA sink on ib_cp in place of the bias cell. Gains are the net charge per reference cycle, less the charge at zero error, divided by Icp and the phase error. They are taken at 12 errors from 10 ps to 1 ns of both signs at the window middle, and at 10, 100 and 1000 ps of both signs at 10 % of the window inside each end. Static error is the phase error at which the net charge is zero, positive when ref must lead.
+### 3.1 Bench
+
+The pfdcp bench (benches/pfdcp.py) runs the bias, detector, pump, filter and counters cells together. The counters (P = 4, S = 0) are clocked at 200 MHz through 50 Ohm with 100 ps edges, which gives fb at 50 MHz with the loop's 10 ns pulse and the counters' own output stage. fb is loaded by the detector, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF of wire. ref comes from a piecewise-linear source with 100 ps edges through 50 Ohm onto 15 fF, as in the loop bench, and each reference edge is placed at its own phase error. A source on the filter holds vctrl, and a zero-volt source in series with the pump's output measures its current.
+
+Phase error is t_fb - t_ref at the vdd/2 crossings of ref_clk and fb_clk, so it is positive when ref leads. The gain is the net charge of a cycle, less the charge at zero error, over Icp and the phase error. It is taken at 12 errors from 10 ps to 1 ns of both signs, at the middle of the control window and at 10 % of the window inside each end. The static error is the phase error at which the net charge is zero. At mid window it is also found with ref's edges at 180 ps and at 12 ps (20 to 80 %) against fb's own. The sign check holds 12 phase errors from 0.5 to 19 ns of both signs for one cycle each, stepped outward from zero, and then runs one whole beat with fb 10 % fast and one with fb 10 % slow. The one-shot peak is the highest level of node x in either channel at zero error, and the overlap is the time during which both main switches' gates are past vdd/2 at zero error.
+
+### 3.2 Figures
+
+The table gives the figures of `signoff sim signoff/whexa.toml pfdcp --corner CORNER --samples 0` for each corner, on the schematic. The mismatch run (10 samples at tt) has not been run yet.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Control window (V) | 0.27 to 1.51 | 0.30 to 1.42 | 0.24 to 1.61 |
-| Icp up, dn at mid window (uA) | 24.60, 24.64 | 19.82, 19.83 | 30.75, 30.89 |
-| Icp R (V) | 0.0987 | 0.0937 | 0.1034 |
-| Gain, mean at mid window | 1.018 | 1.015 | 1.023 |
-| Gain error, worst of three vctrl (%) | 2.7 | 3.5 | 2.5 |
-| Static error at low, mid, high vctrl (ps) | 4.8, 6.4, -1.0 | -4.0, 9.8, 7.2 | -0.6, 1.0, -6.4 |
-| Hold voltage (V) | 0.807 | 0.632 | 0.974 |
-| vctrl, vc1 less hold voltage after 2 us (mV) | 0.57, 0.54 | -1.09, -1.95 | -0.89, -0.93 |
-| PFD power at 50 MHz (mW) | 0.024 | 0.022 | 0.026 |
-| Pump power, hold low (mW) | 0.243 | 0.204 | 0.295 |
-| Pump power during hold (mW) | 0.79 | 0.50 | 0.94 |
+| Control window (V) | 0.26 to 1.53 | 0.28 to 1.44 | 0.23 to 1.63 |
+| vctrl at low, mid, high (V) | 0.387, 0.895, 1.403 | 0.396, 0.860, 1.324 | 0.370, 0.930, 1.490 |
+| Icp at mid window (uA) | 21.96 | 17.67 | 27.54 |
+| Mean gain at mid window | 1.120 | 1.087 | 1.173 |
+| Gain error, worst of three vctrl (%) | 12.1 | 9.3 | 14.3 |
+| Static error at low, mid, high vctrl (ps) | -2.6, 0.7, 12.5 | 10.7, -1.7, -0.5 | -2.5, 3.7, 19.5 |
+| fb edge, 20 to 80 % (ps) | 59.6 | 70.5 | 50.3 |
+| Static error, ref at 180 ps and at 12 ps (ps) | 16.6, -12.4 | 23.4, -17.0 | 11.0, -5.9 |
+| Static error, worst case (ps) | 16.6 | 23.4 | 19.5 |
+| One-shot peak at node x (V) | 1.647 | 1.633 | 1.619 |
+| Buffer threshold (V) | 0.872 | 0.868 | 0.881 |
+| One-shot margin (mV) | -775 | -765 | -737 |
+| Overlap at zero error (ps) | 260 | 371 | 170 |
+| Cases with the wrong sign | 0 | 0 | 0 |
 
-The low and high vctrl are 0.39 V and 1.39 V at tt, 0.41 V and 1.31 V at ss, and 0.38 V and 1.47 V at ff. The decks run at reltol = 1e-4, since a 10 ps error moves only 0.25 fC per cycle. The bench takes 134 s (tt), 156 s (ss) and 121 s (ff) of CPU time.
+The gain is highest at the smallest errors (1.26 at -10 ps and 1.17 at +10 ps at tt, mid window) and falls to 1.00 at 1 ns, because the one-shot is still a slight runt when the reset ends. The run at ff took 246 s of CPU time.
+
+The mean pump current into vctrl at each phase error, from the same run at tt and mid window, is listed below. A positive current raises vctrl.
+
+| Case | Current (uA) | Case | Current (uA) |
+|---|---|---|---|
+| +0.5 ns | -0.58 | -0.5 ns | 0.44 |
+| +2 ns | -2.20 | -2 ns | 2.14 |
+| +5 ns | -5.46 | -5 ns | 5.48 |
+| +10 ns | -10.85 | -10 ns | 10.89 |
+| +15 ns | -16.23 | -15 ns | 16.43 |
+| +19 ns | -20.54 | -19 ns | 20.76 |
+| fb 10 % slow | -10.80 | fb 10 % fast | 10.88 |
 
 ## 4. Integration
 
 The following points apply when the blocks are connected in the loop:
 
-- Phase error is positive when ref leads fb, and a positive error raises vctrl.
-- The hold voltage is a replica of the ring's load at 36 uA per um of width and l = 0.35 um. It gives an overdrive near 0.5 V at tt (|Vtp| extrapolated at low drain voltage is 0.51 V), and the ring's load must use the same length and current density for the hold voltage to land at mid band.
+- Phase error is positive when ref leads fb. In the top's pairing a positive error draws current out of vctrl.
+- mean_current_curve() in benches/pfdcp.py returns the mean pump current against phase error and at 10 % frequency offset, for the cold-start model. pump_currents() and control_window() give the pump's DC currents on the bias cell and its control window.
+- The hold voltage is a replica of the ring's load at 36 uA per um of width and l = 0.35 um. The ring's load must use the same length and current density for the hold voltage to land at mid band.
 - The filter's resistor should be built from the same res_high_po segment (w = 1.41 um, l = 16.2 um) so that Icp R tracks it.
 - The kit's MOSFET and MIM models ignore mult=, so m= is used for every multiplied kit device.
 - The pump needs the bias cell's 10 uA on ib_cp before en or hold is raised.
 
 ## 5. Limitations
 
-The hold error at ss is 1.1 mV on vctrl and 2.0 mV on vc1 after 2 us, slightly over the 1 mV target, because the buffer is still settling. Icp R is 6.3 % low at ss and 3.4 % high at ff, mostly from the supply, within the 8 % share. The dummy-node follower cannot go below about 0.45 V, which leaves the dummy node up to 60 mV above vctrl at the low measurement points, where the static error is still under 5 ps. Frequency detection with missing edges, the mismatch run and the supply crossings have not been simulated. In the closed loop the pump runs from the real bias cell (section 4 of doc/datasheet.md).
+The reset one-shot is not held below the buffer threshold, so pfd_one_shot is not met. Three attempts at holding it there are recorded in the note on the reset one-shot held below the buffer threshold, and each either left a dead zone or missed detector_gain.
+
+The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. The hold path is not exercised by this bench. The crossings of process and temperature and the mismatch samples have not been run.
