@@ -36,6 +36,10 @@ plots:
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/lock_transient.py \
 		$(LOOP_OUT)/spec/loop/$(CORNER) doc/img/lock_transient.png \
 		"loop bench, transistors (schematic), $(CORNER)"
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/tuning_curves.py doc/img/tuning_curves.png \
+		"bands bench, signoff sim at each corner, schematic" \
+		build/signoff/bands-tt/spec/bands/tt build/signoff/bands-ss/spec/bands/ss \
+		build/signoff/bands-ff/spec/bands/ff
 
 # ------------------------------------------------------------------ crossings
 # Each block's shortest bench once at every crossing, outside sign-off.

@@ -88,8 +88,8 @@ until it is.
      - degrades margin on range_low
      - Top step allowed up to 14 % (span 3.1), with the real step carried in
        the gain budget and about 30 % of tuning either way in each band.
-     - rows range_low, range_high and band_overlap (*pending*, bands bench);
-       steps printed by benches/vco_bench.py
+     - rows range_low, range_high and band_overlap, with each band's step
+       printed by the bands bench
    * - 10
      - With the hold switch on vctrl alone, C1 charges through R with a
        1.4 us time constant and is still half-way after 1 us. At release

@@ -1,0 +1,265 @@
+# ==============================================================================
+# test_bands.py   Tests of the band bench measures
+# ==============================================================================
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import bands as bench  # noqa: E402
+
+
+def clock(period, high_fraction, cycles, points=50, vdd=1.8, edge=0.05, delay=0.0):
+    """Trapezoid clock starting low, each rise centred edge / 2 after k * period + delay."""
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    phase = np.mod(time - delay, period)
+    rise = np.clip(phase / (edge * period), 0, 1)
+    fall = np.clip((phase - high_fraction * period) / (edge * period), 0, 1)
+    return time, vdd * (rise - fall)
+
+
+def growing_sine(hz, grow, stop, amplitude=0.6, points=40001):
+    """Differential ring output whose envelope rises as 1 - exp(-t / grow)."""
+    time = np.linspace(0, stop, points)
+    envelope = amplitude * (1 - np.exp(-time / grow))
+    return time, envelope * np.sin(2 * np.pi * hz * time)
+
+
+# ------------------------------------------------------------------ frequency
+def test_frequency_of_a_known_clock():
+    time, volts = clock(1.25e-9, 0.5, 30)
+    assert bench.frequency(time, volts, 0.9, 2e-9, time[-1]) == pytest.approx(800e6, rel=1e-6)
+
+
+def test_frequency_counts_rising_edges_only():
+    # An uneven duty would change a count of both edges, never the rising rate.
+    time, volts = clock(0.5e-9, 0.3, 40)
+    assert bench.frequency(time, volts, 0.9, 0.0, time[-1]) == pytest.approx(2e9, rel=1e-6)
+
+
+def test_frequency_of_a_sine_between_samples():
+    time = np.linspace(0, 20e-9, 4001)
+    volts = 0.8 * np.sin(2 * np.pi * 1.37e9 * time + 0.3)
+    assert bench.frequency(time, volts, 0.0, 1e-9, 19e-9) == pytest.approx(1.37e9, rel=1e-4)
+
+
+def test_frequency_uses_only_the_window():
+    # 400 MHz for the first 20 ns, then 1 GHz
+    first, first_volts = clock(2.5e-9, 0.5, 8)
+    second, second_volts = clock(1e-9, 0.5, 20)
+    time = np.concatenate((first, first[-1] + second[1:]))
+    volts = np.concatenate((first_volts, second_volts[1:]))
+    assert bench.frequency(time, volts, 0.9, 0.0, 19.9e-9, min_cycles=5) == pytest.approx(400e6)
+    assert bench.frequency(time, volts, 0.9, 21e-9, time[-1]) == pytest.approx(1e9)
+
+
+def test_frequency_needs_enough_cycles():
+    time, volts = clock(1e-9, 0.5, 8)
+    with pytest.raises(bench.MeasurementError):
+        bench.frequency(time, volts, 0.9, 5e-9, time[-1])
+
+
+def test_frequency_of_a_stopped_ring_raises():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(bench.MeasurementError):
+        bench.frequency(time, np.full_like(time, 1.8), 0.9, 0.0, 20e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-1e-9, 10e-9), (5e-9, 40e-9), (10e-9, 5e-9),
+                                         (np.nan, 10e-9)])
+def test_frequency_window_outside_record_raises(start, stop):
+    time, volts = clock(1e-9, 0.5, 30)
+    with pytest.raises(bench.MeasurementError):
+        bench.frequency(time, volts, 0.9, start, stop)
+
+
+@pytest.mark.parametrize("time, volts", [
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.8])),
+    (np.array([0.0, 1.0, 1.0]), np.array([0.0, 1.8, 0.0])),
+    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 0.0])),
+    (np.array([0.0]), np.array([0.0])),
+])
+def test_garbled_waveform_raises(time, volts):
+    with pytest.raises(bench.MeasurementError):
+        bench.frequency(time, volts, 0.9, 0.0, 1.0, min_cycles=1)
+    with pytest.raises(bench.MeasurementError):
+        bench.swing_edges(time, volts, 0.2, 1.6)
+
+
+# ------------------------------------------------------------------ full-swing edges
+def test_swing_edges_skip_runts():
+    time = np.arange(9.0)
+    volts = np.array([0.0, 1.8, 1.0, 1.8, 0.0, 1.8, 0.5, 1.8, 0.0])
+    # The dips to 1.0 and 0.5 V do not reach 0.2 V, so their rises are runts.
+    assert bench.swing_edges(time, volts, 0.2, 1.6) == pytest.approx([0.0 + 1.6 / 1.8, 4 + 1.6 / 1.8])
+
+
+def test_swing_edges_refuse_swapped_thresholds():
+    time, volts = clock(1e-9, 0.5, 10)
+    with pytest.raises(bench.MeasurementError):
+        bench.swing_edges(time, volts, 1.6, 0.2)
+
+
+# ------------------------------------------------------------------ drift
+def test_drift_of_a_lengthening_period():
+    edges = np.cumsum([0.0, 1.00, 1.00, 1.02, 1.02])
+    assert bench.drift(edges) == pytest.approx(0.02)
+
+
+def test_drift_sign_follows_the_period():
+    shortening = np.cumsum([0.0, 1.02, 1.02, 1.00, 1.00])
+    assert bench.drift(shortening) == pytest.approx(1.00 / 1.02 - 1)
+
+
+def test_drift_of_three_cycles_compares_the_first_and_last():
+    assert bench.drift([0.0, 1.0, 2.5, 3.5]) == pytest.approx(0.0)
+    assert bench.drift([0.0, 1.0, 2.0, 3.1]) == pytest.approx(0.1)
+
+
+def test_drift_of_a_steady_clock_is_zero():
+    assert bench.drift(np.arange(9) * 0.7e-9) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("edges", [[0.0, 1.0, 2.0], [0.0, 1.0, 1.0, 2.0, 3.0],
+                                   [0.0, 1.0, np.nan, 3.0, 4.0]])
+def test_drift_refuses_short_or_garbled_edges(edges):
+    with pytest.raises(bench.MeasurementError):
+        bench.drift(edges)
+
+
+# ------------------------------------------------------------------ start time
+def test_start_time_of_a_growing_ring():
+    # 1 GHz, envelope time constant 2 ns, en at 0.5 ns, 0.8 of a 0.6 V amplitude.
+    # The envelope passes 0.48 V at 3.22 ns, so the first full swing dips at
+    # 3.75 ns, and the fifth rises through 0.48 V at 8.151 ns.
+    time, diff = growing_sine(1e9, 2e-9, 40e-9)
+    assert bench.start_time(time, diff, 0.5e-9, 0.6) == pytest.approx(7.651e-9, abs=0.02e-9)
+
+
+def test_start_time_counts_from_en():
+    time, diff = growing_sine(1e9, 2e-9, 40e-9)
+    early = bench.start_time(time, diff, 0.2e-9, 0.6)
+    late = bench.start_time(time, diff, 1.2e-9, 0.6)
+    assert early - late == pytest.approx(1e-9, abs=1e-12)
+
+
+def test_start_time_of_a_slower_start_is_longer():
+    time, fast = growing_sine(1e9, 1e-9, 40e-9)
+    _, slow = growing_sine(1e9, 4e-9, 40e-9)
+    assert bench.start_time(time, slow, 0.0, 0.6) > bench.start_time(time, fast, 0.0, 0.6) + 4e-9
+
+
+def test_start_time_of_a_ring_that_stays_at_its_operating_point_raises():
+    time = np.linspace(0, 60e-9, 6001)
+    with pytest.raises(bench.MeasurementError):
+        bench.start_time(time, 1e-4 * np.sin(2 * np.pi * 1e9 * time), 0.2e-9, 1e-4)
+
+
+def test_start_time_needs_five_full_cycles():
+    time, diff = growing_sine(1e9, 2e-9, 8e-9)
+    with pytest.raises(bench.MeasurementError):
+        bench.start_time(time, diff, 0.5e-9, 0.6)
+
+
+# ------------------------------------------------------------------ Kvco
+def test_kvco_of_a_known_step():
+    # 1000 MHz at 0.8 V and 970 MHz at 0.815 V: 2 GHz/V
+    assert bench.kvco((0.800, 1000e6), (0.815, 970e6)) == pytest.approx(2e9)
+    assert bench.kvco((0.815, 970e6), (0.800, 1000e6)) == pytest.approx(2e9)
+
+
+def test_kvco_of_a_frequency_rising_with_vctrl_raises():
+    with pytest.raises(bench.MeasurementError):
+        bench.kvco((0.800, 970e6), (0.815, 1000e6))
+
+
+@pytest.mark.parametrize("step", [0.0003, 0.005, 0.03])
+def test_kvco_refuses_a_step_outside_10_to_20_mv(step):
+    with pytest.raises(bench.MeasurementError):
+        bench.kvco((0.8, 1000e6), (0.8 + step, 1000e6 - 2e9 * step))
+
+
+# ------------------------------------------------------------------ steps and overlap
+def test_band_steps_are_shares_of_the_faster_band():
+    assert bench.band_steps([1000e6, 900e6, 855e6]) == pytest.approx([0.10, 0.05])
+
+
+@pytest.mark.parametrize("mids", [[900e6, 1000e6], [1000e6, 1000e6], [1000e6], [1e9, -1.0]])
+def test_band_steps_refuse_bands_out_of_order(mids):
+    with pytest.raises(bench.MeasurementError):
+        bench.band_steps(mids)
+
+
+def test_band_overlap_as_share_of_step():
+    # step 100 MHz, shared range 900 to 1100 MHz
+    fast = (900e6, 1050e6, 1300e6)
+    slow = (700e6, 950e6, 1100e6)
+    assert bench.band_overlaps([fast, slow]) == pytest.approx([200.0])
+
+
+def test_band_overlap_finds_the_worst_pair_in_either_order():
+    narrow_last = [(900e6, 1050e6, 1300e6), (900e6, 950e6, 1000e6), (800e6, 850e6, 930e6)]
+    narrow_first = [(970e6, 1050e6, 1100e6), (900e6, 950e6, 1000e6), (700e6, 850e6, 950e6)]
+    assert bench.band_overlaps(narrow_last) == pytest.approx([100.0, 30.0])
+    assert bench.band_overlaps(narrow_first) == pytest.approx([30.0, 50.0])
+
+
+def test_band_overlap_of_a_gap_is_negative():
+    assert bench.band_overlaps([(1100e6, 1200e6, 1300e6), (800e6, 900e6, 1000e6)])[0] < 0
+
+
+def test_band_overlap_of_bands_out_of_order_raises():
+    with pytest.raises(bench.MeasurementError):
+        bench.band_overlaps([(800e6, 900e6, 1000e6), (900e6, 1050e6, 1300e6)])
+
+
+# ------------------------------------------------------------------ band search
+def test_search_keeps_the_nearest_band_in_either_order():
+    # 1.0 GHz target: 1.04 GHz is nearer than 0.95 GHz
+    assert bench.search_band([1.20e9, 1.04e9, 0.95e9], 1.0e9) == 1
+    assert bench.search_band([1.05e9, 0.96e9, 0.90e9], 1.0e9) == 1
+    assert bench.search_band([0.95e9, 1.04e9], 1.0e9) == 1
+
+
+@pytest.mark.parametrize("frequencies", [[], [1e9, np.nan], [1e9, 0.0], [[1e9, 0.9e9]]])
+def test_search_refuses_garbled_frequencies(frequencies):
+    with pytest.raises(bench.MeasurementError):
+        bench.search_band(frequencies, 1e9)
+
+
+# ------------------------------------------------------------------ runs
+def test_kvco_steps_go_down_up_and_down():
+    runs = bench.run_voltages(0.80, 0.25, 1.55, 0.90)
+    half = bench.KVCO_STEP / 2
+    assert runs["main"][0] == pytest.approx(0.80)
+    assert runs["main"][1:4] == pytest.approx([0.90 - half, 0.90 + half, 0.90 - half])
+    assert runs["main"][4:] == pytest.approx([0.80 - half, 0.80 + half, 0.80 - half])
+    assert runs["fast"] == pytest.approx([0.25])
+    assert runs["slow"] == pytest.approx([1.225, 1.55])
+
+
+def test_curve_cancels_a_linear_drift():
+    # A drift of 1 MHz a plateau adds equally to the mean of the outer plateaus
+    # and to the middle one, so the step between them is kept.
+    runs = {"main": [0.80, 0.79, 0.81, 0.79]}
+    found = {"main": [1000e6, 1010e6 + 1e6, 990e6 + 2e6, 1010e6 + 3e6]}
+    points = bench.curve(runs, found)
+    assert points[0.79] - points[0.81] == pytest.approx(20e6)
+
+
+def test_curve_keeps_a_stopped_visit():
+    runs = {"slow": [1.2, 1.5], "main": [1.5]}
+    found = {"slow": [300e6, bench.STOPPED], "main": [100e6]}
+    assert bench.curve(runs, found)[1.5] == bench.STOPPED
+
+
+def test_plan_places_plateaus_end_to_end():
+    guesses = [bench.sizing(1e9), bench.sizing(0.9e9), None]
+    plateaus = bench.plan([0.8, 0.9, 1.5], guesses, [1.0] * 3, [1.0] * 3)
+    for (_, start, settled, stop), (_, after, _, _) in zip(plateaus[:-1], plateaus[1:]):
+        assert start < settled < stop == pytest.approx(after)
+    assert plateaus[0][2] > bench.START_S
+    last = plateaus[-1]
+    assert last[3] - last[2] == pytest.approx(bench.STOPPED_S)
