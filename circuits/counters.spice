@@ -133,8 +133,17 @@ xnmc   mc  mb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.15 ad=0.15 
 * fb is high while a is 2 and 1, two prescaler periods.
 xdf    vdd vss rsyncb a2b a1 df        counters_nand3
 xff_f  vdd vss clk df f fbb            counters_dff
-xpfb   fb  fbb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 27 fF of pin and wire load
-xnfb   fb  fbb  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+
+* ------------------------------------------------------------------ fb driver
+* Three stages, so fb keeps the sense of a single inverter on fbb. The rising
+* edge is sized to match the reference's 60 ps (20 to 80 %) at tt, into the
+* detector's input buffer, one fb_clk flip-flop pin and 20 fF of route.
+xpf1   fb1  fbb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnf1   fb1  fbb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpf2   fb2  fb1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xnf2   fb2  fb1  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpfb   fb   fb2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.4  l=0.15 as=1.28 ad=1.28 ps=9.38 pd=9.38  $ centres the rise on 60 ps over corners
+xnfb   fb   fb2  vss  vss  sky130_fd_pr__nfet_01v8  w=2.2  l=0.15 as=0.64 ad=0.64 ps=4.98 pd=4.98
 
 * ------------------------------------------------------------------ wire loads
 cw_clk  clk  vss  9f   $ 90 um of met1 to nine flip-flops

@@ -8,59 +8,132 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
-import divider_bench as bench  # noqa: E402
+import divider as bench  # noqa: E402
 
 
-def square(period, high_fraction, cycles, points=40, vdd=1.8, edge=0.05):
-    """Trapezoid clock starting low, with rises at k * period + edge / 2 mid-swing."""
+def trapezoid(period, rise, fall, cycles, vdd=1.8, points=2000):
+    """Clock starting low, rising linearly over rise from k * period, high for half a period."""
     time = np.linspace(0, cycles * period, cycles * points + 1)
     phase = np.mod(time, period)
-    rise = np.clip(phase / (edge * period), 0, 1)
-    fall = np.clip((phase - high_fraction * period) / (edge * period), 0, 1)
-    return time, vdd * (rise - fall)
+    up = np.clip(phase / rise, 0, 1)
+    down = np.clip((phase - period / 2) / fall, 0, 1)
+    return time, vdd * (up - down)
 
 
-# ------------------------------------------------------------------ edges
-def test_rising_edges_interpolate():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    volts = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
-    assert bench.rising_edges(time, volts, 0.9) == pytest.approx([0.5])
-    assert bench.rising_edges(time, volts, 0.45) == pytest.approx([0.25])
+# ------------------------------------------------------------------ pairs
+def test_legal_pairs():
+    pairs = bench.legal_pairs()
+    assert len(pairs) == 11
+    assert (5, 4) in pairs and (6, 0) in pairs and (4, 4) in pairs
+    assert (6, 1) not in pairs and (4, 5) not in pairs
+    assert sorted(4 * p + s for p, s in pairs) == [16, 17, 18, 19, 20, 20, 21, 22, 23, 24, 24]
 
 
-def test_falling_edges_are_not_rising_edges():
-    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
-    volts = np.array([0.0, 1.8, 1.8, 0.0, 0.0])
-    assert bench.falling_edges(time, volts, 0.9) == pytest.approx([2.5])
+# ------------------------------------------------------------------ counting
+@pytest.mark.parametrize("n", [16, 20, 24])
+def test_counts_between_fb_edges(n):
+    clock = np.arange(300) * 1e-9
+    fb = 5.3e-9 + np.arange(6) * n * 1e-9
+    assert bench.period_counts(clock, fb, 0, 300e-9, 2) == [n, n]
 
 
-def test_square_wave_edges():
-    time, volts = square(1e-9, 0.5, 10)
-    edges = bench.rising_edges(time, volts, 0.9)
-    assert len(edges) == 10
-    assert np.diff(edges) == pytest.approx(np.full(9, 1e-9))
+def test_counts_only_inside_the_window():
+    clock = np.arange(300) * 1e-9
+    fb = np.array([2.5, 18.5, 50.5, 70.5, 90.5]) * 1e-9
+    assert bench.period_counts(clock, fb, 10e-9, 100e-9, 2) == [32, 20]
 
 
-@pytest.mark.parametrize("time, volts", [
-    (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.8])),
-    (np.array([0.0, 1.0, 1.0]), np.array([0.0, 1.8, 0.0])),
-    (np.array([0.0, 1.0, 2.0]), np.array([0.0, np.nan, 0.0])),
-    (np.array([0.0]), np.array([0.0])),
-])
-def test_garbled_waveform_raises(time, volts):
+def test_count_catches_a_missing_edge():
+    clock = np.delete(np.arange(100) * 1e-9, 30)
+    fb = 0.5e-9 + np.arange(4) * 20e-9
+    assert bench.period_counts(clock, fb, 0, 100e-9, 3) == [20, 19, 20]
+
+
+def test_stalled_divider_gives_fewer_periods():
+    clock = np.arange(100) * 1e-9
+    assert bench.period_counts(clock, [5.5e-9], 0, 100e-9, 2) == []
+    assert bench.is_miss([], 20, 2)
+
+
+@pytest.mark.parametrize("counts", [[20, 21], [21, 20], [20], [19, 19]])
+def test_any_wrong_or_missing_period_is_a_miss(counts):
+    assert bench.is_miss(counts, 20, 2)
+
+
+def test_exact_periods_are_not_a_miss():
+    assert not bench.is_miss([23, 23], 23, 2)
+    assert not bench.is_miss([23, 23, 23], 23, 2)
+
+
+def test_count_needs_ordered_spanning_clock():
     with pytest.raises(bench.MeasurementError):
-        bench.rising_edges(time, volts, 0.9)
+        bench.period_counts(np.arange(10) * 1e-9, [5e-9, 25e-9], 0, 30e-9, 1)
+    with pytest.raises(bench.MeasurementError):
+        bench.period_counts([], [5e-9, 25e-9], 0, 30e-9, 1)
+    with pytest.raises(bench.MeasurementError):
+        bench.period_counts([3e-9, 1e-9, 2e-9], [1.5e-9, 2.5e-9], 0, 30e-9, 1)
 
 
-def test_clean_clock_has_no_glitch():
-    time, volts = square(1e-9, 0.5, 10)
-    assert bench.glitches(time, volts, 0.36, 1.44) == 0
+# ------------------------------------------------------------------ frequency
+def test_mean_frequency():
+    edges = 0.25e-9 + np.arange(40) * 1.25e-9
+    assert bench.mean_frequency(edges, 0, 60e-9) == pytest.approx(0.8e9)
+    assert bench.mean_frequency(edges, 10e-9, 20e-9) == pytest.approx(0.8e9)
+
+
+def test_mean_frequency_needs_cycles():
+    with pytest.raises(bench.MeasurementError):
+        bench.mean_frequency(np.arange(3) * 1e-9, 0, 10e-9)
+
+
+def test_middle_band():
+    # periods 0.5 ns (band 0) to 2.0 ns (band 15), 0.1 ns a band
+    assert bench.middle_band(0.5e9, 2.0e9, 1.0e9) == 5
+    assert bench.middle_band(0.5e9, 2.0e9, 0.5e9) == 15
+    with pytest.raises(bench.MeasurementError):
+        bench.middle_band(2.0e9, 0.5e9, 1.0e9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_control_for_falling_curve(order):
+    curve = [(0.6, 1.2e9), (0.7, 1.0e9), (0.8, 0.8e9)][::order]
+    assert bench.control_for(curve, 1.1e9) == pytest.approx(0.65)
+    assert bench.control_for(curve, 0.9e9) == pytest.approx(0.75)
+    assert bench.local_slope(curve, 0.72) == pytest.approx(-2e9)
+
+
+def test_control_outside_curve_raises():
+    with pytest.raises(bench.MeasurementError):
+        bench.control_for([(0.6, 1.2e9), (0.7, 1.0e9)], 1.3e9)
+
+
+# ------------------------------------------------------------------ edges and runts
+def test_rise_and_fall_times():
+    time, volts = trapezoid(1e-9, 100e-12, 50e-12, 4)
+    rises, falls = bench.transition_times(time, volts, 0.36, 1.44)
+    assert rises == pytest.approx(np.full(4, 60e-12), rel=1e-3)
+    assert falls == pytest.approx(np.full(4, 30e-12), rel=1e-3)
+
+
+def test_edge_cut_by_the_record_is_left_out():
+    time, volts = trapezoid(1e-9, 100e-12, 50e-12, 2)
+    keep = time >= 30e-12
+    rises, _ = bench.transition_times(time[keep], volts[keep], 0.36, 1.44)
+    assert len(rises) == 1
+
+
+def test_garbled_waveform_raises():
+    with pytest.raises(bench.MeasurementError):
+        bench.transition_times(np.array([0.0, 1.0, 1.0]), np.array([0.0, 1.8, 0.0]), 0.36, 1.44)
+    with pytest.raises(bench.MeasurementError):
+        bench.transition_times(np.arange(3.0), np.array([0.0, np.nan, 0.0]), 0.36, 1.44)
+    with pytest.raises(bench.MeasurementError):
+        bench.transition_times(np.arange(3.0), np.zeros(3), 1.44, 0.36)
 
 
 def test_runt_pulses_are_glitches():
     time = np.arange(11.0)
     volts = np.array([0, 1.8, 1.8, 1.2, 1.8, 1.8, 0.1, 0.1, 0.5, 0.1, 1.8])
-    # neither the dip to 1.2 V nor the bump to 0.5 V crosses mid-swing
     assert bench.glitches(time, volts, 0.36, 1.44) == 0
     volts[3] = 0.6
     assert bench.glitches(time, volts, 0.36, 1.44) == 1
@@ -68,76 +141,17 @@ def test_runt_pulses_are_glitches():
     assert bench.glitches(time, volts, 0.36, 1.44) == 2
 
 
-def test_record_cut_during_an_edge_is_not_a_glitch():
-    time = np.arange(5.0)
-    assert bench.glitches(time, np.array([0, 1.8, 1.8, 0.2, 1.1]), 0.36, 1.44) == 0
+# ------------------------------------------------------------------ sources and schedule
+def test_steps_have_real_edges():
+    text = bench.steps([0.0, 1e-9, 2e-9, 3e-9], [0.0, 1.8, 1.8, 0.0])
+    assert text == "pwl(0.000000e+00 0 1.000000e-09 0 1.100000e-09 1.8 3.000000e-09 1.8 3.100000e-09 0)"
 
 
-def test_glitch_levels_must_be_ordered():
-    with pytest.raises(bench.MeasurementError):
-        bench.glitches(np.arange(3.0), np.zeros(3), 1.44, 0.36)
-
-
-# ------------------------------------------------------------------ counting
-@pytest.mark.parametrize("n", [16, 20, 24])
-def test_counts_between_fb_edges(n):
-    clock = np.arange(200) * 1e-9
-    fb = 5.3e-9 + np.arange(6) * n * 1e-9
-    assert bench.edges_between(clock, fb) == [n] * 5
-
-
-def test_count_catches_a_missing_edge():
-    clock = np.delete(np.arange(100) * 1e-9, 30)
-    fb = 0.5e-9 + np.arange(4) * 20e-9
-    assert bench.edges_between(clock, fb) == [20, 19, 20]
-
-
-def test_count_needs_two_fb_edges():
-    with pytest.raises(bench.MeasurementError):
-        bench.edges_between(np.arange(100) * 1e-9, [5e-9])
-
-
-def test_count_needs_clock_across_fb():
-    with pytest.raises(bench.MeasurementError):
-        bench.edges_between(np.arange(10) * 1e-9, [5e-9, 25e-9])
-    with pytest.raises(bench.MeasurementError):
-        bench.edges_between([], [5e-9, 25e-9])
-
-
-# ------------------------------------------------------------------ duty and delay
-def test_duty_is_high_fraction():
-    time, volts = square(20e-9, 0.3, 5)
-    rises = bench.rising_edges(time, volts, 0.9)
-    falls = bench.falling_edges(time, volts, 0.9)
-    assert bench.duty(rises, falls) == pytest.approx(0.3, abs=1e-3)
-
-
-def test_duty_rejects_a_glitch():
-    with pytest.raises(bench.MeasurementError):
-        bench.duty([0.0, 10.0, 20.0], [3.0, 4.0, 13.0])
-
-
-def test_delay_follows_the_launching_edge():
-    clock = np.arange(50) * 0.4e-9
-    out = np.array([0.15e-9, 2.15e-9])
-    fb = np.array([0.6e-9, 2.6e-9])
-    assert bench.launch_delay(clock, out, fb) == pytest.approx([0.6e-9, 0.6e-9])
-
-
-def test_delay_without_prescaler_edge_raises():
-    with pytest.raises(bench.MeasurementError):
-        bench.launch_delay(np.arange(10) * 1e-9, [5e-9], [2e-9])
-
-
-# ------------------------------------------------------------------ power
-def test_power_sign_and_scale():
-    time = np.linspace(0, 10e-9, 101)
-    current = np.where(time < 5e-9, -1e-3, -3e-3)
-    assert bench.mean_power(time, current, 1.8, 0, 10e-9) == pytest.approx(3.6e-3, rel=0.02)
-    assert bench.mean_power(time, current, 1.8, 6e-9, 10e-9) == pytest.approx(5.4e-3)
-
-
-def test_power_window_outside_record_raises():
-    time = np.linspace(0, 10e-9, 101)
-    with pytest.raises(bench.MeasurementError):
-        bench.mean_power(time, np.zeros(101), 1.8, 5e-9, 20e-9)
+def test_schedule_counts_every_case_after_its_release():
+    cases = [(4, 0, 7, 0.8, 0.8e9), (6, 0, 7, 0.7, 1.2e9), (5, 3, 7, 0.75, 1.15e9)]
+    segments, windows = bench.schedule(cases)
+    for segment, (start, stop), case in zip(segments, windows, cases):
+        n = 4 * case[0] + case[1]
+        assert segment["reset"] <= segment["load"] < segment["release"] == start
+        assert (stop - start) * case[4] >= (bench.COUNTED_PERIODS + 1) * n
+    assert all(earlier[1] <= later["reset"] for earlier, later in zip(windows, segments[1:]))

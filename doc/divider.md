@@ -6,7 +6,7 @@ The feedback divider is a pulse-swallow divider. A dual-modulus prescaler divide
 
 ### 1.1 Prescaler
 
-The prescaler contains three TSPC flip-flops. Each one registers the inverting gate built into its first stage, so the next-state logic adds no gate delay to the 2.6 GHz loop. The state equations are given in the table below, where q2 is the complement of y2.
+The prescaler contains three TSPC flip-flops. Each one registers the inverting gate built into its first stage, so the next-state logic adds no gate delay to the fastest loop. The state equations are given in the table below, where q2 is the complement of y2.
 
 | Flip-flop | Next state | Function |
 |---|---|---|
@@ -20,9 +20,13 @@ With mc low, flip-flop 3 stays clear and the first two form a divide-by-4 ring. 
 
 The program counter a counts down from P to 1 and the swallow counter b from S to 0. Both are reloaded on the prescaler edge on which a = 1 (terminal count). Modulus control mc is registered and is high while b is not zero, so the first S periods after each reload are divided by 5. The feedback clock is registered too and is high while a is 2 or 1. Neither output passes through decode logic after its flip-flop, so neither carries decode ripple.
 
-The prescaler samples mc on the edge that raises out. A value of mc set after one out edge therefore sets the length of the period that starts at the next out edge. The one-period shift is the same in every period, so each fb period still contains S periods of 5.
+The prescaler samples mc on the edge that raises out. A value of mc set after one out edge therefore sets the length of the period that starts at the next out edge. The one-period shift is the same in every period, so each fb period still contains S periods of 5. The path from an out edge through the mc flip-flop to the prescaler's third flip-flop must settle within one prescaler period, four VCO cycles (3.3 ns at 1.2 GHz).
 
 rst is retimed by a flip-flop on clk before it forces the reload. Released directly, it could fall just before an edge and leave some bits loaded and others counted. While rst is high, a = P, b = S and fb is low.
+
+### 1.3 fb driver
+
+fb drives the detector's input buffer, the fb_clk flip-flop of the logic and about 20 fF of route. It is driven from the fb flip-flop through a taper of three inverters (0.84/0.42, 2.0/1.0 and 4.4/2.2 um), sized so that its rising edge matches the reference's 60 ps (20 to 80 %). A CMOS driver's edge follows the corner while the reference's does not, so the taper centres the spread on 60 ps.
 
 ## 2. Ports
 
@@ -49,50 +53,58 @@ The counters have the following ports.
 
 ## 3. Division ratios
 
-P must be 4 to 6, S must be 0 to 4 and no larger than P, and N must lie between 16 and 24. The register block refuses other pairs. The table gives the pairs measured by the divider bench.
+P must be 4 to 6, S must be 0 to 4 and no larger than P, and N must lie between 16 and 24. The register block refuses other pairs. The table lists the 11 legal pairs, every one of which the divider bench counts.
 
-| N | 16 | 17 | 18 | 19 | 20 | 20 | 21 | 22 | 23 | 24 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| P | 4 | 4 | 4 | 4 | 4 | 5 | 5 | 5 | 5 | 6 |
-| S | 0 | 1 | 2 | 3 | 4 | 0 | 1 | 2 | 3 | 0 |
+| N | 16 | 17 | 18 | 19 | 20 | 20 | 21 | 22 | 23 | 24 | 24 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| P | 4 | 4 | 4 | 4 | 4 | 5 | 5 | 5 | 5 | 5 | 6 |
+| S | 0 | 1 | 2 | 3 | 4 | 0 | 1 | 2 | 3 | 4 | 0 |
 
 ## 4. Timing
 
-The timing edge of fb is its rising edge, which comes from the fb flip-flop through one inverter. fb stays high for two of the P prescaler periods, so its duty cycle is 33 to 52 % depending on P and S. After rst falls, the first fb rising edge comes on the (P - 1)th prescaler edge after the first one that samples rst low, and every later edge follows exactly N input cycles after the one before.
+The timing edge of fb is its rising edge, which comes from the fb flip-flop through the three-stage driver. fb stays high for two of the P prescaler periods, so its duty cycle is 33 to 52 % depending on P and S. After rst falls, the first fb rising edge comes on the (P - 1)th prescaler edge after the first one that samples rst low, and every later edge follows exactly N input cycles after the one before.
 
 p and s must only be changed while rst is high, because a change during counting has not been simulated.
 
-## 5. Measured performance
+## 5. Divider bench
 
-The figures come from the divider bench (benches/divider_bench.py) on the schematic, with junction areas and the cw_* wire loads. The clock is a pulse source with 50 ps edges through 100 ohm into an inverter pair sized as the converter's clk_div stage (2.0/1.0 um and 4.0/2.0 um), and fb is loaded with 27 fF (PFD input, fb_clk pin and wire). Each of the ten cases of section 3 was run at 0.4 GHz and 2.6 GHz and counted over at least six fb periods after reset. The delay is taken from the clock edge that launched the prescaler edge ahead of the fb edge. Power is the average supply power over whole fb periods at 1 GHz, P = 4, S = 4.
+The divider bench (benches/divider.py) is the sign-off command bench divider. It runs the bias cell, the ring and the CML-to-CMOS converter on transistors, so the prescaler is clocked by the converter's clk_div stage and never by an ideal source. The loads are those of the top: the detector's fb input, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF on fb, 10 fF on clk_div, and four sky130_fd_sc_hd__clkbuf_4 inputs with 100 fF on clk_out. bias_en is high from the operating point and en rises at 1 ns, as on the chip. vctrl comes from a source through 100 Ohm onto 6.2 pF, and every band, code and reset input from a source with 100 ps edges through 1 kOhm.
 
-| Corner | Count errors | fb duty (%) | Clock to fb delay (ps) | Prescaler power (mW) | Counters power (mW) |
-|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0 in 126 periods | 32.6 to 52.5 | 445 to 475 | 0.113 | 0.076 |
-| ss, 1.71 V, 105 C | 0 in 126 periods | 32.5 to 52.4 | 572 to 605 | 0.105 | 0.071 |
-| ff, 1.89 V, -40 C | 0 in 127 periods | 32.7 to 52.5 | 350 to 386 | 0.120 | 0.081 |
+The hold voltage is taken from the pump's hold path at the corner (an operating point of bias and cp). Each corner then has three frequencies:
 
-The ss and ff rows were run before the driver was matched to the converter, with a stronger last stage (6.0/3.0 um), and so were the crossings of section 5.1. With the converter's sizes, the ss corner was run again at 2.6 GHz (section 5.1). The power of both blocks together is under 0.21 mW at every corner, against budgets of 1.0 mW for the prescaler and 0.5 mW for the counters at the typical corner.
+- target, N x 50 MHz for each pair, in the band nearest 1 GHz at the hold voltage, with vctrl set from that band's tuning curve and accepted only within 1 % of the target;
+- slowest, band 15 at the hold voltage;
+- fastest, band 0 at the hold voltage.
 
-The delay varies with the division ratio by up to about 40 ps but varies by less than 0.5 ps between the fb edges of one run. A glitch check on out and fb (a mid-swing crossing that turns back before 20 % or 80 % of the supply) found none.
+Each frequency is one transient that steps through all 11 pairs. For each pair rst is raised, the code changes three VCO cycles later, and rst falls eleven cycles after it rose. Two whole fb periods from the first fb rising edge after the release are counted as clk_div rising edges between consecutive fb rising edges. A case misses if it shows fewer than two periods, if either period differs from N, or if fb shows a runt pulse. count_errors is the number of missed cases out of 33, and each miss is printed by name. The count runs use 25 time steps per VCO cycle, because they judge the order of edges. The tuning curve and the edges of fb are measured in one transient with a step of at most 5 ps, while the divider counts at N = 20.
 
-### 5.1 Corner crossings
+The bench also prints the frequencies used, the target error, fb's 20 to 80 % rise time (fb_rise_ps), the power of the prescaler and the counters at P = 4, S = 4 and 1 GHz, and the CPU time of its ngspice runs.
 
-Two crossings that the specification's ranges allow were run outside the bench, with the bench's own deck and measures and all ten cases at one frequency. The ss corner at 2.6 GHz was run the same way with the converter's driver sizes. The table gives the results.
+## 6. Measured performance
 
-| Crossing | Frequency | Count errors | Clock to fb delay (ps) |
-|---|---|---|---|
-| ff, 1.71 V, 105 C (leakage) | 0.4 GHz | 0 in 60 periods | 443 to 451 |
-| ss, 1.71 V, -40 C (speed) | 2.6 GHz | 0 in 60 periods | 584 to 594 |
-| ss, 1.71 V, 105 C, converter's driver | 2.6 GHz | 0 in 60 periods | 577 to 589 |
+All figures are from the schematic with junction areas and the cw_* wire loads. The tt row comes from `signoff sim` of the divider bench with cp and pfd among its cells, and the ss and ff rows from development runs (python3 benches/divider.py with WHEXA_CORNER set). The project row divider_count allows no miss at any corner. The table gives the frequencies used and the misses.
 
-At the fast, hot, low-supply crossing the case P = 6, S = 0 also counted correctly at 0.1 GHz, so the dynamic nodes hold for at least four times the slowest required period.
+| Corner | Hold voltage (V) | Target band | Target cases (MHz) | Target error (%) | Band 15 at hold (MHz) | Band 0 at hold (MHz) | Count errors |
+|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0.804 | 6 | 794.3 to 1195.8 | 0.72 | 594.2 | 1805 to 1808 | 0 of 33 |
+| ss, 1.71 V, 105 C | 0.793 | 2 | 796.2 to 1202.9 | 0.47 | 381.5 | 1211 to 1214 | 0 of 33 |
+| ff, 1.89 V, -40 C | 0.835 | 15 | 796.8 to 1192.5 | 0.63 | 979.1 | 2892 to 2895 | 0 of 33 |
 
-## 6. Integration
+The next table gives fb's rising edge, the power at P = 4, S = 4 and 1 GHz, and the bench's ngspice CPU time, which was taken with the other benches of the project running on the same cores.
+
+| Corner | fb rise, 20 to 80 % (ps) | Prescaler power (mW) | Counters power (mW) | CPU time (s) |
+|---|---|---|---|---|
+| tt | 59.6 | 0.112 | 0.078 | 640 |
+| ss | 70.4 | 0.104 | 0.074 | 583 |
+| ff | 50.3 | 0.120 | 0.083 | 689 |
+
+The reference's edges are 60 ps at every corner. The bench exceeds its budget of 3 minutes of one core per corner by a factor of two to four. The fast, hot, low-supply and slow, cold crossings that the specification's ranges allow have not been run with this bench.
+
+## 7. Integration
 
 The following points apply where the divider is connected.
 
-- clk must be full-swing CMOS. The bench drove it with a duty cycle near 50 % and the edges of the inverter pair of section 5, and other duty cycles or slower edges have not been run.
+- clk must be full-swing CMOS from the converter's clk_div stage, which is how the bench drives it.
 - rst is synchronous to the prescaler output. The VCO must be running while rst is high, and rst must stay high for at least two prescaler periods to load the counters.
 - mc is active high (divide by 5) and fb is active high with the rising edge as its timing edge. Both are full-swing 1.8 V CMOS.
-- The TSPC nodes are dynamic. They hold at 0.4 GHz input at every corner and at the fast, hot, low-supply crossing. The divider must not be clocked more slowly than that, and it can lose its count if the clock stops.
+- The TSPC nodes are dynamic. They hold at the slowest band at the hold voltage at every corner, and the divider can lose its count if the clock stops.
