@@ -13,8 +13,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 import filter_bench  # noqa: E402
 import kit           # noqa: E402
-import pfdcp_bench   # noqa: E402
-import vco_bench     # noqa: E402
+import loop          # noqa: E402
+import pfdcp         # noqa: E402
 
 STEP_V = 0.05
 F_REF = 50e6
@@ -27,18 +27,16 @@ def main():
     # hold voltage and tuning there
     hold = kit.hold_voltage("loop_figures", vdd)
     print(f"hold_v = {hold:.4f}")
-    header = kit.header(vco_bench.BENCH)
+    scans = [loop.band_frequencies(vdd, hold + offset, ()) for offset in (-STEP_V, 0, STEP_V)]
     for band in (0, 15):
-        points = vco_bench.measure(band, [hold - STEP_V, hold, hold + STEP_V], vdd,
-                                   f"hold_band{band:02d}", header)
-        below, at, above = (point["hz"] for point in points)
+        below, at, above = (scan[band] for scan in scans)
         slope = (below - above) / (2 * STEP_V)
         print(f"band{band:02d}_hold_mhz = {at / 1e6:.1f}")
         print(f"band{band:02d}_kvco_per_n_mhz_per_v = {F_REF * slope / at / 1e6:.1f}")
 
     # pump
-    v, up, dn, _ = pfdcp_bench.pump_sweep(vdd)
-    low, high, middle = pfdcp_bench.control_window(v, up, dn, start=0.85)
+    v, up, dn = pfdcp.pump_currents(vdd, bench="loop_figures")
+    low, high, middle = pfdcp.control_window(v, up, dn, start=0.85)
     k = int(np.argmin(np.abs(v - middle)))
     print(f"window_low_v = {low:.3f}")
     print(f"window_high_v = {high:.3f}")
