@@ -14,11 +14,11 @@ In each phase buffer a pass gate leads an inverter by about 10 ps, and the pass 
 
 ### 1.2 Charge pump
 
-The pump current is set by a reference voltage across four segments of the loop filter's resistor (res_high_po, w = 1.41 um, l = 16.2 um, 4.0 kOhm each), so Icp R = vref/4. The reference is a divider of vdd with nine equal res_high_po segments (vref = 2/9 vdd). A divider was chosen over a bias-derived voltage because its ratio holds over process and temperature, which leaves only the supply's 5 % in Icp R. A beta-multiplier voltage would move Icp R by far more over temperature. A PMOS-input amplifier forces vref across the resistor through an NMOS follower, and the current is mirrored through low-voltage cascodes to a PMOS source and an NMOS sink.
+The pump current is set by a reference voltage across four segments of the loop filter's resistor (res_high_po, w = 1.41 um, l = 18.33 um, 4.5 kOhm each at tt), so Icp R = vref/4. The reference is a divider of vdd with nine equal res_high_po segments (vref = 2/9 vdd). A divider was chosen over a bias-derived voltage because its ratio holds over process and temperature, which leaves only the supply's 5 % in Icp R. A beta-multiplier voltage would move Icp R by far more over temperature. A PMOS-input amplifier forces vref across the resistor through an NMOS follower, and the current is mirrored through low-voltage cascodes to a PMOS source and an NMOS sink.
 
 Current-steering switches route the source and the sink either to vctrl or to a dummy node. An NMOS-input follower with a low-threshold PMOS load holds the dummy node at vctrl from about 0.45 V to the top of the window, and a 1 pF capacitor on the dummy node absorbs the current the follower cannot supply during a pulse. The en pin opens series switches at the foot of the source and the sink, so vctrl is not disturbed while the pump is off.
 
-When hold is high, a diode-connected sky130_fd_pr__pfet_01v8_lvt replica (w = 0.42 um, l = 0.35 um, 15 uA) sets the hold voltage. A symmetric amplifier with tenfold output mirrors buffers it onto a hold bus, and separate NMOS switches connect the bus to vctrl and to vc1. The buffer and the replica draw current only while hold is high.
+When hold is high, a divider of eight equal res_high_po segments gives 5/8 vdd, and the hold buffer holds the source of a low-current pfet_01v8_lvt (4/0.35 um, in its own well) at that level with its gate on the hold bus. The bus therefore sits one threshold-tracking Vgs below 5/8 vdd, which fixes the overdrive of the ring's lvt loads at the hold voltage over corners (0.804, 0.793 and 0.835 V at tt, ss and ff, with Kvco/N within 3 % of its tt value). The buffer is a symmetric amplifier with a 200 uA tail and output mirrors that source or sink 1 mA, and separate NMOS switches connect the bus to vctrl and to vc1 (eight 10/0.15 um devices against 700 pF). The buffer and the replica draw current only while hold is high.
 
 ## 2. Ports
 
@@ -93,8 +93,8 @@ The following points apply when the blocks are connected in the loop:
 
 - Phase error is positive when ref leads fb. In the top's pairing a positive error draws current out of vctrl.
 - mean_current_curve() in benches/pfdcp.py returns the mean pump current against phase error and at 10 % frequency offset, for the cold-start model. pump_currents() and control_window() give the pump's DC currents on the bias cell and its control window.
-- The hold voltage is a replica of the ring's load at 36 uA per um of width and l = 0.35 um. The ring's load must use the same length and current density for the hold voltage to land at mid band.
-- The filter's resistor should be built from the same res_high_po segment (w = 1.41 um, l = 16.2 um) so that Icp R tracks it.
+- The hold voltage tracks the threshold of the ring's lvt loads (l = 0.35 um). The ring's load must keep that device type and length for the hold voltage to fix its overdrive.
+- The filter's resistor must be built from the same res_high_po segment (w = 1.41 um, l = 18.33 um) so that Icp R tracks it.
 - The kit's MOSFET and MIM models ignore mult=, so m= is used for every multiplied kit device.
 - The pump needs the bias cell's 10 uA on ib_cp before en or hold is raised.
 
@@ -102,4 +102,4 @@ The following points apply when the blocks are connected in the loop:
 
 The reset one-shot is not held below the buffer threshold, so pfd_one_shot is not met. Three attempts at holding it there are recorded in the note on the reset one-shot held below the buffer threshold, and each either left a dead zone or missed detector_gain.
 
-The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. The hold path is not exercised by this bench. The crossings of process and temperature and the mismatch samples have not been run.
+The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. The hold path is exercised by its own bench (benches/hold.py). The crossings of process and temperature have not been run on this bench. The ten mismatch samples at tt gave static errors of 22.5 to 46.0 ps (`signoff sim signoff/whexa.toml pfdcp --corner tt --samples 10`, schematic, with the counters' earlier fb driver).
