@@ -66,26 +66,31 @@ xpark_out_p  out_p  en  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  as=0.
 
 * ------------------------------------------------------------------ bias input
 xib    ib_vco  ib_vco  vdd    vdd  sky130_fd_pr__pfet_01v8  w=8   l=1     as=2.32  ad=2.32  ps=16.58  pd=16.58
-xmt    atail   ib_vco  vdd    vdd  sky130_fd_pr__pfet_01v8  w=16  l=1     as=4.64  ad=4.64  ps=32.58  pd=32.58
-xmten  asrc    en_b    atail  vdd  sky130_fd_pr__pfet_01v8  w=4   l=0.15  as=1.16  ad=1.16  ps=8.58   pd=8.58
+xmt    atail   ib_vco  vdd    vdd  sky130_fd_pr__pfet_01v8  w=32  l=1     as=9.28  ad=9.28  ps=64.58  pd=64.58
+xmten  asrc    en_b    atail  vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15  as=2.32  ad=2.32  ps=16.58  pd=16.58
 
 * ------------------------------------------------------------------ replica amplifier
 * The wide lvt pair and the tail's low overdrive keep the amplifier in
 * saturation up to vctrl = 1.2 V. A narrower pair starved the tail there and
 * left the replica loop tens of nanoseconds from settling.
-xa1     amir  rep    asrc  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   as=4.64  ad=4.64  ps=32.58  pd=32.58
-xa2     vbn   vctrl  asrc  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16    l=0.5   as=4.64  ad=4.64  ps=32.58  pd=32.58
-xa3     amir  amir   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=1     as=0.58  ad=0.58  ps=4.58   pd=4.58
-xa4     vbn   amir   vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=1     as=0.58  ad=0.58  ps=4.58   pd=4.58
+* The amplifier runs at four times ib_vco, which lowers its share of the
+* noise on vbn. A 4 um mirror was quieter, but it made the replica loop
+* settle 50 % slower.
+xa1     amir  rep    asrc  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   as=9.28  ad=9.28  ps=64.58  pd=64.58
+xa2     vbn   vctrl  asrc  vdd  sky130_fd_pr__pfet_01v8_lvt  w=32    l=0.5   as=9.28  ad=9.28  ps=64.58  pd=64.58
+xa3     amir  amir   vss   vss  sky130_fd_pr__nfet_01v8      w=16    l=2     as=4.64  ad=4.64  ps=32.58  pd=32.58
+xa4     vbn   amir   vss   vss  sky130_fd_pr__nfet_01v8      w=16    l=2     as=4.64  ad=4.64  ps=32.58  pd=32.58
 xvboff  vbn   en_b   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42   pd=1.42
 
 * ------------------------------------------------------------------ replica half cell
-* A quarter-size stage with its input fully on. The amplifier sets the tail
-* current at which this output, and so every stage's low level, equals vctrl.
-xrin  rep    vdd    rtail  vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58
-xrt   rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=6    l=0.5   as=1.74  ad=1.74  ps=12.58  pd=12.58
-xrd   rep    rep    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35  as=0.44  ad=0.44  ps=3.58   pd=3.58
-xrc   rep    vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35  as=0.44  ad=0.44  ps=3.58   pd=3.58
+* Sixteen quarter-size units in parallel, with the input fully on. The
+* amplifier sets the tail current at which this output, and so every stage's
+* low level, equals vctrl. Noise on vbn moves all three tails at once, so the
+* replica is large to hold down its flicker on vbn.
+xrin  rep    vdd    rtail  vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58   m=16
+xrt   rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=6    l=0.5   as=1.74  ad=1.74  ps=12.58  pd=12.58  m=16  $ same unit as the ring tails, so the two track at every current
+xrd   rep    rep    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35  as=0.44  ad=0.44  ps=3.58   pd=3.58   m=16
+xrc   rep    vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35  as=0.44  ad=0.44  ps=3.58   pd=3.58   m=16
 
 * ------------------------------------------------------------------ wire loads
 cw_n1p    n1p    vss  5f
