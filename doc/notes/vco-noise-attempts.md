@@ -32,7 +32,7 @@ The replica's units are the former quarter-size half cell (xrin 2/0.15, xrd and 
 
 Two amplifier variants of attempt 2 were judged by the noise on vbn alone, from a .noise run at ss with the ring held. A 64/0.5 um pair gave 8.73 nV/rtHz against 9.07, too little for its capacitance. An 8/8 um mirror gave 16.6 nV/rtHz, because the bias block's noise (ib_vco) then reached vbn through the amplifier.
 
-Attempt 3 settled a 0.1 V step of vctrl to 2 % of vbn's final value in 7.6 ns at ss, against 3.2 ns as built, because the replica's larger gates load vbn and the 4 um mirror adds a slow pole. Attempt 4 shortens the mirror to 2 um and is the one kept. At tt (hold voltage 0.8043 V, band 7, vctrl 0.7931 V) the same bench gave 10.22 ps, with 8.22 ps from the ring, 4.96 ps from the replica, 3.02 ps from the resistor and 1.74 ps from the pump, against 20.4 ps as built.
+Attempt 3 settled a 0.1 V step of vctrl to 2 % of vbn's final value in 7.6 ns at ss, against 3.2 ns as built, because the replica's larger gates load vbn and the 4 um mirror adds a slow pole. Attempt 4 shortens the mirror to 2 um. Its replica tail stopped the ring at the bottom of the window (section 4), so attempt 5 is the one kept. At tt (hold voltage 0.8043 V, band 7, vctrl 0.7931 V) the same bench gave 10.22 ps, with 8.22 ps from the ring, 4.96 ps from the replica, 3.02 ps from the resistor and 1.74 ps from the pump, against 20.4 ps as built.
 
 The ring's own devices now give most of the jitter. A .noise run of the held ring at ss showed the input pair's flicker (xin, 8/0.15 um) as the largest term during a transition, ahead of the tail and the loads. A longer input pair would load the previous stage and move the bands, so it was not tried.
 
