@@ -2,6 +2,7 @@
 # ==============================================================================
 # filter_bench.py   Loop filter's R, C1 and C2 at one corner
 # ==============================================================================
+import math
 import pathlib
 import sys
 
@@ -11,12 +12,11 @@ import kit  # noqa: E402
 BENCH = "filter"
 
 
-def main():
-    # DC current through R with vc1 grounded, and the capacitance of each node at 1 kHz
-    # with the other node shorted to ground by a 0 V source.
+def values(bench=BENCH):
+    """R at DC, and C1 and C2 at 1 kHz with the other node grounded, in Ohm and F."""
     deck = f"""Loop filter values
-.include {kit.header(BENCH)}
-{kit.netlist(['lpf'])}
+.include {kit.header(bench)}
+{kit.netlist(["lpf"])}
 xr     a  b  0  lpf
 va     a  0  dc 1
 vb     b  0  dc 0
@@ -27,18 +27,27 @@ vd     d  0  dc 0 ac 1
 .control
 set num_threads=1
 op
-let r_kohm = -1 / i(va) / 1e3
-print r_kohm
+let r_ohm = -1 / i(va)
+print r_ohm
 ac lin 1 1k 1k
-let c1_pf = -imag(i(vc)) / (2 * pi * 1e3) * 1e12
-let c2_pf = -imag(i(vd)) / (2 * pi * 1e3) * 1e12
-print c1_pf c2_pf
+let c1_f = -imag(i(vc)) / (2 * pi * 1e3)
+let c2_f = -imag(i(vd)) / (2 * pi * 1e3)
+print c1_f c2_f
 .endc
 .end
 """
-    log = kit.run(deck, BENCH, "filter")
-    for name in ("r_kohm", "c1_pf", "c2_pf"):
-        print(f"{name} = {kit.measure(log, name):.4g}")
+    log = kit.run(deck, bench, "filter")
+    figures = [kit.measure(log, name) for name in ("r_ohm", "c1_f", "c2_f")]
+    if not all(math.isfinite(value) and value > 0 for value in figures):
+        raise kit.SimulationError(f"filter values {figures} are not all positive")
+    return figures
+
+
+def main():
+    r, c1, c2 = values()
+    print(f"r_kohm = {r / 1e3:.4g}")
+    print(f"c1_pf = {c1 * 1e12:.4g}")
+    print(f"c2_pf = {c2 * 1e12:.4g}")
 
 
 if __name__ == "__main__":

@@ -18,6 +18,7 @@ from model.loop import (Loop, ParameterError, bandwidth_hz, crossover_hz,  # noq
                         peaking_db, phase_margin_deg)
 from model.step import Pump, step_errors                         # noqa: E402
 from model import coldstart, timeloop                            # noqa: E402
+import filter_bench                                              # noqa: E402
 import kit                                                       # noqa: E402
 import loop as transistor_loop                                   # noqa: E402
 from waveform import MeasurementError, check_waveform, rising_edges  # noqa: E402
@@ -403,34 +404,11 @@ tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}
 
 
 def filter_values():
-    """R at DC, and C1 and C2 at 1 kHz with the other node grounded."""
-    deck = f"""Whexa loop filter values
-.include {kit.header(BENCH)}
-{kit.netlist(["lpf"])}
-xr     a  b  0  lpf
-va     a  0  dc 1
-vb     b  0  dc 0
-xc1    0  c  0  lpf
-vc     c  0  dc 0 ac 1
-xc2    d  0  0  lpf
-vd     d  0  dc 0 ac 1
-.control
-set num_threads=1
-op
-let r_ohm = -1 / i(va)
-print r_ohm
-ac lin 1 1k 1k
-let c1_f = -imag(i(vc)) / (2 * pi * 1e3)
-let c2_f = -imag(i(vd)) / (2 * pi * 1e3)
-print c1_f c2_f
-.endc
-.end
-"""
-    log = kit.run(deck, BENCH, "filter")
-    values = [kit.measure(log, name) for name in ("r_ohm", "c1_f", "c2_f")]
-    if not all(np.isfinite(value) and value > 0 for value in values):
-        raise BenchError(f"filter values {values} are not all positive")
-    return values
+    """R, C1 and C2 of the filter as built, in Ohm and F."""
+    try:
+        return filter_bench.values(BENCH)
+    except kit.SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 # ==============================================================================

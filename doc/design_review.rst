@@ -3,9 +3,7 @@ Design review findings
 
 The plan was reviewed before design work began, by reading and arithmetic
 only. Each finding below was fixed in the plan. The last column names the row
-or test that covers it. An entry marked *pending* is covered by a bench, model
-or logic test that is not built yet, and the row stands in signoff/pending
-until it is.
+or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +22,8 @@ until it is.
      - blocks bandwidth_high and peaking
      - Kvco/N = fref/Vov, about 100 MHz/V, so Icp R = 0.10 V
        (25 uA into 4.0 kOhm).
-     - Kvco/N printed by the loop bench at each corner; rows bandwidth_low,
-       bandwidth_high and peaking (*pending*, model)
+     - Kvco/N printed by the bands and loop benches at each corner; rows
+       bandwidth_low, bandwidth_high and peaking (model bench)
    * - 2
      - The loop-gain shares multiplied to 0.692 against a floor of 0.70. At
        ss, R C is 1.33 of nominal and the search can end a whole band step
@@ -33,16 +31,16 @@ until it is.
      - blocks bandwidth_low
      - Shares set again with R C from 0.74 to 1.33, giving a product of 0.78
        to 1.26 within 0.70 to 1.44.
-     - rows bandwidth_low and bandwidth_high, and a model test over the R C
-       corners (*pending*)
+     - rows bandwidth_low and bandwidth_high; the filter study over the
+       gain and R C spread (model/study.py)
    * - 3
      - After a 0.5 ns step at a loop gain of 0.7 to 0.8 of nominal, 48 to
        62 ps was left at cycle 40, because a zero at fc/6 leaves a tail of
        about 30 reference cycles.
      - blocks lock
      - Zero moved to fc/14 (C1 = 350 pF) and the pole to 4 fc.
-     - rows lock_typical and lock (loop bench); the model's step response at
-       the gain extremes (*pending*)
+     - rows lock_typical and lock (loop bench); the model's step at the
+       gain extremes (model/study.py)
    * - 4
      - Subtracting the mean of cycles 50 to 59 from an unsettled run gave
        15 ps where the raw error was 34 ps. Sixty cycles left too few after
@@ -66,7 +64,7 @@ until it is.
      - blocks the logic bench and lock at some N
      - The search also counts the neighbouring band and keeps the nearer.
      - logic bench case with a target on a band boundary, and the model's
-       cold start at every N (*pending*)
+       cold start at every N (model/coldstart.py)
    * - 7
      - A 32-cycle count window that accepts 31 to 33 declares lock at a 3 %
        frequency error, including a pinned vctrl after a failed calibration.
@@ -75,13 +73,13 @@ until it is.
        most 1 over four windows, loss at 2, and locked held low with
        cal_fail.
      - logic bench cases for a failed calibration, a 1 % frequency error and
-       a cycle slip after lock (*pending*)
+       a cycle slip after lock
    * - 8
      - DIV accepted P = 6 with S = 4, which is N = 28 (1.4 GHz), outside
        N = 16 to 24 and beyond the counters' 300 MHz.
      - contradicts the specification
      - S > P and 4P + S outside 16 to 24 are refused and set div_error.
-     - logic bench register case (*pending*)
+     - logic bench register case
    * - 9
      - A binary bank with steps of at most 12 % spans only 2.8, short of the
        0.55 to 1.7 GHz needed at mid window.
@@ -98,9 +96,8 @@ until it is.
      - blocks cold start and degrades the search
      - The hold path drives vc1 directly through its own switch, and the
        hold lasts 2 us with both capacitors within 1 mV.
-     - pump bench case that checks both nodes at the end of hold
-       (benches/pfdcp_bench.py, development); the model's cold start
-       (*pending*)
+     - row hold_settling (hold bench) at every corner; the model's cold
+       start
 
 Two further points are carried as risks rather than faults: the headroom of
 the PMOS loads at ss with a large threshold, and the CPU time that the drawn
@@ -175,8 +172,9 @@ cycle 40 on top of a static error of -25 ps at tt and -35 to -40 ps at ss.
      - departs from the specification's detector
      - Three recorded attempts with their analysis, and the overlap cut as
        far as detector_gain allows.
-     - rows detector_gain and pfd_one_shot; peak, threshold and overlap
-       printed by the pfdcp bench
+     - rows detector_gain and pfd_one_shot (not met, listed in
+       signoff/pending); peak, threshold and overlap printed by the pfdcp
+       bench
    * - 16
      - At ss the hold path left vctrl 1.1 mV and vc1 2.0 mV from the hold
        voltage after 2 us.
@@ -209,6 +207,19 @@ cycle 40 on top of a static error of -25 ps at tt and -35 to -40 ps at ss.
      - ``make`` prints the table whatever the verdict, and its last line
        and exit status name the rows that are not met.
      - the README's main command
+   * - 20
+     - With the hold voltage now fixing the loads' overdrive, every band at
+       ff is at least 985 MHz at the hold voltage, so N = 16 to 20 all fall
+       in band 15 and N = 16 locks 23 % below that band's hold frequency,
+       with Kvco/N of 127.9 MHz/V, 28 % above nominal. The plan's 7 % share
+       for the lock point within the band needs a bank span of about 3.6,
+       and a 4-bit binary bank with steps of at most 14 % gives 3.1.
+     - degrades margin on bandwidth_high and peaking at ff
+     - None yet. The model's bandwidth and peaking still meet their rows at
+       ff; a wider bank or a fifth bit needs a change of the band plan and
+       its own review.
+     - Kvco/N at the hold point for every N, printed by the bands bench;
+       rows bandwidth_high and peaking at ff
 
 Cases from a second review of the plan
 ======================================

@@ -1,74 +1,83 @@
 # Whexa
 
-Whexa is an integer-N clock synthesiser IP for the PHY of a wide stacked-memory interface, on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 16 to 24 to give 0.8 to 1.2 GHz. A precharged phase-frequency detector with the variable pulse-height circuit drives a cascoded charge pump into a second-order passive filter. The filter voltage tunes a three-stage differential ring with symmetric loads, whose band is set by a 4-bit bank of switched MIM capacitors. A CML-to-CMOS converter feeds the output and a TSPC pulse-swallow divider (4/5 prescaler with program and swallow counters). Every analog block is a hand-written SPICE subcircuit on the PDK's devices.
+Whexa is an integer-N clock synthesiser IP for the PHY of a wide stacked-memory interface, on SKY130 at 1.8 V. It multiplies a 50 MHz reference by N = 16 to 24 to give 0.8 to 1.2 GHz. A precharged phase-frequency detector with the variable pulse-height circuit drives a cascoded charge pump into a second-order passive filter. The filter voltage tunes a three-stage differential ring with symmetric loads, whose band is set by a 4-bit bank of switched MIM capacitors. A CML-to-CMOS converter feeds the output and a TSPC pulse-swallow divider (4/5 prescaler with program and swallow counters). SystemVerilog logic (whexa_ctrl) sequences the start-up, searches the band at the pump's hold voltage and watches lock, and a phase window beside the detector tells it when the phase error is large. Every analog block is a hand-written SPICE subcircuit on the PDK's devices.
 
 ```
             +-----+ up  +----+      +-----+ vctrl +--------------+   +----------+--> clk_out
 ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos |
         +-->|     | dn  |    |<-hold|     |       | 16 bands)    |   |          |--+
         |   +-----+---->+----+      +-----+       +--------------+   +----------+  |
-        |        fb_clk                                 ^ band[3:0]                 |
-        +-------------------------------------+  +------+---------+   +-----------v--+
-                                              +--| counters (P,S) |<--| prescaler 4/5|
-     bias (beta multiplier) -> every block       +------+---------+   +--------------+
+        |      |  fb_clk                                ^ band[3:0]                 |
+        |   +--v-------+                                |                           |
+        |   | phasewin |--> phase_wide       +----------+-----+   +-----------------v--+
+        |   +----------+                    | counters (P,S) |<--| prescaler 4/5      |
+        +-----------------------------------+----------------+   +--------------------+
+     bias (beta multiplier) -> every block;  whexa_ctrl (SV): registers, sequencer, band search, lock
 ```
 
 ## Results
 
-The table gives the closed-loop figures of the sign-off run (`signoff run signoff/whexa.toml`) of the commit that introduced them, on the schematic with junction areas and estimated wire loads. The loop bench runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step.
+The table gives every row of the specification at each corner. Unless a row says otherwise, the figures come from `signoff sim` runs of the sign-off benches on the schematic, with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. Section 8 of doc/datasheet.md names the run of each figure.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| range_low, lowest frequency in the window (MHz) | at most 800 | 172.1 | 156.1 | 261.3 | bands, schematic | met |
+| range_high, highest frequency in the window (MHz) | at least 1200 | 3257.4 | 2236.3 | 5192.0 | bands, schematic | met |
+| band_overlap, least overlap of adjacent bands (% of step) | at least 20 | 1596 | 1444 | 1658 | bands, schematic | met |
+| lock and lock_typical, error from cycle 40 (ps) | at most 50 | LOOP_TT | LOOP_SS | LOOP_FF | loop, schematic | met |
+| lock_step, error at the first compared edge (ps) | 450 to 550 | STEP_TT | STEP_SS | STEP_FF | loop, schematic | met |
+| lock_hold, cycles after cycle 40 | at least 20 | 32 | 32 | 32 | loop, schematic | met |
+| model_agreement, model against transistors (% of step) | at most 20 | AGREE_TT | AGREE_SS | AGREE_FF | loop, model and schematic | met |
+| power at 1.0 GHz (mW) | at most 9 at tt | POWER_TT | | | loop, schematic | met |
+| bandwidth_low, least -3 dB bandwidth over N (MHz) | at least 1.5 | BWMIN_TT | BWMIN_SS | BWMIN_FF | model | met |
+| bandwidth_high, greatest -3 dB bandwidth over N (MHz) | at most 4.0 | BWMAX_TT | BWMAX_SS | BWMAX_FF | model | met |
+| peaking over N (dB) | at most 2.0 | PEAK_TT | PEAK_SS | PEAK_FF | model | met |
+| jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | JIT_TT | JIT_SS | JIT_FF | model, estimate | JIT_STATUS |
+| cold_start, power-up to lock (us) | stretch, under 20 | COLD_TT | COLD_SS | COLD_FF | model | met |
+| detector_gain, departure from the mean gain (%) | at most 25 | 12.14 | 9.34 | 14.28 | pfdcp, schematic | met |
+| static_phase, over the window (ps) | at most 150 | 16.63 | 23.43 | 19.53 | pfdcp, schematic | met |
+| static_phase_mismatch, ten samples at tt (ps) | at most 150 | 45.95 | | | pfdcp, schematic | met |
+| reference_spur (dBc) | at most -32 (stretch -35) | -86.33 | -83.99 | -90.64 | spur, schematic | met |
+| logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus | met |
+| logic_reset, outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus | met |
+| logic_setup, logic_hold, logic_routed | no negative slack, no violation | | | | flow | not built |
+
+The project adds rows of its own, each at every corner. The table gives them with their figures from the same kind of runs.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| lock_typical, phase error from cycle 40 (ps) | at most 50 at tt | 48.0 | | | met |
-| lock, phase error from cycle 40 (ps) | at most 50 | 48.0 | 65.3 | 46.0 | not met at ss |
-| lock_step, error at the first compared edge (ps) | 450 to 550 | 500.2 | 499.6 | 499.4 | met |
-| lock_hold, cycles after cycle 40 | at least 20 | 32 | 32 | 32 | met |
-| power at 1.0 GHz (mW) | at most 9 at tt | 4.02 | 3.13 | 5.75 | met |
-| Kvco/N at the lock point (MHz/V) | | 111.8 | 109.2 | 100.7 | |
-| CPU time of the step run (s) | | 603 | 565 | 686 | |
+| detector_sign, cases of wrong-sign pump current over a whole period and at +-10 % frequency | 0 | 0 | 0 | 0 | met |
+| pfd_one_shot, phase buffer's threshold less the one-shot's peak (mV) | at least 0 | -775 | -765 | -737 | not met |
+| hold_settling, distance from the hold voltage after 2 us (mV) | at most 1 | 0.006 | 0.001 | 0.000 | met |
+| divider_count, legal P, S pairs with a wrong count | 0 | 0 | 0 | 0 | met |
+| phase_window_low and phase_window_high, pulse width that sets phase_wide (ns) | 1.5 to 5 | 2.75 | 4.0 | 2.0 | met |
+| phase_window_false, sets by pulses of at most 1 ns | 0 | 0 | 0 | 0 | met |
 
-The loop filter and pump are built as follows at tt. Icp is from the pump bench (benches/pfdcp_bench.py) and R, C1 and C2 from the filter bench (benches/filter_bench.py), both development runs on the schematic. Section 3 of doc/datasheet.md gives every corner.
-
-| Element | Value at tt |
-|---|---|
-| Icp, up and dn | 24.60 uA, 24.64 uA |
-| R (res_high_po, 1.41/16.2 um) | 4.009 kOhm |
-| C1 (cap_mim_m3_1) | 350.9 pF |
-| C2 (cap_mim_m3_1) | 6.23 pF |
-
-The block benches below are development runs on the schematic, outside sign-off, so their rows stay open in signoff/pending until the benches join the sign-off configuration.
-
-| Figure | Limit | tt | ss | ff | Run |
-|---|---|---|---|---|---|
-| Lowest frequency in the window (MHz) | at most 800 | 174 | 97 | 341 | benches/vco_bench.py |
-| Highest frequency in the window (MHz) | at least 1200 | 2728 | 1833 | 4399 | benches/vco_bench.py |
-| Detector-and-pump gain error (%) | at most 25 | 2.7 | 3.5 | 2.5 | benches/pfdcp_bench.py |
-| Static phase error, pump bench alone (ps) | at most 150 | 6.4 | 9.8 | 6.4 | benches/pfdcp_bench.py |
-
-The phase-domain model, the control logic, the drawn PFD and pump, and the spur bench are not built yet. The lock transient at tt from the same sign-off run is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py).
+Rows not met or not built yet are listed in signoff/pending, which CI prints. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from a loop run).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
-Rows not met or not built yet are listed in signoff/pending, which CI prints.
-
 ## Using the repository
 
-The project needs ngspice, the SKY130 PDK under $PDK_ROOT, Python 3 with the packages in requirements.txt, and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice, Icarus Verilog, yosys, the SKY130 PDK under $PDK_ROOT, Python 3 with the packages in requirements.txt (cocotb among them), and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages and runs the closed loop at tt on transistors, then prints its table |
-| `make test` | unit tests, then `signoff run signoff/whexa.toml` over every corner |
-| `make loop-behavioural` | the development loop with behavioural stand-ins (benches/behavioural), outside sign-off |
+| `make` | installs the Python packages and runs the closed loop at tt on transistors, prints its table, and names in its last line and exit status any row that is not met |
+| `make test` | unit tests, then `signoff run signoff/whexa.toml` over every corner, bench and fault |
 | `CORNER=ss make loop` | the closed loop at another corner |
+| `make crossings` | each block's shortest bench at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and low, outside sign-off |
+| `make plots` | the lock transient and tuning curves from the last runs |
+| `make loop-behavioural` | the development loop with behavioural stand-ins (benches/behavioural), outside sign-off |
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block; whexa.spice connects them |
-| benches/ | the loop bench and the block benches, with their measuring code |
-| benches/behavioural/ | behavioural stand-ins used only while developing the loop |
+| rtl/ | the control logic whexa_ctrl and its package |
+| model/ | the phase-domain model: linear loop, phase step, noise, time loop and cold start |
+| benches/ | the sign-off benches (bands, pfdcp, hold, divider, phasewin, spur, model and loop, logic) and their measuring code |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | datasheet, design-review findings, notes of design failures, plots |
-| tests/ | unit tests of the measuring code and the netlist rules |
+| doc/ | datasheet, block documents, design-review findings, notes of design failures, plots |
+| tests/ | unit tests of the measuring code, the model and the netlist rules; the logic testbench; planted faults |

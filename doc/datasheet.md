@@ -2,102 +2,146 @@
 
 ## 1. Design
 
-Whexa multiplies a 50 MHz reference by N = 16 to 24 (N = 4P + S) to give 0.8 to 1.2 GHz on SKY130 at 1.8 V. The detector is the precharged PFD with the modified inverter and voltage-divider transistors of "Phase Frequency Detector and Charge Pump for Low Jitter PLL Applications" (section 2.1.3). It drives a cascoded charge pump with current-steering switches, whose current is a reference voltage across a res_high_po resistor matched to the loop filter's. The filter is a series res_high_po and cap_mim_m3_1 zero with a shunt cap_mim_m3_1. The oscillator is a three-stage differential ring of source-coupled cells with symmetric loads and a replica-bias amplifier, with a 4-bit bank of switched MIM capacitors on each of its six outputs. A CML-to-CMOS converter drives the output and a TSPC pulse-swallow divider. A beta-multiplier cell biases every block.
+Whexa multiplies a 50 MHz reference by N = 16 to 24 (N = 4P + S) to give 0.8 to 1.2 GHz on SKY130 at 1.8 V. The detector is the precharged PFD with the modified inverter and voltage-divider transistors of "Phase Frequency Detector and Charge Pump for Low Jitter PLL Applications" (section 2.1.3), with identical input buffers on ref and fb. It drives a cascoded charge pump with current-steering switches, whose current is a reference voltage across a res_high_po resistor matched to the loop filter's. The filter is a series res_high_po and cap_mim_m3_1 zero with a shunt cap_mim_m3_1. The oscillator is a three-stage differential ring of source-coupled cells with symmetric loads and a replica-bias amplifier, with a 4-bit bank of switched MIM capacitors on each of its six outputs. A CML-to-CMOS converter drives the output and a TSPC pulse-swallow divider. A beta-multiplier cell biases every block.
 
-The ring speeds up as vctrl falls, so the detector's up output (reference leading) drives the pump's sink and its dn output drives the source. Every block is a hand-written subcircuit in circuits/, and circuits/whexa.spice connects them.
+The ring speeds up as vctrl falls, so the detector's up output (reference leading) drives the pump's sink and its dn output drives the source. Every block is a hand-written subcircuit in circuits/, and circuits/whexa.spice connects them. The control logic, whexa_ctrl, is described in doc/logic.md, the detector and pump in doc/pfdcp.md, the divider in doc/divider.md and the phase-domain model in doc/model.md.
 
 ## 2. Ports
 
-The top subcircuit, whexa, has the following ports. Digital inputs are static CMOS levels that the control logic will drive.
+The top subcircuit, whexa, has the following ports. The digital inputs are driven by whexa_ctrl.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref_clk | input | 50 MHz reference |
 | bias_en | input | enables the bias cell, high at least 1 us before en |
-| en | input | enables the ring and the converter |
+| en | input | enables the ring and the converter; the ring starts on its rising edge |
 | pump_en | input | enables the charge pump |
-| hold | input | drives vctrl and vc1 to the replica hold voltage |
+| hold | input | drives vctrl and vc1 to the hold voltage |
 | div_rst | input | holds the counters in reset with fb_clk low |
 | bypass | input | selects ref_clk onto clk_out |
 | band3 to band0 | input | band of the ring, band 0 the fastest |
 | p2 to p0, s2 to s0 | input | program and swallow counts, N = 4P + S |
 | clk_out | output | synthesised clock, drives four clkbuf_4 inputs and 100 fF |
 | fb_clk | output | divided clock, to the control logic |
+| phase_wide | output | high after a detector pulse longer than the phase window, to the control logic |
 
-## 3. Loop design point
+## 3. Start-up and modes
 
-The loop is sized from the oscillator gain measured in the closed-loop bench at its lock point, as Kvco/N = fref/Vov. The table gives the loop's elements as built. Icp comes from the pump bench (benches/pfdcp_bench.py) and R, C1 and C2 from the filter bench (benches/filter_bench.py), each on the schematic.
+whexa_ctrl raises bias_en, waits 1 us, raises en, holds vctrl and vc1 at the hold voltage for 2 us, searches the band at that voltage from the most significant bit, counts the neighbouring band and keeps the nearer, and then releases hold and enables the pump. Lock is declared when the slip count of four 32-cycle windows moves by at most one edge and phase_wide stays low throughout. The register map, the start-up timing and the modes (normal, bypass, manual band, power-down, auto relock) are given in doc/logic.md, sections 3 to 7.
+
+The hold voltage is one threshold-tracking Vgs of a pfet_01v8_lvt below 5/8 vdd, so the overdrive of the ring's lvt loads at the hold voltage, and with it Kvco/N = fref/Vov, stays nearly the same over corners. The search therefore starts every corner at the same loop gain.
+
+## 4. Loop design point
+
+The loop is sized from the oscillator gain measured at each corner, as Kvco/N = fref/Vov. The filter was chosen with the model over loop gains of 0.78 to 1.26 of nominal and R C of 0.74 to 1.33 (`python3 -m model.study`): R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF give 1.71 to 3.24 MHz of bandwidth, at most 0.40 dB of peaking and a phase margin of at least 59 degrees over that spread, with 22.4 ps left at cycle 40 after a 0.5 ns step at its worst. The table gives the loop's elements as measured by the loop bench at N = 20 in the band that the search takes at the hold voltage (LOOP_RUN).
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| Kvco/N at the lock point (MHz/V) | 111.8 | 109.2 | 100.7 |
-| Icp up, dn at mid window (uA) | 24.60, 24.64 | 19.82, 19.83 | 30.75, 30.89 |
-| R (kOhm) | 4.009 | 4.727 | 3.356 |
-| Icp R (V) | 0.0987 | 0.0937 | 0.1034 |
-| C1 (pF) | 350.9 | 393.7 | 310.4 |
-| C2 (pF) | 6.23 | 6.99 | 5.51 |
+| Hold voltage (V) | HOLD_TT | HOLD_SS | HOLD_FF |
+| Band, preset vctrl (V) | PRESET_TT | PRESET_SS | PRESET_FF |
+| Kvco/N at the lock point, 15 mV step (MHz/V) | KVCO_TT | KVCO_SS | KVCO_FF |
+| Icp up, dn (uA) | ICP_TT | ICP_SS | ICP_FF |
+| R (kOhm) | R_TT | R_SS | R_FF |
+| C1, C2 (pF) | C_TT | C_SS | C_FF |
+| Static error in the loop's own pairing (ps) | STATIC_TT | STATIC_SS | STATIC_FF |
 
-The Kvco/N row comes from the loop bench's secant search at N = 20 in the sign-off run. It is up to 12 % above the 100 MHz/V of the design point, which raises the loop gain by the same share. The product Icp R Kvco/N stays inside the 0.70 to 1.44 range that the filter tolerates.
+Kvco/N at the hold point of the band that the search takes for each N is printed by the bands bench. Over N = 16 to 24 it is 97.6 to 104.8 MHz/V at tt and 92.2 to 107.3 MHz/V at ss, within the 10 % share of the gain budget. At ff every band is at least 985 MHz at the hold voltage, so N = 16 to 20 all fall in band 15, and N = 16 locks 23 % below the band's hold frequency with Kvco/N of 127.9 MHz/V. That is 28 % above nominal and outside the budget's 7 % share for the lock point within the band, although the model's bandwidth and peaking still meet their rows there. Covering 0.8 to 1.2 GHz at the hold voltage at every corner needs a bank span of about 3.6, where a 4-bit binary bank with steps of at most 14 % gives 3.1 (doc/notes/vco-ff-hold-coverage.md).
 
-## 4. Closed loop
+## 5. Closed loop
 
-The loop bench (benches/loop.py) runs the whole synthesiser on transistors at N = 20 (P = 4, S = 4). It first measures every band at mid window on the ring and converter, takes the band nearest 1 GHz, and searches the preset of vctrl with the pump held off until fb_clk, over its fifth to eighth edges, is within 0.03 % of 50 MHz. It then presets C1 and C2, raises en at 1 ns, keeps the pump off for five reference cycles while the ring settles, and places the reference's crossing 0.5 ns ahead of the fb edge measured in a pump-off run with the same reference edges. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted, over 73 compared cycles.
+The loop bench (`loop`, benches/model.py --loop with benches/loop.py) runs the whole synthesiser on transistors at N = 20 (P = 4, S = 4), with the phase window and its flip-flop, four clkbuf_4 cells on clk_out and a flip-flop clock pin on fb_clk. It finds the hold voltage, scans every band there on the ring and converter (started by a rising en), takes the band nearest 1 GHz, and searches the preset of vctrl with the pump off until fb_clk is within 0.03 % of 50 MHz. It then presets C1 and C2, keeps the pump off for five reference cycles while the ring settles, and places the reference's crossing 0.5 ns ahead of the fb edge. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted, over 73 compared cycles. The same bench measures the model's parameters at that lock point and compares the model's step with the transistors'.
 
-The table gives the loop bench's figures from the sign-off run (`signoff run signoff/whexa.toml`), on the schematic. CPU time is that of the step run alone, on one core. The whole bench took under 18 minutes a corner.
+The table gives the loop bench's figures (LOOP_RUN). CPU time is that of the transistor step alone, on one core.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Band, preset vctrl (V) | | 5, 0.8599 | 1, 0.8373 | 14, 0.8490 |
-| Preset frequency error (%) | within 0.03 | -0.0005 | 0.0091 | 0.0009 |
-| Error at the first compared edge (ps) | 450 to 550 | 500.2 | 499.6 | 499.4 |
-| Largest error from cycle 40 on (ps) | at most 50 | 48.0 | 65.3 | 46.0 |
+| Preset frequency error (%) | within 0.03 | PERR_TT | PERR_SS | PERR_FF |
+| Error at the first compared edge (ps) | 450 to 550 | STEP_TT | STEP_SS | STEP_FF |
+| Largest error from cycle 40 on (ps) | at most 50 | LOOP_TT | LOOP_SS | LOOP_FF |
+| Model's largest error from cycle 40 on (ps) | | MLATE_TT | MLATE_SS | MLATE_FF |
+| Model against transistors, cycles 0 to 40 (% of step) | at most 20 | AGREE_TT | AGREE_SS | AGREE_FF |
 | Cycles after cycle 40 | at least 20 | 32 | 32 | 32 |
-| Supply power, last 20 cycles (mW) | at most 9 at tt | 4.02 | 3.13 | 5.75 |
-| CPU time of the step run (s) | | 603 | 565 | 686 |
+| Supply power, last 20 cycles (mW) | at most 9 at tt | POWER_TT | POWER_SS | POWER_FF |
+| CPU time of the step run (s) | | CPU_TT | CPU_SS | CPU_FF |
 
-The error crosses zero by cycle 8 and undershoots to between -80 and -100 ps, then recovers slowly. The row lock is not met at ss, and the margin at tt is 2 ps. The loop settles with vctrl 0.1 to 0.3 mV above the preset from the pump-off runs, so it must also move C1 through R, and the recovery points to a static error of -17 to -31 ps, above what the pump bench measures alone. The attempts so far are recorded in doc/notes/lock-attempts.md.
+The identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on is now mostly that tail. The attempts at this row are recorded in doc/notes/lock-attempts.md.
 
 ![Lock transient at tt](img/lock_transient.png)
 
-## 5. Blocks
+## 6. Blocks
 
-The blocks' own benches are development benches, run outside sign-off on the schematic with junction areas and wire loads. Their results are given in doc/pfdcp.md (detector and pump) and doc/divider.md (divider), and summarised below with those of the bias cell and the oscillator.
+### 6.1 Bias
 
-### 5.1 Bias
+The bias cell is a beta multiplier with a 4:1 NMOS ratio and a 9.2 kOhm res_high_po, with a start-up branch and cascoded NMOS sinks on its three outputs. Its development bench (benches/bias_bench.py, schematic) gave ib_cp of 9.96, 9.88 and 10.17 uA at tt, ss and ff, and a start-up of 157, 170 and 129 ns from bias_en. The bias cell was not changed in this release.
 
-The bias cell is a beta multiplier with a 4:1 NMOS ratio and a 9.2 kOhm res_high_po, with a start-up branch and cascoded NMOS sinks on its three outputs. The table gives the figures of benches/bias_bench.py.
+### 6.2 Oscillator and converter
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| ib_cp, ib_vco, ib_buf (uA) | 9.96, 20.08, 20.08 | 9.88, 20.01, 20.01 | 10.17, 20.38, 20.38 |
-| Supply power with outputs loaded (uW) | 154 | 145 | 166 |
-| Start-up from bias_en rising (ns) | 157 | 170 | 129 |
-
-### 5.2 Oscillator and converter
-
-Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode-connected pfet_01v8_lvt of 6/0.35 um beside an equal one whose gate is vctrl. A quarter-size replica stage and its amplifier set the tails so that the low level of every stage equals vctrl. Each bank capacitor is switched to vss by an NMOS, and a clear bit holds its bottom plate at vdd through a weak PMOS. The table gives the figures of benches/vco_bench.py over a control window of 0.5 to 1.2 V, with the real prescaler on clk_div, four clkbuf_4 cells and 100 fF on clk_out, and ideal 20 uA sinks in place of the bias cell.
+Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode-connected pfet_01v8_lvt of 6/0.35 um beside an equal one whose gate is vctrl. Sixteen quarter-size replica units and their amplifier set the tails so that the low level of every stage equals vctrl. The replica's size holds down the flicker noise that it would otherwise put on the tails (doc/notes/vco-noise-attempts.md). The bands bench (`bands`) runs the bias cell, the pump (for the hold voltage and the control window), the ring, the converter and the prescaler, with four clkbuf_4 cells and 100 fF on clk_out. Every band is started from a rising en and measured at five points of the pump's control window. The table gives its figures (`signoff sim signoff/whexa.toml bands`, schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Band 0 at window low, mid, high (MHz) | 2728, 1666, 648 | 1833, 1088, 381 | 4399, 2838, 1211 |
-| Band 15 at window low, mid, high (MHz) | 977, 539, 174 | 633, 336, 97 | 1648, 955, 341 |
-| Smallest, largest band step (%) | 5.0, 10.4 | 5.3, 11.0 | 4.6, 10.3 |
-| Band and vctrl at 1.000 GHz | 5, 0.861 V | 1, 0.837 V | 14, 0.850 V |
-| Kvco/20 there (MHz/V) | 108.9 | 103.5 | 105.6 |
-| Ring power at 1 GHz (mW) | 2.23 | 1.54 | 3.76 |
-| Converter power at 1 GHz (mW) | 1.24 | 1.11 | 1.36 |
+| Control window (V) | 0.28 to 1.52 | 0.28 to 1.44 | 0.24 to 1.60 |
+| Lowest frequency in the window (MHz) | 172.1 | 156.1 | 261.3 |
+| Highest frequency in the window (MHz) | 3257.4 | 2236.3 | 5192.0 |
+| Least overlap of adjacent bands (% of step) | 1596 | 1444 | 1658 |
+| Longest start from en, every band (ns) | 53.8 | 68.3 | 34.5 |
+| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | 97.6 to 104.8 | 92.2 to 107.3 | 99.8 to 127.9 |
+| CPU time (s) | 309 | 308 | 407 |
 
-Every band tunes over the whole window, so adjacent bands overlap many times over. The bank's plate pull-ups (0.42/2 um, about 60 kOhm) were added after a frequency drift was found in the closed loop (doc/notes/vco-bank-plate-drift.md).
+The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the bands bench's runs before the replica change, which moved the bands at the hold voltage by less than 3 %).
 
-### 5.3 Detector and pump
+![Tuning curves](img/tuning_curves.png)
 
-The pump bench measures a detector-and-pump gain within 3.5 % of its mean for errors of 10 ps to 1 ns of both signs, at every corner, and a static error of at most 9.8 ps over the window. The voltage divider of the modified inverter lowers and slows the reset one-shot but does not hold it below the phase buffer's threshold, because holding it there left a dead zone. Both pump switches therefore conduct for about 400 ps at zero error. This departs from the specification's description of the detector and is listed in signoff/pending.
+### 6.3 Detector and pump
 
-### 5.4 Divider
+The detector and pump are described in doc/pfdcp.md. The pfdcp bench runs the bias, detector, pump, filter and counters cells, with ref driven as in the loop and fb from the counters' own output stage. The table gives its figures (`signoff sim signoff/whexa.toml pfdcp`, schematic).
 
-The prescaler is three TSPC flip-flops that divide by 4, or by 5 with mc high. The counters are TSPC too, with registered mc and fb outputs. The divider bench (benches/divider_bench.py) counted all ten P, S pairs of N = 16 to 24 at 0.4 and 2.6 GHz with no error at tt, driven through an inverter like the converter's last stage (4.0/2.0 um). The ss and ff runs counted without error too, but with a stronger 6.0/3.0 um driver. Only the 2.6 GHz cases at ss have been run again with the converter's driver, also without error. Together the prescaler and counters draw 0.19 mW at 1 GHz and N = 20 at tt.
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Gain departure from its mean, 10 ps to 1 ns of both signs at three vctrl (%) | at most 25 | 12.14 | 9.34 | 14.28 |
+| Static error, worst over the window and unequal slews (ps) | at most 150 | 16.63 | 23.43 | 19.53 |
+| Wrong-sign cases over a whole period and at +-10 % frequency | 0 | 0 | 0 | 0 |
+| Overlap of both switches at zero error (ps) | | 260 | 371 | 170 |
+| Buffer threshold less one-shot peak (mV) | at least 0 | -775 | -765 | -737 |
 
-## 6. Open items
+The ten mismatch samples at tt gave static errors of 22.5 to 46.0 ps (`signoff sim ... pfdcp --corner tt --samples 10`). The reset one-shot is not held below the buffer's threshold: three attempts at doing so either left a dead zone or missed detector_gain (doc/notes/pfdcp-one-shot-attempts.md), so the voltage divider only cuts the overlap as far as the gain row allows.
 
-signoff/pending lists every row of the specification that is not met or not built, with its reason. The control logic, the phase-domain model, the band, spur and pump benches in sign-off, the drawn PFD and pump and the four planted faults are not built yet.
+The hold bench (`hold`) charges both filter capacitors from 0 V through the hold path and gave 0.006, 0.001 and 0.000 mV from the hold voltage after 2 us at tt, ss and ff. The spur bench (`spur`) locks the detector, pump and filter at 50 MHz with the static error placed, takes vctrl's ripple at fref over whole cycles and the ring's Kvco at 1.2 GHz, and gave -86.3, -84.0 and -90.6 dBc. These are figures of a noiseless, mismatch-free schematic run, so they bound only the deterministic ripple.
+
+### 6.4 Divider
+
+The divider bench (`divider`) counts every one of the 11 legal P, S pairs on the ring and converter, at N x 50 MHz and at bands 15 and 0 at the hold voltage, and found no miss at tt, ss or ff (doc/divider.md). fb's rising edge is 59.6, 70.4 and 50.3 ps (20 to 80 %) against the reference's 60 ps. The prescaler and counters draw 0.19 mW at 1 GHz at tt.
+
+### 6.5 Phase window
+
+The phase window (circuits/phasewin.spice) charges a capacitor through a res_high_po resistor during either detector pulse and sets a latch when the ramp crosses an inverter's threshold. The flag is held until just after the next rising edge of ref, so the logic's synchroniser sees it. Its bench (`phasewin`) gave a threshold of 2.75, 4.0 and 2.0 ns at tt, ss and ff, no set by pulses of 1 ns or less, and a release within two reference edges.
+
+## 7. Model
+
+The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the band that the search takes for each N, each lock point and its Kvco from a 15 mV step, the pump's currents, the detector's gain, R, C1 and C2, and the noise sources, and then runs the model (doc/model.md). The table gives its figures (MODEL_RUN).
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Least bandwidth over N = 16 to 24 (MHz) | at least 1.5 | BWMIN_TT | BWMIN_SS | BWMIN_FF |
+| Greatest bandwidth over N = 16 to 24 (MHz) | at most 4.0 | BWMAX_TT | BWMAX_SS | BWMAX_FF |
+| Greatest peaking (dB) | at most 2.0 | PEAK_TT | PEAK_SS | PEAK_FF |
+| Integrated jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | JIT_TT | JIT_SS | JIT_FF |
+| Cold start to locked (us) | stretch, under 20 | COLD_TT | COLD_SS | COLD_FF |
+| CPU time of the bench (s) | | MCPU_TT | MCPU_SS | MCPU_FF |
+
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py before the replica change).
+
+![Phase noise by source at ss](img/phase_noise_ss.png)
+
+## 8. Runs and CPU time
+
+Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner, the pfdcp bench's ten mismatch samples and the three planted faults (a pump mirror that halves Icp, caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound, caught by logic_bench). SIGNOFF_RUN_TIME
+
+## 9. Crossings
+
+`make crossings` runs the bands, pfdcp, hold and divider benches at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and with them low. CROSSINGS_RESULT
+
+## 10. Open items
+
+signoff/pending lists every row of the specification that is not met or not built, with its reason. The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot). The control logic has not been through the OpenROAD flow, and the detector and pump are not drawn yet, so the layout and its fault are not built.
