@@ -34,7 +34,7 @@ Every parameter comes from a short simulation in the same run, through $SIGNOFF_
 | Noise sources | benches/noise.py at the N = 20 lock point | measure_sources, then model.noise.jitter_s |
 | Cold start | model.coldstart with the measured band ends, Kvco/N of bands 0 and 15, window, Icp, R, C1, C2 | longest over N = 16 to 24 |
 
-The control window given to the cold start is the span around the hold voltage over which both pump currents stay within 5 % of their values at the hold voltage.
+The control window given to the cold start is the span around the hold voltage over which both pump currents stay within 5 % of their values at the hold voltage. The cold start's detector is an ideal three-state detector scaled by the measured gain. The pfdcp bench's wide-range curve (errors over a whole reference period and a 10 % frequency offset each way) is used only to confirm its sign through the row detector_sign, and is not yet read into the cold start.
 
 ## 3. Loop filter
 
