@@ -24,16 +24,16 @@ The table gives every row of the specification at each corner. Unless a row says
 | range_low, lowest frequency in the window (MHz) | at most 800 | 172.1 | 156.1 | 261.3 | bands, schematic | met |
 | range_high, highest frequency in the window (MHz) | at least 1200 | 3257.4 | 2236.3 | 5192.0 | bands, schematic | met |
 | band_overlap, least overlap of adjacent bands (% of step) | at least 20 | 1596 | 1444 | 1658 | bands, schematic | met |
-| lock and lock_typical, error from cycle 40 (ps) | at most 50 | LOOP_TT | LOOP_SS | LOOP_FF | loop, schematic | met |
-| lock_step, error at the first compared edge (ps) | 450 to 550 | STEP_TT | STEP_SS | STEP_FF | loop, schematic | met |
+| lock and lock_typical, error from cycle 40 (ps) | at most 50 | 12.6 | 7.1 | 17.6 | loop, schematic | met |
+| lock_step, error at the first compared edge (ps) | 450 to 550 | 499.8 | 499.7 | 498.8 | loop, schematic | met |
 | lock_hold, cycles after cycle 40 | at least 20 | 32 | 32 | 32 | loop, schematic | met |
-| model_agreement, model against transistors (% of step) | at most 20 | AGREE_TT | AGREE_SS | AGREE_FF | loop, model and schematic | met |
-| power at 1.0 GHz (mW) | at most 9 at tt | POWER_TT | | | loop, schematic | met |
-| bandwidth_low, least -3 dB bandwidth over N (MHz) | at least 1.5 | BWMIN_TT | BWMIN_SS | BWMIN_FF | model | met |
-| bandwidth_high, greatest -3 dB bandwidth over N (MHz) | at most 4.0 | BWMAX_TT | BWMAX_SS | BWMAX_FF | model | met |
-| peaking over N (dB) | at most 2.0 | PEAK_TT | PEAK_SS | PEAK_FF | model | met |
-| jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | JIT_TT | JIT_SS | JIT_FF | model, estimate | JIT_STATUS |
-| cold_start, power-up to lock (us) | stretch, under 20 | COLD_TT | COLD_SS | COLD_FF | model | met |
+| model_agreement, model against transistors (% of step) | at most 20 | 2.39 | 1.53 | 2.83 | loop, model and schematic | met |
+| power at 1.0 GHz (mW) | at most 9 at tt | 7.13 | | | loop, schematic | met |
+| bandwidth_low, least -3 dB bandwidth over N (MHz) | at least 1.5 | 2.57 | 2.40 | 2.67 | model | met |
+| bandwidth_high, greatest -3 dB bandwidth over N (MHz) | at most 4.0 | 2.77 | 2.74 | 3.49 | model | met |
+| peaking over N (dB) | at most 2.0 | 0.25 | 0.21 | 0.30 | model | met |
+| jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | 11.0 | 12.8 | 8.6 | model, estimate | met |
+| cold_start, power-up to lock (us) | stretch, under 20 | 10.2 | 12.8 | 13.3 | model | met |
 | detector_gain, departure from the mean gain (%) | at most 25 | 12.14 | 9.34 | 14.28 | pfdcp, schematic | met |
 | static_phase, over the window (ps) | at most 150 | 16.63 | 23.43 | 19.53 | pfdcp, schematic | met |
 | static_phase_mismatch, ten samples at tt (ps) | at most 150 | 45.95 | | | pfdcp, schematic | met |

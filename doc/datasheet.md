@@ -34,17 +34,17 @@ The hold voltage is one threshold-tracking Vgs of a pfet_01v8_lvt below 5/8 vdd,
 
 ## 4. Loop design point
 
-The loop is sized from the oscillator gain measured at each corner, as Kvco/N = fref/Vov. The filter was chosen with the model over loop gains of 0.78 to 1.26 of nominal and R C of 0.74 to 1.33 (`python3 -m model.study`): R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF give 1.71 to 3.24 MHz of bandwidth, at most 0.40 dB of peaking and a phase margin of at least 59 degrees over that spread, with 22.4 ps left at cycle 40 after a 0.5 ns step at its worst. The table gives the loop's elements as measured by the loop bench at N = 20 in the band that the search takes at the hold voltage (LOOP_RUN).
+The loop is sized from the oscillator gain measured at each corner, as Kvco/N = fref/Vov. The filter was chosen with the model over loop gains of 0.78 to 1.26 of nominal and R C of 0.74 to 1.33 (`python3 -m model.study`): R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF give 1.71 to 3.24 MHz of bandwidth, at most 0.40 dB of peaking and a phase margin of at least 59 degrees over that spread, with 22.4 ps left at cycle 40 after a 0.5 ns step at its worst. The table gives the loop's elements as measured by the loop bench at N = 20 in the band that the search takes at the hold voltage (`signoff sim signoff/whexa.toml loop model --corner tt,ss,ff`, schematic, circuits as released).
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
-| Hold voltage (V) | HOLD_TT | HOLD_SS | HOLD_FF |
-| Band, preset vctrl (V) | PRESET_TT | PRESET_SS | PRESET_FF |
-| Kvco/N at the lock point, 15 mV step (MHz/V) | KVCO_TT | KVCO_SS | KVCO_FF |
-| Icp up, dn (uA) | ICP_TT | ICP_SS | ICP_FF |
-| R (kOhm) | R_TT | R_SS | R_FF |
-| C1, C2 (pF) | C_TT | C_SS | C_FF |
-| Static error in the loop's own pairing (ps) | STATIC_TT | STATIC_SS | STATIC_FF |
+| Hold voltage (V) | 0.804 | 0.793 | 0.835 |
+| Band, preset vctrl (V) | 6, 0.8185 | 2, 0.7795 | 15, 0.8238 |
+| Kvco/N at the lock point, 15 mV step (MHz/V) | 105.5 | 100.0 | 102.9 |
+| Icp up, dn (uA) | 21.95, 21.97 | 17.67, 17.68 | 27.50, 27.55 |
+| R (kOhm) | 4.499 | 5.307 | 3.765 |
+| C1, C2 (pF) | 700.0, 6.27 | 785.4, 7.04 | 619.1, 5.55 |
+| Static error in the loop's own pairing (ps) | -2.6 | -2.7 | -2.9 |
 
 Kvco/N at the hold point of the band that the search takes for each N is printed by the bands bench. Over N = 16 to 24 it is 97.6 to 104.8 MHz/V at tt and 92.2 to 107.3 MHz/V at ss, within the 10 % share of the gain budget. At ff every band is at least 985 MHz at the hold voltage, so N = 16 to 20 all fall in band 15, and N = 16 locks 23 % below the band's hold frequency with Kvco/N of 127.9 MHz/V. That is 28 % above nominal and outside the budget's 7 % share for the lock point within the band, although the model's bandwidth and peaking still meet their rows there. Covering 0.8 to 1.2 GHz at the hold voltage at every corner needs a bank span of about 3.6, where a 4-bit binary bank with steps of at most 14 % gives 3.1 (doc/notes/vco-ff-hold-coverage.md).
 
@@ -52,20 +52,20 @@ Kvco/N at the hold point of the band that the search takes for each N is printed
 
 The loop bench (`loop`, benches/model.py --loop with benches/loop.py) runs the whole synthesiser on transistors at N = 20 (P = 4, S = 4), with the phase window and its flip-flop, four clkbuf_4 cells on clk_out and a flip-flop clock pin on fb_clk. It finds the hold voltage, scans every band there on the ring and converter (started by a rising en), takes the band nearest 1 GHz, and searches the preset of vctrl with the pump off until fb_clk is within 0.03 % of 50 MHz. It then presets C1 and C2, keeps the pump off for five reference cycles while the ring settles, and places the reference's crossing 0.5 ns ahead of the fb edge. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted, over 73 compared cycles. The same bench measures the model's parameters at that lock point and compares the model's step with the transistors'.
 
-The table gives the loop bench's figures (LOOP_RUN). CPU time is that of the transistor step alone, on one core.
+The table gives the loop bench's figures (`signoff sim signoff/whexa.toml loop model --corner tt,ss,ff`, schematic, circuits as released). CPU time is that of the transistor step alone, on one core.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Preset frequency error (%) | within 0.03 | PERR_TT | PERR_SS | PERR_FF |
-| Error at the first compared edge (ps) | 450 to 550 | STEP_TT | STEP_SS | STEP_FF |
-| Largest error from cycle 40 on (ps) | at most 50 | LOOP_TT | LOOP_SS | LOOP_FF |
-| Model's largest error from cycle 40 on (ps) | | MLATE_TT | MLATE_SS | MLATE_FF |
-| Model against transistors, cycles 0 to 40 (% of step) | at most 20 | AGREE_TT | AGREE_SS | AGREE_FF |
+| Preset frequency error (%) | within 0.03 | -0.029 | -0.007 | 0.005 |
+| Error at the first compared edge (ps) | 450 to 550 | 499.8 | 499.7 | 498.8 |
+| Largest error from cycle 40 on (ps) | at most 50 | 12.6 | 7.1 | 17.6 |
+| Model's largest error from cycle 40 on (ps) | | 6.5 | 7.2 | 21.1 |
+| Model against transistors, cycles 0 to 40 (% of step) | at most 20 | 2.39 | 1.53 | 2.83 |
 | Cycles after cycle 40 | at least 20 | 32 | 32 | 32 |
-| Supply power, last 20 cycles (mW) | at most 9 at tt | POWER_TT | POWER_SS | POWER_FF |
-| CPU time of the step run (s) | | CPU_TT | CPU_SS | CPU_FF |
+| Supply power, last 20 cycles (mW) | at most 9 at tt | 7.13 | 5.43 | 10.59 |
+| CPU time of the step run (s) | | 794 | 745 | 862 |
 
-The identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on is now mostly that tail. The attempts at this row are recorded in doc/notes/lock-attempts.md.
+Supply power at ff is 10.59 mW, above 9 mW, where the specification sets its limit at the typical corner alone (7.13 mW). Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. The identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on is now mostly that tail. The attempts at this row are recorded in doc/notes/lock-attempts.md.
 
 ![Lock transient at tt](img/lock_transient.png)
 
@@ -119,16 +119,16 @@ The phase window (circuits/phasewin.spice) charges a capacitor through a res_hig
 
 ## 7. Model
 
-The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the band that the search takes for each N, each lock point and its Kvco from a 15 mV step, the pump's currents, the detector's gain, R, C1 and C2, and the noise sources, and then runs the model (doc/model.md). The table gives its figures (MODEL_RUN).
+The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the band that the search takes for each N, each lock point and its Kvco from a 15 mV step, the pump's currents, the detector's gain, R, C1 and C2, and the noise sources, and then runs the model (doc/model.md). The table gives its figures (`signoff sim signoff/whexa.toml loop model --corner tt,ss,ff`, schematic, circuits as released).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth over N = 16 to 24 (MHz) | at least 1.5 | BWMIN_TT | BWMIN_SS | BWMIN_FF |
-| Greatest bandwidth over N = 16 to 24 (MHz) | at most 4.0 | BWMAX_TT | BWMAX_SS | BWMAX_FF |
-| Greatest peaking (dB) | at most 2.0 | PEAK_TT | PEAK_SS | PEAK_FF |
-| Integrated jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | JIT_TT | JIT_SS | JIT_FF |
-| Cold start to locked (us) | stretch, under 20 | COLD_TT | COLD_SS | COLD_FF |
-| CPU time of the bench (s) | | MCPU_TT | MCPU_SS | MCPU_FF |
+| Least bandwidth over N = 16 to 24 (MHz) | at least 1.5 | 2.57 | 2.40 | 2.67 |
+| Greatest bandwidth over N = 16 to 24 (MHz) | at most 4.0 | 2.77 | 2.74 | 3.49 |
+| Greatest peaking (dB) | at most 2.0 | 0.25 | 0.21 | 0.30 |
+| Integrated jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | 11.0 | 12.8 | 8.6 |
+| Cold start to locked (us) | stretch, under 20 | 10.2 | 12.8 | 13.3 |
+| CPU time of the bench (s) | | 585 | 573 | 733 |
 
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py before the replica change).
 

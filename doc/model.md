@@ -52,44 +52,44 @@ R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF is chosen. Against the first cut it r
 
 ## 4. Results
 
-The table gives the model bench's figures over N = 16 to 24. The tt column is from `signoff sim signoff/whexa.toml model --corner tt` on the schematic. The ss and ff columns are development runs of `python3 benches/model.py` on the schematic, outside sign-off's start-up file.
+The table gives the model bench's figures over N = 16 to 24, from `signoff sim signoff/whexa.toml loop model --corner tt,ss,ff` on the schematic of the circuits as released.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth (MHz) | at least 1.5 | 2.731 | 2.539 | 2.665 |
-| Greatest bandwidth (MHz) | at most 4.0 | 2.924 | 2.927 | 3.466 |
-| Greatest peaking (dB) | at most 2.0 | 0.236 | 0.220 | 0.300 |
-| Integrated jitter, N = 20 (ps rms) | at most 15 at ss | 20.4 | 22.6 | 19.6 |
+| Least bandwidth (MHz) | at least 1.5 | 2.573 | 2.396 | 2.673 |
+| Greatest bandwidth (MHz) | at most 4.0 | 2.773 | 2.741 | 3.486 |
+| Greatest peaking (dB) | at most 2.0 | 0.245 | 0.208 | 0.300 |
+| Integrated jitter, N = 20 (ps rms) | at most 15 at ss | 10.97 | 12.84 | 8.61 |
 | Cold start, longest over N (us) | under 20 (stretch) | 10.22 | 12.78 | 13.26 |
 | R, C1, C2 (kOhm, pF, pF) | | 4.50, 700.0, 6.27 | 5.31, 785.4, 7.04 | 3.77, 619.1, 5.55 |
 | Hold voltage (V) | | 0.804 | 0.793 | 0.835 |
-| Kvco/N over N = 16 to 24 (MHz/V) | | 99.7 to 105.4 | 96.0 to 109.4 | 100.3 to 122.7 |
-| Icp, up and down at the N = 20 lock point (uA) | | 21.95, 21.96 | 17.67, 17.67 | 27.49, 27.55 |
-| Detector gain | | 1.109 | 1.127 | 1.060 |
-| Static error (ps) | | -12.5 | -18.5 | -2.3 |
-| CPU time of the bench (s) | | 535 | 456 | 650 |
+| Kvco/N over N = 16 to 24 (MHz/V) | | 100.0 to 106.2 | 97.6 to 110.0 | 100.6 to 123.3 |
+| Icp, mean of up and down at the N = 20 lock point (uA) | | 21.96 | 17.67 | 27.53 |
+| Detector gain | | 1.053 | 1.053 | 1.060 |
+| Static error (ps) | | -2.5 | -2.8 | -2.8 |
+| CPU time of the bench (s) | | 585 | 573 | 733 |
 
-At ff every band is faster than 800 MHz at the hold voltage (band 15 gives 985 MHz), so N = 16 to 20 all lock in band 15, N = 16 at 0.09 V above the hold voltage with Kvco/N = 122.7 MHz/V. The greatest bandwidth comes from that lock point.
+At ff every band is faster than 800 MHz at the hold voltage (band 15 gives 985 MHz), so N = 16 to 20 all lock in band 15, N = 16 well above the hold voltage with Kvco/N = 123.3 MHz/V. The greatest bandwidth comes from that lock point.
 
-The jitter is an estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a transient. It is computed at N = 20 alone, because the noise bench's ring runs take most of the bench's time. The jitter row is not met. The noise of the replica amplifier on the ring's tail bias (vbn) dominates. It gives 19.6 ps of the 22.6 ps at ss, where the ring's own devices give 10.5 ps, the filter resistor 3.4 ps and the pump 1.5 ps. This source reaches the output through 1/(1 + A), as the ring's own noise does. The loop bandwidth was not varied for it.
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a transient. It is computed at N = 20 alone, because the noise bench's ring runs take most of the bench's time. At ss the ring's own devices give 10.7 ps, the replica-bias amplifier's noise on the ring's tail bias (vbn) 5.9 ps, the filter resistor 3.6 ps and the pump 1.8 ps, with 0.2 ps each from the assumed detector, divider and reference floors. The replica bias was enlarged for this row (doc/notes/vco-noise-attempts.md), when its noise gave 19.6 of 22.6 ps. The ring's own flicker, chiefly of its input pairs, now leads.
 
 ## 5. Agreement with transistors
 
 The loop bench (`python3 benches/model.py --loop`) takes the N = 20 lock point from benches/loop.py, measures Icp, the detector's gain and static error and the filter there, and runs the model's step before the transistor loop's. model_error_pct is the largest difference of the two errors over cycles 0 to 40, as a share of the 0.5 ns step. Both error lists are written to step_errors.csv in the run folder.
 
-The table compares the two at tt, from one development run of `python3 benches/model.py --loop` on the schematic (band 6, vctrl 0.8214 V, Kvco/N 104.9 MHz/V, Icp 21.96 uA, detector gain 1.008, static error -7.9 ps).
+The table compares the two at tt, from the loop bench in `signoff sim signoff/whexa.toml loop model --corner tt,ss,ff` on the schematic (band 6, vctrl 0.8185 V, Kvco/N 105.5 MHz/V, Icp 21.96 uA, detector gain 1.053, static error -2.6 ps).
 
 | Cycle | Model (ps) | Transistors (ps) |
 |---|---|---|
-| 0 | 499.1 | 527.0 |
-| 4 | 222.5 | 238.9 |
-| 8 | 46.3 | 47.1 |
-| 12 | -9.6 | -13.6 |
-| 20 | -23.4 | -25.6 |
-| 40 | -21.4 | -23.5 |
-| 72 | -18.8 | -20.3 |
+| 0 | 499.1 | 499.8 |
+| 4 | 232.8 | 243.6 |
+| 8 | 65.5 | 68.7 |
+| 12 | 16.9 | 15.8 |
+| 20 | 7.2 | 13.5 |
+| 40 | 6.5 | 12.6 |
+| 72 | 4.8 | 11.6 |
 
-The largest difference over cycles 0 to 40 is at cycle 0, where the transistor bench placed its first compared edge 27 ps later than the 0.5 ns step, so model_error_pct is 5.72 % against the specification's 20 %. From cycle 40 on the model gives 21.4 ps and the transistors 23.5 ps. The transistor step took 513 s of CPU time and the whole bench 869 s.
+model_error_pct is 2.39 % at tt, 1.53 % at ss and 2.83 % at ff, against the specification's 20 %. From cycle 40 on the transistors stay about 6 ps above the model at tt, which is a share of the static error that the detector's fit at equal edges does not see. The transistor step took 794, 745 and 862 s of CPU time at tt, ss and ff.
 
 ## 6. Limits of the model
 
