@@ -44,6 +44,11 @@ COUNT_STEPS_PER_CYCLE = 25
 
 # ------------------------------------------------------------------ scan and tuning runs (s)
 START_S               = 10e-9
+
+# The ring starts near 10 ns and keeps slowing for a few ns more, so the
+# tuning run opens its first window later than the scan does.
+TUNE_START_S          = 16e-9
+
 SETTLE_S              = 3e-9
 WINDOW_S              = 5e-9
 SLOW_WINDOW_S         = 10e-9
@@ -89,11 +94,17 @@ def edges_in(edges, start, stop):
 
 
 def period_counts(clock_edges, fb_edges, start, stop, periods):
-    """Clock edges in each of the first periods fb periods that begin in [start, stop].
+    """Clock cycles in each of the first periods fb periods that begin in [start, stop].
 
-    A period runs from one fb rising edge to the next and holds the clock
-    edges in (fb[k], fb[k + 1]]. Only periods that end by stop are counted,
-    so a case whose divider stalls returns fewer than periods counts.
+    Each fb edge is given a phase on the clock, the index of the clock edge
+    before it plus the fraction of that clock period already gone, and a
+    period holds the phase difference of its two fb edges, rounded. Only
+    periods that end by stop are counted, so a case whose divider stalls
+    returns fewer than periods counts.
+
+    Edges are not counted between fb edges because fb's delay after clk_div
+    can come within a few ps of a whole clock period, where jitter alone
+    moves an fb edge across a clock edge and reads as N + 1 then N - 1.
     """
     clock_edges = np.asarray(clock_edges, dtype=float)
     fb = edges_in(fb_edges, start, stop)[:periods + 1]
@@ -101,10 +112,11 @@ def period_counts(clock_edges, fb_edges, start, stop, periods):
         raise MeasurementError("clock edges missing or out of order")
     if np.any(np.diff(fb) <= 0):
         raise MeasurementError("fb edges out of order")
-    if fb.size and (fb[0] < clock_edges[0] or fb[-1] > clock_edges[-1]):
+    if fb.size and (fb[0] < clock_edges[0] or fb[-1] >= clock_edges[-1]):
         raise MeasurementError("clock record does not span the fb edges")
-    counts = np.diff(np.searchsorted(clock_edges, fb, side="right"))
-    return [int(count) for count in counts]
+    before = np.searchsorted(clock_edges, fb, side="right") - 1
+    phase = before + (fb - clock_edges[before]) / (clock_edges[before + 1] - clock_edges[before])
+    return [int(count) for count in np.rint(np.diff(phase))]
 
 
 def is_miss(counts, n, periods):
@@ -297,23 +309,33 @@ def simulate(title, segments, vdd, max_step, stop, name):
 # ==============================================================================
 # runs
 # ==============================================================================
-def rate_run(label, plan, vdd, max_step, counting=False):
+def rate_schedule(plan, lead):
+    """Segments, measuring windows and stop time for the (band, vctrl, window) steps of plan.
+
+    The first window opens lead after time zero and every later one
+    SETTLE_S after its step.
+    """
+    segments, windows = [], []
+    moment = 0.0
+    for index, (band, vctrl, window) in enumerate(plan):
+        settle = lead if index == 0 else SETTLE_S
+        segments.append({"start": moment, "band": band, "vctrl": vctrl, "p": 4, "s": 4,
+                         "load": moment, "reset": moment})
+        windows.append((moment + settle, moment + settle + window))
+        moment += settle + window
+    return segments, windows, moment
+
+
+def rate_run(label, plan, vdd, max_step, counting=False, lead=START_S):
     """Frequency of each (band, vctrl, window) in plan, one after another in one transient.
 
     With counting set, rst falls once the ring has started and the divider
     runs at P = 4, S = 4, and the fb waveform is returned too.
     """
-    segments, windows = [], []
-    moment = 0.0
-    for index, (band, vctrl, window) in enumerate(plan):
-        settle = START_S if index == 0 else SETTLE_S
-        segments.append({"start": moment, "band": band, "vctrl": vctrl, "p": 4, "s": 4,
-                         "load": moment, "reset": moment})
-        windows.append((moment + settle, moment + settle + window))
-        moment += settle + window
+    segments, windows, stop = rate_schedule(plan, lead)
     if counting:
         segments[0]["release"] = START_S
-    time, clock, fb, *_ = simulate(f"divider bench, {label}", segments, vdd, max_step, moment, label)
+    time, clock, fb, *_ = simulate(f"divider bench, {label}", segments, vdd, max_step, stop, label)
     edges = rising_edges(time, clock, vdd / 2)
     rates = [mean_frequency(edges, start, stop, min_cycles=2) for start, stop in windows]
     return rates, time, fb
@@ -331,7 +353,7 @@ def tune(vdd, hold):
     (slowest, fastest), *_ = rate_run("scan", plan, vdd, SCAN_STEP_S)
     band = middle_band(slowest, fastest, (N_RANGE[0] + N_RANGE[1]) / 2 * F_REF)
     plan = [(band, hold + offset, WINDOW_S) for offset in TUNE_OFFSETS_V]
-    rates, time, fb = rate_run("tune", plan, vdd, EDGE_STEP_S, counting=True)
+    rates, time, fb = rate_run("tune", plan, vdd, EDGE_STEP_S, counting=True, lead=TUNE_START_S)
     curve = list(zip([vctrl for _, vctrl, _ in plan], rates))
     rises, _ = transition_times(time, fb, 0.2 * vdd, 0.8 * vdd)
     if not rises.size:

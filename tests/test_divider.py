@@ -65,6 +65,23 @@ def test_exact_periods_are_not_a_miss():
     assert not bench.is_miss([23, 23, 23], 23, 2)
 
 
+@pytest.mark.parametrize("jitter", [2e-12, -2e-12])
+def test_count_holds_when_fb_lags_by_a_whole_clock_period(jitter):
+    clock = np.arange(100) * 1e-9
+    fb = 1e-9 + np.arange(4) * 19e-9
+    fb[1] += jitter
+    fb[2] -= jitter
+    assert bench.period_counts(clock, fb, 0, 100e-9, 3) == [19, 19, 19]
+
+
+@pytest.mark.parametrize("shift, counts", [(0.98e-9, [20, 18]), (-0.98e-9, [18, 20])])
+def test_count_catches_an_fb_edge_one_cycle_out(shift, counts):
+    clock = np.arange(100) * 1e-9
+    fb = 0.5e-9 + np.arange(3) * 19e-9
+    fb[1] += shift
+    assert bench.period_counts(clock, fb, 0, 100e-9, 2) == counts
+
+
 def test_count_needs_ordered_spanning_clock():
     with pytest.raises(bench.MeasurementError):
         bench.period_counts(np.arange(10) * 1e-9, [5e-9, 25e-9], 0, 30e-9, 1)
@@ -72,6 +89,8 @@ def test_count_needs_ordered_spanning_clock():
         bench.period_counts([], [5e-9, 25e-9], 0, 30e-9, 1)
     with pytest.raises(bench.MeasurementError):
         bench.period_counts([3e-9, 1e-9, 2e-9], [1.5e-9, 2.5e-9], 0, 30e-9, 1)
+    with pytest.raises(bench.MeasurementError):
+        bench.period_counts(np.arange(10) * 1e-9, [1.5e-9, 9 * 1e-9], 0, 30e-9, 1)
 
 
 # ------------------------------------------------------------------ frequency
@@ -155,3 +174,13 @@ def test_schedule_counts_every_case_after_its_release():
         assert segment["reset"] <= segment["load"] < segment["release"] == start
         assert (stop - start) * case[4] >= (bench.COUNTED_PERIODS + 1) * n
     assert all(earlier[1] <= later["reset"] for earlier, later in zip(windows, segments[1:]))
+
+
+def test_tuning_windows_open_after_the_ring_settles():
+    plan = [(6, 0.7, 5e-9), (6, 0.8, 5e-9), (6, 0.9, 5e-9)]
+    _, windows, stop = bench.rate_schedule(plan, bench.TUNE_START_S)
+    assert windows[0] == pytest.approx((16e-9, 21e-9))
+    assert windows[1] == pytest.approx((24e-9, 29e-9))
+    assert stop == pytest.approx(windows[-1][1])
+    _, windows, _ = bench.rate_schedule(plan, bench.START_S)
+    assert windows[0][0] == pytest.approx(10e-9)

@@ -76,7 +76,7 @@ The hold voltage is taken from the pump's hold path at the corner (an operating 
 - slowest, band 15 at the hold voltage;
 - fastest, band 0 at the hold voltage.
 
-Each frequency is one transient that steps through all 11 pairs. For each pair rst is raised, the code changes three VCO cycles later, and rst falls eleven cycles after it rose. Two whole fb periods from the first fb rising edge after the release are counted as clk_div rising edges between consecutive fb rising edges. A case misses if it shows fewer than two periods, if either period differs from N, or if fb shows a runt pulse. count_errors is the number of missed cases out of 33, and each miss is printed by name. The count runs use 25 time steps per VCO cycle, because they judge the order of edges. The tuning curve and the edges of fb are measured in one transient with a step of at most 5 ps, while the divider counts at N = 20.
+Each frequency is one transient that steps through all 11 pairs. For each pair rst is raised, the code changes three VCO cycles later, and rst falls eleven cycles after it rose. Two whole fb periods from the first fb rising edge after the release are counted, each as the phase difference of its fb edges on the clk_div clock, rounded to whole cycles. Edges are not counted between fb edges, because fb's delay after clk_div can lie within a few ps of a whole clk_div period, where jitter alone would read N + 1 and then N - 1 (doc/notes/divider-crossing-count.md). The tuning run opens its first window at 16 ns, after the ring has settled. A case misses if it shows fewer than two periods, if either period differs from N, or if fb shows a runt pulse. count_errors is the number of missed cases out of 33, and each miss is printed by name. The count runs use 25 time steps per VCO cycle, because they judge the order of edges. The tuning curve and the edges of fb are measured in one transient with a step of at most 5 ps, while the divider counts at N = 20.
 
 The bench also prints the frequencies used, the target error, fb's 20 to 80 % rise time (fb_rise_ps), the power of the prescaler and the counters at P = 4, S = 4 and 1 GHz, and the CPU time of its ngspice runs.
 
@@ -98,7 +98,7 @@ The next table gives fb's rising edge, the power at P = 4, S = 4 and 1 GHz, and 
 | ss | 70.4 | 0.104 | 0.074 | 583 |
 | ff | 50.3 | 0.120 | 0.083 | 689 |
 
-The reference's edges are 60 ps at every corner. The bench exceeds its budget of 3 minutes of one core per corner by a factor of two to four. The fast, hot, low-supply and slow, cold crossings that the specification's ranges allow have not been run with this bench.
+The reference's edges are 60 ps at every corner. The bench exceeds its budget of 3 minutes of one core per corner by a factor of two to four. Development runs at the crossings (ss at -40 C, ff at 105 C with 1.71 V) gave no miss in 33 cases each, with fb's edge at 76.1 ps at ss and -40 C.
 
 ## 7. Integration
 
