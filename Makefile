@@ -31,15 +31,16 @@ loop:
 loop-behavioural:
 	WHEXA_CORNER=$(CORNER) $(PYTHON) benches/loop.py --behavioural all
 
-# Lock transient from the last loop run at CORNER (make loop first)
+# Lock transient from the last loop run at CORNER (make loop first), and
+# tuning curves from the last whole sign-off run (make test first)
 plots:
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/lock_transient.py \
 		$(LOOP_OUT)/spec/loop/$(CORNER) doc/img/lock_transient.png \
 		"loop bench, transistors (schematic), $(CORNER)"
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/tuning_curves.py doc/img/tuning_curves.png \
-		"bands bench, signoff sim at each corner, schematic" \
-		build/signoff/bands-tt/spec/bands/tt build/signoff/bands-ss/spec/bands/ss \
-		build/signoff/bands-ff/spec/bands/ff
+		"bands bench, signoff run at each corner, schematic" \
+		build/signoff/whexa/spec/bands/tt build/signoff/whexa/spec/bands/ss \
+		build/signoff/whexa/spec/bands/ff
 
 # ------------------------------------------------------------------ crossings
 # Each block's shortest bench once at every crossing, outside sign-off.

@@ -17,7 +17,7 @@ ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos 
 
 ## Results
 
-The table gives every row of the specification at each corner. Unless a row says otherwise, the figures come from `signoff sim` runs of the sign-off benches on the schematic, with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. Section 8 of doc/datasheet.md names the run of each figure.
+The table gives every row of the specification at each corner. The figures come from the sign-off run of `.ci/run` on a clean clone of commit ff4a775 (`signoff run signoff/whexa.toml`, verdict SIGNOFF OPEN), on the schematic with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. Section 8 of doc/datasheet.md names the run of each figure.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -36,13 +36,13 @@ The table gives every row of the specification at each corner. Unless a row says
 | cold_start, power-up to lock (us) | stretch, under 20 | 10.2 | 12.8 | 13.3 | model | met |
 | detector_gain, departure from the mean gain (%) | at most 25 | 12.14 | 9.34 | 14.28 | pfdcp, schematic | met |
 | static_phase, over the window (ps) | at most 150 | 16.63 | 23.43 | 19.53 | pfdcp, schematic | met |
-| static_phase_mismatch, ten samples at tt (ps) | at most 150 | 45.95 | | | pfdcp, schematic | met |
-| reference_spur (dBc) | at most -32 (stretch -35) | -86.33 | -83.99 | -90.64 | spur, schematic | met |
+| static_phase_mismatch, ten samples at tt (ps) | at most 150 | 45.50 | | | pfdcp, schematic | met |
+| reference_spur (dBc) | at most -32 (stretch -35) | -85.31 | -83.53 | -82.39 | spur, schematic | met |
 | logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_setup, logic_hold, logic_routed | no negative slack, no violation | | | | flow | not built |
 
-The project adds rows of its own, each at every corner. The table gives them with their figures from the same kind of runs.
+The project adds rows of its own, each at every corner. The table gives them with their figures from the same run.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|

@@ -67,6 +67,8 @@ The table gives the loop bench's figures (`signoff sim signoff/whexa.toml loop m
 
 Supply power at ff is 10.59 mW, above 9 mW, where the specification sets its limit at the typical corner alone (7.13 mW). Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. The identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on is now mostly that tail. The attempts at this row are recorded in doc/notes/lock-attempts.md.
 
+The lock transient at tt from the same loop run is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py).
+
 ![Lock transient at tt](img/lock_transient.png)
 
 ## 6. Blocks
@@ -89,7 +91,7 @@ Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode
 | Kvco/N at the hold point, N = 16 to 24 (MHz/V) | 97.6 to 104.8 | 92.2 to 107.3 | 99.8 to 127.9 |
 | CPU time (s) | 309 | 308 | 407 |
 
-The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the bands bench's runs before the replica change, which moved the bands at the hold voltage by less than 3 %).
+The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the same bands runs).
 
 ![Tuning curves](img/tuning_curves.png)
 
@@ -105,9 +107,9 @@ The detector and pump are described in doc/pfdcp.md. The pfdcp bench runs the bi
 | Overlap of both switches at zero error (ps) | | 260 | 371 | 170 |
 | Buffer threshold less one-shot peak (mV) | at least 0 | -775 | -765 | -737 |
 
-The ten mismatch samples at tt gave static errors of 22.5 to 46.0 ps (`signoff sim ... pfdcp --corner tt --samples 10`). The reset one-shot is not held below the buffer's threshold: three attempts at doing so either left a dead zone or missed detector_gain (doc/notes/pfdcp-one-shot-attempts.md), so the voltage divider only cuts the overlap as far as the gain row allows.
+The ten mismatch samples at tt gave worst static errors of 15.2 to 45.5 ps (`signoff run signoff/whexa.toml`). The reset one-shot is not held below the buffer's threshold: three attempts at doing so either left a dead zone or missed detector_gain (doc/notes/pfdcp-one-shot-attempts.md), so the voltage divider only cuts the overlap as far as the gain row allows.
 
-The hold bench (`hold`) charges both filter capacitors from 0 V through the hold path and gave 0.006, 0.001 and 0.000 mV from the hold voltage after 2 us at tt, ss and ff. The spur bench (`spur`) locks the detector, pump and filter at 50 MHz with the static error placed, takes vctrl's ripple at fref over whole cycles and the ring's Kvco at 1.2 GHz, and gave -86.3, -84.0 and -90.6 dBc. These are figures of a noiseless, mismatch-free schematic run, so they bound only the deterministic ripple.
+The hold bench (`hold`) charges both filter capacitors from 0 V through the hold path and gave 0.006, 0.001 and 0.000 mV from the hold voltage after 2 us at tt, ss and ff. The spur bench (`spur`) locks the detector, pump and filter at 50 MHz with the static error placed, takes vctrl's ripple at fref over whole cycles and the ring's Kvco at 1.2 GHz, and gave -85.3, -83.5 and -82.4 dBc. These are figures of a noiseless, mismatch-free schematic run, so they bound only the deterministic ripple.
 
 ### 6.4 Divider
 
@@ -130,17 +132,40 @@ The model's bench (`model`) measures, at each corner, the hold voltage, every ba
 | Cold start to locked (us) | stretch, under 20 | 10.2 | 12.8 | 13.3 |
 | CPU time of the bench (s) | | 585 | 573 | 733 |
 
-The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py before the replica change).
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py on the circuits as released, which gave 13.1 ps against the model bench's 12.8 ps from its own lock point).
 
 ![Phase noise by source at ss](img/phase_noise_ss.png)
 
 ## 8. Runs and CPU time
 
-Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner, the pfdcp bench's ten mismatch samples and the three planted faults (a pump mirror that halves Icp, caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound, caught by logic_bench). SIGNOFF_RUN_TIME
+Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner, the pfdcp bench's ten mismatch samples and the three planted faults (a pump mirror that halves Icp, caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound, caught by logic_bench). The whole run of `.ci/run` on a clean clone of commit ff4a775 ended SIGNOFF OPEN, with every failing item in signoff/pending, and reproduced every figure of the `signoff sim` runs quoted above to the printed digit, except the spur bench's, which this document gives from the whole run. Its spec group took 2221 s on 8 cores, and with the three faults the whole run took about 50 minutes, over the 40 minutes budgeted in "Whexa architecture" (section 6). The table gives the CPU time that each bench prints (cpu_s) in that run; the pfdcp, spur and phasewin benches print none.
+
+| Bench | tt (s) | ss (s) | ff (s) |
+|---|---|---|---|
+| bands | 367 | 358 | 472 |
+| model | 680 | 661 | 779 |
+| loop, transistor step alone | 894 | 834 | 974 |
+| divider | 699 | 633 | 896 |
+| hold | 1.0 | 1.0 | 1.0 |
+
+The divider and bands benches exceed their plan budgets of 3 and 5 minutes a corner (doc/notes/divider-bench-time.md, doc/notes/vco-bench-cpu.md).
 
 ## 9. Crossings
 
-`make crossings` runs the bands, pfdcp, hold and divider benches at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and with them low. CROSSINGS_RESULT
+`make crossings` runs the bands, pfdcp, hold and divider benches once at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and with them low, outside sign-off. The table gives the development runs of the circuits as released. The divider's figures at the first two crossings come from the same bench after its count by phase on the clock, which is the released bench; its first runs read a one-cycle ambiguity as two misses at ss and -40 C (doc/notes/divider-crossing-count.md).
+
+| Figure | ss, -40 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
+|---|---|---|---|---|
+| Hold voltage (V) | 0.536 | 0.953 | 0.816 | 0.789 |
+| Lowest, highest frequency in the window (MHz) | bench stopped | bench stopped | 158.4, 3163.6 | 213.0, 3443.4 |
+| Least band overlap (%) | bench stopped | bench stopped | 1427 | 1611 |
+| Detector gain departure (%) | 14.07 | 13.02 | 11.11 | 10.31 |
+| Static error (ps) | 27.21 | 36.98 | 19.30 | 15.64 |
+| Wrong-sign cases | 0 | 0 | 0 | 0 |
+| Hold settling error (mV) | 0.011 | 0.009 | 0.007 | 0.005 |
+| Divider count errors of 33 | 0 | 0 | 0 | 0 |
+
+Two cases are open and stand in signoff/pending. At ff, 105 C and 1.71 V the replica loop leaves regulation at the bottom of the control window (0.32 V), the ring's tails enter triode, and band 6 keeps only 61 mV of swing, so the bands bench stops there (doc/notes/vco-crossing-bottom-start.md). At ss and -40 C the bands bench stops on its own sizing of the slow plateaus at the top of the window; a development run of a corrected bench measured 166.7 to 2204.1 MHz with at least 1219 % overlap, but that correction is not in the released bench.
 
 ## 10. Open items
 

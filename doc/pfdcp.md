@@ -102,4 +102,4 @@ The following points apply when the blocks are connected in the loop:
 
 The reset one-shot is not held below the buffer threshold, so pfd_one_shot is not met. Three attempts at holding it there are recorded in the note on the reset one-shot held below the buffer threshold, and each either left a dead zone or missed detector_gain.
 
-The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. The hold path is exercised by its own bench (benches/hold.py). The crossings of process and temperature have not been run on this bench. The ten mismatch samples at tt gave static errors of 22.5 to 46.0 ps (`signoff sim signoff/whexa.toml pfdcp --corner tt --samples 10`, schematic, with the counters' earlier fb driver).
+The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. The hold path is exercised by its own bench (benches/hold.py). The crossings of process and temperature have not been run on this bench. The ten mismatch samples at tt gave worst static errors of 15.2 to 45.5 ps (`signoff run signoff/whexa.toml`, schematic).
