@@ -138,7 +138,7 @@ The jitter is an estimate from simulated sensitivities and device noise, because
 
 ## 8. Runs and CPU time
 
-Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner, the pfdcp bench's ten mismatch samples and the three planted faults (a pump mirror that halves Icp, caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound, caught by logic_bench). The whole run of `.ci/run` on a clean clone of commit ff4a775 ended SIGNOFF OPEN, with every failing item in signoff/pending, and reproduced every figure of the `signoff sim` runs quoted above to the printed digit, except the spur bench's, which this document gives from the whole run. Its spec group took 2221 s on 8 cores, and with the three faults the whole run took about 50 minutes, over the 40 minutes budgeted in "Whexa architecture" (section 6). The table gives the CPU time that each bench prints (cpu_s) in that run; the pfdcp, spur and phasewin benches print none.
+Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner, the pfdcp bench's ten mismatch samples and the three planted faults (a pump mirror that halves Icp, caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound, caught by logic_bench). The whole run of `.ci/run` on a clean clone of commit ff4a775 ended SIGNOFF OPEN, with every failing item in signoff/pending, and reproduced every figure of the `signoff sim` runs quoted above to the printed digit, except the spur bench's, which this document gives from the whole run. Its spec group took 2221 s on 8 cores and its three faults, each caught, another 1479 s, so the whole run took about 62 minutes, over the 40 minutes budgeted in "Whexa architecture" (section 6). The table gives the CPU time that each bench prints (cpu_s) in that run; the pfdcp, spur and phasewin benches print none.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
