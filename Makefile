@@ -3,21 +3,35 @@
 # ==============================================================================
 PYTHON  ?= python3
 CONFIG  := signoff/whexa.toml
+CONFIGS := signoff/pfdcp.toml signoff/whexa.toml
 CORNER  ?= tt
 
-.PHONY: all setup loop loop-behavioural plots crossings test pytest signoff clean
+.PHONY: all setup layout loop loop-behavioural plots crossings test pytest signoff clean
 
 all: setup loop
 
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
+# ------------------------------------------------------------------ layout
+# Drawn detector and pump. The GDS and netlists are built here and never
+# committed. Magic's netlist gives each finger its own instance, so the
+# benches simulate a copy with parallel fingers merged.
+DRAWN := pfd cp
+
+layout:
+	$(PYTHON) layout/pfd.py
+	$(PYTHON) layout/cp.py
+	signoff extract layout/extract.toml $(DRAWN)
+	@mkdir -p build/pex
+	for cell in $(DRAWN); do $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; done
+
 # ------------------------------------------------------------------ main job
 # Closed loop on transistors at one corner. The table is printed whatever the
 # verdict, and the last line names the rows that are not met.
 LOOP_OUT := build/signoff/loop-$(CORNER)
 
-loop:
+loop: layout
 	@status=0; signoff sim $(CONFIG) loop --corner $(CORNER) --out $(LOOP_OUT) || status=$$?; \
 	test -f $(LOOP_OUT)/spec/table.md || { echo "loop: no table in $(LOOP_OUT)"; exit 1; }; \
 	cat $(LOOP_OUT)/spec/table.md; echo; \
@@ -57,13 +71,14 @@ crossings:
 		| sort | tee build/crossings/summary.txt
 
 # ------------------------------------------------------------------ tests
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration is run, and the target fails if any of them does
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

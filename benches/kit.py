@@ -98,6 +98,22 @@ def netlist(cells, parents=()):
     return "\n".join(lines)
 
 
+def inner(cell, path):
+    """Probe name of a net inside cell: x1.n in the schematic, x1_n once extracted flat."""
+    source = os.environ.get("SIGNOFF_NETLIST") or ROOT / "circuits" / f"{cell}.spice"
+    text = pathlib.Path(source).read_text().lower()
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S)
+    if body is None:
+        raise SimulationError(f"no subcircuit {cell} in {source}")
+    flat = path.replace(".", "_")
+    if re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", body.group(0)):
+        return flat
+    instance = path.split(".")[0]
+    if re.search(rf"^{re.escape(instance)}\s", body.group(0), re.M):
+        return path
+    raise SimulationError(f"net {path} of {cell} is in neither its schematic nor its extracted form")
+
+
 def failures(log):
     """Lines of an ngspice log that void the run."""
     # Convergence aids that fail on the way print warnings; only errors count.

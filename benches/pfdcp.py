@@ -3,6 +3,7 @@
 # pfdcp.py   Detector and pump sign-off bench
 # ==============================================================================
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -252,15 +253,27 @@ wrdata {folder}/pump_{name}.txt i(vmeas)
     return v, currents["source"], currents["sink"]
 
 
+def buffer_cell():
+    """The one-shot buffer, renamed, from the detector's schematic.
+
+    An extracted detector is flat and has no buffer cell of its own, so the
+    threshold is always taken on the schematic's devices."""
+    text = (kit.ROOT / "circuits" / "pfd.spice").read_text()
+    found = re.search(r"^\.subckt pfd_inv .*?^\.ends pfd_inv", text, re.M | re.S)
+    if found is None:
+        raise MeasurementError("circuits/pfd.spice has no subcircuit pfd_inv")
+    return found.group(0).replace("pfd_inv", "threshold_inv")
+
+
 def buffer_threshold(vdd, bench=BENCH):
     """Switching threshold of the buffer that follows node x in each channel."""
     folder = kit.workdir(bench)
     deck = f"""one-shot buffer threshold
 .include {kit.header(bench)}
-{kit.netlist(["pfd"])}
+{buffer_cell()}
 vdd    vdd  0  {vdd:g}
 vin    a    0  {vdd / 2:g}
-xbuf   vdd 0 a y  pfd_inv
+xbuf   vdd 0 a y  threshold_inv
 .control
 set num_threads=1
 dc vin 0 {vdd:g} 1m
@@ -408,7 +421,7 @@ def charge_run(vdd, vctrl, first_fb, cases, tag):
     fb = first_fb + np.arange(len(cases)) * PERIOD
     edges = [(t_fb - error, edge) for t_fb, (error, edge) in zip(fb, cases)]
     stop = fb[-1] + PERIOD / 2 + 1e-9
-    probes = "v(xpfd.xup.x) v(xpfd.xdn.x)"
+    probes = f"v(xpfd.{kit.inner('pfd', 'xup.x')}) v(xpfd.{kit.inner('pfd', 'xdn.x')})"
     time, waves = transient(vdd, vctrl, edges, stop, tag, probes)
     pairs = edge_pairs(time, waves, vdd, [t for t, _ in edges], fb)
     errors, charges = [], []

@@ -17,23 +17,23 @@ xnnt  ntail  ntail  vss    vss  sky130_fd_pr__nfet_01v8      w=1.00 l=1.00 as=0.
 
 * ------------------------------------------------------------------ reference voltage
 * Divider of vdd with nine equal segments, so the reference is 2/9 vdd (0.40 V at tt).
-xrd1  vdd    d1     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrd2  d1     d2     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrd3  d2     d3     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrd4  d3     d4     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrd5  d4     d5     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrd6  d5     d6     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrd7  d6     vref   vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrd8  vref   d8     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrd9  d8     vss    vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrd1  vdd    d1     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd2  d1     d2     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd3  d2     d3     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd4  d3     d4     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd5  d4     d5     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd6  d5     d6     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd7  d6     vref   vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd8  vref   d8     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd9  d8     vss    vss  sky130_fd_pr__res_high_po_0p69  l=80
 xcrf  vref   vss    sky130_fd_pr__cap_mim_m3_1  w=10 l=10  $ filters supply noise on the reference
 
 * ------------------------------------------------------------------ V/R reference
 * Four segments of the loop filter resistor, so Icp = vref/(4 R) and Icp R = vref/4.
-xrr1  vs     r1     vss  sky130_fd_pr__res_high_po  w=1.41 l=18.33
-xrr2  r1     r2     vss  sky130_fd_pr__res_high_po  w=1.41 l=18.33
-xrr3  r2     r3     vss  sky130_fd_pr__res_high_po  w=1.41 l=18.33
-xrr4  r3     vss    vss  sky130_fd_pr__res_high_po  w=1.41 l=18.33
+xrr1  vs     r1     vss  sky130_fd_pr__res_high_po_1p41  l=18.33
+xrr2  r1     r2     vss  sky130_fd_pr__res_high_po_1p41  l=18.33
+xrr3  r2     r3     vss  sky130_fd_pr__res_high_po_1p41  l=18.33
+xrr4  r3     vss    vss  sky130_fd_pr__res_high_po_1p41  l=18.33
 
 * reference amplifier, PMOS input because vref is low
 xpot  ot     ib_cp  vdd    vdd  sky130_fd_pr__pfet_01v8      w=2.00 l=1.00 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ 10 uA tail
@@ -74,10 +74,12 @@ xnk   nk1    vbn    nk0    vss  sky130_fd_pr__nfet_01v8      w=5.00 l=1.00 as=1.
 xnke  nk0    en     vss    vss  sky130_fd_pr__nfet_01v8      w=5.00 l=0.15 as=1.45 ad=1.45 ps=10.6 pd=10.6
 
 * ------------------------------------------------------------------ steering switches
-xpsw  vctrl  up_b   pc     vdd  sky130_fd_pr__pfet_01v8      w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xpsd  dummy  up     pc     vdd  sky130_fd_pr__pfet_01v8      w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnsw  vctrl  dn     nc     vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xnsd  dummy  dn_b   nc     vss  sky130_fd_pr__nfet_01v8     w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+* Small switches keep the gate load on the detector's outputs low. The charge
+* at small phase errors grows with that load once the wiring is added.
+xpsw  vctrl  up_b   pc     vdd  sky130_fd_pr__pfet_01v8      w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xpsd  dummy  up     pc     vdd  sky130_fd_pr__pfet_01v8      w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xnsw  vctrl  dn     nc     vss  sky130_fd_pr__nfet_01v8      w=0.50 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xnsd  dummy  dn_b   nc     vss  sky130_fd_pr__nfet_01v8      w=0.50 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 
 * ------------------------------------------------------------------ dummy-node buffer
 xnbt  bt     ntail  vss    vss  sky130_fd_pr__nfet_01v8      w=1.00 l=1.00 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ 10 uA tail
@@ -89,14 +91,14 @@ xcdm  dummy  vss    sky130_fd_pr__cap_mim_m3_1  w=22 l=22  $ 1 pF absorbs the pu
 
 * ------------------------------------------------------------------ hold reference
 * Eight equal segments give 5/8 vdd at vhr while hold is high.
-xrh1  vdd    h1     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrh2  h1     h2     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrh3  h2     vhr    vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrh4  vhr    h4     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrh5  h4     h5     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrh6  h5     h6     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrh7  h6     h7     vss  sky130_fd_pr__res_high_po  w=0.69 l=80
-xrh8  h7     hrs    vss  sky130_fd_pr__res_high_po  w=0.69 l=80
+xrh1  vdd    h1     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrh2  h1     h2     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrh3  h2     vhr    vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrh4  vhr    h4     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrh5  h4     h5     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrh6  h5     h6     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrh7  h6     h7     vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrh8  h7     hrs    vss  sky130_fd_pr__res_high_po_0p69  l=80
 xnhr  hrs    hold   vss    vss  sky130_fd_pr__nfet_01v8      w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 
 * ------------------------------------------------------------------ load replica
@@ -128,11 +130,4 @@ xnhk  hn     hold_b vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 as=0.
 * ------------------------------------------------------------------ hold switches
 xnsc  vctrl  hold   hbus   vss  sky130_fd_pr__nfet_01v8      w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xns1  vc1    hold   hbus   vss  sky130_fd_pr__nfet_01v8      w=10.0 l=0.15 as=2.90 ad=2.90 ps=20.6 pd=20.6  m=8  $ under 40 ohm against 700 pF
-
-* ------------------------------------------------------------------ wire loads
-cw_vctrl  vctrl  vss  10f  $ 100 um of met2 to the filter
-cw_hbus   hbus   vss  10f  $ 100 um of met2 to the hold switches
-cw_dummy  dummy  vss  3f
-cw_pd     pd     vss  5f
-cw_vbn    vbn    vss  5f
 .ends cp

@@ -6,7 +6,7 @@
 * ------------------------------------------------------------------ zero resistor
 * One segment of the pump's V/R reference, which stacks four, so Icp R tracks
 * over corners. A change of length here must be made there too.
-xr    vctrl  vc1    vss  sky130_fd_pr__res_high_po  w=1.41  l=18.33          $ 4.50 kOhm at tt
+xr    vctrl  vc1    vss  sky130_fd_pr__res_high_po_1p41  l=18.33               $ 4.50 kOhm at tt
 
 * ------------------------------------------------------------------ capacitors
 xc1   vc1    vss    sky130_fd_pr__cap_mim_m3_1      w=30    l=30    m=385  $ C1 700 pF, 1.82 pF a unit

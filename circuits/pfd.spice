@@ -2,12 +2,15 @@
 * pfd.spice   Precharged phase-frequency detector with phase buffers
 * ==============================================================================
 
+* A device drawn as several fingers is written with its finger width and m, because the
+* kit's models are binned by finger width.
+
 * ------------------------------------------------------------------ input buffer
 * Both inputs pass through the same pair, so the precharged stages see the same edge
 * whatever the slews of ref and fb.
 .subckt pfd_input vdd vss a y
-xp1   ab     a      vdd    vdd  sky130_fd_pr__pfet_01v8  w=4.20 l=0.15 as=1.22 ad=1.22 ps=8.98 pd=8.98  $ threshold near vdd/2, wide so its delay barely follows the input slew
-xn1   ab     a      vss    vss  sky130_fd_pr__nfet_01v8  w=1.50 l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xp1   ab     a      vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.10 l=0.15 as=0.61 ad=0.61 ps=4.78 pd=4.78  m=2  $ threshold near vdd/2, wide so its delay barely follows the input slew
+xn1   ab     a      vss    vss  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 as=0.22 ad=0.22 ps=2.08 pd=2.08  m=2
 xp2   y      ab     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ light load on the first inverter
 xn2   y      ab     vss    vss  sky130_fd_pr__nfet_01v8  w=0.50 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 .ends pfd_input
@@ -21,13 +24,13 @@ xn    y      a      vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 a
 * ------------------------------------------------------------------ precharged stage
 * One channel up to the active-low node n1, which feeds the phase buffer.
 .subckt pfd_stage vdd vss clk rst q_b n1
-xpa   a      clk    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xna   a      rst    vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26  $ must overpower the keeper
-xpk   a      q_b    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.50 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ weak keeper holds node A
+xpa   a      clk    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.10 pd=3.10       $ precharges node A within 1 ns of the later edge
+xna   a      rst    vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2  $ must overpower the keeper and the precharge device
+xpk   a      q_b    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.50 as=0.12 ad=0.12 ps=1.42 pd=1.42       $ weak keeper holds node A
 
-xpb   q_b    a      vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xnb1  q_b    clk    nb     vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xnb2  nb     a      vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xpb   q_b    a      vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.10 pd=3.10  m=2  $ q_b carries 8 to 9 fF of drawn wiring
+xnb1  q_b    clk    nb     vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2  $ a fast fall of q_b lets x reach full height before the reset
+xnb2  nb     a      vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2
 
 * modified inverter and voltage divider
 xpm1  m      q_b    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -47,17 +50,19 @@ xup   vdd vss ref_in rst up_q_b up_n1  pfd_stage
 xdn   vdd vss fb_in  rst dn_q_b dn_n1  pfd_stage
 
 * ------------------------------------------------------------------ reset
-xpr1  r1     up_q_b vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xpr2  rst_0  dn_q_b r1     vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+* Every node of the drawn reset loop carries 2 to 10 fF of wiring (rst about 10 fF), so the
+* delay inverter has short channels and the loop's drivers are wide. The wiring alone holds
+* the reset until the one-shot is at full height, and node A must precharge again within
+* 1 ns of the later edge.
+xpr1  r1     up_q_b vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+xpr2  rst_0  dn_q_b r1     vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
 xnr1  rst_0  up_q_b vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xnr2  rst_0  dn_q_b vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
-* The first inverter's 0.5 um channels delay the reset until the one-shot is nearly at full
-* height, yet release node A soon enough for an edge 1 ns after the later input.
-xpd1  rst_1  rst_0  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.50 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xnd1  rst_1  rst_0  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.50 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xpd2  rst    rst_1  vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
-xnd2  rst    rst_1  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpd1  rst_1  rst_0  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94
+xnd1  rst_1  rst_0  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xpd2  rst    rst_1  vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.68 l=0.15 as=0.49 ad=0.49 ps=3.94 pd=3.94  m=2
+xnd2  rst    rst_1  vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26  m=2
 
 * ------------------------------------------------------------------ up phase buffer
 * In each pair the pass gate leads the inverter slightly, and it drives the pump's main
@@ -66,21 +71,14 @@ xnd2  rst    rst_1  vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 a
 * source switch) leads.
 xpui  up_p   up_n1  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnui  up_p   up_n1  vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
-xpuo  up_b   up_p   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4.00 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xnuo  up_b   up_p   vss    vss  sky130_fd_pr__nfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xput  up     vss    up_p   vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
-xnut  up     vdd    up_p   vss  sky130_fd_pr__nfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpuo  up_b   up_p   vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  m=2
+xnuo  up_b   up_p   vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2
+xput  up     vss    up_p   vdd  sky130_fd_pr__pfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2
+xnut  up     vdd    up_p   vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2
 
 * ------------------------------------------------------------------ dn phase buffer
-xpdi  dn     dn_n1  vdd    vdd  sky130_fd_pr__pfet_01v8  w=4.00 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58
-xndi  dn     dn_n1  vss    vss  sky130_fd_pr__nfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
+xpdi  dn     dn_n1  vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  m=2
+xndi  dn     dn_n1  vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2
 xpdt  dn_b   vss    dn_n1  vdd  sky130_fd_pr__pfet_01v8  w=1.20 l=0.15 as=0.35 ad=0.35 ps=2.98 pd=2.98  $ width trims the static error
 xndt  dn_b   vdd    dn_n1  vss  sky130_fd_pr__nfet_01v8  w=0.60 l=0.15 as=0.17 ad=0.17 ps=1.78 pd=1.78
-
-* ------------------------------------------------------------------ wire loads
-cw_rst   rst   vss  2f   $ 20 um of met1
-cw_up    up    vss  5f   $ 50 um of met1 to the pump
-cw_upb   up_b  vss  5f
-cw_dn    dn    vss  5f
-cw_dnb   dn_b  vss  5f
 .ends pfd

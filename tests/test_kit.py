@@ -55,3 +55,34 @@ def test_unknown_corner_fails(monkeypatch):
 def test_missing_standard_cell_fails():
     with pytest.raises(kit.SimulationError):
         kit.std_cells(["sky130_fd_sc_hd__nokit_1"])
+
+
+# ------------------------------------------------------------------ inner nets
+EXTRACTED = """* extracted pfd
+.subckt pfd vdd vss ref fb up up_b dn dn_b
+X0 xup_x xup_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+C0 xup_x vss 1.2f
+.ends
+"""
+
+
+def test_inner_net_in_schematic(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert kit.inner("pfd", "xup.x") == "xup.x"
+
+
+def test_inner_net_once_extracted(monkeypatch, tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    assert kit.inner("pfd", "xup.x") == "xup_x"
+
+
+def test_inner_net_missing_fails(monkeypatch, tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(EXTRACTED)
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    with pytest.raises(kit.SimulationError):
+        kit.inner("pfd", "xdn.x")
+    with pytest.raises(kit.SimulationError):
+        kit.inner("cp", "xup.x")

@@ -251,3 +251,20 @@ def test_read_columns_refuses_missing_or_garbled(tmp_path):
     path.write_text("0 1\n1 2\n")
     with pytest.raises(bench.MeasurementError):
         bench.read_columns(path, 2)
+
+
+# ------------------------------------------------------------------ buffer cell
+def test_buffer_cell_is_the_schematic_buffer_renamed():
+    cell = bench.buffer_cell()
+    assert cell.startswith(".subckt threshold_inv vdd vss a y")
+    assert cell.rstrip().endswith(".ends threshold_inv")
+    assert "pfd_inv" not in cell
+    assert len([line for line in cell.splitlines() if line.startswith("x")]) == 2
+
+
+def test_buffer_cell_missing_fails(monkeypatch, tmp_path):
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "pfd.spice").write_text(".subckt pfd vdd vss\n.ends pfd\n")
+    monkeypatch.setattr(bench.kit, "ROOT", tmp_path)
+    with pytest.raises(bench.MeasurementError):
+        bench.buffer_cell()

@@ -59,12 +59,13 @@ Rows not met or not built yet are listed in signoff/pending, which CI prints. Th
 
 ## Using the repository
 
-The project needs ngspice, Icarus Verilog, yosys, the SKY130 PDK under $PDK_ROOT, Python 3 with the packages in requirements.txt (cocotb among them), and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `signoff`), the SKY130 PDK under $PDK_ROOT, Python 3 with the packages in requirements.txt (cocotb and klayout among them), and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages and runs the closed loop at tt on transistors, prints its table, and names in its last line and exit status any row that is not met |
-| `make test` | unit tests, then `signoff run signoff/whexa.toml` over every corner, bench and fault |
+| `make layout` | draws the detector and pump (build/gds), extracts them with Magic and merges their parallel fingers (build/pex) |
+| `make test` | the layout, unit tests, then `signoff run` of signoff/pfdcp.toml (the drawn detector and pump) and signoff/whexa.toml, over every corner, bench and fault |
 | `CORNER=ss make loop` | the closed loop at another corner |
 | `make crossings` | each block's shortest bench at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and low, outside sign-off |
 | `make plots` | the lock transient and tuning curves from the last runs |
@@ -75,9 +76,10 @@ The project needs ngspice, Icarus Verilog, yosys, the SKY130 PDK under $PDK_ROOT
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block; whexa.spice connects them |
+| layout/ | klayout.db scripts of the drawn detector and pump, their device primitives, the finger merge of Magic's netlist and a layout picture script |
 | rtl/ | the control logic whexa_ctrl and its package |
 | model/ | the phase-domain model: linear loop, phase step, noise, time loop and cold start |
 | benches/ | the sign-off benches (bands, pfdcp, hold, divider, phasewin, spur, model and loop, logic) and their measuring code |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configurations of the synthesiser and of the drawn detector and pump, the locked limits and the pending list |
 | doc/ | datasheet, block documents, design-review findings, notes of design failures, plots |
 | tests/ | unit tests of the measuring code, the model and the netlist rules; the logic testbench; planted faults |

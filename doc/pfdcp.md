@@ -8,7 +8,7 @@ The detector (pfd) is the precharged type with the variable pulse-height circuit
 
 Both inputs first pass through the same two-inverter buffer (pfd_input), so the precharged stages see the same edge whatever the slews of ref and fb. The first inverter (4.2/1.5 um) has its threshold near vdd/2 and a light load, so its delay follows the input edge only weakly. The static error moves by 0.17 ps for every ps of difference in the 20 to 80 % times of the two inputs.
 
-Each q_b drives a modified inverter with two series PMOS and a long NMOS voltage divider (0.42/1.0 um), then a buffer (pfd_inv) and a phase buffer that gives a true and a complementary output. The divider lowers and slows the reset one-shot but still lets it cross the buffer threshold, so both pump switches turn on briefly at zero phase error and there is no dead zone. The reset path has two inverters after the NOR, the first with 0.5 um channels. This delays the reset until the one-shot is close to full height, yet releases node A in time for an edge 1 ns after the later input.
+Each q_b drives a modified inverter with two series PMOS and a long NMOS voltage divider (0.42/1.0 um), then a buffer (pfd_inv) and a phase buffer that gives a true and a complementary output. The divider lowers and slows the reset one-shot but still lets it cross the buffer threshold, so both pump switches turn on briefly at zero phase error and there is no dead zone. The reset path has two inverters after the NOR. In the drawn cell every node of the reset loop carries 2 to 10 fF of wiring, which alone holds the reset until the one-shot is close to full height, so the delay inverter has short channels and the loop's drivers are wide enough to release node A in time for an edge 1 ns after the later input.
 
 In each phase buffer a pass gate leads an inverter by about 10 ps, and the pass gate drives the pump's main switch, so the main switch closes before its dummy opens. In the top the detector's up drives the pump's NMOS sink and dn drives its PMOS source, since the ring speeds up as vctrl falls. The up buffer therefore has an extra inverter in front and takes up from its pass gate, and the dn buffer takes dn_b from its pass gate. The width of the dn pass gate (1.2/0.6 um) trims the static error.
 
@@ -16,7 +16,7 @@ In each phase buffer a pass gate leads an inverter by about 10 ps, and the pass 
 
 The pump current is set by a reference voltage across four segments of the loop filter's resistor (res_high_po, w = 1.41 um, l = 18.33 um, 4.5 kOhm each at tt), so Icp R = vref/4. The reference is a divider of vdd with nine equal res_high_po segments (vref = 2/9 vdd). A divider was chosen over a bias-derived voltage because its ratio holds over process and temperature, which leaves only the supply's 5 % in Icp R. A beta-multiplier voltage would move Icp R by far more over temperature. A PMOS-input amplifier forces vref across the resistor through an NMOS follower, and the current is mirrored through low-voltage cascodes to a PMOS source and an NMOS sink.
 
-Current-steering switches route the source and the sink either to vctrl or to a dummy node. An NMOS-input follower with a low-threshold PMOS load holds the dummy node at vctrl from about 0.45 V to the top of the window, and a 1 pF capacitor on the dummy node absorbs the current the follower cannot supply during a pulse. The en pin opens series switches at the foot of the source and the sink, so vctrl is not disturbed while the pump is off.
+Current-steering switches (1.0/0.15 um PMOS, 0.5/0.15 um NMOS) route the source and the sink either to vctrl or to a dummy node. They are small because the charge that each edge couples through the detector's output wiring and the switches' gates into pc and nc sets the gain error of the drawn pump. An NMOS-input follower with a low-threshold PMOS load holds the dummy node at vctrl from about 0.45 V to the top of the window, and a 1 pF capacitor on the dummy node absorbs the current the follower cannot supply during a pulse. The en pin opens series switches at the foot of the source and the sink, so vctrl is not disturbed while the pump is off.
 
 When hold is high, a divider of eight equal res_high_po segments gives 5/8 vdd, and the hold buffer holds the source of a low-current pfet_01v8_lvt (4/0.35 um, in its own well) at that level with its gate on the hold bus. The bus therefore sits one threshold-tracking Vgs below 5/8 vdd, which fixes the overdrive of the ring's lvt loads at the hold voltage over corners (0.804, 0.793 and 0.835 V at tt, ss and ff, with Kvco/N within 3 % of its tt value). The buffer is a symmetric amplifier with a 200 uA tail and output mirrors that source or sink 1 mA, and separate NMOS switches connect the bus to vctrl and to vc1 (eight 10/0.15 um devices against 700 pF). The buffer and the replica draw current only while hold is high.
 
@@ -87,7 +87,26 @@ The mean pump current into vctrl at each phase error, from the same run at tt an
 | +19 ns | -20.54 | -19 ns | 20.76 |
 | fb 10 % slow | -10.80 | fb 10 % fast | 10.88 |
 
-## 4. Integration
+## 4. Layout
+
+Both blocks are drawn by klayout.db scripts (layout/pfd.py and layout/cp.py, with the device primitives of layout/devices.py and layout/passives.py), and `make layout` writes build/gds/pfd.gds and build/gds/cp.gds. Magic's extraction (capacitance only) is written with one instance a finger, so layout/reduce.py merges the parallel fingers of each device into one instance with m before the benches simulate it. signoff/pfdcp.toml signs off both cells with DRC in the kit's KLayout deck and Magic's rules, LVS, extraction and the pfdcp bench on the extracted netlists, and signoff/whexa.toml simulates the same netlists in every bench of the synthesiser.
+
+![Detector layout](img/pfd_layout.png)
+
+The detector is one NMOS row over a vss tap rail and one PMOS row under a vdd tap rail, with a track channel between them, inside a ptap guard ring. The dn half is the mirror image of the up half, so the two one-shot nodes carry the same wiring (3.48 fF each). The four outputs leave on met2 at the top edge in the order up_b, up, dn, dn_b, each a straight line of the same length from its driver.
+
+![Pump layout](img/cp_layout.png)
+
+The pump is built in rows from the detector's side up: the cascodes with the steering switches and the dummy branch, the source and sink mirrors with their enable switches, the bias and reference amplifier with the dummy-node buffer and the replica, the hold buffer's NMOS half with the hold switches, its PMOS half, and the resistor strings with the three MIM capacitors. The PMOS source, its cascode and the master are placed common-centroid (xpm, xpn, xps, xps, xpn, xpm) with dummies at both ends, and the NMOS sink likewise. Each switch pair is drawn as one finger of each device side by side with end dummies. vctrl, pc and nc run between grounded tracks, and vctrl and vc1 leave at the top edge, away from the detector. Each group has its own guard ring, only vss taps the substrate, and the replica's lvt PMOS has its own well tied to hfb. The divider and hold-reference segments are interleaved so that they track.
+
+The table gives the size and extracted wiring of each cell (`signoff run signoff/pfdcp.toml --only drc,lvs,pex`, development run).
+
+| Cell | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices matched by LVS |
+|---|---|---|---|---|
+| pfd | 54.3 x 10.9 | 591 | 96 | 50 |
+| cp | 143.1 x 232.5 | 33 263 | 1 522 | 85 |
+
+## 5. Integration
 
 The following points apply when the blocks are connected in the loop:
 
@@ -98,7 +117,7 @@ The following points apply when the blocks are connected in the loop:
 - The kit's MOSFET and MIM models ignore mult=, so m= is used for every multiplied kit device.
 - The pump needs the bias cell's 10 uA on ib_cp before en or hold is raised.
 
-## 5. Limitations
+## 6. Limitations
 
 The reset one-shot is not held below the buffer threshold, so pfd_one_shot is not met. Three attempts at holding it there are recorded in the note on the reset one-shot held below the buffer threshold, and each either left a dead zone or missed detector_gain.
 
