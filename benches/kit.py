@@ -89,11 +89,19 @@ def header(bench):
 
 
 def netlist(cells, parents=()):
-    """.include lines for the leaf cells (or sign-off's netlist) and then the parents."""
+    """.include lines for the leaf cells and then the parents.
+
+    Inside sign-off the cells come from its netlist. A cell that the
+    configuration does not list (a bench fixture of the drawn detector and
+    pump, such as the bias cell) is taken from its schematic."""
+    lines = []
+    listed = set()
     if os.environ.get("SIGNOFF_NETLIST"):
-        lines = [f".include {os.environ['SIGNOFF_NETLIST']}"]
-    else:
-        lines = [f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in cells]
+        path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+        lines.append(f".include {path}")
+        listed = set(re.findall(r"^\.subckt\s+(\S+)", path.read_text().lower(), re.M))
+    lines += [f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in cells
+              if cell.lower() not in listed]
     lines += [f".include {ROOT / 'circuits' / (parent + '.spice')}" for parent in parents]
     return "\n".join(lines)
 

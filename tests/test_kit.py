@@ -86,3 +86,28 @@ def test_inner_net_missing_fails(monkeypatch, tmp_path):
         kit.inner("pfd", "xdn.x")
     with pytest.raises(kit.SimulationError):
         kit.inner("cp", "xup.x")
+
+
+# ------------------------------------------------------------------ cell netlists
+def test_netlist_takes_unlisted_cells_from_their_schematics(monkeypatch, tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt pfd vdd vss\n.ends\n.SUBCKT cp vdd vss\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    lines = kit.netlist(["bias", "pfd", "cp", "lpf"], ["whexa"]).splitlines()
+    assert lines == [f".include {path}",
+                     f".include {kit.ROOT / 'circuits' / 'bias.spice'}",
+                     f".include {kit.ROOT / 'circuits' / 'lpf.spice'}",
+                     f".include {kit.ROOT / 'circuits' / 'whexa.spice'}"]
+
+
+def test_netlist_outside_signoff_takes_every_schematic(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    lines = kit.netlist(["pfd", "cp"]).splitlines()
+    assert lines == [f".include {kit.ROOT / 'circuits' / 'pfd.spice'}",
+                     f".include {kit.ROOT / 'circuits' / 'cp.spice'}"]
+
+
+def test_netlist_missing_signoff_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    with pytest.raises(OSError):
+        kit.netlist(["pfd"])
