@@ -36,7 +36,7 @@ SOURCE_OHMS    = 50
 
 # ------------------------------------------------------------------ cases
 GAIN_ERRORS_PS = [0, -10, 10, -20, 20, -50, 50, -100, 100, -300, 300, -1000, 1000]
-SLEW_ERRORS_PS = [0, -50, 50]
+SLEW_ERRORS_PS = [0, -50, 50, -150, 150]   # spans the static_phase limit, so a mismatch sample up to it is found
 SIGN_ERRORS_NS = [0.5, 2, 5, 10, 15, 19]
 OFFSET         = 0.10
 OFFSET_CYCLES  = 10            # one whole beat at 10 % offset

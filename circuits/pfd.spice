@@ -36,7 +36,7 @@ xnb2  nb     a      vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 a
 xpm1  m      q_b    vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xpm2  x      q_b    m      vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
 xnm   x      q_b    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
-xnd   x      vdd    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=1.00 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ weak, so the one-shot still crosses the buffer threshold
+xnd   x      vdd    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=2.00 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ weak, so x reaches full height before the reset at ff (extracted pump)
 
 xbuf  vdd    vss    x      n1   pfd_inv
 .ends pfd_stage

@@ -65,7 +65,7 @@ CHANNEL = [
      transistor(PMOS, 0.42, 0.50, 1, ["a", "vdd"], "q_b", "right")),
     (transistor(NMOS, 0.42, 0.15, 1, ["vss", "x"], "q_b"),
      transistor(PMOS, 2.00, 0.15, 2, ["vdd", None, "x"], "q_b")),
-    (transistor(NMOS, 0.42, 1.00, 1, ["vss", "x"], "vdd"),
+    (transistor(NMOS, 0.42, 2.00, 1, ["vss", "x"], "vdd"),
      None),
     (transistor(NMOS, 1.00, 0.15, 1, ["vss", "n1"], "x"),
      transistor(PMOS, 2.00, 0.15, 1, ["vdd", "n1"], "x")),
