@@ -50,9 +50,9 @@ loop-behavioural:
 plots:
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/lock_transient.py \
 		$(LOOP_OUT)/spec/loop/$(CORNER) doc/img/lock_transient.png \
-		"loop bench, transistors (schematic), $(CORNER)"
+		"loop bench, transistors (extracted detector and pump), $(CORNER)"
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/tuning_curves.py doc/img/tuning_curves.png \
-		"bands bench, signoff run at each corner, schematic" \
+		"bands bench, signoff run at each corner, extracted pump" \
 		build/signoff/whexa/spec/bands/tt build/signoff/whexa/spec/bands/ss \
 		build/signoff/whexa/spec/bands/ff
 

@@ -17,27 +17,27 @@ ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos 
 
 ## Results
 
-The table gives every row of the specification at each corner. The figures come from the sign-off run of `.ci/run` on a clean clone of commit ff4a775 (`signoff run signoff/whexa.toml`, verdict SIGNOFF OPEN), on the schematic with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. Section 8 of doc/datasheet.md names the run of each figure.
+The table gives every row of the specification at each corner. The figures come from the sign-off run of `.ci/run` on a clean clone of commit 31e5adc (`signoff run signoff/whexa.toml`, verdict SIGNOFF OPEN; `signoff run signoff/pfdcp.toml`, verdict SIGNOFF PASS). Every bench simulates the detector and pump as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. doc/datasheet.md gives each figure beside its figure on the schematic before the detector and pump were drawn (commit ff4a775), and names the run of each.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency in the window (MHz) | at most 800 | 172.1 | 156.1 | 261.3 | bands, schematic | met |
-| range_high, highest frequency in the window (MHz) | at least 1200 | 3257.4 | 2236.3 | 5192.0 | bands, schematic | met |
-| band_overlap, least overlap of adjacent bands (% of step) | at least 20 | 1596 | 1444 | 1658 | bands, schematic | met |
-| lock and lock_typical, error from cycle 40 (ps) | at most 50 | 12.6 | 7.1 | 17.6 | loop, schematic | met |
-| lock_step, error at the first compared edge (ps) | 450 to 550 | 499.8 | 499.7 | 498.8 | loop, schematic | met |
-| lock_hold, cycles after cycle 40 | at least 20 | 32 | 32 | 32 | loop, schematic | met |
-| model_agreement, model against transistors (% of step) | at most 20 | 2.39 | 1.53 | 2.83 | loop, model and schematic | met |
-| power at 1.0 GHz (mW) | at most 9 at tt | 7.13 | | | loop, schematic | met |
-| bandwidth_low, least -3 dB bandwidth over N (MHz) | at least 1.5 | 2.57 | 2.40 | 2.67 | model | met |
-| bandwidth_high, greatest -3 dB bandwidth over N (MHz) | at most 4.0 | 2.77 | 2.74 | 3.49 | model | met |
-| peaking over N (dB) | at most 2.0 | 0.25 | 0.21 | 0.30 | model | met |
-| jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | 11.0 | 12.8 | 8.6 | model, estimate | met |
-| cold_start, power-up to lock (us) | stretch, under 20 | 10.2 | 12.8 | 13.3 | model | met |
-| detector_gain, departure from the mean gain (%) | at most 25 | 12.14 | 9.34 | 14.28 | pfdcp, schematic | met |
-| static_phase, over the window (ps) | at most 150 | 16.63 | 23.43 | 19.53 | pfdcp, schematic | met |
-| static_phase_mismatch, ten samples at tt (ps) | at most 150 | 45.50 | | | pfdcp, schematic | met |
-| reference_spur (dBc) | at most -32 (stretch -35) | -85.31 | -83.53 | -82.39 | spur, schematic | met |
+| range_low, lowest frequency in the window (MHz) | at most 800 | 201.5 | 184.3 | 284.2 | bands, schematic and extracted pump (which sets the window) | met |
+| range_high, highest frequency in the window (MHz) | at least 1200 | 3160.4 | 2087.2 | 5071.8 | bands, the same | met |
+| band_overlap, least overlap of adjacent bands (% of step) | at least 20 | 1407 | 1252 | 1580 | bands, the same | met |
+| lock and lock_typical, error from cycle 40 (ps) | at most 50 | 8.6 | 14.2 | 9.6 | loop, schematic and extracted detector and pump | met |
+| lock_step, error at the first compared edge (ps) | 450 to 550 | 500.6 | 500.1 | 501.7 | loop, the same | met |
+| lock_hold, cycles after cycle 40 | at least 20 | 32 | 32 | 32 | loop, the same | met |
+| model_agreement, model against transistors (% of step) | at most 20 | 3.62 | 4.55 | 3.52 | loop, model and the same | met |
+| power at 1.0 GHz (mW) | at most 9 at tt | 7.15 | | | loop, the same | met |
+| bandwidth_low, least -3 dB bandwidth over N (MHz) | at least 1.5 | 2.79 | 2.54 | 2.94 | model | met |
+| bandwidth_high, greatest -3 dB bandwidth over N (MHz) | at most 4.0 | 3.01 | 2.90 | 3.72 | model | met |
+| peaking over N (dB) | at most 2.0 | 0.23 | 0.21 | 0.28 | model | met |
+| jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | 10.7 | 12.6 | 8.9 | model, estimate | met |
+| cold_start, power-up to lock (us) | stretch, under 20 | 11.5 | 14.1 | 12.6 | model | met |
+| detector_gain, departure from the mean gain (%) | at most 25 | 17.49 | 14.04 | 20.38 | pfdcp, extracted detector and pump | met |
+| static_phase, over the window (ps) | at most 150 | 32.35 | 35.40 | 34.56 | pfdcp, extracted detector and pump | met |
+| static_phase_mismatch, ten samples at tt (ps) | at most 150 | 79.73 | | | pfdcp, extracted detector and pump | met |
+| reference_spur (dBc) | at most -32 (stretch -35) | -79.34 | -78.61 | -81.12 | spur, schematic and extracted detector and pump | met |
 | logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_setup, logic_hold, logic_routed | no negative slack, no violation | | | | flow | not built |
@@ -47,13 +47,15 @@ The project adds rows of its own, each at every corner. The table gives them wit
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | detector_sign, cases of wrong-sign pump current over a whole period and at +-10 % frequency | 0 | 0 | 0 | 0 | met |
-| pfd_one_shot, phase buffer's threshold less the one-shot's peak (mV) | at least 0 | -775 | -765 | -737 | not met |
-| hold_settling, distance from the hold voltage after 2 us (mV) | at most 1 | 0.006 | 0.001 | 0.000 | met |
+| pfd_one_shot, phase buffer's threshold less the one-shot's peak (mV) | at least 0 | -982 | -930 | -995 | not met |
+| hold_settling, distance from the hold voltage after 2 us (mV) | at most 1 | 0.001 | 0.001 | 0.004 | met |
 | divider_count, legal P, S pairs with a wrong count | 0 | 0 | 0 | 0 | met |
 | phase_window_low and phase_window_high, pulse width that sets phase_wide (ns) | 1.5 to 5 | 2.75 | 4.0 | 2.0 | met |
 | phase_window_false, sets by pulses of at most 1 ns | 0 | 0 | 0 | 0 | met |
 
-Rows not met or not built yet are listed in signoff/pending, which CI prints. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from a loop run).
+The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench meets detector_gain at every corner on the extracted netlists (20.38 % at ff). The pfd is 56.3 x 10.9 um (613 um2, 98.5 fF of extracted wiring) and the cp 143.1 x 232.5 um (33 263 um2, 1 522 fF).
+
+Rows not met or not built yet are listed in signoff/pending, which CI prints. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run at tt of the same `.ci/run`, extracted detector and pump).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 

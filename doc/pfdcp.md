@@ -50,11 +50,11 @@ The pump's ports are listed below in subcircuit order.
 
 The pfdcp bench (benches/pfdcp.py) runs the bias, detector, pump, filter and counters cells together. The counters (P = 4, S = 0) are clocked at 200 MHz through 50 Ohm with 100 ps edges, which gives fb at 50 MHz with the loop's 10 ns pulse and the counters' own output stage. fb is loaded by the detector, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF of wire. ref comes from a piecewise-linear source with 100 ps edges through 50 Ohm onto 15 fF, as in the loop bench, and each reference edge is placed at its own phase error. A source on the filter holds vctrl, and a zero-volt source in series with the pump's output measures its current.
 
-Phase error is t_fb - t_ref at the vdd/2 crossings of ref_clk and fb_clk, so it is positive when ref leads. The gain is the net charge of a cycle, less the charge at zero error, over Icp and the phase error. It is taken at 12 errors from 10 ps to 1 ns of both signs, at the middle of the control window and at 10 % of the window inside each end. The static error is the phase error at which the net charge is zero. At mid window it is also found with ref's edges at 180 ps and at 12 ps (20 to 80 %) against fb's own. The sign check holds 12 phase errors from 0.5 to 19 ns of both signs for one cycle each, stepped outward from zero, and then runs one whole beat with fb 10 % fast and one with fb 10 % slow. The one-shot peak is the highest level of node x in either channel at zero error, and the overlap is the time during which both main switches' gates are past vdd/2 at zero error.
+Phase error is t_fb - t_ref at the vdd/2 crossings of ref_clk and fb_clk, so it is positive when ref leads. The gain is the net charge of a cycle, less the charge at zero error, over Icp and the phase error. It is taken at 12 errors from 10 ps to 1 ns of both signs, at the middle of the control window and at 10 % of the window inside each end. The static error is the phase error at which the net charge is zero. At mid window it is also found with ref's edges at 180 ps and at 12 ps (20 to 80 %) against fb's own, from errors of 0, +-50 and +-150 ps, which span the static_phase limit. The sign check holds 12 phase errors from 0.5 to 19 ns of both signs for one cycle each, stepped outward from zero, and then runs one whole beat with fb 10 % fast and one with fb 10 % slow. The one-shot peak is the highest level of node x in either channel at zero error, and the overlap is the time during which both main switches' gates are past vdd/2 at zero error.
 
 ### 3.2 Figures
 
-The table gives the figures of `signoff sim signoff/whexa.toml pfdcp --corner CORNER --samples 0` for each corner, on the schematic. The mismatch run (10 samples at tt) has not been run yet.
+The table gives the figures of `signoff sim signoff/whexa.toml pfdcp --corner CORNER --samples 0` for each corner, on the schematic before the cells were drawn, with the detector's divider at 0.42/1.0 um. The figures on the extracted cells, and the mismatch run, are given in the datasheet (section 6.3).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -93,17 +93,17 @@ Both blocks are drawn by klayout.db scripts (layout/pfd.py and layout/cp.py, wit
 
 ![Detector layout](img/pfd_layout.png)
 
-The detector is one NMOS row over a vss tap rail and one PMOS row under a vdd tap rail, with a track channel between them, inside a ptap guard ring. The dn half is the mirror image of the up half, so the two one-shot nodes carry the same wiring (3.48 fF each). The four outputs leave on met2 at the top edge in the order up_b, up, dn, dn_b, each a straight line of the same length from its driver.
+The detector is one NMOS row over a vss tap rail and one PMOS row under a vdd tap rail, with a track channel between them, inside a ptap guard ring. The dn half is the mirror image of the up half, so the two one-shot nodes carry the same wiring (3.85 fF each). The four outputs leave on met2 at the top edge in the order up_b, up, dn, dn_b, each a straight line of the same length from its driver.
 
 ![Pump layout](img/cp_layout.png)
 
 The pump is built in rows from the detector's side up: the cascodes with the steering switches and the dummy branch, the source and sink mirrors with their enable switches, the bias and reference amplifier with the dummy-node buffer and the replica, the hold buffer's NMOS half with the hold switches, its PMOS half, and the resistor strings with the three MIM capacitors. The PMOS source, its cascode and the master are placed common-centroid (xpm, xpn, xps, xps, xpn, xpm) with dummies at both ends, and the NMOS sink likewise. Each switch pair is drawn as one finger of each device side by side with end dummies. vctrl, pc and nc run between grounded tracks, and vctrl and vc1 leave at the top edge, away from the detector. Each group has its own guard ring, only vss taps the substrate, and the replica's lvt PMOS has its own well tied to hfb. The divider and hold-reference segments are interleaved so that they track.
 
-The table gives the size and extracted wiring of each cell (`signoff run signoff/pfdcp.toml --only drc,lvs,pex`, development run).
+The table gives the size and extracted wiring of each cell (`signoff run signoff/pfdcp.toml` in `.ci/run` on a clean clone of commit 31e5adc).
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices matched by LVS |
 |---|---|---|---|---|
-| pfd | 54.3 x 10.9 | 591 | 96 | 50 |
+| pfd | 56.3 x 10.9 | 613 | 98.5 | 50 |
 | cp | 143.1 x 232.5 | 33 263 | 1 522 | 85 |
 
 ## 5. Integration
@@ -121,4 +121,4 @@ The following points apply when the blocks are connected in the loop:
 
 The reset one-shot is not held below the buffer threshold, so pfd_one_shot is not met. Three attempts at holding it there are recorded in the note on the reset one-shot held below the buffer threshold, and each either left a dead zone or missed detector_gain.
 
-The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. The hold path is exercised by its own bench (benches/hold.py). The crossings of process and temperature have not been run on this bench. The ten mismatch samples at tt gave worst static errors of 15.2 to 45.5 ps (`signoff run signoff/whexa.toml`, schematic).
+The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. The hold path is exercised by its own bench (benches/hold.py). The crossings of process and temperature have not been run on this bench. The ten mismatch samples at tt gave worst static errors of 15.2 to 45.5 ps on the schematic (`signoff run signoff/whexa.toml`, commit ff4a775); the figures on the extracted cells are in the datasheet (section 6.3).
