@@ -49,7 +49,7 @@ The loop is sized from the oscillator gain measured at each corner, as Kvco/N = 
 
 The extracted pump raised the hold voltage by 7 to 13 mV over the schematic's (0.804, 0.793 and 0.835 V in the sign-off run of commit ff4a775), so at ff the search now takes band 14. The detector's static error at the lock point moved from -2.6 to -2.9 ps on the schematic to 5 to 14 ps on the extracted cells.
 
-Kvco/N at the hold point of the band that the search takes for each N is printed by the bands bench. Over N = 16 to 24 it is 98.6 to 106.6 MHz/V at tt and 94.5 to 107.3 MHz/V at ss, within the 10 % share of the gain budget (the same run). At ff every band is at least 985 MHz at the hold voltage, so N = 16 to 20 all fall in band 15, and N = 16 locks 23 % below the band's hold frequency with Kvco/N of 127.9 MHz/V. That is 28 % above nominal and outside the budget's 7 % share for the lock point within the band, although the model's bandwidth and peaking still meet their rows there. Covering 0.8 to 1.2 GHz at the hold voltage at every corner needs a bank span of about 3.6, where a 4-bit binary bank with steps of at most 14 % gives 3.1 (doc/notes/vco-ff-hold-coverage.md).
+Kvco/N at the hold point of the band that the search takes for each N is printed by the bands bench. Over N = 16 to 24 it is 98.6 to 106.6 MHz/V at tt and 94.5 to 107.3 MHz/V at ss, within the 10 % share of the gain budget (the same run). At ff band 15 runs at 952.9 MHz at the hold voltage (model bench, same run), so N = 16 to 19 all fall in band 15, and N = 16 locks 16 % below the band's hold frequency with Kvco/N of 127.5 MHz/V (127.9 MHz/V, 23 % below, on the schematic). That is 28 % above nominal and outside the budget's 7 % share for the lock point within the band, although the model's bandwidth and peaking still meet their rows there. Covering 0.8 to 1.2 GHz at the hold voltage at every corner needs a bank span of about 3.6, where a 4-bit binary bank with steps of at most 14 % gives 3.1 (doc/notes/vco-ff-hold-coverage.md).
 
 ## 5. Closed loop
 
@@ -68,7 +68,7 @@ The table gives the loop bench's figures (`.ci/run` on a clean clone of commit 3
 | Supply power, last 20 cycles (mW) | at most 9 at tt | 7.15 | 5.45 | 10.08 | 7.13, 5.43, 10.59 |
 | CPU time of the bench (s) | | 920 | 927 | 1047 | |
 
-Supply power at ff is 10.08 mW, above 9 mW, where the specification sets its limit at the typical corner alone (7.15 mW). Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. The identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on is now mostly that tail. The attempts at this row are recorded in doc/notes/lock-attempts.md.
+Supply power at ff is 10.08 mW, above 9 mW, where the specification sets its limit at the typical corner alone (7.15 mW). Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. On the schematic, the identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on was mostly that tail; on the extracted cells the detector's static error at the lock point is 5 to 14 ps (section 4). The attempts at this row are recorded in doc/notes/lock-attempts.md.
 
 The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run of the same `.ci/run`, extracted detector and pump).
 
