@@ -6,7 +6,7 @@ CONFIG  := signoff/whexa.toml
 CONFIGS := signoff/pfdcp.toml signoff/whexa.toml
 CORNER  ?= tt
 
-.PHONY: all setup layout loop loop-behavioural plots crossings test pytest signoff clean
+.PHONY: all setup layout loop loop-behavioural flow plots crossings test pytest signoff clean
 
 all: setup loop
 
@@ -56,14 +56,20 @@ plots:
 		build/signoff/whexa/spec/bands/tt build/signoff/whexa/spec/bands/ss \
 		build/signoff/whexa/spec/bands/ff
 
+# ------------------------------------------------------------------ flow
+# The control logic through the OpenROAD flow, outside sign-off
+flow:
+	signoff sim $(CONFIG) flow --corner tt --out build/dev/flow-sim
+
 # ------------------------------------------------------------------ crossings
-# Each block's shortest bench once at every crossing, outside sign-off.
-# Logs and a summary land in build/crossings; failures are listed, not hidden.
+# Each block's shortest bench once at every crossing, outside sign-off, on
+# the extracted detector and pump as in sign-off. Logs and a summary land in
+# build/crossings; failures are listed, not hidden.
 CROSSINGS      := ss_cold ff_hot tt_rc_high tt_rc_low
 BLOCK_BENCHES  := bands pfdcp hold divider
 CROSSING_CORES ?= 6
 
-crossings:
+crossings: layout
 	@mkdir -p build/crossings
 	@for crossing in $(CROSSINGS); do for bench in $(BLOCK_BENCHES); do echo "$$crossing $$bench"; done; done | \
 	xargs -P $(CROSSING_CORES) -L 1 sh -c 'WHEXA_CORNER=$$0 $(PYTHON) benches/$$1.py \

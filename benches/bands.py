@@ -44,11 +44,13 @@ STOPPED           = 0.0
 SLOW              = -1.0
 
 # ------------------------------------------------------------------ start
-EN_RISE_S     = 0.2e-9
-START_S       = 8e-9
-START_CYCLES  = 5
-START_LEVEL   = 0.8          # share of the settled differential amplitude
-MIN_SWING_V   = 0.1
+EN_RISE_S      = 0.2e-9
+START_S        = 8e-9
+START_CYCLES   = 5
+START_LEVEL    = 0.8         # share of the settled differential amplitude
+MIN_SWING_V    = 0.1
+GROWTH_RATIO   = 2.0         # amplitude rise that marks a late start
+GROWTH_FLOOR_V = 1e-4
 
 # ------------------------------------------------------------------ time step
 STEPS_PER_CYCLE = 50
@@ -139,6 +141,26 @@ def start_time(time, diff, en_time, amplitude, cycles=START_CYCLES, level=START_
     return float(edges[cycles - 1] - en_time)
 
 
+def growing(time, diff, start, stop, ratio=GROWTH_RATIO, floor=GROWTH_FLOOR_V):
+    """True if the amplitude over the last third of [start, stop] is above
+    floor and ratio times that over the middle third.
+
+    A ring below the start threshold that is still growing is late, not
+    stopped. A stopped ring holds or decays toward its operating point. The
+    first third is left out, because it holds en's own kick.
+    """
+    time, diff = check_waveform(time, diff)
+    if not (np.isfinite(start) and np.isfinite(stop) and time[0] <= start < stop <= time[-1]):
+        raise MeasurementError(f"window {start:g} to {stop:g} s is outside the record")
+    third = (stop - start) / 3
+    middle = diff[(time >= start + third) & (time <= stop - third)]
+    last = diff[(time >= stop - third) & (time <= stop)]
+    if middle.size < 2 or last.size < 2:
+        raise MeasurementError("too few points in the window for an amplitude")
+    early, late = 0.5 * np.ptp(middle), 0.5 * np.ptp(last)
+    return bool(late > floor and late > ratio * early)
+
+
 def kvco(low, high):
     """Kvco as a magnitude from two plateaus (vctrl, hz), vctrl in either order.
 
@@ -222,12 +244,18 @@ def sizing(hz, ceiling=np.inf):
     return GUESS_LOW_SHARE * hz, min(GUESS_HIGH_SHARE * hz, ceiling)
 
 
-def plan(voltages, guesses, waits, stretches, start_wait=START_S):
-    """(vctrl, start, settled, stop) of each plateau of one run."""
+def plan(voltages, guesses, waits, stretches, start_wait=START_S, longest=None):
+    """(vctrl, start, settled, stop) of each plateau of one run.
+
+    longest caps each plateau's measured length, by default at the length
+    that holds CYCLES cycles at FLOOR_HZ.
+    """
+    if longest is None:
+        longest = [(CYCLES + 1) / FLOOR_HZ] * len(voltages)
     plateaus = []
     start = 0.0
     previous = None
-    for vctrl, sized, wait, stretch in zip(voltages, guesses, waits, stretches):
+    for vctrl, sized, wait, stretch, cap in zip(voltages, guesses, waits, stretches, longest):
         if previous is None:
             settle = start_wait
         else:
@@ -237,7 +265,7 @@ def plan(voltages, guesses, waits, stretches, start_wait=START_S):
             length = STOPPED_S
         else:
             settle = wait * (settle + SETTLE_CYCLES / sized[0])
-            length = min(stretch * (CYCLES + 1) / sized[0], (CYCLES + 1) / FLOOR_HZ)
+            length = min(stretch * (CYCLES + 1) / sized[0], cap)
         plateaus.append((vctrl, start, start + settle, start + settle + length))
         start += settle + length
         previous = vctrl
@@ -343,13 +371,22 @@ def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vd
     Returns the frequency of each plateau in order, STOPPED or SLOW for a
     ring that is stopped or below FLOOR_HZ on a plateau in stoppable, the
     start time, and the plateaus on which clk_div did not follow the ring.
+    The start time is None where the ring stays stopped from en on a first
+    plateau in stoppable. A ring still growing below MIN_SWING_V from en to
+    the end of the first plateau is late, not stopped, and is given a longer
+    wait.
     """
     guesses = list(guesses)
     waits = [1.0] * len(voltages)
     stretches = [1.0] * len(voltages)
-    fastest = max(sized[1] for sized in guesses if sized is not None)
+    longest = [(CYCLES + 1) / FLOOR_HZ] * len(voltages)
+
+    # A run on which the ring is expected stopped throughout still needs a
+    # time step. It gets the floor's, and a ring that does run is repeated
+    # with the step and plateaus sized from what it showed.
+    fastest = max((sized[1] for sized in guesses if sized is not None), default=FLOOR_HZ)
     for attempt in range(ATTEMPTS):
-        plateaus = plan(voltages, guesses, waits, stretches, start_wait)
+        plateaus = plan(voltages, guesses, waits, stretches, start_wait, longest)
         step = min(MAX_STEP_S, 1 / (STEPS_PER_CYCLE * fastest))
         time, waves = simulate(name, band, plateaus, step, vdd, header)
         diff = waves["v(out_p)"] - waves["v(out_n)"]
@@ -367,6 +404,10 @@ def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vd
                 seen = (edges.size - 1) / (edges[-1] - edges[0])
 
             if amplitude < MIN_SWING_V:
+                if index == 0 and growing(time, diff, plateaus[0][1], stop):
+                    waits[0] *= 2
+                    problems.append(f"ring still starting at {vctrl:.3f} V")
+                    continue
                 if index in stoppable:
                     points[index] = STOPPED
                     continue
@@ -376,6 +417,11 @@ def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vd
                 if stop - settled >= 0.99 * (CYCLES + 1) / FLOOR_HZ and index in stoppable:
                     points[index] = SLOW
                     continue
+
+                # A ring below the floor where it must run is measured all
+                # the same, on a plateau lengthened past the floor's length.
+                if stop - settled >= 0.99 * longest[index]:
+                    longest[index] *= 1.3 * (CYCLES + 1) / max(edges.size, 1)
                 stretches[index] *= 1.3 * (CYCLES + 1) / max(edges.size, 1)
                 if guesses[index] is None or seen is not None:
                     guesses[index] = sizing(seen if seen is not None else FLOOR_HZ)
@@ -403,18 +449,19 @@ def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vd
         en_time = rising_edges(time, waves["v(en)"], vdd / 2)
         if en_time.size != 1:
             raise MeasurementError(f"{name}: en rose {en_time.size} times")
+        # no start where the ring stays stopped or is still starting
         if amplitude < MIN_SWING_V:
-            raise MeasurementError(f"{name}: the ring did not start "
-                                   f"({amplitude * 1e3:.0f} mV amplitude)")
-        try:
-            start = start_time(time, diff, en_time[0], amplitude)
-        except MeasurementError as error:
             start = None
-            waits[0] *= 2
-            problems.append(f"start: {error}")
-        if start is not None and en_time[0] + start > settled:
-            waits[0] *= 2
-            problems.append(f"start of {start * 1e9:.1f} ns runs into the first plateau")
+        else:
+            try:
+                start = start_time(time, diff, en_time[0], amplitude)
+            except MeasurementError as error:
+                start = None
+                waits[0] *= 2
+                problems.append(f"start: {error}")
+            if start is not None and en_time[0] + start > settled:
+                waits[0] *= 2
+                problems.append(f"start of {start * 1e9:.1f} ns runs into the first plateau")
 
         measured = [hz for hz in points if hz is not None and hz > 0]
         if measured and max(measured) * STEPS_PER_CYCLE * step > 1 + 1e-6:
@@ -477,7 +524,8 @@ def measure_band(band, runs, history, hold, vdd, header):
         limits = [DRIFT_LIMIT_KVCO if label == "main" and index else DRIFT_LIMIT
                   for index in range(len(voltages))]
         stoppable = set(range(len(voltages))) if label == "slow" else set()
-        start_wait = max(START_S, 1.15 * history[-1][1][label]) if history else START_S
+        last_start = history[-1][1][label] if history else None
+        start_wait = START_S if last_start is None else max(START_S, 1.15 * last_start)
         found[label], starts[label], missed = measure_run(
             f"band{band:02d}_{label}", band, voltages, guesses, limits, stoppable, start_wait,
             vdd, header)
@@ -570,7 +618,8 @@ def main():
         print(f"band{band:02d}_mid_mhz = {mid_hz / 1e6:.1f}")
         print(f"band{band:02d}_high_mhz = {max(running) / 1e6:.1f}")
         print(f"band{band:02d}_kvco_mhz_per_v = {gain / 1e6:.0f}")
-        print(f"band{band:02d}_start_ns = {max(starts[band].values()) * 1e9:.2f}")
+        started = [start for start in starts[band].values() if start is not None]
+        print(f"band{band:02d}_start_ns = {max(started) * 1e9:.2f}")
     steps = band_steps([mid for _, mid, _ in triples])
     for band, step in zip(BANDS, steps):
         print(f"band{band:02d}_step_pct = {100 * step:.2f}")
@@ -585,10 +634,17 @@ def main():
     for miss in misses:
         print(f"# converter missed edges: {miss}")
     print(f"converter_misses = {len(misses)}")
+    # A slow run stopped from its first plateau has no start
+    slow = [starts[band]["slow"] for band in BANDS if starts[band]["slow"] is not None]
+    for band in BANDS:
+        if starts[band]["slow"] is None:
+            print(f"# band{band:02d} slow run: ring stopped from en, no start")
     print(f"start_hold_ns_max = {max(s['main'] for s in starts.values()) * 1e9:.2f}")
     print(f"start_low_ns_max = {max(s['fast'] for s in starts.values()) * 1e9:.2f}")
-    print(f"start_slow_ns_max = {max(s['slow'] for s in starts.values()) * 1e9:.2f}")
-    print(f"start_ns_max = {max(max(s.values()) for s in starts.values()) * 1e9:.2f}")
+    if slow:
+        print(f"start_slow_ns_max = {max(slow) * 1e9:.2f}")
+    every_start = [start for s in starts.values() for start in s.values() if start is not None]
+    print(f"start_ns_max = {max(every_start) * 1e9:.2f}")
 
     # loop gain at the hold point of the searched band
     hold_hz = [curves[band][hold] for band in BANDS]

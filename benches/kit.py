@@ -3,12 +3,14 @@
 # ==============================================================================
 """Inside sign-off the header and cell netlist come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it, a development run writes the same model calls
-for a named corner and includes the circuits/ files itself."""
+for a named corner and includes the cell files itself: the extracted netlist
+of every drawn cell, as sign-off does, and the circuits/ file of the rest."""
 
 import os
 import pathlib
 import re
 import subprocess
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -88,6 +90,38 @@ def header(bench):
     return path
 
 
+# ------------------------------------------------------------------ cell netlists
+def drawn():
+    """{cell: extracted netlist} of the drawn cells, from the [[cell]] entries
+    of the sign-off configuration."""
+    config = ROOT / "signoff" / "whexa.toml"
+    try:
+        with config.open("rb") as handle:
+            entries = tomllib.load(handle).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SimulationError(f"cannot read the drawn cells from {config}: {error}") from None
+    cells = {}
+    for entry in entries:
+        if not isinstance(entry.get("name"), str) or not isinstance(entry.get("extracted"), str):
+            raise SimulationError(f"a [[cell]] entry of {config} lacks its name or extracted path")
+        cells[entry["name"].lower()] = ROOT / entry["extracted"]
+    return cells
+
+
+def source(cell):
+    """Netlist of one cell in a development run: extracted if drawn, else its schematic.
+
+    A drawn cell whose extracted netlist is missing raises rather than fall
+    back to the schematic, which would give figures of a circuit that is
+    not the one signed off."""
+    path = drawn().get(cell.lower())
+    if path is None:
+        return ROOT / "circuits" / f"{cell}.spice"
+    if not path.is_file():
+        raise SimulationError(f"{cell} is drawn, but {path} is missing (make layout)")
+    return path
+
+
 def netlist(cells, parents=()):
     """.include lines for the leaf cells and then the parents.
 
@@ -95,24 +129,25 @@ def netlist(cells, parents=()):
     configuration does not list (a bench fixture of the drawn detector and
     pump, such as the bias cell) is taken from its schematic."""
     lines = []
-    listed = set()
     if os.environ.get("SIGNOFF_NETLIST"):
         path = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
         lines.append(f".include {path}")
         listed = set(re.findall(r"^\.subckt\s+(\S+)", path.read_text().lower(), re.M))
-    lines += [f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in cells
-              if cell.lower() not in listed]
+        lines += [f".include {ROOT / 'circuits' / (cell + '.spice')}" for cell in cells
+                  if cell.lower() not in listed]
+    else:
+        lines += [f".include {source(cell)}" for cell in cells]
     lines += [f".include {ROOT / 'circuits' / (parent + '.spice')}" for parent in parents]
     return "\n".join(lines)
 
 
 def inner(cell, path):
     """Probe name of a net inside cell: x1.n in the schematic, x1_n once extracted flat."""
-    source = os.environ.get("SIGNOFF_NETLIST") or ROOT / "circuits" / f"{cell}.spice"
-    text = pathlib.Path(source).read_text().lower()
+    source_path = os.environ.get("SIGNOFF_NETLIST") or source(cell)
+    text = pathlib.Path(source_path).read_text().lower()
     body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", text, re.M | re.S)
     if body is None:
-        raise SimulationError(f"no subcircuit {cell} in {source}")
+        raise SimulationError(f"no subcircuit {cell} in {source_path}")
     flat = path.replace(".", "_")
     if re.search(rf"(?<![\w.]){re.escape(flat)}(?![\w.])", body.group(0)):
         return flat

@@ -490,7 +490,7 @@ def mean_current_curve(vdd, vctrl, first_fb=None, tag="sign"):
     Phase error is t_fb - t_ref, so a positive error should draw current out
     of vctrl. Returns (label, error in s or None, expected sign, current in A)
     for every case, errors over a whole period first, then fb 10 % fast and
-    10 % slow. The cold-start model reads its detector curve from here.
+    10 % slow.
     """
     if first_fb is None:
         first_fb = first_fb_edge(vdd, vctrl)

@@ -2,28 +2,56 @@ Design review findings
 ======================
 
 The plan was reviewed before design work began, by reading and arithmetic
-only. Each finding below was fixed in the plan. The last column names the row
-or test that covers it.
+only, and the first closed loop on transistors was reviewed again once it
+ran. Each finding below gives its failing case, its severity, the fix or the
+reason for none, the run or test that covers it, and its status.
+
+The status column gives the sign-off run of ``.ci/run`` on a clean clone of
+commit 31e5adc. In that run signoff/whexa.toml ended SIGNOFF OPEN, with 27 of
+its 31 spec items met and all three of its faults caught, and
+signoff/pfdcp.toml ended SIGNOFF PASS. The transistor benches in it simulated
+the detector and pump as extracted from their layouts, wherever a bench holds
+them, and every other block on its schematic. Rows of the model bench are
+figures of the phase-domain model, with parameters that the same bench
+measured at that corner. A row named below is a row of signoff/whexa.toml at
+tt, ss and ff unless another configuration or corner is given. The logic
+bench runs at tt alone, because RTL simulation does not depend on a
+transistor corner. The four items that were not met stand in
+signoff/pending: pfd_one_shot, and logic_setup, logic_hold and logic_routed,
+which had no bench (flow) at that commit. The pytest tests named below ran in
+the same ``.ci/run``, since ``make test`` runs them before sign-off and stops
+if any fails.
+
+1. Review of the plan
+=====================
+
+The plan was read with the specification and the locked limits, and each
+fault was worked through by hand and checked against the kit's models and a
+pulse-by-pulse loop model before the plan was fixed. No limit was eased.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 12 26 18
+   :widths: 4 30 10 18 22 16
 
    * - No.
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - 1
-     - With Kvco taken as 0.4 f per volt, the loop gain is 4.5 to 5.6 times
-       too low an estimate, since a symmetric-load ring gives Kvco = f/Vov
-       and Vov is only 0.45 to 0.55 V. The loop would run at 10 to 12 MHz
+     - With Kvco taken as 0.4 f per volt, the loop gain comes out 4.5 to 5.6
+       times nominal, since a symmetric-load ring gives Kvco = f/Vov and Vov
+       is only 0.45 to 0.55 V. The loop would run at 10 to 12 MHz of
        bandwidth with 4.5 to 8.5 dB of peaking.
      - blocks bandwidth_high and peaking
-     - Kvco/N = fref/Vov, about 100 MHz/V, so Icp R = 0.10 V
-       (25 uA into 4.0 kOhm).
-     - Kvco/N printed by the bands and loop benches at each corner; rows
-       bandwidth_low, bandwidth_high and peaking (model bench)
+     - Kvco/N = fref/Vov, about 100 MHz/V, so Icp R = 0.10 V (25 uA into
+       4.0 kOhm).
+     - rows bandwidth_low, bandwidth_high and peaking (model bench); Kvco/N
+       at the hold point for each N printed by the bands bench, and at the
+       lock point by the loop bench; tests/test_model.py
+     - met. Bandwidth 2.54 to 3.72 MHz, peaking at most 0.28 dB. Kvco/N at
+       the lock point 105.5, 100.0 and 105.8 MHz/V
    * - 2
      - The loop-gain shares multiplied to 0.692 against a floor of 0.70. At
        ss, R C is 1.33 of nominal and the search can end a whole band step
@@ -31,16 +59,26 @@ or test that covers it.
      - blocks bandwidth_low
      - Shares set again with R C from 0.74 to 1.33, giving a product of 0.78
        to 1.26 within 0.70 to 1.44.
-     - rows bandwidth_low and bandwidth_high; the filter study over the
-       gain and R C spread (model/study.py)
+     - rows bandwidth_low and bandwidth_high, with the passives high at ss
+       and low at ff; fault pump_mirror_half (tests/faults/, [[fault]] in
+       signoff/whexa.toml), which halves Icp and must fail bandwidth_low.
+       The filter study over the gain and R C spread (``python3 -m
+       model.study``) is a development run outside CI
+     - met, least bandwidth 2.54 MHz at ss. The fault was caught at every
+       corner (1.24 to 1.43 MHz)
    * - 3
      - After a 0.5 ns step at a loop gain of 0.7 to 0.8 of nominal, 48 to
        62 ps was left at cycle 40, because a zero at fc/6 leaves a tail of
        about 30 reference cycles.
      - blocks lock
-     - Zero moved to fc/14 (C1 = 350 pF) and the pole to 4 fc.
-     - rows lock_typical and lock (loop bench); the model's step at the
-       gain extremes (model/study.py)
+     - Zero moved to fc/14 (C1 = 350 pF) and the pole to 4 fc. C1 was raised
+       again by finding 18.
+     - rows lock_typical and lock (loop bench) and model_agreement;
+       tests/test_model.py (step response against a second-order loop).
+       The step at the gain extremes (``python3 -m model.study``) is a
+       development run outside CI
+     - met. 8.6 ps at tt, at most 14.2 ps (ss); model within 3.5 to 4.6 %
+       of the step
    * - 4
      - Subtracting the mean of cycles 50 to 59 from an unsettled run gave
        15 ps where the raw error was 34 ps. Sixty cycles left too few after
@@ -48,23 +86,33 @@ or test that covers it.
        36 ps.
      - blocks lock, lock_step and lock_hold
      - Raw ref-to-fb error with nothing subtracted, 73 compared cycles, and a
-       preset within 0.03 % that the bench checks before the step.
-     - rows lock_step, lock_hold and lock; tests/test_phase.py
+       preset within 0.03 % that the loop bench checks before the step (it
+       stops with no figure otherwise).
+     - rows lock_step, lock_hold and lock (loop bench); tests/test_phase.py
+     - met. First compared edge 500.1 to 501.7 ps, 32 cycles after cycle
+       40, preset errors -0.0005, -0.0041 and 0.0177 %
    * - 5
      - The loop bench was budgeted at the whole 30-minute run limit with the
        model's 10 minutes inside it, and a whole run at 45 to 50 minutes.
      - degrades margin
      - The loop bench runs only the transistor loop, with minutes = 40 as a
        guard, and the two-run form takes over beyond 20 minutes a corner.
-     - CPU time printed by the loop bench (cpu_s) and given in the datasheet
+     - CPU time printed by the loop bench (cpu_s); its minutes = 40 in
+       signoff/whexa.toml
+     - the loop bench took 920, 927 and 1047 s at tt, ss and ff, so the
+       two-run form is not used. The spec group of signoff/whexa.toml
+       took 2140 s and its faults another 1431 s
    * - 6
      - At N = 22 a most-significant-bit search ends 0.92 of a step above
        the target, while the band below needed 0.8 %, so calibration failed
        with only 1.2 steps of tuning.
      - blocks the logic bench and lock at some N
      - The search also counts the neighbouring band and keeps the nearer.
-     - logic bench case with a target on a band boundary, and the model's
-       cold start at every N (model/coldstart.py)
+     - logic bench cases band_boundary_0.08 and band_boundary_0.85 (row
+       logic_bench); tests/test_coldstart.py; the model bench's cold start,
+       the longest over N = 16 to 24 (stretch row cold_start)
+     - met. Bands 7 and 6 kept as expected. Cold start 11.50, 14.06 and
+       12.62 us (stretch row, gates nothing)
    * - 7
      - A 32-cycle count window that accepts 31 to 33 declares lock at a 3 %
        frequency error, including a pinned vctrl after a failed calibration.
@@ -72,22 +120,28 @@ or test that covers it.
      - Slip count of signed window differences, with lock at a change of at
        most 1 over four windows, loss at 2, and locked held low with
        cal_fail.
-     - logic bench cases for a failed calibration, a 1 % frequency error and
-       a cycle slip after lock
+     - logic bench cases calibration_fails_slow, calibration_fails_fast,
+       frequency_error and cycle_slip (row logic_bench)
+     - met, every check of the four cases passed
    * - 8
      - DIV accepted P = 6 with S = 4, which is N = 28 (1.4 GHz), outside
        N = 16 to 24 and beyond the counters' 300 MHz.
      - contradicts the specification
      - S > P and 4P + S outside 16 to 24 are refused and set div_error.
-     - logic bench register case
+     - logic bench case divider_refused (row logic_bench); fault
+       logic_div_range (tests/faults/, [[fault]] in signoff/whexa.toml),
+       caught by logic_bench
+     - met. The fault was caught with 6 failed checks
    * - 9
      - A binary bank with steps of at most 12 % spans only 2.8, short of the
        0.55 to 1.7 GHz needed at mid window.
      - degrades margin on range_low
      - Top step allowed up to 14 % (span 3.1), with the real step carried in
        the gain budget and about 30 % of tuning either way in each band.
-     - rows range_low, range_high and band_overlap, with each band's step
-       printed by the bands bench
+     - rows range_low, range_high and band_overlap (bands bench); each
+       band's step printed by the bands bench
+     - met. Lowest 184.3 to 284.2 MHz, highest 2087 to 5072 MHz, overlap at
+       least 1252 %. Largest step 10.5, 10.9 and 10.3 %
    * - 10
      - With the hold switch on vctrl alone, C1 charges through R with a
        1.4 us time constant and is still half-way after 1 us. At release
@@ -96,31 +150,36 @@ or test that covers it.
      - blocks cold start and degrades the search
      - The hold path drives vc1 directly through its own switch, and the
        hold lasts 2 us with both capacitors within 1 mV.
-     - row hold_settling (hold bench) at every corner; the model's cold
-       start
+     - row hold_settling (hold bench); tests/test_hold.py; the model
+       bench's cold start (stretch row cold_start)
+     - met, 0.001, 0.001 and 0.004 mV after 2 us
 
 Two further points are carried as risks rather than faults: the headroom of
 the PMOS loads at ss with a large threshold, and the CPU time that the drawn
-PFD and pump will add once their analog configuration exists.
+PFD and pump add. No row has failed on the first. The second is now measured,
+since every bench of the run above simulates the extracted detector and pump.
 
-Review of the first loop
-========================
+2. Review of the first loop
+===========================
 
 The first closed loop on transistors was reviewed by reading its netlists,
 benches and sign-off waveforms, with short runs of single blocks at one
 corner. The static error, not the loop's dynamics, used up the lock row:
 every run crossed zero by cycle 8 and then carried a tail of about 21 ps at
 cycle 40 on top of a static error of -25 ps at tt and -35 to -40 ps at ss.
+Findings 19 and 20 were found later, while the loop was brought up to every
+corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 12 26 18
+   :widths: 4 30 10 18 22 16
 
    * - No.
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - 11
      - Reference edges of 60 ps (20 to 80 %) against fb edges of 101, 118
        and 91 ps at tt, ss and ff. The precharged stage fires well above
@@ -131,9 +190,11 @@ cycle 40 on top of a static error of -25 ps at tt and -35 to -40 ps at ss.
      - blocks lock at ss
      - Identical input buffers on ref and fb inside the pfd, and the
        counters' fb driver sized to match the reference's edges.
-     - rows static_phase and lock; the pfdcp bench drives ref as the loop
-       does and fb from the counters' output stage, with unequal slews in
-       both orders
+     - rows static_phase and static_phase_mismatch (pfdcp bench, ref with
+       60 ps edges and fb from the counters' own driver, then ref at 180 ps
+       and at 12 ps so that each input is the slower in turn); row lock
+     - met. Static error 32.4, 35.4 and 34.6 ps, at most 79.7 ps over the
+       ten mismatch samples. fb edges 63.8, 75.1 and 54.2 ps
    * - 12
      - The search and hold run at the hold voltage (0.807, 0.632 and
        0.974 V at tt, ss and ff), but the loop bench locked at mid window.
@@ -146,59 +207,77 @@ cycle 40 on top of a static error of -25 ps at tt and -35 to -40 ps at ss.
        preset in the band chosen at the hold voltage, and Kvco taken from
        a 15 mV step of vctrl.
      - rows bandwidth_low, bandwidth_high and lock; Kvco/N at the hold
-       point printed by the bands bench, and at the lock point by the loop
-       bench
+       point for each N printed by the bands bench, and at the lock point
+       by the loop bench; tests/test_bands.py (Kvco step of 10 to 20 mV)
+     - met. Hold voltage 0.814, 0.800 and 0.848 V. Kvco/N at the hold
+       point 98.6 to 106.6 MHz/V at tt and 94.5 to 107.3 MHz/V at ss
+       (ff in finding 20)
    * - 13
      - The pump bench drove the pump's source from the detector's up
        output, while the top drives the sink from it. Its static error at
        tt was +7.5 ps against +0.3 ps in the top's pairing, and the trims
        had been set in the wrong one.
      - makes detector_gain and static_phase untrue
-     - Every bench wires detector and pump exactly as the top does, and the
-       trims were set again.
-     - rows detector_gain and static_phase
+     - Every bench that holds both cells wires up to the sink and dn to the
+       source as the top does (pfdcp, model, noise and spur benches, and the
+       loop bench on the top itself), and the phase buffers were trimmed
+       again for that pairing.
+     - rows detector_gain and static_phase; row detector_gain of
+       signoff/pfdcp.toml on the extracted cells
+     - met in both configurations. Gain departure 17.5, 14.0 and 20.4 %
    * - 14
      - The band scan held en high from t = 0. At ss, band 14 and 0.85 V,
        with ngspice's default start-up file the ring stayed at its DC point
        (both outputs 1.238 V) for the whole 60 ns.
      - makes the bands and loop benches pass or fail by chance
      - Every bench starts the ring with the bias up and then a rising en.
-     - longest start time over every band, printed by the bands bench
+     - longest start time over every band, printed by the bands bench. A
+       ring that never starts stops the bench, so the range rows fail
+       (tests/test_bands.py)
+     - every band's ring started from en at every corner, the longest in
+       43.4, 57.5 and 31.6 ns
    * - 15
      - Held below the buffer's threshold, the reset one-shot left a dead
        zone near 100 ps, because with no one-shot a 10 ps error must reach
        the pump as a 10 ps pulse. The first cut let the one-shot through,
        and both switches conducted about 400 ps at zero error.
      - departs from the specification's detector
-     - Three recorded attempts with their analysis, and the overlap cut as
-       far as detector_gain allows.
-     - rows detector_gain and pfd_one_shot (not met, listed in
-       signoff/pending); peak, threshold and overlap printed by the pfdcp
-       bench
+     - Three recorded attempts with their analysis
+       (doc/notes/pfdcp-one-shot-attempts.md), and the overlap cut as far
+       as detector_gain allows.
+     - rows detector_gain and pfd_one_shot; buffer threshold, one-shot
+       peak and overlap printed by the pfdcp bench
+     - detector_gain met. pfd_one_shot not met and listed in
+       signoff/pending: -982, -930 and -995 mV. Overlap 306, 458 and 215 ps
    * - 16
      - At ss the hold path left vctrl 1.1 mV and vc1 2.0 mV from the hold
        voltage after 2 us.
      - degrades cold start
-     - Faster hold buffer.
-     - row hold_settling (hold bench) at every corner
+     - Faster hold buffer (200 uA tail, output mirrors of 1 mA) and a vc1
+       switch of eight 10/0.15 um devices.
+     - row hold_settling (hold bench)
+     - met, 0.001, 0.001 and 0.004 mV
    * - 17
      - The oscillator bench ran on ideal 20 uA sinks and some divider cases
        on a stronger clock than the converter's. Kvco/N came from a secant
        over 0.27 to 0.70 mV and differed from the oscillator bench by -4.6
        to +5.5 %.
      - makes range and gain figures less true
-     - Bands bench on the bias cell, divider driven by the converter, Kvco
-       from a deliberate step.
-     - rows range_low, range_high, band_overlap and divider_count
+     - Bands bench on the bias cell, divider bench driven by the ring and
+       converter, Kvco from a deliberate step.
+     - rows range_low, range_high and band_overlap (bands bench) and
+       divider_count (divider bench); tests/test_bands.py
+     - met, with no miscount of the 11 legal pairs
    * - 18
      - A linear loop with the half-period delay gives 24 ps at cycle 40 at
        nominal gain and up to 40 ps at the budget's floor (gain 0.78, R C
        0.74), against the plan's 12 ps. With 20 ps of static error allowed
        the lock row had no margin.
      - blocks lock at the low end of the gain budget
-     - C1 raised to about 700 pF with R near 4.5 kOhm, chosen with the
-       model.
-     - rows lock, bandwidth_low, bandwidth_high and peaking
+     - C1 raised to 700 pF with R at 4.5 kOhm, chosen with the model.
+     - rows lock, bandwidth_low, bandwidth_high and peaking; R, C1 and C2
+       as built, printed by the loop bench
+     - met. At most 14.2 ps from cycle 40. R 4.50 kOhm and C1 700 pF at tt
    * - 19
      - Run as a new user would, with an empty HOME, ``make`` ran the loop
        at tt and stopped with exit 2 before printing its table, because
@@ -206,7 +285,8 @@ cycle 40 on top of a static error of -25 ps at tt and -35 to -40 ps at ss.
      - hides every figure of the main command
      - ``make`` prints the table whatever the verdict, and its last line
        and exit status name the rows that are not met.
-     - the README's main command
+     - the Makefile's default target (loop), the README's main command
+     - not part of ``.ci/run``, so that run gives it no status
    * - 20
      - With the hold voltage now fixing the loads' overdrive, every band at
        ff is at least 985 MHz at the hold voltage, so N = 16 to 20 all fall
@@ -215,27 +295,30 @@ cycle 40 on top of a static error of -25 ps at tt and -35 to -40 ps at ss.
        for the lock point within the band needs a bank span of about 3.6,
        and a 4-bit binary bank with steps of at most 14 % gives 3.1.
      - degrades margin on bandwidth_high and peaking at ff
-     - None yet. The model's bandwidth and peaking still meet their rows at
-       ff; a wider bank or a fifth bit needs a change of the band plan and
-       its own review.
+     - None yet. A wider bank or a fifth bit needs a change of the band
+       plan and its own review.
      - Kvco/N at the hold point for every N, printed by the bands bench;
        rows bandwidth_high and peaking at ff
+     - open, with no row failing. At ff band 15 runs at 952.9 MHz at the
+       hold voltage (model bench) and Kvco/N reaches 127.5 MHz/V at N = 16
+       (bands bench). Bandwidth 3.72 MHz and peaking 0.28 dB at ff
 
-Cases from a second review of the plan
-======================================
+3. Cases from a second review of the plan
+=========================================
 
 A second reading of the plan and the specification raised four cases, each
-worked by hand. Each is kept here with the run that now covers it.
+worked by hand.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 12 26 18
+   :widths: 4 30 10 18 22 16
 
    * - No.
      - Failing case
      - Severity
      - Fix
      - Covered by
+     - Status
    * - C1
      - The loop runs at P = 4, S = 4, so mc never changes and six of the
        nine ratios were never switched on transistors. A slow path from the
@@ -246,25 +329,34 @@ worked by hand. Each is kept here with the run that now covers it.
      - Divider bench on transistors, driven by the ring and converter, with
        the exact count of every legal pair at the target and at the
        search's extremes.
-     - row divider_count at every corner
+     - row divider_count (divider bench); fault divider_swallow_load
+       (tests/faults/, [[fault]] in signoff/whexa.toml), caught by
+       divider_count; tests/test_divider.py
+     - met. The fault was caught with 12 miscounts at every corner
    * - C2
      - With the slip count alone, a band that tops out at 995 MHz at N = 20
        leaves fb at 49.75 MHz, slipping 0.64 edges in four windows, and
        locked stays high while the output is 5 MHz off.
      - defeats lock detection
-     - Lock also needs the ref-to-fb phase error inside a window throughout
-       the four windows, and is lost when it leaves it.
-     - logic bench case with a 1 % frequency error after lock
+     - Lock also needs phase_wide low throughout the four windows, and is
+       lost when phase_wide is seen.
+     - logic bench cases manual_band_short (a band that tops out at
+       995 MHz at N = 20) and frequency_error (row logic_bench); rows
+       phase_window_low, phase_window_high, phase_window_false,
+       phase_window_missed and phase_window_release (phasewin bench)
+     - met. Phase window threshold 2.75, 4.0 and 2.0 ns, no false or
+       missed set, released within 2 reference edges
    * - C3
      - The detector was simulated only to 1 ns of error, though cold start
        begins with errors of half a period and several percent of
        frequency. A precharged detector can miss an edge during precharge
        and give no output or the wrong sign.
      - can stop cold start
-     - The pfdcp bench sweeps errors over a whole reference period of both
-       signs and a 10 % frequency offset each way, with fb's real pulse
-       width, and the cold-start model uses the measured curve.
-     - row detector_sign at every corner
+     - The pfdcp bench drives errors of 0.5 to 19 ns of both signs and a
+       10 % frequency offset each way, with fb from the counters' own
+       driver.
+     - row detector_sign (pfdcp bench); tests/test_pfdcp.py
+     - met, no wrong-sign case at any corner
    * - C4
      - After lock at N = 24, a DIV write for N = 18 started no search, so the
        loop could relock 25 % lower in the same band with the loop gain
@@ -272,4 +364,40 @@ worked by hand. Each is kept here with the run that now covers it.
      - moves bandwidth and peaking out of their limits while locked
      - An accepted DIV write that changes N restarts the search whenever the
        loop is enabled and manual_band is clear.
-     - logic bench case of a DIV change while locked
+     - logic bench cases divider_change and divider_change_manual (row
+       logic_bench)
+     - met, the search restarted and locked in the nearest band for N = 22
+
+4. Planted faults
+=================
+
+Each configuration plants its faults in a copy and requires the named item
+to fail. The table gives the four faults and their result in the run above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 40 24
+
+   * - Fault
+     - Configuration
+     - Slip
+     - Caught by
+   * - logic_div_range
+     - signoff/whexa.toml
+     - DIV range check by < in place of <=, so both pairs of N = 24 are
+       refused
+     - logic_bench, 6 failed checks (finding 8)
+   * - pump_mirror_half
+     - signoff/whexa.toml
+     - pump mirror master at twice its copies' size in the schematic and
+       the layout, so Icp halves
+     - bandwidth_low, 1.24 to 1.43 MHz (finding 2)
+   * - divider_swallow_load
+     - signoff/whexa.toml
+     - swallow counter's bit 1 loads s0 in place of s1
+     - divider_count, 12 miscounts (finding C1)
+   * - cp_layout_steer_width
+     - signoff/pfdcp.toml
+     - PMOS steering switches drawn 0.5 um wide where the schematic has
+       1.0 um
+     - LVS of cp

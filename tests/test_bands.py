@@ -263,3 +263,112 @@ def test_plan_places_plateaus_end_to_end():
     assert plateaus[0][2] > bench.START_S
     last = plateaus[-1]
     assert last[3] - last[2] == pytest.approx(bench.STOPPED_S)
+
+
+# ------------------------------------------------------------------ late start
+def test_growing_ring_is_late():
+    time, diff = growing_sine(1e9, grow=-5e-9, stop=20e-9)
+    assert bench.growing(time, 1e-4 * diff, 2e-9, 14e-9)
+
+
+def test_decaying_ring_is_not_late():
+    time, diff = growing_sine(1e9, grow=5e-9, stop=20e-9)
+    decaying = diff[::-1] * 1e-3
+    assert not bench.growing(time, decaying, 2e-9, 14e-9)
+
+
+def test_steady_ring_is_not_late():
+    time, diff = growing_sine(1e9, grow=0.1e-9, stop=20e-9)
+    assert not bench.growing(time, diff, 5e-9, 20e-9)
+
+
+def test_growth_below_the_floor_is_not_late():
+    time, diff = growing_sine(1e9, grow=-5e-9, stop=20e-9)
+    assert not bench.growing(time, 1e-9 * diff, 2e-9, 14e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(15e-9, 25e-9), (10e-9, 5e-9), (np.nan, 5e-9)])
+def test_growth_window_outside_record_raises(start, stop):
+    time, diff = growing_sine(1e9, grow=1e-9, stop=20e-9)
+    with pytest.raises(bench.MeasurementError):
+        bench.growing(time, diff, start, stop)
+
+
+# ------------------------------------------------------------------ run sizing
+def ring_run(speeds, amplitude=0.3, vdd=1.71, en_time=0.5e-9, grow=0.4e-9, late=None):
+    """Stand-in for simulate(): the ring runs at speeds[vctrl] on each plateau, 0 for stopped.
+
+    With late set, the swing grows from noise and reaches half its amplitude
+    late after en."""
+    def simulate(name, band, plateaus, step, vdd_, header):
+        time = np.arange(0.0, plateaus[-1][3] + bench.EDGE_S, step)
+        hz = np.zeros_like(time)
+        for vctrl, start, _, stop in plateaus:
+            hz[(time >= start) & (time < stop)] = speeds[vctrl]
+        hz[time >= plateaus[-1][3]] = speeds[plateaus[-1][0]]
+        phase = 2 * np.pi * np.concatenate(([0.0], np.cumsum(hz[:-1] * np.diff(time))))
+        if late is None:
+            growth = 1 - np.exp(-np.clip(time - en_time, 0, None) / grow)
+        else:
+            growth = 1 / (1 + np.exp(-(time - en_time - late) / grow))
+        envelope = np.where(hz > 0, amplitude * growth, 0.0)
+        diff = envelope * np.sin(phase)
+        waves = {"v(out_p)": 0.9 + diff / 2, "v(out_n)": 0.9 - diff / 2,
+                 "v(clk_div)": np.where(diff > 0, vdd, 0.0),
+                 "v(en)": vdd * np.clip((time - en_time) / 0.2e-9 + 0.5, 0, 1),
+                 "v(vctrl)": np.interp(time, [p[1] for p in plateaus], [p[0] for p in plateaus])}
+        return time, waves
+    return simulate
+
+
+def slow_run(stoppable={0, 1}):
+    return bench.measure_run("band00_slow", 0, [1.12, 1.40], [None, None],
+                             [bench.DRIFT_LIMIT] * 2, stoppable, bench.START_S, 1.71,
+                             "header.spice")
+
+
+def test_run_expected_stopped_throughout_is_sized_from_the_floor(monkeypatch):
+    # At a low hold voltage both slow plateaus extrapolate to a stopped ring,
+    # while the ring still runs at the lower one.
+    monkeypatch.setattr(bench, "simulate", ring_run({1.12: 600e6, 1.40: 0.0}))
+    points, start, misses = slow_run()
+    assert points[0] == pytest.approx(600e6, rel=1e-3)
+    assert points[1] == bench.STOPPED
+    assert 0 < start < 10e-9 and misses == []
+
+
+def test_ring_stopped_from_en_where_allowed_has_no_start(monkeypatch):
+    monkeypatch.setattr(bench, "simulate", ring_run({1.12: 0.0, 1.40: 0.0}))
+    points, start, misses = slow_run()
+    assert points == [bench.STOPPED, bench.STOPPED]
+    assert start is None and misses == []
+
+
+def test_ring_stopped_from_en_where_it_must_run_raises(monkeypatch):
+    monkeypatch.setattr(bench, "simulate", ring_run({1.12: 0.0, 1.40: 0.0}))
+    for stoppable in (set(), {1}):
+        with pytest.raises(bench.MeasurementError, match="stopped at 1.120 V"):
+            slow_run(stoppable)
+
+
+def test_late_start_is_not_read_as_stopped(monkeypatch):
+    monkeypatch.setattr(bench, "simulate", ring_run({1.12: 600e6, 1.40: 0.0}, grow=1.5e-9,
+                                                    late=25e-9))
+    with pytest.raises(bench.MeasurementError, match="after 3 runs"):
+        slow_run()
+
+
+def test_ring_below_the_floor_where_it_must_run_is_measured(monkeypatch):
+    monkeypatch.setattr(bench, "simulate", ring_run({0.84: 130e6}))
+    points, start, _ = bench.measure_run("band15_main", 15, [0.84], [bench.sizing(180e6)],
+                                         [bench.DRIFT_LIMIT], set(), bench.START_S, 1.71,
+                                         "header.spice")
+    assert points == [pytest.approx(130e6, rel=1e-3)] and start > 0
+
+
+def test_ring_below_the_floor_where_it_may_stop_is_slow(monkeypatch):
+    monkeypatch.setattr(bench, "simulate", ring_run({0.84: 130e6}))
+    points, _, _ = bench.measure_run("band15_slow", 15, [0.84], [bench.sizing(180e6)],
+                                     [bench.DRIFT_LIMIT], {0}, bench.START_S, 1.71,
+                                     "header.spice")
+    assert points == [bench.SLOW]

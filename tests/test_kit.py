@@ -68,6 +68,7 @@ C0 xup_x vss 1.2f
 
 def test_inner_net_in_schematic(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(kit, "drawn", dict)
     assert kit.inner("pfd", "xup.x") == "xup.x"
 
 
@@ -100,11 +101,62 @@ def test_netlist_takes_unlisted_cells_from_their_schematics(monkeypatch, tmp_pat
                      f".include {kit.ROOT / 'circuits' / 'whexa.spice'}"]
 
 
-def test_netlist_outside_signoff_takes_every_schematic(monkeypatch):
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def tree(tmp_path, monkeypatch, config, extracted=()):
+    """A repository root holding config as its sign-off configuration and the named pex files."""
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "whexa.toml").write_text((CASES / config).read_text())
+    (tmp_path / "build" / "pex").mkdir(parents=True)
+    for cell in extracted:
+        (tmp_path / "build" / "pex" / f"{cell}.spice").write_text(EXTRACTED)
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    lines = kit.netlist(["pfd", "cp"]).splitlines()
-    assert lines == [f".include {kit.ROOT / 'circuits' / 'pfd.spice'}",
-                     f".include {kit.ROOT / 'circuits' / 'cp.spice'}"]
+    return tmp_path
+
+
+def test_drawn_cells_are_those_of_the_signoff_configuration():
+    assert kit.drawn() == {"pfd": kit.ROOT / "build/pex/pfd.spice",
+                           "cp": kit.ROOT / "build/pex/cp.spice"}
+
+
+def test_netlist_outside_signoff_takes_drawn_cells_extracted(monkeypatch, tmp_path):
+    root = tree(tmp_path, monkeypatch, "kit_drawn.toml", ["pfd", "cp"])
+    lines = kit.netlist(["bias", "pfd", "cp", "lpf"], ["whexa"]).splitlines()
+    assert lines == [f".include {root / 'circuits' / 'bias.spice'}",
+                     f".include {root / 'build' / 'pex' / 'pfd.spice'}",
+                     f".include {root / 'build' / 'pex' / 'cp.spice'}",
+                     f".include {root / 'circuits' / 'lpf.spice'}",
+                     f".include {root / 'circuits' / 'whexa.spice'}"]
+
+
+def test_inner_net_outside_signoff_reads_the_extracted_cell(monkeypatch, tmp_path):
+    tree(tmp_path, monkeypatch, "kit_drawn.toml", ["pfd", "cp"])
+    assert kit.inner("pfd", "xup.x") == "xup_x"
+
+
+@pytest.mark.parametrize("cell", ["pfd", "cp"])
+def test_missing_extracted_netlist_fails(cell, monkeypatch, tmp_path):
+    tree(tmp_path, monkeypatch, "kit_drawn.toml", {"pfd", "cp"} - {cell})
+    with pytest.raises(kit.SimulationError, match="make layout"):
+        kit.netlist(["bias", "pfd", "cp"])
+    if cell == "pfd":
+        with pytest.raises(kit.SimulationError):
+            kit.inner("pfd", "xup.x")
+
+
+def test_drawn_cell_without_extracted_path_fails(monkeypatch, tmp_path):
+    tree(tmp_path, monkeypatch, "kit_drawn_garbled.toml")
+    with pytest.raises(kit.SimulationError):
+        kit.netlist(["pfd"])
+
+
+def test_missing_signoff_configuration_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(kit, "ROOT", tmp_path)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(kit.SimulationError):
+        kit.netlist(["bias"])
 
 
 def test_netlist_missing_signoff_file_fails(monkeypatch, tmp_path):

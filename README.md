@@ -40,7 +40,9 @@ The table gives every row of the specification at each corner. The figures come 
 | reference_spur (dBc) | at most -32 (stretch -35) | -79.34 | -78.61 | -81.12 | spur, schematic and extracted detector and pump | met |
 | logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus | met |
-| logic_setup, logic_hold, logic_routed | no negative slack, no violation | | | | flow | not built |
+| logic_setup, worst setup slack at the slow corner, 5 % derate (ns) | at least 0 | 0.919 | | | flow, routed logic (development run) | met |
+| logic_hold, worst hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.101 | | | flow, routed logic (development run) | met |
+| logic_routed, violations left by the detailed router | 0 | 0 | | | flow, routed logic (development run) | met |
 
 The project adds rows of its own, each at every corner. The table gives them with their figures from the same run.
 
@@ -61,7 +63,7 @@ Rows not met or not built yet are listed in signoff/pending, which CI prints. Th
 
 ## Using the repository
 
-The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `signoff`), the SKY130 PDK under $PDK_ROOT, Python 3 with the packages in requirements.txt (cocotb and klayout among them), and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `signoff`), the OpenROAD flow scripts under $FLOW_HOME, the SKY130 PDK under $PDK_ROOT, Python 3 with the packages in requirements.txt (cocotb and klayout among them), and the sign-off tool `signoff`, which judges every figure against the specification's limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 | Command | What it does |
 |---|---|
@@ -69,6 +71,7 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 | `make layout` | draws the detector and pump (build/gds), extracts them with Magic and merges their parallel fingers (build/pex) |
 | `make test` | the layout, unit tests, then `signoff run` of signoff/pfdcp.toml (the drawn detector and pump) and signoff/whexa.toml, over every corner, bench and fault |
 | `CORNER=ss make loop` | the closed loop at another corner |
+| `make flow` | the control logic through the OpenROAD flow on sky130hd, with its slack at the slow and fast corners and the router's violations |
 | `make crossings` | each block's shortest bench at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and low, outside sign-off |
 | `make plots` | the lock transient and tuning curves from the last runs |
 | `make loop-behavioural` | the development loop with behavioural stand-ins (benches/behavioural), outside sign-off |
@@ -80,8 +83,9 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 | circuits/ | one subcircuit a block; whexa.spice connects them |
 | layout/ | klayout.db scripts of the drawn detector and pump, their device primitives, the finger merge of Magic's netlist and a layout picture script |
 | rtl/ | the control logic whexa_ctrl and its package |
+| flow/ | the OpenROAD flow of whexa_ctrl on sky130hd: its script (the bench flow), settings and constraints |
 | model/ | the phase-domain model: linear loop, phase step, noise, time loop and cold start |
-| benches/ | the sign-off benches (bands, pfdcp, hold, divider, phasewin, spur, model and loop, logic) and their measuring code |
+| benches/ | the sign-off benches (bands, pfdcp, hold, divider, phasewin, spur, model and loop, logic) and their measuring code; the bench flow is flow/run.py |
 | signoff/ | sign-off configurations of the synthesiser and of the drawn detector and pump, the locked limits and the pending list |
 | doc/ | datasheet, block documents, design-review findings, notes of design failures, plots |
 | tests/ | unit tests of the measuring code, the model and the netlist rules; the logic testbench; planted faults |

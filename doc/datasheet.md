@@ -8,29 +8,156 @@ The ring speeds up as vctrl falls, so the detector's up output (reference leadin
 
 ## 2. Ports
 
-The top subcircuit, whexa, has the following ports. The digital inputs are driven by whexa_ctrl.
+### 2.1 Synthesiser
+
+The top subcircuit, whexa, has the following ports. Its digital inputs are driven by the control logic, whexa_ctrl.
 
 | Port | Direction | Function |
 |---|---|---|
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref_clk | input | 50 MHz reference |
 | bias_en | input | enables the bias cell, high at least 1 us before en |
-| en | input | enables the ring and the converter; the ring starts on its rising edge |
+| en | input | enables the ring and the converter, and the ring starts on its rising edge |
 | pump_en | input | enables the charge pump |
 | hold | input | drives vctrl and vc1 to the hold voltage |
 | div_rst | input | holds the counters in reset with fb_clk low |
-| bypass | input | selects ref_clk onto clk_out |
+| bypass | input | selects ref_clk onto clk_out while en is high |
 | band3 to band0 | input | band of the ring, band 0 the fastest |
 | p2 to p0, s2 to s0 | input | program and swallow counts, N = 4P + S |
-| clk_out | output | synthesised clock, drives four clkbuf_4 inputs and 100 fF |
+| clk_out | output | synthesised clock, low while en is low (bench load four clkbuf_4 inputs and 100 fF) |
 | fb_clk | output | divided clock, to the control logic |
 | phase_wide | output | high after a detector pulse longer than the phase window, to the control logic |
 
-## 3. Start-up and modes
+### 2.2 Control logic
 
-whexa_ctrl raises bias_en, waits 1 us, raises en, holds vctrl and vc1 at the hold voltage for 2 us, searches the band at that voltage from the most significant bit, counts the neighbouring band and keeps the nearer, and then releases hold and enables the pump. Lock is declared when the slip count of four 32-cycle windows moves by at most one edge and phase_wide stays low throughout. The register map, the start-up timing and the modes (normal, bypass, manual band, power-down, auto relock) are given in doc/logic.md, sections 3 to 7.
+The control logic is one SystemVerilog module, whexa_ctrl (rtl/whexa_ctrl.sv), with its constants in the package whexa_pkg (rtl/whexa_pkg.sv). It has the following ports.
+
+| Port | Direction | Function |
+|---|---|---|
+| ref_clk | input | 50 MHz reference, clocks everything but the fb edge counter |
+| rst_n | input | asynchronous reset, active low |
+| fb_clk | input | divided clock from the synthesiser |
+| phase_wide | input | from the synthesiser's phase window |
+| wr_en, addr[1:0], wdata[7:0] | input | register write, taken on a rising ref_clk edge |
+| rdata[7:0] | output | register that addr selected at the previous rising ref_clk edge |
+| bias_en, en, hold, pump_en, div_rst, bypass | output | to the synthesiser's inputs of the same names |
+| band[3:0], p[2:0], s[2:0] | output | to band3 to band0, p2 to p0 and s2 to s0 |
+| locked | output | copy of STATUS.locked |
+
+Every output comes straight from a flip-flop, so no decode glitch reaches an analog input. rst_n clears every flip-flop at once and is released through two flip-flops in each clock domain. The count of fb_clk edges crosses to ref_clk in Gray code through two flip-flops. phase_wide is sampled through two flip-flops.
+
+## 3. Control, start-up and modes
+
+whexa_ctrl runs on ref_clk, and every time in this section is counted in reference cycles of 20 ns at 50 MHz. Cycle counts are the package constants named beside them. Circuit figures come from the sign-off run of `.ci/run` on a clean clone of commit 31e5adc (`signoff run signoff/whexa.toml`, extracted detector and pump, other blocks on their schematics), here called the sign-off run, unless another run is named.
+
+### 3.1 Registers
+
+The register map is given below. Access R/W is read and write, R is read only, W1C is read and cleared by writing 1, and W is written and reads 0. Reserved bits read 0 and ignore writes. The reset values are those that rst_n sets.
+
+| Address | Register | Bits | Field | Reset | Access | Function |
+|---|---|---|---|---|---|---|
+| 0 | CTRL | 0 | enable | 0 | R/W | runs the start-up sequence when set, power-down when clear |
+| | | 1 | bypass | 0 | R/W | drives the bypass output, so clk_out carries ref_clk while en is high |
+| | | 2 | auto_relock | 0 | R/W | a loss of lock restarts the search |
+| | | 3 | manual_band | 0 | R/W | the band output follows BAND and the search is skipped |
+| | | 4 | restart | 0 | W | writing 1 restarts the search |
+| | | 7:5 | | 0 | | reserved |
+| 1 | DIV | 2:0 | S | 0 | R/W | swallow count |
+| | | 6:4 | P | 5 | R/W | program count, N = 4P + S (20 after reset) |
+| | | 3, 7 | | 0 | | reserved |
+| 2 | BAND | 3:0 | band | 0 | R/W | written, the band used with manual_band. Read, the band output in use |
+| | | 7:4 | | 0 | | reserved |
+| 3 | STATUS | 0 | locked | 0 | R | lock declared (section 3.4) |
+| | | 1 | lol | 0 | W1C | loss of lock, sticky |
+| | | 2 | cal_fail | 0 | R | the kept band misses the target by more than it can tune (section 3.3) |
+| | | 3 | div_error | 0 | R | the last DIV write was refused |
+| | | 7:4 | state | 0 | R | sequencer state (section 3.2) |
+
+A CTRL write sets all five control bits at once. A restart or a change of bypass must therefore be written with enable set (0x11 for a restart), or it powers the loop down. Outputs that follow a register (bypass, band under manual_band, p and s) change on the rising edge after the write.
+
+A DIV write is accepted only when S is at most P and 4P + S lies within 16 to 24. A refused write leaves P and S unchanged and sets div_error, and the next accepted write clears it. The accepted pairs are listed below. The divider bench counts all eleven on transistors (section 6.4).
+
+| N | 16 | 17 | 18 | 19 | 20 | 21 | 22 | 23 | 24 |
+|---|---|---|---|---|---|---|---|---|---|
+| P, S | 4, 0 | 4, 1 | 4, 2 | 4, 3 | 4, 4 or 5, 0 | 5, 1 | 5, 2 | 5, 3 | 5, 4 or 6, 0 |
+| Output (GHz) | 0.80 | 0.85 | 0.90 | 0.95 | 1.00 | 1.05 | 1.10 | 1.15 | 1.20 |
+
+An accepted write that changes N restarts the search (section 3.5). A write that keeps N, such as P = 4, S = 4 in place of P = 5, S = 0, changes p and s only.
+
+### 3.2 Start-up sequence
+
+Setting CTRL.enable starts the sequence below. Each state follows the last without software action, and the outputs change on the edge that enters the state. The times count rising ref_clk edges from the edge that takes the write (RTL parameters).
+
+| State | Code | Length (cycles) | Length (us) | Entered at (us) | bias_en | en | hold | pump_en | div_rst |
+|---|---|---|---|---|---|---|---|---|---|
+| OFF | 0 | until enable is set | | | 0 | 0 | 0 | 0 | 1 |
+| BIAS | 1 | 50 (BIAS_CYCLES) | 1.00 | 0.02 | 1 | 0 | 0 | 0 | 1 |
+| HOLD | 2 | 100 (HOLD_CYCLES) | 2.00 | 1.02 | 1 | 1 | 1 | 0 | 0 |
+| SEARCH | 3 | 4 steps of 8 + 32 (SETTLE_CYCLES, WINDOW_CYCLES), 160 | 3.20 | 3.02 | 1 | 1 | 1 | 0 | 0 |
+| NEIGHBOUR | 4 | 0 or 40 | 0 or 0.80 | 6.22 | 1 | 1 | 1 | 0 | 0 |
+| TRACK | 5 | until disabled or restarted | | 6.22 or 7.02 | 1 | 1 | 0 | 1 | 0 |
+
+locked can rise at the earliest after four lock windows (LOCK_WINDOWS, WINDOW_CYCLES) of 32 cycles in TRACK, 2.56 us. The shortest cold start is therefore 439 cycles (8.78 us), or 479 cycles (9.58 us) when the neighbouring band is counted. A longer one is set by the loop's own settling in TRACK.
+
+The analog blocks follow the outputs as the next table shows. en rises from a low level on the edge that leaves BIAS, so the ring always starts from a definite edge, with the bias up for 1 us. hold stays high through the search, so every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge.
+
+| State | What the synthesiser does | Figure, tt, ss, ff | Source |
+|---|---|---|---|
+| BIAS | the bias cell starts | 157, 170 and 129 ns to its currents | bias bench, development run on the schematic (section 6.1) |
+| HOLD | the ring starts from en and clk_out carries its clock | longest start 43.4, 57.5 and 31.6 ns over every band | bands bench, sign-off run |
+| HOLD | vctrl and vc1 are driven to the hold voltage | 0.814, 0.800 and 0.848 V | loop bench, sign-off run |
+| HOLD | both capacitors settle from 0 V | within 0.001, 0.001 and 0.004 mV after 2 us | hold bench, sign-off run |
+| HOLD, SEARCH | supply of the bias cell, pump and filter with the hold buffer on, at the end of the hold | 2.76, 2.50 and 3.04 mW | hold bench, sign-off run |
+| TRACK | the pump closes the loop | cold start to locked, longest over N = 16 to 24: 11.50, 14.06 and 12.62 us | model bench, sign-off run |
+
+clk_out carries the ring's clock from the rising edge of en, at the frequency of each trial band during the search. At the hold voltage the bands run from 581 to 1819 MHz at tt, 376 to 1176 MHz at ss and 952 to 3066 MHz at ff (loop bench band scan, sign-off run). The clock is therefore usable only once locked is high.
+
+The logic bench closes the logic's loops around the phase-domain loop model, with each corner's figures typed into tests/cases from development runs on the schematic. It gave the cold starts below, from the enabling write to locked (logic bench, sign-off run).
+
+| Corner | N = 16 (us) | N = 20 (us) | N = 24 (us) |
+|---|---|---|---|
+| tt | 9.42 | 11.50 | 11.50 |
+| ss | 10.22 | 10.22 | 10.22 |
+| ff | 13.26 | 9.42 | 9.42 |
 
 The hold voltage is one threshold-tracking Vgs of a pfet_01v8_lvt below 5/8 vdd, so the overdrive of the ring's lvt loads at the hold voltage, and with it Kvco/N = fref/Vov, stays nearly the same over corners. The search therefore starts every corner at the same loop gain.
+
+### 3.3 Band search
+
+Each search step sets a band, waits 8 cycles (SETTLE_CYCLES) for the ring, and counts fb_clk edges over the next 32 (WINDOW_CYCLES, target COUNT_TARGET = 32). One count is 3.1 % of the target frequency. The search starts at band 8 and decides one bit a step from the most significant. A set bit switches capacitance in and slows the ring, and the trial bit is kept while the count is still above 32.
+
+The search ends on the slowest band whose count is above 32 and its slower neighbour, which lies on the other side of the target. The logic keeps whichever of the two has its count nearer 32, and the faster one on a tie. Where the last step leaves only one of the two counted, the other is counted in NEIGHBOUR. If no band counts above 32, bands 1 and 0 are compared in this way. A search in which every band counts above 32 ends on band 15, which has no neighbour and is kept.
+
+cal_fail is set when the kept band's count misses 32 by more than 8 (CAL_REACH, 25 %), because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's control window (0.300 to 1.475 V at tt, model bench, sign-off run). locked stays low while cal_fail is set. cal_fail is cleared when a new search starts, when manual_band skips the search, and at power-down.
+
+### 3.4 Lock detection
+
+In TRACK the logic counts fb_clk edges over consecutive windows of 32 reference cycles (0.64 us). Each window's count less 32 is limited to plus or minus 7 (DELTA_LIMIT) and added into a slip count. The phase error is watched through phase_wide. Lock and its loss follow the rules below (LOCK_WINDOWS, LOCK_MOVE and LOSS_MOVE).
+
+| Event | Rule |
+|---|---|
+| lock declared | at the end of a window, when the four windows just ended sum to a slip of at most 1 edge, phase_wide was low throughout them, and cal_fail is clear |
+| lock lost | phase_wide is seen high, or the slip count has moved by 2 edges or more since lock was declared |
+| after a loss | locked falls and lol is set, and lock must again be earned over four new windows |
+
+locked falls on the third rising ref_clk edge after phase_wide rises, two of them in the synchroniser. A slip is seen at the end of the window in which it completes. The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (one edge in four windows), for example a band that tops out at 995 MHz at N = 20. The phase window rules this out. It raises phase_wide when an up or dn pulse lasts longer than its threshold, 2.75, 4.0 and 2.0 ns at tt, ss and ff (phasewin bench, sign-off run, against the project's limits of 1.5 to 5 ns), and holds it until just after the next rising edge of ref_clk. The package's PHASE_WINDOW_PS of 3 ns is used only by the model and the logic bench.
+
+### 3.5 Modes
+
+In normal operation CTRL.enable is set with manual_band clear, the loop runs through the sequence of section 3.2 and stays in TRACK with clk_out at N x 50 MHz. The modes are given below. Each takes effect on the rising ref_clk edge after the write that sets it.
+
+| Mode | Entered by | Outputs | Left by |
+|---|---|---|---|
+| normal | writing CTRL.enable = 1 | sequence of section 3.2, then bias_en, en and pump_en high, hold low, band the kept band, locked as in section 3.4 | any of the modes below |
+| bypass | CTRL.bypass = 1, with enable set | bypass high, so clk_out carries ref_clk. The loop runs on and keeps lock, because fb_clk still comes from the ring. With en low clk_out stays low, bypass or not. | CTRL.bypass = 0, after which clk_out carries the ring's clock again |
+| manual band | BAND written, then CTRL.manual_band = 1 | band follows BAND in every state. From enable, HOLD leads straight to TRACK after its 2 us, with no search and cal_fail clear. A change of N starts no search. If the band cannot reach N x 50 MHz, locked stays low and vctrl rests at an end of the control window. | CTRL.manual_band = 0. band returns on the next edge to the last search's result (band 0 if none has run since reset), and once in TRACK no search runs until a restart |
+| power-down | CTRL.enable = 0, or rst_n low | state OFF from any state. bias_en, en, hold and pump_en low, div_rst high, locked low, cal_fail cleared. clk_out, the divider's clock and fb_clk are low. The pump and hold path no longer drive vctrl and vc1. The other register bits, band, p and s keep their values, where rst_n sets them to their reset values. | CTRL.enable = 1, which runs the whole sequence from BIAS |
+| auto relock | CTRL.auto_relock = 1 | on a loss of lock, locked falls and lol is set, and the sequencer returns to HOLD on the same edge: pump_en falls, hold rises and the search runs again | lock in the new band, or any other mode |
+| restart | CTRL.restart = 1 with enable set, or an accepted DIV write that changes N while manual_band is clear | from SEARCH, NEIGHBOUR or TRACK, the sequencer returns to HOLD as in auto relock. restart reads 0. In BIAS and HOLD the request is ignored, since the search has not run. | lock in the new band |
+
+Without auto_relock, a loss leaves the sequencer in TRACK with the pump on, and locked is earned again if the loop recovers. A failed calibration stays failed until a restart, a change of N or a power cycle. After a loss with auto_relock, or a restart, lock takes at least 100 + 160 + 128 = 388 cycles (7.76 us) from the edge that enters HOLD, or 428 cycles (8.56 us) with the neighbouring band counted (RTL parameters). In the logic bench a lost fb edge after lock at tt and N = 20 was relocked 10.48 us after the loss (cycle_slip case, sign-off run). The bypass selector in the converter is a NAND multiplexer with no synchroniser, so clk_out can carry a short pulse when bypass changes. That change-over has not been simulated, nor has the supply current in power-down.
+
+The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank, and it ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset, sign-off run). At that commit the control logic had not been through the OpenROAD flow, so its timing slack and routing are not given here (logic_setup, logic_hold and logic_routed stand in signoff/pending).
 
 ## 4. Loop design point
 
@@ -174,21 +301,31 @@ The divider and bands benches exceed their plan budgets of 3 and 5 minutes a cor
 
 ## 9. Crossings
 
-`make crossings` runs the bands, pfdcp, hold and divider benches once at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and with them low, outside sign-off. The table gives the development runs of commit ff4a775, with the detector and pump on their schematics; the crossings have not been run again on the drawn cells. The divider's figures at the first two crossings come from the same bench after its count by phase on the clock, which is the released bench; its first runs read a one-cycle ambiguity as two misses at ss and -40 C (doc/notes/divider-crossing-count.md).
+`make crossings` runs the bands, pfdcp, hold and divider benches once at each crossing of the specification's ranges, outside sign-off: ss at -40 C, ff at 105 C with 1.71 V, and tt with the passives high and with them low. It builds the layout first and, as sign-off does, simulates the extracted detector and pump, with the other blocks on their schematics. The table gives the development run of `make crossings CROSSING_CORES=4` on the working tree on top of commit 32035ea, whose bands bench was that of the commit. The bands figures at ss and -40 C and at ff, 105 C and 1.71 V come from later development runs of the changed bands bench described below.
 
 | Figure | ss, -40 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
 |---|---|---|---|---|
-| Hold voltage (V) | 0.536 | 0.953 | 0.816 | 0.789 |
-| Lowest, highest frequency in the window (MHz) | bench stopped | bench stopped | 158.4, 3163.6 | 213.0, 3443.4 |
-| Least band overlap (%) | bench stopped | bench stopped | 1427 | 1611 |
-| Detector gain departure (%) | 14.07 | 13.02 | 11.11 | 10.31 |
-| Static error (ps) | 27.21 | 36.98 | 19.30 | 15.64 |
+| Hold voltage (V) | 0.543 | 0.966 | 0.827 | 0.798 |
+| Control window, bands bench (V) | 0.28 to 1.40 | 0.36 to 1.36 | 0.28 to 1.48 | 0.36 to 1.44 |
+| Lowest, highest frequency in the window (MHz) | 166.7, 2120.6 | 217.8, 3550.8 | 172.7, 3074.2 | 222.3, 3242.7 |
+| Least band overlap (% of step) | 1140 | 1077 | 1348 | 1518 |
+| Longest start from en, every band (ns) | 20.6 | 183.6 | 53.2 | 39.9 |
+| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | 98.2 to 108.0 | 91.9 to 101.0 | 98.2 to 110.3 | 94.4 to 102.5 |
+| Detector gain departure (%) | 19.38 | 17.41 | 19.17 | 15.74 |
+| Static error (ps) | 52.44 | 50.18 | 34.73 | 30.20 |
 | Wrong-sign cases | 0 | 0 | 0 | 0 |
-| Hold settling error (mV) | 0.011 | 0.009 | 0.007 | 0.005 |
+| Buffer threshold less one-shot peak (mV) | -928 | -891 | -982 | -982 |
+| Hold settling error (mV) | 0.006 | 0.394 | 0.002 | 0.001 |
 | Divider count errors of 33 | 0 | 0 | 0 | 0 |
 
-Two cases are open and stand in signoff/pending. At ff, 105 C and 1.71 V the replica loop leaves regulation at the bottom of the control window (0.32 V), the ring's tails enter triode, and band 6 keeps only 61 mV of swing, so the bands bench stops there (doc/notes/vco-crossing-bottom-start.md). At ss and -40 C the bands bench stops on its own sizing of the slow plateaus at the top of the window; a development run of a corrected bench measured 166.7 to 2204.1 MHz with at least 1219 % overlap, but that correction is not in the released bench.
+Every row of the benches is met at every crossing except pfd_one_shot, which misses by about as much as at the corners (doc/notes/pfdcp-crossing-one-shot.md). Against the schematic run of commit ff4a775 the drawn cells raise the gain departure by 4.4 to 8.1 points and the static error by 13 to 25 ps, as at the corners (section 6.3), and the hold settling error at ff, 105 C and 1.71 V from 0.009 to 0.394 mV, within its limit of 1 mV.
+
+At ss and -40 C the ring stops at both points of the top quarter of the window in every band when enabled there, and band 0 stops there too when tuned up from the hold voltage, so the range and overlap there are taken over each band's other three points. The lowest figure, band 15 at 0.847 V, is therefore an upper bound on the lowest frequency in the window. The bands bench of commit 32035ea could not run this crossing, because it had no run sized where the ring was expected to stop and required every run to start. The changed bench gives the same figures at tt, ss and ff (doc/notes/vco-bench-ss-cold-sizing.md).
+
+At ff, 105 C and 1.71 V the bands bench of commit 32035ea stopped in band 4 at the bottom of the window (0.360 V), reading a ring still starting as stopped. In development runs of the ring enabled there, bands 4 and 6 settle at 243 and 222 mV of differential amplitude, but only after 36 and about 50 ns. The changed bench, which waits for a ring that is still growing, measured every band and every row's figure there. The start from en at the bottom of the window then takes up to 183.6 ns (band 8), against 20.2 ns at the hold voltage, where the chip enables the ring. The replica loop still leaves regulation near the bottom of the window. At 0.320 V, the bottom of the schematic pump's window and 40 mV below the drawn pump's, band 6 kept only 61 mV (doc/notes/vco-crossing-bottom-start.md).
 
 ## 10. Open items
 
-signoff/pending lists every row of the specification that is not met or not built, with its reason. The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot). The control logic has not been through the OpenROAD flow (logic_setup, logic_hold, logic_routed). Two crossings of process and temperature stop the bands bench (section 9).
+signoff/pending lists every row of the specification that is not met, with its reason and best figure. One row stands there. The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, so the row is carried as out of reach (doc/notes/pfdcp-one-shot-attempts.md). Both pump switches therefore conduct for 214, 306 and 458 ps at zero phase error at ff, tt and ss (pfdcp bench of the sign-off run of commit 31e5adc, extracted detector and pump), which the static error, jitter and spur rows include.
+
+At every corner the ring stops in the top quarter of the pump's control window when it is enabled there, and at ss and -40 C it stops there in every band (section 9). The band search always enables the ring at the hold voltage, where it starts within 24 ns at every corner and crossing (bands bench). A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). That recovery was run in the logic bench with a lost fb edge, not on transistors with a stopped ring.

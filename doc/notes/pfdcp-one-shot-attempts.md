@@ -42,3 +42,7 @@ The table compares the two weak dividers, from pfdcp bench runs on the schematic
 | 0.42/1.0 | ff | 14.3 | -737 | 170 |
 
 pfd_one_shot stays open and is argued out of reach on these three attempts.
+
+## 4. On the drawn detector
+
+The drawn detector needed the divider back at 0.42/2.0 um, since the extracted wiring raised the gain error at ff to 27.5 % with 0.42/1.0 um (see the note on the ff gain attempts). The one-shot margin is then -982, -930 and -995 mV at tt, ss and ff (sign-off run of `.ci/run` on commit 31e5adc, extracted detector and pump). The row stays in signoff/pending as out of reach with -930 mV as its best figure, because the three attempts above show that no divider meets it together with detector_gain and detector_sign.

@@ -24,3 +24,15 @@ The converter still gave one clk_div edge per ring cycle in every row, but a rin
 No fix is in the released circuit or bench, and the case stands in signoff/pending. A bench change that waits longer on the first plateau of a run that must not stop (doubling the wait on each of three attempts before a ring is called stopped) was tried outside the released bench. With it band 6 still fails at ff_hot, as it should.
 
 The ring is unchanged so far. Doubling the widths of the ring tails and the replica tail units (48/0.5 um and 12/0.5 um) lowers the vbn needed for a given current. In development runs at ff_hot it held band 6 at 291 mV at 0.320 V, both when stepped from 0.953 V and when enabled there, band 15 at 324 mV, and the replica output at 0.482 V. It moved the bands at the hold voltage by 1.7 % (band 6), 2.1 % (band 0) and 3.3 % (band 15, 691.0 to 713.7 MHz). It also raised the jitter estimate at ss from 13.12 to 14.16 ps (ring share 10.90 to 12.01 ps, development runs of benches/noise.py on the schematic), above the 13 ps that the ring must keep, so it is not adopted. It has not been through the bands bench at every corner or the loop bench.
+
+## 4. On the drawn pump
+
+The drawn pump's control window at ff_hot is 0.360 to 1.360 V, with the hold voltage at 0.966 V. In `make crossings` on the extracted detector and pump (development run on the working tree on top of commit 32035ea) the bands bench stopped with "band04_fast: ring stopped at 0.360 V (61 mV amplitude)". Band 4 was late, not collapsed. Development runs of the ring alone at 0.360 V (bias, ring, converter and prescaler on their schematics) gave the figures below.
+
+| Band | Run | Differential amplitude at 0.360 V | Frequency at 0.360 V |
+|------|-----|-----------------------------------|----------------------|
+| 4    | enabled at 0.360 V, 600 ns | 0.2 mV at 8 ns, 63 mV at 28 to 30 ns, 243 mV from 36 ns on | 2759 MHz |
+| 6    | enabled at 0.360 V, 600 ns | 2.7 mV at 20 ns, 162 mV at 40 ns, 222 mV from about 50 ns on | 2463 MHz |
+| 6    | running at 0.966 V (293 mV), stepped to 0.360 V | 222 mV | 2463 MHz |
+
+The bands bench now reruns a first plateau on which the ring is below 100 mV but still growing, with a doubled wait (doc/notes/vco-bench-ss-cold-sizing.md). With that change it measured every band at ff_hot: 217.8 to 3550.8 MHz, least overlap 1077 %, no converter miss, and starts from en at 0.360 V of up to 183.6 ns (band 8) against 20.2 ns at the hold voltage. The ring keeps its swing at the bottom of the drawn pump's window, but with little loop gain to spare, and the ring itself is unchanged.
