@@ -706,7 +706,7 @@ def main(argv=None):
     name, vdd, temp = kit.corner()
     bench = "noise"
     target = arguments.divide * F_REF
-    print(f"# corner {name}, vdd {vdd:g} V, {temp:g} C, schematic")
+    print(f"# corner {name}, vdd {vdd:g} V, {temp:g} C, drawn cells extracted, the rest on schematics")
     print("note: phase noise and jitter are estimates from .noise, the ring's sensitivity "
           "and the pump's noise, since ngspice's devices are silent in a transient")
 

@@ -178,7 +178,8 @@ def route_violations(metrics, drc_report):
 # Flow
 # ==============================================================================
 def make(folder, *targets, log=None):
-    command = [tool("make"), "-f", str(pathlib.Path(os.environ["FLOW_HOME"]) / "Makefile"),
+    command = [tool("make"), "--no-print-directory",
+               "-f", str(pathlib.Path(os.environ["FLOW_HOME"]) / "Makefile"),
                f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={folder}", "FLOW_VARIANT=base",
                f"NUM_CORES={CORES}", *targets]
     environment = dict(os.environ, WHEXA_SDC=str(SDC))
@@ -193,11 +194,20 @@ def make(folder, *targets, log=None):
     return run.stdout
 
 
+def printed(text, name):
+    """Value of name in the output of ORFS's print-NAME target.
+
+    Under an outer make the output also holds its directory lines, so the one
+    line that starts with the name is taken.
+    """
+    lines = [line for line in text.splitlines() if line.startswith(f"{name}:")]
+    if len(lines) != 1:
+        raise FlowError(f"config.mk gives {len(lines)} lines for {name}")
+    return lines[0].split(":", 1)[1].split()
+
+
 def setting(folder, name):
-    line = make(folder, f"print-{name}").strip().splitlines()[-1]
-    if not line.startswith(f"{name}:"):
-        raise FlowError(f"config.mk gives no {name}")
-    value = line.split(":", 1)[1].split()
+    value = printed(make(folder, f"print-{name}"), name)
     if len(value) != 1 or not pathlib.Path(value[0]).is_file():
         raise FlowError(f"{name} is not one readable file: {value}")
     return value[0]

@@ -125,3 +125,27 @@ def test_metrics_and_report_disagreeing_raise():
 def test_garbled_metrics_raise(metrics):
     with pytest.raises(run.FlowError):
         run.route_violations(metrics, "")
+
+
+# ==============================================================================
+# make's print target
+# ==============================================================================
+NESTED = """make[1]: Entering directory '/tmp/flow'
+SLOW_LIB_FILES: /kit/slow.lib
+make[1]: Leaving directory '/tmp/flow'
+"""
+
+
+def test_printed_value_under_an_outer_make():
+    assert run.printed(NESTED, "SLOW_LIB_FILES") == ["/kit/slow.lib"]
+
+
+def test_printed_value_alone():
+    assert run.printed("FAST_LIB_FILES: /kit/fast.lib\n", "FAST_LIB_FILES") == ["/kit/fast.lib"]
+
+
+@pytest.mark.parametrize("text", ["", "make[1]: Leaving directory '/tmp/flow'\n",
+                                  "SLOW_LIB_FILES: /a.lib\nSLOW_LIB_FILES: /b.lib\n"])
+def test_printed_value_missing_or_repeated_raises(text):
+    with pytest.raises(run.FlowError):
+        run.printed(text, "SLOW_LIB_FILES")

@@ -281,7 +281,7 @@ The model's bench (`model`) measures, at each corner, the hold voltage, every ba
 
 The extracted detector and pump raise the detector gain that the model measures, and the bandwidth with it, by 6 to 10 %. Before the divider was lengthened the gain at ff was 1.21 and the greatest bandwidth 4.10 MHz, over its limit; the runt that caused both is described in doc/notes/pfdcp-ff-gain-attempts.md.
 
-The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py on the circuits of commit ff4a775, with the detector and pump on their schematics, which gave 13.1 ps against that model bench's 12.8 ps; it was not drawn again for the extracted cells, where the model bench gives 12.6 ps).
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py at ss on the working tree on top of commit 3c262f2, with the detector and pump extracted and the other blocks on their schematics, band 2 at vctrl 0.778 V, N = 20). That run estimates 13.13 ps, of which the ring gives 10.90, the replica-bias amplifier 6.05, the filter resistor 3.64 and the pump 1.91 ps. The model bench of the sign-off run of commit 31e5adc gives 12.6 ps at ss for the same corner.
 
 ![Phase noise by source at ss](img/phase_noise_ss.png)
 
