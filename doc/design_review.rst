@@ -7,18 +7,18 @@ ran. Each finding below gives its failing case, its severity, the fix or the
 reason for none, the run or test that covers it, and its status.
 
 The status column gives the sign-off run of ``.ci/run`` on a clean clone of
-commit 31e5adc. In that run signoff/whexa.toml ended SIGNOFF OPEN, with 27 of
+commit 226f5bb. In that run signoff/whexa.toml ended SIGNOFF OPEN, with 30 of
 its 31 spec items met and all three of its faults caught, and
-signoff/pfdcp.toml ended SIGNOFF PASS. The transistor benches in it simulated
+signoff/pfdcp.toml ended SIGNOFF PASS. Every analog figure in it equals that
+of the run of commit 31e5adc. The transistor benches in it simulated
 the detector and pump as extracted from their layouts, wherever a bench holds
 them, and every other block on its schematic. Rows of the model bench are
 figures of the phase-domain model, with parameters that the same bench
 measured at that corner. A row named below is a row of signoff/whexa.toml at
 tt, ss and ff unless another configuration or corner is given. The logic
-bench runs at tt alone, because RTL simulation does not depend on a
-transistor corner. The four items that were not met stand in
-signoff/pending: pfd_one_shot, and logic_setup, logic_hold and logic_routed,
-which had no bench (flow) at that commit. The pytest tests named below ran in
+bench and the bench flow run at tt alone, because neither depends on a
+transistor corner. The one item that was not met, pfd_one_shot, stands in
+signoff/pending as out of reach. The pytest tests named below ran in
 the same ``.ci/run``, since ``make test`` runs them before sign-off and stops
 if any fails.
 

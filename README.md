@@ -17,7 +17,7 @@ ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos 
 
 ## Results
 
-The table gives every row of the specification at each corner. The figures come from the sign-off run of `.ci/run` on a clean clone of commit 31e5adc (`signoff run signoff/whexa.toml`, verdict SIGNOFF OPEN; `signoff run signoff/pfdcp.toml`, verdict SIGNOFF PASS). Every bench simulates the detector and pump as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. doc/datasheet.md gives each figure beside its figure on the schematic before the detector and pump were drawn (commit ff4a775), and names the run of each.
+The table gives every row of the specification at each corner. The figures come from the sign-off run of `.ci/run` on a clean clone of commit 226f5bb (`signoff run signoff/whexa.toml`, verdict SIGNOFF OPEN with 30 of 31 rows met and pfd_one_shot in signoff/pending; `signoff run signoff/pfdcp.toml`, verdict SIGNOFF PASS). Every figure of the analog rows equals that of the run of commit 31e5adc, which the datasheet names. Every bench simulates the detector and pump as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. doc/datasheet.md gives each figure beside its figure on the schematic before the detector and pump were drawn (commit ff4a775), and names the run of each.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -40,9 +40,9 @@ The table gives every row of the specification at each corner. The figures come 
 | reference_spur (dBc) | at most -32 (stretch -35) | -79.34 | -78.61 | -81.12 | spur, schematic and extracted detector and pump | met |
 | logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus | met |
-| logic_setup, worst setup slack at the slow corner, 5 % derate (ns) | at least 0 | 0.919 | | | flow, routed logic (development run) | met |
-| logic_hold, worst hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.101 | | | flow, routed logic (development run) | met |
-| logic_routed, violations left by the detailed router | 0 | 0 | | | flow, routed logic (development run) | met |
+| logic_setup, worst setup slack at the slow corner, 5 % derate (ns) | at least 0 | 0.919 | | | flow, routed logic | met |
+| logic_hold, worst hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.101 | | | flow, routed logic | met |
+| logic_routed, violations left by the detailed router | 0 | 0 | | | flow, routed logic | met |
 
 The project adds rows of its own, each at every corner. The table gives them with their figures from the same run.
 

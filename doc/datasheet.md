@@ -157,7 +157,19 @@ In normal operation CTRL.enable is set with manual_band clear, the loop runs thr
 
 Without auto_relock, a loss leaves the sequencer in TRACK with the pump on, and locked is earned again if the loop recovers. A failed calibration stays failed until a restart, a change of N or a power cycle. After a loss with auto_relock, or a restart, lock takes at least 100 + 160 + 128 = 388 cycles (7.76 us) from the edge that enters HOLD, or 428 cycles (8.56 us) with the neighbouring band counted (RTL parameters). In the logic bench a lost fb edge after lock at tt and N = 20 was relocked 10.48 us after the loss (cycle_slip case, sign-off run). The bypass selector in the converter is a NAND multiplexer with no synchroniser, so clk_out can carry a short pulse when bypass changes. That change-over has not been simulated, nor has the supply current in power-down.
 
-The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank, and it ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset, sign-off run). At that commit the control logic had not been through the OpenROAD flow, so its timing slack and routing are not given here (logic_setup, logic_hold and logic_routed stand in signoff/pending).
+The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank, and it ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset, sign-off run).
+
+### 3.6 Implementation
+
+whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (flow/run.py, the bench flow), from the same RTL that the logic bench simulates. It gives 815 cells, 152 of them flip-flops, on a die of 162.76 um square at 35 % core utilisation. The flow repairs timing at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The routed layout is then timed with one corner loaded at a time, with parasitics extracted by the kit's rules and a 5 % derate, as the next table shows (bench flow, sign-off run of `.ci/run` on commit 226f5bb).
+
+| Row | Corner | Figure | Limit |
+|---|---|---|---|
+| logic_setup, worst setup slack (ns) | slow | 0.919 | at least 0 |
+| logic_hold, worst hold slack (ns) | fast | 0.101 | at least 0 |
+| logic_routed, violations after detailed routing | | 0 | 0 |
+
+ref_clk is constrained at 20 ns. fb_clk is constrained at 5.5 ns, faster than the fastest that the band search can meet, which is band 0 at the hold voltage at ff (2827.8 MHz in the bands bench) divided by 16. The two clocks are asynchronous. Each bit of the Gray-coded fb count is bounded to one fb_clk period into its first synchroniser stage, with no hold check, which keeps the bus skew under one count (worst slack 4.32 ns at slow). rst_n and phase_wide carry the same bound. Register inputs and every output are budgeted 6 ns from the mean clock arrival at the registers. No DRC, LVS or antenna check of the routed logic was run.
 
 ## 4. Loop design point
 
@@ -287,7 +299,7 @@ The jitter is an estimate from simulated sensitivities and device noise, because
 
 ## 8. Runs and CPU time
 
-Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and three planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound, caught by logic_bench). `signoff run signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS). The run of `.ci/run` on a clean clone of commit 31e5adc ended SIGNOFF PASS for pfdcp.toml and SIGNOFF OPEN for whexa.toml, with every failing item of the latter in signoff/pending. In whexa.toml its spec group took 2140 s on 8 cores and its three faults, each caught, another 1431 s; pfdcp.toml took about 5 minutes before it, so the whole `.ci/run` took about 69 minutes, over the 40 minutes budgeted in "Whexa architecture" (section 6). The table gives the CPU time that each bench prints (cpu_s) in that run; the pfdcp, spur and phasewin benches print none.
+Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and three planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound, caught by logic_bench). `signoff run signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS). The run of `.ci/run` on a clean clone of commit 31e5adc ended SIGNOFF PASS for pfdcp.toml and SIGNOFF OPEN for whexa.toml, with every failing item of the latter in signoff/pending. In whexa.toml its spec group took 2140 s on 8 cores and its three faults, each caught, another 1431 s; pfdcp.toml took about 5 minutes before it, so the whole `.ci/run` took about 69 minutes, over the 40 minutes budgeted in "Whexa architecture" (section 6). The table gives the CPU time that each bench prints (cpu_s) in that run; the pfdcp, spur and phasewin benches print none. The later run of `.ci/run` on commit 226f5bb, which added the bench flow, gave the same figure in every row at every corner, ended SIGNOFF OPEN for whexa.toml with 30 of its 31 rows met and its three faults caught (spec 1989 s, faults 1418 s), and SIGNOFF PASS for pfdcp.toml. The whole run took about 64 minutes.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
