@@ -55,6 +55,7 @@ plots:
 		"bands bench, signoff run at each corner, extracted pump" \
 		build/signoff/whexa/spec/bands/tt build/signoff/whexa/spec/bands/ss \
 		build/signoff/whexa/spec/bands/ff
+	$(PYTHON) doc/plots/logic_layout.py build/signoff/whexa/spec/flow/tt doc/img/logic_layout.png
 
 # ------------------------------------------------------------------ flow
 # The control logic through the OpenROAD flow, outside sign-off

@@ -73,7 +73,7 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 | `CORNER=ss make loop` | the closed loop at another corner |
 | `make flow` | the control logic through the OpenROAD flow on sky130hd, with its slack at the slow and fast corners and the router's violations |
 | `make crossings` | each block's shortest bench at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and low, outside sign-off |
-| `make plots` | the lock transient and tuning curves from the last runs |
+| `make plots` | the lock transient, tuning curves and routed logic picture from the last runs |
 | `make loop-behavioural` | the development loop with behavioural stand-ins (benches/behavioural), outside sign-off |
 
 ## Repository

@@ -169,7 +169,9 @@ whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD f
 | logic_hold, worst hold slack (ns) | fast | 0.101 | at least 0 |
 | logic_routed, violations after detailed routing | | 0 | 0 |
 
-ref_clk is constrained at 20 ns. fb_clk is constrained at 5.5 ns, faster than the fastest that the band search can meet, which is band 0 at the hold voltage at ff (2827.8 MHz in the bands bench) divided by 16. The two clocks are asynchronous. Each bit of the Gray-coded fb count is bounded to one fb_clk period into its first synchroniser stage, with no hold check, which keeps the bus skew under one count (worst slack 4.32 ns at slow). rst_n and phase_wide carry the same bound. Register inputs and every output are budgeted 6 ns from the mean clock arrival at the registers. No DRC, LVS or antenna check of the routed logic was run.
+ref_clk is constrained at 20 ns. fb_clk is constrained at 5.5 ns, faster than the fastest that the band search can meet, which is band 0 at the hold voltage at ff (2827.8 MHz in the bands bench) divided by 16. The two clocks are asynchronous. Each bit of the Gray-coded fb count is bounded to one fb_clk period into its first synchroniser stage, with no hold check, which keeps the bus skew under one count (worst slack 4.32 ns at slow). rst_n and phase_wide carry the same bound. Register inputs and every output are budgeted 6 ns from the mean clock arrival at the registers. No DRC, LVS or antenna check of the routed logic was run. The routed layout is shown below (doc/img/logic_layout.png, made by doc/plots/logic_layout.py from the flow's own picture in that run), with the power straps across the rows and the ports on the die's edge.
+
+![Routed control logic](img/logic_layout.png)
 
 ## 4. Loop design point
 
