@@ -57,7 +57,7 @@ The project adds rows of its own, each at every corner. The table gives them wit
 
 The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench meets detector_gain at every corner on the extracted netlists (20.38 % at ff). The pfd is 56.3 x 10.9 um (613 um2, 98.5 fF of extracted wiring) and the cp 143.1 x 232.5 um (33 263 um2, 1 522 fF).
 
-Rows not met or not built yet are listed in signoff/pending, which CI prints. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run at tt of the same `.ci/run`, extracted detector and pump).
+Rows not met are listed in signoff/pending, which CI prints. `signoff run --release` on commit 226f5bb ended SIGNOFF PASS for signoff/pfdcp.toml and SIGNOFF FAIL for signoff/whexa.toml, on pfd_one_shot alone, so the synthesiser is not released (doc/datasheet.md section 11). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run at tt of the same `.ci/run`, extracted detector and pump).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 

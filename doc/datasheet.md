@@ -343,3 +343,7 @@ At ff, 105 C and 1.71 V the bands bench of commit 32035ea stopped in band 4 at t
 signoff/pending lists every row of the specification that is not met, with its reason and best figure. One row stands there. The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, so the row is carried as out of reach (doc/notes/pfdcp-one-shot-attempts.md). Both pump switches therefore conduct for 214, 306 and 458 ps at zero phase error at ff, tt and ss (pfdcp bench of the sign-off run of commit 31e5adc, extracted detector and pump), which the static error, jitter and spur rows include.
 
 At every corner the ring stops in the top quarter of the pump's control window when it is enabled there, and at ss and -40 C it stops there in every band (section 9). The band search always enables the ring at the hold voltage, where it starts within 24 ns at every corner and crossing (bands bench). A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). That recovery was run in the logic bench with a lost fb edge, not on transistors with a stopped ring.
+
+## 11. Release
+
+`signoff run --release` was run on both configurations on a clean clone of commit 226f5bb, outside CI. signoff/pfdcp.toml ended SIGNOFF PASS, so the drawn detector and pump are released. signoff/whexa.toml ended SIGNOFF FAIL, with 30 of its 31 rows met and its three faults caught (spec 2143 s, faults 1548 s). The one failing row is pfd_one_shot (-995.1 to -929.8 mV), which a release cannot leave open while it stands only in signoff/pending (section 10). The synthesiser is therefore not released.
