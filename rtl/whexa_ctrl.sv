@@ -36,9 +36,16 @@ module whexa_ctrl
   localparam int TIMER_BITS = $clog2((HOLD_CYCLES > BIAS_CYCLES ? HOLD_CYCLES : BIAS_CYCLES) + 1);
   typedef logic [TIMER_BITS-1:0] timer_t;
 
-  localparam count_t TARGET    = count_t'(COUNT_TARGET);
-  localparam band_t  BAND_LAST = '1;
-  localparam move_t  DELTA_MAX = move_t'(DELTA_LIMIT);
+  localparam int WAIT_BITS  = $clog2(LOCK_TIMEOUT_WINDOWS);
+  localparam int TRIES_BITS = $clog2(LOCK_TRIES);
+  typedef logic [WAIT_BITS-1:0]  wait_t;
+  typedef logic [TRIES_BITS-1:0] tries_t;
+
+  localparam count_t TARGET     = count_t'(COUNT_TARGET);
+  localparam band_t  BAND_LAST  = '1;
+  localparam move_t  DELTA_MAX  = move_t'(DELTA_LIMIT);
+  localparam wait_t  WAIT_LAST  = wait_t'(LOCK_TIMEOUT_WINDOWS - 1);
+  localparam tries_t TRIES_LAST = tries_t'(LOCK_TRIES - 1);
 
   // ===========================================================================
   // Reset and clock-domain crossings
@@ -164,10 +171,13 @@ module whexa_ctrl
   count_t     count_start, window_count;
   logic       measure_settled, measure_done, window_end;
 
+  // Each state ends once its timer has reached its length, not only on the
+  // exact count, so that a state register upset with the timer already past
+  // that count cannot leave the sequencer waiting on a saturated timer.
   assign window_count    = count_now - count_start;
   assign measure_settled = timer == timer_t'(SETTLE_CYCLES - 1);
-  assign measure_done    = timer == timer_t'(SETTLE_CYCLES + WINDOW_CYCLES - 1);
-  assign window_end      = timer == timer_t'(WINDOW_CYCLES - 1);
+  assign measure_done    = timer >= timer_t'(SETTLE_CYCLES + WINDOW_CYCLES - 1);
+  assign window_end      = timer >= timer_t'(WINDOW_CYCLES - 1);
 
   // ------------------------------------------------------------- band search
   band_t      band_auto, search_band, known_band;
@@ -276,26 +286,43 @@ module whexa_ctrl
             (window_end && (slip_next >= LOSS_MOVE || slip_next <= -LOSS_MOVE)));
   end
 
+  // ------------------------------------------------------------- lock timeout
+  // The timeout runs only on a searched band, since a manual band has no
+  // search to repeat.
+  wait_t  wait_windows;
+  tries_t lock_tries;
+  logic   timeout;
+
+  assign timeout = state == ST_TRACK && window_end && !locked && !qualified &&
+                   !ctrl_manual_band && wait_windows == WAIT_LAST;
+
   // ------------------------------------------------------------- next state
   assign restart = ctrl_enable &&
                    (restart_request || (div_restart && !ctrl_manual_band)) &&
-                   (state == ST_SEARCH || state == ST_NEIGHBOUR || state == ST_TRACK);
+                   (state == ST_SEARCH || state == ST_NEIGHBOUR || state == ST_TRACK ||
+                    state == ST_FAILED);
 
   always_comb begin
     state_next = state;
     case (state)
       ST_OFF:       state_next = ST_BIAS;
-      ST_BIAS:      if (timer == timer_t'(BIAS_CYCLES - 1)) state_next = ST_HOLD;
-      ST_HOLD:      if (timer == timer_t'(HOLD_CYCLES - 1) && ctrl_manual_band)
+      ST_BIAS:      if (timer >= timer_t'(BIAS_CYCLES - 1)) state_next = ST_HOLD;
+      ST_HOLD:      if (timer >= timer_t'(HOLD_CYCLES - 1) && ctrl_manual_band)
                       state_next = ST_TRACK;
-                    else if (timer == timer_t'(HOLD_CYCLES - 1))
+                    else if (timer >= timer_t'(HOLD_CYCLES - 1))
                       state_next = ST_SEARCH;
       ST_SEARCH:    if (measure_done && search_last && need_probe)
                       state_next = ST_NEIGHBOUR;
                     else if (measure_done && search_last)
                       state_next = ST_TRACK;
       ST_NEIGHBOUR: if (measure_done) state_next = ST_TRACK;
-      ST_TRACK:     if (loss && ctrl_auto_relock) state_next = ST_HOLD;
+      ST_TRACK:     if (loss && ctrl_auto_relock)
+                      state_next = ST_HOLD;
+                    else if (timeout && lock_tries >= TRIES_LAST)
+                      state_next = ST_FAILED;
+                    else if (timeout)
+                      state_next = ST_HOLD;
+      ST_FAILED:    state_next = ST_FAILED;
       default:      state_next = ST_OFF;
     endcase
 
@@ -409,6 +436,23 @@ module whexa_ctrl
       end
     end
 
+  // ------------------------------------------------------------- tries
+  always_ff @(posedge ref_clk or negedge ref_reset_n)
+    if (!ref_reset_n) begin
+      wait_windows <= '0;
+      lock_tries   <= '0;
+    end else begin
+      if (state != ST_TRACK || locked || ctrl_manual_band)
+        wait_windows <= '0;
+      else if (window_end)
+        wait_windows <= wait_windows + 1'b1;
+
+      if (state_next == ST_OFF || restart || locked)
+        lock_tries <= '0;
+      else if (timeout)
+        lock_tries <= lock_tries + 1'b1;
+    end
+
   // ===========================================================================
   // Outputs
   // ===========================================================================
@@ -426,10 +470,10 @@ module whexa_ctrl
       rdata   <= '0;
     end else begin
       bias_en <= state_next != ST_OFF;
-      en      <= state_next != ST_OFF && state_next != ST_BIAS;
+      en      <= state_next != ST_OFF && state_next != ST_BIAS && state_next != ST_FAILED;
       hold    <= state_next == ST_HOLD || state_next == ST_SEARCH || state_next == ST_NEIGHBOUR;
       pump_en <= state_next == ST_TRACK;
-      div_rst <= state_next == ST_OFF || state_next == ST_BIAS;
+      div_rst <= state_next == ST_OFF || state_next == ST_BIAS || state_next == ST_FAILED;
       bypass  <= ctrl_bypass;
       band    <= ctrl_manual_band ? band_manual : band_auto_next;
       p       <= div_p;
@@ -439,7 +483,7 @@ module whexa_ctrl
         ADDR_CTRL:   rdata <= {4'b0, ctrl_manual_band, ctrl_auto_relock, ctrl_bypass, ctrl_enable};
         ADDR_DIV:    rdata <= {1'b0, div_p, 1'b0, div_s};
         ADDR_BAND:   rdata <= {4'b0, band};
-        default:     rdata <= {state, div_error, cal_fail, lol, locked};
+        default:     rdata <= {state == ST_FAILED, state, div_error, cal_fail, lol, locked};
       endcase
     end
 

@@ -29,6 +29,16 @@ package whexa_pkg;
   // sits beside the detector, so only the model and the testbench read it.
   localparam int PHASE_WINDOW_PS = 3000;
 
+  // ---------------------------------------------------------------- lock timeout
+  // TRACK may last 32 windows (20.48 us) without lock. The slowest cold start
+  // of the model, 14.1 us at ss, spends under 8 us of it in TRACK, and a start
+  // that meets the 20 us stretch row spends at most 13.8 us there.
+  localparam int LOCK_TIMEOUT_WINDOWS = 32;
+  // The first search and two repeats. A repeat starts again from the hold
+  // voltage, which clears a loop that ran off the top of its window, and a
+  // third miss in a row points to a fault that more tries will not clear.
+  localparam int LOCK_TRIES           = 3;
+
   // ---------------------------------------------------------------- divider
   localparam int       N_MIN   = 16;
   localparam int       N_MAX   = 24;
@@ -55,15 +65,17 @@ package whexa_pkg;
   localparam int STATUS_CAL_FAIL  = 2;
   localparam int STATUS_DIV_ERROR = 3;
   localparam int STATUS_STATE_LSB = 4;
+  localparam int STATUS_LOCK_FAIL = 7;
 
   // ---------------------------------------------------------------- states
-  typedef enum logic [3:0] {
-    ST_OFF       = 4'd0,
-    ST_BIAS      = 4'd1,
-    ST_HOLD      = 4'd2,
-    ST_SEARCH    = 4'd3,
-    ST_NEIGHBOUR = 4'd4,
-    ST_TRACK     = 4'd5
+  typedef enum logic [2:0] {
+    ST_OFF       = 3'd0,
+    ST_BIAS      = 3'd1,
+    ST_HOLD      = 3'd2,
+    ST_SEARCH    = 3'd3,
+    ST_NEIGHBOUR = 3'd4,
+    ST_TRACK     = 3'd5,
+    ST_FAILED    = 3'd6
   } state_t;
 
 endpackage

@@ -6,20 +6,32 @@ import dataclasses
 import cocotb
 
 from harness import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_STATUS, AUTO_RELOCK, BYPASS,
-                     CAL_FAIL, DIV_ERROR, ENABLE, LOL, MANUAL_BAND, OFF, PERIOD_NS, RESTART,
-                     TRACK, VALUES, Harness, Record, coldstart, corner, divider_pair,
-                     expected_bands)
+                     CAL_FAIL, DIV_ERROR, ENABLE, FAILED, LOCK_FAIL, LOL, MANUAL_BAND, OFF,
+                     PERIOD_NS, RESTART, TRACK, VALUES, Harness, Record, coldstart, corner,
+                     divider_pair, expected_bands, failed, searches, state_of, tracks)
+
+UPSETS = [f"state_{code}_fb_{fb}" for code in range(8) for fb in ("running", "stopped")]
 
 PLAN = ([f"lock_{c}_n{n}" for c in ("tt", "ss", "ff") for n in (16, 20, 24)]
         + ["band_boundary_0.08", "band_boundary_0.85", "calibration_fails_slow",
            "calibration_fails_fast", "frequency_error", "manual_band_short", "cycle_slip",
            "divider_refused", "divider_change", "divider_change_manual", "bypass", "power_down",
-           "restart"])
+           "restart", "fb_stopped_in_track", "fb_fast_for_good", "fb_slow_for_good",
+           "lock_never_reached", "lock_on_a_repeat"]
+        + UPSETS)
 
 LOCK_LIMIT      = 1000     # 20 us, the stretch row
 DETECT_LIMIT    = 64       # two windows to see a loss
 HELD_CYCLES     = 256      # eight windows of steady lock
 SETTLED_PULSE_S = 0.5e-9
+
+# lock timeout and tries
+WINDOW         = VALUES["WINDOW_CYCLES"]
+TIMEOUT_CYCLES = VALUES["LOCK_TIMEOUT_WINDOWS"] * WINDOW
+TRIES          = VALUES["LOCK_TRIES"]
+TRY_CYCLES     = VALUES["HOLD_CYCLES"] + 5 * (VALUES["SETTLE_CYCLES"] + WINDOW) + TIMEOUT_CYCLES
+FAIL_LIMIT     = VALUES["BIAS_CYCLES"] + TRIES * TRY_CYCLES + 2 * WINDOW
+FAILED_CYCLES  = 4 * WINDOW
 
 
 Record.plan(PLAN)
@@ -136,6 +148,7 @@ async def calibration_fails(dut, side):
     record.check("lol clear", not status & LOL, f"status {status:#04x}")
     record.check("edge band kept", harness.trace[-1]["band"] == wanted,
                  f"band {harness.trace[-1]['band']}")
+    await check_failure(harness, start, "tries: ", cal_fail=True)
     harness.finish()
 
 
@@ -315,7 +328,7 @@ async def power_down(dut):
     record.check("divider held in reset", all(x["div_rst"] for x in off))
     record.check("locked low", not any(x["locked"] for x in off))
     status = await harness.status()
-    record.check("state off", status >> 4 == OFF, f"status {status:#04x}")
+    record.check("state off", state_of(status) == OFF, f"status {status:#04x}")
 
     start, locked = await harness.lock(20)
     check_start_sequence(harness, start, "restart: ")
@@ -337,5 +350,171 @@ async def restart(dut):
     again = await harness.until(lambda x: x["locked"], LOCK_LIMIT)
     record.check("locks again", again is not None)
     status = await harness.status()
-    record.check("state track", status >> 4 == TRACK, f"status {status:#04x}")
+    record.check("state track", state_of(status) == TRACK, f"status {status:#04x}")
+    harness.finish()
+
+
+# ==============================================================================
+# lock timeout
+# ==============================================================================
+async def check_failure(harness, start, prefix="", cal_fail=None, lol=False):
+    """Tries that each time out, then the failed state held, with lol as given
+    and cal_fail as given where it is not None. Cycle of failure, or None."""
+    record = harness.record
+    end = await harness.until(failed, FAIL_LIMIT)
+    record.check(prefix + "failed state reached", end is not None, f"not within {FAIL_LIMIT} cycles")
+    if end is None:
+        return None
+    record.note(f"{prefix}failed {(end - start) * PERIOD_NS / 1000:.2f} us after the tries began")
+    trace = harness.trace[start:end]
+    lengths = tracks(trace)
+    record.check(prefix + "tries counted", len(lengths) == TRIES and searches(trace) == TRIES,
+                 f"{len(lengths)} in TRACK, {searches(trace)} searches")
+    record.check(prefix + "each try times out", all(length == TIMEOUT_CYCLES for length in lengths),
+                 f"TRACK for {lengths} cycles")
+    record.check(prefix + "locked low", not any(x["locked"] for x in trace))
+
+    await harness.cycles(FAILED_CYCLES)
+    held = harness.since(end)
+    record.check(prefix + "failed state held", all(failed(x) for x in held))
+    record.check(prefix + "ring stopped, bias kept",
+                 all(x["bias_en"] and x["div_rst"] and not (x["en"] or x["hold"] or x["pump_en"]
+                                                           or x["locked"]) for x in held))
+    status = await harness.status()
+    record.check(prefix + "lock_fail set", status & LOCK_FAIL, f"status {status:#04x}")
+    record.check(prefix + ("lol set" if lol else "lol clear"), bool(status & LOL) == lol,
+                 f"status {status:#04x}")
+    if cal_fail is not None:
+        record.check(prefix + ("cal_fail set" if cal_fail else "cal_fail clear"),
+                     bool(status & CAL_FAIL) == cal_fail, f"status {status:#04x}")
+    return end
+
+
+async def restart_by(harness, means):
+    """CTRL.restart, or enable cleared and set again. Cycle of the write that starts."""
+    if means == "restart":
+        return await harness.write(ADDR_CTRL, ENABLE | RESTART)
+    await harness.write(ADDR_CTRL, 0)
+    await harness.cycles(4)
+    return await harness.write(ADDR_CTRL, ENABLE)
+
+
+async def check_recovery(harness, means, prefix):
+    """The fault cleared, a restart or new enable locks again."""
+    record = harness.record
+    written = await restart_by(harness, means)
+    status = await harness.status()
+    record.check(prefix + "lock_fail cleared", not status & LOCK_FAIL, f"status {status:#04x}")
+    again = await harness.until(lambda x: x["locked"], LOCK_LIMIT)
+    record.check(prefix + "locks again", again is not None)
+    if again is not None:
+        record.note(f"{prefix}locked {(again - written) * PERIOD_NS / 1000:.2f} us after the write")
+
+
+async def check_count_cleared(harness, means, prefix):
+    """The fault kept, a restart or new enable runs every try again."""
+    record = harness.record
+    written = await restart_by(harness, means)
+    left = await harness.until(lambda x: x["hold"] or x["en"], 2 * VALUES["BIAS_CYCLES"])
+    record.check(prefix + "failed state left", left is not None)
+    await check_failure(harness, written, prefix)
+
+
+@cocotb.test()
+async def fb_stopped_in_track(dut):
+    """fb stops as the pump is enabled and stays stopped over every repeat."""
+    harness = await Harness.begin(dut, corner("tt"), "fb_stopped_in_track")
+    start = await harness.enable(20, ENABLE | AUTO_RELOCK)
+    track = await harness.until(lambda x: x["pump_en"], LOCK_LIMIT)
+    harness.record.check("search ends", track is not None)
+    harness.fb_fixed(0.0)
+    # the repeats count no fb edge, so they set cal_fail
+    await check_failure(harness, start, cal_fail=True)
+    harness.fb_healed()
+    await check_recovery(harness, "restart", "restart: ")
+    harness.finish()
+
+
+@cocotb.test()
+@cocotb.parametrize(side=["fast", "slow"])
+async def fb_for_good(dut, side):
+    """fb 5 % off the reference from the enabling write on, whatever the band and vctrl."""
+    harness = await Harness.begin(dut, corner("tt"), f"fb_{side}_for_good")
+    harness.fb_fixed(harness.corner.f_ref * (1.05 if side == "fast" else 0.95))
+    start = await harness.enable(20)
+    await check_failure(harness, start, cal_fail=False)
+    means = "enable" if side == "fast" else "restart"
+    await check_count_cleared(harness, means, f"{means}: ")
+    harness.finish()
+
+
+@cocotb.test()
+async def lock_never_reached(dut):
+    """The pump's output is lost from the start and the target lies midway
+    between two bands, so fb stays about 4 % off."""
+    loop_corner, _ = straddling(corner("tt"), 20, 0.5)
+    harness = await Harness.begin(dut, loop_corner, "lock_never_reached")
+    harness.loop.loop_open = True
+    start = await harness.enable(20)
+    await check_failure(harness, start, cal_fail=False)
+    harness.loop.loop_open = False
+    await check_recovery(harness, "enable", "enable: ")
+    harness.finish()
+
+
+@cocotb.test()
+async def lock_on_a_repeat(dut):
+    """fb stops for the first try only, so the repeat locks. A later loss
+    with fb stopped for good must then run all three tries."""
+    harness = await Harness.begin(dut, corner("tt"), "lock_on_a_repeat")
+    record = harness.record
+    await harness.enable(20, ENABLE | AUTO_RELOCK)
+    track = await harness.until(lambda x: x["pump_en"], LOCK_LIMIT)
+    harness.fb_fixed(0.0)
+    repeat = await harness.until(lambda x: x["hold"], TIMEOUT_CYCLES + 2)
+    record.check("first try times out", track is not None and repeat is not None and
+                 tracks(harness.trace[track:repeat]) == [TIMEOUT_CYCLES],
+                 f"TRACK from {track} to {repeat}")
+    harness.fb_healed()
+    locked = await harness.until(lambda x: x["locked"], LOCK_LIMIT)
+    record.check("repeat locks", locked is not None)
+
+    harness.fb_fixed(0.0)
+    relock = await harness.until(lambda x: x["hold"], DETECT_LIMIT + 8)
+    record.check("loss restarts the search", relock is not None)
+    if relock is not None:
+        await check_failure(harness, relock, "after lock: ", cal_fail=True, lol=True)
+    harness.finish()
+
+
+# ==============================================================================
+# every state ends locked or failed
+# ==============================================================================
+@cocotb.test()
+@cocotb.parametrize(code=list(range(8)), fb=["running", "stopped"])
+async def state_upset(dut, code, fb):
+    """The state register is set to each code 80 cycles into HOLD, where the
+    timer stands past every state's end. fb runs on or stops there."""
+    harness = await Harness.begin(dut, corner("tt"), f"state_{code}_fb_{fb}")
+    record = harness.record
+    await harness.enable(20)
+    await harness.until(lambda x: x["hold"], 2 * VALUES["BIAS_CYCLES"])
+    await harness.cycles(80)
+    upset = await harness.upset(code)
+    if fb == "stopped":
+        harness.fb_fixed(0.0)
+
+    settled = await harness.until(lambda x: x["locked"] or failed(x), FAIL_LIMIT)
+    record.check("ends locked or failed", settled is not None, f"not within {FAIL_LIMIT} cycles")
+    if settled is None:
+        harness.finish()
+        return
+    ending = "locked" if harness.trace[settled]["locked"] else "failed"
+    record.note(f"{ending} {settled - upset} cycles after the upset")
+    wanted = "failed" if fb == "stopped" or code == FAILED else "locked"
+    record.check(f"ends {wanted}", ending == wanted, ending)
+    await harness.cycles(FAILED_CYCLES)
+    held = harness.since(settled)
+    stays = (lambda x: x["locked"]) if ending == "locked" else failed
+    record.check("stays", all(stays(x) for x in held))
     harness.finish()

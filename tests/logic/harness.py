@@ -21,8 +21,8 @@ FB_HIGH_PS = 2000
 
 ADDR_CTRL, ADDR_DIV, ADDR_BAND, ADDR_STATUS = 0, 1, 2, 3
 ENABLE, BYPASS, AUTO_RELOCK, MANUAL_BAND, RESTART = 1, 2, 4, 8, 16
-LOCKED, LOL, CAL_FAIL, DIV_ERROR = 1, 2, 4, 8
-OFF, BIAS, HOLD, SEARCH, NEIGHBOUR, TRACK = range(6)
+LOCKED, LOL, CAL_FAIL, DIV_ERROR, LOCK_FAIL = 1, 2, 4, 8, 128
+OFF, BIAS, HOLD, SEARCH, NEIGHBOUR, TRACK, FAILED = range(7)
 
 OUTPUTS = ["bias_en", "en", "pump_en", "hold", "div_rst", "bypass", "band", "p", "s", "locked",
            "rdata", "addr"]
@@ -50,6 +50,39 @@ def expected_bands(loop_corner, n):
                  for band in range(loop_corner.bands)}
     best = min(distances.values())
     return {band for band, distance in distances.items() if distance < best + 1.0}
+
+
+def state_of(status):
+    return (status >> 4) & 7
+
+
+# ==============================================================================
+# trace measures
+# ==============================================================================
+def failed(sample):
+    """STATUS read back in this sample shows the failed state."""
+    return sample["status"] is not None and state_of(sample["status"]) == FAILED
+
+
+def runs(trace, name):
+    """Length in cycles of each run of samples in which name is high, in order."""
+    lengths, run = [], 0
+    for sample in trace:
+        if sample[name]:
+            run += 1
+        elif run:
+            lengths.append(run)
+            run = 0
+    return lengths + ([run] if run else [])
+
+
+def tracks(trace):
+    return runs(trace, "pump_en")
+
+
+def searches(trace):
+    """hold stays high from HOLD to the end of the search, so each run is one try."""
+    return len(runs(trace, "hold"))
 
 
 def value_of(handle):
@@ -175,6 +208,22 @@ class Harness:
         await Timer(PERIOD_NS + 1, unit="ns")
         self.dut.phase_wide.value = int(wide)
 
+    # ------------------------------------------------------------------ faults
+    def fb_fixed(self, hz):
+        """fb at hz from the next cycle on, whatever the ring does, as a
+        stopped or miscounting divider would give. The model's detector and
+        pump still see these edges."""
+        self.loop.fb_rate = lambda band, n, vctrl: hz
+
+    def fb_healed(self):
+        self.loop.__dict__.pop("fb_rate", None)
+
+    async def upset(self, code):
+        """State register set to code between two edges, every other register kept."""
+        await FallingEdge(self.dut.ref_clk)
+        self.dut.state.value = code
+        return self.now
+
     # ------------------------------------------------------------------ waiting
     @property
     def now(self):
@@ -221,11 +270,15 @@ class Harness:
         return await self.read(ADDR_STATUS)
 
     # ------------------------------------------------------------------ common steps
-    async def lock(self, n, control=ENABLE, limit=1000):
-        """Set N, enable, and wait for locked. Cycle of lock, or None."""
+    async def enable(self, n, control=ENABLE):
+        """Set N and enable. Cycle of the enabling write."""
         p, s = divider_pair(n)
         await self.write(ADDR_DIV, (p << 4) | s)
-        start = await self.write(ADDR_CTRL, control)
+        return await self.write(ADDR_CTRL, control)
+
+    async def lock(self, n, control=ENABLE, limit=1000):
+        """Set N, enable, and wait for locked. Cycle of lock, or None."""
+        start = await self.enable(n, control)
         locked = await self.until(lambda sample: sample["locked"], limit)
         return start, locked
 
