@@ -60,7 +60,7 @@ The register map is given below. Access R/W is read and write, R is read only, W
 | | | 1 | bypass | 0 | R/W | drives the bypass output, so clk_out carries ref_clk while en is high |
 | | | 2 | auto_relock | 0 | R/W | a loss of lock restarts the search |
 | | | 3 | manual_band | 0 | R/W | the band output follows BAND and the search is skipped |
-| | | 4 | restart | 0 | W | writing 1 restarts the search |
+| | | 4 | restart | 0 | W | writing 1 restarts the search, from the failed state too |
 | | | 7:5 | | 0 | | reserved |
 | 1 | DIV | 2:0 | S | 0 | R/W | swallow count |
 | | | 6:4 | P | 5 | R/W | program count, N = 4P + S (20 after reset) |
@@ -71,7 +71,8 @@ The register map is given below. Access R/W is read and write, R is read only, W
 | | | 1 | lol | 0 | W1C | loss of lock, sticky |
 | | | 2 | cal_fail | 0 | R | the kept band misses the target by more than it can tune (section 3.3) |
 | | | 3 | div_error | 0 | R | the last DIV write was refused |
-| | | 7:4 | state | 0 | R | sequencer state (section 3.2) |
+| | | 6:4 | state | 0 | R | sequencer state (section 3.2) |
+| | | 7 | lock_fail | 0 | R | every lock try timed out and the sequencer stopped in FAILED (section 3.4) |
 
 A CTRL write sets all five control bits at once. A restart or a change of bypass must therefore be written with enable set (0x11 for a restart), or it powers the loop down. Outputs that follow a register (bypass, band under manual_band, p and s) change on the rising edge after the write.
 
@@ -95,11 +96,14 @@ Setting CTRL.enable starts the sequence below. Each state follows the last witho
 | HOLD | 2 | 100 (HOLD_CYCLES) | 2.00 | 1.02 | 1 | 1 | 1 | 0 | 0 |
 | SEARCH | 3 | 4 steps of 8 + 32 (SETTLE_CYCLES, WINDOW_CYCLES), 160 | 3.20 | 3.02 | 1 | 1 | 1 | 0 | 0 |
 | NEIGHBOUR | 4 | 0 or 40 | 0 or 0.80 | 6.22 | 1 | 1 | 1 | 0 | 0 |
-| TRACK | 5 | until disabled or restarted | | 6.22 or 7.02 | 1 | 1 | 0 | 1 | 0 |
+| TRACK | 5 | until disabled or restarted, or 1024 without lock (LOCK_TIMEOUT_WINDOWS) | 20.48 without lock | 6.22 or 7.02 | 1 | 1 | 0 | 1 | 0 |
+| FAILED | 6 | until restarted or disabled | | 78.06 to 80.46 | 1 | 0 | 0 | 0 | 1 |
+
+FAILED is entered only after three tries in a row end without lock (section 3.4), and its entry time is that of a start in which every try times out. Code 7 is not used and leads to OFF on the next edge.
 
 locked can rise at the earliest after four lock windows (LOCK_WINDOWS, WINDOW_CYCLES) of 32 cycles in TRACK, 2.56 us. The shortest cold start is therefore 439 cycles (8.78 us), or 479 cycles (9.58 us) when the neighbouring band is counted. A longer one is set by the loop's own settling in TRACK.
 
-The analog blocks follow the outputs as the next table shows. en rises from a low level on the edge that leaves BIAS, so the ring always starts from a definite edge, with the bias up for 1 us. hold stays high through the search, so every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge.
+The analog blocks follow the outputs as the next table shows. en rises from a low level on the edge that leaves BIAS, so the ring always starts from a definite edge, with the bias up for 1 us. hold stays high through the search, so every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. In FAILED en is low, so clk_out and fb_clk are low and no clock at a wrong frequency leaves the synthesiser. The bias stays up there, so a restart can enter HOLD at once.
 
 | State | What the synthesiser does | Figure, tt, ss, ff | Source |
 |---|---|---|---|
@@ -128,7 +132,7 @@ Each search step sets a band, waits 8 cycles (SETTLE_CYCLES) for the ring, and c
 
 The search ends on the slowest band whose count is above 32 and its slower neighbour, which lies on the other side of the target. The logic keeps whichever of the two has its count nearer 32, and the faster one on a tie. Where the last step leaves only one of the two counted, the other is counted in NEIGHBOUR. If no band counts above 32, bands 1 and 0 are compared in this way. A search in which every band counts above 32 ends on band 15, which has no neighbour and is kept.
 
-cal_fail is set when the kept band's count misses 32 by more than 8 (CAL_REACH, 25 %), because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's control window (0.300 to 1.475 V at tt, model bench, sign-off run). locked stays low while cal_fail is set. cal_fail is cleared when a new search starts, when manual_band skips the search, and at power-down.
+cal_fail is set when the kept band's count misses 32 by more than 8 (CAL_REACH, 25 %), because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's control window (0.300 to 1.475 V at tt, model bench, sign-off run). locked stays low while cal_fail is set, so the lock timeout repeats the search (section 3.4), and after three tries the sequencer stops in FAILED with cal_fail still set. cal_fail is cleared when a new search starts, when manual_band skips the search, and at power-down.
 
 ### 3.4 Lock detection
 
@@ -139,8 +143,12 @@ In TRACK the logic counts fb_clk edges over consecutive windows of 32 reference 
 | lock declared | at the end of a window, when the four windows just ended sum to a slip of at most 1 edge, phase_wide was low throughout them, and cal_fail is clear |
 | lock lost | phase_wide is seen high, or the slip count has moved by 2 edges or more since lock was declared |
 | after a loss | locked falls and lol is set, and lock must again be earned over four new windows |
+| lock timeout | 32 windows (1024 cycles, 20.48 us, LOCK_TIMEOUT_WINDOWS) have ended in TRACK with locked low and manual_band clear. The sequencer returns to HOLD, so the search is repeated, and counts a try |
+| tries run out | the third timeout in a row (LOCK_TRIES) enters FAILED in place of HOLD and sets lock_fail |
 
 locked falls on the third rising ref_clk edge after phase_wide rises, two of them in the synchroniser. A slip is seen at the end of the window in which it completes. The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (one edge in four windows), for example a band that tops out at 995 MHz at N = 20. The phase window rules this out. It raises phase_wide when an up or dn pulse lasts longer than its threshold, 2.75, 4.0 and 2.0 ns at tt, ss and ff (phasewin bench, sign-off run, against the project's limits of 1.5 to 5 ns), and holds it until just after the next rising edge of ref_clk. The package's PHASE_WINDOW_PS of 3 ns is used only by the model and the logic bench.
+
+The timeout is set by the slowest lock. The longest cold start of the model, 14.06 us at ss (model bench, sign-off run), spends 7.84 us in TRACK, and a start that meets the 20 us stretch row can spend at most 13.78 us there. Windows are counted from the edge that enters TRACK and the count is cleared while locked is high, so a loss without auto_relock also starts a timeout. A repeat passes through HOLD, where vctrl is held again before the band is counted, so a ring that ran past the divider's counting range at the top of the control window starts again from the hold voltage. The try count is cleared by a lock, by a restart (CTRL.restart or a change of N) and at power-down. When every try times out, FAILED is entered 3902 cycles (78.04 us) after the edge that first enters BIAS, or 4022 cycles (80.44 us) when every search counts the neighbouring band. With manual_band set no timeout runs, since there is no search to repeat, and locked low is then the only sign of a loop that does not lock.
 
 ### 3.5 Modes
 
@@ -153,23 +161,24 @@ In normal operation CTRL.enable is set with manual_band clear, the loop runs thr
 | manual band | BAND written, then CTRL.manual_band = 1 | band follows BAND in every state. From enable, HOLD leads straight to TRACK after its 2 us, with no search and cal_fail clear. A change of N starts no search. If the band cannot reach N x 50 MHz, locked stays low and vctrl rests at an end of the control window. | CTRL.manual_band = 0. band returns on the next edge to the last search's result (band 0 if none has run since reset), and once in TRACK no search runs until a restart |
 | power-down | CTRL.enable = 0, or rst_n low | state OFF from any state. bias_en, en, hold and pump_en low, div_rst high, locked low, cal_fail cleared. clk_out, the divider's clock and fb_clk are low. The pump and hold path no longer drive vctrl and vc1. The other register bits, band, p and s keep their values, where rst_n sets them to their reset values. | CTRL.enable = 1, which runs the whole sequence from BIAS |
 | auto relock | CTRL.auto_relock = 1 | on a loss of lock, locked falls and lol is set, and the sequencer returns to HOLD on the same edge: pump_en falls, hold rises and the search runs again | lock in the new band, or any other mode |
-| restart | CTRL.restart = 1 with enable set, or an accepted DIV write that changes N while manual_band is clear | from SEARCH, NEIGHBOUR or TRACK, the sequencer returns to HOLD as in auto relock. restart reads 0. In BIAS and HOLD the request is ignored, since the search has not run. | lock in the new band |
+| restart | CTRL.restart = 1 with enable set, or an accepted DIV write that changes N while manual_band is clear | from SEARCH, NEIGHBOUR, TRACK or FAILED, the sequencer returns to HOLD as in auto relock and the try count is cleared. restart reads 0. In BIAS and HOLD the request is ignored, since the search has not run. | lock in the new band |
+| failed | three lock timeouts in a row (section 3.4) | state FAILED and lock_fail set. bias_en and div_rst high, en, hold, pump_en and locked low, so clk_out and fb_clk are low. cal_fail keeps the last search's result, which tells a band that cannot reach the target from a loop that does not settle. | a restart as above, or CTRL.enable cleared and set again, which runs the whole sequence from BIAS |
 
-Without auto_relock, a loss leaves the sequencer in TRACK with the pump on, and locked is earned again if the loop recovers. A failed calibration stays failed until a restart, a change of N or a power cycle. After a loss with auto_relock, or a restart, lock takes at least 100 + 160 + 128 = 388 cycles (7.76 us) from the edge that enters HOLD, or 428 cycles (8.56 us) with the neighbouring band counted (RTL parameters). In the logic bench a lost fb edge after lock at tt and N = 20 was relocked 10.48 us after the loss (cycle_slip case, sign-off run). The bypass selector in the converter is a NAND multiplexer with no synchroniser, so clk_out can carry a short pulse when bypass changes. That change-over has not been simulated, nor has the supply current in power-down.
+Without auto_relock, a loss leaves the sequencer in TRACK with the pump on, and locked is earned again if the loop recovers within the lock timeout. After it the search is repeated as in section 3.4. A failed calibration keeps locked low, so it ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first. A CTRL write that keeps enable set, for example to change bypass, does not leave FAILED. After a loss with auto_relock, or a restart, lock takes at least 100 + 160 + 128 = 388 cycles (7.76 us) from the edge that enters HOLD, or 428 cycles (8.56 us) with the neighbouring band counted (RTL parameters). In the logic bench a lost fb edge after lock at tt and N = 20 was relocked 10.48 us after the loss (cycle_slip case, sign-off run). The bypass selector in the converter is a NAND multiplexer with no synchroniser, so clk_out can carry a short pulse when bypass changes. That change-over has not been simulated, nor has the supply current in power-down.
 
-The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank, and it ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset, sign-off run).
+The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank. Four more cases stop fb when TRACK is entered, hold fb 5 % fast or 5 % slow for good, and open the pump's output with the target midway between two bands. Each of them and each failed calibration ends in FAILED after three tries of exactly 1024 cycles in TRACK, and leaves it by CTRL.restart or by a new enable, to lock again once the fault is removed or to run all three tries again while it stays. A further case locks on the second try and then stops fb, and all three tries run again, since the lock cleared the count. The bench also sets the state register to each of its eight codes 80 cycles into HOLD, with fb running and with fb stopped there, and every run ends locked or in FAILED within 4024 cycles of the upset (4086 allowed). The development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset).
 
 ### 3.6 Implementation
 
-whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (flow/run.py, the bench flow), from the same RTL that the logic bench simulates. It gives 815 cells, 152 of them flip-flops, on a die of 162.76 um square at 35 % core utilisation. The flow repairs timing at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The routed layout is then timed with one corner loaded at a time, with parasitics extracted by the kit's rules and a 5 % derate, as the next table shows (bench flow, sign-off run of `.ci/run` on commit 226f5bb).
+whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (flow/run.py, the bench flow), from the same RTL that the logic bench simulates. With the lock timeout it gives 876 cells, 160 of them flip-flops, on a die of 168.61 um square at 35 % core utilisation. The flow repairs timing at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The routed layout is then timed with one corner loaded at a time, with parasitics extracted by the kit's rules and a 5 % derate, as the next table shows (bench flow, development run of `signoff sim signoff/whexa.toml flow --corner tt` on branch issue13-watchdog). The sign-off run of `.ci/run` on commit 226f5bb, before the lock timeout, gave 815 cells and 152 flip-flops with slacks of 0.919 and 0.101 ns.
 
 | Row | Corner | Figure | Limit |
 |---|---|---|---|
-| logic_setup, worst setup slack (ns) | slow | 0.919 | at least 0 |
-| logic_hold, worst hold slack (ns) | fast | 0.101 | at least 0 |
+| logic_setup, worst setup slack (ns) | slow | 0.804 | at least 0 |
+| logic_hold, worst hold slack (ns) | fast | 0.088 | at least 0 |
 | logic_routed, violations after detailed routing | | 0 | 0 |
 
-ref_clk is constrained at 20 ns. fb_clk is constrained at 5.5 ns, faster than the fastest that the band search can meet, which is band 0 at the hold voltage at ff (2827.8 MHz in the bands bench) divided by 16. The two clocks are asynchronous. Each bit of the Gray-coded fb count is bounded to one fb_clk period into its first synchroniser stage, with no hold check, which keeps the bus skew under one count (worst slack 4.32 ns at slow). rst_n and phase_wide carry the same bound. Register inputs and every output are budgeted 6 ns from the mean clock arrival at the registers. No DRC, LVS or antenna check of the routed logic was run. The routed layout is shown below (doc/img/logic_layout.png, made by doc/plots/logic_layout.py from the flow's own picture in that run), with the power straps across the rows and the ports on the die's edge.
+ref_clk is constrained at 20 ns. fb_clk is constrained at 5.5 ns, faster than the fastest that the band search can meet, which is band 0 at the hold voltage at ff (2827.8 MHz in the bands bench) divided by 16. The two clocks are asynchronous. Each bit of the Gray-coded fb count is bounded to one fb_clk period into its first synchroniser stage, with no hold check, which keeps the bus skew under one count (worst slack 4.33 ns at slow). rst_n and phase_wide carry the same bound. Register inputs and every output are budgeted 6 ns from the mean clock arrival at the registers. No DRC, LVS or antenna check of the routed logic was run. The routed layout is shown below (doc/img/logic_layout.png, made by doc/plots/logic_layout.py from the flow's own picture in the development run), with the power straps across the rows and the ports on the die's edge.
 
 ![Routed control logic](img/logic_layout.png)
 

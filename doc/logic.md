@@ -2,9 +2,9 @@
 
 ## 1. Design
 
-The control logic is one SystemVerilog module, whexa_ctrl (rtl/whexa_ctrl.sv), with every constant in the package whexa_pkg (rtl/whexa_pkg.sv). It powers the loop up in order, searches the oscillator band at the hold voltage, watches lock and holds four registers. Everything runs on ref_clk except a counter of fb_clk edges, whose value crosses to ref_clk in Gray code through two flip-flops. The asynchronous reset rst_n clears every flip-flop at once and is released through two flip-flops in each domain. Every output comes straight from a flip-flop, and no decode glitch reaches an analog pin.
+The control logic is one SystemVerilog module, whexa_ctrl (rtl/whexa_ctrl.sv), with every constant in the package whexa_pkg (rtl/whexa_pkg.sv). It powers the loop up in order, searches the oscillator band at the hold voltage, watches lock, repeats a search that does not lead to lock and holds four registers. Everything runs on ref_clk except a counter of fb_clk edges, whose value crosses to ref_clk in Gray code through two flip-flops. The asynchronous reset rst_n clears every flip-flop at once and is released through two flip-flops in each domain. Every output comes straight from a flip-flop, and no decode glitch reaches an analog pin.
 
-yosys 0.69 reads the two files with read_slang and maps them with `synth -top whexa_ctrl` to 810 generic cells, 152 of them flip-flops, with no latch and no warning from the reader. The module has not been through the OpenROAD flow yet.
+yosys 0.69 reads the two files with read_slang and maps them with `synth -top whexa_ctrl` to 844 generic cells, 160 of them flip-flops, with no latch and no warning from the reader. Its placed and routed figures are in the datasheet (section 3.6).
 
 ## 2. Ports
 
@@ -38,14 +38,15 @@ The register map is given below. Reserved bits read 0 and ignore writes.
 | | | 1 bypass | 0 | drives the bypass output |
 | | | 2 auto_relock | 0 | a loss of lock restarts the search |
 | | | 3 manual_band | 0 | uses BAND in place of the search |
-| | | 4 restart | 0 | writing 1 restarts the search, reads 0 |
+| | | 4 restart | 0 | writing 1 restarts the search, from FAILED too, reads 0 |
 | 1 | DIV | 6:4 P, 2:0 S | P 5, S 0 | divide ratio N = 4P + S |
 | 2 | BAND | 3:0 | 0 | band for manual_band when written, band in use when read |
 | 3 | STATUS | 0 locked | 0 | lock declared (section 6) |
 | | | 1 lol | 0 | sticky loss of lock, cleared by writing 1 |
 | | | 2 cal_fail | 0 | the kept band misses the target by more than it can tune |
 | | | 3 div_error | 0 | the last DIV write was refused |
-| | | 7:4 state | 0 | sequencer state (section 4) |
+| | | 6:4 state | 0 | sequencer state (section 4) |
+| | | 7 lock_fail | 0 | every lock try timed out and the sequencer stopped in FAILED (section 6) |
 
 A DIV write is refused when S > P or when 4P + S lies outside 16 to 24. A refused write leaves P and S unchanged and sets div_error, and the next accepted write clears it. The accepted pairs give every N from 16 to 24 with S at most 4, within the swallow counter's range.
 
@@ -60,9 +61,12 @@ Writing CTRL.enable starts the sequence below. All times are counted in referenc
 | HOLD | 2 | 100 cycles (2 us) | 1 | 1 | 1 | 0 | 0 |
 | SEARCH | 3 | four steps of 40 cycles | 1 | 1 | 1 | 0 | 0 |
 | NEIGHBOUR | 4 | none or 40 cycles | 1 | 1 | 1 | 0 | 0 |
-| TRACK | 5 | until disabled or restarted | 1 | 1 | 0 | 1 | 0 |
+| TRACK | 5 | until disabled or restarted, or 32 windows without lock | 1 | 1 | 0 | 1 | 0 |
+| FAILED | 6 | until restarted or disabled | 1 | 0 | 0 | 0 | 1 |
 
-en rises from a low level on the edge that leaves BIAS. The ring therefore always starts from a definite edge, after the bias has had 1 us. hold stays high through the search, and every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. Lock needs at least four windows of TRACK, which makes the shortest cold start 439 cycles (8.78 us).
+en rises from a low level on the edge that leaves BIAS. The ring therefore always starts from a definite edge, after the bias has had 1 us. hold stays high through the search, and every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. Lock needs at least four windows of TRACK, which makes the shortest cold start 439 cycles (8.78 us). FAILED stops the ring and keeps the bias, so clk_out is low and a restart can enter HOLD at once. Code 7 is unused and leads to OFF.
+
+Each state ends once the timer has reached its length rather than on the exact count. A state register upset that leaves the timer past the end of its new state then ends that state on the next edge, where an exact compare would wait for ever on the saturated timer (doc/notes/logic-upset-timer.md).
 
 Cold start, from the edge that sets enable to locked, was computed with model/coldstart.py and the figures typed into tests/cases (section 8.1). These are model figures from development runs on the schematic. The table lists them for every N.
 
@@ -80,7 +84,7 @@ Each search step sets a band, waits 8 cycles and counts fb_clk edges over the ne
 
 The search ends on the slowest band b whose count is still above 32, and its neighbour b + 1 lies on the other side of the target. The logic keeps whichever of the two has the count nearer 32, and the faster one on a tie. One of the two counts is known from the last step in every case but one, and at most one band is counted again (state NEIGHBOUR). The exception is a search that ends on band 15, which has no neighbour.
 
-cal_fail is set when the kept band's count misses 32 by more than 8 (25 %). A larger miss cannot be pulled in, because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's window.
+cal_fail is set when the kept band's count misses 32 by more than 8 (25 %). A larger miss cannot be pulled in, because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's window. locked stays low, so the lock timeout of section 6 repeats the search and ends in FAILED with cal_fail set.
 
 ## 6. Lock detector
 
@@ -94,6 +98,8 @@ In TRACK the logic compares fb with ref over consecutive windows of 32 cycles. T
 
 The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (0.64 edges over four windows at 49.75 MHz), which the phase window rules out. phase_wide must come from a window circuit beside the detector that goes high when an up or dn pulse lasts longer than 3 ns (PHASE_WINDOW_PS in the package) and stays high over the next reference cycle. The phase window (circuits/phasewin.spice) is that circuit: either pulse charges a capacitor through a res_high_po resistor and sets a latch once the ramp crosses an inverter's threshold, and the flag is held until just after the next rising edge of ref. Its threshold is 2.75, 4.0 and 2.0 ns at tt, ss and ff (development runs of benches/phasewin.py, schematic). In the testbench phase_wide is driven from the model's detector pulse widths in this way.
 
+A lock timeout ends TRACK after 32 windows (20.48 us, LOCK_TIMEOUT_WINDOWS) in which locked stayed low, counted from entry and cleared while locked is high. The slowest cold start of the model (14.06 us at ss) spends 7.84 us in TRACK, and a start within the 20 us stretch row at most 13.78 us. The timeout returns to HOLD, so vctrl is held again and the band searched again, and counts a try. The third timeout in a row (LOCK_TRIES) enters FAILED instead and sets STATUS.lock_fail. The count is cleared by a lock, a restart (CTRL.restart or a change of N) and power-down. No timeout runs with manual_band set, since there is then no search to repeat (doc/notes/logic-no-lock-timeout.md).
+
 ## 7. Modes
 
 In normal operation the loop runs through the sequence of section 4 and stays in TRACK. The other modes are described below.
@@ -104,9 +110,10 @@ In normal operation the loop runs through the sequence of section 4 and stays in
 | manual band | CTRL.manual_band | band follows the value written to BAND, the search is skipped (HOLD leads to TRACK) and cal_fail stays clear |
 | power-down | CTRL.enable clear | the next edge returns to OFF from any state. bias_en, en, hold and pump_en fall together, div_rst rises and locked falls. |
 | auto relock | CTRL.auto_relock | a loss of lock returns to HOLD, where vctrl and vc1 are held for 2 us before the search runs again |
-| restart | CTRL.restart | from SEARCH, NEIGHBOUR or TRACK, returns to HOLD as auto relock does |
+| restart | CTRL.restart | from SEARCH, NEIGHBOUR, TRACK or FAILED, returns to HOLD as auto relock does and clears the try count |
+| failed | three lock timeouts in a row | the ring stops with the bias kept (en, hold and pump_en low, div_rst high), lock_fail is set and cal_fail keeps the last search's result. Left by a restart, a change of N or a new enable. |
 
-An accepted DIV write that changes N also returns to HOLD from SEARCH, NEIGHBOUR or TRACK whenever the loop is enabled and manual_band is clear, whatever auto_relock says. Relocking in the old band could leave the loop gain outside its budget. A write that keeps N (P = 4, S = 4 in place of P = 5, S = 0) changes p and s only. Without auto_relock a failed calibration stays failed until a restart, a change of N or a power cycle.
+An accepted DIV write that changes N also returns to HOLD from SEARCH, NEIGHBOUR or TRACK whenever the loop is enabled and manual_band is clear, whatever auto_relock says. Relocking in the old band could leave the loop gain outside its budget. A write that keeps N (P = 4, S = 4 in place of P = 5, S = 0) changes p and s only. Without auto_relock a loss leaves the loop in TRACK, where the lock timeout repeats the search if lock is not earned again within 32 windows. A failed calibration ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first.
 
 ## 8. Verification
 
@@ -118,13 +125,13 @@ At those voltages the slowest band runs at 986.5 MHz at ff, 23 % above the 800 M
 
 ### 8.2 Testbench
 
-The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. Each check that fails counts once in the figure failures. The table gives the cases and the result of the development run of benches/logic.py, which `signoff sim signoff/whexa.toml logic --corner tt` repeated with failures = 0 and unknown_outputs = 0.
+The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. A fault case can replace the ring's fb rate in the model by a fixed one, so that fb stops or runs off frequency whatever the band and vctrl, while the model's detector and pump still see those edges. Each check that fails counts once in the figure failures. The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog, which gave failures = 0 and unknown_outputs = 0.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
 | lock, 9 runs | N = 16, 20 and 24 with the tt, ss and ff figures | sequence order and times, nearest band, p and s, lock within 20 us, lock time equal to model/coldstart.py, lock held 8 windows, phase error under 0.5 ns | all passed |
 | band boundary, 2 runs | target 0.08 and 0.85 of a step above the slower of bands 6 and 7 | the nearer band kept (7, then 6) and lock | all passed |
-| calibration fails, 2 runs | every band too slow at N = 24, or too fast at N = 16 | cal_fail set, locked low for 16 windows, lol clear, band 0 or band 15 kept | all passed |
+| calibration fails, 2 runs | every band too slow at N = 24, or too fast at N = 16 | cal_fail set, locked low for 16 windows, lol clear, band 0 or band 15 kept, then the failed state as below with cal_fail kept | all passed, FAILED 80.48 and 78.08 us after enable |
 | frequency error | pump output lost after lock, ring 1 % fast | loss within 64 cycles, lol set, no search without auto_relock, lol cleared by writing 1 | all passed |
 | manual band at 995 MHz | manual band whose top is 995 MHz at N = 20 | locked low for 60 us, fb pinned at 49.75 MHz, no search, cal_fail clear | all passed |
 | cycle slip | one fb edge lost after lock, auto_relock set | loss within 64 cycles, lol set, search restarted, lock again | all passed |
@@ -133,8 +140,14 @@ The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives r
 | bypass | bypass set and cleared while locked | bypass follows, lock and pump kept, CTRL read back | all passed |
 | power-down | enable cleared while locked, then set again | every enable low, div_rst high, state 0, then the full sequence and lock | all passed |
 | restart | CTRL.restart while locked | search restarted, restart reads 0, lock again | all passed |
+| fb stopped in TRACK | fb stopped from the first cycle of TRACK, auto_relock set | three searches, each followed by exactly 1024 cycles of TRACK, locked never high, then FAILED held for 4 windows with the ring stopped, bias kept, lock_fail set and lol clear. cal_fail set by the repeats. fb restored and CTRL.restart: lock_fail cleared and lock again | all passed, FAILED 80.48 us after enable, lock 10.50 us after the restart |
+| fb 5 % fast for good | fb at 52.5 MHz from enable | the failed state as above with cal_fail clear, then enable cleared and set with the fault kept: FAILED left, and three tries again before FAILED | all passed, FAILED 78.08 us after each enable |
+| fb 5 % slow for good | fb at 47.5 MHz from enable | as above, left by CTRL.restart | all passed, FAILED 80.48 us after enable and 79.48 us after the restart |
+| lock never reached | pump output lost from enable, target midway between bands 6 and 7 at N = 20 | the failed state as above with cal_fail clear, then the pump restored and enable cleared and set: lock again | all passed, FAILED 78.08 us after enable, lock 10.06 us after the new enable |
+| lock on a repeat | fb stopped for the first try only, auto_relock set, then stopped for good after lock | the first try times out after 1024 cycles and the repeat locks. The loss then restarts the search, and all three tries run again before FAILED, with lol and cal_fail set | all passed, FAILED 79.46 us after the loss's HOLD |
+| state upset, 16 runs | state register set to each code 0 to 7 80 cycles into HOLD, fb running or stopped from then on | locked (fb running) or FAILED (fb stopped, or code 6) within 4086 cycles, then held for 4 windows | all passed, lock 443 to 1588 cycles after the upset, FAILED 3641 to 4024 cycles after it with fb stopped, or at once from code 6 |
 
-The whole bench, reset test included, takes about 7 s. A planted fault (tests/faults/logic_div_range.patch) compares 4P + S with 24 by < in place of <=, which refuses both pairs of N = 24. The bench reports it as 6 failures, in the three N = 24 lock runs.
+Each time to FAILED is to the first edge at which STATUS reads it, one cycle after the state is entered. The whole bench, reset test included, takes about 35 s. A planted fault (tests/faults/logic_div_range.patch) compares 4P + S with 24 by < in place of <=, which refuses both pairs of N = 24. A development run of benches/logic.py on a copy with the patch applied reported it as 6 failures, in the three N = 24 lock runs.
 
 ### 8.3 Reset test
 
