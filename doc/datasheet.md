@@ -148,7 +148,7 @@ In TRACK the logic counts fb_clk edges over consecutive windows of 32 reference 
 
 locked falls on the third rising ref_clk edge after phase_wide rises, two of them in the synchroniser. A slip is seen at the end of the window in which it completes. The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (one edge in four windows), for example a band that tops out at 995 MHz at N = 20. The phase window rules this out. It raises phase_wide when an up or dn pulse lasts longer than its threshold, 2.75, 4.0 and 2.0 ns at tt, ss and ff (phasewin bench, sign-off run, against the project's limits of 1.5 to 5 ns), and holds it until just after the next rising edge of ref_clk. The package's PHASE_WINDOW_PS of 3 ns is used only by the model and the logic bench.
 
-The timeout is set by the slowest lock. The longest cold start of the model, 14.06 us at ss (model bench, sign-off run), spends 7.84 us in TRACK, and a start that meets the 20 us stretch row can spend at most 13.78 us there. Windows are counted from the edge that enters TRACK and the count is cleared while locked is high, so a loss without auto_relock also starts a timeout. A repeat passes through HOLD, where vctrl is held again before the band is counted, so a ring that ran past the divider's counting range at the top of the control window starts again from the hold voltage. The try count is cleared by a lock, by a restart (CTRL.restart or a change of N) and at power-down. When every try times out, FAILED is entered 3902 cycles (78.04 us) after the edge that first enters BIAS, or 4022 cycles (80.44 us) when every search counts the neighbouring band. With manual_band set no timeout runs, since there is no search to repeat, and locked low is then the only sign of a loop that does not lock.
+The timeout is set by the slowest lock. The longest cold start of the model, 14.06 us at ss (model bench, sign-off run), spends at most 7.84 us of it in TRACK, and a start that meets the 20 us stretch row can spend at most 13.78 us there. Windows are counted from the edge that enters TRACK and the count is cleared while locked is high, so a loss without auto_relock also starts a timeout. A repeat passes through HOLD, where vctrl is held again before the band is counted, so a ring that ran past the divider's counting range at the top of the control window starts again from the hold voltage. The try count is cleared by a lock, by a restart (CTRL.restart or a change of N) and at power-down. When every try times out, FAILED is entered 3902 cycles (78.04 us) after the edge that first enters BIAS, or 4022 cycles (80.44 us) when every search counts the neighbouring band. With manual_band set no timeout runs, since there is no search to repeat, and locked low is then the only sign of a loop that does not lock.
 
 ### 3.5 Modes
 
@@ -166,11 +166,11 @@ In normal operation CTRL.enable is set with manual_band clear, the loop runs thr
 
 Without auto_relock, a loss leaves the sequencer in TRACK with the pump on, and locked is earned again if the loop recovers within the lock timeout. After it the search is repeated as in section 3.4. A failed calibration keeps locked low, so it ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first. A CTRL write that keeps enable set, for example to change bypass, does not leave FAILED. After a loss with auto_relock, or a restart, lock takes at least 100 + 160 + 128 = 388 cycles (7.76 us) from the edge that enters HOLD, or 428 cycles (8.56 us) with the neighbouring band counted (RTL parameters). In the logic bench a lost fb edge after lock at tt and N = 20 was relocked 10.48 us after the loss (cycle_slip case, sign-off run). The bypass selector in the converter is a NAND multiplexer with no synchroniser, so clk_out can carry a short pulse when bypass changes. That change-over has not been simulated, nor has the supply current in power-down.
 
-The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank. Four more cases stop fb when TRACK is entered, hold fb 5 % fast or 5 % slow for good, and open the pump's output with the target midway between two bands. Each of them and each failed calibration ends in FAILED after three tries of exactly 1024 cycles in TRACK, and leaves it by CTRL.restart or by a new enable, to lock again once the fault is removed or to run all three tries again while it stays. A further case locks on the second try and then stops fb, and all three tries run again, since the lock cleared the count. The bench also sets the state register to each of its eight codes 80 cycles into HOLD, with fb running and with fb stopped there, and every run ends locked or in FAILED within 4024 cycles of the upset (4086 allowed). The development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset).
+The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank. Four more cases stop fb when TRACK is entered, hold fb 5 % fast or 5 % slow for good, and open the pump's output with the target midway between two bands. Each of them and each failed calibration ends in FAILED after three tries of exactly 1024 cycles in TRACK, and leaves it by CTRL.restart or by a new enable, to lock again once the fault is removed or to run all three tries again while it stays. A further case locks on the second try and then stops fb, and all three tries run again, since the lock cleared the count. The bench also sets the state register to each of its eight codes 80 cycles into HOLD, with fb running and with fb stopped there, and every run ends locked or in FAILED within 4024 cycles of the upset (4086 allowed). The development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog at commit 0ef64c3 ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset).
 
 ### 3.6 Implementation
 
-whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (flow/run.py, the bench flow), from the same RTL that the logic bench simulates. With the lock timeout it gives 876 cells, 160 of them flip-flops, on a die of 168.61 um square at 35 % core utilisation. The flow repairs timing at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The routed layout is then timed with one corner loaded at a time, with parasitics extracted by the kit's rules and a 5 % derate, as the next table shows (bench flow, development run of `signoff sim signoff/whexa.toml flow --corner tt` on branch issue13-watchdog). The sign-off run of `.ci/run` on commit 226f5bb, before the lock timeout, gave 815 cells and 152 flip-flops with slacks of 0.919 and 0.101 ns.
+whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (flow/run.py, the bench flow), from the same RTL that the logic bench simulates. With the lock timeout it gives 876 cells, 160 of them flip-flops, on a die of 168.61 um square at 35 % core utilisation. The flow repairs timing at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The routed layout is then timed with one corner loaded at a time, with parasitics extracted by the kit's rules and a 5 % derate, as the next table shows (bench flow, development run of `signoff sim signoff/whexa.toml flow --corner tt` on branch issue13-watchdog at commit 0ef64c3). The sign-off run of `.ci/run` on commit 226f5bb, before the lock timeout, gave 815 cells and 152 flip-flops with slacks of 0.919 and 0.101 ns.
 
 | Row | Corner | Figure | Limit |
 |---|---|---|---|

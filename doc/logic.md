@@ -98,7 +98,7 @@ In TRACK the logic compares fb with ref over consecutive windows of 32 cycles. T
 
 The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (0.64 edges over four windows at 49.75 MHz), which the phase window rules out. phase_wide must come from a window circuit beside the detector that goes high when an up or dn pulse lasts longer than 3 ns (PHASE_WINDOW_PS in the package) and stays high over the next reference cycle. The phase window (circuits/phasewin.spice) is that circuit: either pulse charges a capacitor through a res_high_po resistor and sets a latch once the ramp crosses an inverter's threshold, and the flag is held until just after the next rising edge of ref. Its threshold is 2.75, 4.0 and 2.0 ns at tt, ss and ff (development runs of benches/phasewin.py, schematic). In the testbench phase_wide is driven from the model's detector pulse widths in this way.
 
-A lock timeout ends TRACK after 32 windows (20.48 us, LOCK_TIMEOUT_WINDOWS) in which locked stayed low, counted from entry and cleared while locked is high. The slowest cold start of the model (14.06 us at ss) spends 7.84 us in TRACK, and a start within the 20 us stretch row at most 13.78 us. The timeout returns to HOLD, so vctrl is held again and the band searched again, and counts a try. The third timeout in a row (LOCK_TRIES) enters FAILED instead and sets STATUS.lock_fail. The count is cleared by a lock, a restart (CTRL.restart or a change of N) and power-down. No timeout runs with manual_band set, since there is then no search to repeat (doc/notes/logic-no-lock-timeout.md).
+A lock timeout ends TRACK after 32 windows (20.48 us, LOCK_TIMEOUT_WINDOWS) in which locked stayed low, counted from entry and cleared while locked is high. The slowest cold start of the model (14.06 us at ss) spends at most 7.84 us of it in TRACK, and a start within the 20 us stretch row at most 13.78 us. The timeout returns to HOLD, so vctrl is held again and the band searched again, and counts a try. The third timeout in a row (LOCK_TRIES) enters FAILED instead and sets STATUS.lock_fail. The count is cleared by a lock, a restart (CTRL.restart or a change of N) and power-down. No timeout runs with manual_band set, since there is then no search to repeat (doc/notes/logic-no-lock-timeout.md).
 
 ## 7. Modes
 
@@ -125,7 +125,7 @@ At those voltages the slowest band runs at 986.5 MHz at ff, 23 % above the 800 M
 
 ### 8.2 Testbench
 
-The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. A fault case can replace the ring's fb rate in the model by a fixed one, so that fb stops or runs off frequency whatever the band and vctrl, while the model's detector and pump still see those edges. Each check that fails counts once in the figure failures. The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog, which gave failures = 0 and unknown_outputs = 0.
+The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. A fault case can replace the ring's fb rate in the model by a fixed one, so that fb stops or runs off frequency whatever the band and vctrl, while the model's detector and pump still see those edges. Each check that fails counts once in the figure failures. The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog at commit 0ef64c3, which gave failures = 0 and unknown_outputs = 0.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
