@@ -6,7 +6,7 @@ CONFIG  := signoff/whexa.toml
 CONFIGS := signoff/pfdcp.toml signoff/whexa.toml
 CORNER  ?= tt
 
-.PHONY: all setup layout loop loop-behavioural flow plots crossings test pytest signoff clean
+.PHONY: all setup layout loop loop-behavioural flow plots crossings dead-zone test pytest signoff clean
 
 all: setup loop
 
@@ -76,6 +76,20 @@ crossings: layout
 	xargs -P $(CROSSING_CORES) -L 1 sh -c 'WHEXA_CORNER=$$0 $(PYTHON) benches/$$1.py \
 		> build/crossings/$$0.$$1.log 2>&1 && echo "$$0 $$1 ran" || echo "$$0 $$1 FAILED"' \
 		| sort | tee build/crossings/summary.txt
+
+# ------------------------------------------------------------------ dead zone
+# Pump charge against the width of a pulse driven onto node x of each
+# detector channel, outside sign-off, on the extracted detector and pump.
+# Logs and the summary land in build/dead-zone, the plot in doc/img.
+DEAD_ZONE_CORNERS := tt ss ff
+
+dead-zone: layout
+	@mkdir -p build/dead-zone
+	@for corner in $(DEAD_ZONE_CORNERS); do echo "dead zone at $$corner"; \
+		WHEXA_CORNER=$$corner $(PYTHON) benches/deadzone.py --jobs 2 > build/dead-zone/$$corner.log || exit 1; done
+	$(PYTHON) benches/deadzone.py --table build/dead-zone | tee build/dead-zone/table.md
+	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/dead_zone.py build/dead-zone doc/img/dead_zone.png \
+		"development run of make dead-zone, extracted detector and pump"
 
 # ------------------------------------------------------------------ tests
 test: setup layout pytest signoff
