@@ -151,8 +151,9 @@ def curves(figures):
         if match:
             channel, edge, width = match.group(1), match.group(2), int(match.group(3))
             found.setdefault((channel, edge), {})[width] = value
-    if not found:
-        raise MeasurementError("no charge figures")
+    missing = [f"{ch} {edge}" for ch in CHANNELS for edge in EDGES_PS if (ch, edge) not in found]
+    if missing:
+        raise MeasurementError(f"no charges of {', '.join(missing)}")
     result = {}
     for key, points in found.items():
         if sorted(points) != sorted(WIDTHS_PS):

@@ -143,7 +143,8 @@ def test_log_figures_are_read():
     assert charges[-1] > charges[0]
 
 
-@pytest.mark.parametrize("name", ["missing.log", "garbled.log", "empty.log", "short.log"])
+@pytest.mark.parametrize("name", ["missing.log", "garbled.log", "empty.log", "short.log",
+                                  "one_channel.log"])
 def test_log_fault_fails(name):
     with pytest.raises(deadzone.MeasurementError):
         deadzone.curves(deadzone.read_figures(CASES / "logs_bad" / name))
