@@ -265,6 +265,15 @@ The detector and pump are described in doc/pfdcp.md. Both are drawn (layout/pfd.
 
 Drawing the cells moved these rows as follows. The gain error rose by 5.4, 4.7 and 6.1 points and the worst static error by 15.7, 12.0 and 15.0 ps at tt, ss and ff. Each edge of the detector's outputs couples charge through their wiring and the switches' gates into pc and nc; halving the steering switches and running pc and nc between grounded tracks took the gain error at tt from 33 to 22.5 % (doc/notes/layout-cp-detector-gain.md), and the smaller switches narrowed the top of the control window by about 50 mV. The extracted pump still loads the detector's outputs more than the schematic did, so the one-shot was a runt at ff and the gain error reached 27.5 % there. The detector's voltage divider was lengthened from 0.42/1.0 to 0.42/2.0 um, which brought ff to 20.4 % and raised the one-shot's peak by 106 to 224 mV; a later reset would also remove the runt but loses the edge 1 ns after the later input at ss (doc/notes/pfdcp-ff-gain-attempts.md, fourteen attempts). The reset loop of the detector was resized for its drawn wiring, which had doubled the overlap and lost that edge (doc/notes/pfdcp-drawn-reset-timing.md).
 
+The reset one-shot is let through the phase buffer that follows node x, because a one-shot held below that buffer's threshold would leave a wide dead zone. A development deck (benches/deadzone.py, `make dead-zone`) drove node x of one channel at a time through 50 Ohm from a source with 60 ps edges, into the pump as the top wires it, with ref and fb held low and vctrl at the middle of the control window. A pulse counts as moving charge when it delivers at least Icp x 2 ps, 1 % of the charge of a 200 ps pulse at the full pump current. No pulse of 100 ps or less moved charge at any corner. The narrowest widths that did are given below (development run of `make dead-zone` on the extracted detector and pump, commit 263f070).
+
+| Channel | tt (ps) | ss (ps) | ff (ps) |
+|---|---|---|---|
+| up (pump's sink) | 176 | 206 | 151 |
+| dn (pump's source) | 126 | 156 | 101 |
+
+A one-shot held below the threshold would therefore lose every phase error below 100 to 200 ps, against the 10 ps that detector_gain needs, and pfd_one_shot is carried as out of reach ("PFD dead zone from a suppressed one-shot", section 2).
+
 The cells' sizes and extracted wiring capacitance are listed below (the same run; the figures pfd.area_um2, cp.area_um2 and the wiring capacitance come from its report). The area is reported and is not a limit.
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
