@@ -17,6 +17,10 @@ xnnt  ntail  ntail  vss    vss  sky130_fd_pr__nfet_01v8      w=1.00 l=1.00 as=0.
 
 * ------------------------------------------------------------------ reference voltage
 * Divider of vdd with nine equal segments, so the reference is 2/9 vdd (0.40 V at tt).
+* The string's foot is switched by a small copy of the pump's bias, so it conducts
+* whenever the bias cell runs and only leaks in power-down. Gated by en or hold, the
+* reference would restart at every rise of en, with Icp 35 % high for 60 ns. The
+* switch's gate has its own diode, since 60 fF more on ntail raised the gain error.
 xrd1  vdd    d1     vss  sky130_fd_pr__res_high_po_0p69  l=80
 xrd2  d1     d2     vss  sky130_fd_pr__res_high_po_0p69  l=80
 xrd3  d2     d3     vss  sky130_fd_pr__res_high_po_0p69  l=80
@@ -25,7 +29,10 @@ xrd5  d4     d5     vss  sky130_fd_pr__res_high_po_0p69  l=80
 xrd6  d5     d6     vss  sky130_fd_pr__res_high_po_0p69  l=80
 xrd7  d6     vref   vss  sky130_fd_pr__res_high_po_0p69  l=80
 xrd8  vref   d8     vss  sky130_fd_pr__res_high_po_0p69  l=80
-xrd9  d8     vss    vss  sky130_fd_pr__res_high_po_0p69  l=80
+xrd9  d8     rds    vss  sky130_fd_pr__res_high_po_0p69  l=80
+xnrs  rds    rsg    vss    vss  sky130_fd_pr__nfet_01v8      w=40.0 l=0.15 as=11.6 ad=11.6 ps=80.6 pd=80.6  $ wide, so vref moves by 0.12 %
+xprg  rsg    ib_cp  vdd    vdd  sky130_fd_pr__pfet_01v8      w=0.42 l=1.00 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ about 2 uA
+xnrg  rsg    rsg    vss    vss  sky130_fd_pr__nfet_01v8      w=0.42 l=1.00 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xcrf  vref   vss    sky130_fd_pr__cap_mim_m3_1  w=10 l=10  $ filters supply noise on the reference
 
 * ------------------------------------------------------------------ V/R reference

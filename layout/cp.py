@@ -224,7 +224,7 @@ def floorplan():
 
     # Divider and hold reference interleaved so that their segments track;
     # each string folds at alternate ends.
-    divider = ["vdd", "d1", "d2", "d3", "d4", "d5", "d6", "vref", "d8", "vss"]
+    divider = ["vdd", "d1", "d2", "d3", "d4", "d5", "d6", "vref", "d8", "rds"]
     holdref = ["vdd", "h1", "h2", "vhr", "h4", "h5", "h6", "h7", "hrs"]
     vr = ["vs", "r1", "r2", "r3", "vss"]
 
@@ -254,6 +254,9 @@ def floorplan():
         segment("c", [capacitor("xcrf", 10, 10, "vref", "vss"),
                       capacitor("xcog", 10, 10, "og", "vss"),
                       capacitor("xcdm", 22, 22, "dummy", "vss")]),
+        segment("n", [fet("xnrg", N, 0.42, 1.0, 1, "rsg", "rsg", "vss"),
+                      fet("xnrs", N, 5.0, 0.15, 8, "rds", "rsg", "vss")]),
+        segment("p", [fet("xprg", P, 0.42, 1.0, 1, "rsg", "ib_cp", "vdd")], well="vdd"),
     ])
     return rows
 

@@ -14,7 +14,7 @@ In each phase buffer a pass gate leads an inverter by about 10 ps, and the pass 
 
 ### 1.2 Charge pump
 
-The pump current is set by a reference voltage across four segments of the loop filter's resistor (res_high_po, w = 1.41 um, l = 18.33 um, 4.5 kOhm each at tt), so Icp R = vref/4. The reference is a divider of vdd with nine equal res_high_po segments (vref = 2/9 vdd). A divider was chosen over a bias-derived voltage because its ratio holds over process and temperature, which leaves only the supply's 5 % in Icp R. A beta-multiplier voltage would move Icp R by far more over temperature. A PMOS-input amplifier forces vref across the resistor through an NMOS follower, and the current is mirrored through low-voltage cascodes to a PMOS source and an NMOS sink.
+The pump current is set by a reference voltage across four segments of the loop filter's resistor (res_high_po, w = 1.41 um, l = 18.33 um, 4.5 kOhm each at tt), so Icp R = vref/4. The reference is a divider of vdd with nine equal res_high_po segments (vref = 2/9 vdd). A divider was chosen over a bias-derived voltage because its ratio holds over process and temperature, which leaves only the supply's 5 % in Icp R. A beta-multiplier voltage would move Icp R by far more over temperature. A PMOS-input amplifier forces vref across the resistor through an NMOS follower, and the current is mirrored through low-voltage cascodes to a PMOS source and an NMOS sink. The divider's foot is a 40/0.15 um NMOS switch whose gate is a small diode fed from ib_cp, so the divider conducts whenever the bias cell runs, whatever en and hold do, and only leaks in power-down. The switch raises vref and Icp by 0.12 %.
 
 Current-steering switches (1.0/0.15 um PMOS, 0.5/0.15 um NMOS) route the source and the sink either to vctrl or to a dummy node. They are small because the charge that each edge couples through the detector's output wiring and the switches' gates into pc and nc sets the gain error of the drawn pump. An NMOS-input follower with a low-threshold PMOS load holds the dummy node at vctrl from about 0.45 V to the top of the window, and a 1 pF capacitor on the dummy node absorbs the current the follower cannot supply during a pulse. The en pin opens series switches at the foot of the source and the sink, so vctrl is not disturbed while the pump is off.
 
@@ -97,14 +97,24 @@ The detector is one NMOS row over a vss tap rail and one PMOS row under a vdd ta
 
 ![Pump layout](img/cp_layout.png)
 
-The pump is built in rows from the detector's side up: the cascodes with the steering switches and the dummy branch, the source and sink mirrors with their enable switches, the bias and reference amplifier with the dummy-node buffer and the replica, the hold buffer's NMOS half with the hold switches, its PMOS half, and the resistor strings with the three MIM capacitors. The PMOS source, its cascode and the master are placed common-centroid (xpm, xpn, xps, xps, xpn, xpm) with dummies at both ends, and the NMOS sink likewise. Each switch pair is drawn as one finger of each device side by side with end dummies. vctrl, pc and nc run between grounded tracks, and vctrl and vc1 leave at the top edge, away from the detector. Each group has its own guard ring, only vss taps the substrate, and the replica's lvt PMOS has its own well tied to hfb. The divider and hold-reference segments are interleaved so that they track.
+The pump is built in rows from the detector's side up: the cascodes with the steering switches and the dummy branch, the source and sink mirrors with their enable switches, the bias and reference amplifier with the dummy-node buffer and the replica, the hold buffer's NMOS half with the hold switches, its PMOS half, and the resistor strings with the three MIM capacitors. The PMOS source, its cascode and the master are placed common-centroid (xpm, xpn, xps, xps, xpn, xpm) with dummies at both ends, and the NMOS sink likewise. Each switch pair is drawn as one finger of each device side by side with end dummies. vctrl, pc and nc run between grounded tracks, and vctrl and vc1 leave at the top edge, away from the detector. Each group has its own guard ring, only vss taps the substrate, and the replica's lvt PMOS has its own well tied to hfb. The divider and hold-reference segments are interleaved so that they track. The divider's switch and its diode sit at the end of the resistor row, beyond the MIM capacitors, so that no device of the earlier rows moved when they were added.
 
-The table gives the size and extracted wiring of each cell (`signoff run signoff/pfdcp.toml` in `.ci/run` on a clean clone of commit 31e5adc).
+The table gives the size and extracted wiring of each cell. The pfd row comes from `signoff run signoff/pfdcp.toml` in `.ci/run` on a clean clone of commit 31e5adc, and the cp row from a development run of the same command on the working tree on top of commit 4e975d3, with the divider's switch drawn (SIGNOFF PASS).
 
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) | Devices matched by LVS |
 |---|---|---|---|---|
 | pfd | 56.3 x 10.9 | 613 | 98.5 | 50 |
-| cp | 143.1 x 232.5 | 33 263 | 1 522 | 85 |
+| cp | 164.1 x 237.7 | 39 018 | 1 652 | 88 |
+
+The pfdcp bench of that run gave the figures below beside those of the `.ci/run` of commit 31e5adc. Icp rose by 0.12 % with vref. The gain error moved by up to 1 point, about as much as the other switches tried moved it in development runs (16.8 to 20.8 % at tt, note on the pump reference divider in power-down), and every row is still met.
+
+| Figure | tt | ss | ff | tt, ss, ff before |
+|---|---|---|---|---|
+| Gain departure from its mean (%) | 18.49 | 14.28 | 21.01 | 17.49, 14.04, 20.38 |
+| Static error (ps) | 32.48 | 35.42 | 34.47 | 32.35, 35.40, 34.56 |
+| Overlap at zero error (ps) | 305.0 | 465.5 | 214.0 | 306.0, 457.5, 214.5 |
+| Icp at mid-window (uA) | 21.963 | 17.681 | 27.525 | 21.934 at tt (development run of commit 4e975d3) |
+| Wrong-sign cases | 0 | 0 | 0 | 0, 0, 0 |
 
 ## 5. Integration
 
@@ -116,6 +126,7 @@ The following points apply when the blocks are connected in the loop:
 - The filter's resistor must be built from the same res_high_po segment (w = 1.41 um, l = 18.33 um) so that Icp R tracks it.
 - The kit's MOSFET and MIM models ignore mult=, so m= is used for every multiplied kit device.
 - The pump needs the bias cell's 10 uA on ib_cp before en or hold is raised.
+- With the bias cell off, the pump and the bias cell draw 1.0 to 47.6 nA (DC runs of their schematics at 1.8 V over corners and temperature), since the reference divider, the masters, the hold buffer and the hold divider are all switched off.
 
 ## 6. Limitations
 
