@@ -215,6 +215,27 @@ The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc
 
 ![Lock transient at tt](img/lock_transient.png)
 
+### 5.1 Power-down
+
+With CTRL.enable clear, whexa_ctrl holds bias_en, en, pump_en and hold low and div_rst high (section 3.2). The bias cell's outputs are then cut, so the pump, ring, converter and hold path have no bias. The pump's reference divider is switched off with its bias and the hold reference with hold (doc/notes/cp-divider-standby.md). ref_clk keeps running in power-down, because it clocks the logic and its registers, so the detector's input buffers, the phase window's reference chain and the converter's bypass gate still switch at 50 MHz. vctrl and vc1 float on the filter.
+
+The standby bench (`standby`, benches/standby.py) runs the top netlist with each block on its own supply source, with every enable low, div_rst high, bypass low, band 0 and the reset divide ratio (P = 5, S = 0), and with ref_clk at 50 MHz through 50 ohm and the loop bench's output loads. It starts from the DC operating point, where nodes that no clock refreshes take the level that leakage gives them after a long stop, runs eight reference cycles and averages each block's supply current over the last four. The filter has no supply pin. The table gives its figures (development runs of `signoff sim signoff/whexa.toml standby --corner CORNER` on the working tree on top of commit 4e975d3, extracted detector and pump, other blocks on their schematics).
+
+| Block | tt (uA) | ss (uA) | ff (uA) |
+|---|---|---|---|
+| bias | 0.0000 | 0.0002 | 0.0000 |
+| pfd | 29.081 | 16.934 | 60.679 |
+| cp | 0.0070 | 0.0448 | 0.0079 |
+| phasewin | 3.897 | 3.811 | 4.042 |
+| vco | 0.0003 | 0.0032 | 0.0004 |
+| cml2cmos | 0.0036 | 0.0226 | 0.0005 |
+| prescaler | 0.0021 | 0.0069 | 18.355 |
+| counters | 0.0087 | 0.0636 | 47.789 |
+| Total, power_down (at most 10) | 33.00 | 20.89 | 130.87 |
+| CPU time of the bench (s) | 29.9 | 32.7 | 39.0 |
+
+power_down is not met at any corner. The detector's up channel fires on the first reference edge and, with fb_clk held low, is never reset, so its voltage divider conducts for as long as the chip is powered down. At ff and -40 C the dynamic nodes of the prescaler and counters settle mid-rail once their clock stops. Both need an enable or a tie that this release does not have, and the phase window's share comes from its reference chain switching at 50 MHz (doc/notes/standby-floating-nodes.md). Before the divider was switched, the pump alone drew 5.16 uA at tt.
+
 ## 6. Blocks
 
 ### 6.1 Bias
