@@ -30,6 +30,7 @@ F_REF            = 50e6
 PERIOD           = 1 / F_REF
 DIVIDES          = range(16, 25)
 LOOP_DIVIDE      = 20
+JITTER_DIVIDES   = (16, 20, 24)
 BANDS            = range(16)
 STEP             = 0.5e-9
 SETTLE_CYCLE     = 40
@@ -45,7 +46,7 @@ SCAN_CYCLES      = 4
 LOCK_SETTLE      = 35e-9
 LOCK_CYCLES      = 40          # at least two periods of the time step's beat
 KVCO_STEP        = 15e-3
-SLOPE_GUESS      = 2.0         # Kvco/f per volt, only for the first lock run
+SLOPE_GUESS      = 2.0         # Kvco/f per volt, first lock run without a measured slope
 LOCK_TOLERANCE   = 3e-3
 LOCK_RUNS        = 4
 
@@ -82,13 +83,59 @@ def frequency(time, volts, threshold, start, min_cycles):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
-def search_band(frequencies, target):
-    """Band that the search keeps at the hold voltage: the nearest to target."""
+def search_counts(frequencies, n, window, f_ref=F_REF):
+    """fb edges that each band gives in one search window at the hold voltage.
+
+    A window of whole reference cycles holds either of the two whole numbers
+    around window f / (N fref), depending on where fb's edges fall in it. The
+    likelier one, the nearest, is taken.
+    """
     frequencies = np.asarray(frequencies, dtype=float)
     if frequencies.shape != (len(BANDS),) or not np.all(np.isfinite(frequencies)) \
             or np.any(frequencies <= 0):
         raise BenchError(f"band scan must give {len(BANDS)} positive frequencies")
-    return int(np.argmin(np.abs(frequencies - target)))
+    if not (isinstance(n, int) and n > 0 and isinstance(window, int) and window > 0):
+        raise BenchError(f"N = {n!r} and a window of {window!r} cycles must be positive integers")
+    return np.rint(window * frequencies / (n * f_ref)).astype(int)
+
+
+def searched_bands(counts, target):
+    """Band that the logic's search keeps, and the other band of its last comparison.
+
+    The rule is that of whexa_ctrl, given in the datasheet's section 3.3
+    (Band search). The search decides one bit a step from band 8 and keeps a
+    trial bit while the count is above target, so it ends on the slowest band
+    that counts above target and its slower neighbour. Of the two it keeps
+    the count nearer target, and the faster band (the lower number) on a tie.
+    If no band counts above target, bands 1 and 0 are compared. If every band
+    does, band 15 is kept and the other band is None.
+    """
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or counts.size < 2 or counts.size & (counts.size - 1) \
+            or not np.issubdtype(counts.dtype, np.integer) or np.any(counts < 0):
+        raise BenchError("search counts must be whole numbers, one a band, for a power of two bands")
+    if not (isinstance(target, int) and target > 0):
+        raise BenchError(f"count target {target!r} is not a positive integer")
+    bits = counts.size.bit_length() - 1
+
+    # successive approximation, most significant bit first
+    search, band = 0, 1 << (bits - 1)
+    for bit in range(bits - 1, 0, -1):
+        if counts[band] > target:
+            search = band
+        band = search | (1 << (bit - 1))
+
+    # last trial and its neighbour
+    if counts[band] > target:
+        if band == counts.size - 1:
+            return band, None
+        other = band + 1
+    else:
+        other = search
+    nearer = abs(int(counts[other]) - target), abs(int(counts[band]) - target)
+    if nearer[0] < nearer[1] or (nearer[0] == nearer[1] and other < band):
+        return other, band
+    return band, other
 
 
 def detector_fit(errors, charges, icp):
@@ -118,6 +165,28 @@ def spread(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise BenchError("per-N figures missing or not finite")
     return float(values.min()), float(values.max())
+
+
+def window_misses(points, low, high):
+    """Reason for each lock point that lies outside the control window low to high."""
+    if not low < high:
+        raise BenchError(f"control window {low} to {high} V is empty")
+    return {case: f"lock point {point['vctrl']:.3f} V is outside the control window "
+                  f"{low:.3f} to {high:.3f} V"
+            for case, point in points.items() if not low <= point["vctrl"] <= high}
+
+
+def loop_rows(figures, missed):
+    """Least and greatest bandwidth and the greatest peaking over every case.
+
+    figures maps each case to its (bandwidth, peaking). A case in missed has
+    no lock point, so the rows cannot be judged and None is returned.
+    """
+    if missed:
+        return None
+    bandwidths = [bandwidth for bandwidth, _ in figures.values()]
+    peaks = [peak for _, peak in figures.values()]
+    return (*spread(bandwidths), spread(peaks)[1])
 
 
 def model_error_pct(model, transistors, last_cycle=SETTLE_CYCLE, step=STEP):
@@ -239,44 +308,56 @@ def band_scan(vdd, hold_v):
     return scan, gains
 
 
-def lock_points(vdd, hold_v, scan, divides):
-    """Band, vctrl and Kvco of each N's lock point.
+def lock_points(vdd, hold_v, scan, cases, slopes=None):
+    """vctrl and Kvco of the lock point of each case (N, band).
 
-    Each round runs every unfinished N at vctrl +- KVCO_STEP / 2. Their mean
-    frequency checks the lock point, and their difference gives Kvco.
+    The first run of a case steps from the band's frequency at the hold
+    voltage with slopes[band] (Kvco/f per volt there, SLOPE_GUESS if none).
+    Each round runs every unfinished case at vctrl +- KVCO_STEP / 2. Their
+    mean frequency checks the lock point, and their difference gives Kvco.
+    A case that leaves the ring's runs or does not converge gets a reason in
+    place of its point, and the caller fails the rows that need it.
     """
-    points = {}
-    estimates = {}
-    for n in divides:
-        band = search_band(scan, n * F_REF)
-        estimates[n] = (band, hold_v + (scan[band] / (n * F_REF) - 1) / SLOPE_GUESS)
+    slopes = np.full(len(BANDS), SLOPE_GUESS) if slopes is None else np.asarray(slopes, dtype=float)
+    if slopes.shape != (len(BANDS),) or not np.all(np.isfinite(slopes)) or np.any(slopes <= 0):
+        raise BenchError(f"lock points need {len(BANDS)} positive slopes")
+    points, missed = {}, {}
+    estimates = {(n, band): hold_v + (1 - n * F_REF / scan[band]) / slopes[band]
+                 for n, band in cases}
 
     for round_ in range(LOCK_RUNS):
-        runs = []
-        for n, (band, vctrl) in estimates.items():
+        for case, vctrl in list(estimates.items()):
             if not 0.2 <= vctrl <= vdd - 0.2:
-                raise BenchError(f"N = {n} needs vctrl {vctrl:.3f} V in band {band}")
+                missed[case] = f"needs vctrl {vctrl:.3f} V, beyond the ring's runs"
+                del estimates[case]
+        if not estimates:
+            break
+
+        runs = []
+        for (n, band), vctrl in estimates.items():
             stop = LOCK_SETTLE + (LOCK_CYCLES + 3) / (0.9 * n * F_REF)
             for side, sign in (("low", -1), ("high", 1)):
-                runs.append(RingRun(f"lock_n{n}_{side}", band, vctrl + sign * KVCO_STEP / 2,
-                                    stop, LOCK_SETTLE, LOCK_CYCLES))
+                runs.append(RingRun(f"lock_n{n}_b{band:02d}_{side}", band,
+                                    vctrl + sign * KVCO_STEP / 2, stop, LOCK_SETTLE, LOCK_CYCLES))
         found = ring_frequencies(vdd, runs, f"lock{round_}")
 
-        for index, (n, (band, vctrl)) in enumerate(list(estimates.items())):
+        for index, ((n, band), vctrl) in enumerate(list(estimates.items())):
             f_low, f_high = found[2 * index], found[2 * index + 1]
             kvco = (f_low - f_high) / KVCO_STEP
-            if kvco <= 0:
-                raise BenchError(f"band {band} does not speed up as vctrl falls")
             middle = (f_low + f_high) / 2
-            if abs(middle / (n * F_REF) - 1) <= LOCK_TOLERANCE:
-                points[n] = {"band": band, "vctrl": vctrl, "kvco": kvco,
-                             "frequency_error": middle / (n * F_REF) - 1}
-                del estimates[n]
+            if kvco <= 0:
+                missed[(n, band)] = f"band {band} does not speed up as vctrl falls at {vctrl:.3f} V"
+                del estimates[(n, band)]
+            elif abs(middle / (n * F_REF) - 1) <= LOCK_TOLERANCE:
+                points[(n, band)] = {"band": band, "vctrl": vctrl, "kvco": kvco,
+                                     "frequency_error": middle / (n * F_REF) - 1}
+                del estimates[(n, band)]
             else:
-                estimates[n] = (band, vctrl + (middle - n * F_REF) / kvco)
-        if not estimates:
-            return points
-    raise BenchError(f"no lock point within {LOCK_TOLERANCE:.1%} for N = {sorted(estimates)}")
+                estimates[(n, band)] = vctrl + (middle - n * F_REF) / kvco
+
+    for case in estimates:
+        missed[case] = f"no lock point within {LOCK_TOLERANCE:.1%} after {LOCK_RUNS} runs"
+    return points, missed
 
 
 # ==============================================================================
@@ -414,16 +495,20 @@ def filter_values():
 # ==============================================================================
 # noise and cold start
 # ==============================================================================
-def jitter(vdd, point, loop):
-    """Integrated jitter (s) at one lock point, and the noise bench's details."""
+def jitter(vdd, point, loop, on_time_s=None):
+    """Integrated jitter (s) at one lock point, its noise sources and the
+    noise bench's details. on_time_s, where given, is the pump's overlap
+    taken from another lock point."""
     import noise as noise_bench
     from model import noise as noise_model
 
     details = {}
-    sources = noise_bench.measure_sources(BENCH, vdd, point["band"], point["vctrl"], details=details)
+    period = 1 / (loop.n * F_REF * (1 + point["frequency_error"]))
+    sources = noise_bench.measure_sources(BENCH, vdd, point["band"], point["vctrl"], on_time_s=on_time_s,
+                                          details=details, period_s=period)
     for source, seconds in noise_model.jitter_by_source(loop, sources).items():
         details[f"jitter_{source}_ps"] = seconds * 1e12
-    return noise_model.jitter_s(loop, sources), details
+    return noise_model.jitter_s(loop, sources), sources, details
 
 
 def control_window(curves, centre, tolerance=WINDOW_TOLERANCE):
@@ -471,7 +556,33 @@ def show(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}")
 
 
+def case_name(n, band):
+    return f"N = {n}, band {band}"
+
+
+def search_cases(scan, package):
+    """Band that the search keeps for each N, and every case (N, band) to judge:
+    the kept band and the other band of the search's last comparison."""
+    kept, cases = {}, []
+    for n in DIVIDES:
+        counts = search_counts(scan, n, package["WINDOW_CYCLES"])
+        band, other = searched_bands(counts, package["COUNT_TARGET"])
+        kept[n] = band
+        cases.append((n, band))
+        print(f"band_N{n} = {band}")
+        print(f"count_N{n}_b{band:02d} = {counts[band]}")
+        if other is None:
+            print(f"note: every band counts above {package['COUNT_TARGET']} at N = {n}, "
+                  f"so band {band} is kept with no neighbour compared")
+            continue
+        cases.append((n, other))
+        print(f"neighbour_N{n} = {other}")
+        print(f"count_N{n}_b{other:02d} = {counts[other]}")
+    return kept, cases
+
+
 def model_bench(vdd):
+    package = coldstart.constants()
     hold_v = kit.hold_voltage(BENCH, vdd)
     show("hold_v", hold_v, 4)
 
@@ -480,62 +591,95 @@ def model_bench(vdd):
         show(f"band{band:02d}_mhz", hz / 1e6, 1)
     for band, gain in gains.items():
         show(f"band{band:02d}_kvco_n_mhz_per_v", F_REF * gain / scan[band] / 1e6, 2)
+    kept, cases = search_cases(scan, package)
 
-    points = lock_points(vdd, hold_v, scan, DIVIDES)
     curves = pump_currents(vdd)
+    low, high = control_window(curves, hold_v)
+    show("window_low_v", low)
+    show("window_high_v", high)
     r, c1, c2 = filter_values()
     show("r_kohm", r / 1e3, 4)
     show("c1_pf", c1 * 1e12, 2)
     show("c2_pf", c2 * 1e12, 3)
 
-    middle = points[LOOP_DIVIDE]
-    source, sink = currents_at(curves, middle["vctrl"])
-    (gain, static), _ = detector(vdd, middle["vctrl"], (source + sink) / 2)
+    # lock points, each held to the control window
+    ends = [BANDS[0], BANDS[-1]]
+    slopes = np.interp(BANDS, ends, [gains[band] / scan[band] for band in ends])
+    points, missed = lock_points(vdd, hold_v, scan, cases, slopes)
+    missed.update(window_misses(points, low, high))
+    middle = (LOOP_DIVIDE, kept[LOOP_DIVIDE])
+    if middle in missed:
+        raise BenchError(f"{case_name(*middle)}: {missed[middle]}, so the detector has no operating point")
+
+    source, sink = currents_at(curves, points[middle]["vctrl"])
+    (gain, static), _ = detector(vdd, points[middle]["vctrl"], (source + sink) / 2)
     show("icp_ua", (source + sink) / 2 * 1e6)
     show("detector_gain", gain, 4)
     show("static_error_ps", static * 1e12, 2)
 
-    bandwidths, peaks, loops = [], [], {}
-    for n in DIVIDES:
-        point = points[n]
+    # loop at every case
+    figures, loops = {}, {}
+    for n, band in cases:
+        label = f"N{n}_b{band:02d}"
+        if (n, band) in missed:
+            print(f"note: {case_name(n, band)}: {missed[(n, band)]}")
+            print(f"model: {case_name(n, band)}: {missed[(n, band)]}", file=sys.stderr)
+            continue
+        point = points[(n, band)]
         up, down = currents_at(curves, point["vctrl"])
         loop = Loop(F_REF, n, (up + down) / 2, point["kvco"], r, c1, c2, gain)
-        loops[n] = loop
-        bandwidths.append(bandwidth_hz(loop))
-        peaks.append(peaking_db(loop))
-        print(f"band_N{n} = {point['band']}")
-        show(f"vctrl_v_N{n}", point["vctrl"], 4)
-        show(f"kvco_n_mhz_per_v_N{n}", point["kvco"] / n / 1e6, 2)
-        show(f"icp_up_ua_N{n}", up * 1e6)
-        show(f"icp_dn_ua_N{n}", down * 1e6)
-        show(f"bandwidth_mhz_N{n}", bandwidths[-1] / 1e6)
-        show(f"peaking_db_N{n}", peaks[-1])
-        show(f"phase_margin_deg_N{n}", phase_margin_deg(loops[n]), 1)
-        show(f"crossover_mhz_N{n}", crossover_hz(loops[n]) / 1e6)
+        loops[(n, band)] = loop
+        figures[(n, band)] = (bandwidth_hz(loop), peaking_db(loop))
+        show(f"vctrl_v_{label}", point["vctrl"], 4)
+        show(f"kvco_n_mhz_per_v_{label}", point["kvco"] / n / 1e6, 2)
+        show(f"icp_up_ua_{label}", up * 1e6)
+        show(f"icp_dn_ua_{label}", down * 1e6)
+        show(f"bandwidth_mhz_{label}", figures[(n, band)][0] / 1e6)
+        show(f"peaking_db_{label}", figures[(n, band)][1])
+        show(f"phase_margin_deg_{label}", phase_margin_deg(loop), 1)
+        show(f"crossover_mhz_{label}", crossover_hz(loop) / 1e6)
 
-    low, high = spread(bandwidths)
-    show("bandwidth_min_mhz", low / 1e6)
-    show("bandwidth_max_mhz", high / 1e6)
-    show("peaking_db", spread(peaks)[1])
+    # A case without a lock point in the window leaves the rows' figures
+    # unprinted, so bandwidth_low, bandwidth_high and peaking fail.
+    rows = loop_rows(figures, missed)
+    if rows is None:
+        print(f"note: bandwidth_min_mhz, bandwidth_max_mhz and peaking_db are not given, "
+              f"since {len(missed)} of {len(cases)} cases have no lock point in the control window")
+    else:
+        show("bandwidth_min_mhz", rows[0] / 1e6)
+        show("bandwidth_max_mhz", rows[1] / 1e6)
+        show("peaking_db", rows[2])
 
     # A cold start that fails to lock leaves its figure unprinted, so its row fails.
     try:
-        microseconds, (low, high) = cold_start_us(hold_v, scan, gains, curves, loops[LOOP_DIVIDE])
+        microseconds, _ = cold_start_us(hold_v, scan, gains, curves, loops[middle])
     except (coldstart.ColdStartError, coldstart.PackageError, timeloop.ParameterError,
             TypeError) as failure:
         print(f"model: cold start: {failure}", file=sys.stderr)
     else:
-        show("window_low_v", low)
-        show("window_high_v", high)
         show("cold_start_us", microseconds, 2)
 
-    # Noise is measured at N = 20 only, since its ring runs dominate the bench's time.
-    seconds, details = jitter(vdd, middle, loops[LOOP_DIVIDE])
-    for key, value in details.items():
-        show(f"noise_{key}", value)
-    print("note: jitter_ps is an estimate from simulated sensitivities and device noise, "
+    # Noise is measured at the kept band of three N only, since its ring runs
+    # dominate the bench's time. The pump's overlap at zero error is taken at
+    # N = 20 and reused, because its run is long and it moves the jitter little.
+    jitters, on_time = {}, None
+    for n in sorted(JITTER_DIVIDES, key=lambda divide: divide != LOOP_DIVIDE):
+        case = (n, kept[n])
+        if case in missed:
+            print(f"note: jitter_n{n}_ps is not estimated, since {case_name(*case)} has no lock point")
+            continue
+        seconds, sources, details = jitter(vdd, points[case], loops[case], on_time)
+        on_time = sources.pump_on_time
+        for key, value in details.items():
+            show(f"noise_n{n}_{key}", value)
+        jitters[n] = seconds
+        show(f"jitter_n{n}_ps", seconds * 1e12)
+    print("note: jitter is an estimate from simulated sensitivities and device noise, "
           "since ngspice's devices are silent in a transient")
-    show("jitter_ps", seconds * 1e12)
+    if len(jitters) == len(JITTER_DIVIDES):
+        show("jitter_ps", spread(jitters.values())[1] * 1e12)
+    else:
+        print("note: jitter_ps is not given, since an N of its three has no estimate")
 
 
 def loop_bench(vdd):

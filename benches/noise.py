@@ -432,16 +432,23 @@ def read_waves(path, count):
 # ==============================================================================
 # measurements
 # ==============================================================================
-def measure_ring(bench, vdd, band, vctrl, details):
-    """ISF by charge kicks, then the ring's noise at bias points over a cycle."""
+def measure_ring(bench, vdd, band, vctrl, details, period=None):
+    """ISF by charge kicks, then the ring's noise at bias points over a cycle.
+
+    period, where given, is the ring's known period at this point and
+    replaces the pilot run. It only sets the length and time step of the runs.
+    """
     folder = kit.workdir(bench)
 
     # pilot run for the period, then a plain run that places the kicks
-    pilot_stop = EN_RISE + 40e-9
-    kit.run(ring_deck(bench, vdd, band, vctrl, pilot_stop, 5e-12, "",
-                      "wrdata noise_pilot.txt v(ring_p) v(ring_n)"), bench, "noise_pilot")
-    time, (positive, negative) = read_waves(folder / "noise_pilot.txt", 2)
-    period = 1 / frequency(crossings(time, positive - negative)[0], EN_RISE + 20e-9, pilot_stop)
+    if period is None:
+        pilot_stop = EN_RISE + 40e-9
+        kit.run(ring_deck(bench, vdd, band, vctrl, pilot_stop, 5e-12, "",
+                          "wrdata noise_pilot.txt v(ring_p) v(ring_n)"), bench, "noise_pilot")
+        time, (positive, negative) = read_waves(folder / "noise_pilot.txt", 2)
+        period = 1 / frequency(crossings(time, positive - negative)[0], EN_RISE + 20e-9, pilot_stop)
+    elif not (math.isfinite(period) and 0.2e-9 < period < 5e-9):
+        raise MeasurementError(f"a ring period of {period!r} s cannot set the kick runs")
     start = EN_RISE + SETTLE_CYCLES * period
     stop = start + (KICKS + 1) * (KICK_SPACING + 1) * period
     step = period / STEPS
@@ -532,13 +539,15 @@ set num_threads=1
     return abs(rates[1] - rates[0]) / VBN_STEP
 
 
-def measure_pump(bench, vdd, vctrl):
+def measure_pump(bench, vdd, vctrl, overlap=True):
     """Output noise and net current with both switches on, and the time both
-    conduct at zero error."""
+    conduct at zero error (None where overlap is false)."""
     folder = kit.workdir(bench)
     log = kit.run(pump_noise_deck(bench, vdd, vctrl, "noise_pump"), bench, "noise_pump")
     frequencies, density = read_spectrum(folder / "noise_pump.txt")
     net = kit.measure(log, "pump_dc_a")
+    if not overlap:
+        return frequencies, density, None, net
 
     kit.run(overlap_deck(bench, vdd, vctrl, "noise_overlap"), bench, "noise_overlap")
     time, (up, down) = read_waves(folder / "noise_overlap.txt", 2)
@@ -547,18 +556,21 @@ def measure_pump(bench, vdd, vctrl):
     return frequencies, density, on_time, net
 
 
-def measure_sources(bench, vdd, band, vctrl, on_time_s=None, details=None):
+def measure_sources(bench, vdd, band, vctrl, on_time_s=None, details=None, period_s=None):
     """Noise sources of the lock point (band, vctrl) at this run's corner.
 
-    on_time_s, where given, replaces the measured time for which both pump
-    switches conduct. details, where given, is filled with figures for the
+    on_time_s, where given, replaces the time for which both pump switches
+    conduct, and its run is left out. period_s, where given, replaces the
+    ring's pilot run. details, where given, is filled with figures for the
     report.
     """
     details = {} if details is None else details
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    frequencies, ring_white, ring_flicker, vbn_noise, vbn = measure_ring(bench, vdd, band, vctrl, details)
+    frequencies, ring_white, ring_flicker, vbn_noise, vbn = measure_ring(bench, vdd, band, vctrl, details,
+                                                                         period_s)
     replica_gain = measure_vbn_gain(bench, vdd, band, vctrl, vbn)
-    pump_frequencies, pump_noise, on_time, net = measure_pump(bench, vdd, vctrl)
+    pump_frequencies, pump_noise, on_time, net = measure_pump(bench, vdd, vctrl,
+                                                              overlap=on_time_s is None)
     if not np.array_equal(pump_frequencies, frequencies):
         raise MeasurementError("pump noise is on another frequency grid")
     if on_time_s is not None:

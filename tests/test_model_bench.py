@@ -12,6 +12,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
 from waveform import MeasurementError  # noqa: E402
+from model import coldstart  # noqa: E402
 
 # Loaded under its own name, since "model" is the model package.
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -56,27 +57,175 @@ def test_frequency_of_garbled_waveform_fails():
 
 
 # ------------------------------------------------------------------ band search
-def test_search_takes_nearest_band():
-    frequencies = 1.6e9 / 1.07 ** np.arange(16)
-    target = 1.0e9
-    expected = int(np.argmin(np.abs(frequencies - target)))
-    assert bench.search_band(frequencies, target) == expected
+WINDOW = 32
+TARGET = 32
 
 
-@pytest.mark.parametrize("lower, upper, expected", [(0.99e9, 1.02e9, 1), (0.97e9, 1.01e9, 0)])
-def test_search_keeps_nearer_neighbour(lower, upper, expected):
-    frequencies = np.full(16, 3e9)
-    frequencies[0], frequencies[1] = upper, lower
-    assert bench.search_band(frequencies, 1.0e9) == expected
+def counts_with(pair):
+    """Falling counts with bands 7 and 8 set to pair, so the search ends on them."""
+    counts = np.array([60, 56, 52, 48, 44, 40, 37, 0, 0, 27, 25, 23, 21, 19, 17, 15])
+    counts[7], counts[8] = pair
+    return counts
 
 
-def test_search_with_missing_band_fails():
+def sequencer_band(counts):
+    """Band kept by the logic's cycle-by-cycle copy in model.coldstart, which
+    counts fb edges at counts[band] per window."""
+    values = coldstart.constants()
+    sequencer = coldstart.Sequencer(values)
+    edges = 0
+    for _ in range(2000):
+        if sequencer.outputs.en:
+            edges += int(counts[sequencer.outputs.band])
+        sequencer.clock(edges // values["WINDOW_CYCLES"], False)
+        if sequencer.state == coldstart.TRACK:
+            return sequencer.band
+    raise AssertionError("the sequencer copy did not reach TRACK")
+
+
+def test_search_counts_of_known_frequencies():
+    frequencies = np.full(16, 1.0e9)
+    frequencies[0], frequencies[1] = 1.03e9, 0.985e9
+    counts = bench.search_counts(frequencies, 20, WINDOW)
+    assert list(counts[:3]) == [33, 32, 32]
+    assert bench.search_counts(frequencies, 16, WINDOW)[2] == 40
+    assert bench.search_counts(frequencies, 24, WINDOW)[2] == 27
+
+
+def test_search_counts_with_missing_or_garbled_scan_fail():
     with pytest.raises(bench.BenchError):
-        bench.search_band(np.full(15, 1e9), 1e9)
+        bench.search_counts(np.full(15, 1e9), 20, WINDOW)
     frequencies = np.full(16, 1e9)
     frequencies[3] = np.nan
     with pytest.raises(bench.BenchError):
-        bench.search_band(frequencies, 1e9)
+        bench.search_counts(frequencies, 20, WINDOW)
+    frequencies[3] = -1e9
+    with pytest.raises(bench.BenchError):
+        bench.search_counts(frequencies, 20, WINDOW)
+    with pytest.raises(bench.BenchError):
+        bench.search_counts(np.full(16, 1e9), 0, WINDOW)
+
+
+@pytest.mark.parametrize("pair, kept, other", [
+    ((35, 30), 8, 7),     # slower band nearer
+    ((34, 29), 7, 8),     # faster band nearer
+    ((34, 30), 7, 8),     # tie, the faster band
+])
+def test_search_keeps_nearer_of_last_pair(pair, kept, other):
+    counts = counts_with(pair)
+    assert bench.searched_bands(counts, TARGET) == (kept, other)
+    assert sequencer_band(counts) == kept
+
+
+@pytest.mark.parametrize("pair, kept, other", [((36, 31), 9, 8), ((34, 29), 8, 9), ((35, 29), 8, 9)])
+def test_search_compares_kept_trial_when_last_trial_is_slow(pair, kept, other):
+    # Bands 8 and 9: the last trial (9) counts low and is compared with the kept band 8.
+    counts = np.array([60, 56, 52, 48, 44, 40, 38, 37, 0, 0, 25, 23, 21, 19, 17, 15])
+    counts[8], counts[9] = pair
+    assert bench.searched_bands(counts, TARGET) == (kept, other)
+    assert sequencer_band(counts) == kept
+
+
+def test_search_where_no_band_or_every_band_counts_high():
+    slow = np.arange(31, 15, -1)
+    assert bench.searched_bands(slow, TARGET) == (0, 1)
+    assert sequencer_band(slow) == 0
+    fast = np.arange(60, 44, -1)
+    assert bench.searched_bands(fast, TARGET) == (15, None)
+    assert sequencer_band(fast) == 15
+
+
+def test_search_agrees_with_sequencer_copy():
+    rng = np.random.default_rng(25)
+    for trial in range(60):
+        counts = np.sort(rng.integers(15, 60, 16))[::-1] if trial % 2 else rng.integers(20, 45, 16)
+        assert bench.searched_bands(counts, TARGET)[0] == sequencer_band(counts), counts
+
+
+def test_search_with_garbled_counts_fails():
+    for counts in (np.arange(40, 25, -1), np.linspace(40, 25, 16), np.full((4, 4), 32),
+                   np.append(np.arange(40, 25, -1), -1)):
+        with pytest.raises(bench.BenchError):
+            bench.searched_bands(counts, TARGET)
+    with pytest.raises(bench.BenchError):
+        bench.searched_bands(np.arange(40, 24, -1), 0)
+
+
+# ------------------------------------------------------------------ lock points
+HOLD = 0.8
+SCAN = 1.6e9 / 1.08 ** np.arange(16)
+
+
+def ring(monkeypatch, slope):
+    """Straight tuning curves through SCAN at the hold voltage, f falling by
+    slope per volt. Returns the list of decks run."""
+    decks = []
+
+    def frequencies(vdd, runs, deck_name):
+        decks.append(deck_name)
+        return np.array([SCAN[run.band] * (1 - slope * (run.vctrl - HOLD)) for run in runs])
+    monkeypatch.setattr(bench, "ring_frequencies", frequencies)
+    return decks
+
+
+def test_lock_points_of_known_curves(monkeypatch):
+    ring(monkeypatch, 1.5)
+    points, missed = bench.lock_points(VDD, HOLD, SCAN, [(20, 6), (20, 5), (24, 4)])
+    assert not missed
+    for (n, band), point in points.items():
+        assert point["vctrl"] == pytest.approx(HOLD + (1 - n * 50e6 / SCAN[band]) / 1.5, abs=2e-3)
+        assert point["kvco"] == pytest.approx(1.5 * SCAN[band], rel=1e-6)
+        assert abs(point["frequency_error"]) <= bench.LOCK_TOLERANCE
+
+
+def test_lock_points_with_the_measured_slope_take_one_round(monkeypatch):
+    decks = ring(monkeypatch, 1.5)
+    points, missed = bench.lock_points(VDD, HOLD, SCAN, [(16, 9), (24, 3)], np.full(16, 1.5))
+    assert decks == ["lock0"] and not missed
+    assert points[(24, 3)]["vctrl"] == pytest.approx(HOLD + (1 - 1.2e9 / SCAN[3]) / 1.5, abs=1e-4)
+
+
+def test_lock_points_with_garbled_slopes_fail(monkeypatch):
+    ring(monkeypatch, 1.5)
+    for slopes in (np.full(15, 1.5), np.full(16, -1.5), np.full(16, np.nan)):
+        with pytest.raises(bench.BenchError):
+            bench.lock_points(VDD, HOLD, SCAN, [(20, 6)], slopes)
+
+
+def test_lock_points_beyond_the_ring_or_of_wrong_sign_are_missed(monkeypatch):
+    ring(monkeypatch, 1.5)
+    points, missed = bench.lock_points(VDD, HOLD, SCAN, [(24, 15), (20, 6)])
+    assert set(points) == {(20, 6)}
+    assert "beyond the ring" in missed[(24, 15)]
+    ring(monkeypatch, -1.5)
+    points, missed = bench.lock_points(VDD, HOLD, SCAN, [(20, 6)])
+    assert not points
+    assert "does not speed up" in missed[(20, 6)]
+
+
+@pytest.mark.parametrize("vctrl, outside", [(0.30, False), (1.47, False), (0.29, True), (1.48, True)])
+def test_window_misses_at_its_edges(vctrl, outside):
+    points = {(20, 6): {"vctrl": vctrl}, (16, 9): {"vctrl": 0.8}}
+    misses = bench.window_misses(points, 0.30, 1.47)
+    assert set(misses) == ({(20, 6)} if outside else set())
+
+
+def test_window_misses_of_empty_window_fails():
+    with pytest.raises(bench.BenchError):
+        bench.window_misses({}, 1.2, 0.3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_loop_rows_take_extremes_over_cases(order):
+    figures = dict(list({(20, 6): (2.8e6, 0.23), (20, 5): (3.1e6, 0.19),
+                         (16, 9): (2.5e6, 0.31)}.items())[::order])
+    assert bench.loop_rows(figures, {}) == (2.5e6, 3.1e6, 0.31)
+
+
+def test_loop_rows_with_a_missed_case_give_nothing():
+    assert bench.loop_rows({(20, 6): (2.8e6, 0.23)}, {(24, 0): "outside"}) is None
+    with pytest.raises(bench.BenchError):
+        bench.loop_rows({}, {})
 
 
 # ------------------------------------------------------------------ detector

@@ -331,3 +331,38 @@ def test_table_total_is_the_power_sum(tmp_path):
     assert rows[:, 0] == pytest.approx(offsets)
     power = np.sum(10 ** (rows[:, 1:-1] / 10), axis=1)
     assert 10 * np.log10(power) == pytest.approx(rows[:, -1], abs=0.01)
+
+
+# ==============================================================================
+# runs left out
+# ==============================================================================
+def fake_pump_run(monkeypatch, tmp_path):
+    """kit.run that writes a flat pump spectrum and records each deck's name."""
+    names = []
+
+    def run(deck, bench_name, name, timeout_s=None):
+        names.append(name)
+        rows = "\n".join(f"{f:.6e} {3e-12:.6e}" for f in GRID)
+        (tmp_path / f"{name}.txt").write_text(rows + "\n")
+        return "pump_dc_a = 4.0e-09\n"
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.kit, "run", run)
+    return names
+
+
+def test_pump_without_overlap_runs_only_its_noise(monkeypatch, tmp_path):
+    names = fake_pump_run(monkeypatch, tmp_path)
+    frequencies, density, on_time, net = bench.measure_pump("noise", 1.8, 0.8, overlap=False)
+    assert names == ["noise_pump"]
+    assert on_time is None
+    assert net == pytest.approx(4.0e-9)
+    assert density == pytest.approx(np.full(GRID.size, 9e-24))
+
+
+@pytest.mark.parametrize("period", [float("nan"), 0.0, -1e-9, 20e-9])
+def test_ring_refuses_a_garbled_period_before_any_run(monkeypatch, tmp_path, period):
+    names = fake_pump_run(monkeypatch, tmp_path)
+    with pytest.raises(bench.MeasurementError):
+        bench.measure_ring("noise", 1.8, 6, 0.8, {}, period=period)
+    assert names == []
