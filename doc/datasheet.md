@@ -281,21 +281,77 @@ The phase window (circuits/phasewin.spice) charges a capacitor through a res_hig
 
 ## 7. Model
 
-The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the band that the search takes for each N, each lock point and its Kvco from a 15 mV step, the pump's currents, the detector's gain, R, C1 and C2, and the noise sources, and then runs the model (doc/model.md). The table gives its figures (`.ci/run` on a clean clone of commit 31e5adc, extracted detector and pump, other blocks on their schematics) beside those of the sign-off run of commit ff4a775, with every block on its schematic.
+The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the pump's currents and control window, R, C1 and C2, and the detector's gain, and then runs the model (doc/model.md). For each N it gives every band the count that the band search makes at the hold voltage and applies the search's rule (section 3.3) to find the band kept and the other band of the last comparison. A window can hold one edge more or fewer than that count, so the chip can keep either band, and the loop is judged in both. Each of these cases gets its own lock point and Kvco from a 15 mV step and its own pump current. A case whose lock point lies outside the control window fails the bandwidth and peaking rows. The table gives the rows' figures from development runs of `signoff sim signoff/whexa.toml model --corner X` on branch issue13-model (extracted detector and pump, other blocks on their schematics) beside those of `.ci/run` on a clean clone of commit 31e5adc, which took each N in the band nearest its target and the jitter at N = 20 alone.
 
-| Figure | Limit | tt | ss | ff | tt, ss, ff on the schematic |
+| Figure | Limit | tt | ss | ff | tt, ss, ff in commit 31e5adc |
 |---|---|---|---|---|---|
-| Least bandwidth over N = 16 to 24 (MHz) | at least 1.5 | 2.79 | 2.54 | 2.94 | 2.57, 2.40, 2.67 |
-| Greatest bandwidth over N = 16 to 24 (MHz) | at most 4.0 | 3.01 | 2.90 | 3.72 | 2.77, 2.74, 3.49 |
-| Greatest peaking (dB) | at most 2.0 | 0.23 | 0.21 | 0.28 | 0.25, 0.21, 0.30 |
-| Integrated jitter, 10 kHz to 25 MHz, N = 20 (ps rms) | at most 15 at ss | 10.7 | 12.6 | 8.9 | 11.0, 12.8, 8.6 |
-| Cold start to locked (us) | stretch, under 20 | 11.5 | 14.1 | 12.6 | 10.2, 12.8, 13.3 |
-| Detector gain, fitted over +-300 ps | | 1.116 | 1.111 | 1.118 | |
-| CPU time of the bench (s) | | 602 | 636 | 775 | 585, 573, 733 |
+| Least bandwidth over every N and band (MHz) | at least 1.5 | 2.76 | 2.37 | 2.86 | 2.79, 2.54, 2.94 |
+| Greatest bandwidth over every N and band (MHz) | at most 4.0 | 3.18 | 3.04 | 3.73 | 3.01, 2.90, 3.72 |
+| Greatest peaking (dB) | at most 2.0 | 0.24 | 0.25 | 0.29 | 0.23, 0.21, 0.28 |
+| Integrated jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | 10.8 | 13.1 | 10.4 | 10.7, 12.6, 8.9 (N = 20) |
+| Cold start to locked (us) | stretch, under 20 | 11.5 | 14.1 | 12.6 | 11.5, 14.1, 12.6 |
+| Detector gain, fitted over +-300 ps | | 1.116 | 1.111 | 1.118 | 1.116, 1.111, 1.118 |
+| CPU time of the bench (s) | | 1390 | 1336 | 1157 | 602, 636, 775 |
 
-The extracted detector and pump raise the detector gain that the model measures, and the bandwidth with it, by 6 to 10 %. Before the divider was lengthened the gain at ff was 1.21 and the greatest bandwidth 4.10 MHz, over its limit; the runt that caused both is described in doc/notes/pfdcp-ff-gain-attempts.md.
+Every row is met at every corner. The neighbouring bands widen the spread of the bandwidth, because a faster band locks at a higher vctrl, where the ring's overdrive is smaller and Kvco/N larger. The greatest bandwidth stays at ff, N = 16, where every band counts above 32 and band 15 (952.9 MHz at the hold voltage) is kept alone, so the loop locks 16 % below the band's hold frequency with Kvco/N of 123.5 MHz/V. The extracted detector and pump raise the detector gain that the model measures, and the bandwidth with it, by 6 to 10 % over the schematic. Before the divider was lengthened the gain at ff was 1.21 and the greatest bandwidth 4.10 MHz, over its limit. The runt that caused both is described in doc/notes/pfdcp-ff-gain-attempts.md.
 
-The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py at ss on the working tree on top of commit 3c262f2, with the detector and pump extracted and the other blocks on their schematics, band 2 at vctrl 0.778 V, N = 20). That run estimates 13.13 ps, of which the ring gives 10.90, the replica-bias amplifier 6.05, the filter resistor 3.64 and the pump 1.91 ps. The model bench of the sign-off run of commit 31e5adc gives 12.6 ps at ss for the same corner.
+### 7.1 Bandwidth at each N
+
+The tables below give the bandwidth and peaking at every N in both bands of the search's last comparison, with the count that the bench gives each band at the hold voltage. A band marked none was not compared, because every band counts above 32 (the same runs).
+
+At tt:
+
+| N | Kept band, count | Bandwidth (MHz) | Peaking (dB) | Other band, count | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|
+| 16 | 9, 33 | 3.01 | 0.22 | 10, 31 | 2.85 | 0.23 |
+| 17 | 8, 33 | 2.98 | 0.22 | 9, 31 | 2.85 | 0.23 |
+| 18 | 7, 33 | 3.11 | 0.22 | 8, 31 | 2.81 | 0.23 |
+| 19 | 7, 32 | 2.95 | 0.23 | 6, 34 | 3.10 | 0.22 |
+| 20 | 6, 32 | 2.97 | 0.23 | 5, 35 | 3.18 | 0.22 |
+| 21 | 5, 33 | 3.03 | 0.22 | 6, 31 | 2.80 | 0.23 |
+| 22 | 5, 32 | 2.89 | 0.23 | 4, 35 | 3.05 | 0.22 |
+| 23 | 4, 33 | 2.93 | 0.23 | 5, 31 | 2.76 | 0.23 |
+| 24 | 4, 32 | 2.79 | 0.23 | 3, 35 | 3.10 | 0.22 |
+
+At ss:
+
+| N | Kept band, count | Bandwidth (MHz) | Peaking (dB) | Other band, count | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|
+| 16 | 4, 31 | 2.76 | 0.20 | 3, 35 | 3.04 | 0.25 |
+| 17 | 3, 33 | 2.90 | 0.21 | 4, 30 | 2.61 | 0.20 |
+| 18 | 3, 31 | 2.75 | 0.20 | 2, 34 | 2.92 | 0.22 |
+| 19 | 2, 32 | 2.77 | 0.20 | 1, 36 | 3.01 | 0.24 |
+| 20 | 2, 31 | 2.64 | 0.20 | 1, 34 | 2.89 | 0.21 |
+| 21 | 1, 33 | 2.75 | 0.20 | 2, 29 | 2.50 | 0.20 |
+| 22 | 1, 31 | 2.62 | 0.20 | 0, 35 | 2.80 | 0.20 |
+| 23 | 0, 33 | 2.68 | 0.20 | 1, 30 | 2.51 | 0.20 |
+| 24 | 0, 32 | 2.54 | 0.20 | 1, 29 | 2.37 | 0.21 |
+
+At ff:
+
+| N | Kept band, count | Bandwidth (MHz) | Peaking (dB) | Other band, count | Bandwidth (MHz) | Peaking (dB) |
+|---|---|---|---|---|---|---|
+| 16 | 15, 38 | 3.73 | 0.25 | none |  |  |
+| 17 | 15, 36 | 3.52 | 0.26 | none |  |  |
+| 18 | 15, 34 | 3.32 | 0.26 | none |  |  |
+| 19 | 15, 32 | 3.13 | 0.27 | 14, 34 | 3.25 | 0.27 |
+| 20 | 14, 32 | 3.08 | 0.28 | 13, 34 | 3.21 | 0.27 |
+| 21 | 13, 32 | 3.05 | 0.28 | 12, 34 | 3.15 | 0.27 |
+| 22 | 12, 32 | 3.02 | 0.28 | 11, 34 | 3.24 | 0.27 |
+| 23 | 11, 33 | 3.09 | 0.28 | 12, 31 | 2.86 | 0.29 |
+| 24 | 10, 33 | 3.06 | 0.28 | 11, 31 | 2.94 | 0.28 |
+
+### 7.2 Jitter
+
+The jitter is estimated at N = 16, 20 and 24, each at the lock point of the band kept, and the row takes the worst. The table gives each figure and its largest parts (the same runs).
+
+| Corner | N = 16 (ps rms) | N = 20 (ps rms) | N = 24 (ps rms) | Ring, replica, resistor, pump at the worst N (ps) |
+|---|---|---|---|---|
+| tt | 10.81 (band 9) | 10.65 (band 6) | 10.44 (band 4) | 8.5, 5.9, 2.9, 1.3 |
+| ss | 13.09 (band 4) | 12.57 (band 2) | 12.45 (band 0) | 10.9, 6.0, 3.5, 1.8 |
+| ff | 10.36 (band 15) | 8.88 (band 14) | 9.41 (band 10) | 7.8, 6.2, 2.5, 1.0 |
+
+The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. The pump's overlap at zero error is measured at the N = 20 lock point and used for N = 16 and 24 too, since the pump gives 1.8 ps or less of the total at every corner. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py at ss on the working tree on top of commit 3c262f2, with the detector and pump extracted and the other blocks on their schematics, band 2 at vctrl 0.778 V, N = 20). That run estimates 13.13 ps, of which the ring gives 10.90, the replica-bias amplifier 6.05, the filter resistor 3.64 and the pump 1.91 ps. The model bench gives 12.57 ps at ss and N = 20 in the development run above, and gave 12.6 ps in the sign-off run of commit 31e5adc.
 
 ![Phase noise by source at ss](img/phase_noise_ss.png)
 

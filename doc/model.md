@@ -26,15 +26,23 @@ Every parameter comes from a short simulation in the same run, through $SIGNOFF_
 |---|---|---|
 | Hold voltage | bias and cp, hold high | operating point (kit.hold_voltage) |
 | Band frequency at the hold voltage | bias, vco and cml2cmos, loaded by the prescaler and four clkbuf_4 with 100 fF | transient per band, ring started by a rising en after bias_en, clk_div cycles from 25 to 45 ns |
-| Band for each N | from the band scan | band whose frequency at the hold voltage is nearest N fref |
-| Lock point and Kvco | same ring deck | runs at vctrl +-7.5 mV, 40 clk_div cycles after 35 ns. The mean of the two is within 0.3 % of N fref, and their difference over 15 mV is Kvco |
-| Icp up and down | bias, cp and lpf, en high | DC sweep of vctrl from 0.2 V to 0.2 V below vdd with the pump steered to vctrl, read at each lock point |
+| Bands for each N | from the band scan | the logic's search rule (section 2.1) on the counts that each band gives at the hold voltage: the band kept, and the other band of the last comparison |
+| Lock point and Kvco of each case | same ring deck | runs at vctrl +-7.5 mV, 40 clk_div cycles after 35 ns. The mean of the two is within 0.3 % of N fref, and their difference over 15 mV is Kvco |
+| Icp up and down, control window | bias, cp and lpf, en high | DC sweep of vctrl from 0.2 V to 0.2 V below vdd with the pump steered to vctrl, read at each lock point. The window is the span around the hold voltage over which both currents stay within 5 % of their values there |
 | Detector gain and static error | bias, pfd, cp and lpf wired as in the top, vctrl held at the N = 20 lock point | net charge per cycle at 0, +-100 and +-300 ps, each held two cycles, 100 ps edges through 50 Ohm. A straight-line fit gives the gain and the error of zero charge |
 | R, C1, C2 | lpf | R from the DC current, C1 and C2 from the 1 kHz admittance with the other node grounded |
-| Noise sources | benches/noise.py at the N = 20 lock point | measure_sources, then model.noise.jitter_s |
+| Noise sources | benches/noise.py at the lock points of N = 16, 20 and 24 in the kept band | measure_sources, then model.noise.jitter_s. The ring's period is taken from the lock point in place of the pilot run, and the pump's overlap at zero error is measured at N = 20 and used at all three |
 | Cold start | model.coldstart with the measured band ends, Kvco/N of bands 0 and 15, window, Icp, R, C1, C2 | longest over N = 16 to 24 |
 
-The control window given to the cold start is the span around the hold voltage over which both pump currents stay within 5 % of their values at the hold voltage. The cold start's detector is an ideal three-state detector scaled by the measured gain. The pfdcp bench's wide-range curve (errors over a whole reference period and a 10 % frequency offset each way) is used only to confirm its sign through the row detector_sign, and is not yet read into the cold start.
+The control window given to the cold start is the same span. The cold start's detector is an ideal three-state detector scaled by the measured gain. The pfdcp bench's wide-range curve (errors over a whole reference period and a 10 % frequency offset each way) is used only to confirm its sign through the row detector_sign, and is not yet read into the cold start.
+
+### 2.1 Cases
+
+The logic searches the band at the hold voltage by counting fb_clk edges over 32 reference cycles (Whexa datasheet, section 3.3). A window holds one of the two whole numbers around 32 f/(N fref), depending on where the edges fall, so the bench gives each band the nearer one, which is the likelier. It then steps the logic's rule through these counts. One bit is decided a step from band 8, and the trial bit is kept while the count is above 32. The search then compares the slowest band that counts above 32 with its slower neighbour, keeps the count nearer 32, and keeps the faster band on a tie. If no band counts above 32, bands 0 and 1 are compared. If every band does, band 15 is kept alone.
+
+A window can hold one edge more or fewer than the bench's count, so the chip can keep either band of the last comparison. The bench therefore judges the loop at every N in both of them, 18 cases at most. Each case has its own lock point, Kvco and pump current. The first run of a case steps from the band's frequency at the hold voltage with Kvco/f interpolated between the end bands' values there.
+
+A case whose lock point lies outside the control window, needs vctrl within 0.2 V of a rail, or does not converge in four rounds is printed as a note. bandwidth_min_mhz, bandwidth_max_mhz and peaking_db are then not printed, so their rows fail. The jitter row takes the worst of N = 16, 20 and 24, each in its kept band, and fails in the same way if one of them has no lock point.
 
 ## 3. Loop filter
 
@@ -52,26 +60,28 @@ R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF is chosen. Against the first cut it r
 
 ## 4. Results
 
-The table gives the model bench's figures over N = 16 to 24, from `signoff sim signoff/whexa.toml loop model --corner tt,ss,ff` on the schematic of the circuits as released.
+The table gives the model bench's figures over N = 16 to 24, each N in both bands of the search's last comparison, from development runs of `signoff sim signoff/whexa.toml model --corner X` on branch issue13-model, with the detector and pump extracted and the other blocks on their schematics. The datasheet, section 7, gives the figure of every case.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth (MHz) | at least 1.5 | 2.573 | 2.396 | 2.673 |
-| Greatest bandwidth (MHz) | at most 4.0 | 2.773 | 2.741 | 3.486 |
-| Greatest peaking (dB) | at most 2.0 | 0.245 | 0.208 | 0.300 |
-| Integrated jitter, N = 20 (ps rms) | at most 15 at ss | 10.97 | 12.84 | 8.61 |
-| Cold start, longest over N (us) | under 20 (stretch) | 10.22 | 12.78 | 13.26 |
+| Least bandwidth (MHz) | at least 1.5 | 2.761 | 2.374 | 2.864 |
+| Greatest bandwidth (MHz) | at most 4.0 | 3.176 | 3.039 | 3.729 |
+| Greatest peaking (dB) | at most 2.0 | 0.235 | 0.253 | 0.288 |
+| Integrated jitter, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | 10.81 | 13.09 | 10.36 |
+| Cold start, longest over N (us) | under 20 (stretch) | 11.50 | 14.06 | 12.62 |
+| Cases judged, cases without a lock point in the window | | 18, 0 | 18, 0 | 15, 0 |
 | R, C1, C2 (kOhm, pF, pF) | | 4.50, 700.0, 6.27 | 5.31, 785.4, 7.04 | 3.77, 619.1, 5.55 |
-| Hold voltage (V) | | 0.804 | 0.793 | 0.835 |
-| Kvco/N over N = 16 to 24 (MHz/V) | | 100.0 to 106.2 | 97.6 to 110.0 | 100.6 to 123.3 |
-| Icp, mean of up and down at the N = 20 lock point (uA) | | 21.96 | 17.67 | 27.53 |
-| Detector gain | | 1.053 | 1.053 | 1.060 |
-| Static error (ps) | | -2.5 | -2.8 | -2.8 |
-| CPU time of the bench (s) | | 585 | 573 | 733 |
+| Hold voltage (V) | | 0.814 | 0.800 | 0.848 |
+| Control window (V) | | 0.300 to 1.475 | 0.345 to 1.380 | 0.265 to 1.570 |
+| Kvco/N over every case (MHz/V) | | 100.0 to 112.4 | 91.8 to 115.1 | 100.6 to 123.5 |
+| Icp, mean of up and down at the N = 20 lock point (uA) | | 21.93 | 17.65 | 27.48 |
+| Detector gain | | 1.116 | 1.111 | 1.118 |
+| Static error (ps) | | 8.8 | 5.3 | 14.3 |
+| CPU time of the bench (s) | | 1390 | 1336 | 1157 |
 
-At ff every band is faster than 800 MHz at the hold voltage (band 15 gives 985 MHz), so N = 16 to 20 all lock in band 15, N = 16 well above the hold voltage with Kvco/N = 123.3 MHz/V. The greatest bandwidth comes from that lock point.
+At ff every band counts above 32 for N = 16 to 18 at the hold voltage (band 15 gives 952.9 MHz), so these N keep band 15 with no neighbour. N = 16 locks there 16 % below the band's hold frequency with Kvco/N = 123.5 MHz/V, which gives the greatest bandwidth.
 
-The jitter is an estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a transient. It is computed at N = 20 alone, because the noise bench's ring runs take most of the bench's time. At ss the ring's own devices give 10.7 ps, the replica-bias amplifier's noise on the ring's tail bias (vbn) 5.9 ps, the filter resistor 3.6 ps and the pump 1.8 ps, with 0.2 ps each from the assumed detector, divider and reference floors. The replica bias was enlarged for this row (doc/notes/vco-noise-attempts.md), when its noise gave 19.6 of 22.6 ps. The ring's own flicker, chiefly of its input pairs, now leads.
+The jitter is an estimate from simulated sensitivities and device noise, since ngspice's devices are silent in a transient. At ss the worst is N = 16 in band 4 at 13.09 ps, where the ring's own devices give 10.9 ps, the replica-bias amplifier's noise on the ring's tail bias (vbn) 6.0 ps, the filter resistor 3.5 ps and the pump 1.8 ps, with 0.2 to 0.3 ps each from the assumed detector, divider and reference floors. N = 20 gives 12.57 ps and N = 24 12.45 ps. The replica bias was enlarged for this row (doc/notes/vco-noise-attempts.md), when its noise gave 19.6 of 22.6 ps. The ring's own flicker, chiefly of its input pairs, now leads. The noise runs take 145 to 235 s of CPU time for each N, most of it in the ring's three transients for the ISF.
 
 ## 5. Agreement with transistors
 
@@ -93,4 +103,4 @@ model_error_pct is 2.39 % at tt, 1.53 % at ss and 2.83 % at ff, against the spec
 
 ## 6. Limits of the model
 
-Kvco is taken as constant over the few millivolts that vctrl moves after a 0.5 ns step, and the pump currents as constant during a pulse. The time both pump switches conduct at zero error enters only through the fitted gain and static error. The static error is measured with equal 100 ps edges on both inputs, so an edge-rate difference in the loop is not in it. The noise sources belong to one band and lock point, and the jitter of other N is not computed.
+Kvco is taken as constant over the few millivolts that vctrl moves after a 0.5 ns step, and the pump currents as constant during a pulse. The time both pump switches conduct at zero error enters only through the fitted gain and static error. The static error is measured with equal 100 ps edges on both inputs, so an edge-rate difference in the loop is not in it. Noise is measured at N = 16, 20 and 24 in the band kept, so the jitter of the other N and of the neighbouring bands is not computed. The pump's overlap at zero error is measured at N = 20 and used for the other two.
