@@ -3,7 +3,6 @@
 # ==============================================================================
 PYTHON  ?= python3
 CONFIG  := signoff/whexa.toml
-CONFIGS := signoff/pfdcp.toml signoff/whexa.toml
 CORNER  ?= tt
 
 .PHONY: all setup layout loop loop-behavioural flow plots crossings dead-zone test pytest signoff clean
@@ -97,9 +96,13 @@ test: setup layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run, and the target fails if any of them does
+# Every configuration is run, and the target fails if any of them does. The
+# drawn detector and pump are released, so they are held to the release bars.
 signoff:
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; \
+	signoff run --release signoff/pfdcp.toml || status=1; \
+	signoff run signoff/whexa.toml || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
