@@ -9,7 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import kit  # noqa: E402
+import kit    # noqa: E402
+import pfdcp  # noqa: E402
 from waveform import MeasurementError, check_waveform, mean_power, rising_edges  # noqa: E402
 
 BENCH = "divider"
@@ -29,6 +30,19 @@ TUNE_OFFSETS_V        = (-0.16, -0.08, 0.0, 0.08, 0.16)
 TARGET_TOLERANCE      = 0.01
 TARGET_RUNS           = 2
 POWER_PAIR            = (4, 4)
+WINDOW_PAIRS          = ((4, 0), (5, 4), (6, 0))
+WINDOW_SWEEP_STEP     = 0.04
+
+# ------------------------------------------------------------------ count limit
+# The converter is driven by sine waves at the ring's own levels from the
+# ring's fastest point in the window, and the rate rises by CHIRP_RATIO every
+# fb period up to CHIRP_TOP times that point. Steps of 3 and 5 % gave
+# miscounts at rates that steps of 0.5 % counted exactly, so the steps are
+# kept at 1 %.
+LIMIT_PAIRS           = ((4, 0), (5, 4))
+CHIRP_RATIO           = 1.01
+CHIRP_TOP             = 1.2
+SINE_SOURCE_OHM       = 100
 
 # ------------------------------------------------------------------ schedule (ring cycles)
 RESET_CYCLES          = 11
@@ -185,6 +199,96 @@ def control_for(curve, target):
     raise MeasurementError(f"{target / 1e6:.1f} MHz is outside the tuning curve")
 
 
+def period_rates(clock_edges, fb_edges, start, stop, n):
+    """(clock rate, whole cycles) of every fb period that begins and ends in [start, stop].
+
+    Each fb edge is placed on the clock by its phase, as in period_counts,
+    and the rate is the phase difference over the period's length, so a
+    period that spans a change of frequency gets its mean rate. Where more
+    than n + 1 cycles pass from the last fb edge to stop, the divider has
+    stalled, and that open period is added with the cycles seen so far.
+    """
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    fb = edges_in(fb_edges, start, stop)
+    if clock_edges.size < 2 or np.any(np.diff(clock_edges) <= 0):
+        raise MeasurementError("clock edges missing or out of order")
+    if fb.size < 2 or np.any(np.diff(fb) <= 0):
+        raise MeasurementError("fewer than two fb edges, or fb edges out of order")
+    if fb[0] < clock_edges[0] or stop >= clock_edges[-1]:
+        raise MeasurementError("clock record does not span the window")
+    times = np.append(fb, stop)
+    before = np.searchsorted(clock_edges, times, side="right") - 1
+    phase = before + (times - clock_edges[before]) / (clock_edges[before + 1] - clock_edges[before])
+    cycles = np.diff(phase)
+    periods = [(float(c / t), int(np.rint(c))) for c, t in zip(cycles[:-1], np.diff(fb))]
+    if cycles[-1] > n + 1:
+        periods.append((float(cycles[-1] / (stop - fb[-1])), int(np.floor(cycles[-1]))))
+    return periods
+
+
+def source_edges(pieces):
+    """Times at which the phase of contiguous (start, stop, hz) pieces passes each whole cycle."""
+    edges, phase = [], 0.0
+    for start, stop, hz in pieces:
+        first = np.ceil(phase - 1e-9)
+        last = phase + hz * (stop - start)
+        edges.append(start + (np.arange(first, np.floor(last + 1e-9) + 1) - phase) / hz)
+        phase = last
+    edges = np.concatenate(edges)
+    return edges[np.concatenate(([True], np.diff(edges) > 1e-15))]
+
+
+def count_limit(periods, n):
+    """Highest clock rate counted exactly before the first wrong period of a rising sweep.
+
+    periods holds (rate, cycles) in time order. Returns that rate and the
+    rate of the first wrong period, or None where every period was right,
+    in which case the first rate is only a lower bound. A sweep whose first
+    period is already wrong raises, since it shows no rate at which the
+    divider counts.
+    """
+    if not periods:
+        raise MeasurementError("no fb period in the sweep")
+    rates = np.array([rate for rate, _ in periods], dtype=float)
+    if not np.all(np.isfinite(rates)) or np.any(rates <= 0):
+        raise MeasurementError("sweep holds a rate that is not a positive number")
+    wrong = [index for index, (_, cycles) in enumerate(periods) if cycles != n]
+    if wrong and wrong[0] == 0:
+        raise MeasurementError(f"first period of the sweep counted {periods[0][1]}, not {n}")
+    if not wrong:
+        return float(rates.max()), None
+    return float(rates[:wrong[0]].max()), float(rates[wrong[0]])
+
+
+def lowest_limit(limits):
+    """Worst of several count limits, each (rate, first wrong rate): the one of lowest rate."""
+    if not limits:
+        raise MeasurementError("no count limit to compare")
+    return min(limits, key=lambda limit: limit[0])
+
+
+def margin_pct(limit_hz, ring_hz):
+    """Margin of the count limit over the ring's fastest point, in % of the latter."""
+    if not (np.isfinite(limit_hz) and np.isfinite(ring_hz) and limit_hz > 0 and ring_hz > 0):
+        raise MeasurementError("count limit and ring frequency must be positive numbers")
+    return 100.0 * (limit_hz / ring_hz - 1)
+
+
+def ring_levels(ring_p, ring_n):
+    """Middle level and peak amplitude of the ring's two outputs, averaged over both."""
+    levels = []
+    for wave in (ring_p, ring_n):
+        wave = np.asarray(wave, dtype=float)
+        if wave.ndim != 1 or wave.size < 2 or not np.all(np.isfinite(wave)):
+            raise MeasurementError("ring output must be a finite 1-D record")
+        levels.append((0.5 * (wave.max() + wave.min()), 0.5 * (wave.max() - wave.min())))
+    middle = float(np.mean([level for level, _ in levels]))
+    amplitude = float(np.mean([swing for _, swing in levels]))
+    if amplitude <= 0:
+        raise MeasurementError("ring outputs do not swing")
+    return middle, amplitude
+
+
 def local_slope(curve, vctrl):
     """df/dvctrl of a tuning curve between the two points that bracket vctrl."""
     points = sorted(curve)
@@ -207,19 +311,34 @@ def steps(times, values):
     return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
 
 
-def deck(title, segments, vdd, max_step, stop):
+def phase_source(pieces):
+    """PWL of the clock's phase in cycles, from contiguous (start, stop, hz) pieces."""
+    points = [(pieces[0][0], 0.0)]
+    for start, stop, hz in pieces:
+        if start != points[-1][0] or not stop > start or not hz > 0:
+            raise MeasurementError("phase pieces must be contiguous, forward and of positive rate")
+        points.append((stop, points[-1][1] + hz * (stop - start)))
+    lines = [" ".join(f"{t:.6e} {phase:.6f}" for t, phase in points[k:k + 4])
+             for k in range(0, len(points), 4)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def deck(title, segments, vdd, max_step, stop, sine=None):
     """Ring, converter and divider with the loop's loads, under a schedule.
 
     Each segment is a dict with start, band and vctrl, the time load at which
     p and s take its code, and the times reset and release of its rst pulse.
     rst is high from time zero, and a segment without a release keeps it high.
+    With sine given as (pieces, middle, amplitude), the converter is driven
+    by two sine waves at the ring's levels instead, at the rates of pieces.
     """
     starts = [segment["start"] for segment in segments]
     loads = [segment["load"] for segment in segments]
     sources = []
-    for bit in range(4):
-        values = [vdd * ((segment["band"] >> bit) & 1) for segment in segments]
-        sources.append((f"band{bit}", steps(starts, values)))
+    if sine is None:
+        for bit in range(4):
+            values = [vdd * ((segment["band"] >> bit) & 1) for segment in segments]
+            sources.append((f"band{bit}", steps(starts, values)))
     for name in ("p", "s"):
         for bit in range(3):
             values = [vdd * ((segment[name] >> bit) & 1) for segment in segments]
@@ -231,7 +350,33 @@ def deck(title, segments, vdd, max_step, stop):
     sources.append(("rst", steps([t for t, _ in levels], [v for _, v in levels])))
     controls = "\n".join(f"v{name:<6} {name}_src  0  {wave}\nr{name:<6} {name}_src  {name}  1k"
                          for name, wave in sources)
-    vctrl = steps(starts, [segment["vctrl"] for segment in segments])
+    if sine is None:
+        vctrl = steps(starts, [segment["vctrl"] for segment in segments])
+        clock = f"""* ------------------------------------------------------------------ control voltage
+* The source and shunt capacitor stand in for the pump and filter.
+vctl   vctrl_src  0  {vctrl}
+rctl   vctrl_src  vctrl  100
+cctl   vctrl  0  6.2p
+
+* ------------------------------------------------------------------ band, divide ratio and reset
+{controls}
+
+* ------------------------------------------------------------------ oscillator and converter
+xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco"""
+    else:
+        pieces, middle, amplitude = sine
+        clock = f"""* ------------------------------------------------------------------ divide ratio and reset
+{controls}
+
+* ------------------------------------------------------------------ ring outputs and converter
+* Two sine waves at the ring's middle level and amplitude stand in for the
+* ring, so that the rate can rise past the ring's reach.
+vphase phase  0  {phase_source(pieces)}
+bsinp  sine_p  0  v = {middle:.5f} + {amplitude:.5f} * sin(6.283185307 * v(phase))
+bsinn  sine_n  0  v = {middle:.5f} - {amplitude:.5f} * sin(6.283185307 * v(phase))
+rsinp  sine_p  ring_p  {SINE_SOURCE_OHM}
+rsinn  sine_n  ring_n  {SINE_SOURCE_OHM}
+rvco   vdd ib_vco  10k"""
     return f"""{title}
 .include {kit.header(BENCH)}
 {kit.netlist(CELLS)}
@@ -249,19 +394,11 @@ rbias  bias_src  bias_en  1k
 ven    en_src    0  pwl(0 0 {EN_RISE_S:.3e} 0 {EN_RISE_S + EDGE_S:.3e} {vdd:g})
 ren    en_src    en  1k
 
-* ------------------------------------------------------------------ control voltage
-* The source and shunt capacitor stand in for the pump and filter.
-vctl   vctrl_src  0  {vctrl}
-rctl   vctrl_src  vctrl  100
-cctl   vctrl  0  6.2p
-
-* ------------------------------------------------------------------ band, divide ratio and reset
-{controls}
-
-* ------------------------------------------------------------------ oscillator and divider
+{clock}
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
-xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
 xbuf   vdd 0 ring_p ring_n ib_buf en 0 0 clk_div clk_out  cml2cmos
+
+* ------------------------------------------------------------------ divider
 xpre   vdd_pre 0 clk_div mc pre_out  prescaler
 xcnt   vdd_cnt 0 pre_out p2 p1 p0 s2 s1 s0 rst mc fb  counters
 
@@ -283,22 +420,23 @@ cwout  clk_out 0 100f
 set num_threads=1
 set wr_singlescale
 run
-wrdata wave.txt v(clk_div) v(fb) i(vpre) i(vcnt)
+wrdata wave.txt v(clk_div) v(fb) i(vpre) i(vcnt) v(ring_p) v(ring_n)
 .endc
 .end
 """
 
 
-def simulate(title, segments, vdd, max_step, stop, name):
-    """Run one schedule and return time, clk_div, fb and the divider's supply currents."""
-    kit.run(deck(title, segments, vdd, max_step, stop), BENCH, name)
+def simulate(title, segments, vdd, max_step, stop, name, sine=None):
+    """Run one schedule and return time, clk_div, fb, the divider's supply
+    currents and the ring's outputs."""
+    kit.run(deck(title, segments, vdd, max_step, stop, sine), BENCH, name)
     wave = kit.workdir(BENCH) / "wave.txt"
     try:
         data = np.loadtxt(wave, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{name}: unreadable waveform ({error})") from None
     wave.rename(wave.with_name(name + ".txt"))
-    if data.shape[1] != 5 or data.shape[0] < 2 or data[-1, 0] < 0.99 * stop:
+    if data.shape[1] != 7 or data.shape[0] < 2 or data[-1, 0] < 0.99 * stop:
         raise MeasurementError(f"{name}: waveform ends early or has {data.shape[1]} columns")
 
     # ngspice repeats the time point at each source breakpoint
@@ -341,16 +479,17 @@ def rate_run(label, plan, vdd, max_step, counting=False, lead=START_S):
     return rates, time, fb
 
 
-def tune(vdd, hold):
-    """Extreme bands at the hold voltage, then the tuning curve of a middle band
-    and the slopes of fb's edges.
+def tune(vdd, hold, fast_end):
+    """Extreme bands at the hold voltage and band 0 at the window's fast end,
+    then the tuning curve of a middle band and the slopes of fb's edges.
 
     Band 15 runs first because a set bit holds its plate firmly, while the
     weak pull-ups of band 0 leave its frequency settling by about 1 %. The
     extremes need only be near enough to schedule their runs.
     """
-    plan = [(SLOWEST_BAND, hold, SLOW_WINDOW_S), (FASTEST_BAND, hold, WINDOW_S)]
-    (slowest, fastest), *_ = rate_run("scan", plan, vdd, SCAN_STEP_S)
+    plan = [(SLOWEST_BAND, hold, SLOW_WINDOW_S), (FASTEST_BAND, hold, WINDOW_S),
+            (FASTEST_BAND, fast_end, WINDOW_S)]
+    (slowest, fastest, fastest_window), *_ = rate_run("scan", plan, vdd, SCAN_STEP_S)
     band = middle_band(slowest, fastest, (N_RANGE[0] + N_RANGE[1]) / 2 * F_REF)
     plan = [(band, hold + offset, WINDOW_S) for offset in TUNE_OFFSETS_V]
     rates, time, fb = rate_run("tune", plan, vdd, EDGE_STEP_S, counting=True, lead=TUNE_START_S)
@@ -358,7 +497,7 @@ def tune(vdd, hold):
     rises, _ = transition_times(time, fb, 0.2 * vdd, 0.8 * vdd)
     if not rises.size:
         raise MeasurementError("fb made no whole rising edge in the tuning run")
-    return slowest, fastest, band, curve, rises
+    return slowest, fastest, fastest_window, band, curve, rises
 
 
 def schedule(cases):
@@ -386,8 +525,8 @@ def count_run(label, cases, vdd):
     segments, windows = schedule(cases)
     fastest = max(case[4] for case in cases)
     step = 1.0 / (COUNT_STEPS_PER_CYCLE * fastest)
-    time, clock, fb, i_pre, i_cnt = simulate(f"divider bench, {label}", segments, vdd, step,
-                                             windows[-1][1], label)
+    time, clock, fb, i_pre, i_cnt, ring_p, ring_n = simulate(f"divider bench, {label}", segments,
+                                                             vdd, step, windows[-1][1], label)
     clock_edges = rising_edges(time, clock, vdd / 2)
     fb_edges = rising_edges(time, fb, vdd / 2)
     results = []
@@ -398,13 +537,71 @@ def count_run(label, cases, vdd):
         runts = glitches(time[inside], fb[inside], 0.2 * vdd, 0.8 * vdd)
         hz = mean_frequency(clock_edges, start, stop)
         result = {"p": p, "s": s, "n": n, "counts": counts, "runts": runts, "hz": hz,
-                  "miss": is_miss(counts, n, COUNTED_PERIODS) or runts > 0}
+                  "miss": is_miss(counts, n, COUNTED_PERIODS) or runts > 0,
+                  "ring": ring_levels(ring_p[inside], ring_n[inside]),
+                  "clock_rises": transition_times(time[inside], clock[inside],
+                                                  0.2 * vdd, 0.8 * vdd)[0]}
         counted = edges_in(fb_edges, start, stop)[:COUNTED_PERIODS + 1]
         if len(counted) >= 2:
             result["prescaler_w"] = mean_power(time, i_pre, vdd, counted[0], counted[-1])
             result["counters_w"] = mean_power(time, i_cnt, vdd, counted[0], counted[-1])
         results.append(result)
     return results
+
+
+def chirp_schedule(pairs, start_hz, ratio=CHIRP_RATIO, top=CHIRP_TOP):
+    """Rate pieces, segments and count windows of a rising sweep for each pair.
+
+    Each pair is reset at start_hz and held there until its first fb edge,
+    and the rate then rises by ratio every n cycles up to top times start_hz.
+    The rate falls back to start_hz for the next pair's reset.
+    """
+    moment = START_S
+    pieces = [(0.0, moment, start_hz)]
+    segments, windows = [], []
+    for p, s in pairs:
+        n = 4 * p + s
+        release = moment + RESET_CYCLES / start_hz
+        held = release + (FIRST_EDGE_CYCLES + n) / start_hz
+        segments.append({"start": moment, "band": FASTEST_BAND, "vctrl": 0.0, "p": p, "s": s,
+                         "load": moment + LOAD_CYCLES / start_hz, "reset": moment,
+                         "release": release})
+        pieces.append((moment, held, start_hz))
+        time, hz = held, start_hz
+        while hz * ratio <= top * start_hz * (1 + 1e-9):
+            hz *= ratio
+            pieces.append((time, time + n / hz, hz))
+            time += n / hz
+        windows.append((release, time))
+        moment = time
+
+    # a tail, so the last fb edge has a clock edge after it
+    pieces.append((moment, moment + FIRST_EDGE_CYCLES / start_hz, start_hz))
+    return pieces, segments, windows
+
+
+def chirp_run(label, pairs, start_hz, levels, vdd, ratio=CHIRP_RATIO, top=CHIRP_TOP):
+    """Count limit of each pair from one transient of rising sweeps, and
+    clk_div's rise times at start_hz."""
+    pieces, segments, windows = chirp_schedule(pairs, start_hz, ratio, top)
+    stop = pieces[-1][1]
+    step = 1.0 / (COUNT_STEPS_PER_CYCLE * max(hz for _, _, hz in pieces))
+    time, clock, fb, *_ = simulate(f"divider bench, {label}", segments, vdd, step, stop, label,
+                                   sine=(pieces, *levels))
+    # Cycles are counted on the sine's own phase, so the converter's missed
+    # edges count against the divider as the ring's would.
+    cycles = source_edges(pieces)
+    fb_edges = rising_edges(time, fb, vdd / 2)
+    limits = {}
+    for (p, s), (start, stop) in zip(pairs, windows):
+        periods = period_rates(cycles, fb_edges, start, stop, 4 * p + s)
+        limits[(p, s)] = count_limit(periods, 4 * p + s)
+    first = segments[0]["release"]
+    held = (time >= first) & (time <= pieces[1][1])
+    rises, _ = transition_times(time[held], clock[held], 0.2 * vdd, 0.8 * vdd)
+    if not rises.size:
+        raise MeasurementError("clk_div made no whole rising edge at the start of the sweep")
+    return limits, rises
 
 
 def target_cases(pairs, band, curve, measured=None, previous=None):
@@ -442,7 +639,7 @@ def report(label, results):
     return misses
 
 
-def main():
+def main(window_only=False):
     corner, vdd, temp = kit.corner()
     print(f"corner: {corner}")
     print(f"vdd_v = {vdd:g}")
@@ -450,44 +647,76 @@ def main():
     pairs = legal_pairs()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # hold voltage, extremes and tuning curve
+    # hold voltage, control window, extremes and tuning curve
     hold = kit.hold_voltage(BENCH, vdd)
-    slowest, fastest, band, curve, rises = tune(vdd, hold)
+    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=WINDOW_SWEEP_STEP)
+    fast_end, slow_end, _ = pfdcp.control_window(sweep, source, sink)
+    slowest, fastest, fastest_window, band, curve, rises = tune(vdd, hold, fast_end)
     print(f"hold_v = {hold:.4f}")
+    print(f"window_low_v = {fast_end:.3f}")
+    print(f"window_high_v = {slow_end:.3f}")
     print(f"target_band = {band}")
     print("tuning: " + " ".join(f"{vctrl:.3f} V {hz / 1e6:.1f} MHz," for vctrl, hz in curve))
 
-    # target frequencies
-    cases = target_cases(pairs, band, curve)
-    for _ in range(TARGET_RUNS):
-        target_results = count_run("target", cases, vdd)
-        measured = [result["hz"] for result in target_results]
-        error = max(abs(hz / case[4] - 1) for hz, case in zip(measured, cases))
-        if error <= TARGET_TOLERANCE:
-            break
-        cases = target_cases(pairs, band, curve, measured, cases)
-    else:
-        raise MeasurementError(f"target frequencies still {100 * error:.2f} % off "
-                               f"after {TARGET_RUNS} runs")
-    print(f"target_error_pct = {100 * error:.3f}")
-
-    # extremes of the search
+    # fastest point of the window, then the sweep past it
     extremes = {}
-    for label, band in (("slowest", SLOWEST_BAND), ("fastest", FASTEST_BAND)):
-        hz = slowest if band == SLOWEST_BAND else fastest
-        cases = [(p, s, band, hold, hz) for p, s in pairs]
-        extremes[label] = count_run(label, cases, vdd)
+    cases = [(p, s, FASTEST_BAND, fast_end, fastest_window) for p, s in WINDOW_PAIRS]
+    extremes["window"] = count_run("window", cases, vdd)
+    ring_hz = max(result["hz"] for result in extremes["window"])
+    levels = tuple(float(np.mean([result["ring"][k] for result in extremes["window"]]))
+                   for k in range(2))
+    limits, sine_rises = chirp_run("sweep", LIMIT_PAIRS, ring_hz, levels, vdd)
 
-    errors = report("target", target_results)
-    for label, results in extremes.items():
-        errors += report(label, results)
-    found = [result for result in target_results
-             if (result["p"], result["s"]) == POWER_PAIR and "counters_w" in result]
-    if not found:
-        raise MeasurementError(f"no whole fb period at P = {POWER_PAIR[0]}, S = {POWER_PAIR[1]}")
-    loop_case = found[0]
-    print(f"prescaler_power_mw = {1e3 * loop_case['prescaler_w']:.3f}")
-    print(f"counters_power_mw = {1e3 * loop_case['counters_w']:.3f}")
+    # Outside sign-off, --window leaves out the cases at the target and the
+    # search's extremes, which do not move with the window's fast end.
+    results = {}
+    if not window_only:
+        # target frequencies
+        cases = target_cases(pairs, band, curve)
+        for _ in range(TARGET_RUNS):
+            target_results = count_run("target", cases, vdd)
+            measured = [result["hz"] for result in target_results]
+            error = max(abs(hz / case[4] - 1) for hz, case in zip(measured, cases))
+            if error <= TARGET_TOLERANCE:
+                break
+            cases = target_cases(pairs, band, curve, measured, cases)
+        else:
+            raise MeasurementError(f"target frequencies still {100 * error:.2f} % off "
+                                   f"after {TARGET_RUNS} runs")
+        print(f"target_error_pct = {100 * error:.3f}")
+        results["target"] = target_results
+
+        # extremes of the search
+        for label, band in (("slowest", SLOWEST_BAND), ("fastest", FASTEST_BAND)):
+            hz = slowest if band == SLOWEST_BAND else fastest
+            cases = [(p, s, band, hold, hz) for p, s in pairs]
+            extremes[label] = count_run(label, cases, vdd)
+
+    errors = 0
+    for label, found in {**results, **extremes}.items():
+        errors += report(label, found)
+    print(f"ring_middle_v = {levels[0]:.3f}")
+    print(f"ring_amplitude_v = {levels[1]:.3f}")
+    for (p, s), (hz, wrong) in limits.items():
+        print(f"count_limit_p{p}_s{s}_mhz = {hz / 1e6:.1f}")
+        if wrong is None:
+            print(f"# P = {p}, S = {s} counted every period up to the top of the sweep, "
+                  f"so its limit is a lower bound")
+    limit_hz, _ = lowest_limit(list(limits.values()))
+    ring_rises = np.concatenate([result["clock_rises"] for result in extremes["window"]])
+    print(f"clk_div_rise_ps_ring = {1e12 * float(np.mean(ring_rises)):.1f}")
+    print(f"clk_div_rise_ps_sine = {1e12 * float(np.mean(sine_rises)):.1f}")
+    print(f"ring_fastest_mhz = {ring_hz / 1e6:.1f}")
+    print(f"count_limit_mhz = {limit_hz / 1e6:.1f}")
+    print(f"count_margin_pct = {margin_pct(limit_hz, ring_hz):.2f}")
+    if not window_only:
+        found = [result for result in results["target"]
+                 if (result["p"], result["s"]) == POWER_PAIR and "counters_w" in result]
+        if not found:
+            raise MeasurementError(f"no whole fb period at P = {POWER_PAIR[0]}, "
+                                   f"S = {POWER_PAIR[1]}")
+        print(f"prescaler_power_mw = {1e3 * found[0]['prescaler_w']:.3f}")
+        print(f"counters_power_mw = {1e3 * found[0]['counters_w']:.3f}")
     print(f"fb_rise_ps = {1e12 * float(np.mean(rises)):.1f}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")
@@ -497,7 +726,7 @@ def main():
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
-    except (MeasurementError, kit.SimulationError, OSError) as error:
+        sys.exit(main(window_only="--window" in sys.argv[1:]))
+    except (MeasurementError, pfdcp.MeasurementError, kit.SimulationError, OSError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)

@@ -184,3 +184,111 @@ def test_tuning_windows_open_after_the_ring_settles():
     assert stop == pytest.approx(windows[-1][1])
     _, windows, _ = bench.rate_schedule(plan, bench.START_S)
     assert windows[0][0] == pytest.approx(10e-9)
+
+
+# ------------------------------------------------------------------ count limit
+def chirp_edges(rates, n, lag=0.1e-9):
+    """Clock edges at each rate for n cycles in turn, and an fb edge every n cycles."""
+    clock, time = [], 0.0
+    for rate in rates:
+        for _ in range(n):
+            clock.append(time)
+            time += 1 / rate
+    clock.append(time)
+    clock = np.array(clock)
+    return clock, clock[::n][:-1] + lag
+
+
+def test_period_rates_follow_the_clock():
+    clock, fb = chirp_edges([1e9, 1.1e9, 1.2e9], 16)
+    periods = bench.period_rates(clock, fb, 0, clock[-2], 16)
+    assert [cycles for _, cycles in periods] == [16, 16]
+    assert periods[0][0] == pytest.approx(1.0e9, rel=1e-3)
+    assert periods[1][0] == pytest.approx(1.1e9, rel=1e-3)
+
+
+def test_a_stalled_divider_adds_a_wrong_period():
+    clock, fb = chirp_edges([1e9, 1.1e9, 1.2e9, 1.3e9], 16)
+    periods = bench.period_rates(clock, fb[:2], 0, clock[-2], 16)
+    assert [cycles for _, cycles in periods] == [16, 46]
+    assert bench.count_limit(periods, 16)[0] == pytest.approx(1.0e9, rel=1e-3)
+
+
+def test_period_rates_need_fb_and_clock():
+    clock, fb = chirp_edges([1e9, 2e9], 16)
+    with pytest.raises(bench.MeasurementError):
+        bench.period_rates(clock, fb[:1], 0, clock[-2], 16)
+    with pytest.raises(bench.MeasurementError):
+        bench.period_rates(clock[::-1], fb, 0, clock[-2], 16)
+    with pytest.raises(bench.MeasurementError):
+        bench.period_rates(clock[:5], fb, 0, clock[-2], 16)
+
+
+def test_source_edges_follow_each_piece():
+    edges = bench.source_edges([(0.0, 2e-9, 1e9), (2e-9, 3e-9, 2e9)])
+    assert edges == pytest.approx([0.0, 1e-9, 2e-9, 2.5e-9, 3e-9])
+
+
+def test_count_limit_stops_at_the_first_wrong_period():
+    periods = [(5.0e9, 24), (5.2e9, 24), (5.4e9, 24), (5.6e9, 25), (5.8e9, 24)]
+    assert bench.count_limit(periods, 24) == (5.4e9, 5.6e9)
+
+
+def test_count_limit_without_a_miss_is_a_lower_bound():
+    assert bench.count_limit([(4.0e9, 16), (4.4e9, 16)], 16) == (4.4e9, None)
+
+
+def test_count_limit_catches_a_short_period():
+    assert bench.count_limit([(4.0e9, 16), (4.4e9, 15)], 16) == (4.0e9, 4.4e9)
+
+
+@pytest.mark.parametrize("periods", [[], [(5e9, 25), (5.2e9, 24)], [(np.nan, 24)], [(-1e9, 24)]])
+def test_count_limit_rejects_a_useless_sweep(periods):
+    with pytest.raises(bench.MeasurementError):
+        bench.count_limit(periods, 24)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_limit_in_both_orders(order):
+    limits = [(5.6e9, 5.7e9), (5.3e9, 5.5e9), (6.0e9, None)][::order]
+    assert bench.lowest_limit(limits) == (5.3e9, 5.5e9)
+    with pytest.raises(bench.MeasurementError):
+        bench.lowest_limit([])
+
+
+def test_margin():
+    assert bench.margin_pct(5.5e9, 5.0e9) == pytest.approx(10.0)
+    assert bench.margin_pct(4.5e9, 5.0e9) == pytest.approx(-10.0)
+    with pytest.raises(bench.MeasurementError):
+        bench.margin_pct(5.5e9, 0.0)
+    with pytest.raises(bench.MeasurementError):
+        bench.margin_pct(np.nan, 5.0e9)
+
+
+def test_ring_levels():
+    phase = np.linspace(0, 4 * np.pi, 400)
+    middle, amplitude = bench.ring_levels(1.2 + 0.35 * np.sin(phase), 1.2 - 0.35 * np.sin(phase))
+    assert middle == pytest.approx(1.2, abs=1e-3)
+    assert amplitude == pytest.approx(0.35, abs=1e-3)
+    with pytest.raises(bench.MeasurementError):
+        bench.ring_levels(np.full(10, 1.2), np.full(10, 1.2))
+    with pytest.raises(bench.MeasurementError):
+        bench.ring_levels(np.array([1.0, np.nan]), np.array([1.0, 1.2]))
+
+
+def test_chirp_rises_to_its_top_for_each_pair():
+    pieces, segments, windows = bench.chirp_schedule([(4, 0), (5, 4)], 5e9, 1.05, 1.5)
+    assert all(a[1] == pytest.approx(b[0]) for a, b in zip(pieces[:-1], pieces[1:]))
+    assert max(hz for _, _, hz in pieces) == pytest.approx(5e9 * 1.05 ** 8)
+    assert max(hz for _, _, hz in pieces) <= 1.5 * 5e9
+    for segment, (start, stop) in zip(segments, windows):
+        assert segment["reset"] < segment["release"] == start < stop
+    assert windows[0][1] <= segments[1]["reset"]
+
+
+def test_phase_source_accumulates_cycles():
+    text = bench.phase_source([(0.0, 1e-9, 1e9), (1e-9, 2e-9, 2e9)])
+    numbers = [float(x) for x in text[4:-1].replace("\n+", " ").split()]
+    assert numbers == pytest.approx([0.0, 0.0, 1e-9, 1.0, 2e-9, 3.0])
+    with pytest.raises(bench.MeasurementError):
+        bench.phase_source([(0.0, 1e-9, 1e9), (1.5e-9, 2e-9, 2e9)])

@@ -1,0 +1,29 @@
+# Prescaler: too little margin over the ring's fastest point
+
+## 1. Failure
+
+The ring reaches 5.05 GHz at ff in band 0 at the fast end of the pump's control window (0.28 V). The divider bench counted only up to the search's extremes at the hold voltage (2.89 GHz at ff), so nothing judged whether the divider still counts where a loop that miscounts would drive the ring. A divider that counts too many cycles there slows fb, and the loop then pushes the ring faster still.
+
+The new sweep of the divider bench drives the converter with two sine waves at the ring's levels at that point (1.238 V middle, 0.355 V amplitude at ff) and raises the rate every fb period. In development runs of the sweep alone at ff, in steps of 0.5 % from 5.2 GHz, on the working tree with the prescaler as it stood, P = 5, S = 4 counted exactly up to 5477 MHz and P = 4, S = 0 up to 5471 MHz, a margin of 8.4 % over the ring. Above that, a run with 3 % steps showed the prescaler dividing by 6 after each divide by 4 at P = 5, S = 4.
+
+## 2. Cause
+
+clk_div comes from the converter's last inverter (4/2 um), which also drives the prescaler's twelve clocked gates (16.5 um in all) and 10 fF of route. At 5 GHz that load held clk_div between 0 and 1.60 V on a 1.89 V supply, with a duty cycle of 0.45 at vdd/2. The clocked PMOS devices were then never fully off, and the flip-flops' first stages, which charge through three PMOS in series while the clock is low, ran out of time. The same run with the 10 fF route load removed gave 1.86 V of swing.
+
+The table gives the changes that were tried in runs with steps of 0.5 % from 5.2 GHz, except where it says otherwise.
+
+| Change | Limit, P = 5, S = 4 (MHz) | Limit, P = 4, S = 0 (MHz) |
+|---|---|---|
+| none | 5477 | 5471 |
+| mcb inverter 1.5/1.0 um and counters' mc driver 2.0/1.0 um | 5477 | 5469 |
+| clocked devices narrowed by a quarter to a third | 5450 | 5468 |
+| unskewed clock buffer (1.5/0.75 and 5.0/2.5 um), 2 % steps counted on clk_div | 5075 | 5165 |
+| skewed clock buffer (3.0/0.5 and 5.0/2.5 um) | 5645 | 5661 |
+
+Widening the first stages' PMOS stack and the q2 inverter, or their NMOS pull-downs, gave no gain in runs with steps of 2 and 3 %.
+
+## 3. Fix
+
+The prescaler now clocks its flip-flops from a two-inverter buffer, so clk_div sees 3.5 um of gate in place of 16.5 um. The buffer's first inverter is skewed (3.0/0.5 um) so that the internal clock's low phase is the longer, which is the phase that the first stages need. The vctrl window is not clamped, because a clamp would load the filter at the lock point.
+
+The same prescaler gave miscounts at 5428 MHz with steps of 5 % per fb period, and the unchanged one at 5437 MHz with steps of 3 %, rates that steps of 0.5 % counted exactly. The bench therefore sweeps in steps of 1 %. With the buffer, the bench's sweep at ff counted exactly up to 5603 MHz over a ring at 5052 MHz, a margin of 10.9 %, and 16.6 % at tt (development runs of `signoff sim`). The figures at every corner are given in doc/divider.md.
