@@ -16,6 +16,8 @@ The prescaler contains three TSPC flip-flops. Each one registers the inverting g
 
 With mc low, flip-flop 3 stays clear and the first two form a divide-by-4 ring. With mc high, flip-flop 3 is set on the edge on which q2 falls and holds flip-flop 1 clear for one extra cycle. The output out is q2 inverted and buffered, so it rises on that same edge and is high for 2 of 4 or 3 of 5 input cycles.
 
+The flip-flops are clocked from a two-inverter buffer (3.0/0.5 and 5.0/2.5 um), so clk presents 3.5 um of gate to the converter in place of the twelve clocked gates (16.5 um). With those gates on clk_div the converter's edge reached only 1.60 V of a 1.89 V supply at 5 GHz at ff, and the prescaler added a cycle above 5.47 GHz (doc/notes/divider-window-margin.md). The first inverter is skewed so that the internal clock's low phase is the longer, because the first stage of each flip-flop charges through three PMOS in series while the clock is low.
+
 ### 1.2 Counters
 
 The program counter a counts down from P to 1 and the swallow counter b from S to 0. Both are reloaded on the prescaler edge on which a = 1 (terminal count). Modulus control mc is registered and is high while b is not zero, so the first S periods after each reload are divided by 5. The feedback clock is registered too and is high while a is 2 or 1. Neither output passes through decode logic after its flip-flop, so neither carries decode ripple.
@@ -70,35 +72,57 @@ p and s must only be changed while rst is high, because a change during counting
 
 The divider bench (benches/divider.py) is the sign-off command bench divider. It runs the bias cell, the ring and the CML-to-CMOS converter on transistors, so the prescaler is clocked by the converter's clk_div stage and never by an ideal source. The loads are those of the top: the detector's fb input, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF on fb, 10 fF on clk_div, and four sky130_fd_sc_hd__clkbuf_4 inputs with 100 fF on clk_out. bias_en is high from the operating point and en rises at 1 ns, as on the chip. vctrl comes from a source through 100 Ohm onto 6.2 pF, and every band, code and reset input from a source with 100 ps edges through 1 kOhm.
 
-The hold voltage is taken from the pump's hold path at the corner (an operating point of bias and cp). Each corner then has three frequencies:
+The hold voltage is taken from the pump's hold path at the corner (an operating point of bias and cp), and the control window from the pump's DC source and sink currents on a 40 mV sweep, as the bands bench takes it. Each corner then has four sets of cases:
 
 - target, N x 50 MHz for each pair, in the band nearest 1 GHz at the hold voltage, with vctrl set from that band's tuning curve and accepted only within 1 % of the target;
 - slowest, band 15 at the hold voltage;
-- fastest, band 0 at the hold voltage.
+- fastest, band 0 at the hold voltage;
+- window, band 0 at the fast end of the control window (its lowest vctrl), the ring's fastest point, at N = 16 and 24 (P, S = 4, 0; 5, 4; 6, 0).
 
-Each frequency is one transient that steps through all 11 pairs. For each pair rst is raised, the code changes three VCO cycles later, and rst falls eleven cycles after it rose. Two whole fb periods from the first fb rising edge after the release are counted, each as the phase difference of its fb edges on the clk_div clock, rounded to whole cycles. Edges are not counted between fb edges, because fb's delay after clk_div can lie within a few ps of a whole clk_div period, where jitter alone would read N + 1 and then N - 1 (doc/notes/divider-crossing-count.md). The tuning run opens its first window at 16 ns, after the ring has settled. A case misses if it shows fewer than two periods, if either period differs from N, or if fb shows a runt pulse. count_errors is the number of missed cases out of 33, and each miss is printed by name. The count runs use 25 time steps per VCO cycle, because they judge the order of edges. The tuning curve and the edges of fb are measured in one transient with a step of at most 5 ps, while the divider counts at N = 20.
+Each set is one transient that steps through its pairs (all 11 in the first three). For each pair rst is raised, the code changes three VCO cycles later, and rst falls eleven cycles after it rose. Two whole fb periods from the first fb rising edge after the release are counted, each as the phase difference of its fb edges on the clk_div clock, rounded to whole cycles. Edges are not counted between fb edges, because fb's delay after clk_div can lie within a few ps of a whole clk_div period, where jitter alone would read N + 1 and then N - 1 (doc/notes/divider-crossing-count.md). The tuning run opens its first window at 16 ns, after the ring has settled. A case misses if it shows fewer than two periods, if either period differs from N, or if fb shows a runt pulse. count_errors is the number of missed cases out of 36, and each miss is printed by name.
+
+The bench then finds the highest rate at which the prescaler and counters count exactly. The ring cannot run faster than its window allows, so the converter is driven instead by two antiphase sine waves through 100 Ohm, at the middle level and amplitude that the ring's outputs showed in the window cases. The rate starts at the ring's fastest point and rises by 1 % every fb period up to 1.2 times that point, at P = 4, S = 0 and then at P = 5, S = 4 (both moduli and both edges of mc), each after its own reset. Cycles are counted on the sine's own phase, so an edge that the converter loses counts against the divider, as it would on the ring. The count limit of a pair is the highest rate of an exact fb period before the first wrong one, and an fb edge missing for more than N + 1 cycles counts as a wrong period. count_limit_mhz is the lower of the two, and count_margin_pct is its margin over the ring's fastest point (ring_fastest_mhz). A pair that counts every period up to the top gives only a lower bound, which the bench says in a comment line. clk_div's rise time (20 to 80 %) is printed for the ring (clk_div_rise_ps_ring) and for the sine drive at the same rate (clk_div_rise_ps_sine), as a check that the sine drive gives the converter's own edge. Steps of 3 and 5 % per fb period gave miscounts at rates that steps of 0.5 % counted exactly, so the sweep moves in steps of 1 %. Outside sign-off, `--window` leaves out the cases at the target and at the search's extremes, which the window's fast end does not move, and runs the rest. The count runs use 25 time steps per VCO cycle, because they judge the order of edges. The tuning curve and the edges of fb are measured in one transient with a step of at most 5 ps, while the divider counts at N = 20.
 
 The bench also prints the frequencies used, the target error, fb's 20 to 80 % rise time (fb_rise_ps), the power of the prescaler and the counters at P = 4, S = 4 and 1 GHz, and the CPU time of its ngspice runs.
 
 ## 6. Measured performance
 
-All figures are from the schematic with junction areas and the cw_* wire loads. The tt row comes from `signoff sim` of the divider bench with cp and pfd among its cells, and the ss and ff rows from development runs (python3 benches/divider.py with WHEXA_CORNER set). The project row divider_count allows no miss at any corner. The table gives the frequencies used and the misses.
+All figures are from the divider, converter, ring and bias cell on their schematics with junction areas and the cw_* wire loads, and the detector and pump extracted from their layouts. Each row comes from a development run of `signoff sim signoff/whexa.toml divider --corner X` on branch issue13-divider, with the clock buffer in the prescaler. The project rows divider_count and divider_margin allow no miss and require at least 10 % of margin at every corner. The table gives the frequencies used and the misses.
 
-| Corner | Hold voltage (V) | Target band | Target cases (MHz) | Target error (%) | Band 15 at hold (MHz) | Band 0 at hold (MHz) | Count errors |
-|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.804 | 6 | 794.3 to 1195.8 | 0.72 | 594.2 | 1805 to 1808 | 0 of 33 |
-| ss, 1.71 V, 105 C | 0.793 | 2 | 796.2 to 1202.9 | 0.47 | 381.5 | 1211 to 1214 | 0 of 33 |
-| ff, 1.89 V, -40 C | 0.835 | 15 | 796.8 to 1192.5 | 0.63 | 979.1 | 2892 to 2895 | 0 of 33 |
+| Corner | Hold voltage (V) | Target band | Target cases (MHz) | Target error (%) | Band 15 at hold (MHz) | Band 0 at hold (MHz) | Band 0 at the window's fast end (MHz) | Count errors |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V, 27 C | 0.814 | 6 | 794.5 to 1194.7 | 0.69 | 578.1 to 578.3 | 1763 to 1766 | 3148 to 3150 at 0.320 V | 0 of 36 |
+| ss, 1.71 V, 105 C | 0.800 | 2 | 794.7 to 1200.4 | 0.66 | 374.1 to 374.2 | 1190 to 1193 | 2080 to 2083 at 0.360 V | 0 of 36 |
+| ff, 1.89 V, -40 C | 0.848 | 14 | 796.9 to 1192.5 | 0.67 | 946.6 to 946.8 | 2812 to 2815 | 5050 to 5052 at 0.280 V | 0 of 36 |
 
-The next table gives fb's rising edge, the power at P = 4, S = 4 and 1 GHz, and the bench's ngspice CPU time, which was taken with the other benches of the project running on the same cores.
+The next table gives the sweep's count limits against the ring's fastest point, with clk_div's rise time on the ring and on the sine drive at that point. A limit marked "at least" counted every period up to the top of the sweep.
 
-| Corner | fb rise, 20 to 80 % (ps) | Prescaler power (mW) | Counters power (mW) | CPU time (s) |
+| Corner | Ring's fastest point (MHz) | Limit, P = 4, S = 0 (MHz) | Limit, P = 5, S = 4 (MHz) | Margin (%) | clk_div rise, ring and sine (ps) |
+|---|---|---|---|---|---|
+| tt | 3149.9 | at least 3762.9 | 3673.2 | 16.62 | 37.5, 37.2 |
+| ss | 2083.1 | at least 2469.8 | at least 2476.1 | at least 18.56 | 47.0, 46.3 |
+| ff | 5051.8 | 5635.9 | 5603.4 | 10.92 | 30.7, 30.5 |
+
+Before the clock buffer, a sweep alone at ff (steps of 0.5 % from 5.2 GHz, development run on the working tree) counted exactly up to 5471 MHz at P = 4, S = 0 and 5477 MHz at P = 5, S = 4, a margin of 8.4 % over the same ring (doc/notes/divider-window-margin.md). The cases at the target and at the search's extremes gave no miss before the change either (`.ci/run` of commit 31e5adc).
+
+The next table gives fb's rising edge into the drawn detector, the power at P = 4, S = 4 and 1 GHz, and the bench's ngspice CPU time, beside the figures that this section gave before the clock buffer, the window points and the sweep were added, with the detector and pump then on their schematics. Both were taken with other benches of the project running on the same cores.
+
+| Corner | fb rise, 20 to 80 % (ps) | Prescaler power (mW) | Counters power (mW) | CPU time (s) | Before: fb rise (ps), prescaler (mW), CPU (s) |
+|---|---|---|---|---|---|
+| tt | 63.6 | 0.241 | 0.078 | 973 | 59.6, 0.112, 640 |
+| ss | 74.7 | 0.223 | 0.074 | 1218 | 70.4, 0.104, 583 |
+| ff | 54.2 | 0.262 | 0.084 | 1226 | 50.3, 0.120, 689 |
+
+The clock buffer adds about 0.13 mW at 1 GHz. The window points and the sweep add about 3 minutes at ff, and the bench as a whole now takes 16 to 21 minutes of one core a corner on the shared machine, over its budget (doc/notes/divider-bench-time.md).
+
+Development runs of the window points and the sweep alone (python3 benches/divider.py --window with WHEXA_CORNER set) at the crossings gave the figures below. The counts at the target and at the search's extremes there are those of the earlier crossing runs (datasheet, section 9). The margin at ff, 105 C and 1.71 V is under 10 % and is listed there as a miss.
+
+| Crossing | Ring's fastest point (MHz) | Count limit (MHz) | Margin (%) | Count errors at the window's fast end |
 |---|---|---|---|---|
-| tt | 59.6 | 0.112 | 0.078 | 640 |
-| ss | 70.4 | 0.104 | 0.074 | 583 |
-| ff | 50.3 | 0.120 | 0.083 | 689 |
-
-The reference's edges are 60 ps at every corner. The bench exceeds its budget of 3 minutes of one core per corner by a factor of two to four. Development runs at the crossings (ss at -40 C, ff at 105 C with 1.71 V) gave no miss in 33 cases each, with fb's edge at 76.1 ps at ss and -40 C.
+| ss, -40 C | 2114.9 | at least 2508.6 | at least 18.62 | 0 of 3 |
+| ff, 105 C, 1.71 V | 3541.2 | 3888.9 | 9.82 | 0 of 3 |
+| tt, passives high | 3061.4 | at least 3626.4 | at least 18.46 | 0 of 3 |
+| tt, passives low | 3233.1 | 3728.0 | 15.31 | 0 of 3 |
 
 ## 7. Integration
 
@@ -108,3 +132,4 @@ The following points apply where the divider is connected.
 - rst is synchronous to the prescaler output. The VCO must be running while rst is high, and rst must stay high for at least two prescaler periods to load the counters.
 - mc is active high (divide by 5) and fb is active high with the rising edge as its timing edge. Both are full-swing 1.8 V CMOS.
 - The TSPC nodes are dynamic. They hold at the slowest band at the hold voltage at every corner, and the divider can lose its count if the clock stops.
+- clk presents the clock buffer's 3.0/0.5 um inverter. The divider counts exactly at least 10 % above the ring's fastest point in the control window only with clk_div's driver and 10 fF of route as in the converter.

@@ -27,3 +27,7 @@ Widening the first stages' PMOS stack and the q2 inverter, or their NMOS pull-do
 The prescaler now clocks its flip-flops from a two-inverter buffer, so clk_div sees 3.5 um of gate in place of 16.5 um. The buffer's first inverter is skewed (3.0/0.5 um) so that the internal clock's low phase is the longer, which is the phase that the first stages need. The vctrl window is not clamped, because a clamp would load the filter at the lock point.
 
 The same prescaler gave miscounts at 5428 MHz with steps of 5 % per fb period, and the unchanged one at 5437 MHz with steps of 3 %, rates that steps of 0.5 % counted exactly. The bench therefore sweeps in steps of 1 %. With the buffer, the bench's sweep at ff counted exactly up to 5603 MHz over a ring at 5052 MHz, a margin of 10.9 %, and 16.6 % at tt (development runs of `signoff sim`). The figures at every corner are given in doc/divider.md.
+
+## 4. Left open
+
+At the ff_hot crossing (ff, 1.71 V, 105 C) the sweep with the buffer counted exactly up to 3889 MHz over a ring at 3541 MHz, a margin of 9.8 % (development run of `benches/divider.py --window`). There clk_div kept its full swing and no edge of the sine drive was lost, so the flip-flops themselves set the limit, as they do at tt (3673 MHz, where the unbuffered prescaler counted exactly up to 4275 MHz in a run with steps of 2 % counted on clk_div). The skew that lengthens the low phase shortens the high phase, in which the second and third stages evaluate. A buffer with less skew was not tried at 0.5 % steps, so the best skew over the corners and crossings is not known.
