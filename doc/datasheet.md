@@ -286,7 +286,7 @@ A loop whose divider counts too many cycles slows fb, and the loop then drives t
 | fb rise into the drawn detector, 20 to 80 % (ps) | | 63.6 | 74.7 | 54.2 |
 | Prescaler and counters at 1 GHz (mW) | | 0.319 | 0.297 | 0.346 |
 
-Before the buffer a sweep alone at ff, in steps of 0.5 %, counted exactly up to 5471 MHz (development run on the working tree). The bands bench, whose converter also drives the prescaler, gave the same range and overlap as in section 6.2 at tt, ss and ff with the buffered prescaler, within 0.2 MHz and 0.3 points (development runs of `signoff sim` on the same branch), and no missed converter edge.
+Before the buffer a sweep alone at ff, in steps of 0.5 %, counted exactly up to 5471 MHz (development run on the working tree). The bands bench, whose converter also drives the prescaler, gave the same range and overlap as in section 6.2 at tt, ss and ff with the buffered prescaler, within 0.2 MHz and 0.3 points (development runs of `signoff sim` on the same branch), and no missed converter edge. The spur bench, which also runs the prescaler, gave -79.33 dBc at tt against -79.34 dBc (development run of `signoff sim` on the same branch). The model and loop benches were not run with the buffered prescaler.
 
 ### 6.5 Phase window
 
