@@ -30,4 +30,4 @@ The same prescaler gave miscounts at 5428 MHz with steps of 5 % per fb period, a
 
 ## 4. Left open
 
-At the ff_hot crossing (ff, 1.71 V, 105 C) the sweep with the buffer counted exactly up to 3889 MHz over a ring at 3541 MHz, a margin of 9.8 % (development run of `benches/divider.py --window`). There clk_div kept its full swing and no edge of the sine drive was lost, so the flip-flops themselves set the limit, as they do at tt (3673 MHz, where the unbuffered prescaler counted exactly up to 4275 MHz in a run with steps of 2 % counted on clk_div). The skew that lengthens the low phase shortens the high phase, in which the second and third stages evaluate. A buffer with less skew was not tried at 0.5 % steps, so the best skew over the corners and crossings is not known.
+At the ff_hot crossing (ff, 1.71 V, 105 C) the sweep with the buffer counted exactly up to 3889 MHz over a ring at 3541 MHz, a margin of 9.8 % (development run of `benches/divider.py --window`). There clk_div kept its full swing and no edge of the sine drive was lost, so the flip-flops themselves set the limit, as they do at tt (3673 MHz, where the unbuffered prescaler counted exactly up to 4275 MHz in a run with steps of 2 % counted on clk_div). The skew that lengthens the low phase shortens the high phase, in which the second and third stages evaluate. A first inverter of 2.0/0.75 um in place of 3.0/0.5 um, tried with the bench's sweep alone (development runs on the working tree, the ring's levels and fastest point taken from the runs above), counted every period up to 4198 MHz at ff_hot, a margin of at least 18.6 %, but only up to 5495 MHz at ff, 8.8 %. The skew therefore trades ff against ff_hot, and no size between the two was tried.
