@@ -368,11 +368,111 @@ worked by hand.
        logic_bench)
      - met, the search restarted and locked in the nearest band for N = 22
 
-4. Planted faults
+4. Review of the built specification
+====================================
+
+The built specification was reviewed by reading its netlists, benches, logic
+and the sign-off run's decks and waveforms, with further runs of the blocks
+and of the closed loop at other N, step signs and temperatures (commit
+6a8a683). Findings 22 and 23 need the ring's control referred to vdd and a
+band plan drawn from the extracted ring. Both belong to the drawn ring and to
+supply rejection, so they stay open here with no row yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 18 22 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 21
+     - A loop that never locked was never reported. Loss of lock needed
+       locked first and TRACK had no timeout, so with fb stopped or far off
+       frequency the logic stayed in TRACK with locked, lol and cal_fail
+       low. At ff the ring reached 5.07 GHz at the fast end of the control
+       window, where the divider counted exactly only up to 5.53 to
+       5.55 GHz (9 % margin), and the divider bench counted band 0 at the
+       hold voltage alone.
+     - hides a lock-up from software
+     - A lock timeout of 32 windows (20.48 us) in TRACK that repeats the
+       search from the hold voltage, and after three tries the state
+       FAILED with STATUS.lock_fail (doc/notes/logic-no-lock-timeout.md).
+       The prescaler's flip-flops are clocked through a skewed buffer, so
+       clk_div keeps its swing above 5 GHz
+       (doc/notes/divider-window-margin.md).
+     - logic bench cases fb_stopped_in_track, fb_fast_for_good,
+       fb_slow_for_good, lock_never_reached, lock_on_a_repeat and
+       state_upset (row logic_bench); rows divider_count (N = 16 and 24 in
+       band 0 at the window's fast end) and divider_margin (divider bench)
+     - STATUS_21
+   * - 22
+     - At tt, N = 20, the ring's frequency follows vdd (+2240 MHz/V) as
+       strongly as vctrl (2125 MHz/V), because vctrl is held against vss
+       while the loads see vdd less vctrl. A 10 mV ripple at 1 MHz gives
+       about 2 ns of phase error.
+     - unusable beside a PHY's supply noise
+     - None yet. The control must be referred to vdd or the ring's supply
+       regulated.
+     - none yet; a project row on the phase error per mV of ripple belongs
+       to supply rejection
+     - open
+   * - 23
+     - Band 0 at the hold voltage runs at 1195 MHz at ss, under 1.2 GHz,
+       and at tt the bands keep 1.2 GHz only while the drawn ring runs at
+       0.68 of its schematic or faster. The bank spans 3.0 at the hold
+       voltage where 3.6 is needed (finding 20).
+     - blocks the drawn ring
+     - None yet. The band plan must be drawn from the extracted ring.
+     - none yet; a project row on the bands at the hold voltage belongs to
+       the drawn ring
+     - open
+   * - 24
+     - The one-shot row stays unmet. Holding the one-shot under the phase
+       buffer's threshold removes the pump's overlap, so a 10 ps error must
+       pass the buffer and the switch as a 10 ps pulse, while the kit's
+       gate edges take 50 to 75 ps.
+     - a conflict within the specification
+     - Accepted as out of reach in the locked limits, with the analysis as
+       a figure: the narrowest pulse at the phase buffer's input that moves
+       charge through the pump ("PFD dead zone from a suppressed
+       one-shot", section 2).
+     - row pfd_one_shot, printed with its best figure in signoff/pending;
+       ``make dead-zone`` (development run, not a row)
+     - STATUS_24
+   * - 25
+     - The model judged the loop at one N and one band. Jitter was computed
+       at N = 20 alone, and the bandwidth rows assumed the band nearest the
+       target, while the search keeps the band whose 32-cycle count is
+       nearer and may keep its neighbour.
+     - leaves rows unjudged at some N
+     - The model bench takes every N from 16 to 24 in the band that the
+       search keeps and in the other band of its last comparison, each with
+       its own lock point, Kvco and pump current, and estimates jitter at
+       N = 16, 20 and 24 (doc/notes/model-bench-time.md).
+     - rows jitter, bandwidth_low, bandwidth_high and peaking (model
+       bench); tests/test_model_bench.py (the search's band rule)
+     - STATUS_25
+   * - 26
+     - In power-down the pump's reference divider (nine res_high_po of
+       0.69/80 um) still drew about 5 uA.
+     - wastes standby current
+     - An NMOS switch at the foot of the divider, on while the bias runs
+       (doc/notes/cp-divider-standby.md). The standby bench then found the
+       detector's up channel left fired by a reference edge with fb held
+       low, and the prescaler's and counters' dynamic nodes mid-rail at ff
+       once their clock stops (doc/notes/standby-floating-nodes.md). Neither
+       is fixed yet.
+     - row power_down (standby bench)
+     - STATUS_26
+
+5. Planted faults
 =================
 
 Each configuration plants its faults in a copy and requires the named item
-to fail. The table gives the four faults and their result in the run above.
+to fail. The table gives the five faults and their result in the run above.
 
 .. list-table::
    :header-rows: 1
@@ -387,6 +487,12 @@ to fail. The table gives the four faults and their result in the run above.
      - DIV range check by < in place of <=, so both pairs of N = 24 are
        refused
      - logic_bench, 6 failed checks (finding 8)
+   * - logic_lock_tries
+     - signoff/whexa.toml
+     - lock timeout enters FAILED only past its last try, so a loop that
+       never locks is searched four times
+     - logic_bench, 16 failed checks in a development run outside sign-off
+       (finding 21)
    * - pump_mirror_half
      - signoff/whexa.toml
      - pump mirror master at twice its copies' size in the schematic and
