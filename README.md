@@ -69,9 +69,10 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 |---|---|
 | `make` | installs the Python packages and runs the closed loop at tt on transistors, prints its table, and names in its last line and exit status any row that is not met |
 | `make layout` | draws the detector and pump (build/gds), extracts them with Magic and merges their parallel fingers (build/pex) |
-| `make test` | the layout, unit tests, then `signoff run` of signoff/pfdcp.toml (the drawn detector and pump) and signoff/whexa.toml, over every corner, bench and fault |
+| `make test` | the layout, unit tests, then `signoff run --release` of signoff/pfdcp.toml (the drawn detector and pump, which are released) and `signoff run` of signoff/whexa.toml, over every corner, bench and fault |
 | `CORNER=ss make loop` | the closed loop at another corner |
 | `make flow` | the control logic through the OpenROAD flow on sky130hd, with its slack at the slow and fast corners and the router's violations |
+| `make dead-zone` | the charge that pulses of 10 ps to 1 ns at the phase buffer's input move through the pump, at tt, ss and ff, outside sign-off |
 | `make crossings` | each block's shortest bench at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and low, outside sign-off |
 | `make plots` | the lock transient, tuning curves and routed logic picture from the last runs |
 | `make loop-behavioural` | the development loop with behavioural stand-ins (benches/behavioural), outside sign-off |
@@ -85,7 +86,7 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 | rtl/ | the control logic whexa_ctrl and its package |
 | flow/ | the OpenROAD flow of whexa_ctrl on sky130hd: its script (the bench flow), settings and constraints |
 | model/ | the phase-domain model: linear loop, phase step, noise, time loop and cold start |
-| benches/ | the sign-off benches (bands, pfdcp, hold, divider, phasewin, spur, model and loop, logic) and their measuring code; the bench flow is flow/run.py |
+| benches/ | the sign-off benches (bands, pfdcp, hold, standby, divider, phasewin, spur, model and loop, logic), the dead-zone deck and their measuring code; the bench flow is flow/run.py |
 | signoff/ | sign-off configurations of the synthesiser and of the drawn detector and pump, the locked limits and the pending list |
 | doc/ | datasheet, block documents, design-review findings, notes of design failures, plots |
 | tests/ | unit tests of the measuring code, the model and the netlist rules; the logic testbench; planted faults |
