@@ -460,9 +460,17 @@ At ff, 105 C and 1.71 V the margin is 9.82 %, under the 10 % that divider_margin
 
 ## 10. Open items
 
-signoff/pending lists every row of the specification that is not met, with its reason and best figure. One row stands there. The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, so the row is carried as out of reach (doc/notes/pfdcp-one-shot-attempts.md). Both pump switches therefore conduct for 214, 306 and 458 ps at zero phase error at ff, tt and ss (pfdcp bench of the sign-off run of commit 31e5adc, extracted detector and pump), which the static error, jitter and spur rows include.
+signoff/pending lists every row of the specification that is not met, with its reason and best figure. Two rows stand there.
 
-At every corner the ring stops in the top quarter of the pump's control window when it is enabled there, and at ss and -40 C it stops there in every band (section 9). The band search always enables the ring at the hold voltage, where it starts within 24 ns at every corner and crossing (bands bench). A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). That recovery was run in the logic bench with a lost fb edge, not on transistors with a stopped ring.
+The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, and a one-shot held under the threshold would leave a dead zone of 100 to 200 ps (section 6.3). The locked limits carry the row as out of reach. Both pump switches therefore conduct for about 200 to 460 ps at zero phase error, which the static error, jitter and spur rows include.
+
+The supply current in power-down is not met (power_down, section 5.1). The pump's reference divider is now switched off with its bias, but the detector's up channel is left fired by a reference edge while fb_clk is held low, so its voltage divider conducts, and at ff the prescaler's and counters' dynamic nodes settle mid-rail once their clock stops. The detector needs an enable that resets both channels and holds its inputs, and the divider a tie of its dynamic nodes while div_rst is high (doc/notes/standby-floating-nodes.md).
+
+At every corner the ring stops in the top quarter of the pump's control window when it is enabled there, and at ss and -40 C it stops there in every band (section 9). The band search always enables the ring at the hold voltage, where it starts within 24 ns at every corner and crossing (bands bench). A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
+
+At the crossing of ff, 105 C and 1.71 V the divider counts exactly only 9.82 % above the ring's fastest point in the control window, under the 10 % that divider_margin requires at the corners (section 9, doc/notes/divider-window-margin.md).
+
+The cold-start model (model/coldstart.py) follows the sequencer as far as lock and has no lock timeout or FAILED state. Every modelled start locks well inside the 20.48 us timeout, so its figures are unaffected, but it does not model a loop that never locks.
 
 ## 11. Release
 
