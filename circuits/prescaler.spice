@@ -12,7 +12,7 @@
 * twelve clocked gates held clk_div's swing to 1.6 V above 5 GHz at ff, and
 * the prescaler then added a cycle.
 xpc1  clk_b    clk    vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.0  l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ skewed for a longer low phase on clk_buf
-xnc1  clk_b    clk    vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
+xnc1  clk_b    clk    vss  vss  sky130_fd_pr__nfet_01v8  w=0.7  l=0.15 as=0.20 ad=0.20 ps=1.98 pd=1.98  $ 0.5 um left too short a high phase at ff, 105 C
 xpc2  clk_buf  clk_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.0  l=0.15 as=1.45 ad=1.45 ps=10.58 pd=10.58  $ twelve clocked gates and 40 um of met1
 xnc2  clk_buf  clk_b  vss  vss  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 as=0.73 ad=0.73 ps=5.58 pd=5.58
 

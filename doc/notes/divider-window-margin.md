@@ -24,10 +24,21 @@ Widening the first stages' PMOS stack and the q2 inverter, or their NMOS pull-do
 
 ## 3. Fix
 
-The prescaler now clocks its flip-flops from a two-inverter buffer, so clk_div sees 3.5 um of gate in place of 16.5 um. The buffer's first inverter is skewed (3.0/0.5 um) so that the internal clock's low phase is the longer, which is the phase that the first stages need. The vctrl window is not clamped, because a clamp would load the filter at the lock point.
+The prescaler now clocks its flip-flops from a two-inverter buffer, so clk_div sees 3.7 um of gate in place of 16.5 um. The buffer's first inverter is skewed (3.0/0.7 um, first drawn at 3.0/0.5 um, section 4) so that the internal clock's low phase is the longer, which is the phase that the first stages need. The vctrl window is not clamped, because a clamp would load the filter at the lock point.
 
-The same prescaler gave miscounts at 5428 MHz with steps of 5 % per fb period, and the unchanged one at 5437 MHz with steps of 3 %, rates that steps of 0.5 % counted exactly. The bench therefore sweeps in steps of 1 %. With the buffer, the bench's sweep at ff counted exactly up to 5603 MHz over a ring at 5052 MHz, a margin of 10.9 %, and 16.6 % at tt (development runs of `signoff sim`). The figures at every corner are given in doc/divider.md.
+The same prescaler gave miscounts at 5428 MHz with steps of 5 % per fb period, and the unchanged one at 5437 MHz with steps of 3 %, rates that steps of 0.5 % counted exactly. The bench therefore sweeps in steps of 1 %. With the buffer's first inverter at 3.0/0.5 um, the bench's sweep at ff counted exactly up to 5603 MHz over a ring at 5052 MHz, a margin of 10.9 %, and 16.6 % at tt (development runs of `signoff sim`). The figures at every corner are given in doc/divider.md.
 
-## 4. Left open
+## 4. Hot fast crossing
 
-At the ff_hot crossing (ff, 1.71 V, 105 C) the sweep with the buffer counted exactly up to 3889 MHz over a ring at 3541 MHz, a margin of 9.8 % (development run of `benches/divider.py --window`). There clk_div kept its full swing and no edge of the sine drive was lost, so the flip-flops themselves set the limit, as they do at tt (3673 MHz, where the unbuffered prescaler counted exactly up to 4275 MHz in a run with steps of 2 % counted on clk_div). The skew that lengthens the low phase shortens the high phase, in which the second and third stages evaluate. A first inverter of 2.0/0.75 um in place of 3.0/0.5 um, tried with the bench's sweep alone (development runs on the working tree, the ring's levels and fastest point taken from the runs above), counted every period up to 4198 MHz at ff_hot, a margin of at least 18.6 %, but only up to 5495 MHz at ff, 8.8 %. The skew therefore trades ff against ff_hot, and no size between the two was tried.
+With a first inverter of 3.0/0.5 um, the sweep at the ff_hot crossing (ff, 1.71 V, 105 C) counted exactly up to 3889 MHz over a ring at 3541 MHz, a margin of 9.8 % (development run of `benches/divider.py --window`). There clk_div kept its full swing and no edge of the sine drive was lost, so the flip-flops themselves set the limit, as they do at tt (3673 MHz, where the unbuffered prescaler counted exactly up to 4275 MHz in a run with steps of 2 % counted on clk_div). The skew that lengthens the low phase shortens the high phase, in which the second and third stages evaluate.
+
+The table gives the first inverters that were tried, each with the second at 5.0/2.5 um. The 3.0/0.5 um row at ff comes from a development run of `signoff sim` and the 2.0/0.75 um row from runs of the bench's sweep alone, with the ring's levels and fastest point taken from the runs of the first row. Every other figure comes from a development run of `benches/divider.py --window`, on the working tree for 3.0/0.5 um and on a copy of it with only that device changed for the others.
+
+| First inverter (um) | Margin at ff (%) | Margin at ff, 105 C, 1.71 V (%) |
+|---|---|---|
+| 3.0/0.5 | 10.92 | 9.82 |
+| 3.0/0.6 | 10.87 | at least 18.96 |
+| 3.0/0.7 | 10.87 | at least 18.96 |
+| 2.0/0.75 | 8.8 | at least 18.6 |
+
+Widening the NMOS from 0.5 to 0.6 um already lets both pairs count every period to the top of the sweep at ff_hot, and neither 0.6 nor 0.7 um moved the limit at ff by more than 2 MHz. The 2.0/0.75 um inverter, which also has the narrower PMOS, is the only size tried that lost margin at ff. The first inverter is now 3.0/0.7 um, the less skewed of the two sizes that clear both.
