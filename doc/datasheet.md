@@ -275,18 +275,18 @@ The hold bench (`hold`) charges both filter capacitors from 0 V through the hold
 
 The divider bench (`divider`) counts every one of the 11 legal P, S pairs on the ring and converter, at N x 50 MHz and at bands 15 and 0 at the hold voltage, and found no miss at tt, ss or ff (doc/divider.md; `.ci/run` of commit 31e5adc). fb's rising edge into the drawn detector is 63.8, 75.1 and 54.2 ps (20 to 80 %, pfdcp bench, same run) against the reference's 60 ps, and was 59.6, 70.4 and 50.3 ps into the schematic. The prescaler and counters drew 0.19 mW at 1 GHz at tt in that run.
 
-A loop whose divider counts too many cycles slows fb, and the loop then drives the ring faster still, to the fast end of the pump's control window. The bench therefore also counts N = 16 and 24 in band 0 at that end, the ring's fastest point, and then drives the converter with two sine waves at the ring's levels whose rate rises by 1 % every fb period, to find the highest rate at which the prescaler and counters count exactly (count_limit_mhz). The project row divider_margin requires that rate to lie at least 10 % above the ring's fastest point at every corner. The prescaler first reached only 8.4 % at ff, because its twelve clocked gates held clk_div's swing to 1.60 V of 1.89 V above 5 GHz. It now clocks its flip-flops through a skewed two-inverter buffer (doc/notes/divider-window-margin.md), which adds about 0.13 mW at 1 GHz. The row is met at tt, ss and ff and missed by 0.18 points at the crossing of ff, 105 C and 1.71 V (section 9). A limit given as "at least" means that both pairs counted every period up to the top of the sweep, 1.2 times the ring's fastest point. The table gives the figures from development runs of `signoff sim signoff/whexa.toml divider --corner X` on branch issue13-divider (divider, converter and ring on their schematics, extracted detector and pump).
+A loop whose divider counts too many cycles slows fb, and the loop then drives the ring faster still, to the fast end of the pump's control window. The bench therefore also counts N = 16 and 24 in band 0 at that end, the ring's fastest point, and then drives the converter with two sine waves at the ring's levels whose rate rises by 1 % every fb period, to find the highest rate at which the prescaler and counters count exactly (count_limit_mhz). The project row divider_margin requires that rate to lie at least 10 % above the ring's fastest point at every corner. The prescaler first reached only 8.4 % at ff, because its twelve clocked gates held clk_div's swing to 1.60 V of 1.89 V above 5 GHz. It now clocks its flip-flops through a skewed two-inverter buffer (3.0/0.7 and 5.0/2.5 um, doc/notes/divider-window-margin.md), which adds about 0.13 mW at 1 GHz. With a first inverter of 3.0/0.5 um the row was missed by 0.18 points at the crossing of ff, 105 C and 1.71 V, and with 3.0/0.7 um it is met at tt, ss, ff and every crossing (section 9). A limit given as "at least" means that both pairs counted every period up to the top of the sweep, 1.2 times the ring's fastest point. The table gives the figures from development runs of `signoff sim signoff/whexa.toml divider --corner X` on branch issue13-divider (divider, converter and ring on their schematics, extracted detector and pump).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Ring's fastest point in the window, band 0 (MHz) | | 3149.9 | 2083.1 | 5051.8 |
-| Highest rate counted exactly, worst of P = 4, S = 0 and P = 5, S = 4 (MHz) | | 3673.2 | at least 2469.8 | 5603.4 |
-| Margin (%) | at least 10 | 16.62 | at least 18.56 | 10.92 |
+| Highest rate counted exactly, worst of P = 4, S = 0 and P = 5, S = 4 (MHz) | | at least 3738.4 | at least 2469.7 | 5605.5 |
+| Margin (%) | at least 10 | at least 18.68 | at least 18.56 | 10.96 |
 | Count errors of 36 (target, extremes, window's fast end) | 0 | 0 | 0 | 0 |
-| fb rise into the drawn detector, 20 to 80 % (ps) | | 63.6 | 74.7 | 54.2 |
-| Prescaler and counters at 1 GHz (mW) | | 0.319 | 0.297 | 0.346 |
+| fb rise into the drawn detector, 20 to 80 % (ps) | | 63.6 | 74.8 | 54.2 |
+| Prescaler and counters at 1 GHz (mW) | | 0.320 | 0.298 | 0.347 |
 
-Before the buffer a sweep alone at ff, in steps of 0.5 %, counted exactly up to 5471 MHz (development run on the working tree). The bands bench, whose converter also drives the prescaler, gave the same range and overlap as in section 6.2 at tt, ss and ff with the buffered prescaler, within 0.2 MHz and 0.3 points (development runs of `signoff sim` on the same branch), and no missed converter edge. The spur bench, which also runs the prescaler, gave -79.33 dBc at tt against -79.34 dBc (development run of `signoff sim` on the same branch). The model and loop benches were not run with the buffered prescaler.
+Before the buffer a sweep alone at ff, in steps of 0.5 %, counted exactly up to 5471 MHz (development run on the working tree). The bands bench, whose converter also drives the prescaler, gave the same range and overlap as in section 6.2 at tt, ss and ff with the buffered prescaler, within 0.2 MHz and 0.3 points (development runs of `signoff sim` on the same branch), and no missed converter edge. The bands bench at ff was run again with the 3.0/0.7 um inverter and moved no figure by more than 0.7 MHz, with no missed converter edge. The spur bench, which also runs the prescaler, gave -79.33 dBc at tt against -79.34 dBc with the 3.0/0.5 um inverter (development run of `signoff sim` on the same branch) and was not run again. The model and loop benches were not run with the buffered prescaler.
 
 ### 6.5 Phase window
 
@@ -351,17 +351,17 @@ At ss and -40 C the ring stops at both points of the top quarter of the window i
 
 At ff, 105 C and 1.71 V the bands bench of commit 32035ea stopped in band 4 at the bottom of the window (0.360 V), reading a ring still starting as stopped. In development runs of the ring enabled there, bands 4 and 6 settle at 243 and 222 mV of differential amplitude, but only after 36 and about 50 ns. The changed bench, which waits for a ring that is still growing, measured every band and every row's figure there. The start from en at the bottom of the window then takes up to 183.6 ns (band 8), against 20.2 ns at the hold voltage, where the chip enables the ring. The replica loop still leaves regulation near the bottom of the window. At 0.320 V, the bottom of the schematic pump's window and 40 mV below the drawn pump's, band 6 kept only 61 mV (doc/notes/vco-crossing-bottom-start.md).
 
-The divider's margin over the ring's fastest point was measured at each crossing after the prescaler gained its clock buffer (section 6.4), by development runs of the window's fast end and the sweep alone (`WHEXA_CORNER=name python3 benches/divider.py --window`) on branch issue13-divider, with the divider, converter and ring on their schematics and the detector and pump extracted. The divider count errors in the table above come from the earlier runs, before the buffer. The table gives the ring's fastest point (band 0 at the fast end of the pump's control window), the highest rate at which the prescaler and counters count exactly, worst of P = 4, S = 0 and P = 5, S = 4, and the margin, against the limit of 10 % that divider_margin sets at the corners.
+The divider's margin over the ring's fastest point was measured at each crossing with the prescaler's clock buffer at 3.0/0.7 and 5.0/2.5 um (section 6.4), by development runs of the window's fast end and the sweep alone (`WHEXA_CORNER=name python3 benches/divider.py --window`) on branch issue13-divider (at ff, 105 C and 1.71 V on a copy of it with the same prescaler), with the divider, converter and ring on their schematics and the detector and pump extracted. The divider count errors in the table above come from the earlier runs, before the buffer. The table gives the ring's fastest point (band 0 at the fast end of the pump's control window), the highest rate at which the prescaler and counters count exactly, worst of P = 4, S = 0 and P = 5, S = 4, and the margin, against the limit of 10 % that divider_margin sets at the corners.
 
 | Figure | ss, -40 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
 |---|---|---|---|---|
 | Fast end of the control window (V) | 0.280 | 0.360 | 0.280 | 0.360 |
 | Ring's fastest point in the window (MHz) | 2114.9 | 3541.2 | 3061.4 | 3233.1 |
-| Highest rate counted exactly (MHz) | at least 2508.6 | 3888.9 | at least 3626.4 | 3728.0 |
-| Margin (%) | at least 18.62 | 9.82 | at least 18.46 | 15.31 |
+| Highest rate counted exactly (MHz) | at least 2508.5 | at least 4212.6 | at least 3626.2 | at least 3830.5 |
+| Margin (%) | at least 18.61 | at least 18.96 | at least 18.45 | at least 18.48 |
 | Count errors of 3 at the window's fast end | 0 | 0 | 0 | 0 |
 
-At ff, 105 C and 1.71 V the margin is 9.82 %, under the 10 % that divider_margin requires at the corners, and this crossing is listed as a miss. clk_div kept its full swing there and the sine drive lost no edge, so the flip-flops themselves set the limit. The skewed clock buffer that raised the margin at ff from 8.4 to 10.9 % shortens the internal clock's high phase, in which the flip-flops' second and third stages evaluate, and a buffer with less skew has not been tried (doc/notes/divider-window-margin.md).
+With a first inverter of 3.0/0.5 um the margin at ff, 105 C and 1.71 V was 9.82 %. clk_div kept its full swing there and the sine drive lost no edge, but the skew shortened the internal clock's high phase, in which the flip-flops' second and third stages evaluate. At 3.0/0.7 um both pairs count every period up to the top of the sweep there, and the margin at ff moved by less than 0.1 point (doc/notes/divider-window-margin.md).
 
 ## 10. Open items
 

@@ -16,7 +16,7 @@ The prescaler contains three TSPC flip-flops. Each one registers the inverting g
 
 With mc low, flip-flop 3 stays clear and the first two form a divide-by-4 ring. With mc high, flip-flop 3 is set on the edge on which q2 falls and holds flip-flop 1 clear for one extra cycle. The output out is q2 inverted and buffered, so it rises on that same edge and is high for 2 of 4 or 3 of 5 input cycles.
 
-The flip-flops are clocked from a two-inverter buffer (3.0/0.5 and 5.0/2.5 um), so clk presents 3.5 um of gate to the converter in place of the twelve clocked gates (16.5 um). With those gates on clk_div the converter's edge reached only 1.60 V of a 1.89 V supply at 5 GHz at ff, and the prescaler added a cycle above 5.47 GHz (doc/notes/divider-window-margin.md). The first inverter is skewed so that the internal clock's low phase is the longer, because the first stage of each flip-flop charges through three PMOS in series while the clock is low.
+The flip-flops are clocked from a two-inverter buffer (3.0/0.7 and 5.0/2.5 um), so clk presents 3.7 um of gate to the converter in place of the twelve clocked gates (16.5 um). With those gates on clk_div the converter's edge reached only 1.60 V of a 1.89 V supply at 5 GHz at ff, and the prescaler added a cycle above 5.47 GHz (doc/notes/divider-window-margin.md). The first inverter is skewed so that the internal clock's low phase is the longer, because the first stage of each flip-flop charges through three PMOS in series while the clock is low. Its NMOS is 0.7 um, because at 0.5 um the high phase, in which the second and third stages evaluate, was too short at ff, 105 C and 1.71 V.
 
 ### 1.2 Counters
 
@@ -87,21 +87,21 @@ The bench also prints the frequencies used, the target error, fb's 20 to 80 % ri
 
 ## 6. Measured performance
 
-All figures are from the divider, converter, ring and bias cell on their schematics with junction areas and the cw_* wire loads, and the detector and pump extracted from their layouts. Each row comes from a development run of `signoff sim signoff/whexa.toml divider --corner X` on branch issue13-divider, with the clock buffer in the prescaler. The project rows divider_count and divider_margin allow no miss and require at least 10 % of margin at every corner. The table gives the frequencies used and the misses.
+All figures are from the divider, converter, ring and bias cell on their schematics with junction areas and the cw_* wire loads, and the detector and pump extracted from their layouts. Each row comes from a development run of `signoff sim signoff/whexa.toml divider --corner X` on branch issue13-divider, with the prescaler's clock buffer at 3.0/0.7 and 5.0/2.5 um. The project rows divider_count and divider_margin allow no miss and require at least 10 % of margin at every corner. The table gives the frequencies used and the misses.
 
 | Corner | Hold voltage (V) | Target band | Target cases (MHz) | Target error (%) | Band 15 at hold (MHz) | Band 0 at hold (MHz) | Band 0 at the window's fast end (MHz) | Count errors |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V, 27 C | 0.814 | 6 | 794.5 to 1194.7 | 0.69 | 578.1 to 578.3 | 1763 to 1766 | 3148 to 3150 at 0.320 V | 0 of 36 |
+| tt, 1.80 V, 27 C | 0.814 | 6 | 794.5 to 1194.8 | 0.69 | 578.1 to 578.2 | 1763 to 1766 | 3148 to 3150 at 0.320 V | 0 of 36 |
 | ss, 1.71 V, 105 C | 0.800 | 2 | 794.7 to 1200.4 | 0.66 | 374.1 to 374.2 | 1190 to 1193 | 2080 to 2083 at 0.360 V | 0 of 36 |
-| ff, 1.89 V, -40 C | 0.848 | 14 | 796.9 to 1192.5 | 0.67 | 946.6 to 946.8 | 2812 to 2815 | 5050 to 5052 at 0.280 V | 0 of 36 |
+| ff, 1.89 V, -40 C | 0.848 | 14 | 796.8 to 1192.5 | 0.66 | 946.8 to 947.1 | 2812 to 2815 | 5050 to 5052 at 0.280 V | 0 of 36 |
 
 The next table gives the sweep's count limits against the ring's fastest point, with clk_div's rise time on the ring and on the sine drive at that point. A limit marked "at least" counted every period up to the top of the sweep.
 
 | Corner | Ring's fastest point (MHz) | Limit, P = 4, S = 0 (MHz) | Limit, P = 5, S = 4 (MHz) | Margin (%) | clk_div rise, ring and sine (ps) |
 |---|---|---|---|---|---|
-| tt | 3149.9 | at least 3762.9 | 3673.2 | 16.62 | 37.5, 37.2 |
-| ss | 2083.1 | at least 2469.8 | at least 2476.1 | at least 18.56 | 47.0, 46.3 |
-| ff | 5051.8 | 5635.9 | 5603.4 | 10.92 | 30.7, 30.5 |
+| tt | 3149.9 | at least 3738.4 | at least 3746.6 | at least 18.68 | 38.1, 37.7 |
+| ss | 2083.1 | at least 2469.7 | at least 2476.0 | at least 18.56 | 47.6, 46.9 |
+| ff | 5051.8 | 5635.6 | 5605.5 | 10.96 | 31.1, 30.9 |
 
 Before the clock buffer, a sweep alone at ff (steps of 0.5 % from 5.2 GHz, development run on the working tree) counted exactly up to 5471 MHz at P = 4, S = 0 and 5477 MHz at P = 5, S = 4, a margin of 8.4 % over the same ring (doc/notes/divider-window-margin.md). The cases at the target and at the search's extremes gave no miss before the change either (`.ci/run` of commit 31e5adc).
 
@@ -109,20 +109,20 @@ The next table gives fb's rising edge into the drawn detector, the power at P = 
 
 | Corner | fb rise, 20 to 80 % (ps) | Prescaler power (mW) | Counters power (mW) | CPU time (s) | Before: fb rise (ps), prescaler (mW), CPU (s) |
 |---|---|---|---|---|---|
-| tt | 63.6 | 0.241 | 0.078 | 973 | 59.6, 0.112, 640 |
-| ss | 74.7 | 0.223 | 0.074 | 1218 | 70.4, 0.104, 583 |
-| ff | 54.2 | 0.262 | 0.084 | 1226 | 50.3, 0.120, 689 |
+| tt | 63.6 | 0.242 | 0.078 | 1460 | 59.6, 0.112, 640 |
+| ss | 74.8 | 0.224 | 0.074 | 1374 | 70.4, 0.104, 583 |
+| ff | 54.2 | 0.263 | 0.084 | 1731 | 50.3, 0.120, 689 |
 
-The clock buffer adds about 0.13 mW at 1 GHz. The window points and the sweep add about 3 minutes at ff, and the bench as a whole now takes 16 to 21 minutes of one core a corner on the shared machine, over its budget (doc/notes/divider-bench-time.md).
+The clock buffer adds about 0.13 mW at 1 GHz. The window points and the sweep add about 3 minutes at ff, and the bench as a whole now takes 23 to 29 minutes of one core a corner on the shared machine, over its budget (doc/notes/divider-bench-time.md).
 
-Development runs of the window points and the sweep alone (python3 benches/divider.py --window with WHEXA_CORNER set) at the crossings gave the figures below. The counts at the target and at the search's extremes there are those of the earlier crossing runs (datasheet, section 9). The margin at ff, 105 C and 1.71 V is under 10 % and is listed there as a miss.
+Development runs of the window points and the sweep alone (python3 benches/divider.py --window with WHEXA_CORNER set) at the crossings gave the figures below. The counts at the target and at the search's extremes there are those of the earlier crossing runs (datasheet, section 9). The run at ff, 105 C and 1.71 V was made on a copy of the branch with the same prescaler. With a first inverter of 3.0/0.5 um it gave 3888.9 MHz there, a margin of 9.82 % (doc/notes/divider-window-margin.md).
 
 | Crossing | Ring's fastest point (MHz) | Count limit (MHz) | Margin (%) | Count errors at the window's fast end |
 |---|---|---|---|---|
-| ss, -40 C | 2114.9 | at least 2508.6 | at least 18.62 | 0 of 3 |
-| ff, 105 C, 1.71 V | 3541.2 | 3888.9 | 9.82 | 0 of 3 |
-| tt, passives high | 3061.4 | at least 3626.4 | at least 18.46 | 0 of 3 |
-| tt, passives low | 3233.1 | 3728.0 | 15.31 | 0 of 3 |
+| ss, -40 C | 2114.9 | at least 2508.5 | at least 18.61 | 0 of 3 |
+| ff, 105 C, 1.71 V | 3541.2 | at least 4212.6 | at least 18.96 | 0 of 3 |
+| tt, passives high | 3061.4 | at least 3626.2 | at least 18.45 | 0 of 3 |
+| tt, passives low | 3233.1 | at least 3830.5 | at least 18.48 | 0 of 3 |
 
 ## 7. Integration
 
@@ -132,4 +132,4 @@ The following points apply where the divider is connected.
 - rst is synchronous to the prescaler output. The VCO must be running while rst is high, and rst must stay high for at least two prescaler periods to load the counters.
 - mc is active high (divide by 5) and fb is active high with the rising edge as its timing edge. Both are full-swing 1.8 V CMOS.
 - The TSPC nodes are dynamic. They hold at the slowest band at the hold voltage at every corner, and the divider can lose its count if the clock stops.
-- clk presents the clock buffer's 3.0/0.5 um inverter. The divider counts exactly at least 10 % above the ring's fastest point in the control window only with clk_div's driver and 10 fF of route as in the converter.
+- clk presents the clock buffer's 3.0/0.7 um inverter. The divider counts exactly at least 10 % above the ring's fastest point in the control window only with clk_div's driver and 10 fF of route as in the converter.
