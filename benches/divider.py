@@ -639,7 +639,16 @@ def report(label, results):
     return misses
 
 
-def main(window_only=False):
+PARTS = {
+    "all":    ("target", "extremes", "window"),
+    "target": ("target",),
+    "limits": ("extremes", "window"),
+    "window": ("window",),
+}
+
+
+def main(mode="all"):
+    parts = PARTS[mode]
     corner, vdd, temp = kit.corner()
     print(f"corner: {corner}")
     print(f"vdd_v = {vdd:g}")
@@ -660,17 +669,18 @@ def main(window_only=False):
 
     # fastest point of the window, then the sweep past it
     extremes = {}
-    cases = [(p, s, FASTEST_BAND, fast_end, fastest_window) for p, s in WINDOW_PAIRS]
-    extremes["window"] = count_run("window", cases, vdd)
-    ring_hz = max(result["hz"] for result in extremes["window"])
-    levels = tuple(float(np.mean([result["ring"][k] for result in extremes["window"]]))
-                   for k in range(2))
-    limits, sine_rises = chirp_run("sweep", LIMIT_PAIRS, ring_hz, levels, vdd)
+    if "window" in parts:
+        cases = [(p, s, FASTEST_BAND, fast_end, fastest_window) for p, s in WINDOW_PAIRS]
+        extremes["window"] = count_run("window", cases, vdd)
+        ring_hz = max(result["hz"] for result in extremes["window"])
+        levels = tuple(float(np.mean([result["ring"][k] for result in extremes["window"]]))
+                       for k in range(2))
+        limits, sine_rises = chirp_run("sweep", LIMIT_PAIRS, ring_hz, levels, vdd)
 
-    # Outside sign-off, --window leaves out the cases at the target and the
-    # search's extremes, which do not move with the window's fast end.
+    # Sign-off runs the target (--target) apart from the extremes, the window's
+    # fast end and the sweep (--limits), so that neither bench is long.
     results = {}
-    if not window_only:
+    if "target" in parts:
         # target frequencies
         cases = target_cases(pairs, band, curve)
         for _ in range(TARGET_RUNS):
@@ -686,7 +696,8 @@ def main(window_only=False):
         print(f"target_error_pct = {100 * error:.3f}")
         results["target"] = target_results
 
-        # extremes of the search
+    # extremes of the search
+    if "extremes" in parts:
         for label, band in (("slowest", SLOWEST_BAND), ("fastest", FASTEST_BAND)):
             hz = slowest if band == SLOWEST_BAND else fastest
             cases = [(p, s, band, hold, hz) for p, s in pairs]
@@ -695,21 +706,9 @@ def main(window_only=False):
     errors = 0
     for label, found in {**results, **extremes}.items():
         errors += report(label, found)
-    print(f"ring_middle_v = {levels[0]:.3f}")
-    print(f"ring_amplitude_v = {levels[1]:.3f}")
-    for (p, s), (hz, wrong) in limits.items():
-        print(f"count_limit_p{p}_s{s}_mhz = {hz / 1e6:.1f}")
-        if wrong is None:
-            print(f"# P = {p}, S = {s} counted every period up to the top of the sweep, "
-                  f"so its limit is a lower bound")
-    limit_hz, _ = lowest_limit(list(limits.values()))
-    ring_rises = np.concatenate([result["clock_rises"] for result in extremes["window"]])
-    print(f"clk_div_rise_ps_ring = {1e12 * float(np.mean(ring_rises)):.1f}")
-    print(f"clk_div_rise_ps_sine = {1e12 * float(np.mean(sine_rises)):.1f}")
-    print(f"ring_fastest_mhz = {ring_hz / 1e6:.1f}")
-    print(f"count_limit_mhz = {limit_hz / 1e6:.1f}")
-    print(f"count_margin_pct = {margin_pct(limit_hz, ring_hz):.2f}")
-    if not window_only:
+    if "window" in parts:
+        window_figures(levels, limits, extremes["window"], sine_rises, ring_hz)
+    if "target" in parts:
         found = [result for result in results["target"]
                  if (result["p"], result["s"]) == POWER_PAIR and "counters_w" in result]
         if not found:
@@ -724,9 +723,30 @@ def main(window_only=False):
     return 0
 
 
+def window_figures(levels, limits, window_results, sine_rises, ring_hz):
+    print(f"ring_middle_v = {levels[0]:.3f}")
+    print(f"ring_amplitude_v = {levels[1]:.3f}")
+    for (p, s), (hz, wrong) in limits.items():
+        print(f"count_limit_p{p}_s{s}_mhz = {hz / 1e6:.1f}")
+        if wrong is None:
+            print(f"# P = {p}, S = {s} counted every period up to the top of the sweep, "
+                  f"so its limit is a lower bound")
+    limit_hz, _ = lowest_limit(list(limits.values()))
+    ring_rises = np.concatenate([result["clock_rises"] for result in window_results])
+    print(f"clk_div_rise_ps_ring = {1e12 * float(np.mean(ring_rises)):.1f}")
+    print(f"clk_div_rise_ps_sine = {1e12 * float(np.mean(sine_rises)):.1f}")
+    print(f"ring_fastest_mhz = {ring_hz / 1e6:.1f}")
+    print(f"count_limit_mhz = {limit_hz / 1e6:.1f}")
+    print(f"count_margin_pct = {margin_pct(limit_hz, ring_hz):.2f}")
+
+
 if __name__ == "__main__":
     try:
-        sys.exit(main(window_only="--window" in sys.argv[1:]))
+        options = [option.removeprefix("--") for option in sys.argv[1:]]
+        if len(options) > 1 or any(option not in PARTS for option in options):
+            raise MeasurementError(f"usage: divider.py [--target | --limits | --window], "
+                                   f"not {sys.argv[1:]}")
+        sys.exit(main(options[0] if options else "all"))
     except (MeasurementError, pfdcp.MeasurementError, kit.SimulationError, OSError) as error:
         print(f"divider: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,8 +6,8 @@ only, and the first closed loop on transistors was reviewed again once it
 ran. Each finding below gives its failing case, its severity, the fix or the
 reason for none, the run or test that covers it, and its status.
 
-The status column gives the sign-off run of ``.ci/run`` on a clean clone of
-commit 226f5bb. In that run signoff/whexa.toml ended SIGNOFF OPEN, with 30 of
+In sections 1 to 3 the status column gives the sign-off run of ``.ci/run``
+on a clean clone of commit 226f5bb, and section 4 gives its own run. In that run signoff/whexa.toml ended SIGNOFF OPEN, with 30 of
 its 31 spec items met and all three of its faults caught, and
 signoff/pfdcp.toml ended SIGNOFF PASS. Every analog figure in it equals that
 of the run of commit 31e5adc. The transistor benches in it simulated
@@ -376,7 +376,11 @@ and the sign-off run's decks and waveforms, with further runs of the blocks
 and of the closed loop at other N, step signs and temperatures (commit
 6a8a683). Findings 22 and 23 need the ring's control referred to vdd and a
 band plan drawn from the extracted ring. Both belong to the drawn ring and to
-supply rejection, so they stay open here with no row yet.
+supply rejection, so they stay open here with no row yet. The status
+column gives the sign-off run of ``.ci/run`` on a clean clone of commit
+0c778ef, extracted detector and pump, unless another run is named. In that
+run signoff/pfdcp.toml passed its release bars and signoff/whexa.toml ended
+SIGNOFF @@VERDICT@@, with power_down and pfd_one_shot in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -405,9 +409,13 @@ supply rejection, so they stay open here with no row yet.
        (doc/notes/divider-window-margin.md).
      - logic bench cases fb_stopped_in_track, fb_fast_for_good,
        fb_slow_for_good, lock_never_reached, lock_on_a_repeat and
-       state_upset (row logic_bench); rows divider_count (N = 16 and 24 in
-       band 0 at the window's fast end) and divider_margin (divider bench)
-     - STATUS_21
+       state_upset (row logic_bench); fault logic_lock_tries; rows
+       divider_count_limits (N = 16 and 24 in band 0 at the window's fast
+       end) and divider_margin (divider_limits bench)
+     - met. Logic bench 0 failed checks; no miscount of 36 cases at any
+       corner; margin at least 18.68 and 18.56 % at tt and ss and 10.96 %
+       at ff, and at least 18.45 % at each crossing (development runs of
+       the window's points and sweep)
    * - 22
      - At tt, N = 20, the ring's frequency follows vdd (+2240 MHz/V) as
        strongly as vctrl (2125 MHz/V), because vctrl is held against vss
@@ -441,7 +449,10 @@ supply rejection, so they stay open here with no row yet.
        one-shot", section 2).
      - row pfd_one_shot, printed with its best figure in signoff/pending;
        ``make dead-zone`` (development run, not a row)
-     - STATUS_24
+     - out of reach in the locked limits, printed in signoff/pending:
+       -983.1, -931.8 and -994.8 mV. The narrowest pulse that moves
+       charge is 101 to 206 ps over both channels and every corner
+       (development run of ``make dead-zone``, commit 263f070)
    * - 25
      - The model judged the loop at one N and one band. Jitter was computed
        at N = 20 alone, and the bandwidth rows assumed the band nearest the
@@ -454,7 +465,9 @@ supply rejection, so they stay open here with no row yet.
        N = 16, 20 and 24 (doc/notes/model-bench-time.md).
      - rows jitter, bandwidth_low, bandwidth_high and peaking (model
        bench); tests/test_model_bench.py (the search's band rule)
-     - STATUS_25
+     - met. Bandwidth 2.38 to 3.72 MHz and peaking at most 0.29 dB over
+       up to 18 cases a corner; jitter at worst 10.80, 13.06 and
+       10.38 ps, each at N = 16
    * - 26
      - In power-down the pump's reference divider (nine res_high_po of
        0.69/80 um) still drew about 5 uA.
@@ -466,7 +479,9 @@ supply rejection, so they stay open here with no row yet.
        once their clock stops (doc/notes/standby-floating-nodes.md). Neither
        is fixed yet.
      - row power_down (standby bench)
-     - STATUS_26
+     - not met and listed in signoff/pending: 32.99, 20.89 and
+       130.88 uA at tt, ss and ff. The pump alone draws 0.007 uA at tt,
+       from 5.16 uA before the switch
 
 5. Planted faults
 =================

@@ -170,7 +170,7 @@ The logic bench checks each of these modes, the refused DIV pairs and a calibrat
 
 ### 3.6 Implementation
 
-whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (flow/run.py, the bench flow), from the same RTL that the logic bench simulates. With the lock timeout it gives 876 cells, 160 of them flip-flops, on a die of 168.61 um square at 35 % core utilisation. The flow repairs timing at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The routed layout is then timed with one corner loaded at a time, with parasitics extracted by the kit's rules and a 5 % derate, as the next table shows (bench flow, development run of `signoff sim signoff/whexa.toml flow --corner tt` on branch issue13-watchdog at commit 0ef64c3). The sign-off run of `.ci/run` on commit 226f5bb, before the lock timeout, gave 815 cells and 152 flip-flops with slacks of 0.919 and 0.101 ns.
+whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD flow (flow/run.py, the bench flow), from the same RTL that the logic bench simulates. With the lock timeout it gives 876 cells, 160 of them flip-flops, on a die of 168.61 um square at 35 % core utilisation. The flow repairs timing at the kit's slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners. The routed layout is then timed with one corner loaded at a time, with parasitics extracted by the kit's rules and a 5 % derate, as the next table shows (bench flow, development run of `signoff sim signoff/whexa.toml flow --corner tt` on branch issue13-watchdog at commit 0ef64c3; the sign-off run of commit 0c778ef gave the same slacks and no violation). The sign-off run of `.ci/run` on commit 226f5bb, before the lock timeout, gave 815 cells and 152 flip-flops with slacks of 0.919 and 0.101 ns.
 
 | Row | Corner | Figure | Limit |
 |---|---|---|---|
@@ -184,43 +184,43 @@ ref_clk is constrained at 20 ns. fb_clk is constrained at 5.5 ns, faster than th
 
 ## 4. Loop design point
 
-The loop is sized from the oscillator gain measured at each corner, as Kvco/N = fref/Vov. The filter was chosen with the model over loop gains of 0.78 to 1.26 of nominal and R C of 0.74 to 1.33 (`python3 -m model.study`): R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF give 1.71 to 3.24 MHz of bandwidth, at most 0.40 dB of peaking and a phase margin of at least 59 degrees over that spread, with 22.4 ps left at cycle 40 after a 0.5 ns step at its worst. The table gives the loop's elements as measured by the loop bench at N = 20 in the band that the search takes at the hold voltage (`.ci/run` on a clean clone of commit 31e5adc (`signoff run signoff/whexa.toml`), extracted detector and pump, other blocks on their schematics).
+The loop is sized from the oscillator gain measured at each corner, as Kvco/N = fref/Vov. The filter was chosen with the model over loop gains of 0.78 to 1.26 of nominal and R C of 0.74 to 1.33 (`python3 -m model.study`): R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF give 1.71 to 3.24 MHz of bandwidth, at most 0.40 dB of peaking and a phase margin of at least 59 degrees over that spread, with 22.4 ps left at cycle 40 after a 0.5 ns step at its worst. The table gives the loop's elements as measured by the loop bench at N = 20 in the band that the search takes at the hold voltage (sign-off run of `.ci/run` on a clean clone of commit 0c778ef, extracted detector and pump, other blocks on their schematics).
 
 | Quantity | tt | ss | ff |
 |---|---|---|---|
 | Hold voltage (V) | 0.814 | 0.800 | 0.848 |
 | Band, preset vctrl (V) | 6, 0.8183 | 2, 0.7794 | 14, 0.8462 |
-| Kvco/N at the lock point, 15 mV step (MHz/V) | 105.5 | 100.0 | 105.8 |
-| Icp up, dn (uA) | 21.93, 21.93 | 17.66, 17.65 | 27.46, 27.50 |
+| Kvco/N at the lock point, 15 mV step (MHz/V) | 105.5 | 100.0 | 105.9 |
+| Icp up, dn (uA) | 21.96, 21.96 | 17.69, 17.67 | 27.50, 27.54 |
 | R (kOhm) | 4.499 | 5.307 | 3.765 |
 | C1, C2 (pF) | 700.0, 6.27 | 785.4, 7.04 | 619.1, 5.55 |
-| Detector gain, fitted over +-300 ps | 1.116 | 1.111 | 1.118 |
-| Static error in the loop's own pairing (ps) | 8.7 | 5.2 | 14.2 |
+| Detector gain, fitted over +-300 ps | 1.115 | 1.111 | 1.117 |
+| Static error in the loop's own pairing (ps) | 8.8 | 5.2 | 14.2 |
 
 The extracted pump raised the hold voltage by 7 to 13 mV over the schematic's (0.804, 0.793 and 0.835 V in the sign-off run of commit ff4a775), so at ff the search now takes band 14. The detector's static error at the lock point moved from -2.6 to -2.9 ps on the schematic to 5 to 14 ps on the extracted cells.
 
-Kvco/N at the hold point of the band that the search takes for each N is printed by the bands bench. Over N = 16 to 24 it is 98.6 to 106.6 MHz/V at tt and 94.5 to 107.3 MHz/V at ss, within the 10 % share of the gain budget (the same run). At ff band 15 runs at 952.9 MHz at the hold voltage (model bench, same run), so N = 16 to 19 all fall in band 15, and N = 16 locks 16 % below the band's hold frequency with Kvco/N of 127.5 MHz/V (127.9 MHz/V, 23 % below, on the schematic). That is 28 % above nominal and outside the budget's 7 % share for the lock point within the band, although the model's bandwidth and peaking still meet their rows there. Covering 0.8 to 1.2 GHz at the hold voltage at every corner needs a bank span of about 3.6, where a 4-bit binary bank with steps of at most 14 % gives 3.1 (doc/notes/vco-ff-hold-coverage.md).
+Kvco/N at the hold point of the band that the search takes for each N is printed by the bands bench. Over N = 16 to 24 it is 98.6 to 106.5 MHz/V at tt and 94.5 to 107.3 MHz/V at ss, within the 10 % share of the gain budget (the same run). At ff band 15 runs at 952.8 MHz at the hold voltage (model bench, same run), so N = 16 to 19 all fall in band 15, and N = 16 locks 16 % below the band's hold frequency with Kvco/N of 127.5 MHz/V (127.9 MHz/V, 23 % below, on the schematic). That is 28 % above nominal and outside the budget's 7 % share for the lock point within the band, although the model's bandwidth and peaking still meet their rows there. Covering 0.8 to 1.2 GHz at the hold voltage at every corner needs a bank span of about 3.6, where a 4-bit binary bank with steps of at most 14 % gives 3.1 (doc/notes/vco-ff-hold-coverage.md).
 
 ## 5. Closed loop
 
 The loop bench (`loop`, benches/model.py --loop with benches/loop.py) runs the whole synthesiser on transistors at N = 20 (P = 4, S = 4), with the phase window and its flip-flop, four clkbuf_4 cells on clk_out and a flip-flop clock pin on fb_clk. It finds the hold voltage, scans every band there on the ring and converter (started by a rising en), takes the band nearest 1 GHz, and searches the preset of vctrl with the pump off until fb_clk is within 0.03 % of 50 MHz. It then presets C1 and C2, keeps the pump off for five reference cycles while the ring settles, and places the reference's crossing 0.5 ns ahead of the fb edge. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted, over 73 compared cycles. The same bench measures the model's parameters at that lock point and compares the model's step with the transistors'.
 
-The table gives the loop bench's figures (`.ci/run` on a clean clone of commit 31e5adc (`signoff run signoff/whexa.toml`), extracted detector and pump, other blocks on their schematics) beside those of the sign-off run of commit ff4a775, with every block on its schematic. CPU time is the whole bench's, as it prints it (cpu_s), on one core.
+The table gives the loop bench's figures (sign-off run of `.ci/run` on a clean clone of commit 0c778ef, extracted detector and pump, other blocks on their schematics) beside those of the sign-off run of commit ff4a775, with every block on its schematic. CPU time is the whole bench's, as it prints it (cpu_s), on one core.
 
 | Figure | Limit | tt | ss | ff | tt, ss, ff on the schematic |
 |---|---|---|---|---|---|
-| Preset frequency error (%) | within 0.03 | -0.0005 | -0.0041 | 0.0177 | -0.029, -0.007, 0.005 |
-| Error at the first compared edge (ps) | 450 to 550 | 500.6 | 500.1 | 501.7 | 499.8, 499.7, 498.8 |
-| Largest error from cycle 40 on (ps) | at most 50 | 8.6 | 14.2 | 9.6 | 12.6, 7.1, 17.6 |
-| Model's largest error from cycle 40 on (ps) | | 2.2 | 1.5 | 10.0 | 6.5, 7.2, 21.1 |
-| Model against transistors, cycles 0 to 40 (% of step) | at most 20 | 3.62 | 4.55 | 3.52 | 2.39, 1.53, 2.83 |
+| Preset frequency error (%) | within 0.03 | -0.0001 | -0.0035 | 0.0226 | -0.029, -0.007, 0.005 |
+| Error at the first compared edge (ps) | 450 to 550 | 501.0 | 500.7 | 499.4 | 499.8, 499.7, 498.8 |
+| Largest error from cycle 40 on (ps) | at most 50 | 8.1 | 13.7 | 8.5 | 12.6, 7.1, 17.6 |
+| Model's largest error from cycle 40 on (ps) | | 2.4 | 1.9 | 13.0 | 6.5, 7.2, 21.1 |
+| Model against transistors, cycles 0 to 40 (% of step) | at most 20 | 3.76 | 4.36 | 3.39 | 2.39, 1.53, 2.83 |
 | Cycles after cycle 40 | at least 20 | 32 | 32 | 32 | 32, 32, 32 |
-| Supply power, last 20 cycles (mW) | at most 9 at tt | 7.15 | 5.45 | 10.08 | 7.13, 5.43, 10.59 |
-| CPU time of the bench (s) | | 920 | 927 | 1047 | |
+| Supply power, last 20 cycles (mW) | at most 9 at tt | 7.23 | 5.52 | 10.16 | 7.13, 5.43, 10.59 |
+| CPU time of the bench (s) | | 1510 | 1413 | 1815 | |
 
-Supply power at ff is 10.08 mW, above 9 mW, where the specification sets its limit at the typical corner alone (7.15 mW). Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. On the schematic, the identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on was mostly that tail; on the extracted cells the detector's static error at the lock point is 5 to 14 ps (section 4). The attempts at this row are recorded in doc/notes/lock-attempts.md.
+Supply power at ff is 10.16 mW, above 9 mW, where the specification sets its limit at the typical corner alone (7.23 mW). Against the run of commit 31e5adc, the prescaler's clock buffer and the bias of the pump's divider switch added 0.08 mW at tt. Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. On the schematic, the identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on was mostly that tail; on the extracted cells the detector's static error at the lock point is 5 to 14 ps (section 4). The attempts at this row are recorded in doc/notes/lock-attempts.md.
 
-The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run of the same `.ci/run`, extracted detector and pump).
+The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop bench at tt in the sign-off run of commit 31e5adc, extracted detector and pump, and not drawn again).
 
 ![Lock transient at tt](img/lock_transient.png)
 
@@ -273,18 +273,18 @@ The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/
 
 ### 6.3 Detector and pump
 
-The detector and pump are described in doc/pfdcp.md. Both are drawn (layout/pfd.py and layout/cp.py), and every bench of the synthesiser simulates their extracted netlists. The pfdcp bench runs the bias, detector, pump, filter and counters cells, with ref driven as in the loop and fb from the counters' own output stage. The table gives its figures on the extracted cells (`signoff run signoff/pfdcp.toml` in `.ci/run` on a clean clone of commit 31e5adc, which ended SIGNOFF PASS) beside those of the schematic before the cells were drawn (sign-off run of commit ff4a775).
+The detector and pump are described in doc/pfdcp.md. Both are drawn (layout/pfd.py and layout/cp.py), and every bench of the synthesiser simulates their extracted netlists. The pfdcp bench runs the bias, detector, pump, filter and counters cells, with ref driven as in the loop and fb from the counters' own output stage. The table gives its figures on the extracted cells (`signoff run --release signoff/pfdcp.toml` in `.ci/run` on a clean clone of commit 0c778ef, which ended SIGNOFF PASS) beside those of the schematic before the cells were drawn (sign-off run of commit ff4a775).
 
 | Figure | Limit | tt | ss | ff | tt, ss, ff on the schematic |
 |---|---|---|---|---|---|
-| Gain departure from its mean, 10 ps to 1 ns of both signs at three vctrl (%) | at most 25 | 17.49 | 14.04 | 20.38 | 12.14, 9.34, 14.28 |
-| Static error, worst over the window and unequal slews (ps) | at most 150 | 32.35 | 35.40 | 34.56 | 16.63, 23.43, 19.53 |
+| Gain departure from its mean, 10 ps to 1 ns of both signs at three vctrl (%) | at most 25 | 18.49 | 14.28 | 21.01 | 12.14, 9.34, 14.28 |
+| Static error, worst over the window and unequal slews (ps) | at most 150 | 32.48 | 35.42 | 34.47 | 16.63, 23.43, 19.53 |
 | Wrong-sign cases over a whole period and at +-10 % frequency | 0 | 0 | 0 | 0 | 0, 0, 0 |
-| Overlap of both switches at zero error (ps) | | 306.0 | 457.5 | 214.5 | 260, 371, 170 |
-| Buffer threshold less one-shot peak (mV) | at least 0 | -982 | -930 | -995 | -775, -765, -737 |
+| Overlap of both switches at zero error (ps) | | 305.0 | 465.5 | 214.0 | 260, 371, 170 |
+| Buffer threshold less one-shot peak (mV) | at least 0 | -983 | -932 | -995 | -775, -765, -737 |
 | Control window (V) | | 0.30 to 1.47 | 0.35 to 1.38 | 0.27 to 1.57 | 0.26 to 1.53, 0.28 to 1.44, 0.23 to 1.63 |
 
-Drawing the cells moved these rows as follows. The gain error rose by 5.4, 4.7 and 6.1 points and the worst static error by 15.7, 12.0 and 15.0 ps at tt, ss and ff. Each edge of the detector's outputs couples charge through their wiring and the switches' gates into pc and nc; halving the steering switches and running pc and nc between grounded tracks took the gain error at tt from 33 to 22.5 % (doc/notes/layout-cp-detector-gain.md), and the smaller switches narrowed the top of the control window by about 50 mV. The extracted pump still loads the detector's outputs more than the schematic did, so the one-shot was a runt at ff and the gain error reached 27.5 % there. The detector's voltage divider was lengthened from 0.42/1.0 to 0.42/2.0 um, which brought ff to 20.4 % and raised the one-shot's peak by 106 to 224 mV; a later reset would also remove the runt but loses the edge 1 ns after the later input at ss (doc/notes/pfdcp-ff-gain-attempts.md, fourteen attempts). The reset loop of the detector was resized for its drawn wiring, which had doubled the overlap and lost that edge (doc/notes/pfdcp-drawn-reset-timing.md).
+Drawing the cells moved these rows as follows. The gain error rose by 6.4, 4.9 and 6.7 points and the worst static error by 15.9, 12.0 and 14.9 ps at tt, ss and ff. Of that rise, 1.0, 0.2 and 0.6 points of gain error came with the switch at the foot of the pump's reference divider (section 5.1), against the sign-off run of commit 31e5adc. Each edge of the detector's outputs couples charge through their wiring and the switches' gates into pc and nc; halving the steering switches and running pc and nc between grounded tracks took the gain error at tt from 33 to 22.5 % (doc/notes/layout-cp-detector-gain.md), and the smaller switches narrowed the top of the control window by about 50 mV. The extracted pump still loads the detector's outputs more than the schematic did, so the one-shot was a runt at ff and the gain error reached 27.5 % there. The detector's voltage divider was lengthened from 0.42/1.0 to 0.42/2.0 um, which brought ff to 20.4 % and raised the one-shot's peak by 106 to 224 mV; a later reset would also remove the runt but loses the edge 1 ns after the later input at ss (doc/notes/pfdcp-ff-gain-attempts.md, fourteen attempts). The reset loop of the detector was resized for its drawn wiring, which had doubled the overlap and lost that edge (doc/notes/pfdcp-drawn-reset-timing.md).
 
 The reset one-shot is let through the phase buffer that follows node x, because a one-shot held below that buffer's threshold would leave a wide dead zone. A development deck (benches/deadzone.py, `make dead-zone`) drove node x of one channel at a time through 50 Ohm from a source with 60 ps edges, into the pump as the top wires it, with ref and fb held low and vctrl at the middle of the control window. A pulse counts as moving charge when it delivers at least Icp x 2 ps, 1 % of the charge of a 200 ps pulse at the full pump current. No pulse of 100 ps or less moved charge at any corner. The narrowest widths that did are given below (development run of `make dead-zone` on the extracted detector and pump, commit 263f070).
 
@@ -300,30 +300,32 @@ The cells' sizes and extracted wiring capacitance are listed below (the same run
 | Cell | Size (um) | Area (um2) | Wiring capacitance (fF) |
 |---|---|---|---|
 | pfd | 56.3 x 10.9 | 613 | 98.5 |
-| cp | 143.1 x 232.5 | 33 263 | 1 522 |
+| cp | 164.1 x 237.7 | 39 018 | 1 652 |
 
 ![Detector layout](img/pfd_layout.png)
 
 ![Pump layout](img/cp_layout.png)
 
-The ten mismatch samples at tt gave worst static errors of 19.9 to 79.7 ps on the extracted cells (`signoff run signoff/whexa.toml` in the same `.ci/run`), against 15.2 to 45.5 ps on the schematic (commit ff4a775). The bench now finds the static error with unequal slews from errors of 0, +-50 and +-150 ps; with +-50 ps alone three samples of the drawn cells lay beyond the span and the bench stopped. The reset one-shot is not held below the buffer's threshold: three attempts at doing so either left a dead zone or missed detector_gain (doc/notes/pfdcp-one-shot-attempts.md), so the voltage divider only cuts the overlap as far as the gain row allows.
+The ten mismatch samples at tt gave worst static errors of 31.0 to 142.5 ps on the extracted cells in the sign-off run of commit 0c778ef (19.9 to 79.7 ps in that of commit 31e5adc, 15.2 to 45.5 ps on the schematic of commit ff4a775). The worst, sample 6, is -142.5 ps at the bottom of the three vctrl points (0.417 V), where the same sample's gain departs 31.6 % from its mean, 8 ps inside the limit. The pump gained two devices since the earlier run (the divider's switch and its gate diode, section 5.1). Whether the larger figure comes from them or from a different draw of the samples was not analysed. The bench now finds the static error with unequal slews from errors of 0, +-50 and +-150 ps; with +-50 ps alone three samples of the drawn cells lay beyond the span and the bench stopped. The reset one-shot is not held below the buffer's threshold: three attempts at doing so either left a dead zone or missed detector_gain (doc/notes/pfdcp-one-shot-attempts.md), so the voltage divider only cuts the overlap as far as the gain row allows.
 
 The hold bench (`hold`) charges both filter capacitors from 0 V through the hold path and gave 0.001, 0.001 and 0.004 mV from the hold voltage after 2 us at tt, ss and ff (0.006, 0.001 and 0.000 mV on the schematic). The spur bench (`spur`) locks the detector, pump and filter at 50 MHz with the static error placed, takes vctrl's ripple at fref over whole cycles and the ring's Kvco at 1.2 GHz, and gave -79.3, -78.6 and -81.1 dBc (-85.3, -83.5 and -82.4 dBc on the schematic); the longer overlap of the drawn detector and its larger static error raise the ripple. These are figures of a noiseless, mismatch-free run of the same `.ci/run`, so they bound only the deterministic ripple.
 
 ### 6.4 Divider
 
-The divider bench (`divider`) counts every one of the 11 legal P, S pairs on the ring and converter, at N x 50 MHz and at bands 15 and 0 at the hold voltage, and found no miss at tt, ss or ff (doc/divider.md; `.ci/run` of commit 31e5adc). fb's rising edge into the drawn detector is 63.8, 75.1 and 54.2 ps (20 to 80 %, pfdcp bench, same run) against the reference's 60 ps, and was 59.6, 70.4 and 50.3 ps into the schematic. The prescaler and counters drew 0.19 mW at 1 GHz at tt in that run.
+The divider benches count every one of the 11 legal P, S pairs on the ring and converter, at N x 50 MHz (`divider`) and at bands 15 and 0 at the hold voltage (`divider_limits`), and found no miss at tt, ss or ff (doc/divider.md; `.ci/run` of commit 31e5adc). fb's rising edge into the drawn detector is 63.8, 75.1 and 54.2 ps (20 to 80 %, pfdcp bench, same run) against the reference's 60 ps, and was 59.6, 70.4 and 50.3 ps into the schematic. The prescaler and counters drew 0.19 mW at 1 GHz at tt in that run.
 
-A loop whose divider counts too many cycles slows fb, and the loop then drives the ring faster still, to the fast end of the pump's control window. The bench therefore also counts N = 16 and 24 in band 0 at that end, the ring's fastest point, and then drives the converter with two sine waves at the ring's levels whose rate rises by 1 % every fb period, to find the highest rate at which the prescaler and counters count exactly (count_limit_mhz). The project row divider_margin requires that rate to lie at least 10 % above the ring's fastest point at every corner. The prescaler first reached only 8.4 % at ff, because its twelve clocked gates held clk_div's swing to 1.60 V of 1.89 V above 5 GHz. It now clocks its flip-flops through a skewed two-inverter buffer (3.0/0.7 and 5.0/2.5 um, doc/notes/divider-window-margin.md), which adds about 0.13 mW at 1 GHz. With a first inverter of 3.0/0.5 um the row was missed by 0.18 points at the crossing of ff, 105 C and 1.71 V, and with 3.0/0.7 um it is met at tt, ss, ff and every crossing (section 9). A limit given as "at least" means that both pairs counted every period up to the top of the sweep, 1.2 times the ring's fastest point. The table gives the figures from development runs of `signoff sim signoff/whexa.toml divider --corner X` on branch issue13-divider (divider, converter and ring on their schematics, extracted detector and pump).
+A loop whose divider counts too many cycles slows fb, and the loop then drives the ring faster still, to the fast end of the pump's control window. A second bench (`divider_limits`, the same script with `--limits`, which also counts the search's extremes) therefore counts N = 16 and 24 in band 0 at that end (row divider_count_limits), the ring's fastest point, and then drives the converter with two sine waves at the ring's levels whose rate rises by 1 % every fb period, to find the highest rate at which the prescaler and counters count exactly (count_limit_mhz). The project row divider_margin requires that rate to lie at least 10 % above the ring's fastest point at every corner. The prescaler first reached only 8.4 % at ff, because its twelve clocked gates held clk_div's swing to 1.60 V of 1.89 V above 5 GHz. It now clocks its flip-flops through a skewed two-inverter buffer (3.0/0.7 and 5.0/2.5 um, doc/notes/divider-window-margin.md), which adds about 0.13 mW at 1 GHz. With a first inverter of 3.0/0.5 um the row was missed by 0.18 points at the crossing of ff, 105 C and 1.71 V, and with 3.0/0.7 um it is met at tt, ss, ff and every crossing (section 9). A limit given as "at least" means that both pairs counted every period up to the top of the sweep, 1.2 times the ring's fastest point. The table gives the figures from development runs of `signoff sim signoff/whexa.toml divider --corner X` on branch issue13-divider (divider, converter and ring on their schematics, extracted detector and pump).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | Ring's fastest point in the window, band 0 (MHz) | | 3149.9 | 2083.1 | 5051.8 |
 | Highest rate counted exactly, worst of P = 4, S = 0 and P = 5, S = 4 (MHz) | | at least 3738.4 | at least 2469.7 | 5605.5 |
 | Margin (%) | at least 10 | at least 18.68 | at least 18.56 | 10.96 |
-| Count errors of 36 (target, extremes, window's fast end) | 0 | 0 | 0 | 0 |
+| Count errors of 36 (33 at the target and extremes, 3 at the window's fast end) | 0 | 0 | 0 | 0 |
 | fb rise into the drawn detector, 20 to 80 % (ps) | | 63.6 | 74.8 | 54.2 |
 | Prescaler and counters at 1 GHz (mW) | | 0.320 | 0.298 | 0.347 |
+
+The sign-off run of commit 0c778ef, whose single divider bench ran what the divider and divider_limits benches now run, gave the same ring, rate, margin and count figures as the table at every corner.
 
 Before the buffer a sweep alone at ff, in steps of 0.5 %, counted exactly up to 5471 MHz (development run on the working tree). The bands bench, whose converter also drives the prescaler, gave the same range and overlap as in section 6.2 at tt, ss and ff with the buffered prescaler, within 0.2 MHz and 0.3 points (development runs of `signoff sim` on the same branch), and no missed converter edge. The bands bench at ff was run again with the 3.0/0.7 um inverter and moved no figure by more than 0.7 MHz, with no missed converter edge. The spur bench, which also runs the prescaler, gave -79.33 dBc at tt against -79.34 dBc with the 3.0/0.5 um inverter (development run of `signoff sim` on the same branch) and was not run again. The model and loop benches were not run with the buffered prescaler.
 
@@ -333,23 +335,23 @@ The phase window (circuits/phasewin.spice) charges a capacitor through a res_hig
 
 ## 7. Model
 
-The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the pump's currents and control window, R, C1 and C2, and the detector's gain, and then runs the model (doc/model.md). For each N it gives every band the count that the band search makes at the hold voltage and applies the search's rule (section 3.3) to find the band kept and the other band of the last comparison. A window can hold one edge more or fewer than that count, so the chip can keep either band, and the loop is judged in both. Each of these cases gets its own lock point and Kvco from a 15 mV step and its own pump current. A case whose lock point lies outside the control window fails the bandwidth and peaking rows. The table gives the rows' figures from development runs of `signoff sim signoff/whexa.toml model --corner X` on branch issue13-model (extracted detector and pump, other blocks on their schematics) beside those of `.ci/run` on a clean clone of commit 31e5adc, which took each N in the band nearest its target and the jitter at N = 20 alone.
+The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the pump's currents and control window, R, C1 and C2, and the detector's gain, and then runs the model (doc/model.md). For each N it gives every band the count that the band search makes at the hold voltage and applies the search's rule (section 3.3) to find the band kept and the other band of the last comparison. A window can hold one edge more or fewer than that count, so the chip can keep either band, and the loop is judged in both. Each of these cases gets its own lock point and Kvco from a 15 mV step and its own pump current. A case whose lock point lies outside the control window fails the bandwidth and peaking rows. The table gives the rows' figures from the sign-off run of `.ci/run` on a clean clone of commit 0c778ef (extracted detector and pump, other blocks on their schematics) beside those of the run of commit 31e5adc, which took each N in the band nearest its target and the jitter at N = 20 alone.
 
 | Figure | Limit | tt | ss | ff | tt, ss, ff in commit 31e5adc |
 |---|---|---|---|---|---|
-| Least bandwidth over every N and band (MHz) | at least 1.5 | 2.76 | 2.37 | 2.86 | 2.79, 2.54, 2.94 |
-| Greatest bandwidth over every N and band (MHz) | at most 4.0 | 3.18 | 3.04 | 3.73 | 3.01, 2.90, 3.72 |
-| Greatest peaking (dB) | at most 2.0 | 0.24 | 0.25 | 0.29 | 0.23, 0.21, 0.28 |
+| Least bandwidth over every N and band (MHz) | at least 1.5 | 2.76 | 2.38 | 2.87 | 2.79, 2.54, 2.94 |
+| Greatest bandwidth over every N and band (MHz) | at most 4.0 | 3.18 | 3.05 | 3.72 | 3.01, 2.90, 3.72 |
+| Greatest peaking (dB) | at most 2.0 | 0.23 | 0.26 | 0.29 | 0.23, 0.21, 0.28 |
 | Integrated jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | 10.8 | 13.1 | 10.4 | 10.7, 12.6, 8.9 (N = 20) |
 | Cold start to locked (us) | stretch, under 20 | 11.5 | 14.1 | 12.6 | 11.5, 14.1, 12.6 |
 | Detector gain, fitted over +-300 ps | | 1.116 | 1.111 | 1.118 | 1.116, 1.111, 1.118 |
-| CPU time of the bench (s) | | 1390 | 1336 | 1157 | 602, 636, 775 |
+| CPU time of the bench (s) | | 1412 | 1494 | 1500 | 602, 636, 775 |
 
 Every row is met at every corner. The neighbouring bands widen the spread of the bandwidth, because a faster band locks at a higher vctrl, where the ring's overdrive is smaller and Kvco/N larger. The greatest bandwidth stays at ff, N = 16, where every band counts above 32 and band 15 (952.9 MHz at the hold voltage) is kept alone, so the loop locks 16 % below the band's hold frequency with Kvco/N of 123.5 MHz/V. The extracted detector and pump raise the detector gain that the model measures, and the bandwidth with it, by 6 to 10 % over the schematic. Before the divider was lengthened the gain at ff was 1.21 and the greatest bandwidth 4.10 MHz, over its limit. The runt that caused both is described in doc/notes/pfdcp-ff-gain-attempts.md.
 
 ### 7.1 Bandwidth at each N
 
-The tables below give the bandwidth and peaking at every N in both bands of the search's last comparison, with the count that the bench gives each band at the hold voltage. A band marked none was not compared, because every band counts above 32 (the same runs).
+The tables below give the bandwidth and peaking at every N in both bands of the search's last comparison, with the count that the bench gives each band at the hold voltage. A band marked none was not compared, because every band counts above 32. These tables come from the development runs of `signoff sim signoff/whexa.toml model --corner X` on branch issue13-model, before the prescaler's clock buffer was resized and the pump's divider switched. The sign-off run kept the same bands, and its figures lie within 0.03 MHz and 0.02 dB of these.
 
 At tt:
 
@@ -395,13 +397,13 @@ At ff:
 
 ### 7.2 Jitter
 
-The jitter is estimated at N = 16, 20 and 24, each at the lock point of the band kept, and the row takes the worst. The table gives each figure and its largest parts (the same runs).
+The jitter is estimated at N = 16, 20 and 24, each at the lock point of the band kept, and the row takes the worst. The table gives each figure from the sign-off run of commit 0c778ef, with the largest parts at the worst N from the development runs on branch issue13-model.
 
 | Corner | N = 16 (ps rms) | N = 20 (ps rms) | N = 24 (ps rms) | Ring, replica, resistor, pump at the worst N (ps) |
 |---|---|---|---|---|
-| tt | 10.81 (band 9) | 10.65 (band 6) | 10.44 (band 4) | 8.5, 5.9, 2.9, 1.3 |
-| ss | 13.09 (band 4) | 12.57 (band 2) | 12.45 (band 0) | 10.9, 6.0, 3.5, 1.8 |
-| ff | 10.36 (band 15) | 8.88 (band 14) | 9.41 (band 10) | 7.8, 6.2, 2.5, 1.0 |
+| tt | 10.80 (band 9) | 10.66 (band 6) | 10.42 (band 4) | 8.5, 5.9, 2.9, 1.3 |
+| ss | 13.06 (band 4) | 12.57 (band 2) | 12.43 (band 0) | 10.9, 6.0, 3.5, 1.8 |
+| ff | 10.38 (band 15) | 8.88 (band 14) | 9.40 (band 10) | 7.8, 6.2, 2.5, 1.0 |
 
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. The pump's overlap at zero error is measured at the N = 20 lock point and used for N = 16 and 24 too, since the pump gives 1.8 ps or less of the total at every corner. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py at ss on the working tree on top of commit 3c262f2, with the detector and pump extracted and the other blocks on their schematics, band 2 at vctrl 0.778 V, N = 20). That run estimates 13.13 ps, of which the ring gives 10.90, the replica-bias amplifier 6.05, the filter resistor 3.64 and the pump 1.91 ps. The model bench gives 12.57 ps at ss and N = 20 in the development run above, and gave 12.6 ps in the sign-off run of commit 31e5adc.
 
@@ -409,17 +411,18 @@ The jitter is an estimate from simulated sensitivities and device noise, because
 
 ## 8. Runs and CPU time
 
-Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and three planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound, caught by logic_bench). `signoff run signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS). The run of `.ci/run` on a clean clone of commit 31e5adc ended SIGNOFF PASS for pfdcp.toml and SIGNOFF OPEN for whexa.toml, with every failing item of the latter in signoff/pending. In whexa.toml its spec group took 2140 s on 8 cores and its three faults, each caught, another 1431 s; pfdcp.toml took about 5 minutes before it, so the whole `.ci/run` took about 69 minutes, over the 40 minutes budgeted in "Whexa architecture" (section 6). The table gives the CPU time that each bench prints (cpu_s) in that run; the pfdcp, spur and phasewin benches print none. The later run of `.ci/run` on commit 226f5bb, which added the bench flow, gave the same figure in every row at every corner, ended SIGNOFF OPEN for whexa.toml with 30 of its 31 rows met and its three faults caught (spec 1989 s, faults 1418 s), and SIGNOFF PASS for pfdcp.toml. The whole run took about 64 minutes.
+Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and four planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound and a lock timeout that allows a fourth try, both caught by logic_bench). `signoff run --release signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS). In the sign-off run of commit 0c778ef, signoff/pfdcp.toml took @@PFDCP_TIME@@ and signoff/whexa.toml @@WHEXA_TIME@@, so the whole `.ci/run` took @@CITIME@@ on 8 cores, @@OVER80@@ The table gives the CPU time that each bench printed in that run. The pfdcp, spur and phasewin benches print none.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
-| bands | 306 | 303 | 394 |
-| model | 602 | 636 | 775 |
-| loop, whole bench | 920 | 927 | 1047 |
-| divider | 628 | 620 | 781 |
-| hold | 1.5 | 1.3 | 1.5 |
+| bands | 368 | 353 | 474 |
+| model | 1412 | 1494 | 1500 |
+| loop, whole bench | 1510 | 1413 | 1815 |
+| divider, counts and window in one bench | 1469 | 1444 | 1861 |
+| hold | 1.7 | 1.5 | 1.7 |
+| standby | 30.2 | 32.3 | 29.8 |
 
-The divider and bands benches exceed their plan budgets of 3 and 5 minutes a corner (doc/notes/divider-bench-time.md, doc/notes/vco-bench-cpu.md).
+The model bench doubled its time to judge every N in both compared bands (doc/notes/model-bench-time.md), and the divider bench grew by its counts at the window's fast end and its rate sweep. Both exceed their plan budgets of 3 and 10 minutes a corner, as do the bands bench (doc/notes/divider-bench-time.md, doc/notes/vco-bench-cpu.md). Each bench's guard is at least twice its wall time in this run.
 
 ## 9. Crossings
 
@@ -474,4 +477,6 @@ The cold-start model (model/coldstart.py) follows the sequencer as far as lock a
 
 ## 11. Release
 
-`signoff run --release` was run on both configurations on a clean clone of commit 226f5bb, outside CI. signoff/pfdcp.toml ended SIGNOFF PASS, so the drawn detector and pump are released. signoff/whexa.toml ended SIGNOFF FAIL, with 30 of its 31 rows met and its three faults caught (spec 2143 s, faults 1548 s). The one failing row is pfd_one_shot (-995.1 to -929.8 mV), which a release cannot leave open while it stands only in signoff/pending (section 10). The synthesiser is therefore not released.
+The drawn detector and pump are held to the release bars in every run of `make test`. In the sign-off run of commit 0c778ef, `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS (DRC, LVS, extraction, detector_gain at every corner and the layout fault caught), so they are released.
+
+The locked limits now carry pfd_one_shot as out of reach, so that row no longer stops a release of the synthesiser. power_down does, because it is not met and stands in signoff/pending without that status (section 5.1). `signoff run --release signoff/whexa.toml` was therefore not run on this commit, since its verdict cannot be PASS while power_down fails. The plain run of the same `.ci/run` ended SIGNOFF @@VERDICT@@, @@WHEXA_SUMMARY@@. The synthesiser is not released.

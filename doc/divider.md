@@ -70,7 +70,7 @@ p and s must only be changed while rst is high, because a change during counting
 
 ## 5. Divider bench
 
-The divider bench (benches/divider.py) is the sign-off command bench divider. It runs the bias cell, the ring and the CML-to-CMOS converter on transistors, so the prescaler is clocked by the converter's clk_div stage and never by an ideal source. The loads are those of the top: the detector's fb input, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF on fb, 10 fF on clk_div, and four sky130_fd_sc_hd__clkbuf_4 inputs with 100 fF on clk_out. bias_en is high from the operating point and en rises at 1 ns, as on the chip. vctrl comes from a source through 100 Ohm onto 6.2 pF, and every band, code and reset input from a source with 100 ps edges through 1 kOhm.
+The divider bench (benches/divider.py) runs in sign-off as two command benches with the same decks: divider (`--target`) counts at the target frequencies, and divider_limits (`--limits`) counts at the search's extremes and at the window's fast end and runs the rate sweep. The split keeps each bench short, and the planted swallow-load fault reruns only the first. It runs the bias cell, the ring and the CML-to-CMOS converter on transistors, so the prescaler is clocked by the converter's clk_div stage and never by an ideal source. The loads are those of the top: the detector's fb input, one sky130_fd_sc_hd__dfxtp_1 clock pin and 20 fF on fb, 10 fF on clk_div, and four sky130_fd_sc_hd__clkbuf_4 inputs with 100 fF on clk_out. bias_en is high from the operating point and en rises at 1 ns, as on the chip. vctrl comes from a source through 100 Ohm onto 6.2 pF, and every band, code and reset input from a source with 100 ps edges through 1 kOhm.
 
 The hold voltage is taken from the pump's hold path at the corner (an operating point of bias and cp), and the control window from the pump's DC source and sink currents on a 40 mV sweep, as the bands bench takes it. Each corner then has four sets of cases:
 
