@@ -379,8 +379,9 @@ band plan drawn from the extracted ring. Both belong to the drawn ring and to
 supply rejection, so they stay open here with no row yet. The status
 column gives the sign-off run of ``.ci/run`` on a clean clone of commit
 0c778ef, extracted detector and pump, unless another run is named. In that
-run signoff/pfdcp.toml passed its release bars and signoff/whexa.toml ended
-SIGNOFF @@VERDICT@@, with power_down and pfd_one_shot in signoff/pending.
+run signoff/pfdcp.toml passed its release bars, and the spec group of
+signoff/whexa.toml met 31 of its 33 rows, with power_down and pfd_one_shot in
+signoff/pending. Its faults were still running when this was written.
 
 .. list-table::
    :header-rows: 1
@@ -506,8 +507,8 @@ to fail. The table gives the five faults and their result in the run above.
      - signoff/whexa.toml
      - lock timeout enters FAILED only past its last try, so a loop that
        never locks is searched four times
-     - logic_bench, 16 failed checks in a development run outside sign-off
-       (finding 21)
+     - logic_bench, caught in the sign-off run of commit 0c778ef, with 16
+       failed checks in a development run (finding 21)
    * - pump_mirror_half
      - signoff/whexa.toml
      - pump mirror master at twice its copies' size in the schematic and

@@ -17,7 +17,7 @@ ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos 
 
 ## Results
 
-The table gives every row of the specification at each corner. The figures come from the sign-off run of `.ci/run` on a clean clone of commit 0c778ef, here called the sign-off run: `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS, and `signoff run signoff/whexa.toml` ended SIGNOFF @@VERDICT@@. Every bench simulates the detector and pump as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. doc/datasheet.md names the run of each figure.
+The table gives every row of the specification at each corner. The figures come from the sign-off run of `.ci/run` on a clean clone of commit 0c778ef, here called the sign-off run: `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS, and `signoff run signoff/whexa.toml` met 31 of its 33 spec rows, the other two standing in signoff/pending, and its planted faults failed their rows at every corner that had finished when this was written (the run had not printed its last line). Every bench simulates the detector and pump as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. doc/datasheet.md names the run of each figure.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -60,7 +60,7 @@ pfd_one_shot is carried as out of reach in the locked limits: a one-shot held un
 
 The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench meets detector_gain at every corner on the extracted netlists (21.01 % at ff), so their release passes. The pfd is 613 um2 with 98.5 fF of extracted wiring and the cp 39 018 um2 with 1 652 fF (the same run).
 
-Rows not met are listed in signoff/pending, which CI prints: pfd_one_shot, out of reach, and power_down. In power-down the detector's up channel is left fired by a reference edge, so its voltage divider conducts, and at ff the divider's dynamic nodes settle mid-rail (doc/datasheet.md section 5.1). Because power_down stands open, `signoff run --release signoff/whexa.toml` cannot pass and was not run, so the synthesiser is not released (doc/datasheet.md section 11). The whole `.ci/run` took @@CITIME@@ on 8 cores. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run at tt of commit 31e5adc, extracted detector and pump).
+Rows not met are listed in signoff/pending, which CI prints: pfd_one_shot, out of reach, and power_down. In power-down the detector's up channel is left fired by a reference edge, so its voltage divider conducts, and at ff the divider's dynamic nodes settle mid-rail (doc/datasheet.md section 5.1). Because power_down stands open, `signoff run --release signoff/whexa.toml` cannot pass and was not run, so the synthesiser is not released (doc/datasheet.md section 11). The whole `.ci/run` took more than 110 minutes on 8 cores, over the 80 minutes that it must stay within (doc/datasheet.md section 8). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run at tt of commit 31e5adc, extracted detector and pump).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 

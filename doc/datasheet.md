@@ -411,7 +411,7 @@ The jitter is an estimate from simulated sensitivities and device noise, because
 
 ## 8. Runs and CPU time
 
-Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and four planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound and a lock timeout that allows a fourth try, both caught by logic_bench). `signoff run --release signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS). In the sign-off run of commit 0c778ef, signoff/pfdcp.toml took @@PFDCP_TIME@@ and signoff/whexa.toml @@WHEXA_TIME@@, so the whole `.ci/run` took @@CITIME@@ on 8 cores, @@OVER80@@ The table gives the CPU time that each bench printed in that run. The pfdcp, spur and phasewin benches print none.
+Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and four planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound and a lock timeout that allows a fourth try, both caught by logic_bench). `signoff run --release signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS). In the sign-off run of commit 0c778ef, signoff/pfdcp.toml took about 9 minutes, and the spec group of signoff/whexa.toml took 4179 s, with its faults still running after 31 minutes when this was written, so the whole `.ci/run` took more than 110 minutes on 8 cores, over the 80 minutes that the whole run must stay within. In that run the divider's rows came from one bench, which started 38 minutes into the spec group and ran 31 minutes at ff, and so set the group's end, and its planted fault reran the whole bench. The configuration now runs it as two benches, divider (the target counts, which the fault reruns) and divider_limits (the extremes, the window's fast end and the rate sweep). That change has not yet been through a whole run. Development runs of the two benches at tt (`signoff sim`) gave no miscount and a margin of at least 18.68 %, as the single bench did, with 515 and 1200 s of CPU time. The loop bench ran for up to 47 minutes of wall time at ff with every core busy, so its guard is now 100 minutes, and every other guard is at least twice its bench's wall time in that run. The table gives the CPU time that each bench printed in that run. The pfdcp, spur and phasewin benches print none.
 
 | Bench | tt (s) | ss (s) | ff (s) |
 |---|---|---|---|
@@ -422,7 +422,7 @@ Every figure above names its run. Each bench's CPU time is printed by the bench 
 | hold | 1.7 | 1.5 | 1.7 |
 | standby | 30.2 | 32.3 | 29.8 |
 
-The model bench doubled its time to judge every N in both compared bands (doc/notes/model-bench-time.md), and the divider bench grew by its counts at the window's fast end and its rate sweep. Both exceed their plan budgets of 3 and 10 minutes a corner, as do the bands bench (doc/notes/divider-bench-time.md, doc/notes/vco-bench-cpu.md). Each bench's guard is at least twice its wall time in this run.
+The model bench doubled its time to judge every N in both compared bands (doc/notes/model-bench-time.md), and the divider bench grew by its counts at the window's fast end and its rate sweep. Both exceed their plan budgets of 3 and 10 minutes a corner, as do the bands bench (doc/notes/divider-bench-time.md, doc/notes/vco-bench-cpu.md).
 
 ## 9. Crossings
 
@@ -479,4 +479,4 @@ The cold-start model (model/coldstart.py) follows the sequencer as far as lock a
 
 The drawn detector and pump are held to the release bars in every run of `make test`. In the sign-off run of commit 0c778ef, `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS (DRC, LVS, extraction, detector_gain at every corner and the layout fault caught), so they are released.
 
-The locked limits now carry pfd_one_shot as out of reach, so that row no longer stops a release of the synthesiser. power_down does, because it is not met and stands in signoff/pending without that status (section 5.1). `signoff run --release signoff/whexa.toml` was therefore not run on this commit, since its verdict cannot be PASS while power_down fails. The plain run of the same `.ci/run` ended SIGNOFF @@VERDICT@@, @@WHEXA_SUMMARY@@. The synthesiser is not released.
+The locked limits now carry pfd_one_shot as out of reach, so that row no longer stops a release of the synthesiser. power_down does, because it is not met and stands in signoff/pending without that status (section 5.1). `signoff run --release signoff/whexa.toml` was therefore not run on this commit, since its verdict cannot be PASS while power_down fails. In the plain run of the same `.ci/run`, signoff/whexa.toml met 31 of its 33 spec rows, with pfd_one_shot and power_down failing, and its planted faults failed their rows at every corner that had finished when this was written. The synthesiser is not released.
