@@ -243,7 +243,7 @@ rxdn   xdn_s    dn_x  {SOURCE_OHMS}
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 rvco   vdd ib_vco  10k
 rbuf   vdd ib_buf  10k
-xpfd   vdd 0 ref_clk fb_clk up up_b dn dn_b up_x dn_x  pfd_driven
+xpfd   vdd 0 ref_clk fb_clk vdd up up_b dn dn_b up_x dn_x  pfd_driven
 xcp    vdd 0 dn dn_b up up_b pump_out vc1 ib_cp pump_en hold  cp
 vprobe pump_out vctrl  0
 vforce vctrl    0  {vctrl:.4f}

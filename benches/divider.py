@@ -405,7 +405,7 @@ xcnt   vdd_cnt 0 pre_out p2 p1 p0 s2 s1 s0 rst mc fb  counters
 * ------------------------------------------------------------------ loads as in the top
 rcp    vdd ib_cp  50k
 cwdiv  clk_div  0  10f
-xpfd   vdd 0 0 fb up up_b dn dn_b  pfd
+xpfd   vdd 0 0 fb vdd up up_b dn dn_b  pfd
 xlogic fb 0 0 0 vload vload fbq  sky130_fd_sc_hd__dfxtp_1
 cwfb   fb  0  20f
 xout1  clk_out 0 0 vload vload out1  sky130_fd_sc_hd__clkbuf_4

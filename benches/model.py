@@ -464,7 +464,7 @@ cwfb   fb_clk  0 20f
 
 * The detector's up output drives the pump's sink, as in the top.
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
-xpfd   vdd 0 ref_clk fb_clk up up_b dn dn_b  pfd
+xpfd   vdd 0 ref_clk fb_clk vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
 vmeas  vctrl 0 dc {vctrl:.6f}

@@ -218,7 +218,7 @@ rfb    fb_src   fb   150
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 rvco   vdd ib_vco  10k
 rbuf   vdd ib_buf  10k
-xpfd   vdd 0 ref fb up up_b dn dn_b  pfd
+xpfd   vdd 0 ref fb vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
 vout   vctrl  0  dc {vctrl:.6f}

@@ -348,7 +348,7 @@ xlogic fb_clk 0 0 0 vdd vdd fbq  sky130_fd_sc_hd__dfxtp_1
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 rvco   vdd ib_vco  10k
 rbuf   vdd ib_buf  10k
-xpfd   vdd 0 ref_clk fb_clk up up_b dn dn_b  pfd
+xpfd   vdd 0 ref_clk fb_clk vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b pump_out vc1 ib_cp pump_en hold  cp
 vprobe pump_out vctrl  0
 vforce vctrl    0  {vctrl:.4f}

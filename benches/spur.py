@@ -302,7 +302,7 @@ xlogic   fb_clk 0 0 0 vload vload fbq sky130_fd_sc_hd__dfxtp_1
 * The ring speeds up as vctrl falls, so the detector's up pulse drives the pump's sink.
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 rbuf   vdd ib_buf  10k
-xpfd   vdd 0 ref_clk fb_clk up up_b dn dn_b  pfd
+xpfd   vdd 0 ref_clk fb_clk vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp pump_en hold  cp
 xlpf   vctrl vc1 0  lpf
 xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco

@@ -7,11 +7,15 @@
 
 * ------------------------------------------------------------------ input buffer
 * Both inputs pass through the same pair, so the precharged stages see the same edge
-* whatever the slews of ref and fb.
-.subckt pfd_input vdd vss a y
-xp1   ab     a      vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.10 l=0.15 as=0.61 ad=0.61 ps=4.78 pd=4.78  m=2  $ threshold near vdd/2, wide so its delay barely follows the input slew
+* whatever the slews of ref and fb. The first gate is a NOR with en_b, so the stage's clock
+* is held high while en is low. The rising edge of a passes one NMOS, and only the falling
+* edge, which precharges node A, passes the two series PMOS.
+.subckt pfd_input vdd vss a en_b y
+xpe   pm     en_b   vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.10 l=0.15 as=0.61 ad=0.61 ps=4.78 pd=4.78  m=2
+xp1   ab     a      pm     vdd  sky130_fd_pr__pfet_01v8  w=2.10 l=0.15 as=0.61 ad=0.61 ps=4.78 pd=4.78  m=2  $ not doubled for the series pair: more drain on ab makes the rising edge follow the slew
 xn1   ab     a      vss    vss  sky130_fd_pr__nfet_01v8  w=0.75 l=0.15 as=0.22 ad=0.22 ps=2.08 pd=2.08  m=2
-xp2   y      ab     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ light load on the first inverter
+xne   ab     en_b   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xp2   y      ab     vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  $ light load on the first gate
 xn2   y      ab     vss    vss  sky130_fd_pr__nfet_01v8  w=0.50 l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 .ends pfd_input
 
@@ -22,13 +26,15 @@ xn    y      a      vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 a
 .ends pfd_inv
 
 * ------------------------------------------------------------------ precharged stage
-* One channel up to the active-low node n1, which feeds the phase buffer.
-.subckt pfd_stage vdd vss clk rst q_b n1
+* One channel up to the active-low node n1, which feeds the phase buffer. In power-down
+* clk is high and xne holds node A low, so q_b is high and x low with no path conducting.
+.subckt pfd_stage vdd vss clk rst en_b q_b n1
 xpa   a      clk    vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.10 pd=3.10       $ precharges node A within 1 ns of the later edge
 xna   a      rst    vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2  $ must overpower the keeper and the precharge device
 xpk   a      q_b    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.50 as=0.12 ad=0.12 ps=1.42 pd=1.42       $ weak keeper holds node A
+xne   a      en_b   vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42       $ small, to keep node A light
 
-xpb   q_b    a      vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.10 pd=3.10  m=2  $ q_b carries 8 to 9 fF of drawn wiring
+xpb   q_b    a      vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26 l=0.15 as=0.37 ad=0.37 ps=3.10 pd=3.10  m=2  $ q_b carries 11 to 12 fF of drawn wiring
 xnb1  q_b    clk    nb     vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2  $ a fast fall of q_b lets x reach full height before the reset
 xnb2  nb     a      vss    vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58  m=2
 
@@ -41,13 +47,17 @@ xnd   x      vdd    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=2.00 as=0.12 a
 xbuf  vdd    vss    x      n1   pfd_inv
 .ends pfd_stage
 
-.subckt pfd vdd vss ref fb up up_b dn dn_b
+.subckt pfd vdd vss ref fb en up up_b dn dn_b
+
+* ------------------------------------------------------------------ enable
+xpen  en_b   en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
+xnen  en_b   en     vss    vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
 * ------------------------------------------------------------------ channels
-xinr  vdd vss ref ref_in  pfd_input
-xinf  vdd vss fb  fb_in   pfd_input
-xup   vdd vss ref_in rst up_q_b up_n1  pfd_stage
-xdn   vdd vss fb_in  rst dn_q_b dn_n1  pfd_stage
+xinr  vdd vss ref en_b ref_in  pfd_input
+xinf  vdd vss fb  en_b fb_in   pfd_input
+xup   vdd vss ref_in rst en_b up_q_b up_n1  pfd_stage
+xdn   vdd vss fb_in  rst en_b dn_q_b dn_n1  pfd_stage
 
 * ------------------------------------------------------------------ reset
 * Every node of the drawn reset loop carries 2 to 10 fF of wiring (rst about 10 fF), so the

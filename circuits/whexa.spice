@@ -10,7 +10,7 @@ xbias  vdd vss bias_en ib_cp ib_vco ib_buf  bias
 * ------------------------------------------------------------------ detector and pump
 * The ring speeds up as vctrl falls, so the detector's up pulse (reference
 * leading) drives the pump's sink and its dn pulse drives the source.
-xpfd   vdd vss ref_clk fb_clk up up_b dn dn_b  pfd
+xpfd   vdd vss ref_clk fb_clk en up up_b dn dn_b  pfd
 xcp    vdd vss dn dn_b up up_b vctrl vc1 ib_cp pump_en hold  cp
 xlpf   vctrl vc1 vss  lpf
 

@@ -4,7 +4,9 @@
 """NMOS row over a vss ptap rail, PMOS row under a vdd ntap rail, and a met1
 track channel between them. Each slot holds an NMOS and the PMOS above it,
 each strip and gate reaching its track on a met2 jumper. The dn half is the
-mirror image of the up half, so the two one-shot nodes see the same wiring."""
+mirror image of the up half, so the two one-shot nodes see the same wiring.
+The enable inverter stands at the left end, and en_b takes the channel's
+top track across the whole cell."""
 
 import pathlib
 import sys
@@ -24,9 +26,9 @@ N_TOP      = 2.05    # NMOS diffusion tops; the widest (1 um) clears the rail by
 N_BAR      = 2.485   # NMOS gate bars
 TRACK_0    = 2.95    # lowest channel track
 PITCH      = 0.40    # track pitch
-P_BAR      = 4.60    # PMOS gate bars
-P_BOTTOM   = 5.035   # bottom of every PMOS diffusion
-VDD_RAIL   = 7.60    # bottom of the vdd rail
+P_BAR      = 5.00    # PMOS gate bars
+P_BOTTOM   = 5.435   # bottom of every PMOS diffusion
+VDD_RAIL   = 8.00    # bottom of the vdd rail
 OVERHANG   = 0.40    # rails past the end slots
 WELL_EDGE  = 0.20    # nwell past PMOS diffusion and ntap
 MARGIN     = 0.70    # content to the guard ring, clear of the rail implant
@@ -34,8 +36,8 @@ MARGIN     = 0.70    # content to the guard ring, clear of the rail implant
 NMOS, PMOS = "nfet_01v8", "pfet_01v8"
 RAILS = ("vdd", "vss")
 # Series nodes and the metal that joins their strips. nb passes under a q_b
-# strip of the two-finger xnb1, so it is joined on met2.
-BRIDGED = {"nb_u": "met2", "nb_d": "met2", "r1": "met1"}
+# strip of the two-finger xnb1 and pm over an ab strip, so both are joined on met2.
+BRIDGED = {"nb_u": "met2", "nb_d": "met2", "pm_u": "met2", "pm_d": "met2", "r1": "met1"}
 
 
 # ==============================================================================
@@ -52,7 +54,9 @@ def transistor(model, w, l, fingers, strips, gate, side="left"):
 CHANNEL = [
     # input buffer
     (transistor(NMOS, 0.75, 0.15, 2, ["vss", "ab", "vss"], "ref"),
-     transistor(PMOS, 2.10, 0.15, 2, ["vdd", "ab", "vdd"], "ref")),
+     transistor(PMOS, 2.10, 0.15, 2, ["pm", "ab", "pm"], "ref")),
+    (transistor(NMOS, 0.42, 0.15, 1, ["ab", "vss"], "en_b"),
+     transistor(PMOS, 2.10, 0.15, 2, ["vdd", "pm", "vdd"], "en_b")),
     (transistor(NMOS, 0.50, 0.15, 1, ["vss", "clk"], "ab"),
      transistor(PMOS, 1.00, 0.15, 1, ["vdd", "clk"], "ab")),
 
@@ -61,6 +65,8 @@ CHANNEL = [
      transistor(PMOS, 1.26, 0.15, 1, ["vdd", "a"], "clk")),
     (transistor(NMOS, 1.00, 0.15, 2, ["vss", "nb", "vss"], "a"),
      transistor(PMOS, 1.26, 0.15, 2, ["q_b", "vdd", "q_b"], "a")),
+    (transistor(NMOS, 0.42, 0.15, 1, ["vss", "a"], "en_b"),
+     None),
     (transistor(NMOS, 1.00, 0.15, 2, ["a", "vss", "a"], "rst"),
      transistor(PMOS, 0.42, 0.50, 1, ["a", "vdd"], "q_b", "right")),
     (transistor(NMOS, 0.42, 0.15, 1, ["vss", "x"], "q_b"),
@@ -99,24 +105,32 @@ DN_BUFFER = [
      transistor(PMOS, 1.20, 0.15, 1, ["dn_n1", "dn_b"], "vss", "right")),
 ]
 
-UP_NAMES = {"ref": "ref", "ab": "ab_r", "clk": "ref_in", "a": "a_u", "nb": "nb_u",
+UP_NAMES = {"ref": "ref", "ab": "ab_r", "pm": "pm_u", "clk": "ref_in", "a": "a_u", "nb": "nb_u",
             "q_b": "up_q_b", "x": "x_u", "n1": "up_n1"}
-DN_NAMES = {"ref": "fb", "ab": "ab_f", "clk": "fb_in", "a": "a_d", "nb": "nb_d",
+DN_NAMES = {"ref": "fb", "ab": "ab_f", "pm": "pm_d", "clk": "fb_in", "a": "a_d", "nb": "nb_d",
             "q_b": "dn_q_b", "x": "x_d", "n1": "dn_n1"}
+
+# en_b for both halves, at the left end beside the ref input
+ENABLE = [
+    (transistor(NMOS, 0.42, 0.15, 1, ["vss", "en_b"], "en"),
+     transistor(PMOS, 0.84, 0.15, 1, ["vdd", "en_b"], "en")),
+]
 
 # Tracks counted up from the NMOS row. Nets that share a track never overlap in x.
 # The reset and the two q_b nets run side by side over most of the cell and swing
-# in opposite directions, so two tracks of short nets are kept between them.
+# in opposite directions, so two tracks of short nets are kept between them. en_b
+# is static, so it may lie beside q_b.
 TRACKS = {
     "rst": 0,
     "ab_r": 1, "a_u": 1, "x_u": 1, "up_p": 1, "rst_1": 1, "x_d": 1, "a_d": 1, "ab_f": 1,
     "ref_in": 2, "up_n1": 2, "rst_0": 2, "dn_n1": 2, "fb_in": 2,
     "up_q_b": 3, "dn_q_b": 3,
+    "en_b": 4,
 }
 
 # Outputs leave at the top edge on met2, the inputs at the bottom edge.
 TOP_EXITS = ("up_b", "up", "dn", "dn_b")
-BOTTOM_EXITS = ("ref", "fb")
+BOTTOM_EXITS = ("en", "ref", "fb")
 
 
 def renamed(device, names, mirror):
@@ -138,7 +152,8 @@ def floorplan():
     up = [(renamed(n, UP_NAMES, False), renamed(p, UP_NAMES, False), "left") for n, p in CHANNEL]
     dn = [(renamed(n, DN_NAMES, True), renamed(p, DN_NAMES, True), "right") for n, p in reversed(CHANNEL)]
     middle = [(n, p, "left") for n, p in UP_BUFFER + RESET + DN_BUFFER]
-    return up + middle + dn
+    enable = [(n, p, "left") for n, p in ENABLE]
+    return enable + up + middle + dn
 
 
 def width(device):

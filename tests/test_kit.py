@@ -59,7 +59,7 @@ def test_missing_standard_cell_fails():
 
 # ------------------------------------------------------------------ inner nets
 EXTRACTED = """* extracted pfd
-.subckt pfd vdd vss ref fb up up_b dn dn_b
+.subckt pfd vdd vss ref fb en up up_b dn dn_b
 X0 xup_x xup_q_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 C0 xup_x vss 1.2f
 .ends

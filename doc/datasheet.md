@@ -17,7 +17,7 @@ The top subcircuit, whexa, has the following ports. Its digital inputs are drive
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref_clk | input | 50 MHz reference |
 | bias_en | input | enables the bias cell, high at least 1 us before en |
-| en | input | enables the ring and the converter, and the ring starts on its rising edge |
+| en | input | enables the detector, the ring and the converter, and the ring starts on its rising edge |
 | pump_en | input | enables the charge pump |
 | hold | input | drives vctrl and vc1 to the hold voltage |
 | div_rst | input | holds the counters in reset with fb_clk low |

@@ -6,9 +6,11 @@
 
 The detector (pfd) is the precharged type with the variable pulse-height circuit of "Phase Frequency Detector and Charge Pump for Low Jitter PLL Applications" (section 2.1.3). Each channel has a precharged node A and a dynamic output node q_b. A rising input edge discharges q_b, and a weak PMOS keeper driven by q_b holds node A against leakage while the channel is set. A NOR of both q_b nodes resets node A in each channel once the later edge has arrived. Only rising edges of ref and fb count.
 
-Both inputs first pass through the same two-inverter buffer (pfd_input), so the precharged stages see the same edge whatever the slews of ref and fb. The first inverter (4.2/1.5 um) has its threshold near vdd/2 and a light load, so its delay follows the input edge only weakly. The static error moves by 0.17 ps for every ps of difference in the 20 to 80 % times of the two inputs.
+Both inputs first pass through the same two-gate buffer (pfd_input), so the precharged stages see the same edge whatever the slews of ref and fb. Its first gate is a NOR of the input and en_b, with a light load, so its delay follows the input edge only weakly. The rising input edge passes one NMOS (0.75 um, m = 2), and the two series PMOS (2.10 um, m = 2 each) carry only the falling edge, which precharges node A. The static error moves by 0.17 ps for every ps of difference in the 20 to 80 % times of the two inputs on the schematic, and by 0.24, 0.31 and 0.15 ps at tt, ss and ff on the extracted cells (note on the detector enable for power-down).
 
 Each q_b drives a modified inverter with two series PMOS and a long NMOS voltage divider (0.42/2.0 um), then a buffer (pfd_inv) and a phase buffer that gives a true and a complementary output. The divider lowers and slows the reset one-shot but still lets it cross the buffer threshold, so both pump switches turn on briefly at zero phase error and there is no dead zone. The reset path has two inverters after the NOR. In the drawn cell every node of the reset loop carries 2 to 10 fF of wiring, which alone holds the reset until the one-shot is close to full height, so the delay inverter has short channels and the loop's drivers are wide enough to release node A in time for an edge 1 ns after the later input. The divider was lengthened from 1.0 to 2.0 um for the drawn pump, which loads the detector's outputs more: x then rises nearer full height before the reset at ff, where the runt had taken the gain error to 27.5 %. A later reset would also remove the runt, but at ss it loses the edge 1 ns after the later input (note on the detector gain at ff on the extracted detector and pump).
+
+While en is low, en_b holds both stages' clocks high through the NOR, and an NMOS (0.42/0.15 um) in each channel holds node A low, so q_b stays high, x and the reset stay low and both pump switches stay off, whatever ref and fb do. No path then conducts beyond leakage (note on the detector enable for power-down). An input edge is compared once it arrives 0.5 ns after en rises (1 ns at ss), and an earlier one is not seen.
 
 In each phase buffer a pass gate leads an inverter by about 10 ps, and the pass gate drives the pump's main switch, so the main switch closes before its dummy opens. In the top the detector's up drives the pump's NMOS sink and dn drives its PMOS source, since the ring speeds up as vctrl falls. The up buffer therefore has an extra inverter in front and takes up from its pass gate, and the dn buffer takes dn_b from its pass gate. The width of the dn pass gate (1.2/0.6 um) trims the static error.
 
@@ -29,6 +31,7 @@ The detector's ports are listed below in subcircuit order.
 | vdd, vss | supply | 1.8 V supply and ground |
 | ref | input | reference clock, rising edges compared |
 | fb | input | divided clock, rising edges compared |
+| en | input | high to run the detector, low to hold both channels reset |
 | up, up_b | output | high (low) while ref leads, to the pump's NMOS sink pair in the top |
 | dn, dn_b | output | high (low) while fb leads, to the pump's PMOS source pair in the top |
 

@@ -12,4 +12,4 @@ The phase window's current is the switching current of its reference chain at 50
 
 ## 3. Fix
 
-Not made. The detector has no enable, and adding one changes its ports in every bench that places it. A reset of both channels (or x held low) while bias_en is low would remove its share. The prescaler and counters need their dynamic nodes tied while div_rst is high. The phase window's share scales with the reference frequency and could be removed by gating its reference input with an enable. power_down is therefore not met at any corner.
+The detector now has an enable, driven by the top's en, that holds both channels reset and idle while en is low (note on the detector enable for power-down). Its share fell to -0.0034, 0.0153 and -0.0076 uA at tt, ss and ff, which is leakage (development runs of `signoff sim signoff/whexa.toml standby --corner CORNER` on branch issue13-pfden). The prescaler and counters need their dynamic nodes tied while div_rst is high. The phase window's share scales with the reference frequency and could be removed by gating its reference input with an enable. In the same runs the total was 4.01, 4.07 and 70.3 uA, so power_down is met at tt and ss and not at ff, where the prescaler and counters draw 66.1 uA.
