@@ -82,3 +82,27 @@ def test_junction_areas(path):
         if re.search(r"sky130_fd_pr__[np]fet", line):
             for key in ("as", "ad", "ps", "pd"):
                 assert re.search(rf"\b{key}\s*=", line), f"{path.name}: no {key} in {line}"
+
+
+# ------------------------------------------------------------------ detector instances
+PLACES_PFD = [ROOT / "circuits" / "whexa.spice"] + sorted((ROOT / "benches").glob("*.py"))
+
+
+def test_every_detector_instance_has_its_ports():
+    definition = next(line for line in logical_lines(ROOT / "circuits" / "pfd.spice")
+                      if line.lower().startswith(".subckt pfd "))
+    ports = len(definition.split()) - 2
+    found = 0
+    for path in PLACES_PFD:
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == "xpfd" and words[-1].lower() == "pfd":
+                found += 1
+                assert len(words) - 2 == ports, f"{path.name}: {line}"
+    assert found >= 6
+
+
+def test_behavioural_detector_has_the_same_ports():
+    def ports(path):
+        return next(line for line in logical_lines(path) if line.lower().startswith(".subckt pfd ")).split()[2:]
+    assert ports(ROOT / "benches" / "behavioural" / "pfd.spice") == ports(ROOT / "circuits" / "pfd.spice")
