@@ -12,7 +12,7 @@ The detector had no enable. In power-down div_rst holds fb_clk low while ref_clk
 
 The detector has an input en, driven by the top's en, and a small inverter (0.84/0.42 um) makes en_b from it. The first gate of each input buffer is now a NOR of the input and en_b, so the stage's clock is held high while en is low. An NMOS of 0.42/0.15 um from node A to vss, gated by en_b, holds node A low, since the precharge device is off with its clock high. q_b is then held high by xpb, x is low, the reset is low and both pump switches are held off, whatever ref and fb do. With en high the NOR is an inverter with an extra series PMOS, and the rising edge of the input still passes one NMOS.
 
-The series PMOS of the NOR were kept at the inverter's width (2.10 um, m = 2). A development deck drove the buffer's schematic devices with 20 and 300 ps ramps (20 to 80 %) into the stage's clock devices and 2 fF, and took each delay between vdd/2 crossings. Doubling both PMOS to bring the threshold back to vdd/2 added drain capacitance on ab and made the rising edge follow the input slew more, while at the inverter's width it stayed within 1.3 ps of the inverter at tt. Only the falling edge, which precharges node A, became slower. The table gives the delays in ps as rising and falling edge at each ramp.
+The series PMOS of the NOR were kept at the inverter's width (2.10 um, m = 2). A development deck drove the buffer's schematic devices with 20 and 300 ps ramps (20 to 80 %) into the stage's clock devices and 2 fF, and took each delay between vdd/2 crossings. Doubling both PMOS, which restores the pull-up of the inverter, added drain capacitance on ab and made the rising edge follow the input slew more, while at the inverter's width it stayed within 1.3 ps of the inverter at tt. Only the falling edge, which precharges node A, became slower. The table gives the delays in ps as rising and falling edge at each ramp.
 
 | Corner | Ramp (ps) | Inverter | NOR, 2.10 um m = 2 | NOR, 4.20 um m = 2 |
 |---|---|---|---|---|
