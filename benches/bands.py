@@ -324,7 +324,7 @@ xbuf   vdd 0 out_p out_n ib_buf en bypass ref clk_div clk_out  cml2cmos
 * ------------------------------------------------------------------ loads
 xlcp   ib_cp ib_cp vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 vmc    mc  0  dc 0
-xdiv   vload 0 clk_div mc div_out  prescaler
+xdiv   vload 0 clk_div mc en div_out  prescaler
 xo1    clk_out 0 0 vload vload o1  sky130_fd_sc_hd__clkbuf_4
 xo2    clk_out 0 0 vload vload o2  sky130_fd_sc_hd__clkbuf_4
 xo3    clk_out 0 0 vload vload o3  sky130_fd_sc_hd__clkbuf_4

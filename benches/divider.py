@@ -399,7 +399,7 @@ xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 xbuf   vdd 0 ring_p ring_n ib_buf en 0 0 clk_div clk_out  cml2cmos
 
 * ------------------------------------------------------------------ divider
-xpre   vdd_pre 0 clk_div mc pre_out  prescaler
+xpre   vdd_pre 0 clk_div mc en pre_out  prescaler
 xcnt   vdd_cnt 0 pre_out p2 p1 p0 s2 s1 s0 rst mc fb  counters
 
 * ------------------------------------------------------------------ loads as in the top

@@ -175,8 +175,10 @@ def deck(cycles, vdd):
 {kit.netlist(["phasewin"])}
 {kit.std_cells(["sky130_fd_sc_hd__dfxtp_1"])}
 
-* ------------------------------------------------------------------ supply
+* ------------------------------------------------------------------ supply and enable
 vsup   vdd  0  pwl(0 0 1n {vdd:g})
+ven    en_src  0  pwl(0 0 1n {vdd:g})
+ren    en_src  en  1k
 
 * ------------------------------------------------------------------ reference
 * The first rising edge falls at t = 0 of the pulse schedule, one period in.
@@ -194,7 +196,7 @@ rdn    dn_src  dn  300
 cw_dn  dn  0  5f
 
 * ------------------------------------------------------------------ device and load
-xwin   vdd 0 up dn ref phase_wide  phasewin
+xwin   vdd 0 up dn ref en phase_wide  phasewin
 xff    ref phase_wide 0 0 vdd vdd q  sky130_fd_sc_hd__dfxtp_1
 
 .options method=trap

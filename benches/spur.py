@@ -209,7 +209,7 @@ xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
 xbuf   vdd 0 ring_p ring_n ib_buf en bypass ref clk_div clk_out  cml2cmos
 
 * ------------------------------------------------------------------ loads
-xpre   vload 0 clk_div mc pre_out  prescaler
+xpre   vload 0 clk_div mc en pre_out  prescaler
 xout1  clk_out 0 0 vload vload out1 sky130_fd_sc_hd__clkbuf_4
 xout2  clk_out 0 0 vload vload out2 sky130_fd_sc_hd__clkbuf_4
 xout3  clk_out 0 0 vload vload out3 sky130_fd_sc_hd__clkbuf_4

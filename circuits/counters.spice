@@ -4,8 +4,11 @@
 
 * ------------------------------------------------------------------ TSPC flip-flop
 * q takes the complement of dn on the rising edge and is a dynamic node, so
-* only the static qb leaves the cell.
-.subckt counters_dff vdd vss clk dn q qb
+* only the static qb leaves the cell. q also floats while clk is low, and
+* then clear holds it low through xnc (xn5 is on, n2 being precharged) and
+* set_b holds it high through xps1 and xps2. Neither path conducts while clk
+* is high, so neither fights the third stage.
+.subckt counters_dff vdd vss clk dn clear set_b q qb
 xp1  s1  dn   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xp2  n1  clk  s1   vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xn1  n1  dn   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
@@ -17,6 +20,11 @@ xn4  q   clk  s3   vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 p
 xn5  s3  n2   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xp5  qb  q    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xn6  qb  q    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
+* ------------------------------------------------------------------ reset ties
+xnc  q   clear s3   vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ leakage only, so minimum width
+xps1 ts  clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xps2 q   set_b ts   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 .ends counters_dff
 
 * ------------------------------------------------------------------ static gates
@@ -75,13 +83,15 @@ xnd  sc  d  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=
 * ------------------------------------------------------------------ reset retiming
 * rst is retimed on clk before it reaches the counters. Released directly, it
 * can fall just before an edge and leave some bits loaded and others counted.
+* rst also ties every flip-flop while clk is low, which sets rsync at once, so
+* the counters still load on the first edge after a reset with clk stopped.
 xrstb  vdd vss rst rstb                counters_inv
-xff_r  vdd vss clk rstb rsync rsyncb   counters_dff
+xff_r  vdd vss clk rstb vss rstb rsync rsyncb    counters_dff
 xrs    vdd vss rsyncb rs               counters_inv
 
 * ------------------------------------------------------------------ terminal count
 * a counts down from P to 1 and b from S to 0, and both reload when a = 1.
-* Reset forces the reload on every edge, which holds a = P, b = S and fb low.
+* Reset forces the reload on every edge and holds fb low.
 xone   vdd vss a2 a1 a0b one           counters_nor3
 xptb1  stb   rs   vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.0  l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58  $ seven multiplexers and tc
 xptb2  tcb   one  stb  vdd  sky130_fd_pr__pfet_01v8  w=3.0  l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58
@@ -92,17 +102,17 @@ xntc   tc    tcb  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 as=0.29 ad=0.
 
 * ------------------------------------------------------------------ program counter
 xmxa0  vdd vss tc p0 tcb a0b da0       counters_aoi22
-xff_a0 vdd vss clk da0 a0 a0b          counters_dff
+xff_a0 vdd vss clk da0 rst vdd a0 a0b            counters_dff
 
 xxa1   vdd vss a1 a0 a1b a0b xa1       counters_aoi22
 xna1   vdd vss xa1 na1                 counters_inv
 xmxa1  vdd vss tc p1 tcb na1 da1       counters_aoi22
-xff_a1 vdd vss clk da1 a1 a1b          counters_dff
+xff_a1 vdd vss clk da1 rst vdd a1 a1b            counters_dff
 
 xoa2   vdd vss a1 a0 oa2               counters_nor2
 xna2   vdd vss a2b oa2 na2             counters_nor2
 xmxa2  vdd vss tc p2 tcb na2 da2       counters_aoi22
-xff_a2 vdd vss clk da2 a2 a2b          counters_dff
+xff_a2 vdd vss clk da2 rst vdd a2 a2b            counters_dff
 
 * ------------------------------------------------------------------ swallow counter
 * Codes 5 to 7 never follow a load, so the decrement logic treats them as
@@ -110,29 +120,34 @@ xff_a2 vdd vss clk da2 a2 a2b          counters_dff
 xob0   vdd vss b1 b2 ob0               counters_nor2
 xnb0   vdd vss b0 ob0 nb0              counters_nor2
 xmxb0  vdd vss tc s0 tcb nb0 db0       counters_aoi22
-xff_b0 vdd vss clk db0 b0 b0b          counters_dff
+xff_b0 vdd vss clk db0 rst vdd b0 b0b            counters_dff
 
 xob1   vdd vss b1 b0 ob1               counters_nand2
 xnb1   vdd vss b2b ob1 nb1             counters_nand2
 xmxb1  vdd vss tc s1 tcb nb1 db1       counters_aoi22
-xff_b1 vdd vss clk db1 b1 b1b          counters_dff
+xff_b1 vdd vss clk db1 rst vdd b1 b1b            counters_dff
 
 xmxb2  vdd vss tc s2 db2               counters_nand2
-xff_b2 vdd vss clk db2 b2 b2b          counters_dff
+xff_b2 vdd vss clk db2 rst vdd b2 b2b            counters_dff
 
 * ------------------------------------------------------------------ modulus control
 xsz    vdd vss s2 s1 s0 sz             counters_nor3
 xsnz   vdd vss sz snz                  counters_inv
 xnm    vdd vss b2b b1b nm              counters_nand2
 xmxm   vdd vss tc snz tcb nm dm        counters_aoi22
-xff_m  vdd vss clk dm m mb             counters_dff
+
+* In reset m is tied to the loaded value, snz, so that mc and the prescaler's
+* modulus stay as loaded while the ring runs with rst high.
+xmclr  vdd vss rstb snz m_clear        counters_nor2
+xmset  vdd vss rst snz m_set_b         counters_nand2
+xff_m  vdd vss clk dm m_clear m_set_b m mb       counters_dff
 xpmc   mc  mb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 xnmc   mc  mb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 as=0.15 ad=0.15 ps=1.58 pd=1.58
 
 * ------------------------------------------------------------------ feedback clock
 * fb is high while a is 2 and 1, two prescaler periods.
 xdf    vdd vss rsyncb a2b a1 df        counters_nand3
-xff_f  vdd vss clk df f fbb            counters_dff
+xff_f  vdd vss clk df rst vdd f fbb              counters_dff
 
 * ------------------------------------------------------------------ fb driver
 * Three stages, so fb keeps the sense of a single inverter on fbb. The rising

@@ -22,7 +22,7 @@ xna   y      a      nab    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 a
 xnb   nab    b      vss    vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 .ends phasewin_nand
 
-.subckt phasewin vdd vss up dn ref phase_wide
+.subckt phasewin vdd vss up dn ref en phase_wide
 
 * ------------------------------------------------------------------ detector inputs
 * Exactly one minimum inverter on each output, because the detector's static
@@ -46,7 +46,9 @@ xtrip vdd vss ramp   wide_b  phasewin_inv
 xwide vdd vss wide_b wide    phasewin_inv
 
 * ------------------------------------------------------------------ reference timing
-xrf1  vdd vss ref    ref_b   phasewin_inv
+* ref keeps running in power-down, so en gates it at the first gate and the
+* chain below stays still.
+xrf1  vdd vss ref    en      ref_b   phasewin_nand
 xrf2  vdd vss ref_b  ref_d   phasewin_slow
 xrf3  vdd vss ref_d  ref_db  phasewin_inv
 xrf4  vdd vss ref_db fall_a  phasewin_slow

@@ -1,7 +1,7 @@
 * ==============================================================================
 * prescaler.spice   TSPC dual-modulus 4/5 prescaler
 * ==============================================================================
-.subckt prescaler vdd vss clk mc out
+.subckt prescaler vdd vss clk mc en out
 
 * Each flip-flop registers the inverting gate of its first stage. mc is sampled
 * on the clock edge on which q2 falls, which is also the edge that raises out,
@@ -20,6 +20,14 @@ xnc2  clk_buf  clk_b  vss  vss  sky130_fd_pr__nfet_01v8  w=2.5  l=0.15 as=0.73 a
 xpm   mcb  mc   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 as=0.24 ad=0.24 ps=2.26 pd=2.26
 xnm   mcb  mc   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 
+* ------------------------------------------------------------------ power-down
+* clk_div is held low while en is low, so y1 to y3 would float. Each is then
+* pulled low through a device beside its clocked NMOS, which conducts only
+* while clk_buf is low and the precharged node above is high, so it never
+* fights the stage. q2 is then high and out low.
+xpe   en_b en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+xne   en_b en   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
+
 * ------------------------------------------------------------------ flip-flop 1, y1 = nor(q2, y3)
 xp11a s11a q2   vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ three in series
 xp11b s11b y3   s11a vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58
@@ -31,6 +39,7 @@ xn12a n12  n11  s12  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44
 xn12b s12  clk_buf  vss  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xp13  y1   n12  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xn13a y1   clk_buf  s13  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn13t y1   en_b s13  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42  $ leakage only, so minimum width
 xn13b s13  n12  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------ flip-flop 2, y2 = not(y1)
@@ -42,6 +51,7 @@ xn22a n22  n21  s22  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44
 xn22b s22  clk_buf  vss  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xp23  y2   n22  vdd  vdd  sky130_fd_pr__pfet_01v8  w=2.0  l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58  $ drives flip-flop 3 and the q2 inverter
 xn23a y2   clk_buf  s23  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
+xn23t y2   en_b s23  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xn23b s23  n22  vss  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 
 * ------------------------------------------------------------------ flip-flop 3, y3 = nor(y2, mcb)
@@ -55,6 +65,7 @@ xn32a n32  n31  s32  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44
 xn32b s32  clk_buf  vss  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xp33  y3   n32  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.5  l=0.15 as=0.44 ad=0.44 ps=3.58 pd=3.58
 xn33a y3   clk_buf  s33  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
+xn33t y3   en_b s33  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 as=0.12 ad=0.12 ps=1.42 pd=1.42
 xn33b s33  n32  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58
 
 * ------------------------------------------------------------------ feedback and output

@@ -15,14 +15,14 @@ xcp    vdd vss dn dn_b up up_b vctrl vc1 ib_cp pump_en hold  cp
 xlpf   vctrl vc1 vss  lpf
 
 * ------------------------------------------------------------------ phase window
-xwin   vdd vss up dn ref_clk phase_wide  phasewin
+xwin   vdd vss up dn ref_clk en phase_wide  phasewin
 
 * ------------------------------------------------------------------ oscillator
 xvco   vdd vss vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
 xbuf   vdd vss ring_p ring_n ib_buf en bypass ref_clk clk_div clk_out  cml2cmos
 
 * ------------------------------------------------------------------ divider
-xpre   vdd vss clk_div mc pre_out  prescaler
+xpre   vdd vss clk_div mc en pre_out  prescaler
 xcnt   vdd vss pre_out p2 p1 p0 s2 s1 s0 div_rst mc fb_clk  counters
 
 * ------------------------------------------------------------------ wire loads

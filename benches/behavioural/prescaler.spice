@@ -1,8 +1,8 @@
 * ==============================================================================
 * prescaler.spice   Behavioural divide-by-four for loop development
 * ==============================================================================
-* mc is ignored: the behavioural pair divides by 4 and by 5, which is N = 20.
-.subckt prescaler vdd vss clk mc out
+* mc and en are ignored: the behavioural pair divides by 4 and by 5, which is N = 20.
+.subckt prescaler vdd vss clk mc en out
 ain    [clk]  [dclk]  pre_adc
 adiv   dclk   dout    pre_div
 aout   [dout] [out]   pre_dac
