@@ -179,6 +179,20 @@ def run(deck, bench, name, timeout_s=None):
     return log
 
 
+def stop_at(signal, level, rise, after=None):
+    """Deck lines that end a transient at the rise-th rising crossing of level
+    by signal, counted from time after if given.
+
+    ngspice's autostop ends the run once every .meas of the deck is complete,
+    and the waveform up to there is the same as in the full run. A crossing
+    that never comes fails the .meas, and so the run.
+    """
+    if not (isinstance(rise, int) and rise > 0):
+        raise SimulationError(f"a stop needs a positive whole count of edges, not {rise!r}")
+    delay = "" if after is None else f" td={after:.6e}"
+    return f".meas tran stop_edge when {signal}={level:g} rise={rise}{delay}\n.options autostop"
+
+
 def std_cells(names):
     """Subcircuits of the kit's standard cells that benches use as loads."""
     library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / \

@@ -57,10 +57,11 @@ def level(bit, vdd):
     return f"{vdd if bit else 0:g}"
 
 
-def deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural=()):
+def deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural=(), stop=""):
     """Whole synthesiser at N = 20 with vctrl and vc1 preset.
 
     pump_on is the time at which pump_en rises, or None to keep the pump off.
+    stop holds the lines of kit.stop_at, if any.
     """
     bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
     p_bits = [(P >> index) & 1 for index in (2, 1, 0)]
@@ -112,6 +113,7 @@ xwinff ref_clk phase_wide 0 0 vload vload pwq sky130_fd_sc_hd__dfxtp_1
 
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
 .options method=trap
+{stop}
 .control
 set num_threads=1
 {control}
@@ -123,12 +125,12 @@ set num_threads=1
 # ==============================================================================
 # tuning
 # ==============================================================================
-def ring_deck(vdd, vctrl, control, behavioural=()):
+def ring_deck(vdd, vctrl, control, behavioural=(), stop=""):
     """Bias, ring and converter alone, vctrl from the bench.
 
     The bias is up from the start and the ring is started by a rising en, as
     the sequencer does it. Enabled from its DC point, the symmetric ring can
-    stay there for the whole run.
+    stay there for the whole run. stop holds the lines of kit.stop_at, if any.
     """
     return f"""Whexa ring and converter, band scan
 .include {kit.header(BENCH)}
@@ -152,6 +154,7 @@ xbuf   vdd 0 ring_p ring_n ib_buf en bypass ref clk_div clk_out  cml2cmos
 cdiv   clk_div  0  15f
 cout   clk_out  0  110f
 .options method=trap
+{stop}
 .control
 set num_threads=1
 {control}
@@ -171,7 +174,8 @@ def band_frequencies(vdd, vctrl, behavioural):
 tran 1p 60n 0 {MAX_STEP:g}
 meas tran span{band} trig v(clk_div) val={vdd / 2:g} rise=5 targ v(clk_div) val={vdd / 2:g} rise=10
 print span{band}""")
-    log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural), BENCH, "bands")
+    stop = kit.stop_at("v(clk_div)", vdd / 2, 10)
+    log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural, stop), BENCH, "bands")
     return np.array([5 / kit.measure(log, f"span{band}") for band in range(16)])
 
 
@@ -187,7 +191,8 @@ def ring_gain(vdd, band, vctrl, behavioural):
 tran 1p 60n 0 {MAX_STEP:g}
 meas tran span_{name} trig v(clk_div) val={vdd / 2:g} rise=10 targ v(clk_div) val={vdd / 2:g} rise=40
 print span_{name}""")
-    log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural), BENCH, "kvco")
+    stop = kit.stop_at("v(clk_div)", vdd / 2, 40)
+    log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural, stop), BENCH, "kvco")
     f_low, f_high = (30 / kit.measure(log, f"span_{name}") for name in ("low", "high"))
     return (f_low - f_high) / KVCO_STEP
 
@@ -203,7 +208,8 @@ def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
     t_stop = 20e-9 + 7.6 * N / (0.85 * estimate)
     control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
 wrdata {name}.txt v(fb_clk)"""
-    kit.run(deck(vdd, band, vctrl, t_stop, 0, None, control, behavioural), BENCH, name)
+    stop = kit.stop_at("v(fb_clk)", vdd / 2, 8)
+    kit.run(deck(vdd, band, vctrl, t_stop, 0, None, control, behavioural, stop), BENCH, name)
     t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{name}.txt", ["fb_clk"])
     edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
     if len(edges) < 8:
@@ -270,13 +276,20 @@ def lock_point(vdd, behavioural=()):
 def first_fb_edge(vdd, band, vctrl, ref_delay, behavioural):
     """First fb edge after the pump-off cycles, from a run with the pump off,
     and the delay of the reference's crossing behind its source edge."""
-    t_stop = (PUMP_OFF + 1.5) * PERIOD
+    start, end = (PUMP_OFF + 0.5) * PERIOD, (PUMP_OFF + 1.5) * PERIOD
+
+    # The run stops at the first fb edge after start. ngspice passes over an
+    # edge whose time step straddles start, so the limit lies a period past
+    # the edges that are searched, and the stop always comes.
+    t_stop = end + PERIOD
     control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
 wrdata fb_edges.txt v(ref_clk) v(fb_clk)"""
-    kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, None, control, behavioural), BENCH, "edges")
+    stop = kit.stop_at("v(fb_clk)", vdd / 2, 1, after=start)
+    kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, None, control, behavioural, stop),
+            BENCH, "edges")
     t, waves = phase.read_wrdata(kit.workdir(BENCH) / "fb_edges.txt", ["ref_clk", "fb_clk"])
     edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
-    late = edges[edges > (PUMP_OFF + 0.5) * PERIOD]
+    late = edges[(edges > start) & (edges <= end)]
     if not len(late):
         raise BenchError("no fb edge after the pump-off cycles")
     ref_edges = phase.crossings(t, waves["ref_clk"], vdd / 2, "rise")

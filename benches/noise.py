@@ -28,6 +28,7 @@ KICK_EDGE     = 5e-12
 KICK_FLAT     = 10e-12
 KICK_CHARGE   = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
 STEPS         = 200         # time steps a cycle, as for jitter
+SPARE_CYCLES  = 5           # plain run past the last kick's cycle, for drift
 ISF_HARMONICS = 6
 BIAS_POINTS   = 16
 VBN_STEP      = 5e-3
@@ -450,8 +451,12 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None):
     elif not (math.isfinite(period) and 0.2e-9 < period < 5e-9):
         raise MeasurementError(f"a ring period of {period!r} s cannot set the kick runs")
     start = EN_RISE + SETTLE_CYCLES * period
-    stop = start + (KICKS + 1) * (KICK_SPACING + 1) * period
     step = period / STEPS
+
+    # The plain run only places the kicks, so it ends a few cycles after the
+    # last rise that kick_times reads. Its waveform up to there is that of a
+    # longer run, since the time step does not depend on the stop time.
+    stop = start + (KICK_SPACING * (KICKS - 1) + SPARE_CYCLES) * period
     kit.run(ring_deck(bench, vdd, band, vctrl, stop, step, "",
                       "wrdata noise_plain.txt v(ring_p) v(ring_n)"), bench, "noise_plain")
     time, (positive, negative) = read_waves(folder / "noise_plain.txt", 2)

@@ -4,6 +4,7 @@
 import pathlib
 import sys
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
@@ -163,3 +164,48 @@ def test_netlist_missing_signoff_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
     with pytest.raises(OSError):
         kit.netlist(["pfd"])
+
+
+# ------------------------------------------------------------------ stop at an edge
+def square_deck(stop, tail, name):
+    """RC-filtered 100 MHz square wave whose rising crossings of 0.5 V fall
+    near 1.69 + 10 k ns."""
+    return f"""square wave through an RC
+v1  a  0  pulse(0 1 1n 0.1n 0.1n 4.9n 10n)
+r1  a  b  1k
+c1  b  0  1p
+{stop}
+.control
+tran 1p {tail} 0 20p
+wrdata {name}.txt v(b)
+.endc
+.end
+"""
+
+
+def test_stop_at_ends_the_run_on_its_edge_and_keeps_the_waveform(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    kit.run(square_deck("", "200n", "full"), "test", "full")
+    kit.run(square_deck(kit.stop_at("v(b)", 0.5, 5), "200n", "cut"), "test", "cut")
+    full = np.loadtxt(tmp_path / "full.txt")
+    cut = np.loadtxt(tmp_path / "cut.txt")
+    assert 41.7e-9 < cut[-1, 0] < 41.9e-9
+    assert np.array_equal(cut, full[:len(cut)])
+
+
+def test_stop_at_counts_from_its_start_time(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    kit.run(square_deck(kit.stop_at("v(b)", 0.5, 2, after=25e-9), "200n", "late"), "test", "late")
+    assert 41.7e-9 < np.loadtxt(tmp_path / "late.txt")[-1, 0] < 41.9e-9
+
+
+def test_stop_edge_that_never_comes_fails_the_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(kit.SimulationError):
+        kit.run(square_deck(kit.stop_at("v(b)", 0.5, 5), "30n", "short"), "test", "short")
+
+
+@pytest.mark.parametrize("rise", [0, -1, 2.5, "3"])
+def test_stop_needs_a_whole_count(rise):
+    with pytest.raises(kit.SimulationError):
+        kit.stop_at("v(b)", 0.5, rise)
