@@ -479,17 +479,24 @@ def rate_run(label, plan, vdd, max_step, counting=False, lead=START_S):
     return rates, time, fb
 
 
-def tune(vdd, hold, fast_end):
-    """Extreme bands at the hold voltage and band 0 at the window's fast end,
-    then the tuning curve of a middle band and the slopes of fb's edges.
+def scan(vdd, hold, fast_end=None):
+    """Extreme bands at the hold voltage and, with fast_end given, band 0 at
+    the window's fast end.
 
     Band 15 runs first because a set bit holds its plate firmly, while the
     weak pull-ups of band 0 leave its frequency settling by about 1 %. The
     extremes need only be near enough to schedule their runs.
     """
-    plan = [(SLOWEST_BAND, hold, SLOW_WINDOW_S), (FASTEST_BAND, hold, WINDOW_S),
-            (FASTEST_BAND, fast_end, WINDOW_S)]
-    (slowest, fastest, fastest_window), *_ = rate_run("scan", plan, vdd, SCAN_STEP_S)
+    plan = [(SLOWEST_BAND, hold, SLOW_WINDOW_S), (FASTEST_BAND, hold, WINDOW_S)]
+    if fast_end is not None:
+        plan.append((FASTEST_BAND, fast_end, WINDOW_S))
+    rates, *_ = rate_run("scan", plan, vdd, SCAN_STEP_S)
+    return rates[0], rates[1], rates[2] if fast_end is not None else None
+
+
+def tune(vdd, hold, slowest, fastest):
+    """Tuning curve of the band nearest the middle of the range, and the
+    slopes of fb's edges."""
     band = middle_band(slowest, fastest, (N_RANGE[0] + N_RANGE[1]) / 2 * F_REF)
     plan = [(band, hold + offset, WINDOW_S) for offset in TUNE_OFFSETS_V]
     rates, time, fb = rate_run("tune", plan, vdd, EDGE_STEP_S, counting=True, lead=TUNE_START_S)
@@ -497,7 +504,7 @@ def tune(vdd, hold, fast_end):
     rises, _ = transition_times(time, fb, 0.2 * vdd, 0.8 * vdd)
     if not rises.size:
         raise MeasurementError("fb made no whole rising edge in the tuning run")
-    return slowest, fastest, fastest_window, band, curve, rises
+    return band, curve, rises
 
 
 def schedule(cases):
@@ -656,16 +663,23 @@ def main(mode="all"):
     pairs = legal_pairs()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # hold voltage, control window, extremes and tuning curve
+    # Sign-off runs the target (--target) apart from the extremes, the window's
+    # fast end and the sweep (--limits), so that neither bench is long. Each
+    # part runs only what its own figures need: the control window for the
+    # fast end, and the tuning curve for the target.
     hold = kit.hold_voltage(BENCH, vdd)
-    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=WINDOW_SWEEP_STEP)
-    fast_end, slow_end, _ = pfdcp.control_window(sweep, source, sink)
-    slowest, fastest, fastest_window, band, curve, rises = tune(vdd, hold, fast_end)
     print(f"hold_v = {hold:.4f}")
-    print(f"window_low_v = {fast_end:.3f}")
-    print(f"window_high_v = {slow_end:.3f}")
-    print(f"target_band = {band}")
-    print("tuning: " + " ".join(f"{vctrl:.3f} V {hz / 1e6:.1f} MHz," for vctrl, hz in curve))
+    fast_end = None
+    if "window" in parts:
+        sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=WINDOW_SWEEP_STEP)
+        fast_end, slow_end, _ = pfdcp.control_window(sweep, source, sink)
+        print(f"window_low_v = {fast_end:.3f}")
+        print(f"window_high_v = {slow_end:.3f}")
+    slowest, fastest, fastest_window = scan(vdd, hold, fast_end)
+    if "target" in parts:
+        band, curve, rises = tune(vdd, hold, slowest, fastest)
+        print(f"target_band = {band}")
+        print("tuning: " + " ".join(f"{vctrl:.3f} V {hz / 1e6:.1f} MHz," for vctrl, hz in curve))
 
     # fastest point of the window, then the sweep past it
     extremes = {}
@@ -677,8 +691,6 @@ def main(mode="all"):
                        for k in range(2))
         limits, sine_rises = chirp_run("sweep", LIMIT_PAIRS, ring_hz, levels, vdd)
 
-    # Sign-off runs the target (--target) apart from the extremes, the window's
-    # fast end and the sweep (--limits), so that neither bench is long.
     results = {}
     if "target" in parts:
         # target frequencies
@@ -716,7 +728,7 @@ def main(mode="all"):
                                    f"S = {POWER_PAIR[1]}")
         print(f"prescaler_power_mw = {1e3 * found[0]['prescaler_w']:.3f}")
         print(f"counters_power_mw = {1e3 * found[0]['counters_w']:.3f}")
-    print(f"fb_rise_ps = {1e12 * float(np.mean(rises)):.1f}")
+        print(f"fb_rise_ps = {1e12 * float(np.mean(rises)):.1f}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.0f}")
     print(f"count_errors = {errors}")
