@@ -581,7 +581,7 @@ def search_cases(scan, package):
     return kept, cases
 
 
-def model_bench(vdd):
+def model_bench(vdd, jitter_corners=None):
     package = coldstart.constants()
     hold_v = kit.hold_voltage(BENCH, vdd)
     show("hold_v", hold_v, 4)
@@ -659,6 +659,12 @@ def model_bench(vdd):
     else:
         show("cold_start_us", microseconds, 2)
 
+    corner = kit.corner()[0]
+    if jitter_corners is not None and corner not in jitter_corners:
+        print(f"note: jitter is estimated at {', '.join(jitter_corners)} only (--jitter-at), "
+              f"so it is not given at {corner}")
+        return
+
     # Noise is measured at the kept band of three N only, since its ring runs
     # dominate the bench's time. The pump's overlap at zero error is taken at
     # N = 20 and reused, because its run is long and it moves the jitter little.
@@ -723,6 +729,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Phase-domain model at one corner.")
     parser.add_argument("--loop", action="store_true",
                         help="compare the model's phase step with the transistor loop at N = 20")
+    parser.add_argument("--jitter-at", nargs="+", metavar="CORNER",
+                        help="estimate jitter at these corners only (every corner by default)")
     arguments = parser.parse_args(argv)
 
     name, vdd, temp = kit.corner()
@@ -732,7 +740,7 @@ def main(argv=None):
         if arguments.loop:
             loop_bench(vdd)
         else:
-            model_bench(vdd)
+            model_bench(vdd, arguments.jitter_at)
     except (BenchError, transistor_loop.BenchError, MeasurementError, ParameterError,
             kit.SimulationError, ValueError) as failure:
         print(f"model: {failure}", file=sys.stderr)
