@@ -97,11 +97,11 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run, and the target fails if any of them does. The
-# drawn detector and pump are released, so they are held to the release bars.
+# detector and pump and the synthesiser are held to the release bars.
 signoff:
 	@status=0; \
 	signoff run --release signoff/pfdcp.toml || status=1; \
-	signoff run signoff/whexa.toml || status=1; \
+	signoff run --release signoff/whexa.toml || status=1; \
 	exit $$status
 
 clean:
