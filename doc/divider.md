@@ -24,9 +24,15 @@ The program counter a counts down from P to 1 and the swallow counter b from S t
 
 The prescaler samples mc on the edge that raises out. A value of mc set after one out edge therefore sets the length of the period that starts at the next out edge. The one-period shift is the same in every period, so each fb period still contains S periods of 5. The path from an out edge through the mc flip-flop to the prescaler's third flip-flop must settle within one prescaler period, four VCO cycles (3.3 ns at 1.2 GHz).
 
-rst is retimed by a flip-flop on clk before it forces the reload. Released directly, it could fall just before an edge and leave some bits loaded and others counted. While rst is high, a = P, b = S and fb is low.
+rst is retimed by a flip-flop on clk before it forces the reload. Released directly, it could fall just before an edge and leave some bits loaded and others counted. While rst is high the reload is forced on every edge and fb is low.
 
-### 1.3 fb driver
+### 1.3 Power-down
+
+In power-down en is low and rst high, and clk_div is held low, so the TSPC nodes would float. At ff and -40 C they settled mid-rail and the prescaler and counters drew 18.4 and 47.8 uA (doc/notes/divider-standby-ties.md). Each flip-flop's third-stage output is therefore tied to a rail while its clock is low, through a device that conducts only in the phase in which that node floats, so a tie never fights the stage. In the prescaler en ties y1 to y3 low, so out is low. In the counters rst clears a, b and the fb flip-flop, sets the retiming flip-flop and holds m at the value that it loads (high for S above 0), so mc keeps the loaded modulus when the ring runs with rst high. The retiming flip-flop is set as soon as rst rises, so the counters load on the first edge after rst falls even when no edge came while rst was high.
+
+The prescaler is tied by en and not by rst, because its clock stops exactly when en is low, and it must keep clocking the counters while rst is high with the ring running, so that they load.
+
+### 1.4 fb driver
 
 fb drives the detector's input buffer, the fb_clk flip-flop of the logic and about 20 fF of route. It is driven from the fb flip-flop through a taper of three inverters (0.84/0.42, 2.0/1.0 and 4.4/2.2 um), sized so that its rising edge matches the reference's 60 ps (20 to 80 %). A CMOS driver's edge follows the corner while the reference's does not, so the taper centres the spread on 60 ps.
 
@@ -39,6 +45,7 @@ The prescaler has the following ports.
 | vdd, vss | supply | 1.8 V supply and ground |
 | clk | input | VCO clock, full-swing CMOS from the CML-to-CMOS converter |
 | mc | input | modulus control, high for divide by 5 |
+| en | input | ties the dynamic nodes low while low, active high, static CMOS |
 | out | output | divided clock, rising on the edge that samples mc |
 
 The counters have the following ports.
@@ -49,7 +56,7 @@ The counters have the following ports.
 | clk | input | prescaler out |
 | p2, p1, p0 | input | program count P, static CMOS, MSB first |
 | s2, s1, s0 | input | swallow count S, static CMOS, MSB first |
-| rst | input | reset, active high, static CMOS |
+| rst | input | reset, active high, static CMOS, and ties the dynamic nodes while high |
 | mc | output | modulus control to the prescaler |
 | fb | output | feedback clock to the PFD and the fb_clk pin of the logic |
 
@@ -103,6 +110,8 @@ The next table gives the sweep's count limits against the ring's fastest point, 
 | ss | 2083.1 | at least 2469.7 | at least 2476.0 | at least 18.56 | 47.6, 46.9 |
 | ff | 5051.8 | 5635.6 | 5605.5 | 10.96 | 31.1, 30.9 |
 
+With the power-down ties (section 1.3) the same benches on branch issue13-divstandby gave no miss at any corner and a margin of at least 18.62 % at tt, at least 18.49 % at ss and 10.87 % at ff (doc/notes/divider-standby-ties.md).
+
 Before the clock buffer, a sweep alone at ff (steps of 0.5 % from 5.2 GHz, development run on the working tree) counted exactly up to 5471 MHz at P = 4, S = 0 and 5477 MHz at P = 5, S = 4, a margin of 8.4 % over the same ring (doc/notes/divider-window-margin.md). The cases at the target and at the search's extremes gave no miss before the change either (`.ci/run` of commit 31e5adc).
 
 The next table gives fb's rising edge into the drawn detector, the power at P = 4, S = 4 and 1 GHz, and the bench's ngspice CPU time, beside the figures that this section gave before the clock buffer, the window points and the sweep were added, with the detector and pump then on their schematics. Both were taken with other benches of the project running on the same cores.
@@ -129,7 +138,7 @@ Development runs of the window points and the sweep alone (python3 benches/divid
 The following points apply where the divider is connected.
 
 - clk must be full-swing CMOS from the converter's clk_div stage, which is how the bench drives it.
-- rst is synchronous to the prescaler output. The VCO must be running while rst is high, and rst must stay high for at least two prescaler periods to load the counters.
+- rst is released synchronously to the prescaler output. The counters load on the first prescaler edge after rst falls, whether or not the VCO ran while rst was high.
 - mc is active high (divide by 5) and fb is active high with the rising edge as its timing edge. Both are full-swing 1.8 V CMOS.
-- The TSPC nodes are dynamic. They hold at the slowest band at the hold voltage at every corner, and the divider can lose its count if the clock stops.
+- The TSPC nodes are dynamic. They hold at the slowest band at the hold voltage at every corner, and the divider can lose its count if the clock stops while en is high and rst low. With en low and rst high they are tied.
 - clk presents the clock buffer's 3.0/0.7 um inverter. The divider counts exactly at least 10 % above the ring's fastest point in the control window only with clk_div's driver and 10 fF of route as in the converter.

@@ -12,4 +12,4 @@ The phase window's current is the switching current of its reference chain at 50
 
 ## 3. Fix
 
-Not made. The detector has no enable, and adding one changes its ports in every bench that places it. A reset of both channels (or x held low) while bias_en is low would remove its share. The prescaler and counters need their dynamic nodes tied while div_rst is high. The phase window's share scales with the reference frequency and could be removed by gating its reference input with an enable. power_down is therefore not met at any corner.
+Not made. The detector has no enable, and adding one changes its ports in every bench that places it. A reset of both channels (or x held low) while bias_en is low would remove its share. The prescaler's dynamic nodes are now tied while en is low and the counters' while div_rst is high, which leaves them 0.0005 and 0.0013 uA at ff. The phase window's reference input is now gated by en, which leaves it under 0.004 uA at every corner (doc/notes/divider-standby-ties.md). power_down is therefore not met at any corner.
