@@ -12,4 +12,4 @@ The phase window's current is the switching current of its reference chain at 50
 
 ## 3. Fix
 
-The detector now has an enable, driven by the top's en, that holds both channels reset and idle while en is low (note on the detector enable for power-down). Its share fell to -0.0034, 0.0153 and -0.0076 uA at tt, ss and ff, which is leakage (development runs of `signoff sim signoff/whexa.toml standby --corner CORNER` on branch issue13-pfden). The prescaler and counters need their dynamic nodes tied while div_rst is high. The phase window's share scales with the reference frequency and could be removed by gating its reference input with an enable. In the same runs the total was 4.01, 4.07 and 70.3 uA, so power_down is met at tt and ss and not at ff, where the prescaler and counters draw 66.1 uA.
+The detector now has an enable, driven by the top's en, that holds both channels reset and idle while en is low (note on the detector enable for power-down). The prescaler's dynamic nodes are tied while en is low and the counters' while div_rst is high, and the phase window's reference input is gated by en (note on the divider's ties in power-down). With all three, the standby bench gives 0.0147, 0.183 and 0.0006 uA in all at tt, ss and ff, so power_down is met at every corner (development runs of `signoff sim signoff/whexa.toml standby --corner CORNER` on commit b6a9f59). The detector's share is -0.0060, 0.0153 and -0.0096 uA, leakage at the simulator's tolerance.
