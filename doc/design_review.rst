@@ -378,10 +378,10 @@ and of the closed loop at other N, step signs and temperatures (commit
 band plan drawn from the extracted ring. Both belong to the drawn ring and to
 supply rejection, so they stay open here with no row yet. The status
 column gives the sign-off run of ``.ci/run`` on a clean clone of commit
-0c778ef, extracted detector and pump, unless another run is named. In that
+b6a9f59, extracted detector and pump, unless another run is named. In that
 run signoff/pfdcp.toml passed its release bars, and the spec group of
-signoff/whexa.toml met 31 of its 33 rows, with power_down and pfd_one_shot in
-signoff/pending. Its faults were still running when this was written.
+``signoff run --release signoff/whexa.toml`` met 33 of its 34 rows, with
+pfd_one_shot, out of reach, left in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -466,9 +466,10 @@ signoff/pending. Its faults were still running when this was written.
        N = 16, 20 and 24 (doc/notes/model-bench-time.md).
      - rows jitter, bandwidth_low, bandwidth_high and peaking (model
        bench); tests/test_model_bench.py (the search's band rule)
-     - met. Bandwidth 2.38 to 3.72 MHz and peaking at most 0.29 dB over
-       up to 18 cases a corner; jitter at worst 10.80, 13.06 and
-       10.38 ps, each at N = 16
+     - met. Bandwidth 2.36 to 3.68 MHz and peaking at most 0.29 dB over
+       up to 18 cases a corner; jitter at worst 13.11 ps at ss, at
+       N = 16 (10.80 and 10.38 ps at tt and ff in the sign-off run of
+       commit 0c778ef, since sign-off now estimates it at ss only)
    * - 26
      - In power-down the pump's reference divider (nine res_high_po of
        0.69/80 um) still drew about 5 uA.
@@ -477,12 +478,13 @@ signoff/pending. Its faults were still running when this was written.
        (doc/notes/cp-divider-standby.md). The standby bench then found the
        detector's up channel left fired by a reference edge with fb held
        low, and the prescaler's and counters' dynamic nodes mid-rail at ff
-       once their clock stops (doc/notes/standby-floating-nodes.md). Neither
-       is fixed yet.
+       once their clock stops (doc/notes/standby-floating-nodes.md). The
+       detector gained an enable that holds both channels reset
+       (doc/notes/pfd-enable.md), the divider ties on its hold and the
+       phase window a gated reference (doc/notes/divider-standby-ties.md).
      - row power_down (standby bench)
-     - not met and listed in signoff/pending: 32.99, 20.89 and
-       130.88 uA at tt, ss and ff. The pump alone draws 0.007 uA at tt,
-       from 5.16 uA before the switch
+     - met: 0.0147, 0.183 and 0.0006 uA at tt, ss and ff, from 32.99,
+       20.89 and 130.88 uA before
 
 5. Planted faults
 =================
