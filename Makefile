@@ -13,14 +13,15 @@ setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 # ------------------------------------------------------------------ layout
-# Drawn detector and pump. The GDS and netlists are built here and never
-# committed. Magic's netlist gives each finger its own instance, so the
+# Drawn detector, pump and ring. The GDS and netlists are built here and
+# never committed. Magic's netlist gives each finger its own instance, so the
 # benches simulate a copy with parallel fingers merged.
-DRAWN := pfd cp
+DRAWN := pfd cp vco
 
 layout:
 	$(PYTHON) layout/pfd.py
 	$(PYTHON) layout/cp.py
+	$(PYTHON) layout/vco.py
 	signoff extract layout/extract.toml $(DRAWN)
 	@mkdir -p build/pex
 	for cell in $(DRAWN); do $(PYTHON) layout/reduce.py build/extracted/$$cell.spice build/pex/$$cell.spice || exit 1; done
@@ -49,9 +50,9 @@ loop-behavioural:
 plots:
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/lock_transient.py \
 		$(LOOP_OUT)/spec/loop/$(CORNER) doc/img/lock_transient.png \
-		"loop bench, transistors (extracted detector and pump), $(CORNER)"
+		"loop bench, transistors (extracted detector, pump and ring), $(CORNER)"
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/tuning_curves.py doc/img/tuning_curves.png \
-		"bands bench, signoff run at each corner, extracted pump" \
+		"bands bench, signoff run at each corner, extracted ring and pump" \
 		build/signoff/whexa/spec/bands/tt build/signoff/whexa/spec/bands/ss \
 		build/signoff/whexa/spec/bands/ff
 	$(PYTHON) doc/plots/logic_layout.py build/signoff/whexa/spec/flow/tt doc/img/logic_layout.png
@@ -63,7 +64,7 @@ flow:
 
 # ------------------------------------------------------------------ crossings
 # Each block's shortest bench once at every crossing, outside sign-off, on
-# the extracted detector and pump as in sign-off. Logs and a summary land in
+# the extracted detector, pump and ring as in sign-off. Logs and a summary land in
 # build/crossings; failures are listed, not hidden.
 CROSSINGS      := ss_cold ff_hot tt_rc_high tt_rc_low
 BLOCK_BENCHES  := bands pfdcp hold divider
@@ -97,12 +98,19 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration is run, and the target fails if any of them does. The
-# drawn detector and pump are held to the release bars. The synthesiser is not,
-# because its release rejects the locked records of pfd_one_shot (signoff/pending).
+# drawn detector and pump and the drawn ring are held to the release bars. The
+# synthesiser is not, because its release rejects the locked records of
+# pfd_one_shot (signoff/pending). The two short release runs start beside the
+# synthesiser's and share its cores, and the output of each is printed once
+# it has ended.
 signoff:
+	@mkdir -p build/release
 	@status=0; \
-	signoff run --release signoff/pfdcp.toml || status=1; \
+	signoff run --release signoff/pfdcp.toml > build/release/pfdcp.log 2>&1 & pfdcp=$$!; \
+	signoff run --release signoff/vco.toml > build/release/vco.log 2>&1 & vco=$$!; \
 	signoff run signoff/whexa.toml || status=1; \
+	wait $$pfdcp || status=1; cat build/release/pfdcp.log; \
+	wait $$vco || status=1; cat build/release/vco.log; \
 	exit $$status
 
 clean:

@@ -18,9 +18,10 @@ from waveform import MeasurementError, check_waveform, rising_edges  # noqa: E40
 BENCH = "bands"
 
 # ------------------------------------------------------------------ loop setting
-F_REF    = 50e6
 DIVIDES  = range(16, 25)
-BANDS    = range(16)
+BANDS    = range(kit.BANDS)
+OUTPUT_LOW_HZ  = 800e6
+OUTPUT_HIGH_HZ = 1200e6
 
 # ------------------------------------------------------------------ control voltage (V)
 KVCO_STEP     = 0.015
@@ -44,7 +45,6 @@ STOPPED           = 0.0
 SLOW              = -1.0
 
 # ------------------------------------------------------------------ start
-EN_RISE_S      = 0.2e-9
 START_S        = 8e-9
 START_CYCLES   = 5
 START_LEVEL    = 0.8         # share of the settled differential amplitude
@@ -55,6 +55,7 @@ GROWTH_FLOOR_V = 1e-4
 # ------------------------------------------------------------------ time step
 STEPS_PER_CYCLE = 50
 MAX_STEP_S      = 100e-12
+END_SPARE_S     = 1e-9       # past the last plateau, never reached
 
 # The first band's runs are sized from these guesses. Each later band starts
 # from the band before it, and a run that falls short of cycles or time steps
@@ -68,8 +69,8 @@ GUESS_NEXT_BAND    = 0.95
 GUESS_LOW_SHARE    = 0.95
 GUESS_HIGH_SHARE   = 1.05
 
-COLUMNS = ["v(out_p)", "v(out_n)", "v(clk_div)", "v(en)", "v(vctrl)"]
-LOADS   = ["sky130_fd_sc_hd__clkbuf_4"]
+TUNING_RUNS = ("main", "fast", "slow")
+COLUMNS = ["v(ring_p)", "v(ring_n)", "v(clk_div)", "v(en)", "v(vctrl)"]
 
 
 # ==============================================================================
@@ -206,13 +207,41 @@ def band_overlaps(curves):
     return overlaps
 
 
-def search_band(frequencies, target):
-    """Band whose frequency at the hold voltage is nearest the target."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.ndim != 1 or frequencies.size == 0 or not np.all(np.isfinite(frequencies)) \
-            or np.any(frequencies <= 0):
-        raise MeasurementError("band frequencies must be positive numbers")
-    return int(np.argmin(np.abs(frequencies - target)))
+def hold_margins(fastest_hz, slowest_hz, low=OUTPUT_LOW_HZ, high=OUTPUT_HIGH_HZ):
+    """Room that the bands leave beyond the output range at the hold voltage, in %.
+
+    The first margin is the fastest band's frequency over high, less one,
+    and the second one less the slowest band's frequency over low.
+    """
+    values = np.array([fastest_hz, slowest_hz, low, high], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(values > 0)):
+        raise MeasurementError("band and range frequencies must be positive numbers")
+    if not (slowest_hz < fastest_hz and low < high):
+        raise MeasurementError("the fastest band or the top of the range is the lower frequency")
+    return 100 * (fastest_hz / high - 1), 100 * (1 - slowest_hz / low)
+
+
+def longest_start(starts):
+    """Longest of the start times {label: seconds} of every band.
+
+    A ring that stayed stopped from en has the start None, and then no
+    longest start can be given, so None is returned with the runs in which
+    the ring did not start.
+    """
+    times, stopped = [], []
+    for band, runs in starts.items():
+        if not runs:
+            raise MeasurementError(f"band {band} has no start")
+        for label, start in runs.items():
+            if start is None:
+                stopped.append(f"band{band:02d}_{label}")
+            elif not (np.isfinite(start) and start > 0):
+                raise MeasurementError(f"band {band} {label} run starts in {start!r} s")
+            else:
+                times.append(start)
+    if not (times or stopped):
+        raise MeasurementError("no start times")
+    return (None if stopped else max(times)), stopped
 
 
 # ==============================================================================
@@ -223,7 +252,9 @@ def run_voltages(hold, low, high, middle):
 
     Each run has its own time step, so that the fast end of the window does
     not set the step of the slow end. The main run starts at the hold
-    voltage, as the chip does. Its Kvco steps go down, up and down again,
+    voltage, as the chip does, and the others at the window's fast end, in
+    its top quarter and at its slow end, so that the ring is started from en
+    at both ends and at the hold voltage. The top run serves the start alone. Its Kvco steps go down, up and down again,
     and the mean of the two lower plateaus cancels most of the ring's slow
     settling after a start, which lasts some 40 ns.
     """
@@ -233,6 +264,7 @@ def run_voltages(hold, low, high, middle):
                  hold - half, hold + half, hold - half],
         "fast": [low],
         "slow": [low + UPPER_SHARE * (high - low), high],
+        "top":  [high],
     }
 
 
@@ -284,31 +316,13 @@ def control_source(plateaus):
 # ==============================================================================
 # deck
 # ==============================================================================
-def deck(band, plateaus, step, vdd, name, header):
+def deck(band, plateaus, step, vdd, name, header, ending=""):
+    """Ring fixture stepped through plateaus. ending holds lines that end
+    the run earlier, such as kit.stop_at's."""
     stop = plateaus[-1][3]
-    bits = "\n".join(f"vband{k}  d_band{k}  0  dc {vdd * ((band >> k) & 1):g}\n"
-                     f"rband{k}  d_band{k}  band{k}  1k" for k in range(4))
     return f"""Whexa ring band {band}, tuning plateaus
 .include {header}
-{kit.netlist(["bias", "vco", "cml2cmos", "prescaler"])}
-{kit.std_cells(LOADS)}
-
-* ------------------------------------------------------------------ supplies
-vsup   vdd   0  dc {vdd:g}
-vload  vload 0  dc {vdd:g}
-
-* ------------------------------------------------------------------ enables
-* bias_en is high at the operating point, so the bias is up before en rises.
-vbias  d_bias_en  0  dc {vdd:g}
-rbias  d_bias_en  bias_en  1k
-ven    d_en  0  pwl(0 0 {EN_RISE_S:.3e} 0 {EN_RISE_S + EDGE_S:.3e} {vdd:g})
-ren    d_en  en  1k
-
-* ------------------------------------------------------------------ band and modes
-{bits}
-vbyp   bypass  0  dc 0
-vref   d_ref   0  dc 0
-rref   d_ref   ref  50
+{kit.ring_fixture(vdd, band)}
 
 * ------------------------------------------------------------------ control voltage
 * The source and shunt capacitor stand for the loop filter.
@@ -316,23 +330,13 @@ vctl   ctl_src  0  {control_source(plateaus)}
 rctl   ctl_src  vctrl  100
 cctl   vctrl  0  6.2p
 
-* ------------------------------------------------------------------ devices
-xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
-xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco out_p out_n  vco
-xbuf   vdd 0 out_p out_n ib_buf en bypass ref clk_div clk_out  cml2cmos
-
-* ------------------------------------------------------------------ loads
-xlcp   ib_cp ib_cp vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-vmc    mc  0  dc 0
-xdiv   vload 0 clk_div mc en div_out  prescaler
-xo1    clk_out 0 0 vload vload o1  sky130_fd_sc_hd__clkbuf_4
-xo2    clk_out 0 0 vload vload o2  sky130_fd_sc_hd__clkbuf_4
-xo3    clk_out 0 0 vload vload o3  sky130_fd_sc_hd__clkbuf_4
-xo4    clk_out 0 0 vload vload o4  sky130_fd_sc_hd__clkbuf_4
-cwout  clk_out 0 100f
-
-.options method=trap
-.tran {step:.3e} {stop + EDGE_S:.6e} 0 {step:.3e}
+* The run ends by autostop at the first time point past the last plateau. A
+* .tran that ended there aborted as "timestep too small" when the time point
+* before its end fell within rounding distance of it.
+.meas tran end_point find v(vctrl) at={stop + EDGE_S:.6e}
+{ending}
+.options method=trap autostop
+.tran {step:.3e} {stop + EDGE_S + END_SPARE_S:.6e} 0 {step:.3e}
 .control
 set num_threads=1
 set wr_singlescale
@@ -343,20 +347,25 @@ wrdata {name}.txt {" ".join(COLUMNS)}
 """
 
 
-def simulate(name, band, plateaus, step, vdd, header):
-    kit.run(deck(band, plateaus, step, vdd, name, header), BENCH, name)
-    path = kit.workdir(BENCH) / f"{name}.txt"
+def read_waves(path):
+    """Time and {column: volts} of a wrdata file of COLUMNS."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
-        raise MeasurementError(f"{name}: unreadable waveform ({error})") from None
+        raise MeasurementError(f"unreadable waveform {path} ({error})") from None
     if data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 2:
-        raise MeasurementError(f"{name}: unexpected waveform shape {data.shape}")
+        raise MeasurementError(f"{path}: waveform of shape {data.shape}, "
+                               f"{len(COLUMNS) + 1} columns expected")
 
     # ngspice repeats the time point at each source breakpoint
     keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
     data = data[keep]
     return data[:, 0], dict(zip(COLUMNS, data[:, 1:].T))
+
+
+def simulate(name, band, plateaus, step, vdd, header):
+    kit.run(deck(band, plateaus, step, vdd, name, header), BENCH, name)
+    return read_waves(kit.workdir(BENCH) / f"{name}.txt")
 
 
 def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vdd, header):
@@ -389,7 +398,7 @@ def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vd
         plateaus = plan(voltages, guesses, waits, stretches, start_wait, longest)
         step = min(MAX_STEP_S, 1 / (STEPS_PER_CYCLE * fastest))
         time, waves = simulate(name, band, plateaus, step, vdd, header)
-        diff = waves["v(out_p)"] - waves["v(out_n)"]
+        diff = waves["v(ring_p)"] - waves["v(ring_n)"]
         crossings = rising_edges(time, diff, 0.0)
         problems = []
 
@@ -523,7 +532,7 @@ def measure_band(band, runs, history, hold, vdd, header):
                 guesses.append(None)
         limits = [DRIFT_LIMIT_KVCO if label == "main" and index else DRIFT_LIMIT
                   for index in range(len(voltages))]
-        stoppable = set(range(len(voltages))) if label == "slow" else set()
+        stoppable = set(range(len(voltages))) if label in ("slow", "top") else set()
         last_start = history[-1][1][label] if history else None
         start_wait = START_S if last_start is None else max(START_S, 1.15 * last_start)
         found[label], starts[label], missed = measure_run(
@@ -582,7 +591,7 @@ def main():
     print(f"window_high_v = {high:.3f}")
     header = kit.header(BENCH)
 
-    # three runs a band, each band sized from the one before
+    # four runs a band, each band sized from the one before
     runs = run_voltages(hold, low, high, middle)
     half = KVCO_STEP / 2
     curves = {}
@@ -593,7 +602,7 @@ def main():
     for band in BANDS:
         found, starts[band], missed = measure_band(band, runs, history, hold, vdd, header)
         misses += missed
-        curves[band] = curve(runs, found)
+        curves[band] = curve({label: runs[label] for label in TUNING_RUNS}, found)
         history.append((found, starts[band]))
 
         # The start plateau is still settling, so the hold point is taken
@@ -634,23 +643,34 @@ def main():
     for miss in misses:
         print(f"# converter missed edges: {miss}")
     print(f"converter_misses = {len(misses)}")
-    # A slow run stopped from its first plateau has no start
-    slow = [starts[band]["slow"] for band in BANDS if starts[band]["slow"] is not None]
-    for band in BANDS:
-        if starts[band]["slow"] is None:
-            print(f"# band{band:02d} slow run: ring stopped from en, no start")
-    print(f"start_hold_ns_max = {max(s['main'] for s in starts.values()) * 1e9:.2f}")
-    print(f"start_low_ns_max = {max(s['fast'] for s in starts.values()) * 1e9:.2f}")
-    if slow:
-        print(f"start_slow_ns_max = {max(slow) * 1e9:.2f}")
+    # A slow or top run stopped from its first plateau has no start
+    for label, name in (("main", "hold"), ("fast", "low"), ("slow", "slow"), ("top", "top")):
+        started = [s[label] for s in starts.values() if s[label] is not None]
+        if started:
+            print(f"start_{name}_ns_max = {max(started) * 1e9:.2f}")
     every_start = [start for s in starts.values() for start in s.values() if start is not None]
     print(f"start_ns_max = {max(every_start) * 1e9:.2f}")
+    longest, stopped_runs = longest_start(starts)
+    for run in stopped_runs:
+        print(f"# {run} run: ring stopped from en, no start")
+    if longest is None:
+        print(f"# ring_start_ns is not given, since the ring did not start in {len(stopped_runs)} runs")
+    else:
+        print(f"ring_start_ns = {longest * 1e9:.2f}")
 
-    # loop gain at the hold point of the searched band
+    # bands at the hold voltage against the output range
     hold_hz = [curves[band][hold] for band in BANDS]
+    high_pct, low_pct = hold_margins(hold_hz[BANDS[0]], hold_hz[BANDS[-1]])
+    print(f"hold_fastest_mhz = {hold_hz[BANDS[0]] / 1e6:.1f}")
+    print(f"hold_slowest_mhz = {hold_hz[BANDS[-1]] / 1e6:.1f}")
+    print(f"hold_margin_high_pct = {high_pct:.2f}")
+    print(f"hold_margin_low_pct = {low_pct:.2f}")
+    print(f"hold_coverage_pct = {min(high_pct, low_pct):.2f}")
+
+    # loop gain at the hold point of the band that the search keeps
     per_n = []
     for divide in DIVIDES:
-        band = search_band(hold_hz, divide * F_REF)
+        band, _ = kit.search_band(hold_hz, divide)
         at = curves[band]
         gain = kvco((hold - half, at[hold - half]), (hold + half, at[hold + half]))
         per_n.append(gain / divide)

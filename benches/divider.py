@@ -2,6 +2,7 @@
 # ==============================================================================
 # divider.py   Exact count of every divide ratio, ring-driven
 # ==============================================================================
+import concurrent.futures
 import pathlib
 import resource
 import sys
@@ -53,15 +54,20 @@ MARGIN                = 1.05
 
 # The count runs judge only the order of edges, so they take half the usual
 # 50 steps a cycle to save CPU time. Each target vctrl is set from the tuning
-# run, which uses a 5 ps step.
+# run, which uses a 5 ps step. The prescaler's dynamic stages switch in a few
+# tens of ps whatever the clock's rate, so the step is also held to what 25
+# steps a cycle give near 1.1 GHz: at 25 steps a cycle band 15 at ss (277 MHz,
+# 144 ps steps) miscounted 5 of 11 pairs, and at 100 none
+# (doc/notes/divider-count-limits-timestep.md).
 COUNT_STEPS_PER_CYCLE = 25
+COUNT_STEP_MAX_S      = 36e-12
 
 # ------------------------------------------------------------------ scan and tuning runs (s)
-START_S               = 10e-9
-
-# The ring starts near 10 ns and keeps slowing for a few ns more, so the
-# tuning run opens its first window later than the scan does.
-TUNE_START_S          = 16e-9
+# The drawn ring's slowest band takes up to 35 ns to start at ss, and keeps
+# slowing for a few ns more, so the tuning run opens its first window later
+# than the scan does.
+START_S               = 40e-9
+TUNE_START_S          = 46e-9
 
 SETTLE_S              = 3e-9
 WINDOW_S              = 5e-9
@@ -323,7 +329,7 @@ def phase_source(pieces):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-def deck(title, segments, vdd, max_step, stop, sine=None):
+def deck(title, segments, vdd, max_step, stop, sine=None, wave="wave.txt"):
     """Ring, converter and divider with the loop's loads, under a schedule.
 
     Each segment is a dict with start, band and vctrl, the time load at which
@@ -331,6 +337,7 @@ def deck(title, segments, vdd, max_step, stop, sine=None):
     rst is high from time zero, and a segment without a release keeps it high.
     With sine given as (pieces, middle, amplitude), the converter is driven
     by two sine waves at the ring's levels instead, at the rates of pieces.
+    The waveforms are written to the file wave in the run's folder.
     """
     starts = [segment["start"] for segment in segments]
     loads = [segment["load"] for segment in segments]
@@ -362,7 +369,7 @@ cctl   vctrl  0  6.2p
 {controls}
 
 * ------------------------------------------------------------------ oscillator and converter
-xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco"""
+xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n ring_n1p ring_n1n ring_n2p ring_n2n  vco"""
     else:
         pieces, middle, amplitude = sine
         clock = f"""* ------------------------------------------------------------------ divide ratio and reset
@@ -420,7 +427,7 @@ cwout  clk_out 0 100f
 set num_threads=1
 set wr_singlescale
 run
-wrdata wave.txt v(clk_div) v(fb) i(vpre) i(vcnt) v(ring_p) v(ring_n)
+wrdata {wave} v(clk_div) v(fb) i(vpre) i(vcnt) v(ring_p) v(ring_n)
 .endc
 .end
 """
@@ -428,14 +435,14 @@ wrdata wave.txt v(clk_div) v(fb) i(vpre) i(vcnt) v(ring_p) v(ring_n)
 
 def simulate(title, segments, vdd, max_step, stop, name, sine=None):
     """Run one schedule and return time, clk_div, fb, the divider's supply
-    currents and the ring's outputs."""
-    kit.run(deck(title, segments, vdd, max_step, stop, sine), BENCH, name)
-    wave = kit.workdir(BENCH) / "wave.txt"
+    currents and the ring's outputs. Runs of different names may run at once."""
+    wave = kit.workdir(BENCH) / f"{name}.txt"
+    wave.unlink(missing_ok=True)
+    kit.run(deck(title, segments, vdd, max_step, stop, sine, wave.name), BENCH, name)
     try:
         data = np.loadtxt(wave, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasurementError(f"{name}: unreadable waveform ({error})") from None
-    wave.rename(wave.with_name(name + ".txt"))
     if data.shape[1] != 7 or data.shape[0] < 2 or data[-1, 0] < 0.99 * stop:
         raise MeasurementError(f"{name}: waveform ends early or has {data.shape[1]} columns")
 
@@ -531,7 +538,7 @@ def count_run(label, cases, vdd):
     """Counts, frequency and fb edges of every case, from one transient."""
     segments, windows = schedule(cases)
     fastest = max(case[4] for case in cases)
-    step = 1.0 / (COUNT_STEPS_PER_CYCLE * fastest)
+    step = min(1.0 / (COUNT_STEPS_PER_CYCLE * fastest), COUNT_STEP_MAX_S)
     time, clock, fb, i_pre, i_cnt, ring_p, ring_n = simulate(f"divider bench, {label}", segments,
                                                              vdd, step, windows[-1][1], label)
     clock_edges = rising_edges(time, clock, vdd / 2)
@@ -611,6 +618,17 @@ def chirp_run(label, pairs, start_hz, levels, vdd, ratio=CHIRP_RATIO, top=CHIRP_
     return limits, rises
 
 
+def window_run(vdd, fast_end, fastest_window):
+    """Counts at the window's fastest point, then the count limit of the
+    sweep that starts from the ring's rate and levels there."""
+    cases = [(p, s, FASTEST_BAND, fast_end, fastest_window) for p, s in WINDOW_PAIRS]
+    results = count_run("window", cases, vdd)
+    ring_hz = max(result["hz"] for result in results)
+    levels = tuple(float(np.mean([result["ring"][k] for result in results])) for k in range(2))
+    limits, sine_rises = chirp_run("sweep", LIMIT_PAIRS, ring_hz, levels, vdd)
+    return results, ring_hz, levels, limits, sine_rises
+
+
 def target_cases(pairs, band, curve, measured=None, previous=None):
     """Cases at N x F_REF in one band, with vctrl from its tuning curve.
 
@@ -681,15 +699,23 @@ def main(mode="all"):
         print(f"target_band = {band}")
         print("tuning: " + " ".join(f"{vctrl:.3f} V {hz / 1e6:.1f} MHz," for vctrl, hz in curve))
 
-    # fastest point of the window, then the sweep past it
+    # The window's fastest point with the sweep past it, and each extreme
+    # band, depend on the scan alone, so they run at once.
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        if "window" in parts:
+            jobs["window"] = pool.submit(window_run, vdd, fast_end, fastest_window)
+        if "extremes" in parts:
+            for label, extreme, hz in (("slowest", SLOWEST_BAND, slowest),
+                                       ("fastest", FASTEST_BAND, fastest)):
+                cases = [(p, s, extreme, hold, hz) for p, s in pairs]
+                jobs[label] = pool.submit(count_run, label, cases, vdd)
     extremes = {}
-    if "window" in parts:
-        cases = [(p, s, FASTEST_BAND, fast_end, fastest_window) for p, s in WINDOW_PAIRS]
-        extremes["window"] = count_run("window", cases, vdd)
-        ring_hz = max(result["hz"] for result in extremes["window"])
-        levels = tuple(float(np.mean([result["ring"][k] for result in extremes["window"]]))
-                       for k in range(2))
-        limits, sine_rises = chirp_run("sweep", LIMIT_PAIRS, ring_hz, levels, vdd)
+    if "window" in jobs:
+        extremes["window"], ring_hz, levels, limits, sine_rises = jobs["window"].result()
+    for label in ("slowest", "fastest"):
+        if label in jobs:
+            extremes[label] = jobs[label].result()
 
     results = {}
     if "target" in parts:
@@ -707,13 +733,6 @@ def main(mode="all"):
                                    f"after {TARGET_RUNS} runs")
         print(f"target_error_pct = {100 * error:.3f}")
         results["target"] = target_results
-
-    # extremes of the search
-    if "extremes" in parts:
-        for label, band in (("slowest", SLOWEST_BAND), ("fastest", FASTEST_BAND)):
-            hz = slowest if band == SLOWEST_BAND else fastest
-            cases = [(p, s, band, hold, hz) for p, s in pairs]
-            extremes[label] = count_run(label, cases, vdd)
 
     errors = 0
     for label, found in {**results, **extremes}.items():

@@ -1,16 +1,23 @@
 # ==============================================================================
-# kit.py   Corner headers and ngspice runs for Whexa benches
+# kit.py   Corner headers, ngspice runs, ring fixture and band search
 # ==============================================================================
 """Inside sign-off the header and cell netlist come from $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST. Outside it, a development run writes the same model calls
 for a named corner and includes the cell files itself: the extracted netlist
 of every drawn cell, as sign-off does, and the circuits/ file of the rest."""
 
+import concurrent.futures
+import dataclasses
 import os
 import pathlib
 import re
 import subprocess
+import sys
 import tomllib
+
+import numpy as np
+
+from waveform import MeasurementError, frequency_after
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 MODELS = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
@@ -179,6 +186,38 @@ def run(deck, bench, name, timeout_s=None):
     return log
 
 
+# Decks that one call of run_all runs at once. Each ngspice run keeps one
+# thread; a bench's independent runs share RUN_JOBS processes, so that its wall
+# time shrinks where sign-off leaves cores idle (its faults run on two jobs).
+# The model bench sweeps the pump beside its band scan, so it runs one more.
+RUN_JOBS = 4
+
+
+def run_all(decks, bench, jobs=RUN_JOBS):
+    """Run independent decks, {name: deck}, at most jobs at once, and return
+    their logs by name. Any failed run raises once every run has ended."""
+    if not decks:
+        raise SimulationError("no decks to run")
+    if not (isinstance(jobs, int) and jobs > 0):
+        raise SimulationError(f"a run needs a positive whole count of jobs, not {jobs!r}")
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(jobs, len(decks))) as pool:
+        futures = {name: pool.submit(run, deck, bench, name) for name, deck in decks.items()}
+    failed = [future.exception() for future in futures.values() if future.exception()]
+    if failed:
+        raise failed[0]
+    return {name: future.result() for name, future in futures.items()}
+
+
+def split(items, parts):
+    """items in at most parts runs of consecutive items, as equal as can be."""
+    if not (isinstance(parts, int) and parts > 0):
+        raise SimulationError(f"items split into {parts!r} parts")
+    items = list(items)
+    parts = min(parts, len(items))
+    bounds = [index * len(items) // parts for index in range(parts + 1)]
+    return [items[bounds[index]:bounds[index + 1]] for index in range(parts)]
+
+
 def stop_at(signal, level, rise, after=None):
     """Deck lines that end a transient at the rise-th rising crossing of level
     by signal, counted from time after if given.
@@ -253,3 +292,226 @@ print hold_v hold_vc1
     if not 0.1 < volts < vdd - 0.1 or abs(measure(log, "hold_vc1") - volts) > 0.01:
         raise SimulationError(f"hold path gives {volts:.3f} V on vctrl, not a hold voltage")
     return volts
+
+
+# ==============================================================================
+# ring fixture
+# ==============================================================================
+F_REF      = 50e6
+BANDS      = 16
+RING_CELLS = ["bias", "vco", "cml2cmos", "prescaler"]
+RING_LOADS = ["sky130_fd_sc_hd__clkbuf_4"]
+RING_NODES = ["ring_p", "ring_n", "ring_n1p", "ring_n1n", "ring_n2p", "ring_n2n"]
+EN_RISE_S  = 0.2e-9
+EN_EDGE_S  = 100e-12
+
+# Every band's frequency at the hold voltage is taken over the same window
+# after en's rise, past most of the ring's settling after its start, so that
+# benches that stand for the search count the same bands.
+SCAN_SETTLE_S   = 24e-9
+SCAN_STOP_S     = 44e-9
+SCAN_CYCLES     = 4
+SCAN_MAX_STEP_S = 16e-12     # 50 points a cycle at 1.25 GHz
+
+
+def ring_fixture(vdd, band=0, enable="edge", cells=None):
+    """Deck lines of the bias cell, ring and converter with the loads of the top.
+
+    vctrl and the analysis are the bench's own. The band bits are sources
+    vband0 to vband3, which a control block may alter. With enable "edge" the
+    ring starts from en's rise at EN_RISE_S, as the sequencer starts it, and
+    with "high" en is held for an operating point. cells replaces the
+    include lines of the cells, for stand-ins.
+    """
+    if enable not in ("edge", "high"):
+        raise SimulationError(f"the ring's enable is an edge or held high, not {enable!r}")
+    if not (isinstance(band, int) and 0 <= band < BANDS):
+        raise SimulationError(f"band {band!r} is not one of 0 to {BANDS - 1}")
+    if enable == "edge":
+        en = f"pwl(0 0 {EN_RISE_S:.3e} 0 {EN_RISE_S + EN_EDGE_S:.3e} {vdd:g})"
+    else:
+        en = f"dc {vdd:g}"
+    bits = "\n".join(f"vband{bit}  d_band{bit}  0  dc {vdd * ((band >> bit) & 1):g}\n"
+                     f"rband{bit}  d_band{bit}  band{bit}  1k" for bit in range(4))
+    return f"""{netlist(RING_CELLS) if cells is None else cells}
+{std_cells(RING_LOADS)}
+
+* ------------------------------------------------------------------ ring supplies
+vsup   vdd   0  dc {vdd:g}
+vload  vload 0  dc {vdd:g}
+
+* ------------------------------------------------------------------ ring enables
+* bias_en is high at the operating point, so the bias is up before en rises.
+vbias  d_bias_en  0  dc {vdd:g}
+rbias  d_bias_en  bias_en  1k
+ven    d_en  0  {en}
+ren    d_en  en  1k
+
+* ------------------------------------------------------------------ band and modes
+{bits}
+vbyp   bypass  0  dc 0
+vref   d_ref   0  dc 0
+rref   d_ref   ref  50
+
+* ------------------------------------------------------------------ ring and converter
+xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
+xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco {" ".join(RING_NODES)}  vco
+xbuf   vdd 0 ring_p ring_n ib_buf en bypass ref clk_div clk_out  cml2cmos
+
+* ------------------------------------------------------------------ loads as in the top
+xlcp   ib_cp ib_cp vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+vmc    mc  0  dc 0
+xdiv   vload 0 clk_div mc en div_out  prescaler
+cwdiv  clk_div 0 10f
+xo1    clk_out 0 0 vload vload o1  sky130_fd_sc_hd__clkbuf_4
+xo2    clk_out 0 0 vload vload o2  sky130_fd_sc_hd__clkbuf_4
+xo3    clk_out 0 0 vload vload o3  sky130_fd_sc_hd__clkbuf_4
+xo4    clk_out 0 0 vload vload o4  sky130_fd_sc_hd__clkbuf_4
+cwout  clk_out 0 100f"""
+
+
+@dataclasses.dataclass
+class RingRun:
+    """One transient of the ring fixture in a band at a fixed vctrl, whose
+    frequency is taken over whole cycles of clk_div from settle after en."""
+    name: str
+    band: int
+    vctrl: float
+    stop: float = SCAN_STOP_S
+    settle: float = SCAN_SETTLE_S
+    cycles: int = SCAN_CYCLES
+
+
+def ring_run_lines(run, vdd, max_step=SCAN_MAX_STEP_S):
+    """Control lines of run on the fixture, whose vctrl source is named
+    vctrl. clk_div goes to run.name.txt, so the deck sets wr_singlescale."""
+    bits = "\n".join(f"alter vband{bit} dc = {vdd * ((run.band >> bit) & 1):g}" for bit in range(4))
+    return f"""{bits}
+alter vctrl dc = {run.vctrl:.6f}
+tran 1p {EN_RISE_S + run.stop:.6e} 0 {max_step:g}
+wrdata {run.name}.txt v(clk_div)"""
+
+
+def ring_run_frequency(run, folder, vdd):
+    """Frequency of run from its clk_div file in folder."""
+    try:
+        data = np.loadtxt(pathlib.Path(folder) / f"{run.name}.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SimulationError(f"{run.name}: unreadable waveform ({error})") from None
+    if data.ndim != 2 or data.shape[1] != 2 or data.shape[0] < 2:
+        raise SimulationError(f"{run.name}: unexpected waveform shape {data.shape}")
+
+    # ngspice repeats the time point at each source breakpoint
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    try:
+        return frequency_after(data[keep, 0], data[keep, 1], vdd / 2, EN_RISE_S + run.settle,
+                               run.cycles)
+    except MeasurementError as error:
+        raise SimulationError(f"{run.name}: {error}") from None
+
+
+# ==============================================================================
+# band search
+# ==============================================================================
+def search_package():
+    """WINDOW_CYCLES and COUNT_TARGET of the logic's package.
+
+    The model package is put ahead of benches/ for the import, because the
+    model bench's file would otherwise hide it.
+    """
+    sys.path.insert(0, str(ROOT))
+    try:
+        from model import coldstart
+        values = coldstart.constants()
+    except (ImportError, ValueError) as error:
+        raise SimulationError(f"cannot read the search's constants: {error}") from None
+    finally:
+        sys.path.remove(str(ROOT))
+    return values["WINDOW_CYCLES"], values["COUNT_TARGET"]
+
+
+def search_counts(frequencies, n, window, f_ref=F_REF):
+    """fb edges that each band gives in one search window at the hold voltage.
+
+    A window of whole reference cycles holds either of the two whole numbers
+    around window f / (N fref), depending on where fb's edges fall in it. The
+    likelier one, the nearest, is taken.
+    """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise SimulationError("band frequencies must be positive numbers")
+    if not (isinstance(n, int) and n > 0 and isinstance(window, int) and window > 0):
+        raise SimulationError(f"N = {n!r} and a window of {window!r} cycles must be positive integers")
+    return np.rint(window * frequencies / (n * f_ref)).astype(int)
+
+
+def searched_bands(count, target, bands=BANDS):
+    """Band that the logic's search keeps, and the other band of its last comparison.
+
+    count is a list of counts, one a band, or a function that gives a band's
+    count, which is then asked only for the bands that the logic counts. The
+    rule is that of whexa_ctrl (datasheet section 3.3). The search decides one
+    bit a step from the middle band and keeps a trial bit while the count is
+    above target, so it ends on the slowest band that counts above target and
+    its slower neighbour. Of the two it keeps the count nearer target, and
+    the faster band (the lower number) on a tie. If no band counts above
+    target, bands 1 and 0 are compared. If every band does, the slowest band
+    is kept and the other band is None.
+    """
+    if not callable(count):
+        counts = np.asarray(count)
+        if counts.ndim != 1 or counts.size != bands or not np.issubdtype(counts.dtype, np.integer) \
+                or np.any(counts < 0):
+            raise SimulationError(f"search counts must be {bands} whole numbers, one a band")
+        count = counts.__getitem__
+    if not (isinstance(bands, int) and bands >= 2 and bands & (bands - 1) == 0):
+        raise SimulationError(f"{bands!r} bands is not a power of two")
+    if not (isinstance(target, int) and target > 0):
+        raise SimulationError(f"count target {target!r} is not a positive integer")
+    seen = {}
+
+    def counted(band):
+        if band not in seen:
+            value = count(band)
+            if not (isinstance(value, (int, np.integer)) and value >= 0):
+                raise SimulationError(f"band {band} gives the count {value!r}")
+            seen[band] = int(value)
+        return seen[band]
+
+    # successive approximation, most significant bit first
+    bits = bands.bit_length() - 1
+    search, band = 0, 1 << (bits - 1)
+    for bit in range(bits - 1, 0, -1):
+        if counted(band) > target:
+            search = band
+        band = search | (1 << (bit - 1))
+
+    # last trial and its neighbour
+    if counted(band) > target:
+        if band == bands - 1:
+            return band, None
+        other = band + 1
+    else:
+        other = search
+    nearer = abs(counted(other) - target), abs(counted(band) - target)
+    if nearer[0] < nearer[1] or (nearer[0] == nearer[1] and other < band):
+        return other, band
+    return band, other
+
+
+def search_band(frequency, n, f_ref=F_REF):
+    """Band that the logic's search keeps for N, and the other band of its
+    last comparison, from each band's frequency at the hold voltage.
+
+    frequency is a list of frequencies, one a band, or a function that gives
+    a band's frequency, which is then measured only for the bands that the
+    logic counts.
+    """
+    window, target = search_package()
+    if callable(frequency):
+        return searched_bands(lambda band: int(search_counts([frequency(band)], n, window, f_ref)[0]),
+                              target)
+    frequencies = np.asarray(frequency, dtype=float)
+    if frequencies.shape != (BANDS,):
+        raise SimulationError(f"a band scan must give {BANDS} frequencies")
+    return searched_bands(search_counts(frequencies, n, window, f_ref), target)

@@ -28,7 +28,6 @@ COMPARED     = 73          # compared cycles: index 0 to 72
 LAST_CYCLES  = 20          # power window
 MAX_STEP     = 20e-12      # 50 points a cycle at 1 GHz
 SEARCH_RUNS  = 10
-EN_RISE      = 2e-9
 KVCO_STEP    = 15e-3       # deliberate vctrl step for Kvco
 
 LOADS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
@@ -126,33 +125,12 @@ set num_threads=1
 # tuning
 # ==============================================================================
 def ring_deck(vdd, vctrl, control, behavioural=(), stop=""):
-    """Bias, ring and converter alone, vctrl from the bench.
-
-    The bias is up from the start and the ring is started by a rising en, as
-    the sequencer does it. Enabled from its DC point, the symmetric ring can
-    stay there for the whole run. stop holds the lines of kit.stop_at, if any.
-    """
+    """Ring fixture with vctrl from the bench. stop holds the lines of
+    kit.stop_at, if any."""
     return f"""Whexa ring and converter, band scan
 .include {kit.header(BENCH)}
-{cells(behavioural)}
-
-vsup     vdd   0  dc {vdd:g}
+{kit.ring_fixture(vdd, cells=cells(behavioural))}
 vctrl    vctrl 0  dc {vctrl:.6f}
-vbias_en bias_en 0 dc {vdd:g}
-ven      d_en  0  pulse(0 {vdd:g} {EN_RISE:g} 100p 100p 1 2)
-ren      d_en  en 1k
-vbypass  bypass 0 dc 0
-vref     ref   0  dc 0
-vband3   band3 0  dc 0
-vband2   band2 0  dc 0
-vband1   band1 0  dc 0
-vband0   band0 0  dc 0
-xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
-rcp    vdd ib_cp  50k
-xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
-xbuf   vdd 0 ring_p ring_n ib_buf en bypass ref clk_div clk_out  cml2cmos
-cdiv   clk_div  0  15f
-cout   clk_out  0  110f
 .options method=trap
 {stop}
 .control
@@ -164,19 +142,17 @@ set num_threads=1
 
 
 def band_frequencies(vdd, vctrl, behavioural):
-    """Oscillator frequency of every band at vctrl, from clk_div edges."""
-    blocks = []
-    for band in range(16):
-        bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
-        alters = "\n".join(f"alter vband{3 - index} dc = {level(bit, vdd)}"
-                           for index, bit in enumerate(bits))
-        blocks.append(f"""{alters}
-tran 1p 60n 0 {MAX_STEP:g}
-meas tran span{band} trig v(clk_div) val={vdd / 2:g} rise=5 targ v(clk_div) val={vdd / 2:g} rise=10
-print span{band}""")
-    stop = kit.stop_at("v(clk_div)", vdd / 2, 10)
-    log = kit.run(ring_deck(vdd, vctrl, "\n".join(blocks), behavioural, stop), BENCH, "bands")
-    return np.array([5 / kit.measure(log, f"span{band}") for band in range(16)])
+    """Oscillator frequency of every band at vctrl, from the fixture's runs
+    of the band scan that the model bench makes too. The bands are shared
+    among kit.RUN_JOBS decks, run at once."""
+    runs = [kit.RingRun(f"scan{band:02d}", band, vctrl) for band in range(kit.BANDS)]
+    decks = {}
+    for index, part in enumerate(kit.split(runs, kit.RUN_JOBS)):
+        control = "\n".join(["set wr_singlescale"] + [kit.ring_run_lines(run, vdd) for run in part])
+        decks[f"bands_{index}"] = ring_deck(vdd, vctrl, control, behavioural)
+    kit.run_all(decks, BENCH)
+    folder = kit.workdir(BENCH)
+    return np.array([kit.ring_run_frequency(run, folder, vdd) for run in runs])
 
 
 def ring_gain(vdd, band, vctrl, behavioural):
@@ -217,17 +193,8 @@ wrdata {name}.txt v(fb_clk)"""
     return 3 / (edges[7] - edges[4])
 
 
-def search_band(frequencies, target):
-    """Band that the search keeps: nearest the target at the hold voltage."""
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.shape != (16,) or not np.all(np.isfinite(frequencies)) or \
-            np.any(frequencies <= 0):
-        raise BenchError("band scan must give 16 positive frequencies")
-    return int(np.argmin(np.abs(frequencies - target)))
-
-
 def lock_point(vdd, behavioural=()):
-    """Band that the search takes at the hold voltage, and the preset in it.
+    """Band that the logic's search keeps at the hold voltage, and the preset in it.
 
     The preset is searched on the whole synthesiser with the pump off, until
     the divided clock is within TOLERANCE of the reference.
@@ -235,7 +202,7 @@ def lock_point(vdd, behavioural=()):
     target = N * F_REF
     hold_v = kit.hold_voltage(BENCH, vdd)
     frequencies = band_frequencies(vdd, hold_v, behavioural)
-    band = search_band(frequencies, target)
+    band, _ = kit.search_band(frequencies, N)
     print(f"band_scan_mhz = {' '.join(f'{f / 1e6:.1f}' for f in frequencies)}", file=sys.stderr)
 
     # The ring speeds up as vctrl falls; a first guess of 2 GHz/V at the ring.

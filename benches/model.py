@@ -3,7 +3,7 @@
 # model.py   Phase-domain model from block simulations
 # ==============================================================================
 import argparse
-import dataclasses
+import concurrent.futures
 import pathlib
 import resource
 import sys
@@ -21,7 +21,7 @@ from model import coldstart, timeloop                            # noqa: E402
 import filter_bench                                              # noqa: E402
 import kit                                                       # noqa: E402
 import loop as transistor_loop                                   # noqa: E402
-from waveform import MeasurementError, check_waveform, rising_edges  # noqa: E402
+from waveform import MeasurementError  # noqa: E402
 
 BENCH = "model"
 
@@ -36,14 +36,10 @@ STEP             = 0.5e-9
 SETTLE_CYCLE     = 40
 COMPARED         = 73
 
-# ------------------------------------------------------------------ ring runs
-EN_RISE          = 1e-9
+# ------------------------------------------------------------------ ring runs (times from en's rise)
 EDGE             = 100e-12
-MAX_STEP         = 16e-12      # 50 points a cycle at 1.25 GHz
-SCAN_SETTLE      = 25e-9
-SCAN_STOP        = 45e-9
-SCAN_CYCLES      = 4
-LOCK_SETTLE      = 35e-9
+MAX_STEP         = kit.SCAN_MAX_STEP_S
+LOCK_SETTLE      = 34e-9
 LOCK_CYCLES      = 40          # at least two periods of the time step's beat
 KVCO_STEP        = 15e-3
 SLOPE_GUESS      = 2.0         # Kvco/f per volt, first lock run without a measured slope
@@ -58,8 +54,6 @@ DETECTOR_STEP    = 20e-12
 FIRST_REF        = 5e-9
 WINDOW_TOLERANCE = 0.05
 
-LOADS = ["sky130_fd_sc_hd__clkbuf_4"]
-
 
 class BenchError(RuntimeError):
     pass
@@ -72,72 +66,6 @@ def level(bit, vdd):
 # ==============================================================================
 # measures
 # ==============================================================================
-def frequency(time, volts, threshold, start, min_cycles):
-    """Mean frequency of the whole cycles of rising crossings after start."""
-    time, volts = check_waveform(time, volts)
-    edges = rising_edges(time, volts, threshold)
-    edges = edges[edges >= start]
-    if edges.size - 1 < min_cycles:
-        raise MeasurementError(f"{max(edges.size - 1, 0)} cycles after {start * 1e9:.1f} ns, "
-                               f"{min_cycles} needed")
-    return (edges.size - 1) / (edges[-1] - edges[0])
-
-
-def search_counts(frequencies, n, window, f_ref=F_REF):
-    """fb edges that each band gives in one search window at the hold voltage.
-
-    A window of whole reference cycles holds either of the two whole numbers
-    around window f / (N fref), depending on where fb's edges fall in it. The
-    likelier one, the nearest, is taken.
-    """
-    frequencies = np.asarray(frequencies, dtype=float)
-    if frequencies.shape != (len(BANDS),) or not np.all(np.isfinite(frequencies)) \
-            or np.any(frequencies <= 0):
-        raise BenchError(f"band scan must give {len(BANDS)} positive frequencies")
-    if not (isinstance(n, int) and n > 0 and isinstance(window, int) and window > 0):
-        raise BenchError(f"N = {n!r} and a window of {window!r} cycles must be positive integers")
-    return np.rint(window * frequencies / (n * f_ref)).astype(int)
-
-
-def searched_bands(counts, target):
-    """Band that the logic's search keeps, and the other band of its last comparison.
-
-    The rule is that of whexa_ctrl, given in the datasheet's section 3.3
-    (Band search). The search decides one bit a step from band 8 and keeps a
-    trial bit while the count is above target, so it ends on the slowest band
-    that counts above target and its slower neighbour. Of the two it keeps
-    the count nearer target, and the faster band (the lower number) on a tie.
-    If no band counts above target, bands 1 and 0 are compared. If every band
-    does, band 15 is kept and the other band is None.
-    """
-    counts = np.asarray(counts)
-    if counts.ndim != 1 or counts.size < 2 or counts.size & (counts.size - 1) \
-            or not np.issubdtype(counts.dtype, np.integer) or np.any(counts < 0):
-        raise BenchError("search counts must be whole numbers, one a band, for a power of two bands")
-    if not (isinstance(target, int) and target > 0):
-        raise BenchError(f"count target {target!r} is not a positive integer")
-    bits = counts.size.bit_length() - 1
-
-    # successive approximation, most significant bit first
-    search, band = 0, 1 << (bits - 1)
-    for bit in range(bits - 1, 0, -1):
-        if counts[band] > target:
-            search = band
-        band = search | (1 << (bit - 1))
-
-    # last trial and its neighbour
-    if counts[band] > target:
-        if band == counts.size - 1:
-            return band, None
-        other = band + 1
-    else:
-        other = search
-    nearer = abs(int(counts[other]) - target), abs(int(counts[band]) - target)
-    if nearer[0] < nearer[1] or (nearer[0] == nearer[1] and other < band):
-        return other, band
-    return band, other
-
-
 def detector_fit(errors, charges, icp):
     """Gain and static error from each cycle's net charge into vctrl.
 
@@ -204,64 +132,14 @@ def model_error_pct(model, transistors, last_cycle=SETTLE_CYCLE, step=STEP):
 # ==============================================================================
 # ring: bias, oscillator and converter with their loads
 # ==============================================================================
-@dataclasses.dataclass
-class RingRun:
-    name: str
-    band: int
-    vctrl: float
-    stop: float
-    settle: float
-    cycles: int
-
-
 def ring_deck(vdd, runs):
-    blocks = []
-    for run in runs:
-        bits = [(run.band >> index) & 1 for index in range(4)]
-        alters = "\n".join(f"alter vband{index} dc = {level(bit, vdd)}" for index, bit in enumerate(bits))
-        blocks.append(f"""{alters}
-alter vctrl dc = {run.vctrl:.6f}
-tran 1p {run.stop:.6e} 0 {MAX_STEP:g}
-wrdata {run.name}.txt v(clk_div)""")
-    control = "\n".join(blocks)
-    bands = "\n".join(f"vband{index}  band{index}  0  dc 0" for index in range(4))
+    control = "\n".join(kit.ring_run_lines(run, vdd, MAX_STEP) for run in runs)
     return f"""Whexa ring and converter at fixed vctrl
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "vco", "cml2cmos", "prescaler"])}
-{kit.std_cells(LOADS)}
+{kit.ring_fixture(vdd)}
 
-* ------------------------------------------------------------------ supplies
-vsup   vdd   0  dc {vdd:g}
-vload  vload 0  dc {vdd:g}
-
-* ------------------------------------------------------------------ enables
-* The bias is up at the operating point and the ring starts from en's edge.
-vbias  d_bias_en  0  dc {vdd:g}
-rbias  d_bias_en  bias_en  1k
-ven    d_en  0  pwl(0 0 {EN_RISE:.3e} 0 {EN_RISE + EDGE:.3e} {vdd:g})
-ren    d_en  en  1k
-
-* ------------------------------------------------------------------ band and control
-{bands}
+* ------------------------------------------------------------------ control voltage
 vctrl  vctrl  0  dc 0.9
-vbyp   bypass 0  dc 0
-vref   d_ref  0  dc 0
-rref   d_ref  ref  50
-
-* ------------------------------------------------------------------ devices
-xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
-xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco out_p out_n  vco
-xbuf   vdd 0 out_p out_n ib_buf en bypass ref clk_div clk_out  cml2cmos
-
-* ------------------------------------------------------------------ loads
-xlcp   ib_cp ib_cp vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-vmc    mc  0  dc 0
-xdiv   vload 0 clk_div mc en div_out  prescaler
-xo1    clk_out 0 0 vload vload o1  sky130_fd_sc_hd__clkbuf_4
-xo2    clk_out 0 0 vload vload o2  sky130_fd_sc_hd__clkbuf_4
-xo3    clk_out 0 0 vload vload o3  sky130_fd_sc_hd__clkbuf_4
-xo4    clk_out 0 0 vload vload o4  sky130_fd_sc_hd__clkbuf_4
-cwout  clk_out 0 100f
 
 .options method=trap
 .control
@@ -274,31 +152,25 @@ set wr_singlescale
 
 
 def ring_frequencies(vdd, runs, deck_name):
-    """Oscillator frequency of each run, from clk_div after its settling time."""
-    kit.run(ring_deck(vdd, runs), BENCH, deck_name)
+    """Oscillator frequency of each run, from clk_div after its settling time.
+
+    The runs are shared among kit.RUN_JOBS decks, deck_name_0 and on, run at
+    once. Each tran of a deck computes its own operating point.
+    """
+    parts = kit.split(runs, kit.RUN_JOBS)
+    kit.run_all({f"{deck_name}_{index}": ring_deck(vdd, part) for index, part in enumerate(parts)},
+                BENCH)
     folder = kit.workdir(BENCH)
-    found = []
-    for run in runs:
-        try:
-            data = np.loadtxt(folder / f"{run.name}.txt", ndmin=2)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{run.name}: unreadable waveform ({error})") from None
-        if data.shape[1] != 2 or data.shape[0] < 2:
-            raise BenchError(f"{run.name}: unexpected waveform shape {data.shape}")
-        keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
-        found.append(frequency(data[keep, 0], data[keep, 1], vdd / 2, run.settle, run.cycles))
-    return np.array(found)
+    return np.array([kit.ring_run_frequency(run, folder, vdd) for run in runs])
 
 
 def band_scan(vdd, hold_v):
     """Every band's frequency at the hold voltage, and Kvco of the end bands there."""
-    runs = [RingRun(f"scan{band:02d}", band, hold_v, SCAN_STOP, SCAN_SETTLE, SCAN_CYCLES)
-            for band in BANDS]
+    runs = [kit.RingRun(f"scan{band:02d}", band, hold_v) for band in BANDS]
     ends = (BANDS[0], BANDS[-1])
     for band in ends:
         for side, sign in (("low", -1), ("high", 1)):
-            runs.append(RingRun(f"scan{band:02d}_{side}", band, hold_v + sign * KVCO_STEP / 2,
-                                SCAN_STOP, SCAN_SETTLE, SCAN_CYCLES))
+            runs.append(kit.RingRun(f"scan{band:02d}_{side}", band, hold_v + sign * KVCO_STEP / 2))
     found = ring_frequencies(vdd, runs, "scan")
     scan = found[:len(BANDS)]
     gains = {band: (found[len(BANDS) + 2 * index] - found[len(BANDS) + 2 * index + 1]) / KVCO_STEP
@@ -337,8 +209,9 @@ def lock_points(vdd, hold_v, scan, cases, slopes=None):
         for (n, band), vctrl in estimates.items():
             stop = LOCK_SETTLE + (LOCK_CYCLES + 3) / (0.9 * n * F_REF)
             for side, sign in (("low", -1), ("high", 1)):
-                runs.append(RingRun(f"lock_n{n}_b{band:02d}_{side}", band,
-                                    vctrl + sign * KVCO_STEP / 2, stop, LOCK_SETTLE, LOCK_CYCLES))
+                runs.append(kit.RingRun(f"lock_n{n}_b{band:02d}_{side}", band,
+                                        vctrl + sign * KVCO_STEP / 2, stop, LOCK_SETTLE,
+                                        LOCK_CYCLES))
         found = ring_frequencies(vdd, runs, f"lock{round_}")
 
         for index, ((n, band), vctrl) in enumerate(list(estimates.items())):
@@ -565,8 +438,8 @@ def search_cases(scan, package):
     the kept band and the other band of the search's last comparison."""
     kept, cases = {}, []
     for n in DIVIDES:
-        counts = search_counts(scan, n, package["WINDOW_CYCLES"])
-        band, other = searched_bands(counts, package["COUNT_TARGET"])
+        counts = kit.search_counts(scan, n, package["WINDOW_CYCLES"])
+        band, other = kit.search_band(scan, n)
         kept[n] = band
         cases.append((n, band))
         print(f"band_N{n} = {band}")
@@ -586,14 +459,17 @@ def model_bench(vdd, jitter_corners=None):
     hold_v = kit.hold_voltage(BENCH, vdd)
     show("hold_v", hold_v, 4)
 
-    scan, gains = band_scan(vdd, hold_v)
+    # The pump sweep does not depend on the ring, so it runs beside the band scan.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        sweep = pool.submit(pump_currents, vdd)
+        scan, gains = band_scan(vdd, hold_v)
+        curves = sweep.result()
     for band, hz in zip(BANDS, scan):
         show(f"band{band:02d}_mhz", hz / 1e6, 1)
     for band, gain in gains.items():
         show(f"band{band:02d}_kvco_n_mhz_per_v", F_REF * gain / scan[band] / 1e6, 2)
     kept, cases = search_cases(scan, package)
 
-    curves = pump_currents(vdd)
     low, high = control_window(curves, hold_v)
     show("window_low_v", low)
     show("window_high_v", high)

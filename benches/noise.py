@@ -51,7 +51,7 @@ PUMP_CYCLES   = 4
 REFERENCE_FLOOR_DBC = -150.0
 DETECTOR_JITTER_S   = 0.5e-12
 
-RING_NODES = ["ring_p", "ring_n", "xvco.n1p", "xvco.n1n", "xvco.n2p", "xvco.n2n"]
+RING_NODES = ["ring_p", "ring_n", "ring_n1p", "ring_n1n", "ring_n2p", "ring_n2n"]
 
 
 # ==============================================================================
@@ -76,7 +76,7 @@ vref     ref      0  dc 0
 * ------------------------------------------------------------------ ring and loads
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 rcp    vdd ib_cp  50k
-xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
+xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n ring_n1p ring_n1n ring_n2p ring_n2n  vco
 xbuf   vdd 0 ring_p ring_n ib_buf en bypass ref clk_div clk_out  cml2cmos
 cdiv   clk_div  0  15f
 cout   clk_out  0  110f
@@ -463,13 +463,13 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None):
     kicks = kick_times(crossings(time, positive - negative)[0], start)
     stop = kicks[-1] + (KICK_SPACING + 1) * period
 
-    # reference and kicked runs, alike but for the kicks' charge
+    # reference and kicked runs, alike but for the kicks' charge, run at once
     probes = " ".join(f"v({node})" for node in RING_NODES)
-    runs = {}
-    for name, charge in (("noise_unkicked", 0.0), ("noise_kicked", KICK_CHARGE)):
-        kit.run(ring_deck(bench, vdd, band, vctrl, stop, step, kick_source(kicks, charge),
-                          f"wrdata {name}.txt {probes}"), bench, name)
-        runs[name] = read_waves(folder / f"{name}.txt", len(RING_NODES))
+    charges = {"noise_unkicked": 0.0, "noise_kicked": KICK_CHARGE}
+    kit.run_all({name: ring_deck(bench, vdd, band, vctrl, stop, step, kick_source(kicks, charge),
+                                 f"wrdata {name}.txt {probes}")
+                 for name, charge in charges.items()}, bench)
+    runs = {name: read_waves(folder / f"{name}.txt", len(RING_NODES)) for name in charges}
     time, waves = runs["noise_unkicked"]
     kicked_time, kicked_waves = runs["noise_kicked"]
     reference = crossings(time, waves[0] - waves[1])
@@ -615,19 +615,17 @@ def ring_frequency(bench, vdd, band, vctrl, name):
     return frequency(crossings(time, positive - negative)[0], EN_RISE + 20e-9, stop)
 
 
-def lock_point(bench, vdd, target, hold, runs=4, tolerance=1e-3):
-    """Band nearest target at the hold voltage, then the vctrl that reaches it.
-
-    The ring slows as the band rises, so the search walks up or down one band
-    a run until it has passed the target.
-    """
+def lock_point(bench, vdd, n, hold, runs=4, tolerance=1e-3):
+    """Band that the logic's search keeps for N at the hold voltage, then the
+    vctrl that reaches N x F_REF in it."""
+    target = n * F_REF
     found = {}
-    band = 8
-    while band not in found:
+
+    def measured(band):
         found[band] = ring_frequency(bench, vdd, band, hold, f"noise_band{band:02d}")
-        band = band + 1 if found[band] > target else band - 1
-        band = min(max(band, 0), 15)
-    band = min(found, key=lambda key: abs(found[key] / target - 1))
+        return found[band]
+
+    band, _ = kit.search_band(measured, n)
 
     tried = [(hold, found[band]), (hold + 15e-3, ring_frequency(bench, vdd, band, hold + 15e-3,
                                                                  "noise_vctrl0"))]
@@ -730,7 +728,7 @@ def main(argv=None):
     # lock point and loop
     hold = kit.hold_voltage(bench, vdd)
     if arguments.band is None:
-        band, vctrl = lock_point(bench, vdd, target, hold)
+        band, vctrl = lock_point(bench, vdd, arguments.divide, hold)
     else:
         band, vctrl = arguments.band, arguments.vctrl
     kvco = abs(ring_frequency(bench, vdd, band, vctrl - 7.5e-3, "noise_kvco_low")

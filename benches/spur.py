@@ -23,12 +23,10 @@ STEP_V       = 0.015        # vctrl step for Kvco
 MAX_STEP     = 20e-12
 
 # ------------------------------------------------------------------ ring runs
-EN_RISE      = 1e-9
-SCAN_START   = 30e-9        # leaves 0.3 % of the start-up drift, a tenth of a band step
-GAIN_START   = 70e-9        # leaves under 0.01 %
+SCAN_START   = 40e-9        # from en, past the drawn ring's slowest start at ss
+GAIN_START   = 69e-9        # from en, leaves under 0.01 %
 SETTLE       = 8e-9         # after each vctrl step, for the replica loop
-WINDOW       = 16e-9        # counted clk_div cycles in each level
-BANDS        = 16
+WINDOW       = 32e-9        # counted clk_div cycles in each level, 8 or more at 250 MHz
 
 # ------------------------------------------------------------------ pump runs
 EDGE         = 100e-12
@@ -95,34 +93,14 @@ def step_gain(levels, rates):
     return abs(low_hz - rates[1]) / (levels[1] - low_v)
 
 
-def nearest_band(rate_of, target, bands=BANDS):
-    """Band whose frequency is nearest target, with the frequencies it measured.
-
-    rate_of(band) gives a band's frequency, which falls as the band rises. The
-    search halves the range from the most significant bit, as the chip's does,
-    then keeps the nearer of the last band at or above target and the next.
-    """
-    rates = {}
-
-    def rate(band):
-        if band not in rates:
-            rates[band] = float(rate_of(band))
-            if not math.isfinite(rates[band]) or rates[band] <= 0:
-                raise MeasurementError(f"band {band} has no frequency")
-        return rates[band]
-
-    low, high = 0, bands - 1
-    while low < high:
-        middle = (low + high + 1) // 2
-        if rate(middle) >= target:
-            low = middle
-        else:
-            high = middle - 1
-    candidates = [low] + ([low + 1] if low + 1 < bands else [])
-    if rate(low) < target:
-        candidates = [low]
-    band = min(candidates, key=lambda b: abs(rate(b) - target))
-    return band, rates
+def divide_ratio(target, f_ref=F_REF):
+    """N of an output frequency, which must be a whole multiple of the reference."""
+    if not (math.isfinite(target) and target > 0):
+        raise MeasurementError(f"{target} Hz is not an output frequency")
+    n = round(target / f_ref)
+    if not (n > 0 and abs(target / f_ref - n) < 1e-6):
+        raise MeasurementError(f"{target / 1e6:g} MHz is not a whole multiple of the reference")
+    return n
 
 
 def harmonic(t, v, frequency_hz, start, cycles, points_per_cycle=200):
@@ -177,44 +155,15 @@ def spur_dbc(kvco, amplitude, f_ref):
 # ring
 # ==============================================================================
 def ring_deck(vdd, band, control, stop, max_step):
-    """Bias, ring, converter and its loads, with vctrl from a source through
-    100 ohm onto the filter."""
-    bits = "\n".join(f"vband{k}  band{k}  0  dc {vdd * ((band >> k) & 1):g}" for k in range(4))
+    """Ring fixture with vctrl from a source through 100 ohm onto the filter."""
     return f"""Whexa ring gain, band {band}
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "lpf", "vco", "cml2cmos", "prescaler"])}
-{kit.std_cells(LOADS)}
-
-* ------------------------------------------------------------------ supply and controls
-vsup     vdd    0  dc {vdd:g}
-vload    vload  0  dc {vdd:g}
-vbias    bias_d 0  dc {vdd:g}
-rbias    bias_d bias_en 1k
-ven      en_d   0  pulse(0 {vdd:g} {EN_RISE:g} 100p 100p 1 2)
-ren      en_d   en 1k
-vbypass  bypass 0  dc 0
-vrefc    ref    0  dc 0
-vmc      mc     0  dc 0
-{bits}
+{kit.ring_fixture(vdd, band, cells=kit.netlist(kit.RING_CELLS + ["lpf"]))}
 
 * ------------------------------------------------------------------ control voltage
 vctl     ctl    0  {control}
 rctl     ctl    vctrl  100
-
-* ------------------------------------------------------------------ devices
-xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
-rcp    vdd ib_cp  50k
-xlpf   vctrl vc1 0  lpf
-xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
-xbuf   vdd 0 ring_p ring_n ib_buf en bypass ref clk_div clk_out  cml2cmos
-
-* ------------------------------------------------------------------ loads
-xpre   vload 0 clk_div mc en pre_out  prescaler
-xout1  clk_out 0 0 vload vload out1 sky130_fd_sc_hd__clkbuf_4
-xout2  clk_out 0 0 vload vload out2 sky130_fd_sc_hd__clkbuf_4
-xout3  clk_out 0 0 vload vload out3 sky130_fd_sc_hd__clkbuf_4
-xout4  clk_out 0 0 vload vload out4 sky130_fd_sc_hd__clkbuf_4
-cwout  clk_out 0 100f
+xlpf     vctrl vc1 0  lpf
 
 .options method=trap
 .control
@@ -228,12 +177,12 @@ wrdata ring_b{band}.txt v(clk_div) v(vctrl)
 
 def ring_run(vdd, band, levels, target, start):
     """Frequency and mean vctrl of the ring in each of the given levels, the
-    first counted from start."""
+    first counted from start after en's rise."""
     spans = []
     points = []
     time = 0.0
     for index, level in enumerate(levels):
-        settle = start if index == 0 else SETTLE
+        settle = kit.EN_RISE_S + start if index == 0 else SETTLE
         spans.append((time + settle, time + settle + WINDOW))
         if index:
             points.append(f"{time:.6e} {levels[index - 1]:.5f}")
@@ -251,10 +200,11 @@ def ring_run(vdd, band, levels, target, start):
 
 
 def ring_gain(vdd, vhold, target):
-    """Band nearest target at vhold, then Kvco from a STEP_V step about vhold,
-    with the frequency and mean vctrl at the step's centre."""
-    band, _ = nearest_band(
-        lambda b: ring_run(vdd, b, [vhold], target, SCAN_START)[0][0], target)
+    """Band that the logic's search keeps for target at vhold, then Kvco from
+    a STEP_V step about vhold, with the frequency and mean vctrl at the step's
+    centre."""
+    band, _ = kit.search_band(lambda b: ring_run(vdd, b, [vhold], target, SCAN_START)[0][0],
+                              divide_ratio(target))
     levels = [vhold - STEP_V / 2, vhold + STEP_V / 2, vhold - STEP_V / 2]
     stepped, volts = ring_run(vdd, band, levels, target, GAIN_START)
     kvco = step_gain(volts, stepped)
@@ -305,7 +255,7 @@ rbuf   vdd ib_buf  10k
 xpfd   vdd 0 ref_clk fb_clk vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp pump_en hold  cp
 xlpf   vctrl vc1 0  lpf
-xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
+xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n ring_n1p ring_n1n ring_n2p ring_n2n  vco
 
 .ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f}
 * A cycle's net charge moves vc1 by microvolts, so the run is held to tight tolerances.

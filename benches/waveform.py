@@ -28,6 +28,17 @@ def rising_edges(time, volts, threshold):
     return time[index] + (threshold - volts[index]) / slope
 
 
+def frequency_after(time, volts, threshold, start, min_cycles):
+    """Mean frequency of the whole cycles of rising crossings after start."""
+    time, volts = check_waveform(time, volts)
+    edges = rising_edges(time, volts, threshold)
+    edges = edges[edges >= start]
+    if edges.size - 1 < min_cycles:
+        raise MeasurementError(f"{max(edges.size - 1, 0)} cycles after {start * 1e9:.1f} ns, "
+                               f"{min_cycles} needed")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
 def falling_edges(time, volts, threshold):
     """Times at which volts crosses threshold downward, linearly interpolated."""
     time, volts = check_waveform(time, volts)

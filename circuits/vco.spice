@@ -16,29 +16,32 @@ xcn    out_n  vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6   l=0.35  as=1.
 .ends vco_stage
 
 * ------------------------------------------------------------------ band bank
-* Binary-weighted MIM units of 2.235 um, each with its switch to vss. A set
-* bit switches its capacitor in, so band 0 is the fastest. The fixed
-* capacitor sets the fastest band against the bank's 15 units.
+* Binary-weighted MIM units of 2.85 um, each with its switch to vss. A set
+* bit switches its capacitor in, so band 0 is the fastest. The node has no
+* fixed capacitor, because the drawn ring's wiring already loads band 0 more
+* than the band plan allows.
 * A clear bit leaves its bottom plate to a weak PMOS pull-up, which fixes its
 * DC level. Left floating, the plate drifted after start-up and moved the
 * frequency by 0.2 % over 500 ns at a fixed vctrl.
 .subckt vco_bank vdd vss node band3 band2 band1 band0
-xcap3  node  bot3   sky130_fd_pr__cap_mim_m3_1  w=4.62   l=9.39
-xsw3   bot3  band3  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=0.15  as=2.32  ad=2.32  ps=16.58  pd=16.58
-xpu3   bot3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2   as=0.12  ad=0.12  ps=1.42   pd=1.42   $ about 60 kOhm, far above the plate's reactance
-xcap2  node  bot2   sky130_fd_pr__cap_mim_m3_1  w=4.62   l=4.62
-xsw2   bot2  band2  vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=0.15  as=1.16  ad=1.16  ps=8.58   pd=8.58
-xpu2   bot2  band2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2   as=0.12  ad=0.12  ps=1.42   pd=1.42
-xcap1  node  bot1   sky130_fd_pr__cap_mim_m3_1  w=2.235  l=4.62
-xsw1   bot1  band1  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  as=0.58  ad=0.58  ps=4.58   pd=4.58
-xpu1   bot1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2   as=0.12  ad=0.12  ps=1.42   pd=1.42
-xcap0  node  bot0   sky130_fd_pr__cap_mim_m3_1  w=2.235  l=2.235
-xsw0   bot0  band0  vss  vss  sky130_fd_pr__nfet_01v8  w=1  l=0.15  as=0.29  ad=0.29  ps=2.58   pd=2.58
-xpu0   bot0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2   as=0.12  ad=0.12  ps=1.42   pd=1.42
-xfix   node  vss    sky130_fd_pr__cap_mim_m3_1  w=3.75   l=3.75
+xcap3  node  bot3   sky130_fd_pr__cap_mim_m3_1  w=5.85  l=11.85
+xsw3   bot3  band3  vss  vss  sky130_fd_pr__nfet_01v8  w=12.8  l=0.15  as=3.71  ad=3.71  ps=26.18  pd=26.18
+xpu3   bot3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2     as=0.12  ad=0.12  ps=1.42   pd=1.42   $ about 60 kOhm, far above the plate's reactance
+xcap2  node  bot2   sky130_fd_pr__cap_mim_m3_1  w=5.85  l=5.85
+xsw2   bot2  band2  vss  vss  sky130_fd_pr__nfet_01v8  w=6.4   l=0.15  as=1.86  ad=1.86  ps=13.38  pd=13.38
+xpu2   bot2  band2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2     as=0.12  ad=0.12  ps=1.42   pd=1.42
+xcap1  node  bot1   sky130_fd_pr__cap_mim_m3_1  w=2.85  l=5.85
+xsw1   bot1  band1  vss  vss  sky130_fd_pr__nfet_01v8  w=3.2   l=0.15  as=0.93  ad=0.93  ps=6.98   pd=6.98
+xpu1   bot1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2     as=0.12  ad=0.12  ps=1.42   pd=1.42
+xcap0  node  bot0   sky130_fd_pr__cap_mim_m3_1  w=2.85  l=2.85
+xsw0   bot0  band0  vss  vss  sky130_fd_pr__nfet_01v8  w=1.6   l=0.15  as=0.46  ad=0.46  ps=3.78   pd=3.78
+xpu0   bot0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2     as=0.12  ad=0.12  ps=1.42   pd=1.42
 .ends vco_bank
 
-.subckt vco vdd vss vctrl band3 band2 band1 band0 en ib_vco out_p out_n
+* Every phase of the ring is a port: out_p and out_n drive the converter, and
+* the stage outputs n1p, n1n, n2p and n2n are brought out, drawn alike, for
+* the strobe path.
+.subckt vco vdd vss vctrl band3 band2 band1 band0 en ib_vco out_p out_n n1p n1n n2p n2n
 
 * ------------------------------------------------------------------ enable
 xenp  en_b  en  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  as=0.24  ad=0.24  ps=2.26  pd=2.26
@@ -92,12 +95,4 @@ xrt   rtail  vbn    vss    vss  sky130_fd_pr__nfet_01v8      w=6    l=0.5   as=1
 xrd   rep    rep    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35  as=0.44  ad=0.44  ps=3.58   pd=3.58   m=16
 xrc   rep    vctrl  vdd    vdd  sky130_fd_pr__pfet_01v8_lvt  w=1.5  l=0.35  as=0.44  ad=0.44  ps=3.58   pd=3.58   m=16
 
-* ------------------------------------------------------------------ wire loads
-cw_n1p    n1p    vss  5f
-cw_n1n    n1n    vss  5f
-cw_n2p    n2p    vss  5f
-cw_n2n    n2n    vss  5f
-cw_out_p  out_p  vss  5f
-cw_out_n  out_n  vss  5f
-cw_vbn    vbn    vss  10f
 .ends vco

@@ -18,7 +18,9 @@ xlpf   vctrl vc1 vss  lpf
 xwin   vdd vss up dn ref_clk en phase_wide  phasewin
 
 * ------------------------------------------------------------------ oscillator
-xvco   vdd vss vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n  vco
+* The stage outputs ring_n1p to ring_n2n are the strobe path's, and no block
+* loads them yet.
+xvco   vdd vss vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n ring_n1p ring_n1n ring_n2p ring_n2n  vco
 xbuf   vdd vss ring_p ring_n ib_buf en bypass ref_clk clk_div clk_out  cml2cmos
 
 * ------------------------------------------------------------------ divider

@@ -374,9 +374,9 @@ worked by hand.
 The built specification was reviewed by reading its netlists, benches, logic
 and the sign-off run's decks and waveforms, with further runs of the blocks
 and of the closed loop at other N, step signs and temperatures (commit
-6a8a683). Findings 22 and 23 need the ring's control referred to vdd and a
-band plan drawn from the extracted ring. Both belong to the drawn ring and to
-supply rejection, so they stay open here with no row yet. The status
+6a8a683). Finding 22 needs the ring's control referred to vdd and stays open
+with no row yet. Finding 23 has its row, hold_coverage, on the drawn ring,
+which is missed at ss. The status
 column gives the sign-off run of ``.ci/run`` on a clean clone of commit
 b6a9f59, extracted detector and pump, unless another run is named. In that
 run signoff/pfdcp.toml passed its release bars, and the spec group of
@@ -434,10 +434,21 @@ pfd_one_shot, out of reach, left in signoff/pending.
        0.68 of its schematic or faster. The bank spans 3.0 at the hold
        voltage where 3.6 is needed (finding 20).
      - blocks the drawn ring
-     - None yet. The band plan must be drawn from the extracted ring.
-     - none yet; a project row on the bands at the hold voltage belongs to
-       the drawn ring
-     - open
+     - The ring is drawn (layout/vco.py) in two groups of three slices,
+       which cut each node's wiring from about 52 to 30 fF, and every bench
+       simulates its extracted netlist. The bank's units grew to 2.85 um and
+       the fixed capacitor was removed.
+     - project row hold_coverage in the bands bench on the extracted ring:
+       34.46, -4.26 and 16.35 % at tt, ss and ff (development runs on
+       commit ddf90c0)
+     - open: missed at ss, in signoff/pending. A bank with switches of
+       half the width met the row at every corner (6.30 % at ss) but needs
+       a finer step in the noise bench and raised the jitter estimate at ss
+       to 14.35 ps, so it is not built
+       (doc/notes/vco-band-plan.md section 7). The drawn ring runs at 0.567,
+       0.579 and 0.520 of its schematic in band 0 at the hold voltage at
+       tt, ss and ff, and at 0.936, 0.946 and 0.902 in band 15 (factor
+       runs of the ring bench, commit 7af0621)
    * - 24
      - The one-shot row stays unmet. Holding the one-shot under the phase
        buffer's threshold removes the pump's overlap, so a 10 ps error must

@@ -44,7 +44,7 @@ def centres(low, high, size, space, border):
     if span < size - 1e-6:
         raise ValueError(f"no {size} um cut fits in {high - low:.3f} um")
     count = int((span - size) / (size + space) + 1e-6) + 1
-    first = low + (high - low) / 2 - ((count - 1) * (size + space)) / 2
+    first = snap(low + (high - low) / 2 - ((count - 1) * (size + space)) / 2)
     return [snap(first + i * (size + space)) for i in range(count)]
 
 
@@ -120,13 +120,17 @@ def res_high_po(cell, w, l, x, y, horizontal=False):
 # ==============================================================================
 # sky130_fd_pr__cap_mim_m3_1
 # ==============================================================================
-def mim(cell, w, l, x, y):
+def mim(cell, w, l, x, y, column=False):
     """A capacitor of capm l wide (along x) and w high, whose met3 bottom
     plate has its lower-left corner at (x, y).
 
     The bottom plate clears capm by the minimum only, so it is reached by a
     met3 wire drawn out from it. A via2 under or within 0.1 um of capm is an
     error in Magic.
+
+    With column, the top plate is contacted by one column of via3 only. Magic
+    extracts the met4 over capm as wiring to the bottom plate, about 5 % of
+    the capacitor, and the narrow strip keeps most of it off.
     """
     device = Passive("sky130_fd_pr__cap_mim_m3_1", w, l)
     w, l = snap(w), snap(l)
@@ -138,6 +142,8 @@ def mim(cell, w, l, x, y):
 
     # top plate contacts
     xs = centres(capm.left, capm.right, VIA3_SIZE, VIA3_SPACE, VIA3_INSET)
+    if column:
+        xs = [xs[len(xs) // 2]]
     ys = centres(capm.bottom, capm.top, VIA3_SIZE, VIA3_SPACE, VIA3_INSET)
     cuts(cell, "via3", xs, ys, VIA3_SIZE)
     reach = VIA3_SIZE / 2 + MET4_BORDER

@@ -215,18 +215,46 @@ def test_band_overlap_of_bands_out_of_order_raises():
         bench.band_overlaps([(800e6, 900e6, 1000e6), (900e6, 1050e6, 1300e6)])
 
 
-# ------------------------------------------------------------------ band search
-def test_search_keeps_the_nearest_band_in_either_order():
-    # 1.0 GHz target: 1.04 GHz is nearer than 0.95 GHz
-    assert bench.search_band([1.20e9, 1.04e9, 0.95e9], 1.0e9) == 1
-    assert bench.search_band([1.05e9, 0.96e9, 0.90e9], 1.0e9) == 1
-    assert bench.search_band([0.95e9, 1.04e9], 1.0e9) == 1
+# ------------------------------------------------------------------ hold coverage
+def test_hold_margins_of_known_bands():
+    high, low = bench.hold_margins(1320e6, 720e6)
+    assert high == pytest.approx(10.0)
+    assert low == pytest.approx(10.0)
+    high, low = bench.hold_margins(1176e6, 600e6)
+    assert high == pytest.approx(-2.0)
+    assert low == pytest.approx(25.0)
 
 
-@pytest.mark.parametrize("frequencies", [[], [1e9, np.nan], [1e9, 0.0], [[1e9, 0.9e9]]])
-def test_search_refuses_garbled_frequencies(frequencies):
+@pytest.mark.parametrize("fastest, slowest, worst", [(1260e6, 640e6, 5.0), (1500e6, 780e6, 2.5)])
+def test_hold_coverage_is_the_smaller_margin_at_either_end(fastest, slowest, worst):
+    assert min(bench.hold_margins(fastest, slowest)) == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("fastest, slowest", [(600e6, 1300e6), (1e9, 1e9), (np.nan, 600e6),
+                                              (1300e6, -1.0), (1300e6, 0.0)])
+def test_hold_margins_refuse_swapped_or_garbled_bands(fastest, slowest):
     with pytest.raises(bench.MeasurementError):
-        bench.search_band(frequencies, 1e9)
+        bench.hold_margins(fastest, slowest)
+
+
+# ------------------------------------------------------------------ longest start
+@pytest.mark.parametrize("order", [1, -1])
+def test_longest_start_over_every_band_and_run(order):
+    starts = {0: {"main": 30e-9, "fast": 41e-9, "slow": 35e-9, "top": 38e-9},
+              15: {"main": 33e-9, "fast": 29e-9, "slow": 47e-9, "top": 44e-9}}
+    starts = dict(list(starts.items())[::order])
+    assert bench.longest_start(starts) == (pytest.approx(47e-9), [])
+
+
+def test_ring_stopped_from_en_leaves_no_longest_start():
+    starts = {3: {"main": 30e-9, "fast": 41e-9, "slow": 35e-9, "top": None}}
+    assert bench.longest_start(starts) == (None, ["band03_top"])
+
+
+@pytest.mark.parametrize("starts", [{}, {0: {}}, {0: {"main": -1e-9}}, {0: {"main": np.nan}}])
+def test_longest_start_refuses_garbled_starts(starts):
+    with pytest.raises(bench.MeasurementError):
+        bench.longest_start(starts)
 
 
 # ------------------------------------------------------------------ runs
@@ -238,6 +266,7 @@ def test_kvco_steps_go_down_up_and_down():
     assert runs["main"][4:] == pytest.approx([0.80 - half, 0.80 + half, 0.80 - half])
     assert runs["fast"] == pytest.approx([0.25])
     assert runs["slow"] == pytest.approx([1.225, 1.55])
+    assert runs["top"] == pytest.approx([1.55])
 
 
 def test_curve_cancels_a_linear_drift():
@@ -313,7 +342,7 @@ def ring_run(speeds, amplitude=0.3, vdd=1.71, en_time=0.5e-9, grow=0.4e-9, late=
             growth = 1 / (1 + np.exp(-(time - en_time - late) / grow))
         envelope = np.where(hz > 0, amplitude * growth, 0.0)
         diff = envelope * np.sin(phase)
-        waves = {"v(out_p)": 0.9 + diff / 2, "v(out_n)": 0.9 - diff / 2,
+        waves = {"v(ring_p)": 0.9 + diff / 2, "v(ring_n)": 0.9 - diff / 2,
                  "v(clk_div)": np.where(diff > 0, vdd, 0.0),
                  "v(en)": vdd * np.clip((time - en_time) / 0.2e-9 + 0.5, 0, 1),
                  "v(vctrl)": np.interp(time, [p[1] for p in plateaus], [p[0] for p in plateaus])}
@@ -372,3 +401,10 @@ def test_ring_below_the_floor_where_it_may_stop_is_slow(monkeypatch):
                                      [bench.DRIFT_LIMIT], {0}, bench.START_S, 1.71,
                                      "header.spice")
     assert points == [bench.SLOW]
+
+
+def test_deck_runs_the_ring_fixture_in_its_band():
+    plateaus = bench.plan([0.8], [(1e9, 1.1e9)], [1.0], [1.0])
+    deck = bench.deck(3, plateaus, 1e-11, 1.8, "band03_main", "header.spice")
+    assert bench.kit.ring_fixture(1.8, 3) in deck
+    assert "wrdata band03_main.txt v(ring_p) v(ring_n) v(clk_div) v(en) v(vctrl)" in deck

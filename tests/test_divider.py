@@ -176,14 +176,41 @@ def test_schedule_counts_every_case_after_its_release():
     assert all(earlier[1] <= later["reset"] for earlier, later in zip(windows, segments[1:]))
 
 
+class Stepped(Exception):
+    pass
+
+
+@pytest.mark.parametrize("fastest_hz, step_s", [(277e6, 36e-12), (1.2e9, 1 / (25 * 1.2e9)),
+                                                (3.0e9, 1 / (25 * 3.0e9))])
+def test_count_step_is_bounded_at_slow_clocks(monkeypatch, fastest_hz, step_s):
+    seen = {}
+
+    def simulate(title, segments, vdd, max_step, stop, name, sine=None):
+        seen["step"] = max_step
+        raise Stepped
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    cases = [(4, 0, 15, 0.8, 0.5 * fastest_hz), (5, 4, 15, 0.8, fastest_hz)]
+    with pytest.raises(Stepped):
+        bench.count_run("slowest", cases, 1.8)
+    assert seen["step"] == pytest.approx(step_s, rel=1e-9)
+
+
+def test_each_run_writes_its_own_waveform():
+    segments, _ = bench.schedule([(4, 0, 15, 0.8, 0.5e9)])
+    text = bench.deck("t", segments, 1.8, 36e-12, 1e-7, wave="slowest.txt")
+    assert "wrdata slowest.txt v(clk_div) v(fb)" in text
+    assert "wave.txt" not in text
+
+
 def test_tuning_windows_open_after_the_ring_settles():
     plan = [(6, 0.7, 5e-9), (6, 0.8, 5e-9), (6, 0.9, 5e-9)]
     _, windows, stop = bench.rate_schedule(plan, bench.TUNE_START_S)
-    assert windows[0] == pytest.approx((16e-9, 21e-9))
-    assert windows[1] == pytest.approx((24e-9, 29e-9))
+    assert windows[0] == pytest.approx((46e-9, 51e-9))
+    assert windows[1] == pytest.approx((54e-9, 59e-9))
     assert stop == pytest.approx(windows[-1][1])
     _, windows, _ = bench.rate_schedule(plan, bench.START_S)
-    assert windows[0][0] == pytest.approx(10e-9)
+    assert windows[0][0] == pytest.approx(40e-9)
 
 
 # ------------------------------------------------------------------ count limit
@@ -292,3 +319,45 @@ def test_phase_source_accumulates_cycles():
     assert numbers == pytest.approx([0.0, 0.0, 1e-9, 1.0, 2e-9, 3.0])
     with pytest.raises(bench.MeasurementError):
         bench.phase_source([(0.0, 1e-9, 1e9), (1.5e-9, 2e-9, 2e9)])
+
+
+# ------------------------------------------------------------------ whole bench on stand-in runs
+def stand_in_bench(monkeypatch):
+    """The bench's runs replaced by stand-ins that count at the expected rate,
+    and the cases of each count run by label."""
+    seen = {}
+    monkeypatch.setattr(bench.kit, "corner", lambda: ("tt", 1.8, 27.0))
+    monkeypatch.setattr(bench.kit, "hold_voltage", lambda name, vdd: 0.8)
+    monkeypatch.setattr(bench.pfdcp, "pump_currents", lambda vdd, bench, step: (None, None, None))
+    monkeypatch.setattr(bench.pfdcp, "control_window", lambda sweep, source, sink: (0.3, 1.4, None))
+    monkeypatch.setattr(bench, "scan", lambda vdd, hold, fast_end=None: (300e6, 1.6e9, 3.0e9))
+    curve = [(0.64, 1.3e9), (0.72, 1.15e9), (0.8, 1.0e9), (0.88, 0.85e9), (0.96, 0.7e9)]
+    monkeypatch.setattr(bench, "tune", lambda vdd, hold, slowest, fastest: (7, curve, np.array([60e-12])))
+
+    def count_run(label, cases, vdd):
+        seen[label] = cases
+        return [{"p": p, "s": s, "n": 4 * p + s, "counts": [4 * p + s] * 2, "runts": 0, "hz": hz,
+                 "miss": False, "ring": (1.2, 0.3), "clock_rises": np.array([50e-12]),
+                 "prescaler_w": 1e-4, "counters_w": 1e-4} for p, s, _, _, hz in cases]
+
+    monkeypatch.setattr(bench, "count_run", count_run)
+    monkeypatch.setattr(bench, "chirp_run", lambda label, pairs, start_hz, levels, vdd:
+                        ({pair: (1.3 * start_hz, None) for pair in pairs}, np.array([50e-12])))
+    return seen
+
+
+@pytest.mark.parametrize("mode", ["all", "target"])
+def test_target_counts_run_in_the_tuned_band(monkeypatch, capsys, mode):
+    seen = stand_in_bench(monkeypatch)
+    assert bench.main(mode) == 0
+    assert {case[2] for case in seen["target"]} == {7}
+    assert "count_errors = 0" in capsys.readouterr().out
+
+
+def test_limits_count_both_extreme_bands_and_the_window(monkeypatch):
+    seen = stand_in_bench(monkeypatch)
+    assert bench.main("limits") == 0
+    assert {case[2] for case in seen["slowest"]} == {bench.SLOWEST_BAND}
+    assert {case[2] for case in seen["fastest"]} == {bench.FASTEST_BAND}
+    assert {case[3] for case in seen["window"]} == {0.3}
+    assert "target" not in seen

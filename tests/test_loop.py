@@ -8,31 +8,46 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import kit   # noqa: E402
 import loop  # noqa: E402
 
-# Band 0 is the fastest; 7 % steps from 1.77 GHz
-SCAN = 1.77e9 / 1.07 ** np.arange(16)
+HOLD = 0.8
+GAIN = 2e9     # Hz/V, ring slowing as vctrl rises
 
 
-def test_nearest_band_is_kept():
-    assert loop.search_band(SCAN, 1.0e9) == int(np.argmin(np.abs(SCAN - 1.0e9)))
-    assert loop.search_band(SCAN, SCAN[3] * 1.001) == 3
-    assert loop.search_band(SCAN, SCAN[11] * 0.999) == 11
+def ring(monkeypatch, scan):
+    """Straight tuning curves through scan at the hold voltage, in place of the runs."""
+    monkeypatch.setattr(kit, "hold_voltage", lambda bench, vdd: HOLD)
+    monkeypatch.setattr(loop, "band_frequencies", lambda vdd, vctrl, behavioural: np.array(scan))
+    monkeypatch.setattr(loop, "ring_gain", lambda vdd, band, vctrl, behavioural: GAIN)
+
+    def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
+        return (scan[band] - GAIN * (vctrl - HOLD)) / loop.N
+    monkeypatch.setattr(loop, "fb_frequency", fb_frequency)
 
 
-def test_nearer_of_two_neighbours_in_both_orders():
-    low, high = SCAN[7], SCAN[6]
-    assert loop.search_band(SCAN, low + 0.4 * (high - low)) == 7
-    assert loop.search_band(SCAN, low + 0.6 * (high - low)) == 6
+def test_lock_point_is_in_the_band_that_the_search_keeps(monkeypatch):
+    # Band 6 is nearest 1 GHz, but bands 5 and 6 both count 32 and the
+    # search ends on bands 4 and 5, so it keeps band 5.
+    scan = 1.25e9 / 1.045 ** np.arange(16)
+    scan[4:7] = [1.04e9, 1.012e9, 0.99e9]
+    ring(monkeypatch, scan)
+    point = loop.lock_point(1.8)
+    assert point["band"] == 5 == kit.search_band(scan, loop.N)[0]
+    assert point["vctrl"] == pytest.approx(HOLD + 12e6 / GAIN, abs=2e-4)
+    assert abs(point["preset_error"]) <= loop.TOLERANCE
 
 
-def test_ends_of_the_bank():
-    assert loop.search_band(SCAN, 5e9) == 0
-    assert loop.search_band(SCAN, 1e8) == 15
-
-
-@pytest.mark.parametrize("scan", [SCAN[:15], np.append(SCAN[:15], np.nan),
-                                  np.append(SCAN[:15], -1.0), np.append(SCAN[:15], 0.0)])
-def test_garbled_scan_fails(scan):
+def test_lock_point_in_a_band_that_cannot_reach_the_target_fails(monkeypatch):
+    # Every band counts above 32, so band 15 is kept, three times too fast.
+    ring(monkeypatch, 3.0e9 / 1.001 ** np.arange(16))
     with pytest.raises(loop.BenchError):
-        loop.search_band(scan, 1.0e9)
+        loop.lock_point(1.8)
+
+
+def test_lock_point_with_a_garbled_scan_fails(monkeypatch):
+    scan = 1.25e9 / 1.045 ** np.arange(16)
+    scan[8] = np.nan
+    ring(monkeypatch, scan)
+    with pytest.raises(kit.SimulationError):
+        loop.lock_point(1.8)

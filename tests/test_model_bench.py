@@ -11,8 +11,7 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT))
-from waveform import MeasurementError  # noqa: E402
-from model import coldstart  # noqa: E402
+from waveform import MeasurementError, frequency_after  # noqa: E402
 
 # Loaded under its own name, since "model" is the model package.
 _spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
@@ -33,122 +32,27 @@ def square(frequency, stop, step=5e-12, start=0.0):
 # ------------------------------------------------------------------ ring frequency
 def test_frequency_of_known_clock():
     t, v = square(1.1e9, 60e-9)
-    assert bench.frequency(t, v, VDD / 2, 20e-9, 20) == pytest.approx(1.1e9, rel=1e-3)
+    assert frequency_after(t, v, VDD / 2, 20e-9, 20) == pytest.approx(1.1e9, rel=1e-3)
 
 
 def test_frequency_ignores_start_before_settle():
     t, v = square(1.1e9, 60e-9)
     slow = t < 20e-9
     v[slow] = np.where((t[slow] * 0.5e9) % 1 < 0.5, VDD, 0.0)
-    assert bench.frequency(t, v, VDD / 2, 22e-9, 20) == pytest.approx(1.1e9, rel=1e-3)
+    assert frequency_after(t, v, VDD / 2, 22e-9, 20) == pytest.approx(1.1e9, rel=1e-3)
 
 
 def test_frequency_with_too_few_cycles_fails():
     t, v = square(0.2e9, 60e-9)
     with pytest.raises(MeasurementError):
-        bench.frequency(t, v, VDD / 2, 20e-9, 20)
+        frequency_after(t, v, VDD / 2, 20e-9, 20)
 
 
 def test_frequency_of_garbled_waveform_fails():
     t, v = square(1.1e9, 60e-9)
     v[100] = np.nan
     with pytest.raises(MeasurementError):
-        bench.frequency(t, v, VDD / 2, 20e-9, 20)
-
-
-# ------------------------------------------------------------------ band search
-WINDOW = 32
-TARGET = 32
-
-
-def counts_with(pair):
-    """Falling counts with bands 7 and 8 set to pair, so the search ends on them."""
-    counts = np.array([60, 56, 52, 48, 44, 40, 37, 0, 0, 27, 25, 23, 21, 19, 17, 15])
-    counts[7], counts[8] = pair
-    return counts
-
-
-def sequencer_band(counts):
-    """Band kept by the logic's cycle-by-cycle copy in model.coldstart, which
-    counts fb edges at counts[band] per window."""
-    values = coldstart.constants()
-    sequencer = coldstart.Sequencer(values)
-    edges = 0
-    for _ in range(2000):
-        if sequencer.outputs.en:
-            edges += int(counts[sequencer.outputs.band])
-        sequencer.clock(edges // values["WINDOW_CYCLES"], False)
-        if sequencer.state == coldstart.TRACK:
-            return sequencer.band
-    raise AssertionError("the sequencer copy did not reach TRACK")
-
-
-def test_search_counts_of_known_frequencies():
-    frequencies = np.full(16, 1.0e9)
-    frequencies[0], frequencies[1] = 1.03e9, 0.985e9
-    counts = bench.search_counts(frequencies, 20, WINDOW)
-    assert list(counts[:3]) == [33, 32, 32]
-    assert bench.search_counts(frequencies, 16, WINDOW)[2] == 40
-    assert bench.search_counts(frequencies, 24, WINDOW)[2] == 27
-
-
-def test_search_counts_with_missing_or_garbled_scan_fail():
-    with pytest.raises(bench.BenchError):
-        bench.search_counts(np.full(15, 1e9), 20, WINDOW)
-    frequencies = np.full(16, 1e9)
-    frequencies[3] = np.nan
-    with pytest.raises(bench.BenchError):
-        bench.search_counts(frequencies, 20, WINDOW)
-    frequencies[3] = -1e9
-    with pytest.raises(bench.BenchError):
-        bench.search_counts(frequencies, 20, WINDOW)
-    with pytest.raises(bench.BenchError):
-        bench.search_counts(np.full(16, 1e9), 0, WINDOW)
-
-
-@pytest.mark.parametrize("pair, kept, other", [
-    ((35, 30), 8, 7),     # slower band nearer
-    ((34, 29), 7, 8),     # faster band nearer
-    ((34, 30), 7, 8),     # tie, the faster band
-])
-def test_search_keeps_nearer_of_last_pair(pair, kept, other):
-    counts = counts_with(pair)
-    assert bench.searched_bands(counts, TARGET) == (kept, other)
-    assert sequencer_band(counts) == kept
-
-
-@pytest.mark.parametrize("pair, kept, other", [((36, 31), 9, 8), ((34, 29), 8, 9), ((35, 29), 8, 9)])
-def test_search_compares_kept_trial_when_last_trial_is_slow(pair, kept, other):
-    # Bands 8 and 9: the last trial (9) counts low and is compared with the kept band 8.
-    counts = np.array([60, 56, 52, 48, 44, 40, 38, 37, 0, 0, 25, 23, 21, 19, 17, 15])
-    counts[8], counts[9] = pair
-    assert bench.searched_bands(counts, TARGET) == (kept, other)
-    assert sequencer_band(counts) == kept
-
-
-def test_search_where_no_band_or_every_band_counts_high():
-    slow = np.arange(31, 15, -1)
-    assert bench.searched_bands(slow, TARGET) == (0, 1)
-    assert sequencer_band(slow) == 0
-    fast = np.arange(60, 44, -1)
-    assert bench.searched_bands(fast, TARGET) == (15, None)
-    assert sequencer_band(fast) == 15
-
-
-def test_search_agrees_with_sequencer_copy():
-    rng = np.random.default_rng(25)
-    for trial in range(60):
-        counts = np.sort(rng.integers(15, 60, 16))[::-1] if trial % 2 else rng.integers(20, 45, 16)
-        assert bench.searched_bands(counts, TARGET)[0] == sequencer_band(counts), counts
-
-
-def test_search_with_garbled_counts_fails():
-    for counts in (np.arange(40, 25, -1), np.linspace(40, 25, 16), np.full((4, 4), 32),
-                   np.append(np.arange(40, 25, -1), -1)):
-        with pytest.raises(bench.BenchError):
-            bench.searched_bands(counts, TARGET)
-    with pytest.raises(bench.BenchError):
-        bench.searched_bands(np.arange(40, 24, -1), 0)
+        frequency_after(t, v, VDD / 2, 20e-9, 20)
 
 
 # ------------------------------------------------------------------ lock points

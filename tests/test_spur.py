@@ -70,23 +70,33 @@ def bank(top, step=0.1, bands=16):
     return [top / (1 + step * band) for band in range(bands)]
 
 
-@pytest.mark.parametrize("target, expected", [(1.2e9 / 1.5, 5), (1.2e9 / 1.52, 5), (1.2e9 / 1.58, 6)])
-def test_nearest_band_keeps_nearer_neighbour(target, expected):
-    rates = bank(1.2e9)
-    band, seen = spur.nearest_band(lambda b: rates[b], target)
-    assert band == expected
-    assert len(seen) <= 6
+@pytest.mark.parametrize("target, n", [(1.2e9, 24), (0.8e9, 16), (1.05e9, 21)])
+def test_divide_ratio_of_whole_multiples(target, n):
+    assert spur.divide_ratio(target) == n
 
 
-@pytest.mark.parametrize("target, expected", [(5e9, 0), (0.1e9, 15)])
-def test_nearest_band_at_the_ends(target, expected):
-    rates = bank(1.2e9)
-    assert spur.nearest_band(lambda b: rates[b], target)[0] == expected
-
-
-def test_nearest_band_refuses_dead_band():
+@pytest.mark.parametrize("target", [1.01e9, 0.0, -1.2e9, float("nan")])
+def test_divide_ratio_refuses_other_frequencies(target):
     with pytest.raises(spur.MeasurementError):
-        spur.nearest_band(lambda b: float("nan"), 1e9)
+        spur.divide_ratio(target)
+
+
+def test_ring_gain_runs_the_band_that_the_search_keeps(monkeypatch):
+    # 10 % steps from 2.4 GHz: band 10 runs at 1.2 GHz, and the search
+    # measures only the bands that the logic counts.
+    rates = bank(2.4e9)
+    scanned = []
+
+    def ring_run(vdd, band, levels, target, start):
+        if len(levels) == 1:
+            scanned.append(band)
+            return [rates[band]], levels
+        return [rates[band] * (1 - 0.1 * (level - 0.8)) for level in levels], levels
+    monkeypatch.setattr(spur, "ring_run", ring_run)
+    band, centre_hz, centre_v, kvco = spur.ring_gain(1.8, 0.8, 1.2e9)
+    assert band == 10 and len(scanned) <= 6
+    assert centre_hz == pytest.approx(1.2e9, rel=1e-9) and centre_v == pytest.approx(0.8)
+    assert kvco == pytest.approx(0.1 * 1.2e9, rel=1e-9)
 
 
 # ------------------------------------------------------------------ harmonic

@@ -17,28 +17,28 @@ ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos 
 
 ## Results
 
-The table gives every row of the specification at each corner. The figures come from the sign-off run of `.ci/run` on a clean clone of commit b6a9f59, here called the sign-off run: `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS, and `signoff run --release signoff/whexa.toml` met 33 of its 34 spec rows and ended SIGNOFF FAIL on the other, pfd_one_shot (see below), while the plain run of make test leaves that row open. Every bench simulates the detector and pump as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The jitter is estimated at ss only in sign-off, the corner of its row. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search takes at the hold voltage. doc/datasheet.md names the run of each figure.
+The table gives every row of the specification at each corner. The figures come from the run of `.ci/run` on a clean clone of commit 1db24ce with an empty HOME, here called the sign-off run: `signoff run --release` of signoff/pfdcp.toml and of signoff/vco.toml ended SIGNOFF PASS, and `signoff run signoff/whexa.toml` ended SIGNOFF OPEN, every failed row standing in signoff/pending, with all four planted faults caught. Every bench simulates the detector, pump and ring as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The jitter is estimated at ss only in sign-off, the corner of its row. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search keeps at the hold voltage. doc/datasheet.md names the run of each figure.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency in the window (MHz) | at most 800 | 201.5 | 184.3 | 284.2 | bands, schematic and extracted pump (which sets the window) | met |
-| range_high, highest frequency in the window (MHz) | at least 1200 | 3160.5 | 2087.2 | 5071.8 | bands, the same | met |
-| band_overlap, least overlap of adjacent bands (% of step) | at least 20 | 1407.4 | 1251.7 | 1580.0 | bands, the same | met |
-| lock and lock_typical, error from cycle 40 (ps) | at most 50 | 8.1 | 15.2 | 7.9 | loop, schematic and extracted detector and pump | met |
-| lock_step, error at the first compared edge (ps) | 450 to 550 | 498.8 | 500.0 | 499.7 | loop, the same | met |
+| range_low, lowest frequency in the window (MHz) | at most 800 | 160.3 | 170.9 | 205.0 | bands, extracted ring and pump (which sets the window) | met |
+| range_high, highest frequency in the window (MHz) | at least 1200 | 2716.1 | 1891.0 | 3947.5 | bands, the same | met |
+| band_overlap, least overlap of adjacent bands (% of step) | at least 20 | 951.9 | 830.4 | 1171.3 | bands, the same | met |
+| lock and lock_typical, error from cycle 40 (ps) | at most 50 | 3.3 | 27.9 | 14.8 | loop, extracted detector, pump and ring, other blocks on their schematics | met |
+| lock_step, error at the first compared edge (ps) | 450 to 550 | 501.6 | 498.7 | 501.6 | loop, the same | met |
 | lock_hold, cycles after cycle 40 | at least 20 | 32 | 32 | 32 | loop, the same | met |
-| model_agreement, model against transistors (% of step) | at most 20 | 3.94 | 5.53 | 2.72 | loop, model and the same | met |
-| power at 1.0 GHz (mW) | at most 9 at tt | 7.23 | | | loop, the same | met |
-| bandwidth_low, least -3 dB bandwidth over N and both compared bands (MHz) | at least 1.5 | 2.74 | 2.36 | 2.84 | model | met |
-| bandwidth_high, greatest -3 dB bandwidth over N and both compared bands (MHz) | at most 4.0 | 3.14 | 3.02 | 3.68 | model | met |
-| peaking over N and both compared bands (dB) | at most 2.0 | 0.24 | 0.25 | 0.29 | model | met |
-| jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | 10.80 | 13.11 | 10.38 | model, estimate (tt and ff from the sign-off run of commit 0c778ef) | met |
-| cold_start, power-up to lock (us) | stretch, under 20 | 11.50 | 14.06 | 12.62 | model | met |
+| model_agreement, model against transistors (% of step) | at most 20 | 4.11 | 2.57 | 4.11 | loop, model and the same | met |
+| power at 1.0 GHz (mW) | at most 9 at tt | 7.39 | | | loop, the same | met |
+| bandwidth_low, least -3 dB bandwidth over N and both compared bands (MHz) | at least 1.5 | 2.13 | 1.77 | 2.32 | model | met |
+| bandwidth_high, greatest -3 dB bandwidth over N and both compared bands (MHz) | at most 4.0 | 2.99 | 3.02 | 2.91 | model | met |
+| peaking over N and both compared bands (dB) | at most 2.0 | 0.28 | 0.25 | 0.33 | model | met |
+| jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | 10.80 | 12.72 | 10.38 | model, estimate (tt and ff from the sign-off run of commit 0c778ef, schematic ring) | met |
+| cold_start, power-up to lock (us) | stretch, under 20 | 11.98 | 14.06 | 10.22 | model | met |
 | detector_gain, departure from the mean gain (%) | at most 25 | 16.06 | 12.96 | 19.31 | pfdcp, extracted detector and pump | met |
 | static_phase, over the window (ps) | at most 150 | 33.70 | 36.37 | 32.96 | pfdcp, extracted detector and pump | met |
 | static_phase_mismatch, ten samples at tt (ps) | at most 150 | 81.70 | | | pfdcp, extracted detector and pump | met |
 | pfd_one_shot, phase buffer's threshold less the one-shot's peak (mV) | at least 0 | -969.2 | -923.1 | -980.3 | pfdcp, extracted detector | out of reach |
-| reference_spur (dBc) | at most -32 (stretch -35) | -77.97 | -78.16 | -80.03 | spur, schematic and extracted detector and pump | met |
+| reference_spur (dBc) | at most -32 (stretch -35) | -79.76 | -79.27 | -80.96 | spur, extracted detector, pump and ring | met |
 | logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_setup, worst setup slack at the slow corner, 5 % derate (ns) | at least 0 | 0.804 | | | flow, routed logic | met |
@@ -51,16 +51,20 @@ pfd_one_shot is carried as out of reach in the locked limits: a one-shot held un
 |---|---|---|---|---|---|
 | detector_sign, cases of wrong-sign pump current over a whole period and at +-10 % frequency | 0 | 0 | 0 | 0 | met |
 | hold_settling, distance from the hold voltage after 2 us (mV) | at most 1 | 0.001 | 0.001 | 0.004 | met |
-| power_down, supply current with every enable low (uA) | at most 10 | 0.0147 | 0.183 | 0.0006 | met |
+| power_down, supply current with every enable low (uA) | at most 10 | 0.0151 | 0.183 | 0.0009 | met |
+| hold_coverage, smaller margin of the bands at the hold voltage beyond 0.8 to 1.2 GHz (%) | at least 5 | 34.46 | -4.26 | 16.35 | not met at ss |
+| ring_start, longest start of any band from en in the control window (ns) | at most 50 | not given | not given | not given | not met: no band starts at the window's slow end |
 | divider_count, legal P, S pairs with a wrong count at the target | 0 | 0 | 0 | 0 | met |
 | divider_count_limits, the same in bands 15 and 0 at the hold voltage, and N = 16 and 24 in band 0 at the window's fast end | 0 | 0 | 0 | 0 | met |
-| divider_margin, highest exact count rate over the ring's fastest point in the window (%) | at least 10 | at least 18.62 | at least 18.49 | 10.87 | met |
+| divider_margin, highest exact count rate over the ring's fastest point in the window (%) | at least 10 | at least 18.60 | at least 18.49 | at least 18.55 | met |
 | phase_window_low and phase_window_high, pulse width that sets phase_wide (ns) | 1.5 to 5 | 2.75 | 4.0 | 2.0 | met |
 | phase_window_false, sets by pulses of at most 1 ns | 0 | 0 | 0 | 0 | met |
 
-The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench meets detector_gain at every corner on the extracted netlists (19.31 % at ff), so their release passes. The pfd, now with its enable, is 741 um2 with 124.4 fF of extracted wiring and the cp 39 018 um2 with 1 652 fF (the same run).
+The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench meets detector_gain at every corner on the extracted netlists (19.31 % at ff), so their release passes. The pfd, now with its enable, is 741 um2 with 124.4 fF of extracted wiring and the cp 39 018 um2 with 1 652 fF (the same run). The drawn ring (signoff/vco.toml) passes DRC, LVS and extraction, and its vco bench gives range_high on the extracted ring (2800.2, 1955.3 and 3950.4 MHz at tt, ss and ff). It is 14 239 um2, with 29.6 to 30.4 fF of extracted wiring on each ring node (doc/datasheet.md section 6.2.1).
 
-Rows not met are listed in signoff/pending, which CI prints. Only pfd_one_shot stands there. The synthesiser's release run rejected the locked out_of_reach records of that row, reading the words before the colon of the first record as a file name ("there is no file analysis, doc/notes/pfdcp-dead-zone.md section 2"), so its spec check ended in error and the synthesiser is not released (doc/datasheet.md section 11). make test therefore runs signoff/whexa.toml without the release bars, where the row stands open in signoff/pending. power_down is met now that the detector has an enable and the divider's dynamic nodes are tied in power-down (doc/datasheet.md section 5.1). In the sign-off run, `signoff run --release signoff/whexa.toml` took 77 minutes on 8 cores, under the 80 minutes that it must stay within, and the whole `.ci/run` 82 minutes (doc/datasheet.md section 8). Its four planted faults each failed their row. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run at tt of commit 31e5adc, extracted detector and pump).
+Rows not met are listed in signoff/pending, which CI prints. Three rows of the specification stand there, with three crossings. The synthesiser's release run rejected the locked out_of_reach records of pfd_one_shot, reading the words before the colon of the first record as a file name ("there is no file analysis, doc/notes/pfdcp-dead-zone.md section 2"), so the synthesiser is not released (doc/datasheet.md section 11), and make test runs signoff/whexa.toml without the release bars. hold_coverage is missed at ss, where band 0 reaches 1148.9 MHz at the hold voltage. A bank with switches of half the width met it at every corner in development runs, but needs a finer step in the noise bench and raised the jitter estimate at ss from 12.72 to 14.35 ps, and no whole sign-off run was made on it, so it is not built. ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2). At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9).
+
+The whole sign-off run took 4542 s (75.7 minutes) on 8 cores: the spec group of signoff/whexa.toml 3478 s and its faults 1048 s, with the two release runs beside it. The loop bench at ff, 51.0 minutes with every core busy, sets the spec group's length (doc/datasheet.md section 8). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run at tt of the sign-off run, extracted detector, pump and ring).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -71,8 +75,8 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages and runs the closed loop at tt on transistors, prints its table, and names in its last line and exit status any row that is not met |
-| `make layout` | draws the detector and pump (build/gds), extracts them with Magic and merges their parallel fingers (build/pex) |
-| `make test` | the layout, unit tests, then `signoff run --release` of signoff/pfdcp.toml (the drawn detector and pump, which are released) and `signoff run` of signoff/whexa.toml, over every corner, bench and fault |
+| `make layout` | draws the detector, pump and ring (build/gds), extracts them with Magic and merges their parallel fingers (build/pex) |
+| `make test` | the layout, unit tests, then `signoff run --release` of signoff/pfdcp.toml (the drawn detector and pump) and of signoff/vco.toml (the drawn ring), which are released, and `signoff run` of signoff/whexa.toml, over every corner, bench and fault |
 | `CORNER=ss make loop` | the closed loop at another corner |
 | `make flow` | the control logic through the OpenROAD flow on sky130hd, with its slack at the slow and fast corners and the router's violations |
 | `make dead-zone` | the charge that pulses of 10 ps to 1 ns at the phase buffer's input move through the pump, at tt, ss and ff, outside sign-off |
@@ -85,11 +89,11 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 | Folder | Contents |
 |---|---|
 | circuits/ | one subcircuit a block; whexa.spice connects them |
-| layout/ | klayout.db scripts of the drawn detector and pump, their device primitives, the finger merge of Magic's netlist and a layout picture script |
+| layout/ | klayout.db scripts of the drawn detector, pump and ring, their device primitives, the finger merge of Magic's netlist, the ring nodes' capacitance sum and a layout picture script |
 | rtl/ | the control logic whexa_ctrl and its package |
 | flow/ | the OpenROAD flow of whexa_ctrl on sky130hd: its script (the bench flow), settings and constraints |
 | model/ | the phase-domain model: linear loop, phase step, noise, time loop and cold start |
-| benches/ | the sign-off benches (bands, pfdcp, hold, standby, divider and divider_limits, phasewin, spur, model and loop, logic), the dead-zone deck and their measuring code; the bench flow is flow/run.py |
-| signoff/ | sign-off configurations of the synthesiser and of the drawn detector and pump, the locked limits and the pending list |
+| benches/ | the sign-off benches (bands, pfdcp, hold, standby, divider and divider_limits, phasewin, spur, model and loop, logic, and vco for the drawn ring), the ring fixture and band search (kit.py), the dead-zone deck and their measuring code; the bench flow is flow/run.py |
+| signoff/ | sign-off configurations of the synthesiser, of the drawn detector and pump and of the drawn ring, the locked limits and the pending list |
 | doc/ | datasheet, block documents, design-review findings, notes of design failures, plots |
 | tests/ | unit tests of the measuring code, the model and the netlist rules; the logic testbench; planted faults |

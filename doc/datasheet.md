@@ -218,9 +218,11 @@ The table gives the loop bench's figures (sign-off run of `.ci/run` on a clean c
 | Supply power, last 20 cycles (mW) | at most 9 at tt | 7.23 | 5.52 | 10.16 | 7.13, 5.43, 10.59 |
 | CPU time of the bench (s) | | 1510 | 1413 | 1815 | |
 
+With the drawn ring, the loop bench gave 3.3, 27.9 and 14.8 ps from cycle 40, 501.6, 498.7 and 501.6 ps at the first compared edge, 4.11, 2.57 and 4.11 % between model and transistors, and 7.39 mW at tt (sign-off run of `.ci/run` on a clean clone of commit 40e77c5, extracted detector, pump and ring, and the same figures in the run of commit 1db24ce). The lock at ss rose from 15.2 ps in the sign-off run of commit b6a9f59, and the cause was not studied.
+
 Supply power at ff is 10.16 mW, above 9 mW, where the specification sets its limit at the typical corner alone (7.23 mW). Against the run of commit 31e5adc, the prescaler's clock buffer and the bias of the pump's divider switch added 0.08 mW at tt. Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. On the schematic, the identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on was mostly that tail; on the extracted cells the detector's static error at the lock point is 5 to 14 ps (section 4). The attempts at this row are recorded in doc/notes/lock-attempts.md.
 
-The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop bench at tt in the sign-off run of commit 31e5adc, extracted detector and pump, and not drawn again).
+The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop bench at tt in the run of `.ci/run` on commit 1db24ce, extracted detector, pump and ring).
 
 ![Lock transient at tt](img/lock_transient.png)
 
@@ -253,21 +255,63 @@ The bias cell is a beta multiplier with a 4:1 NMOS ratio and a 9.2 kOhm res_high
 
 ### 6.2 Oscillator and converter
 
-Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode-connected pfet_01v8_lvt of 6/0.35 um beside an equal one whose gate is vctrl. Sixteen quarter-size replica units and their amplifier set the tails so that the low level of every stage equals vctrl. The replica's size holds down the flicker noise that it would otherwise put on the tails (doc/notes/vco-noise-attempts.md). The bands bench (`bands`) runs the bias cell, the pump (for the hold voltage and the control window), the ring, the converter and the prescaler, with four clkbuf_4 cells and 100 fF on clk_out. Every band is started from a rising en and measured at five points of the pump's control window. The table gives its figures (`.ci/run` on a clean clone of commit 31e5adc (`signoff run signoff/whexa.toml`), extracted detector and pump, other blocks on their schematics; the bench uses the pump for the window) beside those of the sign-off run of commit ff4a775.
+Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode-connected pfet_01v8_lvt of 6/0.35 um beside an equal one whose gate is vctrl. Sixteen quarter-size replica units and their amplifier set the tails so that the low level of every stage equals vctrl. The replica's size holds down the flicker noise that it would otherwise put on the tails (doc/notes/vco-noise-attempts.md). Each of the six ring nodes carries a binary-weighted bank of cap_mim_m3_1 units of 2.85 um (2.85 x 2.85 um to 5.85 x 11.85 um) with switches of 1.6 to 12.8 um, and no fixed capacitor, because the drawn ring's wiring already loads band 0 (doc/notes/vco-band-plan.md). All six phases are ports of the cell. out_p and out_n drive the converter, and the other four load nothing until the strobe path is built.
 
-| Figure | tt | ss | ff | tt, ss, ff on the schematic |
+#### 6.2.1 Layout
+
+The ring is drawn by layout/vco.py, which reads every size from circuits/vco.spice when it runs, and is signed off alone in signoff/vco.toml. The six nodes form two cycles of three (n1p, n2n, out_p and n1n, n2p, out_n), and each cycle is drawn as a group of three slices. A slice holds its node's input device, loads, bank switches and pull-ups, with the bank's capacitors beside them. The capacitors' top plates are on the node and their bottom plates go straight to their switches. Each node's met1 track spans its own group only, and all six tracks have the same length, with two empty tracks between ring nodes. The stages' tails, the enable inverter, the bias input, the replica amplifier and the replica half cell follow the two groups. The ports are on the cell's bottom edge.
+
+The table gives the cell's size and each node's extracted wiring capacitance, to ground and to every other net (layout/node_caps.py on the extraction of `make layout` at commit 40e77c5). The six ring nodes agree within 2.74 %. A first floorplan, with the six tracks across the whole ring, gave about 52 fF a node, and the ring ran at 0.55 of its schematic in band 0 (doc/notes/layout-vco-ring-coupling.md, doc/notes/layout-vco-floorplan.md).
+
+| Figure | Value |
+|---|---|
+| Cell size (um) | 410.0 x 34.7 |
+| Wiring capacitance of n1p, n1n, n2p (fF) | 29.95, 29.65, 30.37 |
+| Wiring capacitance of n2n, out_p, out_n (fF) | 29.61, 30.42, 30.05 |
+| Wiring capacitance of vbn (fF) | 124.50 |
+
+The drawn ring runs slower than its schematic by the factors below, each the extracted ring's frequency at the hold voltage over the schematic's. They come from development runs of `signoff sim` of a copy of signoff/vco.toml whose command adds `--factor`, once on the extracted ring and once with `--schematic`, bias, pump and converter on their schematics, on commit 7af0621 (compact floorplan, present bank). The factor run compares the hold points alone, because on the bare schematic clk_div gave too few edges in band 0 at the window's fast end. Band 0 loses the most, since the wiring's 30 fF on each node is a large share of its load, while band 15 carries its whole bank.
+
+| Point | tt | ss | ff |
+|---|---|---|---|
+| Hold voltage, schematic pump (V) | 0.8043 | 0.7931 | 0.8350 |
+| Band 0, extracted and schematic (MHz) | 1636.2, 2884.9 | 1156.1, 1995.3 | 2347.2, 4512.3 |
+| Band 0 factor | 0.567 | 0.579 | 0.520 |
+| Band 15, extracted and schematic (MHz) | 434.1, 463.7 | 282.1, 298.2 | 687.4, 762.3 |
+| Band 15 factor | 0.936 | 0.946 | 0.902 |
+
+In the first floorplan, with the first bank and its 3.75 um fixed capacitor, band 0 at the hold voltage ran at 0.547, 0.568 and 0.496 of the schematic at tt, ss and ff, and band 15 at 0.800, 0.822 and 0.753 (commit 7cad70d).
+
+![Ring layout](img/vco_layout.png)
+
+#### 6.2.2 Bands
+
+The bands bench (`bands`) runs the bias cell, the pump (for the hold voltage and the control window), the extracted ring, the converter and the prescaler. The bands, model and loop benches build the bias cell, ring and converter from one fixture (benches/kit.py) with the loads of the top (the prescaler and 10 fF on clk_div, four clkbuf_4 cells and 100 fF on clk_out), start the ring from a rising en, and take each band's frequency at the hold voltage over the same window, 24 to 44 ns after en. Each of them chooses the band for N through the logic's search of section 3.3. The bands bench measures every band at five points of the pump's control window, and starts every band from en at the window's fast end, at the hold voltage, three quarters of the way up and at the slow end. Its project row hold_coverage is the smaller of band 0's frequency at the hold voltage over 1200 MHz less one and one less band 15's over 800 MHz, and ring_start is the longest of those starts.
+
+The table gives its figures (development runs of `signoff sim signoff/whexa.toml bands --corner C` on commit ddf90c0, extracted ring, detector and pump; the bench of commit 40e77c5 is the same).
+
+| Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Control window (V) | 0.32 to 1.44 | 0.36 to 1.36 | 0.28 to 1.56 | 0.28 to 1.52, 0.28 to 1.44, 0.24 to 1.60 |
-| Lowest frequency in the window (MHz) | 201.5 | 184.3 | 284.2 | 172.1, 156.1, 261.3 |
-| Highest frequency in the window (MHz) | 3160.4 | 2087.2 | 5071.8 | 3257.4, 2236.3, 5192.0 |
-| Least overlap of adjacent bands (% of step) | 1407 | 1252 | 1580 | 1596, 1444, 1658 |
-| Longest start from en, every band (ns) | 43.4 | 57.5 | 31.6 | 53.8, 68.3, 34.5 |
-| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | 98.6 to 106.6 | 94.5 to 107.3 | 101.2 to 127.5 | |
-| CPU time (s) | 306 | 303 | 394 | 309, 308, 407 |
+| Control window (V) | | 0.32 to 1.44 | 0.36 to 1.36 | 0.28 to 1.56 |
+| Hold voltage (V) | | 0.8144 | 0.7998 | 0.8483 |
+| Band 0 at the hold voltage (MHz) | | 1613.5 | 1148.9 | 2298.6 |
+| Band 15 at the hold voltage (MHz) | | 424.8 | 277.9 | 669.2 |
+| hold_coverage, smaller margin (%) | at least 5 | 34.46 | -4.26 | 16.35 |
+| Lowest frequency in the window (MHz, range_low) | at most 800 | 160.3 | 170.9 | 205.0 |
+| Highest frequency in the window (MHz, range_high) | at least 1200 | 2716.1 | 1891.0 | 3947.5 |
+| Least overlap of adjacent bands (% of step, band_overlap) | at least 20 | 951.9 | 830.4 | 1171.3 |
+| Largest step between bands at the hold voltage (%) | | 13.42 | 14.39 | 12.33 |
+| Points where the ring stops | | 18 | 23 | 16 |
+| Longest start from en, three quarters up (ns) | | 55.67 | 75.76 | 42.18 |
+| ring_start, longest start from en (ns) | at most 50 | not given | not given | not given |
+| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | | 89.9 to 99.0 | 85.8 to 99.0 | 88.3 to 95.9 |
+| CPU time (s) | | 825 | 788 | 973 |
 
-The extracted pump's control window is 40 to 80 mV narrower at each end than the schematic's, partly from its halved steering switches, which raises the lowest frequency by 23 to 29 MHz and lowers the highest by 97 to 149 MHz; both ends keep a wide margin on their rows.
+hold_coverage is met at tt and ff and missed at ss, where band 0 reaches 1148.9 MHz at the hold voltage, so N = 23 and 24 lock in band 0 below the hold voltage (section 4). Four attempts are recorded in doc/notes/vco-band-plan.md. In the fourth, bank switches of half the width (0.8 um a unit) and a 2.72 um unit raised band 0 at ss to 1275.6 MHz and met the row at every corner (40.59, 6.30 and 6.69 %), because an open switch's junction loads the ring node through its capacitor. It was not built. Its noise estimate's ring run at N = 16 stopped on a time step unless the noise bench's steps a cycle were doubled, and with them the model bench at ss met every row, but with the jitter at 14.35 ps against 12.72 ps, and the loop and spur benches at ss met theirs (lock 8.13 ps), but no whole sign-off run was made on it (development runs of the bands bench at each corner and of the model, loop and spur benches at ss, section 7 of the note). The divider's margin does not hold band 0 down. The rate sweep of divider_limits reaches only 1.2 times the ring's fastest point, so its 18.5 % is a lower bound.
 
-The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the bands runs of the same `.ci/run`, extracted pump).
+ring_start is not met. No band oscillates when started from en at the window's slow end at any corner, so the bench prints no figure, and from three quarters of the way up the slow bands take 42 to 76 ns. Near the top of the window the drawn ring has no full-swing cycle to start into. Band 0's small-signal loop gain falls under one above about 1.41 V at tt, and band 0 comes to rest even from a kicked state, while band 15 settles into an oscillation of about 23 MHz and 200 mV, so no start circuit can meet the row (doc/notes/vco-start-slow-end.md). A kick from a released park and a boost of vbn took the start three quarters up at ss to 56 ns and stopped the bench at ss -40 C (doc/notes/vco-start-kick.md). Both rows stand in signoff/pending.
+
+The run of `.ci/run` on commit 1db24ce gave the same figures as the table, but for the CPU times. The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the bands bench of that run, extracted ring and pump).
 
 ![Tuning curves](img/tuning_curves.png)
 
@@ -328,6 +372,8 @@ A loop whose divider counts too many cycles slows fb, and the loop then drives t
 The sign-off run of commit 0c778ef, whose single divider bench ran what the divider and divider_limits benches now run, gave the same ring, rate, margin and count figures as the table at every corner.
 
 Before the buffer a sweep alone at ff, in steps of 0.5 %, counted exactly up to 5471 MHz (development run on the working tree). The bands bench, whose converter also drives the prescaler, gave the same range and overlap as in section 6.2 at tt, ss and ff with the buffered prescaler, within 0.2 MHz and 0.3 points (development runs of `signoff sim` on the same branch), and no missed converter edge. The bands bench at ff was run again with the 3.0/0.7 um inverter and moved no figure by more than 0.7 MHz, with no missed converter edge. The spur bench, which also runs the prescaler, gave -79.33 dBc at tt against -79.34 dBc with the 3.0/0.5 um inverter (development run of `signoff sim` on the same branch) and was not run again. The model and loop benches were not run with the buffered prescaler.
+
+The count runs set their time step to a 25th of the fastest case's clock period, bounded at 36 ps, because at 25 steps a cycle band 15 at ss (277 MHz, a step of up to 144 ps) miscounted 5 of the 11 pairs on the drawn ring and at 100 steps a cycle none did (doc/notes/divider-count-limits-timestep.md). divider_limits runs its count at the window's fastest point with the sweep after it, and its counts in bands 15 and 0, at once after its scan. In the run of `.ci/run` on commit 1db24ce, divider_count and divider_count_limits gave no miscount at any corner on the drawn ring, and divider_margin was at least 18.60, 18.49 and 18.55 % at tt, ss and ff, both pairs counting every period up to the top of the sweep. The swallow-load fault gave 4 miscounts at every corner.
 
 ### 6.5 Phase window
 
@@ -415,72 +461,68 @@ The jitter is an estimate from simulated sensitivities and device noise, because
 
 Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run --release signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and four planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound and a lock timeout that allows a fourth try, both caught by logic_bench). `signoff run --release signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS).
 
-In the sign-off run of commit b6a9f59, signoff/pfdcp.toml took 5 minutes and signoff/whexa.toml 77 minutes (spec group 46, faults 25, both as the command printed them), and the whole `.ci/run` 82 minutes on 8 cores. That is under the 80 minutes that the whole run must stay within. The benches end their runs at the edge that each measure needs, the two divider benches run only what their own figures use, and the model bench estimates jitter at ss only, the one corner of the jitter row (doc/notes/signoff-run-time.md). The table gives each bench's wall time in that run, from its run folder's file times, with every core busy. Each bench's guard is at least twice its longest wall time there.
+`.ci/run` on commit 137972e did not finish within the 7200 s that CI allows: in the sign-off run of commit 40e77c5 the spec group of signoff/whexa.toml alone took 76 minutes, and its faults were still running 26 minutes later. The model bench, which the pump mirror fault reruns at every corner after the spec group, now shares its band scan and each round of lock points among four ngspice processes run at once, and sweeps the pump beside the band scan; the noise bench runs its unkicked and kicked ring runs at once, and the loop bench shares its band scan the same way. `make signoff` starts the two release runs beside the synthesiser's (doc/notes/signoff-run-time-drawn-ring.md). `.ci/run` on a clean clone of commit 21c0f1f then ended with exit 0 after 4169 s (69.5 minutes).
+
+`.ci/run` on a clean clone of commit 1db24ce, with an empty HOME, ended with exit 0 after 4542 s (75.7 minutes) on 8 cores, here called the sign-off run. The spec group of signoff/whexa.toml took 3478 s and its four faults 1048 s, all caught (pump_mirror_half by bandwidth_low, 0.866 MHz at ss; divider_swallow_load by divider_count, 4 miscounts; logic_div_range and logic_lock_tries by logic_bench, 6 and 16 failed checks). signoff/pfdcp.toml and signoff/vco.toml ended SIGNOFF PASS beside it. divider_limits now steps band 15 more finely and runs three ngspice processes at a corner (section 6.4), and with every core busy the divider and divider_limits benches took 10.5 to 15.5 minutes, against 5.7 to 15.0 in the run of commit 21c0f1f. The table gives each bench's wall time in that run, from its run folder's file times, with every core busy. The bands guard was raised from 55 to 60 minutes after it, to twice its longest time, and that change was not run whole.
 
 | Bench | Guard (min) | tt (min) | ss (min) | ff (min) |
 |---|---|---|---|---|
-| bands | 25 | 5.0 | 4.8 | 6.5 |
-| pfdcp, each of 13 runs | 30 | 5.0 | 4.7 | 6.0 |
-| hold | 5 | under 0.1 | under 0.1 | under 0.1 |
-| standby | 5 | 0.3 | 0.3 | 0.4 |
-| divider | 45 | 6.5 | 6.0 | 8.5 |
-| divider_limits | 65 | 12.3 | 11.3 | 14.1 |
-| phasewin | 5 | 1.5 | 1.2 | 1.3 |
-| spur | 30 | 2.6 | 2.5 | 3.1 |
-| model | 60 | 11.3 | 20.7 | 12.0 |
-| loop | 100 | 32.6 | 27.9 | 34.7 |
-| logic | 5 | 0.4 |  |  |
-| flow | 20 | 4.0 |  |  |
+| bands | 60 | 26.5 | 25.8 | 29.5 |
+| pfdcp, each of 13 runs | 30 | 5.8 | 5.1 | 5.9 |
+| hold | 5 | 0.1 | 0.1 | 0.0 |
+| standby | 5 | 0.4 | 0.4 | 0.5 |
+| divider | 45 | 11.5 | 10.5 | 13.7 |
+| divider_limits | 65 | 14.0 | 15.5 | 13.8 |
+| phasewin | 5 | 2.4 | 2.4 | 1.8 |
+| spur | 30 | 3.8 | 3.1 | 4.3 |
+| model | 80 | 13.2 | 23.5 | 7.6 |
+| loop | 125 | 43.8 | 40.3 | 51.0 |
+| logic | 5 | 0.6 |  |  |
+| flow | 20 | 5.2 |  |  |
+| pfdcp release (signoff/pfdcp.toml) | 35 | 15.0 | 15.0 | 15.9 |
+| vco release (signoff/vco.toml) | 20 | 6.5 | 6.6 | 6.5 |
 
-The spec group ends with the loop bench at ff, and the faults with the pump mirror fault, whose model bench runs at three corners on two jobs.
+The loop bench at ff sets the spec group's length. Its step run is one transient of the whole synthesiser over 78 reference cycles, and the specification's split into a behavioural settling run and ten cycles on transistors was not built.
 
 ## 9. Crossings
 
-`make crossings` runs the bands, pfdcp, hold and divider benches once at each crossing of the specification's ranges, outside sign-off: ss at -40 C, ff at 105 C with 1.71 V, and tt with the passives high and with them low. It builds the layout first and, as sign-off does, simulates the extracted detector and pump, with the other blocks on their schematics. The table gives the development run of `make crossings CROSSING_CORES=4` on the working tree on top of commit 32035ea, whose bands bench was that of the commit. The bands figures at ss and -40 C and at ff, 105 C and 1.71 V come from later development runs of the changed bands bench described below.
+`make crossings` runs the bands, pfdcp, hold and divider benches once at each crossing of the specification's ranges, outside sign-off: ss at -40 C, ff at 105 C with 1.71 V, and tt with the passives high and with them low. It builds the layout first and, as sign-off does, simulates the extracted detector, pump and ring, with the other blocks on their schematics. The bands, pfdcp and hold figures come from the development run of `make crossings CROSSING_CORES=3` on commit 7af0621, and the divider figures from `make crossings CROSSING_CORES=4 BLOCK_BENCHES=divider` on commit 30dc77d, which simulates the same cells (doc/notes/crossings-drawn-ring.md). The table gives them.
 
 | Figure | ss, -40 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
 |---|---|---|---|---|
-| Hold voltage (V) | 0.543 | 0.966 | 0.827 | 0.798 |
-| Control window, bands bench (V) | 0.28 to 1.40 | 0.36 to 1.36 | 0.28 to 1.48 | 0.36 to 1.44 |
-| Lowest, highest frequency in the window (MHz) | 166.7, 2120.6 | 217.8, 3550.8 | 172.7, 3074.2 | 222.3, 3242.7 |
-| Least band overlap (% of step) | 1140 | 1077 | 1348 | 1518 |
-| Longest start from en, every band (ns) | 20.6 | 183.6 | 53.2 | 39.9 |
-| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | 98.2 to 108.0 | 91.9 to 101.0 | 98.2 to 110.3 | 94.4 to 102.5 |
-| Detector gain departure (%) | 19.38 | 17.41 | 19.17 | 15.74 |
-| Static error (ps) | 52.44 | 50.18 | 34.73 | 30.20 |
-| Wrong-sign cases | 0 | 0 | 0 | 0 |
-| Buffer threshold less one-shot peak (mV) | -928 | -891 | -982 | -982 |
-| Hold settling error (mV) | 0.006 | 0.394 | 0.002 | 0.001 |
-| Divider count errors of 33 | 0 | 0 | 0 | 0 |
+| Hold voltage (V) | 0.5428 | 0.9661 | 0.8266 | 0.7977 |
+| Control window, bands bench (V) | 0.280 to 1.400 | 0.360 to 1.360 | 0.280 to 1.480 | 0.360 to 1.440 |
+| Bands bench | ran | stopped in band 4 at the slow end | stopped in band 0 at the fast end | ran |
+| Lowest, highest frequency in the window (MHz) | 121.0, 1989.8 | | | 173.9, 2649.3 |
+| Band 0 and band 15 at the hold voltage (MHz) | 1496.4, 331.1 | | | 1669.8, 498.7 |
+| hold_coverage (%) | 24.70 | | | 37.66 |
+| Least band overlap (% of step) | 950.6 | | | 1093.2 |
+| Longest start from en at the hold voltage and the fast end (ns) | 29.46, 24.73 | | | 20.00, 17.89 |
+| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | 77.9 to 90.0 | | | 86.6 to 94.3 |
+| Detector gain departure (%) | 14.75 | 16.89 | 17.45 | 14.80 |
+| Static error (ps) | 52.66 | 49.87 | 36.04 | 31.44 |
+| Wrong-sign cases | 1 | 0 | 0 | 0 |
+| Buffer threshold less one-shot peak (mV) | -914.4 | -880.1 | -969.4 | -969.4 |
+| Hold settling error (mV) | 0.006 | 0.393 | 0.002 | 0.001 |
+| Divider count errors of 36 | 0 | 0 | 0 | 0 |
+| Divider margin over the ring's fastest point (%) | at least 18.66 | at least 18.63 | at least 18.55 | at least 18.77 |
 
-Every row of the benches is met at every crossing except pfd_one_shot, which misses by about as much as at the corners (doc/notes/pfdcp-crossing-one-shot.md). Against the schematic run of commit ff4a775 the drawn cells raise the gain departure by 4.4 to 8.1 points and the static error by 13 to 25 ps, as at the corners (section 6.3), and the hold settling error at ff, 105 C and 1.71 V from 0.009 to 0.394 mV, within its limit of 1 mV.
-
-At ss and -40 C the ring stops at both points of the top quarter of the window in every band when enabled there, and band 0 stops there too when tuned up from the hold voltage, so the range and overlap there are taken over each band's other three points. The lowest figure, band 15 at 0.847 V, is therefore an upper bound on the lowest frequency in the window. The bands bench of commit 32035ea could not run this crossing, because it had no run sized where the ring was expected to stop and required every run to start. The changed bench gives the same figures at tt, ss and ff (doc/notes/vco-bench-ss-cold-sizing.md).
-
-At ff, 105 C and 1.71 V the bands bench of commit 32035ea stopped in band 4 at the bottom of the window (0.360 V), reading a ring still starting as stopped. In development runs of the ring enabled there, bands 4 and 6 settle at 243 and 222 mV of differential amplitude, but only after 36 and about 50 ns. The changed bench, which waits for a ring that is still growing, measured every band and every row's figure there. The start from en at the bottom of the window then takes up to 183.6 ns (band 8), against 20.2 ns at the hold voltage, where the chip enables the ring. The replica loop still leaves regulation near the bottom of the window. At 0.320 V, the bottom of the schematic pump's window and 40 mV below the drawn pump's, band 6 kept only 61 mV (doc/notes/vco-crossing-bottom-start.md).
-
-The divider's margin over the ring's fastest point was measured at each crossing with the prescaler's clock buffer at 3.0/0.7 and 5.0/2.5 um (section 6.4), by development runs of the window's fast end and the sweep alone (`WHEXA_CORNER=name python3 benches/divider.py --window`) on branch issue13-divider (at ff, 105 C and 1.71 V on a copy of it with the same prescaler), with the divider, converter and ring on their schematics and the detector and pump extracted. The divider count errors in the table above come from the earlier runs, before the buffer. The table gives the ring's fastest point (band 0 at the fast end of the pump's control window), the highest rate at which the prescaler and counters count exactly, worst of P = 4, S = 0 and P = 5, S = 4, and the margin, against the limit of 10 % that divider_margin sets at the corners.
-
-| Figure | ss, -40 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
-|---|---|---|---|---|
-| Fast end of the control window (V) | 0.280 | 0.360 | 0.280 | 0.360 |
-| Ring's fastest point in the window (MHz) | 2114.9 | 3541.2 | 3061.4 | 3233.1 |
-| Highest rate counted exactly (MHz) | at least 2508.5 | at least 4212.6 | at least 3626.2 | at least 3830.5 |
-| Margin (%) | at least 18.61 | at least 18.96 | at least 18.45 | at least 18.48 |
-| Count errors of 3 at the window's fast end | 0 | 0 | 0 | 0 |
-
-With a first inverter of 3.0/0.5 um the margin at ff, 105 C and 1.71 V was 9.82 %. clk_div kept its full swing there and the sine drive lost no edge, but the skew shortened the internal clock's high phase, in which the flip-flops' second and third stages evaluate. At 3.0/0.7 um both pairs count every period up to the top of the sweep there, and the margin at ff moved by less than 0.1 point (doc/notes/divider-window-margin.md).
+Three crossings miss, and each stands in signoff/pending. At ff, 105 C and 1.71 V the bands bench stopped on band 4's start from en at the window's slow end, where the drawn ring has no full-swing cycle (section 6.2.2), because the ring kept growing slowly through the bench's three runs. At tt with the passives high the pump's window reaches 0.280 V, and band 0 started from en there does not run. At ss and -40 C the detector gave one wrong-sign case, +8.4 uA of pump current at a +19 ns error, 1 ns short of the reference period, so its linear range there ends between 15 and 19 ns. At ss and -40 C every band stopped when started from en anywhere in the window's top quarter, and at tt with the passives low at its slow end, as at the corners. The other figures of both crossings meet the corners' rows. pfd_one_shot misses at every crossing by about as much as at the corners (doc/notes/pfdcp-crossing-one-shot.md).
 
 ## 10. Open items
 
-signoff/pending lists every row of the specification that is not met, with its reason and best figure. One row stands there. Its reason begins with 'tool:', because the release run does not accept the locked records that carry the row as out of reach (section 11).
+signoff/pending lists every row of the specification that is not met, with its reason and best figure, and the crossings that miss. Three rows of the specification stand there. The reason of pfd_one_shot begins with 'tool:', because the release run does not accept the locked records that carry the row as out of reach (section 11). hold_coverage is missed at ss and ring_start is not given at any corner (section 6.2.2). Three crossings are listed as well (section 9): the bands bench at ff, 105 C and 1.71 V and at tt with the passives high, and the detector's sign at ss and -40 C.
+
+divider_count_limits is met. It gave 5 miscounts in band 15 at the hold voltage at ss on the drawn ring before the count runs' time step was bounded at 36 ps, about 100 steps a cycle there (doc/notes/divider-count-limits-timestep.md, section 6.4).
 
 The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, and a one-shot held under the threshold would leave a dead zone of 100 to 200 ps (section 6.3). The locked limits carry the row as out of reach. Both pump switches therefore conduct for about 200 to 460 ps at zero phase error, which the static error, jitter and spur rows include.
 
-At every corner the ring stops in the top quarter of the pump's control window when it is enabled there, and at ss and -40 C it stops there in every band (section 9). The band search always enables the ring at the hold voltage, where it starts within 24 ns at every corner and crossing (bands bench). A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
+At every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band (section 6.2.2), and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within 23.4, 34.2 and 17.6 ns at tt, ss and ff (bands bench, section 6.2.2). A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
 
 The cold-start model (model/coldstart.py) follows the sequencer as far as lock and has no lock timeout or FAILED state. Every modelled start locks well inside the 20.48 us timeout, so its figures are unaffected, but it does not model a loop that never locks.
 
 ## 11. Release
+
+The drawn ring is held to the release bars in every run of `make test` (signoff/vco.toml, DRC, LVS, extraction and range_high at tt, ss and ff). In the sign-off run of commit 1db24ce, as in that of commit 40e77c5, `signoff run --release signoff/vco.toml` ended SIGNOFF PASS, with range_high at 2800.2, 1955.3 and 3950.4 MHz at tt, ss and ff on the extracted ring.
 
 The drawn detector and pump are held to the release bars in every run of `make test`. In the sign-off run of commit b6a9f59, whose make test ran both configurations at the release bars, `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS (DRC, LVS, extraction, detector_gain at every corner and the layout fault caught), and `signoff run --release signoff/whexa.toml` ended SIGNOFF FAIL, its spec check ending in error on pfd_one_shot. Its spec group met 33 of its 34 rows, and pfd_one_shot, which the locked limits carry as out of reach, did not stand at the release: the command reported "there is no file analysis, doc/notes/pfdcp-dead-zone.md section 2" for the first of the row's three locked records, reading the words before its colon as a file name. The locked records cannot be edited here, so the row stands in signoff/pending with a reason that begins with 'tool:', make test runs signoff/whexa.toml without the release bars, and the synthesiser is not released. Every other row, and each planted fault, passed in that run.
