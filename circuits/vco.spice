@@ -16,25 +16,29 @@ xcn    out_n  vctrl  vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=6   l=0.35  as=1.
 .ends vco_stage
 
 * ------------------------------------------------------------------ band bank
-* Binary-weighted MIM units of 2.85 um, each with its switch to vss. A set
+* Binary-weighted MIM units of 2.72 um, each with its switch to vss. A set
 * bit switches its capacitor in, so band 0 is the fastest. The node has no
 * fixed capacitor, because the drawn ring's wiring already loads band 0 more
 * than the band plan allows.
 * A clear bit leaves its bottom plate to a weak PMOS pull-up, which fixes its
 * DC level. Left floating, the plate drifted after start-up and moved the
 * frequency by 0.2 % over 500 ns at a fixed vctrl.
+* Each switch is 0.8 um a unit. In band 0 every switch is open and its drain
+* junction still loads the node through the capacitor, so halving the switches
+* of 1.6 um a unit raised band 0 by about 10 %; switches of 0.6 um or less
+* stopped the ring at the control window's fast end.
 .subckt vco_bank vdd vss node band3 band2 band1 band0
-xcap3  node  bot3   sky130_fd_pr__cap_mim_m3_1  w=5.85  l=11.85
-xsw3   bot3  band3  vss  vss  sky130_fd_pr__nfet_01v8  w=12.8  l=0.15  as=3.71  ad=3.71  ps=26.18  pd=26.18
+xcap3  node  bot3   sky130_fd_pr__cap_mim_m3_1  w=5.59  l=11.33
+xsw3   bot3  band3  vss  vss  sky130_fd_pr__nfet_01v8  w=6.4   l=0.15  as=1.86  ad=1.86  ps=13.38  pd=13.38
 xpu3   bot3  band3  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2     as=0.12  ad=0.12  ps=1.42   pd=1.42   $ about 60 kOhm, far above the plate's reactance
-xcap2  node  bot2   sky130_fd_pr__cap_mim_m3_1  w=5.85  l=5.85
-xsw2   bot2  band2  vss  vss  sky130_fd_pr__nfet_01v8  w=6.4   l=0.15  as=1.86  ad=1.86  ps=13.38  pd=13.38
+xcap2  node  bot2   sky130_fd_pr__cap_mim_m3_1  w=5.59  l=5.59
+xsw2   bot2  band2  vss  vss  sky130_fd_pr__nfet_01v8  w=3.2   l=0.15  as=0.93  ad=0.93  ps=6.98   pd=6.98
 xpu2   bot2  band2  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2     as=0.12  ad=0.12  ps=1.42   pd=1.42
-xcap1  node  bot1   sky130_fd_pr__cap_mim_m3_1  w=2.85  l=5.85
-xsw1   bot1  band1  vss  vss  sky130_fd_pr__nfet_01v8  w=3.2   l=0.15  as=0.93  ad=0.93  ps=6.98   pd=6.98
+xcap1  node  bot1   sky130_fd_pr__cap_mim_m3_1  w=2.72  l=5.59
+xsw1   bot1  band1  vss  vss  sky130_fd_pr__nfet_01v8  w=1.6   l=0.15  as=0.46  ad=0.46  ps=3.78   pd=3.78
 xpu1   bot1  band1  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2     as=0.12  ad=0.12  ps=1.42   pd=1.42
-xcap0  node  bot0   sky130_fd_pr__cap_mim_m3_1  w=2.85  l=2.85
-xsw0   bot0  band0  vss  vss  sky130_fd_pr__nfet_01v8  w=1.6   l=0.15  as=0.46  ad=0.46  ps=3.78   pd=3.78
+xcap0  node  bot0   sky130_fd_pr__cap_mim_m3_1  w=2.72  l=2.72
+xsw0   bot0  band0  vss  vss  sky130_fd_pr__nfet_01v8  w=0.8   l=0.15  as=0.23  ad=0.23  ps=2.18   pd=2.18
 xpu0   bot0  band0  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=2     as=0.12  ad=0.12  ps=1.42   pd=1.42
 .ends vco_bank
 

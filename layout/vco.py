@@ -47,6 +47,7 @@ MIM_DROP   = 1.50    # vss rail to the tops of the capacitors
 BAR_DROP   = 1.00    # lowest capacitor to the met4 bar of its node
 STRAP      = 1.00    # met4 strap and bar width
 DROP       = 0.40    # met3 from a bottom plate to its switch
+MET2_SPACE = 0.14    # rule m2.2
 EDGE       = 0.80    # rails past the end slots
 PARK_SPAN  = 0.87    # park device's slot, kept on the n side too so that the slices match
 
@@ -547,6 +548,7 @@ class Drawing:
                 y = strip.bottom + 0.16
                 box(cell, "met3", x - DROP / 2, plate.top - 0.1, x + DROP / 2, y + 0.2)
                 self.stack(x, y, "met1", "met3")
+                self.join_pad(x, y + 0.20, bottom_net)
 
         lowest = min(device.bottom.bottom for items in by_node.values() for _, device in items)
         self.bar_y = lowest - BAR_DROP - STRAP / 2
@@ -564,6 +566,16 @@ class Drawing:
                         continue
                     box(cell, "met4", middle - 0.3, self.bar_y, middle + 0.3, device.top.bottom + 0.3)
                 self.straps[node] = x
+
+    def join_pad(self, x, pad_top, net):
+        """On a short switch strip the jumper of its own pin starts less than
+        a met2 space above the stack's pad: fill the gap, rule m2.2."""
+        for pin in self.pins:
+            if pin.net != net or abs(pin.x - x) > 1e-6:
+                continue
+            gap = pin.y - 0.16 - pad_top
+            if 0 < gap < MET2_SPACE:
+                box(self.cell, "met2", x - 0.13, pad_top - 0.1, x + 0.13, pin.y)
 
     def switch_strip(self, slot, net):
         strips = self.strips[slot.nmos.name]
