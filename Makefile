@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/whexa.toml
 CORNER  ?= tt
 
-.PHONY: all setup layout loop loop-behavioural flow plots crossings dead-zone test pytest signoff clean
+.PHONY: all setup layout loop loop-whole loop-behavioural flow plots crossings dead-zone test pytest signoff clean
 
 all: setup loop
 
@@ -41,16 +41,21 @@ loop: layout
 	if [ $$status -ne 0 ]; then echo "loop at $(CORNER): signoff sim exited with $$status"; exit $$status; fi; \
 	echo "loop at $(CORNER): every row met"
 
+# Development only: the whole loop on transistors over 73 compared cycles, in
+# place of the settling run and the short transistor run (about 45 minutes)
+loop-whole: layout
+	WHEXA_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole
+
 # Development only: every block that has a stand-in in benches/behavioural
 loop-behavioural:
-	WHEXA_CORNER=$(CORNER) $(PYTHON) benches/loop.py --behavioural all
+	WHEXA_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole --behavioural all
 
 # Lock transient from the last loop run at CORNER (make loop first), and
 # tuning curves from the last whole sign-off run (make test first)
 plots:
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/lock_transient.py \
 		$(LOOP_OUT)/spec/loop/$(CORNER) doc/img/lock_transient.png \
-		"loop bench, transistors (extracted detector, pump and ring), $(CORNER)"
+		"loop bench, settling run (extracted detector and pump, fitted oscillator and dividers), $(CORNER)"
 	MPLCONFIGDIR=build/matplotlib $(PYTHON) doc/plots/tuning_curves.py doc/img/tuning_curves.png \
 		"bands bench, signoff run at each corner, extracted ring and pump" \
 		build/signoff/whexa/spec/bands/tt build/signoff/whexa/spec/bands/ss \

@@ -3,6 +3,7 @@
 # loop.py   Closed-loop phase-step bench on transistors
 # ==============================================================================
 import argparse
+import concurrent.futures
 import pathlib
 import resource
 import sys
@@ -15,6 +16,7 @@ import phase  # noqa: E402
 
 BENCH = "loop"
 BEHAVIOURAL = kit.ROOT / "benches" / "behavioural"
+STAND_IN = BEHAVIOURAL / "osc_divider.spice"
 
 # ------------------------------------------------------------------ loop setting
 F_REF        = 50e6
@@ -25,12 +27,20 @@ STEP         = 0.5e-9      # reference leads the measured fb edge by this much
 TOLERANCE    = 3e-4        # preset frequency error allowed
 PUMP_OFF     = 5           # reference cycles with the pump off, while the ring settles
 COMPARED     = 73          # compared cycles: index 0 to 72
+SHORT_CYCLES = 10          # compared cycles of the run on transistors alone
 LAST_CYCLES  = 20          # power window
+SHORT_POWER  = 8           # power window of the run on transistors alone
+CORRECTION_FLOOR = 25e-12  # smaller errors are not judged for their correction
 MAX_STEP     = 20e-12      # 50 points a cycle at 1 GHz
 SEARCH_RUNS  = 10
 KVCO_STEP    = 15e-3       # deliberate vctrl step for Kvco
 
 LOADS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
+
+# The settling run keeps these blocks on transistors and replaces the rest of
+# the top by the oscillator-and-divider stand-in.
+SETTLING_CELLS = ["bias", "pfd", "cp", "lpf", "phasewin"]
+REPLACED       = ["xvco", "xbuf", "xpre", "xcnt", "cw_clk_div"]
 
 
 class BenchError(RuntimeError):
@@ -56,11 +66,13 @@ def level(bit, vdd):
     return f"{vdd if bit else 0:g}"
 
 
-def deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural=(), stop=""):
+def deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural=(), stop="",
+         include=None):
     """Whole synthesiser at N = 20 with vctrl and vc1 preset.
 
     pump_on is the time at which pump_en rises, or None to keep the pump off.
-    stop holds the lines of kit.stop_at, if any.
+    stop holds the lines of kit.stop_at, if any. include, where given,
+    replaces the cells' include lines (the settling run's stand-in).
     """
     bits = [(band >> index) & 1 for index in (3, 2, 1, 0)]
     p_bits = [(P >> index) & 1 for index in (2, 1, 0)]
@@ -76,7 +88,7 @@ def deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural=(), 
         for name, bit in statics)
     return f"""Whexa closed loop, N = {N}, band {band}
 .include {kit.header(BENCH)}
-{cells(behavioural)}
+{cells(behavioural) if include is None else include}
 {kit.std_cells(LOADS)}
 
 * ------------------------------------------------------------------ supply
@@ -240,7 +252,7 @@ def lock_point(vdd, behavioural=()):
 # ==============================================================================
 # phase step
 # ==============================================================================
-def first_fb_edge(vdd, band, vctrl, ref_delay, behavioural):
+def first_fb_edge(vdd, band, vctrl, ref_delay, behavioural, include=None, tag=""):
     """First fb edge after the pump-off cycles, from a run with the pump off,
     and the delay of the reference's crossing behind its source edge."""
     start, end = (PUMP_OFF + 0.5) * PERIOD, (PUMP_OFF + 1.5) * PERIOD
@@ -250,11 +262,11 @@ def first_fb_edge(vdd, band, vctrl, ref_delay, behavioural):
     # the edges that are searched, and the stop always comes.
     t_stop = end + PERIOD
     control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
-wrdata fb_edges.txt v(ref_clk) v(fb_clk)"""
+wrdata {tag}fb_edges.txt v(ref_clk) v(fb_clk)"""
     stop = kit.stop_at("v(fb_clk)", vdd / 2, 1, after=start)
-    kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, None, control, behavioural, stop),
-            BENCH, "edges")
-    t, waves = phase.read_wrdata(kit.workdir(BENCH) / "fb_edges.txt", ["ref_clk", "fb_clk"])
+    kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, None, control, behavioural, stop, include),
+            BENCH, f"{tag}edges")
+    t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{tag}fb_edges.txt", ["ref_clk", "fb_clk"])
     edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
     late = edges[(edges > start) & (edges <= end)]
     if not len(late):
@@ -265,7 +277,7 @@ wrdata fb_edges.txt v(ref_clk) v(fb_clk)"""
     return float(late[0]), float(ref_edges[0] - ref_delay)
 
 
-def place_reference(vdd, band, vctrl, behavioural):
+def place_reference(vdd, band, vctrl, behavioural, include=None, tag=""):
     """Source edge that puts the reference's crossing STEP ahead of the fb
     edge, found with the pump off.
 
@@ -273,42 +285,183 @@ def place_reference(vdd, band, vctrl, behavioural):
     depends a little on where the reference edges fall. The second pump-off
     run has its reference where the step run will put it.
     """
-    t_fb, lag = first_fb_edge(vdd, band, vctrl, 0.0, behavioural)
+    t_fb, lag = first_fb_edge(vdd, band, vctrl, 0.0, behavioural, include, tag)
     source = t_fb - STEP - lag
-    t_fb, lag = first_fb_edge(vdd, band, vctrl, source % PERIOD, behavioural)
+    t_fb, lag = first_fb_edge(vdd, band, vctrl, source % PERIOD, behavioural, include, tag)
     return t_fb - STEP - lag, t_fb - STEP
 
 
-def step_run(vdd, band, vctrl, behavioural=()):
-    source, t_ref = place_reference(vdd, band, vctrl, behavioural)
+def phase_step(vdd, band, vctrl, compared, behavioural=(), include=None, tag="", probes=(),
+               power_cycles=None):
+    """Reference STEP ahead of fb from the preset vctrl, the pump enabled half
+    a period before the first compared reference edge.
+
+    Returns the per-cycle errors with the run's edges, probes and log. Where
+    power_cycles is given, the supply current is averaged over the run's
+    last power_cycles reference periods.
+    """
+    source, t_ref = place_reference(vdd, band, vctrl, behavioural, include, tag)
     ref_delay = source % PERIOD
     pump_on = t_ref - PERIOD / 2
-    t_stop = t_ref + (COMPARED - 1) * PERIOD + PERIOD / 4
-    window = (t_stop - LAST_CYCLES * PERIOD, t_stop)
-    control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
-wrdata loop_edges.txt v(ref_clk) v(fb_clk)
-wrdata loop_vctrl.txt v(xdut.vctrl)
-meas tran isupply avg i(vsup) from={window[0]:.6e} to={window[1]:.6e}
-print isupply"""
+    t_stop = t_ref + (compared - 1) * PERIOD + PERIOD / 4
+    columns = " ".join(f"v({probe})" for probe in probes)
+    control = [f"tran 1p {t_stop:.6e} 0 {MAX_STEP:g}",
+               f"wrdata {tag}loop_edges.txt v(ref_clk) v(fb_clk) {columns}".rstrip(),
+               f"wrdata {tag}loop_vctrl.txt v(xdut.vctrl)"]
+    if power_cycles:
+        control += [f"meas tran isupply avg i(vsup) from={t_stop - power_cycles * PERIOD:.6e} "
+                    f"to={t_stop:.6e}",
+                    "print isupply"]
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    log = kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, control, behavioural),
-                  BENCH, "step")
+    log = kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, pump_on, "\n".join(control),
+                       behavioural, include=include), BENCH, f"{tag}step")
     cpu_s = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
 
-    t, waves = phase.read_wrdata(kit.workdir(BENCH) / "loop_edges.txt", ["ref_clk", "fb_clk"])
+    t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{tag}loop_edges.txt",
+                                 ["ref_clk", "fb_clk", *probes])
     ref_edges = phase.crossings(t, waves["ref_clk"], vdd / 2, "rise")
-    fb_edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
+    fb_all = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
     ref_edges = ref_edges[ref_edges > t_ref - PERIOD / 4]
-    fb_edges = fb_edges[fb_edges > t_ref - PERIOD / 2]
+    fb_edges = fb_all[fb_all > t_ref - PERIOD / 2]
     errors = phase.phase_errors(ref_edges, fb_edges, PERIOD)
-    figures = phase.loop_figures(errors)
+    return {
+        "errors":    errors,
+        "times":     ref_edges[:len(errors)] - t_ref,
+        "fb_all":    fb_all,
+        "fb_edges":  fb_edges[:len(errors)],
+        "time":      t,
+        "waves":     waves,
+        "log":       log,
+        "cpu_s":     cpu_s,
+    }
+
+
+def step_run(vdd, band, vctrl, behavioural=()):
+    """The whole loop on transistors (or the named stand-ins) over COMPARED cycles."""
+    run = phase_step(vdd, band, vctrl, COMPARED, behavioural, power_cycles=LAST_CYCLES)
+    figures = phase.loop_figures(run["errors"])
     if figures["compared_cycles"] < 70:
         raise BenchError(f"{figures['compared_cycles']} compared cycles, 70 are needed")
-    figures["power_mw"] = -kit.measure(log, "isupply") * vdd * 1e3
-    figures["cpu_s"] = cpu_s
-    figures["errors"] = errors
-    record(errors, ref_edges[:len(errors)] - t_ref)
+    figures["power_mw"] = -kit.measure(run["log"], "isupply") * vdd * 1e3
+    figures["cpu_s"] = run["cpu_s"]
+    figures["errors"] = run["errors"]
+    record(run["errors"], run["times"])
     return figures
+
+
+# ==============================================================================
+# two runs in place of the whole loop
+# ==============================================================================
+def settling_top(text, f0, v0, kvco):
+    """Text of the synthesiser's top with the ring, converter, prescaler and
+    counters replaced by the oscillator-and-divider stand-in."""
+    for name, value in (("f0", f0), ("kvco", kvco)):
+        if not (isinstance(value, (int, float)) and np.isfinite(value) and value > 0):
+            raise BenchError(f"the stand-in needs a positive {name}, not {value!r}")
+    if not (isinstance(v0, (int, float)) and np.isfinite(v0)):
+        raise BenchError(f"the stand-in needs a finite v0, not {v0!r}")
+
+    kept, removed, dropping = [], set(), False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        words = line.split()
+        dropping = bool(words) and words[0].lower() in REPLACED
+        if dropping:
+            removed.add(words[0].lower())
+        else:
+            kept.append(line)
+    missing = [name for name in REPLACED if name not in removed]
+    if missing:
+        raise BenchError(f"the top has no {', '.join(missing)} to replace")
+    ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise BenchError(f"the top has {len(ends)} .ends lines, one is expected")
+
+    instance = (f"xosc   vdd vss vctrl ib_vco ib_buf fb_clk clk_out  osc_divider f0={f0:.9e} v0={v0:.6f} "
+                f"kvco={kvco:.6e} n={N}")
+    kept.insert(ends[0], instance)
+    return "\n".join(kept) + "\n"
+
+
+def settling_cells(point):
+    """Include lines of the settling run, its top written to the run folder."""
+    f0 = N * F_REF * (1 + point["preset_error"])
+    text = (kit.ROOT / "circuits" / "whexa.spice").read_text()
+    path = kit.workdir(BENCH) / "whexa_settling.spice"
+    path.write_text(settling_top(text, f0, point["vctrl"], point["kvco_over_n"] * N))
+    return "\n".join([kit.netlist(SETTLING_CELLS), f".include {STAND_IN}", f".include {path}"])
+
+
+def division_counts(clock_edges, fb_edges):
+    """Clock edges in each interval (fb[k], fb[k + 1]] of consecutive fb edges."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    for label, edges in (("clock", clock_edges), ("fb", fb_edges)):
+        if edges.ndim != 1 or not np.isfinite(edges).all() or (np.diff(edges) <= 0).any():
+            raise BenchError(f"{label} edges must be finite and strictly increasing")
+    if len(fb_edges) < 2:
+        raise BenchError(f"{len(fb_edges)} fb edges, two are needed for a count")
+    return (np.searchsorted(clock_edges, fb_edges[1:], side="right")
+            - np.searchsorted(clock_edges, fb_edges[:-1], side="right"))
+
+
+def wrong_corrections(errors, floor=CORRECTION_FLOOR):
+    """Cycles whose error grew away from zero, of those larger than floor."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) < 2 or not np.isfinite(errors).all():
+        raise BenchError("errors must be a finite list of at least two cycles")
+    change = np.diff(errors) * np.sign(errors[:-1])
+    return int(np.count_nonzero((np.abs(errors[:-1]) > floor) & (change > 0)))
+
+
+def settling_run(vdd, point):
+    """Phase step over COMPARED cycles, oscillator and dividers behavioural,
+    fitted to the lock point's transistor runs."""
+    run = phase_step(vdd, point["band"], point["vctrl"], COMPARED, include=settling_cells(point))
+    figures = phase.loop_figures(run["errors"])
+    if figures["compared_cycles"] < 70:
+        raise BenchError(f"settling run: {figures['compared_cycles']} compared cycles, "
+                         f"70 are needed")
+    figures["cpu_s"] = run["cpu_s"]
+    figures["errors"] = run["errors"]
+    record(run["errors"], run["times"])
+    return figures
+
+
+def transistor_run(vdd, point, behavioural=()):
+    """The same step over SHORT_CYCLES cycles with every block on transistors:
+    the divider's count and the sign of each correction."""
+    run = phase_step(vdd, point["band"], point["vctrl"], SHORT_CYCLES, behavioural, tag="short_",
+                     probes=["xdut.clk_div"], power_cycles=SHORT_POWER)
+    errors = run["errors"]
+    if len(errors) != SHORT_CYCLES:
+        raise BenchError(f"transistor run: {len(errors)} compared cycles, {SHORT_CYCLES} are needed")
+    first = int(np.searchsorted(run["fb_all"], run["fb_edges"][0]))
+    if first < 1:
+        raise BenchError("transistor run: no fb edge before the first compared one")
+    clock = phase.crossings(run["time"], run["waves"]["xdut.clk_div"], vdd / 2, "rise")
+    counts = division_counts(clock, run["fb_all"][first - 1:first + SHORT_CYCLES])
+    return {
+        "step_ps":           float(errors[0] * 1e12),
+        "counts":            counts,
+        "count_errors":      int(np.count_nonzero(counts != N)),
+        "wrong_corrections": wrong_corrections(errors),
+        "power_mw":          -kit.measure(run["log"], "isupply") * vdd * 1e3,
+        "cpu_s":             run["cpu_s"],
+        "errors":            errors,
+    }
+
+
+def split_runs(vdd, point, behavioural=()):
+    """Settling run and transistor run, at once."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        settling = pool.submit(settling_run, vdd, point)
+        transistors = pool.submit(transistor_run, vdd, point, behavioural)
+        concurrent.futures.wait([settling, transistors])
+    return settling.result(), transistors.result()
 
 
 def record(errors, times):
@@ -325,11 +478,14 @@ def record(errors, times):
 # ==============================================================================
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop phase step at one corner.")
+    parser.add_argument("--whole", action="store_true",
+                        help="run the whole loop over every compared cycle on transistors, "
+                             "in place of the settling run and the short transistor run")
     parser.add_argument("--behavioural", default="",
                         help="comma-separated blocks, or all, to replace by behavioural "
-                             "models (development only)")
+                             "models in the transistor runs (development only)")
     arguments = parser.parse_args(argv)
-    stand_ins = sorted(path.stem for path in BEHAVIOURAL.glob("*.spice"))
+    stand_ins = sorted(path.stem for path in BEHAVIOURAL.glob("*.spice") if path.stem in kit.LEAVES)
     behavioural = [name for name in arguments.behavioural.split(",") if name]
     if behavioural == ["all"]:
         behavioural = stand_ins
@@ -341,11 +497,13 @@ def main(argv=None):
     try:
         point = lock_point(vdd, behavioural)
         print_lock_point(point)
-        figures = step_run(vdd, point["band"], point["vctrl"], behavioural)
+        if arguments.whole:
+            print_figures(step_run(vdd, point["band"], point["vctrl"], behavioural))
+        else:
+            print_split(*split_runs(vdd, point, behavioural))
     except (BenchError, kit.SimulationError, ValueError) as failure:
         print(f"loop: {failure}", file=sys.stderr)
         return 1
-    print_figures(figures)
     return 0
 
 
@@ -361,6 +519,24 @@ def print_figures(figures):
     for key in ("step_ps", "late_error_ps", "held_cycles", "compared_cycles", "power_mw", "cpu_s"):
         value = figures[key]
         print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def print_split(settling, transistors):
+    print("note: step_ps, late_error_ps and held_cycles come from the settling run, with the "
+          "oscillator and dividers behavioural and fitted to this corner's transistor runs")
+    print(f"note: power_mw, count_errors and wrong_corrections come from {SHORT_CYCLES} reference "
+          f"cycles on transistors alone, started at the lock point")
+    for key in ("step_ps", "late_error_ps", "held_cycles", "compared_cycles"):
+        value = settling[key]
+        print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
+    print(f"settling_cpu_s = {settling['cpu_s']:.1f}")
+    print(f"transistor_step_ps = {transistors['step_ps']:.3f}")
+    print(f"# ring cycles a reference cycle, transistor run: "
+          f"{' '.join(str(count) for count in transistors['counts'])}")
+    print(f"count_errors = {transistors['count_errors']}")
+    print(f"wrong_corrections = {transistors['wrong_corrections']}")
+    print(f"power_mw = {transistors['power_mw']:.3f}")
+    print(f"transistor_cpu_s = {transistors['cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

@@ -567,31 +567,41 @@ def model_bench(vdd, jitter_corners=None):
 def loop_bench(vdd):
     point = transistor_loop.lock_point(vdd)
     transistor_loop.print_lock_point(point)
-    curves = pump_currents(vdd)
-    source, sink = currents_at(curves, point["vctrl"])
-    (gain, static), _ = detector(vdd, point["vctrl"], (source + sink) / 2)
-    r, c1, c2 = filter_values()
-    show("icp_up_ua", source * 1e6)
-    show("icp_dn_ua", sink * 1e6)
-    show("detector_gain", gain, 4)
-    show("static_error_ps", static * 1e12, 2)
-    show("r_kohm", r / 1e3, 4)
-    show("c1_pf", c1 * 1e12, 2)
-    show("c2_pf", c2 * 1e12, 3)
 
-    # Run the model first, so that a failed transistor run still leaves its step in the log.
-    loop = Loop(F_REF, LOOP_DIVIDE, (source + sink) / 2, point["kvco_over_n"] * LOOP_DIVIDE,
-                r, c1, c2, gain)
-    model = step_errors(loop, Pump(source, sink, static), STEP, COMPARED,
-                        frequency_error=point["preset_error"])
-    for cycle in (0, 10, 20, 40, COMPARED - 1):
-        show(f"model_error_ps_cycle{cycle}", model[cycle] * 1e12, 1)
+    # The pump's and detector's runs for the model go beside the two loop runs.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        runs = pool.submit(transistor_loop.split_runs, vdd, point)
+        curves = pump_currents(vdd)
+        source, sink = currents_at(curves, point["vctrl"])
+        (gain, static), _ = detector(vdd, point["vctrl"], (source + sink) / 2)
+        r, c1, c2 = filter_values()
+        show("icp_up_ua", source * 1e6)
+        show("icp_dn_ua", sink * 1e6)
+        show("detector_gain", gain, 4)
+        show("static_error_ps", static * 1e12, 2)
+        show("r_kohm", r / 1e3, 4)
+        show("c1_pf", c1 * 1e12, 2)
+        show("c2_pf", c2 * 1e12, 3)
 
-    figures = transistor_loop.step_run(vdd, point["band"], point["vctrl"])
-    transistor_loop.print_figures(figures)
-    show("model_late_error_ps", np.max(np.abs(model[SETTLE_CYCLE:])) * 1e12, 1)
-    show("model_error_pct", model_error_pct(model, figures["errors"]), 2)
-    record(model, figures["errors"])
+        # Print the model first, so that a failed loop run still leaves its step in the log.
+        loop = Loop(F_REF, LOOP_DIVIDE, (source + sink) / 2, point["kvco_over_n"] * LOOP_DIVIDE,
+                    r, c1, c2, gain)
+        model = step_errors(loop, Pump(source, sink, static), STEP, COMPARED,
+                            frequency_error=point["preset_error"])
+        for cycle in (0, 10, 20, 40, COMPARED - 1):
+            show(f"model_error_ps_cycle{cycle}", model[cycle] * 1e12, 1)
+        show("model_late_error_ps", np.max(np.abs(model[SETTLE_CYCLE:])) * 1e12, 1)
+        settling, transistors = runs.result()
+
+    transistor_loop.print_split(settling, transistors)
+    short = transistor_loop.SHORT_CYCLES
+    print("note: model_error_pct compares the model with the settling run over cycles 0 to "
+          f"{SETTLE_CYCLE}, and transistor_model_error_pct with the run on transistors alone "
+          f"over cycles 0 to {short - 1}")
+    show("model_error_pct", model_error_pct(model, settling["errors"]), 2)
+    show("transistor_model_error_pct",
+         model_error_pct(model[:short], transistors["errors"], last_cycle=short - 1), 2)
+    record(model, settling["errors"])
 
 
 def record(model, transistors):

@@ -1,7 +1,8 @@
 # ==============================================================================
-# test_loop.py   Band choice of the loop bench
+# test_loop.py   Band choice, stand-in and short-run figures of the loop bench
 # ==============================================================================
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -51,3 +52,107 @@ def test_lock_point_with_a_garbled_scan_fails(monkeypatch):
     ring(monkeypatch, scan)
     with pytest.raises(kit.SimulationError):
         loop.lock_point(1.8)
+
+
+# ------------------------------------------------------------------ settling top
+TOP = (kit.ROOT / "circuits" / "whexa.spice").read_text()
+
+
+def test_settling_top_replaces_ring_and_dividers_by_the_stand_in():
+    text = loop.settling_top(TOP, 1.001e9, 0.85, 2.1e9)
+    first_words = [line.split()[0] for line in text.splitlines() if line.split()]
+    for name in loop.REPLACED:
+        assert name not in first_words
+    for name in ("xbias", "xpfd", "xcp", "xlpf", "xwin", "cw_ref_clk", "cw_fb_clk"):
+        assert name in first_words
+    assert text.splitlines()[4].startswith("+ p2")
+    instance = [line for line in text.splitlines() if line.startswith("xosc")]
+    assert len(instance) == 1
+    assert "f0=1.001000000e+09" in instance[0] and "v0=0.850000" in instance[0]
+    assert "kvco=2.100000e+09" in instance[0] and f"n={loop.N}" in instance[0]
+    assert text.splitlines().index(instance[0]) == len(text.splitlines()) - 2
+
+
+def test_settling_top_drops_the_continuation_lines_of_a_replaced_instance():
+    top = TOP.replace("xcnt   vdd vss pre_out p2 p1 p0 s2 s1 s0 div_rst mc fb_clk  counters",
+                      "xcnt   vdd vss pre_out p2 p1 p0\n+ s2 s1 s0 div_rst mc fb_clk  counters")
+    assert "\n+ s2 s1 s0" in top
+    text = loop.settling_top(top, 1e9, 0.85, 2e9)
+    assert "+ s2 s1 s0" not in text
+    assert text.splitlines()[4].startswith("+ p2")
+
+
+def test_settling_top_without_a_replaced_instance_fails():
+    text = "\n".join(line for line in TOP.splitlines() if not line.startswith("xpre"))
+    with pytest.raises(loop.BenchError, match="xpre"):
+        loop.settling_top(text, 1e9, 0.85, 2e9)
+
+
+@pytest.mark.parametrize("f0, v0, kvco", [(0.0, 0.85, 2e9), (1e9, float("nan"), 2e9),
+                                          (1e9, 0.85, -2e9), (1e9, 0.85, "2e9")])
+def test_settling_top_with_a_bad_fit_fails(f0, v0, kvco):
+    with pytest.raises(loop.BenchError):
+        loop.settling_top(TOP, f0, v0, kvco)
+
+
+# ------------------------------------------------------------------ stand-in
+def test_stand_in_divides_by_n_and_speeds_up_as_vctrl_falls(tmp_path):
+    # 1 GHz at v0 = 0.9 V and 2 GHz/V: 20 ns at 0.9 V, then 1.2 GHz (16.67 ns) at 0.8 V
+    deck = f"""stand-in check
+.include {loop.STAND_IN}
+vdd  vdd   0  dc 1.8
+vc   vctrl 0  pwl(0 0.9 200n 0.9 201n 0.8)
+x1   vdd 0 vctrl ib1 ib2 fb out  osc_divider f0=1e9 v0=0.9 kvco=2e9 n=20
+.options method=trap
+.control
+set num_threads=1
+tran 10p 400n 0 20p
+wrdata fb.txt v(fb)
+.endc
+.end
+"""
+    (tmp_path / "stand_in.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "stand_in.sp"], cwd=tmp_path, check=True, capture_output=True)
+    data = np.loadtxt(tmp_path / "fb.txt")
+    time, volts = data[:, 0], data[:, 1]
+    rising = time[1:][(volts[:-1] < 0.9) & (volts[1:] >= 0.9)]
+    early = np.diff(rising[(rising > 10e-9) & (rising < 200e-9)])
+    late = np.diff(rising[rising > 230e-9])
+    assert early == pytest.approx(20e-9, rel=2e-3)
+    assert late == pytest.approx(20 / 1.2e9, rel=2e-3)
+
+
+# ------------------------------------------------------------------ count and correction
+def test_division_counts_counts_clock_edges_between_fb_edges():
+    clock = np.arange(100) * 1e-9 + 0.3e-9
+    fb = np.array([5.5, 25.5, 45.5, 64.5]) * 1e-9
+    assert list(loop.division_counts(clock, fb)) == [20, 20, 19]
+
+
+@pytest.mark.parametrize("clock, fb", [([1e-9, 2e-9], [1e-9]),
+                                       ([2e-9, 1e-9], [0.0, 3e-9]),
+                                       ([1e-9, float("nan")], [0.0, 3e-9]),
+                                       ([1e-9, 2e-9], [3e-9, 0.0])])
+def test_division_counts_with_garbled_edges_fails(clock, fb):
+    with pytest.raises(loop.BenchError):
+        loop.division_counts(clock, fb)
+
+
+def test_wrong_corrections_counts_errors_that_grow_away_from_zero():
+    ps = 1e-12
+    assert loop.wrong_corrections(np.array([500, 450, 380, 300]) * ps) == 0
+    assert loop.wrong_corrections(np.array([500, 520, 380, 300]) * ps) == 1
+    assert loop.wrong_corrections(np.array([-500, -520, -380, -300]) * ps) == 1
+    assert loop.wrong_corrections(np.array([-500, -450, -380, -300]) * ps) == 0
+
+
+def test_wrong_corrections_passes_over_an_overshoot_and_small_errors():
+    ps = 1e-12
+    assert loop.wrong_corrections(np.array([100, -60, -30, 10, 20]) * ps) == 0
+    assert loop.wrong_corrections(np.array([100, 30, 60]) * ps) == 1
+
+
+@pytest.mark.parametrize("errors", [[1e-10], [1e-10, float("nan")], [[1e-10, 2e-10]]])
+def test_wrong_corrections_with_garbled_errors_fails(errors):
+    with pytest.raises(loop.BenchError):
+        loop.wrong_corrections(errors)

@@ -203,7 +203,14 @@ Kvco/N at the hold point of the band that the search takes for each N is printed
 
 ## 5. Closed loop
 
-The loop bench (`loop`, benches/model.py --loop with benches/loop.py) runs the whole synthesiser on transistors at N = 20 (P = 4, S = 4), with the phase window and its flip-flop, four clkbuf_4 cells on clk_out and a flip-flop clock pin on fb_clk. It finds the hold voltage, scans every band there on the ring and converter (started by a rising en), takes the band nearest 1 GHz, and searches the preset of vctrl with the pump off until fb_clk is within 0.03 % of 50 MHz. It then presets C1 and C2, keeps the pump off for five reference cycles while the ring settles, and places the reference's crossing 0.5 ns ahead of the fb edge. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted, over 73 compared cycles. The same bench measures the model's parameters at that lock point and compares the model's step with the transistors'.
+The loop bench (`loop`, benches/model.py --loop with benches/loop.py) works at N = 20 (P = 4, S = 4). It finds the hold voltage, scans every band there on the ring and converter (started by a rising en), keeps the band that the search keeps, and searches the preset of vctrl on the whole synthesiser with the pump off until fb_clk is within 0.03 % of 50 MHz. The ring's gain is measured there with a 15 mV step of vctrl. The whole loop on transistors over 73 compared cycles took 40 to 51 minutes a corner in the sign-off run of commit 1db24ce, over the 30 minutes that the specification allows it, so two runs serve in its place and run at once. They are listed in the table below.
+
+| Run | Blocks | Cycles | Figures |
+|---|---|---|---|
+| Settling run | bias, extracted detector and pump, filter and phase window on transistors. The ring, converter, prescaler and counters are one behavioural stand-in (benches/behavioural/osc_divider.spice), set to the preset's measured frequency and the ring's measured gain at the run's corner | 5 pump off, 73 compared | step_ps, late_error_ps, held_cycles, model_error_pct |
+| Transistor run | every block on transistors, with the extracted detector, pump and ring, four clkbuf_4 cells on clk_out and a flip-flop clock pin on fb_clk | 5 pump off, 10 compared | count_errors, wrong_corrections, transistor_step_ps, transistor_model_error_pct, power_mw |
+
+Both runs preset C1 and C2, keep the pump off for five reference cycles, and place the reference's crossing 0.5 ns ahead of the fb edge. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted. The transistor run counts the converter's clk_div edges between consecutive fb edges, which must be N in each of its ten cycles (project row loop_count), and an error of over 25 ps must never grow away from zero from one cycle to the next (project row loop_correction). Its supply power is averaged over its last eight cycles. The whole loop on transistors remains a development run (`make loop-whole`).
 
 The table gives the loop bench's figures (sign-off run of `.ci/run` on a clean clone of commit 0c778ef, extracted detector and pump, other blocks on their schematics) beside those of the sign-off run of commit ff4a775, with every block on its schematic. CPU time is the whole bench's, as it prints it (cpu_s), on one core.
 

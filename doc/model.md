@@ -85,7 +85,7 @@ The jitter is an estimate from simulated sensitivities and device noise, since n
 
 ## 5. Agreement with transistors
 
-The loop bench (`python3 benches/model.py --loop`) takes the N = 20 lock point from benches/loop.py, measures Icp, the detector's gain and static error and the filter there, and runs the model's step before the transistor loop's. model_error_pct is the largest difference of the two errors over cycles 0 to 40, as a share of the 0.5 ns step. Both error lists are written to step_errors.csv in the run folder.
+The loop bench (`python3 benches/model.py --loop`) takes the N = 20 lock point from benches/loop.py, measures Icp, the detector's gain and static error and the filter there, and runs the model's step while the settling run and the run on transistors alone go (doc/datasheet.md section 5). model_error_pct is the largest difference of the model's error and the settling run's over cycles 0 to 40, as a share of the 0.5 ns step, and transistor_model_error_pct the same against the run on transistors alone over cycles 0 to 9. The model's and the settling run's errors are written to step_errors.csv in the run folder.
 
 The table compares the two at tt, from the loop bench in `signoff sim signoff/whexa.toml loop model --corner tt,ss,ff` on the schematic (band 6, vctrl 0.8185 V, Kvco/N 105.5 MHz/V, Icp 21.96 uA, detector gain 1.053, static error -2.6 ps).
 
