@@ -2,6 +2,7 @@
 # ==============================================================================
 # pfdcp.py   Detector and pump sign-off bench
 # ==============================================================================
+import argparse
 import pathlib
 import re
 import sys
@@ -303,12 +304,13 @@ def reference_pwl(vdd, edges, stop):
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
 
 
-def transient(vdd, vctrl, edges, stop, tag, probes="", options=PRECISE):
-    """Detector, pump, filter, bias and counters with ref from a PWL.
+def transient_deck(vdd, vctrl, edges, stop, tag, probes="", options=PRECISE):
+    """Deck of the detector, pump, filter, bias and counters with ref from a PWL.
 
     vctrl is held by a source on the filter, and the pump's output current
-    is read through a zero-volt source in series. Returns time and the
-    waveforms of ref_clk, fb_clk, the pump current, up and dn_b, then probes.
+    is read through a zero-volt source in series. Returns the deck and the
+    names of the waveforms it writes to tag.txt: ref_clk, fb_clk, the pump
+    current, up and dn_b, then probes.
     """
     folder = kit.workdir(BENCH)
     p_bits = [(P >> k) & 1 for k in (2, 1, 0)]
@@ -366,9 +368,14 @@ wrdata {folder}/{tag}.txt {" ".join(names)}
 .endc
 .end
 """
+    return deck, names
+
+
+def transient(vdd, vctrl, edges, stop, tag, probes="", options=PRECISE):
+    """Time and waveforms of one transient_deck run."""
+    deck, names = transient_deck(vdd, vctrl, edges, stop, tag, probes, options)
     kit.run(deck, BENCH, tag)
-    time, waves = read_columns(folder / f"{tag}.txt", len(names))
-    return time, waves
+    return read_columns(kit.workdir(BENCH) / f"{tag}.txt", len(names))
 
 
 def first_fb_edge(vdd, vctrl):
@@ -410,19 +417,23 @@ def edge_pairs(time, waves, vdd, planned, fb):
             for t_ref, t_fb in zip(planned, fb)]
 
 
-def charge_run(vdd, vctrl, first_fb, cases, tag):
-    """One transient with a phase error a cycle; cases are (error, edge) pairs.
+def charge_plan(first_fb, cases):
+    """fb edges, ref edges and stop time of a charge run; cases are (error, edge) pairs.
 
-    Returns per case the measured error (t_fb - t_ref), the net up charge
-    of its cycle, the edge pairs, the mean charge of the aligned lead-in
-    cycles and the run's waveforms.
+    The aligned lead-in cycles go first, and each ref edge is placed from
+    its own fb edge.
     """
     cases = [(0.0, REF_EDGE)] * LEAD_CYCLES + list(cases)
     fb = first_fb + np.arange(len(cases)) * PERIOD
     edges = [(t_fb - error, edge) for t_fb, (error, edge) in zip(fb, cases)]
     stop = fb[-1] + PERIOD / 2 + 1e-9
-    probes = f"v(xpfd.{kit.inner('pfd', 'xup.x')}) v(xpfd.{kit.inner('pfd', 'xdn.x')})"
-    time, waves = transient(vdd, vctrl, edges, stop, tag, probes)
+    return fb, edges, stop
+
+
+def charge_figures(time, waves, vdd, edges, fb):
+    """Per case the measured error (t_fb - t_ref), the net up charge of its
+    cycle and the edge pairs, then the mean charge of the aligned lead-in
+    cycles, from the waveforms of one charge run."""
     pairs = edge_pairs(time, waves, vdd, [t for t, _ in edges], fb)
     errors, charges = [], []
     for (t_ref, t_fb) in pairs:
@@ -430,7 +441,30 @@ def charge_run(vdd, vctrl, first_fb, cases, tag):
         charges.append(-integrate(time, waves[2], t_fb - PERIOD / 2, t_fb + PERIOD / 2))
     lead = float(np.mean(charges[:LEAD_CYCLES]))
     return (np.array(errors[LEAD_CYCLES:]), np.array(charges[LEAD_CYCLES:]), pairs[LEAD_CYCLES:],
-            lead, time, waves)
+            lead)
+
+
+def charge_runs(vdd, first_fb, plans):
+    """Charge runs with a phase error a cycle, one a plan of (tag, vctrl, cases).
+
+    The runs are independent and go to ngspice at once. Every deck is
+    written before the first run starts, because a development run rewrites
+    the shared model header with each deck. Returns by tag the figures of
+    charge_figures and the run's time and waveforms.
+    """
+    decks, placed = {}, {}
+    for tag, vctrl, cases in plans:
+        fb, edges, stop = charge_plan(first_fb, cases)
+        probes = f"v(xpfd.{kit.inner('pfd', 'xup.x')}) v(xpfd.{kit.inner('pfd', 'xdn.x')})"
+        decks[tag], names = transient_deck(vdd, vctrl, edges, stop, tag, probes)
+        placed[tag] = (fb, edges, len(names))
+    kit.run_all(decks, BENCH)
+
+    results = {}
+    for tag, (fb, edges, count) in placed.items():
+        time, waves = read_columns(kit.workdir(BENCH) / f"{tag}.txt", count)
+        results[tag] = charge_figures(time, waves, vdd, edges, fb) + (time, waves)
+    return results
 
 
 def zero_cycle(time, waves, vdd, t_fb):
@@ -506,8 +540,11 @@ def mean_current_curve(vdd, vctrl, first_fb=None, tag="sign"):
     return result
 
 
-def level_figures(label, level, icp, run, failures):
-    """Gain and static error of one vctrl from its charge run; a failed figure is listed."""
+def level_figures(label, level, icp, run, failures, static_error=True):
+    """Gain and static error of one vctrl from its charge run; a failed figure is listed.
+
+    With static_error False the static error is neither found nor printed.
+    """
     errors, charges, pairs, lead, time, waves = run
     zero = GAIN_ERRORS_PS.index(0)
     others = [j for j in range(len(errors)) if j != zero]
@@ -527,6 +564,8 @@ def level_figures(label, level, icp, run, failures):
         print(f"gain_error_pct_{label} = {gain_error:.2f}")
     except MeasurementError as failure:
         failures.append(f"gain at {label} vctrl: {failure}")
+    if not static_error:
+        return gain_error, None
     try:
         static = zero_crossing(errors, charges)
         print(f"static_error_ps_{label} = {static * 1e12:.2f}")
@@ -535,9 +574,38 @@ def level_figures(label, level, icp, run, failures):
     return gain_error, static
 
 
-def main():
+def level_plans(levels, gain_only=False):
+    """Charge run plans, (tag, vctrl, cases), of the three vctrl levels.
+
+    Every level runs the gain cases. In a full run the mid level leads with
+    the slow and fast ref edges, so that its static error is found with them.
+    """
+    loop_cases = [(error * 1e-12, REF_EDGE) for error in GAIN_ERRORS_PS]
+    slew_cases = [(error * 1e-12, SLOW_EDGE) for error in SLEW_ERRORS_PS]
+    slew_cases += [(error * 1e-12, FAST_EDGE) for error in SLEW_ERRORS_PS]
+    plans = []
+    for label, level in levels:
+        extra = slew_cases if label == "mid" and not gain_only else []
+        plans.append((f"gain_{label}", level, extra + loop_cases))
+    return plans
+
+
+def arguments(argv=None):
+    """Options of the bench."""
+    parser = argparse.ArgumentParser(description="Detector and pump bench at one corner.")
+    parser.add_argument("--gain", action="store_true",
+                        help="gain error alone: control window, first fb edge and the three "
+                             "levels' charge runs, without the slew cases, static error, "
+                             "one-shot, overlap and sign curve")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     name, vdd, temp = kit.corner()
     print(f"# corner {name}, vdd {vdd:g} V, {temp:g} C")
+    if options.gain:
+        print("# gain only: slew cases, static error, one-shot, overlap and sign curve skipped")
     failures = []
 
     # control window on the bias cell
@@ -549,25 +617,28 @@ def main():
     levels = [("low", low + 0.1 * span), ("mid", middle), ("high", high - 0.1 * span)]
 
     first_fb = first_fb_edge(vdd, middle)
-    vth = buffer_threshold(vdd)
-    print(f"buffer_threshold_v = {vth:.4f}")
+    if not options.gain:
+        vth = buffer_threshold(vdd)
+        print(f"buffer_threshold_v = {vth:.4f}")
 
-    # gain and static error at three vctrl
+    # charge runs at three vctrl
+    plans = level_plans(levels, options.gain)
+    runs = charge_runs(vdd, first_fb, plans)
+
+    # gain and static error at each
     gain_errors, statics, peaks, overlaps = [], [], [], []
-    loop_cases = [(e * 1e-12, REF_EDGE) for e in GAIN_ERRORS_PS]
-    slew_cases = [(e * 1e-12, SLOW_EDGE) for e in SLEW_ERRORS_PS]
-    slew_cases += [(e * 1e-12, FAST_EDGE) for e in SLEW_ERRORS_PS]
     size = len(SLEW_ERRORS_PS)
-    for label, level in levels:
+    for (label, level), (tag, _, cases) in zip(levels, plans):
         k = int(np.argmin(np.abs(v - level)))
         icp = 0.5 * (source[k] + sink[k])
-        extra = slew_cases if label == "mid" else []
-        errors, charges, pairs, lead, time, waves = charge_run(vdd, level, first_fb,
-                                                               extra + loop_cases, f"gain_{label}")
-        first = len(extra)
+        errors, charges, pairs, lead, time, waves = runs[tag]
+        first = len(cases) - len(GAIN_ERRORS_PS)
         run = (errors[first:], charges[first:], pairs[first:], lead, time, waves)
-        gain_error, static = level_figures(label, level, icp, run, failures)
+        gain_error, static = level_figures(label, level, icp, run, failures,
+                                           static_error=not options.gain)
         gain_errors.append(gain_error)
+        if options.gain:
+            continue
         statics.append(static)
         t_ref, t_fb = pairs[first + GAIN_ERRORS_PS.index(0)]
         peak, overlap = zero_cycle(time, waves, vdd, t_fb)
@@ -590,18 +661,20 @@ def main():
 
     if None not in gain_errors:
         print(f"gain_error_pct = {max(gain_errors):.2f}")
-    if None not in statics:
-        print(f"static_error_ps = {max(abs(s) for s in statics) * 1e12:.2f}")
-    peak = max(peaks)
-    print(f"one_shot_peak_v = {peak:.4f}")
-    print(f"one_shot_margin_mv = {(vth - peak) * 1e3:.1f}")
-    print(f"overlap_ps = {max(overlaps) * 1e12:.1f}")
 
-    # sign over a whole period and at 10 % offset
-    curve = mean_current_curve(vdd, middle, first_fb)
-    for label, error, expected, current in curve:
-        print(f"# mean current {label:>8}  {current * 1e6:8.3f} uA")
-    print(f"wrong_sign_cases = {wrong_sign([c[2] for c in curve], [c[3] for c in curve])}")
+    if not options.gain:
+        if None not in statics:
+            print(f"static_error_ps = {max(abs(s) for s in statics) * 1e12:.2f}")
+        peak = max(peaks)
+        print(f"one_shot_peak_v = {peak:.4f}")
+        print(f"one_shot_margin_mv = {(vth - peak) * 1e3:.1f}")
+        print(f"overlap_ps = {max(overlaps) * 1e12:.1f}")
+
+        # sign over a whole period and at 10 % offset
+        curve = mean_current_curve(vdd, middle, first_fb)
+        for label, error, expected, current in curve:
+            print(f"# mean current {label:>8}  {current * 1e6:8.3f} uA")
+        print(f"wrong_sign_cases = {wrong_sign([c[2] for c in curve], [c[3] for c in curve])}")
 
     for failure in failures:
         print(f"pfdcp: {failure}", file=sys.stderr)

@@ -268,3 +268,170 @@ def test_buffer_cell_missing_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.kit, "ROOT", tmp_path)
     with pytest.raises(bench.MeasurementError):
         bench.buffer_cell()
+
+
+# ------------------------------------------------------------------ options
+def test_options_default_to_the_full_bench():
+    assert bench.arguments([]).gain is False
+
+
+def test_options_gain_mode():
+    assert bench.arguments(["--gain"]).gain is True
+
+
+@pytest.mark.parametrize("argv", [["--gains"], ["gain"], ["--gain=1"]])
+def test_options_refuse_unknown_or_garbled(argv):
+    with pytest.raises(SystemExit):
+        bench.arguments(argv)
+
+
+# ------------------------------------------------------------------ run plans
+LEVELS = [("low", 0.4), ("mid", 0.9), ("high", 1.4)]
+
+
+def test_full_plans_lead_the_mid_level_with_the_slew_cases():
+    plans = bench.level_plans(LEVELS)
+    assert [(tag, vctrl) for tag, vctrl, _ in plans] == \
+        [("gain_low", 0.4), ("gain_mid", 0.9), ("gain_high", 1.4)]
+    gain_cases = [(error * 1e-12, bench.REF_EDGE) for error in bench.GAIN_ERRORS_PS]
+    size = len(bench.SLEW_ERRORS_PS)
+    low, mid, high = (cases for _, _, cases in plans)
+    assert low == gain_cases and high == gain_cases
+    assert mid[2 * size:] == gain_cases
+    assert [edge for _, edge in mid[:size]] == [bench.SLOW_EDGE] * size
+    assert [edge for _, edge in mid[size:2 * size]] == [bench.FAST_EDGE] * size
+
+
+def test_gain_plans_drop_only_the_slew_cases():
+    full = bench.level_plans(LEVELS)
+    gain = bench.level_plans(LEVELS, gain_only=True)
+    gain_cases = [(error * 1e-12, bench.REF_EDGE) for error in bench.GAIN_ERRORS_PS]
+    assert [cases for _, _, cases in gain] == [gain_cases] * 3
+    assert gain[0] == full[0] and gain[2] == full[2]
+
+
+def test_charge_plan_places_each_ref_edge_from_its_own_fb_edge():
+    cases = [(50e-12, bench.REF_EDGE), (-300e-12, bench.SLOW_EDGE)]
+    fb, edges, stop = bench.charge_plan(20e-9, cases)
+    lead = bench.LEAD_CYCLES
+    assert len(fb) == len(edges) == lead + 2
+    assert np.diff(fb) == pytest.approx([bench.PERIOD] * (lead + 1))
+    assert edges[lead] == (pytest.approx(fb[lead] - 50e-12), bench.REF_EDGE)
+    assert edges[lead + 1] == (pytest.approx(fb[lead + 1] + 300e-12), bench.SLOW_EDGE)
+    assert edges[0] == (pytest.approx(20e-9), bench.REF_EDGE)
+    assert stop == pytest.approx(fb[-1] + bench.PERIOD / 2 + 1e-9)
+
+
+# ------------------------------------------------------------------ charge figures
+def pulses(time, rises, vdd=1.8, edge=50e-12):
+    """Logic waveform that rises through vdd/2 at each of rises and stays high 5 ns."""
+    points = [(time[0], 0.0)]
+    for rise in rises:
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, vdd),
+                   (rise + 5e-9, vdd), (rise + 5e-9 + edge, 0.0)]
+    points.append((time[-1], 0.0))
+    t, v = zip(*points)
+    return np.interp(time, t, v)
+
+
+def charge_waves(time, edges, fb, icp, overlap_charge):
+    """ref, fb and a pump current of icp between the edges plus a fixed 100 ps
+    overlap pulse a cycle; current out of vctrl counts as up charge."""
+    current = np.zeros_like(time)
+    for (t_ref, _), t_fb in zip(edges, fb):
+        gap = (time >= min(t_ref, t_fb)) & (time < max(t_ref, t_fb))
+        current[gap] -= icp * np.sign(t_fb - t_ref)
+        current[(time >= t_fb + 2e-9) & (time < t_fb + 2.1e-9)] -= overlap_charge / 100e-12
+    return [pulses(time, [t for t, _ in edges]), pulses(time, fb), current]
+
+
+def test_charge_figures_known_charges_and_lead():
+    errors = np.array([300e-12, -100e-12, 1e-9])
+    cases = [(error, bench.REF_EDGE) for error in errors]
+    fb, edges, stop = bench.charge_plan(20e-9, cases)
+    time = np.arange(0, stop, 1e-12)
+    waves = charge_waves(time, edges, fb, 25e-6, 0.3e-15)
+    found, charges, pairs, lead = bench.charge_figures(time, waves, 1.8, edges, fb)
+    assert found == pytest.approx(errors, abs=1e-12)
+    assert charges == pytest.approx(25e-6 * errors + 0.3e-15, abs=0.05e-15)
+    assert lead == pytest.approx(0.3e-15, abs=0.05e-15)
+    assert [t_fb for _, t_fb in pairs] == pytest.approx(fb[bench.LEAD_CYCLES:], abs=1e-12)
+
+
+def test_charge_figures_refuse_a_missing_ref_edge():
+    fb, edges, stop = bench.charge_plan(20e-9, [(100e-12, bench.REF_EDGE)])
+    time = np.arange(0, stop, 1e-12)
+    waves = charge_waves(time, edges, fb, 25e-6, 0.0)
+    waves[0] = pulses(time, [edges[0][0]])
+    with pytest.raises(bench.MeasurementError):
+        bench.charge_figures(time, waves, 1.8, edges, fb)
+
+
+# ------------------------------------------------------------------ charge runs
+def test_charge_runs_write_every_deck_first_and_keep_each_tag(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    currents = {"gain_low": 20e-6, "gain_mid": 25e-6, "gain_high": 30e-6}
+    written = []
+
+    def deck(vdd, vctrl, edges, stop, tag, probes="", options=bench.PRECISE):
+        written.append(tag)
+        return f"deck {tag} {vctrl}", ["ref", "fb", "pump"]
+
+    def run_all(decks, name):
+        assert written == list(currents) and list(decks) == list(currents)
+        for tag in decks:
+            fb, edges, stop = bench.charge_plan(20e-9, plans[tag])
+            time = np.arange(0, stop, 1e-12)
+            waves = charge_waves(time, edges, fb, currents[tag], 0.0)
+            np.savetxt(tmp_path / f"{tag}.txt", np.column_stack(
+                [column for wave in waves for column in (time, wave)]))
+
+    cases = [(-200e-12, bench.REF_EDGE), (200e-12, bench.REF_EDGE)]
+    plans = {tag: cases for tag in currents}
+    monkeypatch.setattr(bench, "transient_deck", deck)
+    monkeypatch.setattr(bench.kit, "inner", lambda cell, path: path)
+    monkeypatch.setattr(bench.kit, "run_all", run_all)
+    results = bench.charge_runs(1.8, 20e-9, [(tag, 0.9, cases) for tag in currents])
+    assert list(results) == list(currents)
+    for tag, icp in currents.items():
+        charges = results[tag][1]
+        assert charges == pytest.approx([-icp * 200e-12, icp * 200e-12], rel=0.01)
+
+
+def test_charge_runs_fail_on_a_missing_waveform(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench, "transient_deck", lambda *args, **kwargs: ("deck", ["a", "b", "c"]))
+    monkeypatch.setattr(bench.kit, "inner", lambda cell, path: path)
+    monkeypatch.setattr(bench.kit, "run_all", lambda decks, name: None)
+    with pytest.raises(bench.MeasurementError):
+        bench.charge_runs(1.8, 20e-9, [("gain_low", 0.4, [(100e-12, bench.REF_EDGE)])])
+
+
+# ------------------------------------------------------------------ level figures
+def level_run(icp, offset_ps):
+    errors = np.array(bench.GAIN_ERRORS_PS, dtype=float) * 1e-12
+    charges = icp * (errors - offset_ps * 1e-12)
+    return errors, charges, [], float(charges[bench.GAIN_ERRORS_PS.index(0)]), None, None
+
+
+def test_level_figures_full_and_gain_only(capsys):
+    failures = []
+    gain_error, static = bench.level_figures("mid", 0.9, 25e-6, level_run(25e-6, 7), failures)
+    printed = capsys.readouterr().out
+    assert gain_error == pytest.approx(0, abs=1e-6)
+    assert static == pytest.approx(7e-12)
+    assert "static_error_ps_mid = 7.00" in printed and not failures
+
+    gain_error, static = bench.level_figures("mid", 0.9, 25e-6, level_run(25e-6, 7), failures,
+                                             static_error=False)
+    printed = capsys.readouterr().out
+    assert gain_error == pytest.approx(0, abs=1e-6) and static is None
+    assert "gain_mid = 1.0000" in printed and "static_error" not in printed and not failures
+
+
+def test_level_figures_gain_only_still_lists_a_failed_gain(capsys):
+    failures = []
+    run = level_run(25e-6, 0)
+    run = (run[0], -run[1]) + run[2:]
+    gain_error, _ = bench.level_figures("low", 0.4, 25e-6, run, failures, static_error=False)
+    assert gain_error is None and len(failures) == 1

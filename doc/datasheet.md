@@ -459,7 +459,7 @@ The jitter is an estimate from simulated sensitivities and device noise, because
 
 ## 8. Runs and CPU time
 
-Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run --release signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and four planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound and a lock timeout that allows a fourth try, both caught by logic_bench). `signoff run --release signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS).
+Every figure above names its run. Each bench's CPU time is printed by the bench itself as cpu_s. A whole `signoff run --release signoff/whexa.toml` runs every bench at every corner on the extracted detector and pump, the pfdcp bench's ten mismatch samples and four planted faults (a pump mirror that halves Icp, drawn in the schematic and the layout alike and caught by bandwidth_low; a swallow-counter load bit on the wrong input, caught by divider_count; a DIV range check with the wrong bound and a lock timeout that allows a fourth try, both caught by logic_bench). `signoff run --release signoff/pfdcp.toml` checks DRC, LVS and extraction of both drawn cells, runs the pfdcp bench's gain mode on them at every corner, and plants the layout fault (the PMOS steering switches drawn at the NMOS ones' width, caught by LVS).
 
 `.ci/run` on commit 137972e did not finish within the 7200 s that CI allows: in the sign-off run of commit 40e77c5 the spec group of signoff/whexa.toml alone took 76 minutes, and its faults were still running 26 minutes later. The model bench, which the pump mirror fault reruns at every corner after the spec group, now shares its band scan and each round of lock points among four ngspice processes run at once, and sweeps the pump beside the band scan; the noise bench runs its unkicked and kicked ring runs at once, and the loop bench shares its band scan the same way. `make signoff` starts the two release runs beside the synthesiser's (doc/notes/signoff-run-time-drawn-ring.md). `.ci/run` on a clean clone of commit 21c0f1f then ended with exit 0 after 4169 s (69.5 minutes).
 

@@ -55,6 +55,8 @@ The pfdcp bench (benches/pfdcp.py) runs the bias, detector, pump, filter and cou
 
 Phase error is t_fb - t_ref at the vdd/2 crossings of ref_clk and fb_clk, so it is positive when ref leads. The gain is the net charge of a cycle, less the charge at zero error, over Icp and the phase error. It is taken at 12 errors from 10 ps to 1 ns of both signs, at the middle of the control window and at 10 % of the window inside each end. The static error is the phase error at which the net charge is zero. At mid window it is also found with ref's edges at 180 ps and at 12 ps (20 to 80 %) against fb's own, from errors of 0, +-50 and +-150 ps, which span the static_phase limit. The sign check holds 12 phase errors from 0.5 to 19 ns of both signs for one cycle each, stepped outward from zero, and then runs one whole beat with fb 10 % fast and one with fb 10 % slow. The one-shot peak is the highest level of node x in either channel at zero error, and the overlap is the time during which both main switches' gates are past vdd/2 at zero error.
 
+The three charge runs are independent and are run at once. With the option --gain the bench runs only the control window, the first fb edge and the three charge runs, the middle one without the slow and fast ref edges, and prints the gain figures alone. signoff/pfdcp.toml runs the bench this way, since its one row is detector_gain. Without the ref edge cases ahead of it the middle run gives a slightly different gain error, 16.18 % against 16.06 % at tt in the full bench, while the low and high runs are the same decks and give the same figures (development runs of `signoff sim` with signoff/pfdcp.toml and signoff/whexa.toml on the extracted cells).
+
 ### 3.2 Figures
 
 The table gives the figures of `signoff sim signoff/whexa.toml pfdcp --corner CORNER --samples 0` for each corner, on the schematic before the cells were drawn, with the detector's divider at 0.42/1.0 um. The figures on the extracted cells, and the mismatch run, are given in the datasheet (section 6.3).
