@@ -368,17 +368,17 @@ def filter_values():
 # ==============================================================================
 # noise and cold start
 # ==============================================================================
-def jitter(vdd, point, loop, on_time_s=None):
+def jitter(vdd, point, loop, on_time_s=None, tag=""):
     """Integrated jitter (s) at one lock point, its noise sources and the
     noise bench's details. on_time_s, where given, is the pump's overlap
-    taken from another lock point."""
+    taken from another lock point. tag heads the noise runs' file names."""
     import noise as noise_bench
     from model import noise as noise_model
 
     details = {}
     period = 1 / (loop.n * F_REF * (1 + point["frequency_error"]))
     sources = noise_bench.measure_sources(BENCH, vdd, point["band"], point["vctrl"], on_time_s=on_time_s,
-                                          details=details, period_s=period)
+                                          details=details, period_s=period, tag=tag)
     for source, seconds in noise_model.jitter_by_source(loop, sources).items():
         details[f"jitter_{source}_ps"] = seconds * 1e12
     return noise_model.jitter_s(loop, sources), sources, details
@@ -541,24 +541,60 @@ def model_bench(vdd, jitter_corners=None):
               f"so it is not given at {corner}")
         return
 
-    # Noise is measured at the kept band of three N only, since its ring runs
-    # dominate the bench's time. The pump's overlap at zero error is taken at
-    # N = 20 and reused, because its run is long and it moves the jitter little.
-    jitters, on_time = {}, None
-    for n in sorted(JITTER_DIVIDES, key=lambda divide: divide != LOOP_DIVIDE):
-        case = (n, kept[n])
-        if case in missed:
-            print(f"note: jitter_n{n}_ps is not estimated, since {case_name(*case)} has no lock point")
-            continue
-        seconds, sources, details = jitter(vdd, points[case], loops[case], on_time)
-        on_time = sources.pump_on_time
+    jitter_rows(vdd, {n: (n, kept[n]) for n in JITTER_DIVIDES}, points, loops, missed)
+
+
+def jitter_rows(vdd, cases, points, loops, missed):
+    """Jitter at the case of each N in cases, and the largest of them.
+
+    Noise is measured at the kept band of three N only, since its ring runs
+    dominate the bench's time. The pump's overlap at zero error is taken at
+    N = 20 and reused, because its run is long and it moves the jitter little.
+    The other two N then run at once, each on files of its own tag.
+    """
+    def estimate(n, on_time_s):
+        return jitter(vdd, points[cases[n]], loops[cases[n]], on_time_s, tag=f"n{n}_")
+
+    def report(n, seconds, details):
         for key, value in details.items():
             show(f"noise_n{n}_{key}", value)
         jitters[n] = seconds
         show(f"jitter_n{n}_ps", seconds * 1e12)
+
+    def skip(n):
+        print(f"note: jitter_n{n}_ps is not estimated, since {case_name(*cases[n])} has no lock point")
+
+    first, *others = sorted(cases, key=lambda divide: divide != LOOP_DIVIDE)
+    jitters, failures, on_time = {}, [], None
+    if cases[first] in missed:
+        skip(first)
+    else:
+        seconds, sources, details = estimate(first, None)
+        on_time = sources.pump_on_time
+        report(first, seconds, details)
+
+    # Child CPU time is counted for the whole process, so the cpu_s detail
+    # of each of these two N includes the other's runs.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(others))) as pool:
+        futures = {n: pool.submit(estimate, n, on_time) for n in others if cases[n] not in missed}
+    for n in others:
+        if n not in futures:
+            skip(n)
+            continue
+        try:
+            seconds, _, details = futures[n].result()
+        except Exception as failure:  # raised below, once the other N is shown
+            failures.append(failure)
+            continue
+        report(n, seconds, details)
+    for failure in failures[1:]:
+        print(f"model: {failure}", file=sys.stderr)
+    if failures:
+        raise failures[0]
+
     print("note: jitter is an estimate from simulated sensitivities and device noise, "
           "since ngspice's devices are silent in a transient")
-    if len(jitters) == len(JITTER_DIVIDES):
+    if len(jitters) == len(cases):
         show("jitter_ps", spread(jitters.values())[1] * 1e12)
     else:
         print("note: jitter_ps is not given, since an N of its three has no estimate")

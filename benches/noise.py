@@ -5,6 +5,7 @@
 import argparse
 import math
 import pathlib
+import re
 import resource
 import sys
 import warnings
@@ -28,6 +29,8 @@ KICK_EDGE     = 5e-12
 KICK_FLAT     = 10e-12
 KICK_CHARGE   = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
 STEPS         = 400         # time steps a cycle: at 200 a ring run stopped on a kick's breakpoint
+PLAIN_STEPS   = 100         # plain run, which only places the kicks
+KICK_GAP      = 3 / KICKS   # largest share of a cycle between two kicks' phases
 SPARE_CYCLES  = 5           # plain run past the last kick's cycle, for drift
 ISF_HARMONICS = 6
 BIAS_POINTS   = 16
@@ -297,6 +300,16 @@ def kick_response(reference, kicked, kicks, charge, settle=1.5):
     return np.array(phases), shifts / charge
 
 
+def largest_gap(phases):
+    """Largest share of a cycle between neighbouring phases (rad), the wrap included."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasurementError("a phase gap needs two or more finite phases")
+    phases = np.sort(phases % (2 * np.pi))
+    gaps = np.diff(np.concatenate((phases, [phases[0] + 2 * np.pi])))
+    return float(gaps.max() / (2 * np.pi))
+
+
 def fourier_fit(phases, values, harmonics=ISF_HARMONICS):
     """Coefficients [a0, a1, b1, a2, b2, ...] of the least-squares Fourier series."""
     phases = np.asarray(phases, dtype=float)
@@ -433,20 +446,28 @@ def read_waves(path, count):
 # ==============================================================================
 # measurements
 # ==============================================================================
-def measure_ring(bench, vdd, band, vctrl, details, period=None):
+def check_tag(tag):
+    """tag heads the name of every file that one call writes."""
+    if not (isinstance(tag, str) and re.fullmatch(r"\w*", tag, re.ASCII)):
+        raise MeasurementError(f"a file tag must be letters, digits or underscores, not {tag!r}")
+    return tag
+
+
+def measure_ring(bench, vdd, band, vctrl, details, period=None, tag=""):
     """ISF by charge kicks, then the ring's noise at bias points over a cycle.
 
     period, where given, is the ring's known period at this point and
     replaces the pilot run. It only sets the length and time step of the runs.
     """
     folder = kit.workdir(bench)
+    tag = check_tag(tag)
 
     # pilot run for the period, then a plain run that places the kicks
     if period is None:
         pilot_stop = EN_RISE + 40e-9
         kit.run(ring_deck(bench, vdd, band, vctrl, pilot_stop, 5e-12, "",
-                          "wrdata noise_pilot.txt v(ring_p) v(ring_n)"), bench, "noise_pilot")
-        time, (positive, negative) = read_waves(folder / "noise_pilot.txt", 2)
+                          f"wrdata {tag}noise_pilot.txt v(ring_p) v(ring_n)"), bench, f"{tag}noise_pilot")
+        time, (positive, negative) = read_waves(folder / f"{tag}noise_pilot.txt", 2)
         period = 1 / frequency(crossings(time, positive - negative)[0], EN_RISE + 20e-9, pilot_stop)
     elif not (math.isfinite(period) and 0.2e-9 < period < 5e-9):
         raise MeasurementError(f"a ring period of {period!r} s cannot set the kick runs")
@@ -454,27 +475,32 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None):
     step = period / STEPS
 
     # The plain run only places the kicks, so it ends a few cycles after the
-    # last rise that kick_times reads. Its waveform up to there is that of a
-    # longer run, since the time step does not depend on the stop time.
+    # last rise that kick_times reads, at a coarser step. Its rises drift
+    # from those at STEPS a cycle by up to 4 % of a cycle (ss, N = 16), so
+    # the kicks leave their even shares. kick_response reads each phase from
+    # the kicked run, and KICK_GAP bounds how unevenly the phases fall.
     stop = start + (KICK_SPACING * (KICKS - 1) + SPARE_CYCLES) * period
-    kit.run(ring_deck(bench, vdd, band, vctrl, stop, step, "",
-                      "wrdata noise_plain.txt v(ring_p) v(ring_n)"), bench, "noise_plain")
-    time, (positive, negative) = read_waves(folder / "noise_plain.txt", 2)
+    kit.run(ring_deck(bench, vdd, band, vctrl, stop, period / PLAIN_STEPS, "",
+                      f"wrdata {tag}noise_plain.txt v(ring_p) v(ring_n)"), bench, f"{tag}noise_plain")
+    time, (positive, negative) = read_waves(folder / f"{tag}noise_plain.txt", 2)
     kicks = kick_times(crossings(time, positive - negative)[0], start)
     stop = kicks[-1] + (KICK_SPACING + 1) * period
 
     # reference and kicked runs, alike but for the kicks' charge, run at once
     probes = " ".join(f"v({node})" for node in RING_NODES)
-    charges = {"noise_unkicked": 0.0, "noise_kicked": KICK_CHARGE}
+    charges = {f"{tag}noise_unkicked": 0.0, f"{tag}noise_kicked": KICK_CHARGE}
     kit.run_all({name: ring_deck(bench, vdd, band, vctrl, stop, step, kick_source(kicks, charge),
                                  f"wrdata {name}.txt {probes}")
                  for name, charge in charges.items()}, bench)
     runs = {name: read_waves(folder / f"{name}.txt", len(RING_NODES)) for name in charges}
-    time, waves = runs["noise_unkicked"]
-    kicked_time, kicked_waves = runs["noise_kicked"]
+    time, waves = runs[f"{tag}noise_unkicked"]
+    kicked_time, kicked_waves = runs[f"{tag}noise_kicked"]
     reference = crossings(time, waves[0] - waves[1])
     kicked = crossings(kicked_time, kicked_waves[0] - kicked_waves[1])
     phases, sensitivity = kick_response(reference, kicked, kicks, KICK_CHARGE)
+    if largest_gap(phases) > KICK_GAP:
+        raise MeasurementError(f"the kicks leave {largest_gap(phases):.1%} of a cycle unsampled, "
+                               f"more than {KICK_GAP:.1%}")
     coefficients = fourier_fit(phases, sensitivity)
     period = period_of(reference[0])
 
@@ -490,14 +516,15 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None):
     bias_phases = 2 * np.pi * np.arange(BIAS_POINTS) / BIAS_POINTS
     points = [[float(np.interp(origin + period * phase / (2 * np.pi), time, wave)) for wave in waves]
               for phase in bias_phases]
-    log = kit.run(vbn_noise_deck(bench, vdd, band, vctrl, points[0], "noise_vbn_spectrum"),
-                  bench, "noise_vbn_spectrum")
+    log = kit.run(vbn_noise_deck(bench, vdd, band, vctrl, points[0], f"{tag}noise_vbn_spectrum"),
+                  bench, f"{tag}noise_vbn_spectrum")
     vbn = kit.measure(log, "vbn_v")
-    vbn_frequencies, vbn_noise = read_spectrum(folder / "noise_vbn_spectrum.txt")
-    kit.run(bias_point_deck(bench, vdd, band, vctrl, points, vbn, "noise_bias"), bench, "noise_bias")
+    vbn_frequencies, vbn_noise = read_spectrum(folder / f"{tag}noise_vbn_spectrum.txt")
+    kit.run(bias_point_deck(bench, vdd, band, vctrl, points, vbn, f"{tag}noise_bias"), bench,
+            f"{tag}noise_bias")
     spectra = []
     for number in range(BIAS_POINTS):
-        frequencies, density = read_spectrum(folder / f"noise_bias_{number:02d}.txt")
+        frequencies, density = read_spectrum(folder / f"{tag}noise_bias_{number:02d}.txt")
         spectra.append(density)
     if not np.array_equal(vbn_frequencies, frequencies):
         raise MeasurementError("vbn noise is on another frequency grid")
@@ -517,15 +544,16 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None):
     return frequencies, ring_white, ring_flicker, vbn_noise, vbn
 
 
-def measure_vbn_gain(bench, vdd, band, vctrl, vbn):
+def measure_vbn_gain(bench, vdd, band, vctrl, vbn, tag=""):
     """Ring frequency per volt of vbn, from two runs with vbn held either side."""
     folder = kit.workdir(bench)
+    tag = check_tag(tag)
     stop = EN_RISE + 40e-9
     control = []
     for name, volts in (("low", vbn - VBN_STEP / 2), ("high", vbn + VBN_STEP / 2)):
         control += [f"alter vtail dc = {volts:.6f}",
                     f"tran 0.5p {stop:.6e} 0 5p",
-                    f"wrdata noise_vbn_{name}.txt v(ring_p) v(ring_n)"]
+                    f"wrdata {tag}noise_vbn_{name}.txt v(ring_p) v(ring_n)"]
     deck = f"""Whexa ring with vbn held
 {ring_cells(bench, vdd, band, vctrl, rising_enable(vdd))}
 vtail  xvco.vbn  0  dc {vbn:.6f}
@@ -536,46 +564,49 @@ set num_threads=1
 .endc
 .end
 """
-    kit.run(deck, bench, "noise_vbn")
+    kit.run(deck, bench, f"{tag}noise_vbn")
     rates = []
     for name in ("low", "high"):
-        time, (positive, negative) = read_waves(folder / f"noise_vbn_{name}.txt", 2)
+        time, (positive, negative) = read_waves(folder / f"{tag}noise_vbn_{name}.txt", 2)
         rates.append(frequency(crossings(time, positive - negative)[0], EN_RISE + 20e-9, stop))
     return abs(rates[1] - rates[0]) / VBN_STEP
 
 
-def measure_pump(bench, vdd, vctrl, overlap=True):
+def measure_pump(bench, vdd, vctrl, overlap=True, tag=""):
     """Output noise and net current with both switches on, and the time both
     conduct at zero error (None where overlap is false)."""
     folder = kit.workdir(bench)
-    log = kit.run(pump_noise_deck(bench, vdd, vctrl, "noise_pump"), bench, "noise_pump")
-    frequencies, density = read_spectrum(folder / "noise_pump.txt")
+    tag = check_tag(tag)
+    log = kit.run(pump_noise_deck(bench, vdd, vctrl, f"{tag}noise_pump"), bench, f"{tag}noise_pump")
+    frequencies, density = read_spectrum(folder / f"{tag}noise_pump.txt")
     net = kit.measure(log, "pump_dc_a")
     if not overlap:
         return frequencies, density, None, net
 
-    kit.run(overlap_deck(bench, vdd, vctrl, "noise_overlap"), bench, "noise_overlap")
-    time, (up, down) = read_waves(folder / "noise_overlap.txt", 2)
+    kit.run(overlap_deck(bench, vdd, vctrl, f"{tag}noise_overlap"), bench, f"{tag}noise_overlap")
+    time, (up, down) = read_waves(folder / f"{tag}noise_overlap.txt", 2)
     start, stop = 1.25 / F_REF, (PUMP_CYCLES + 0.25) / F_REF
     on_time = both_high_time(time, up, down, vdd / 2, start, stop) / (PUMP_CYCLES - 1)
     return frequencies, density, on_time, net
 
 
-def measure_sources(bench, vdd, band, vctrl, on_time_s=None, details=None, period_s=None):
+def measure_sources(bench, vdd, band, vctrl, on_time_s=None, details=None, period_s=None, tag=""):
     """Noise sources of the lock point (band, vctrl) at this run's corner.
 
     on_time_s, where given, replaces the time for which both pump switches
     conduct, and its run is left out. period_s, where given, replaces the
     ring's pilot run. details, where given, is filled with figures for the
-    report.
+    report. tag heads every file name, so that calls with their own tags can
+    share a run folder at once.
     """
     details = {} if details is None else details
+    tag = check_tag(tag)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     frequencies, ring_white, ring_flicker, vbn_noise, vbn = measure_ring(bench, vdd, band, vctrl, details,
-                                                                         period_s)
-    replica_gain = measure_vbn_gain(bench, vdd, band, vctrl, vbn)
+                                                                         period_s, tag)
+    replica_gain = measure_vbn_gain(bench, vdd, band, vctrl, vbn, tag)
     pump_frequencies, pump_noise, on_time, net = measure_pump(bench, vdd, vctrl,
-                                                              overlap=on_time_s is None)
+                                                              overlap=on_time_s is None, tag=tag)
     if not np.array_equal(pump_frequencies, frequencies):
         raise MeasurementError("pump noise is on another frequency grid")
     if on_time_s is not None:

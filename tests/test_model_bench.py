@@ -4,6 +4,8 @@
 import importlib.util
 import pathlib
 import sys
+import threading
+import types
 
 import numpy as np
 import pytest
@@ -247,3 +249,75 @@ def test_control_window_without_room_fails():
     source = 22e-6 * (1 + 20 * (volts - 0.8))
     with pytest.raises(bench.BenchError):
         bench.control_window((volts, source, np.full(volts.size, 22e-6)), 0.8)
+
+
+# ------------------------------------------------------------------ jitter rows
+CASES  = {16: (16, 4), 20: (20, 7), 24: (24, 9)}
+LOOPS  = {case: None for case in CASES.values()}
+
+
+def fake_jitter(monkeypatch, picoseconds, failing=(), together=True):
+    """jitter() that gives picoseconds[n] for each N and records its calls.
+    With together, N = 16 and 24 must be running at once to pass a barrier."""
+    calls = []
+    barrier = threading.Barrier(2, timeout=10)
+
+    def jitter(vdd, point, loop, on_time_s=None, tag=""):
+        n = point
+        calls.append((n, tag, on_time_s))
+        if together and n != bench.LOOP_DIVIDE:
+            barrier.wait()
+        if n in failing:
+            raise MeasurementError(f"no run at N = {n}")
+        return (picoseconds[n] * 1e-12, types.SimpleNamespace(pump_on_time=1e-12 * n),
+                {"ring_mhz": 50.0 * n})
+    monkeypatch.setattr(bench, "jitter", jitter)
+    return calls
+
+
+def figures(text):
+    return [line.split(" = ") for line in text.splitlines() if " = " in line]
+
+
+@pytest.mark.parametrize("picoseconds, worst", [({16: 14.35, 20: 14.0, 24: 12.65}, "14.350"),
+                                                ({16: 12.65, 20: 14.0, 24: 14.35}, "14.350"),
+                                                ({16: 12.65, 20: 14.35, 24: 14.0}, "14.350")])
+def test_jitter_rows_in_order_with_the_largest_last(monkeypatch, capsys, picoseconds, worst):
+    calls = fake_jitter(monkeypatch, picoseconds)
+    points = {case: n for n, case in CASES.items()}
+    bench.jitter_rows(VDD, CASES, points, LOOPS, {})
+    assert calls[0] == (20, "n20_", None)
+    assert sorted(calls[1:]) == [(16, "n16_", 20e-12), (24, "n24_", 20e-12)]
+    assert figures(capsys.readouterr().out) == [
+        ["noise_n20_ring_mhz", "1000.000"], ["jitter_n20_ps", f"{picoseconds[20]:.3f}"],
+        ["noise_n16_ring_mhz", "800.000"], ["jitter_n16_ps", f"{picoseconds[16]:.3f}"],
+        ["noise_n24_ring_mhz", "1200.000"], ["jitter_n24_ps", f"{picoseconds[24]:.3f}"],
+        ["jitter_ps", worst]]
+
+
+def test_jitter_rows_show_the_other_n_before_a_failure(monkeypatch, capsys):
+    fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, failing=(16,))
+    points = {case: n for n, case in CASES.items()}
+    with pytest.raises(MeasurementError):
+        bench.jitter_rows(VDD, CASES, points, LOOPS, {})
+    names = [name for name, _ in figures(capsys.readouterr().out)]
+    assert "jitter_n24_ps" in names and "jitter_n20_ps" in names
+    assert "jitter_n16_ps" not in names and "jitter_ps" not in names
+
+
+def test_jitter_rows_fail_at_once_without_n20(monkeypatch):
+    calls = fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, failing=(20,))
+    points = {case: n for n, case in CASES.items()}
+    with pytest.raises(MeasurementError):
+        bench.jitter_rows(VDD, CASES, points, LOOPS, {})
+    assert calls == [(20, "n20_", None)]
+
+
+def test_jitter_rows_without_a_lock_point_give_no_worst(monkeypatch, capsys):
+    calls = fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, together=False)
+    points = {case: n for n, case in CASES.items()}
+    bench.jitter_rows(VDD, CASES, points, LOOPS, {CASES[20]: "outside the window"})
+    out = capsys.readouterr().out
+    assert sorted(calls) == [(16, "n16_", None), (24, "n24_", None)]
+    assert "note: jitter_n20_ps is not estimated" in out
+    assert "jitter_ps =" not in out and "jitter_n16_ps = 14.350" in out

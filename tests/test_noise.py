@@ -231,9 +231,35 @@ def test_kick_times_follow_a_drifting_ring():
     assert shares == pytest.approx(np.arange(32) / 32, abs=1e-9)
 
 
+def test_phases_come_from_the_kicked_run_when_the_plain_run_drifts():
+    drifted = np.arange(200) * PERIOD * 1.003 + 20e-12
+    kicks = bench.kick_times(drifted, 30e-9)
+    centres = kicks + bench.KICK_EDGE + bench.KICK_FLAT / 2
+    true_phases = 2 * np.pi * ((centres / PERIOD) % 1)
+    reference, kicked = synthetic_runs(kicks, np.full(kicks.size, 1e-6))
+    phases, _ = bench.kick_response(reference, kicked, kicks, 1e-17)
+    assert phases == pytest.approx(true_phases, abs=1e-3)
+    assert bench.largest_gap(phases) > 1.5 / bench.KICKS
+    assert bench.largest_gap(phases) < bench.KICK_GAP
+
+
 def test_kick_times_refuse_a_short_run():
     with pytest.raises(bench.MeasurementError):
         bench.kick_times(RISES[:100], 3e-9, count=32)
+
+
+def test_largest_gap_of_even_and_uneven_phases():
+    even = 2 * np.pi * np.arange(32) / 32
+    assert bench.largest_gap(even) == pytest.approx(1 / 32)
+    assert bench.largest_gap(np.delete(even, [5, 6])) == pytest.approx(3 / 32)
+    assert bench.largest_gap(np.array([0.3, 0.1, 0.2]) * 2 * np.pi) == pytest.approx(0.8)
+    assert bench.largest_gap(np.array([0.9, 0.1]) * 2 * np.pi) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("phases", [[1.0], [1.0, float("nan")], [[1.0, 2.0], [3.0, 4.0]]])
+def test_largest_gap_refuses_garbled_phases(phases):
+    with pytest.raises(bench.MeasurementError):
+        bench.largest_gap(phases)
 
 
 def test_fourier_fit_and_isf_figures():
@@ -366,3 +392,93 @@ def test_ring_refuses_a_garbled_period_before_any_run(monkeypatch, tmp_path, per
     with pytest.raises(bench.MeasurementError):
         bench.measure_ring("noise", 1.8, 6, 0.8, {}, period=period)
     assert names == []
+
+
+# ==============================================================================
+# file tags and time steps
+# ==============================================================================
+@pytest.mark.parametrize("tag", ["../n16_", "n16 ", "n16.", None, 16])
+def test_a_tag_that_is_no_plain_name_fails(tag):
+    with pytest.raises(bench.MeasurementError):
+        bench.check_tag(tag)
+
+
+def test_pump_files_carry_the_tag(monkeypatch, tmp_path):
+    names = fake_pump_run(monkeypatch, tmp_path)
+    bench.measure_pump("noise", 1.8, 0.8, overlap=False, tag="n16_")
+    assert names == ["n16_noise_pump"]
+
+
+def fake_ring_runs(monkeypatch, tmp_path, slope):
+    """kit.run that writes a ring waveform for each wrdata of a deck, at a
+    frequency that rises by slope (Hz/V) with vtail above 0.5 V and with
+    vctrl below 0.9 V. Returns the names of the files written."""
+    written = []
+
+    def run(deck, bench_name, name, timeout_s=None):
+        vctrl = float(deck.split("vctrl    vctrl    0  dc ")[1].split()[0])
+        volts = 0.5
+        for line in deck.splitlines():
+            if line.startswith("alter vtail dc = "):
+                volts = float(line.split("=")[1])
+            if line.startswith("wrdata "):
+                path = line.split()[1]
+                rate = 1e9 + slope * ((volts - 0.5) - (vctrl - 0.9))
+                time = np.arange(0.0, 41e-9, 5e-12)
+                phase = 2 * np.pi * rate * time
+                columns = [time, np.sin(phase), time, -np.sin(phase)]
+                np.savetxt(tmp_path / path, np.stack(columns, axis=1))
+                written.append(path)
+        return ""
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.kit, "run", run)
+    return written
+
+
+def test_replica_gain_of_known_rates_with_two_tags_in_one_folder(monkeypatch, tmp_path):
+    written = fake_ring_runs(monkeypatch, tmp_path, 2e9)
+    first = bench.measure_vbn_gain("noise", 1.8, 6, 0.9, 0.5, tag="n16_")
+    second = bench.measure_vbn_gain("noise", 1.8, 6, 0.9, 0.5, tag="n24_")
+    assert first == pytest.approx(2e9, rel=0.02)
+    assert second == pytest.approx(2e9, rel=0.02)
+    assert sorted(written) == ["n16_noise_vbn_high.txt", "n16_noise_vbn_low.txt",
+                               "n24_noise_vbn_high.txt", "n24_noise_vbn_low.txt"]
+
+
+class Stop(Exception):
+    pass
+
+
+def test_plain_run_is_coarser_than_the_kicked_runs(monkeypatch, tmp_path):
+    plain = {}
+
+    def run(deck, bench_name, name, timeout_s=None):
+        plain[name] = deck
+        time = np.arange(0.0, 200e-9, 10e-12)
+        wave = np.sin(2 * np.pi * time / 1.25e-9)
+        np.savetxt(tmp_path / f"{name}.txt", np.stack([time, wave, time, -wave], axis=1))
+        return ""
+
+    def run_all(decks, bench_name, jobs=4):
+        kicked.update(decks)
+        raise Stop
+
+    kicked = {}
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.kit, "run", run)
+    monkeypatch.setattr(bench.kit, "run_all", run_all)
+    with pytest.raises(Stop):
+        bench.measure_ring("noise", 1.8, 6, 0.8, {}, period=1.25e-9, tag="n16_")
+
+    def largest_step(deck):
+        return float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[-1])
+
+    assert list(plain) == ["n16_noise_plain"]
+    assert sorted(kicked) == ["n16_noise_kicked", "n16_noise_unkicked"]
+    assert largest_step(plain["n16_noise_plain"]) == pytest.approx(1.25e-9 / bench.PLAIN_STEPS, rel=1e-3)
+    for deck in kicked.values():
+        assert largest_step(deck) == pytest.approx(1.25e-9 / bench.STEPS, rel=1e-3)
+    assert bench.PLAIN_STEPS < bench.STEPS
+    times = [deck.split("pwl(")[1].split(")")[0].split()[::2] for deck in kicked.values()]
+    assert times[0] == times[1]
