@@ -2,6 +2,7 @@
 # ==============================================================================
 # bands.py   Band tuning curves, ring start and loop gain
 # ==============================================================================
+import concurrent.futures
 import csv
 import os
 import pathlib
@@ -510,11 +511,15 @@ def measure_band(band, runs, history, hold, vdd, header):
 
     history holds (found, starts) of the faster bands measured before it.
     The next band is guessed from the last one, scaled by the last step.
+    A band's runs depend only on the bands before it, so they run at once,
+    but for the first band, whose other runs are guessed from its main run.
     """
     found = {}
     starts = {}
-    misses = []
-    for label, voltages in runs.items():
+    misses = {}
+
+    def measure(label):
+        voltages = runs[label]
         guesses = []
         for index, vctrl in enumerate(voltages):
             if not history:
@@ -535,11 +540,18 @@ def measure_band(band, runs, history, hold, vdd, header):
         stoppable = set(range(len(voltages))) if label in ("slow", "top") else set()
         last_start = history[-1][1][label] if history else None
         start_wait = START_S if last_start is None else max(START_S, 1.15 * last_start)
-        found[label], starts[label], missed = measure_run(
-            f"band{band:02d}_{label}", band, voltages, guesses, limits, stoppable, start_wait,
-            vdd, header)
-        misses += missed
-    return found, starts, misses
+        return measure_run(f"band{band:02d}_{label}", band, voltages, guesses, limits, stoppable,
+                           start_wait, vdd, header)
+
+    waves = [["main"], [label for label in runs if label != "main"]] if not history else [list(runs)]
+    for labels in waves:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(labels)) as pool:
+            jobs = {label: pool.submit(measure, label) for label in labels}
+            concurrent.futures.wait(jobs.values())
+        for label in labels:
+            found[label], starts[label], misses[label] = jobs[label].result()
+    return ({label: found[label] for label in runs}, {label: starts[label] for label in runs},
+            [miss for label in runs for miss in misses[label]])
 
 
 def curve(runs, found):

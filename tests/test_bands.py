@@ -3,6 +3,7 @@
 # ==============================================================================
 import pathlib
 import sys
+import threading
 
 import numpy as np
 import pytest
@@ -408,3 +409,62 @@ def test_deck_runs_the_ring_fixture_in_its_band():
     deck = bench.deck(3, plateaus, 1e-11, 1.8, "band03_main", "header.spice")
     assert bench.kit.ring_fixture(1.8, 3) in deck
     assert "wrdata band03_main.txt v(ring_p) v(ring_n) v(clk_div) v(en) v(vctrl)" in deck
+
+
+# ------------------------------------------------------------------ runs of a band
+RUNS = bench.run_voltages(0.80, 0.30, 1.44, 0.87)
+
+
+def fake_run(calls, barrier=None):
+    """Stand-in for measure_run that records each call and gives each label its own figures."""
+    lock = threading.Lock()
+
+    def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vdd, header):
+        with lock:
+            calls.append(("start", name, guesses))
+        if barrier is not None:
+            barrier.wait()
+        label = name.split("_")[1]
+        offset = list(RUNS).index(label)
+        with lock:
+            calls.append(("end", name, None))
+        return ([1e9 * (1 + offset)] * len(voltages), 1e-9 * (1 + offset),
+                [f"{name} miss"])
+    return measure_run
+
+
+def test_first_band_guesses_its_other_runs_from_its_main_run(monkeypatch):
+    calls = []
+    monkeypatch.setattr(bench, "measure_run", fake_run(calls))
+    found, starts, misses = bench.measure_band(0, RUNS, [], 0.80, 1.8, "header.spice")
+    order = [(kind, name) for kind, name, _ in calls]
+    assert order[:2] == [("start", "band00_main"), ("end", "band00_main")]
+    fast = [guesses for kind, name, guesses in calls if name == "band00_fast" and kind == "start"][0]
+    assert fast == [bench.first_guess(RUNS["fast"][0], 0.80, found["main"])]
+    assert list(found) == list(RUNS) and list(starts) == list(RUNS)
+    assert misses == [f"band00_{label} miss" for label in RUNS]
+
+
+def test_later_bands_run_every_run_at_once_and_keep_their_order(monkeypatch):
+    calls = []
+    barrier = threading.Barrier(len(RUNS), timeout=10)
+    monkeypatch.setattr(bench, "measure_run", fake_run(calls, barrier))
+    history = [({label: [1.1e9] * len(volts) for label, volts in RUNS.items()},
+                {label: 5e-9 for label in RUNS})]
+    found, starts, misses = bench.measure_band(1, RUNS, history, 0.80, 1.8, "header.spice")
+    assert [kind for kind, _, _ in calls[:len(RUNS)]] == ["start"] * len(RUNS)
+    assert found == {label: [1e9 * (1 + k)] * len(RUNS[label]) for k, label in enumerate(RUNS)}
+    assert starts == {label: 1e-9 * (1 + k) for k, label in enumerate(RUNS)}
+    assert misses == [f"band01_{label} miss" for label in RUNS]
+
+
+def test_a_failed_run_of_a_band_fails_the_band(monkeypatch):
+    def measure_run(name, *arguments):
+        if name.endswith("_slow"):
+            raise bench.MeasurementError(f"{name}: ring stopped")
+        return [1e9], 1e-9, []
+    monkeypatch.setattr(bench, "measure_run", measure_run)
+    history = [({label: [1.1e9] * len(volts) for label, volts in RUNS.items()},
+                {label: 5e-9 for label in RUNS})]
+    with pytest.raises(bench.MeasurementError, match="band01_slow"):
+        bench.measure_band(1, RUNS, history, 0.80, 1.8, "header.spice")
