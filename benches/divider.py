@@ -27,7 +27,9 @@ N_RANGE               = (16, 24)
 # ------------------------------------------------------------------ bands and frequencies
 SLOWEST_BAND          = 15
 FASTEST_BAND          = 0
-TUNE_OFFSETS_V        = (-0.16, -0.08, 0.0, 0.08, 0.16)
+# 0.24 V either side, because band 1 at ss reached only 808 MHz at 0.16 V above
+# the hold voltage, and N = 16 needs 800 MHz in the band of N = 20
+TUNE_OFFSETS_V        = (-0.24, -0.16, -0.08, 0.0, 0.08, 0.16, 0.24)
 TARGET_TOLERANCE      = 0.01
 TARGET_RUNS           = 2
 POWER_PAIR            = (4, 4)

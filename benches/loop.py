@@ -195,10 +195,10 @@ def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
     """
     t_stop = 20e-9 + 7.6 * N / (0.85 * estimate)
     control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
-wrdata {name}.txt v(fb_clk)"""
+wrdata {name}.txt v(ref_clk) v(fb_clk)"""
     stop = kit.stop_at("v(fb_clk)", vdd / 2, 8)
     kit.run(deck(vdd, band, vctrl, t_stop, 0, None, control, behavioural, stop), BENCH, name)
-    t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{name}.txt", ["fb_clk"])
+    t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{name}.txt", ["ref_clk", "fb_clk"])
     edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
     if len(edges) < 8:
         raise BenchError(f"{name}: {len(edges)} fb edges, 8 are needed")
@@ -246,6 +246,7 @@ def lock_point(vdd, behavioural=()):
         "preset_error": error,
         "hold_v":       hold_v,
         "kvco_over_n":  ring_gain(vdd, band, preset, behavioural) / N,
+        "tune_run":     f"tune{run}",
     }
 
 
@@ -266,7 +267,14 @@ wrdata {tag}fb_edges.txt v(ref_clk) v(fb_clk)"""
     stop = kit.stop_at("v(fb_clk)", vdd / 2, 1, after=start)
     kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, None, control, behavioural, stop, include),
             BENCH, f"{tag}edges")
-    t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{tag}fb_edges.txt", ["ref_clk", "fb_clk"])
+    return pump_off_edge(vdd, kit.workdir(BENCH) / f"{tag}fb_edges.txt", ref_delay)
+
+
+def pump_off_edge(vdd, path, ref_delay):
+    """First fb edge after the pump-off cycles in a pump-off run's record of
+    ref_clk and fb_clk, and the reference crossing's delay behind its source."""
+    start, end = (PUMP_OFF + 0.5) * PERIOD, (PUMP_OFF + 1.5) * PERIOD
+    t, waves = phase.read_wrdata(path, ["ref_clk", "fb_clk"])
     edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
     late = edges[(edges > start) & (edges <= end)]
     if not len(late):
@@ -277,22 +285,23 @@ wrdata {tag}fb_edges.txt v(ref_clk) v(fb_clk)"""
     return float(late[0]), float(ref_edges[0] - ref_delay)
 
 
-def place_reference(vdd, band, vctrl, behavioural, include=None, tag=""):
+def place_reference(vdd, band, vctrl, behavioural, include=None, tag="", first=None):
     """Source edge that puts the reference's crossing STEP ahead of the fb
     edge, found with the pump off.
 
     The detector's pulses reach vctrl through the idle pump, so the fb edge
     depends a little on where the reference edges fall. The second pump-off
-    run has its reference where the step run will put it.
+    run has its reference where the step run will put it. first, where
+    given, is the first run's result, taken from another record of it.
     """
-    t_fb, lag = first_fb_edge(vdd, band, vctrl, 0.0, behavioural, include, tag)
+    t_fb, lag = first or first_fb_edge(vdd, band, vctrl, 0.0, behavioural, include, tag)
     source = t_fb - STEP - lag
     t_fb, lag = first_fb_edge(vdd, band, vctrl, source % PERIOD, behavioural, include, tag)
     return t_fb - STEP - lag, t_fb - STEP
 
 
 def phase_step(vdd, band, vctrl, compared, behavioural=(), include=None, tag="", probes=(),
-               power_cycles=None):
+               power_cycles=None, first=None):
     """Reference STEP ahead of fb from the preset vctrl, the pump enabled half
     a period before the first compared reference edge.
 
@@ -300,7 +309,7 @@ def phase_step(vdd, band, vctrl, compared, behavioural=(), include=None, tag="",
     power_cycles is given, the supply current is averaged over the run's
     last power_cycles reference periods.
     """
-    source, t_ref = place_reference(vdd, band, vctrl, behavioural, include, tag)
+    source, t_ref = place_reference(vdd, band, vctrl, behavioural, include, tag, first)
     ref_delay = source % PERIOD
     pump_on = t_ref - PERIOD / 2
     t_stop = t_ref + (compared - 1) * PERIOD + PERIOD / 4
@@ -433,9 +442,17 @@ def settling_run(vdd, point):
 
 def transistor_run(vdd, point, behavioural=()):
     """The same step over SHORT_CYCLES cycles with every block on transistors:
-    the divider's count and the sign of each correction."""
+    the divider's count and the sign of each correction.
+
+    The last tune run of the lock point is the first pump-off run of this
+    one, the same deck with the reference at zero delay, so its record
+    places the reference and that run is not repeated.
+    """
+    first = None
+    if point.get("tune_run"):
+        first = pump_off_edge(vdd, kit.workdir(BENCH) / f"{point['tune_run']}.txt", 0.0)
     run = phase_step(vdd, point["band"], point["vctrl"], SHORT_CYCLES, behavioural, tag="short_",
-                     probes=["xdut.clk_div"], power_cycles=SHORT_POWER)
+                     probes=["xdut.clk_div"], power_cycles=SHORT_POWER, first=first)
     errors = run["errors"]
     if len(errors) != SHORT_CYCLES:
         raise BenchError(f"transistor run: {len(errors)} compared cycles, {SHORT_CYCLES} are needed")
@@ -457,11 +474,14 @@ def transistor_run(vdd, point, behavioural=()):
 
 def split_runs(vdd, point, behavioural=()):
     """Settling run and transistor run, at once."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         settling = pool.submit(settling_run, vdd, point)
         transistors = pool.submit(transistor_run, vdd, point, behavioural)
         concurrent.futures.wait([settling, transistors])
-    return settling.result(), transistors.result()
+    figures = settling.result(), transistors.result()
+    figures[0]["cpu_s"] = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    return figures
 
 
 def record(errors, times):
@@ -529,14 +549,13 @@ def print_split(settling, transistors):
     for key in ("step_ps", "late_error_ps", "held_cycles", "compared_cycles"):
         value = settling[key]
         print(f"{key} = {value:.3f}" if isinstance(value, float) else f"{key} = {value}")
-    print(f"settling_cpu_s = {settling['cpu_s']:.1f}")
     print(f"transistor_step_ps = {transistors['step_ps']:.3f}")
     print(f"# ring cycles a reference cycle, transistor run: "
           f"{' '.join(str(count) for count in transistors['counts'])}")
     print(f"count_errors = {transistors['count_errors']}")
     print(f"wrong_corrections = {transistors['wrong_corrections']}")
     print(f"power_mw = {transistors['power_mw']:.3f}")
-    print(f"transistor_cpu_s = {transistors['cpu_s']:.1f}")
+    print(f"split_cpu_s = {settling['cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

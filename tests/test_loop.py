@@ -156,3 +156,37 @@ def test_wrong_corrections_passes_over_an_overshoot_and_small_errors():
 def test_wrong_corrections_with_garbled_errors_fails(errors):
     with pytest.raises(loop.BenchError):
         loop.wrong_corrections(errors)
+
+
+# ------------------------------------------------------------------ pump-off record
+def pump_off_record(path, fb_edges, ref_rise=0.35e-9, vdd=1.8):
+    """wrdata record of ref_clk (rising at ref_rise) and fb_clk rising at fb_edges."""
+    time = np.arange(0, 170e-9, 10e-12)
+    ref = np.where((time % loop.PERIOD) >= ref_rise, vdd, 0.0) * (time < loop.PERIOD / 2 + ref_rise)
+    fb = np.zeros_like(time)
+    for edge in fb_edges:
+        fb[(time >= edge) & (time < edge + 5e-9)] = vdd
+    rows = [f"{t:.6e} {r:.4f} {t:.6e} {f:.4f}" for t, r, f in zip(time, ref, fb)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_pump_off_edge_is_the_first_fb_edge_after_the_pump_off_cycles(tmp_path):
+    record = tmp_path / "tune1.txt"
+    pump_off_record(record, [12.3e-9 + k * 20.01e-9 for k in range(8)])
+    t_fb, lag = loop.pump_off_edge(1.8, record, 0.0)
+    assert t_fb == pytest.approx(12.3e-9 + 5 * 20.01e-9, abs=11e-12)
+    assert lag == pytest.approx(0.35e-9, abs=11e-12)
+    _, lag = loop.pump_off_edge(1.8, record, 0.1e-9)
+    assert lag == pytest.approx(0.25e-9, abs=11e-12)
+
+
+def test_pump_off_record_without_an_edge_after_the_pump_off_cycles_fails(tmp_path):
+    record = tmp_path / "tune1.txt"
+    pump_off_record(record, [12.3e-9 + k * 20.01e-9 for k in range(4)])
+    with pytest.raises(loop.BenchError):
+        loop.pump_off_edge(1.8, record, 0.0)
+
+
+def test_missing_pump_off_record_fails(tmp_path):
+    with pytest.raises(ValueError):
+        loop.pump_off_edge(1.8, tmp_path / "tune9.txt", 0.0)
