@@ -95,13 +95,15 @@ pulse-by-pulse loop model before the plan was fixed. No limit was eased.
      - The loop bench was budgeted at the whole 30-minute run limit with the
        model's 10 minutes inside it, and a whole run at 45 to 50 minutes.
      - degrades margin
-     - The loop bench runs only the transistor loop, with minutes = 40 as a
-       guard, and the two-run form takes over beyond 20 minutes a corner.
-     - CPU time printed by the loop bench (cpu_s); its minutes = 40 in
-       signoff/whexa.toml
-     - the loop bench took 920, 927 and 1047 s at tt, ss and ff, so the
-       two-run form is not used. The spec group of signoff/whexa.toml
-       took 2140 s and its faults another 1431 s
+     - The loop bench ran only the transistor loop at first. Once the whole
+       loop on the drawn ring took 40 to 51 minutes a corner, the two runs
+       that the specification allows took its place: a settling run with the
+       oscillator and dividers behavioural, fitted at the corner, and ten
+       cycles on transistors alone (doc/notes/loop-split-runs.md).
+     - CPU time of both runs printed by the loop bench (split_cpu_s); its
+       minutes in signoff/whexa.toml; rows loop_count, loop_correction and
+       loop_agreement_transistors
+     - met in time: the loop bench took 37.1, 35.5 and 40.6 minutes at tt, ss and ff with every core busy in the sign-off run of commit 6de7ee9, against 43.8, 40.3 and 51.0 minutes for the whole loop on transistors in the run of commit 1db24ce, and 7.9 minutes at tt alone (development run). The whole run took 4461 s
    * - 6
      - At N = 22 a most-significant-bit search ends 0.92 of a step above
        the target, while the band below needed 0.8 %, so calibration failed
@@ -376,7 +378,7 @@ and the sign-off run's decks and waveforms, with further runs of the blocks
 and of the closed loop at other N, step signs and temperatures (commit
 6a8a683). Finding 22 needs the ring's control referred to vdd and stays open
 with no row yet. Finding 23 has its row, hold_coverage, on the drawn ring,
-which is missed at ss. The status
+met at every corner in the sign-off run of commit 6de7ee9. The status
 column gives the sign-off run of ``.ci/run`` on a clean clone of commit
 b6a9f59, extracted detector and pump, unless another run is named. In that
 run signoff/pfdcp.toml passed its release bars, and the spec group of
@@ -438,13 +440,11 @@ pfd_one_shot, out of reach, left in signoff/pending.
        which cut each node's wiring from about 52 to 30 fF, and every bench
        simulates its extracted netlist. The bank's units grew to 2.85 um and
        the fixed capacitor was removed.
-     - project row hold_coverage in the bands bench on the extracted ring:
-       34.46, -4.26 and 16.35 % at tt, ss and ff (development runs on
-       commit ddf90c0)
-     - open: missed at ss, in signoff/pending. A bank with switches of
-       half the width met the row at every corner (6.30 % at ss) but needs
-       a finer step in the noise bench and raised the jitter estimate at ss
-       to 14.35 ps, so it is not built
+     - project row hold_coverage in the bands bench on the extracted ring
+       (sign-off run of commit 6de7ee9)
+     - met: 40.59, 6.29 and 6.69 % at tt, ss and ff, with the bank's
+       switches halved and its unit at 2.72 um, which needs 400 time steps
+       a cycle in the noise estimate and raised the jitter at ss to 14.34 ps
        (doc/notes/vco-band-plan.md section 7). The drawn ring runs at 0.567,
        0.579 and 0.520 of its schematic in band 0 at the hold voltage at
        tt, ss and ff, and at 0.936, 0.946 and 0.902 in band 15 (factor

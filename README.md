@@ -17,28 +17,28 @@ ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos 
 
 ## Results
 
-The table gives every row of the specification at each corner. The figures come from the run of `.ci/run` on a clean clone of commit 1db24ce with an empty HOME, here called the sign-off run: `signoff run --release` of signoff/pfdcp.toml and of signoff/vco.toml ended SIGNOFF PASS, and `signoff run signoff/whexa.toml` ended SIGNOFF OPEN, every failed row standing in signoff/pending, with all four planted faults caught. Every bench simulates the detector, pump and ring as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The jitter is estimated at ss only in sign-off, the corner of its row. The loop rows are from the loop bench, which runs the whole synthesiser on transistors at N = 20 after a 0.5 ns phase step from the band that the search keeps at the hold voltage. doc/datasheet.md names the run of each figure.
+The table gives every row of the specification at each corner. The figures come from the run of `.ci/run` on a clean clone of commit 6de7ee9 with an empty HOME, here called the sign-off run: `signoff run --release` of signoff/pfdcp.toml and of signoff/vco.toml ended SIGNOFF PASS, and `signoff run signoff/whexa.toml` ended SIGNOFF OPEN, every failed row standing in signoff/pending, with all four planted faults caught. Every bench simulates the detector, pump and ring as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The jitter is estimated at ss only in sign-off, the corner of its row. The loop bench works at N = 20 after a 0.5 ns phase step from the band that the search keeps at the hold voltage. The whole loop on transistors took over 30 minutes a corner, so two runs stand in its place, as the specification allows: a settling run over 73 cycles with the oscillator and dividers behavioural, fitted to the ring's measured frequency and gain at that corner, and ten reference cycles on transistors alone. doc/datasheet.md names the run of each figure.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| range_low, lowest frequency in the window (MHz) | at most 800 | 160.3 | 170.9 | 205.0 | bands, extracted ring and pump (which sets the window) | met |
-| range_high, highest frequency in the window (MHz) | at least 1200 | 2716.1 | 1891.0 | 3947.5 | bands, the same | met |
-| band_overlap, least overlap of adjacent bands (% of step) | at least 20 | 951.9 | 830.4 | 1171.3 | bands, the same | met |
-| lock and lock_typical, error from cycle 40 (ps) | at most 50 | 3.3 | 27.9 | 14.8 | loop, extracted detector, pump and ring, other blocks on their schematics | met |
-| lock_step, error at the first compared edge (ps) | 450 to 550 | 501.6 | 498.7 | 501.6 | loop, the same | met |
-| lock_hold, cycles after cycle 40 | at least 20 | 32 | 32 | 32 | loop, the same | met |
-| model_agreement, model against transistors (% of step) | at most 20 | 4.11 | 2.57 | 4.11 | loop, model and the same | met |
-| power at 1.0 GHz (mW) | at most 9 at tt | 7.39 | | | loop, the same | met |
-| bandwidth_low, least -3 dB bandwidth over N and both compared bands (MHz) | at least 1.5 | 2.13 | 1.77 | 2.32 | model | met |
-| bandwidth_high, greatest -3 dB bandwidth over N and both compared bands (MHz) | at most 4.0 | 2.99 | 3.02 | 2.91 | model | met |
-| peaking over N and both compared bands (dB) | at most 2.0 | 0.28 | 0.25 | 0.33 | model | met |
-| jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | 10.80 | 12.72 | 10.38 | model, estimate (tt and ff from the sign-off run of commit 0c778ef, schematic ring) | met |
-| cold_start, power-up to lock (us) | stretch, under 20 | 11.98 | 14.06 | 10.22 | model | met |
+| range_low, lowest frequency in the window (MHz) | at most 800 | 175.6 | 159.2 | 224.4 | bands, extracted ring and pump (which sets the window) | met |
+| range_high, highest frequency in the window (MHz) | at least 1200 | 3006.7 | 2100.2 | 4346.5 | bands, the same | met |
+| band_overlap, least overlap of adjacent bands (% of step) | at least 20 | 1013.8 | 954.8 | 1143.8 | bands, the same | met |
+| lock and lock_typical, error from cycle 40 (ps) | at most 50 | 10.8 | 29.1 | 19.0 | loop, settling run: extracted detector and pump, behavioural oscillator and dividers | met |
+| lock_step, error at the first compared edge (ps) | 450 to 550 | 500.3 | 499.6 | 500.6 | loop, settling run | met |
+| lock_hold, cycles after cycle 40 | at least 20 | 32 | 32 | 32 | loop, settling run | met |
+| model_agreement, model against the settling run (% of step) | at most 20 | 3.83 | 4.12 | 3.43 | loop, model and settling run | met |
+| power at 1.0 GHz (mW) | at most 9 at tt | 6.99 | | | loop, ten cycles on transistors alone, extracted detector, pump and ring | met |
+| bandwidth_low, least -3 dB bandwidth over N and both compared bands (MHz) | at least 1.5 | 2.51 | 2.32 | 2.52 | model | met |
+| bandwidth_high, greatest -3 dB bandwidth over N and both compared bands (MHz) | at most 4.0 | 3.17 | 3.22 | 3.18 | model | met |
+| peaking over N and both compared bands (dB) | at most 2.0 | 0.25 | 0.33 | 0.31 | model | met |
+| jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | | 14.34 | | model, estimate at ss only | met |
+| cold_start, power-up to lock (us) | stretch, under 20 | 11.50 | 14.70 | 10.22 | model | met |
 | detector_gain, departure from the mean gain (%) | at most 25 | 16.06 | 12.96 | 19.31 | pfdcp, extracted detector and pump | met |
 | static_phase, over the window (ps) | at most 150 | 33.70 | 36.37 | 32.96 | pfdcp, extracted detector and pump | met |
 | static_phase_mismatch, ten samples at tt (ps) | at most 150 | 81.70 | | | pfdcp, extracted detector and pump | met |
 | pfd_one_shot, phase buffer's threshold less the one-shot's peak (mV) | at least 0 | -969.2 | -923.1 | -980.3 | pfdcp, extracted detector | out of reach |
-| reference_spur (dBc) | at most -32 (stretch -35) | -79.76 | -79.27 | -80.96 | spur, extracted detector, pump and ring | met |
+| reference_spur (dBc) | at most -32 (stretch -35) | -79.32 | -78.34 | -81.06 | spur, extracted detector, pump and ring | met |
 | logic_bench, failed checks | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_reset, outputs unknown after reset | 0 | 0 | | | logic, RTL in Icarus | met |
 | logic_setup, worst setup slack at the slow corner, 5 % derate (ns) | at least 0 | 0.804 | | | flow, routed logic | met |
@@ -51,20 +51,23 @@ pfd_one_shot is carried as out of reach in the locked limits: a one-shot held un
 |---|---|---|---|---|---|
 | detector_sign, cases of wrong-sign pump current over a whole period and at +-10 % frequency | 0 | 0 | 0 | 0 | met |
 | hold_settling, distance from the hold voltage after 2 us (mV) | at most 1 | 0.001 | 0.001 | 0.004 | met |
-| power_down, supply current with every enable low (uA) | at most 10 | 0.0151 | 0.183 | 0.0009 | met |
-| hold_coverage, smaller margin of the bands at the hold voltage beyond 0.8 to 1.2 GHz (%) | at least 5 | 34.46 | -4.26 | 16.35 | not met at ss |
+| power_down, supply current with every enable low (uA) | at most 10 | 0.0150 | 0.182 | 0.0008 | met |
+| hold_coverage, smaller margin of the bands at the hold voltage beyond 0.8 to 1.2 GHz (%) | at least 5 | 40.59 | 6.29 | 6.69 | met |
 | ring_start, longest start of any band from en in the control window (ns) | at most 50 | not given | not given | not given | not met: no band starts at the window's slow end |
 | divider_count, legal P, S pairs with a wrong count at the target | 0 | 0 | 0 | 0 | met |
 | divider_count_limits, the same in bands 15 and 0 at the hold voltage, and N = 16 and 24 in band 0 at the window's fast end | 0 | 0 | 0 | 0 | met |
-| divider_margin, highest exact count rate over the ring's fastest point in the window (%) | at least 10 | at least 18.60 | at least 18.49 | at least 18.55 | met |
+| divider_margin, highest exact count rate over the ring's fastest point in the window (%) | at least 10 | at least 18.43 | at least 18.56 | at least 18.43 | met |
 | phase_window_low and phase_window_high, pulse width that sets phase_wide (ns) | 1.5 to 5 | 2.75 | 4.0 | 2.0 | met |
 | phase_window_false, sets by pulses of at most 1 ns | 0 | 0 | 0 | 0 | met |
+| loop_count, cycles of the run on transistors alone with other than 20 ring cycles | 0 | 0 | 0 | 0 | met |
+| loop_correction, cycles of that run whose error over 25 ps grows away from zero | 0 | 0 | 0 | 0 | met |
+| loop_agreement_transistors, model against that run over cycles 0 to 9 (% of step) | at most 20 | 3.80 | 2.35 | 3.58 | met |
 
-The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench meets detector_gain at every corner on the extracted netlists (19.31 % at ff), so their release passes. The pfd, now with its enable, is 741 um2 with 124.4 fF of extracted wiring and the cp 39 018 um2 with 1 652 fF (the same run). The drawn ring (signoff/vco.toml) passes DRC, LVS and extraction, and its vco bench gives range_high on the extracted ring (2800.2, 1955.3 and 3950.4 MHz at tt, ss and ff). It is 14 239 um2, with 29.6 to 30.4 fF of extracted wiring on each ring node (doc/datasheet.md section 6.2.1).
+The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench, run in its gain mode, meets detector_gain at every corner on the extracted netlists (19.31 % at ff), so their release passes. The pfd, with its enable, is 741 um2 with 124.4 fF of extracted wiring and the cp 39 018 um2 with 1 652 fF (the same run). The drawn ring (signoff/vco.toml) passes DRC, LVS and extraction, and its vco bench gives range_high on the extracted ring (3097.1, 2171.9 and 4348.1 MHz at tt, ss and ff). It is 13 893 um2, with 28.8 to 29.6 fF of extracted wiring on each ring node, within 2.80 % of one another (doc/datasheet.md section 6.2.1).
 
-Rows not met are listed in signoff/pending, which CI prints. Three rows of the specification stand there, with three crossings. The synthesiser's release run rejected the locked out_of_reach records of pfd_one_shot, reading the words before the colon of the first record as a file name ("there is no file analysis, doc/notes/pfdcp-dead-zone.md section 2"), so the synthesiser is not released (doc/datasheet.md section 11), and make test runs signoff/whexa.toml without the release bars. hold_coverage is missed at ss, where band 0 reaches 1148.9 MHz at the hold voltage. A bank with switches of half the width met it at every corner in development runs, but needs a finer step in the noise bench and raised the jitter estimate at ss from 12.72 to 14.35 ps, and no whole sign-off run was made on it, so it is not built. ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2). At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9).
+Rows not met are listed in signoff/pending, which CI prints. Two rows of the specification stand there, with three crossings. The synthesiser's release run rejected the locked out_of_reach records of pfd_one_shot, reading the words before the colon of the first record as a file name ("there is no file analysis, doc/notes/pfdcp-dead-zone.md section 2"), so the synthesiser is not released (doc/datasheet.md section 11), and make test runs signoff/whexa.toml without the release bars. ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2, three attempts in doc/notes/vco-start-slow-end.md, doc/notes/vco-start-kick.md and doc/notes/vco-start-window-clamp.md). hold_coverage is met at every corner since the bank's switches were halved. At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9, development runs on the bank before this one).
 
-The whole sign-off run took 4542 s (75.7 minutes) on 8 cores: the spec group of signoff/whexa.toml 3478 s and its faults 1048 s, with the two release runs beside it. The loop bench at ff, 51.0 minutes with every core busy, sets the spec group's length (doc/datasheet.md section 8). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop run at tt of the sign-off run, extracted detector, pump and ring).
+The whole sign-off run took 4461 s (74.4 minutes) on 8 cores: the spec group of signoff/whexa.toml 3402 s and its faults 1045 s, with the two release runs beside it. Every core was busy for most of the spec group, and divider_limits at ss, among the last benches that sign-off starts, ended it (doc/datasheet.md section 8). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the sign-off run, extracted detector and pump, behavioural oscillator and dividers).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
@@ -74,10 +77,11 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages and runs the closed loop at tt on transistors, prints its table, and names in its last line and exit status any row that is not met |
+| `make` | installs the Python packages and runs the loop bench at tt (the settling run and ten cycles on transistors alone), prints its table, and names in its last line and exit status any row that is not met |
 | `make layout` | draws the detector, pump and ring (build/gds), extracts them with Magic and merges their parallel fingers (build/pex) |
 | `make test` | the layout, unit tests, then `signoff run --release` of signoff/pfdcp.toml (the drawn detector and pump) and of signoff/vco.toml (the drawn ring), which are released, and `signoff run` of signoff/whexa.toml, over every corner, bench and fault |
 | `CORNER=ss make loop` | the closed loop at another corner |
+| `make loop-whole` | the whole loop on transistors over 73 compared cycles at CORNER, in place of the settling run and the ten cycles on transistors alone (about 45 minutes), outside sign-off |
 | `make flow` | the control logic through the OpenROAD flow on sky130hd, with its slack at the slow and fast corners and the router's violations |
 | `make dead-zone` | the charge that pulses of 10 ps to 1 ns at the phase buffer's input move through the pump, at tt, ss and ff, outside sign-off |
 | `make crossings` | each block's shortest bench at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and low, outside sign-off |

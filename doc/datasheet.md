@@ -212,24 +212,31 @@ The loop bench (`loop`, benches/model.py --loop with benches/loop.py) works at N
 
 Both runs preset C1 and C2, keep the pump off for five reference cycles, and place the reference's crossing 0.5 ns ahead of the fb edge. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted. The transistor run counts the converter's clk_div edges between consecutive fb edges, which must be N in each of its ten cycles (project row loop_count), and an error of over 25 ps must never grow away from zero from one cycle to the next (project row loop_correction). Its supply power is averaged over its last eight cycles. The whole loop on transistors remains a development run (`make loop-whole`).
 
-The table gives the loop bench's figures (sign-off run of `.ci/run` on a clean clone of commit 0c778ef, extracted detector and pump, other blocks on their schematics) beside those of the sign-off run of commit ff4a775, with every block on its schematic. CPU time is the whole bench's, as it prints it (cpu_s), on one core.
+The table gives the loop bench's figures from the sign-off run of `.ci/run` on a clean clone of commit 6de7ee9, with the extracted detector, pump and ring and the other blocks on their schematics. Each figure names its run.
 
-| Figure | Limit | tt | ss | ff | tt, ss, ff on the schematic |
+| Figure | Run | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
-| Preset frequency error (%) | within 0.03 | -0.0001 | -0.0035 | 0.0226 | -0.029, -0.007, 0.005 |
-| Error at the first compared edge (ps) | 450 to 550 | 501.0 | 500.7 | 499.4 | 499.8, 499.7, 498.8 |
-| Largest error from cycle 40 on (ps) | at most 50 | 8.1 | 13.7 | 8.5 | 12.6, 7.1, 17.6 |
-| Model's largest error from cycle 40 on (ps) | | 2.4 | 1.9 | 13.0 | 6.5, 7.2, 21.1 |
-| Model against transistors, cycles 0 to 40 (% of step) | at most 20 | 3.76 | 4.36 | 3.39 | 2.39, 1.53, 2.83 |
-| Cycles after cycle 40 | at least 20 | 32 | 32 | 32 | 32, 32, 32 |
-| Supply power, last 20 cycles (mW) | at most 9 at tt | 7.23 | 5.52 | 10.16 | 7.13, 5.43, 10.59 |
-| CPU time of the bench (s) | | 1510 | 1413 | 1815 | |
+| Band kept at the hold voltage | lock point, transistors | | 5 | 2 | 10 |
+| Preset vctrl (V) | lock point, transistors | | 0.83236 | 0.80695 | 0.85233 |
+| Preset frequency error (%) | lock point, transistors | within 0.03 | 0.0069 | -0.0270 | -0.0046 |
+| Kvco/N at the preset (MHz/V) | lock point, transistors | | 104.40 | 104.04 | 98.00 |
+| Error at the first compared edge (ps) | settling | 450 to 550 | 500.292 | 499.619 | 500.609 |
+| Largest error from cycle 40 on (ps) | settling | at most 50 | 10.788 | 29.097 | 18.965 |
+| Model's largest error from cycle 40 on (ps) | model | | 6.4 | 20.3 | 5.5 |
+| Model against the settling run, cycles 0 to 40 (% of step) | model and settling | at most 20 | 3.83 | 4.12 | 3.43 |
+| Cycles after cycle 40 | settling | at least 20 | 32 | 32 | 32 |
+| Error at the first compared edge (ps) | transistors alone | | 502.209 | 499.438 | 500.516 |
+| Cycles with other than 20 ring cycles (loop_count) | transistors alone | 0 | 0 | 0 | 0 |
+| Errors over 25 ps growing away from zero (loop_correction) | transistors alone | 0 | 0 | 0 | 0 |
+| Model against the run on transistors alone, cycles 0 to 9 (% of step) | model and transistors alone | at most 20 | 3.80 | 2.35 | 3.58 |
+| Supply power, last 8 cycles (mW) | transistors alone | at most 9 at tt | 6.985 | 5.202 | 10.003 |
+| CPU time of both runs (s) | both | | 1020.1 | 970.6 | 1084.1 |
 
-With the drawn ring, the loop bench gave 3.3, 27.9 and 14.8 ps from cycle 40, 501.6, 498.7 and 501.6 ps at the first compared edge, 4.11, 2.57 and 4.11 % between model and transistors, and 7.39 mW at tt (sign-off run of `.ci/run` on a clean clone of commit 40e77c5, extracted detector, pump and ring, and the same figures in the run of commit 1db24ce). The lock at ss rose from 15.2 ps in the sign-off run of commit b6a9f59, and the cause was not studied.
+Every row is met at every corner. The model follows the settling run within 3.4 to 4.2 % of the step, and the run on transistors alone within 2.4 to 3.8 % over its ten cycles, so the stand-in changes the loop's response by less than the model's own error. The run on transistors alone counted 20 ring cycles in every reference cycle and corrected in the right sense every cycle at every corner. The error at ss from cycle 40 on, 29.1 ps, follows the model's 20.3 ps, which a preset 0.027 % slow leaves as a slow tail. In the sign-off run of commit 1db24ce, where the whole loop ran on transistors with the bank of commit 19dc713, the error from cycle 40 on was 3.3, 27.9 and 14.8 ps, the model within 4.11, 2.57 and 4.11 % and the power 7.39 mW at tt.
 
-Supply power at ff is 10.16 mW, above 9 mW, where the specification sets its limit at the typical corner alone (7.23 mW). Against the run of commit 31e5adc, the prescaler's clock buffer and the bias of the pump's divider switch added 0.08 mW at tt. Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. On the schematic, the identical input buffers in the detector took the static error at the lock point from -20 to -27 ps to within 3 ps, and the larger C1 shortened the zero's tail, so the error from cycle 40 on was mostly that tail; on the extracted cells the detector's static error at the lock point is 5 to 14 ps (section 4). The attempts at this row are recorded in doc/notes/lock-attempts.md.
+Supply power at ff is 10.003 mW, above 9 mW, where the specification sets its limit at the typical corner alone. Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. The attempts at the lock row are recorded in doc/notes/lock-attempts.md, and the split in doc/notes/loop-split-runs.md.
 
-The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the loop bench at tt in the run of `.ci/run` on commit 1db24ce, extracted detector, pump and ring).
+The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the sign-off run, extracted detector and pump, behavioural oscillator and dividers).
 
 ![Lock transient at tt](img/lock_transient.png)
 
@@ -268,16 +275,16 @@ Each ring stage is an 8/0.15 um NMOS pair on a 24/0.5 um tail, loaded by a diode
 
 The ring is drawn by layout/vco.py, which reads every size from circuits/vco.spice when it runs, and is signed off alone in signoff/vco.toml. The six nodes form two cycles of three (n1p, n2n, out_p and n1n, n2p, out_n), and each cycle is drawn as a group of three slices. A slice holds its node's input device, loads, bank switches and pull-ups, with the bank's capacitors beside them. The capacitors' top plates are on the node and their bottom plates go straight to their switches. Each node's met1 track spans its own group only, and all six tracks have the same length, with two empty tracks between ring nodes. The stages' tails, the enable inverter, the bias input, the replica amplifier and the replica half cell follow the two groups. The ports are on the cell's bottom edge.
 
-The table gives the cell's size and each node's extracted wiring capacitance, to ground and to every other net (layout/node_caps.py on the extraction of `make layout` at commit 40e77c5). The six ring nodes agree within 2.74 %. A first floorplan, with the six tracks across the whole ring, gave about 52 fF a node, and the ring ran at 0.55 of its schematic in band 0 (doc/notes/layout-vco-ring-coupling.md, doc/notes/layout-vco-floorplan.md).
+The table gives the cell's size and each node's extracted wiring capacitance, to ground and to every other net (layout/node_caps.py on the extraction of `make layout` at commit 6de7ee9). The six ring nodes agree within 2.80 %. A first floorplan, with the six tracks across the whole ring, gave about 52 fF a node, and the ring ran at 0.55 of its schematic in band 0 (doc/notes/layout-vco-ring-coupling.md, doc/notes/layout-vco-floorplan.md).
 
 | Figure | Value |
 |---|---|
-| Cell size (um) | 410.0 x 34.7 |
-| Wiring capacitance of n1p, n1n, n2p (fF) | 29.95, 29.65, 30.37 |
-| Wiring capacitance of n2n, out_p, out_n (fF) | 29.61, 30.42, 30.05 |
-| Wiring capacitance of vbn (fF) | 124.50 |
+| Cell size (um) | 406.1 x 34.2 |
+| Wiring capacitance of n1p, n1n, n2p (fF) | 29.13, 28.83, 29.55 |
+| Wiring capacitance of n2n, out_p, out_n (fF) | 28.79, 29.60, 29.24 |
+| Wiring capacitance of vbn (fF) | 123.09 |
 
-The drawn ring runs slower than its schematic by the factors below, each the extracted ring's frequency at the hold voltage over the schematic's. They come from development runs of `signoff sim` of a copy of signoff/vco.toml whose command adds `--factor`, once on the extracted ring and once with `--schematic`, bias, pump and converter on their schematics, on commit 7af0621 (compact floorplan, present bank). The factor run compares the hold points alone, because on the bare schematic clk_div gave too few edges in band 0 at the window's fast end. Band 0 loses the most, since the wiring's 30 fF on each node is a large share of its load, while band 15 carries its whole bank.
+The drawn ring runs slower than its schematic by the factors below, each the extracted ring's frequency at the hold voltage over the schematic's. They come from development runs of `signoff sim` of a copy of signoff/vco.toml whose command adds `--factor`, once on the extracted ring and once with `--schematic`, bias, pump and converter on their schematics, on commit 7af0621 (compact floorplan, the bank of commit 19dc713, before its switches were halved). They were not run again on the present bank. The factor run compares the hold points alone, because on the bare schematic clk_div gave too few edges in band 0 at the window's fast end. Band 0 loses the most, since the wiring's 30 fF on each node is a large share of its load, while band 15 carries its whole bank.
 
 | Point | tt | ss | ff |
 |---|---|---|---|
@@ -295,30 +302,31 @@ In the first floorplan, with the first bank and its 3.75 um fixed capacitor, ban
 
 The bands bench (`bands`) runs the bias cell, the pump (for the hold voltage and the control window), the extracted ring, the converter and the prescaler. The bands, model and loop benches build the bias cell, ring and converter from one fixture (benches/kit.py) with the loads of the top (the prescaler and 10 fF on clk_div, four clkbuf_4 cells and 100 fF on clk_out), start the ring from a rising en, and take each band's frequency at the hold voltage over the same window, 24 to 44 ns after en. Each of them chooses the band for N through the logic's search of section 3.3. The bands bench measures every band at five points of the pump's control window, and starts every band from en at the window's fast end, at the hold voltage, three quarters of the way up and at the slow end. Its project row hold_coverage is the smaller of band 0's frequency at the hold voltage over 1200 MHz less one and one less band 15's over 800 MHz, and ring_start is the longest of those starts.
 
-The table gives its figures (development runs of `signoff sim signoff/whexa.toml bands --corner C` on commit ddf90c0, extracted ring, detector and pump; the bench of commit 40e77c5 is the same).
+The table gives its figures from the sign-off run of commit 6de7ee9 (extracted ring, detector and pump).
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Control window (V) | | 0.32 to 1.44 | 0.36 to 1.36 | 0.28 to 1.56 |
+| Control window (V) | | 0.320 to 1.440 | 0.360 to 1.360 | 0.280 to 1.560 |
 | Hold voltage (V) | | 0.8144 | 0.7998 | 0.8483 |
-| Band 0 at the hold voltage (MHz) | | 1613.5 | 1148.9 | 2298.6 |
-| Band 15 at the hold voltage (MHz) | | 424.8 | 277.9 | 669.2 |
-| hold_coverage, smaller margin (%) | at least 5 | 34.46 | -4.26 | 16.35 |
-| Lowest frequency in the window (MHz, range_low) | at most 800 | 160.3 | 170.9 | 205.0 |
-| Highest frequency in the window (MHz, range_high) | at least 1200 | 2716.1 | 1891.0 | 3947.5 |
-| Least overlap of adjacent bands (% of step, band_overlap) | at least 20 | 951.9 | 830.4 | 1171.3 |
-| Largest step between bands at the hold voltage (%) | | 13.42 | 14.39 | 12.33 |
-| Points where the ring stops | | 18 | 23 | 16 |
-| Longest start from en, three quarters up (ns) | | 55.67 | 75.76 | 42.18 |
+| Band 0 at the hold voltage (MHz) | | 1785.4 | 1275.5 | 2533.8 |
+| Band 15 at the hold voltage (MHz) | | 475.3 | 312.3 | 746.5 |
+| hold_coverage, smaller margin (%) | at least 5 | 40.59 | 6.29 | 6.69 |
+| Lowest frequency in the window (MHz, range_low) | at most 800 | 175.6 | 159.2 | 224.4 |
+| Highest frequency in the window (MHz, range_high) | at least 1200 | 3006.7 | 2100.2 | 4346.5 |
+| Least overlap of adjacent bands (% of step, band_overlap) | at least 20 | 1013.8 | 954.8 | 1143.8 |
+| Largest step between bands at the hold voltage (%) | | 14.02 | 14.63 | 13.47 |
+| Points where the ring stops | | 18 | 20 | 16 |
+| Longest start from en at the hold voltage (ns) | | 22.80 | 33.11 | 17.12 |
+| Longest start from en, three quarters up (ns) | | 50.79 | 68.81 | 38.73 |
 | ring_start, longest start from en (ns) | at most 50 | not given | not given | not given |
-| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | | 89.9 to 99.0 | 85.8 to 99.0 | 88.3 to 95.9 |
-| CPU time (s) | | 825 | 788 | 973 |
+| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | | 91.0 to 103.7 | 96.1 to 113.0 | 89.6 to 103.3 |
+| CPU time (s) | | 1093 | 1049 | 1211 |
 
-hold_coverage is met at tt and ff and missed at ss, where band 0 reaches 1148.9 MHz at the hold voltage, so N = 23 and 24 lock in band 0 below the hold voltage (section 4). Four attempts are recorded in doc/notes/vco-band-plan.md. In the fourth, bank switches of half the width (0.8 um a unit) and a 2.72 um unit raised band 0 at ss to 1275.6 MHz and met the row at every corner (40.59, 6.30 and 6.69 %), because an open switch's junction loads the ring node through its capacitor. It was not built. Its noise estimate's ring run at N = 16 stopped on a time step unless the noise bench's steps a cycle were doubled, and with them the model bench at ss met every row, but with the jitter at 14.35 ps against 12.72 ps, and the loop and spur benches at ss met theirs (lock 8.13 ps), but no whole sign-off run was made on it (development runs of the bands bench at each corner and of the model, loop and spur benches at ss, section 7 of the note). The divider's margin does not hold band 0 down. The rate sweep of divider_limits reaches only 1.2 times the ring's fastest point, so its 18.5 % is a lower bound.
+hold_coverage is met at every corner, with band 0 at ss (6.29 %) and band 15 at ff (6.69 %) the two ends that set it. Four attempts are recorded in doc/notes/vco-band-plan.md. The fourth, built here, halved the bank's switches (0.8 um a unit) and shrank its unit to 2.72 um, which raised band 0 at ss from 1148.9 to 1275.5 MHz at the hold voltage, because an open switch's junction loads the ring node through its capacitor. The noise estimate needs 400 steps a cycle with it (doc/notes/noise-kick-timestep.md), and the jitter at ss rose from 12.72 to 14.34 ps (section 7.2). The divider's margin does not hold band 0 down. The rate sweep of divider_limits reaches only 1.2 times the ring's fastest point, so its margin is a lower bound.
 
 ring_start is not met. No band oscillates when started from en at the window's slow end at any corner, so the bench prints no figure, and from three quarters of the way up the slow bands take 42 to 76 ns. Near the top of the window the drawn ring has no full-swing cycle to start into. Band 0's small-signal loop gain falls under one above about 1.41 V at tt, and band 0 comes to rest even from a kicked state, while band 15 settles into an oscillation of about 23 MHz and 200 mV, so no start circuit can meet the row (doc/notes/vco-start-slow-end.md). A kick from a released park and a boost of vbn took the start three quarters up at ss to 56 ns and stopped the bench at ss -40 C (doc/notes/vco-start-kick.md). Both rows stand in signoff/pending.
 
-The run of `.ci/run` on commit 1db24ce gave the same figures as the table, but for the CPU times. The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the bands bench of that run, extracted ring and pump).
+The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the bands bench of the sign-off run of commit 6de7ee9, extracted ring and pump).
 
 ![Tuning curves](img/tuning_curves.png)
 
@@ -388,77 +396,76 @@ The phase window (circuits/phasewin.spice) charges a capacitor through a res_hig
 
 ## 7. Model
 
-The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the pump's currents and control window, R, C1 and C2, and the detector's gain, and then runs the model (doc/model.md). For each N it gives every band the count that the band search makes at the hold voltage and applies the search's rule (section 3.3) to find the band kept and the other band of the last comparison. A window can hold one edge more or fewer than that count, so the chip can keep either band, and the loop is judged in both. Each of these cases gets its own lock point and Kvco from a 15 mV step and its own pump current. A case whose lock point lies outside the control window fails the bandwidth and peaking rows. The table gives the rows' figures from the sign-off run of `.ci/run` on a clean clone of commit 0c778ef (extracted detector and pump, other blocks on their schematics) beside those of the run of commit 31e5adc, which took each N in the band nearest its target and the jitter at N = 20 alone.
+The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the pump's currents and control window, R, C1 and C2, and the detector's gain, and then runs the model (doc/model.md). For each N it gives every band the count that the band search makes at the hold voltage and applies the search's rule (section 3.3) to find the band kept and the other band of the last comparison. A window can hold one edge more or fewer than that count, so the chip can keep either band, and the loop is judged in both. Each of these cases gets its own lock point and Kvco from a 15 mV step and its own pump current. A case whose lock point lies outside the control window fails the bandwidth and peaking rows. The table gives the rows' figures from the sign-off run of `.ci/run` on a clean clone of commit 6de7ee9 (extracted detector, pump and ring, other blocks on their schematics). The jitter is estimated at ss only, the corner of its row.
 
-| Figure | Limit | tt | ss | ff | tt, ss, ff in commit 31e5adc |
-|---|---|---|---|---|---|
-| Least bandwidth over every N and band (MHz) | at least 1.5 | 2.76 | 2.38 | 2.87 | 2.79, 2.54, 2.94 |
-| Greatest bandwidth over every N and band (MHz) | at most 4.0 | 3.18 | 3.05 | 3.72 | 3.01, 2.90, 3.72 |
-| Greatest peaking (dB) | at most 2.0 | 0.23 | 0.26 | 0.29 | 0.23, 0.21, 0.28 |
-| Integrated jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | 10.8 | 13.1 | 10.4 | 10.7, 12.6, 8.9 (N = 20) |
-| Cold start to locked (us) | stretch, under 20 | 11.5 | 14.1 | 12.6 | 11.5, 14.1, 12.6 |
-| Detector gain, fitted over +-300 ps | | 1.116 | 1.111 | 1.118 | 1.116, 1.111, 1.118 |
-| CPU time of the bench (s) | | 1412 | 1494 | 1500 | 602, 636, 775 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Least bandwidth over every N and band (MHz) | at least 1.5 | 2.505 | 2.323 | 2.519 |
+| Greatest bandwidth over every N and band (MHz) | at most 4.0 | 3.167 | 3.215 | 3.176 |
+| Greatest peaking (dB) | at most 2.0 | 0.249 | 0.332 | 0.311 |
+| Integrated jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | | 14.343 | |
+| Cold start to locked (us) | stretch, under 20 | 11.50 | 14.70 | 10.22 |
+| Detector gain, fitted over +-300 ps | | 1.1095 | 1.1049 | 1.1104 |
+| CPU time of the bench (s) | | 1275.2 | 2055.3 | 1046.4 |
 
-Every row is met at every corner. The neighbouring bands widen the spread of the bandwidth, because a faster band locks at a higher vctrl, where the ring's overdrive is smaller and Kvco/N larger. The greatest bandwidth stays at ff, N = 16, where every band counts above 32 and band 15 (952.9 MHz at the hold voltage) is kept alone, so the loop locks 16 % below the band's hold frequency with Kvco/N of 123.5 MHz/V. The extracted detector and pump raise the detector gain that the model measures, and the bandwidth with it, by 6 to 10 % over the schematic. Before the divider was lengthened the gain at ff was 1.21 and the greatest bandwidth 4.10 MHz, over its limit. The runt that caused both is described in doc/notes/pfdcp-ff-gain-attempts.md.
+Every row is met at every corner. The neighbouring bands widen the spread of the bandwidth, because a faster band locks at a higher vctrl, where the ring's overdrive is smaller and Kvco/N larger. The extracted detector and pump raise the detector gain that the model measures, and the bandwidth with it, by 6 to 10 % over the schematic. Before the divider was lengthened the gain at ff was 1.21 and the greatest bandwidth 4.10 MHz, over its limit. The runt that caused both is described in doc/notes/pfdcp-ff-gain-attempts.md.
 
 ### 7.1 Bandwidth at each N
 
-The tables below give the bandwidth and peaking at every N in both bands of the search's last comparison, with the count that the bench gives each band at the hold voltage. A band marked none was not compared, because every band counts above 32. These tables come from the development runs of `signoff sim signoff/whexa.toml model --corner X` on branch issue13-model, before the prescaler's clock buffer was resized and the pump's divider switched. The sign-off run kept the same bands, and its figures lie within 0.03 MHz and 0.02 dB of these.
+The tables below give the bandwidth and peaking at every N in both bands of the search's last comparison, with the count that the bench gives each band at the hold voltage, from the model bench of the sign-off run of commit 6de7ee9.
 
 At tt:
 
 | N | Kept band, count | Bandwidth (MHz) | Peaking (dB) | Other band, count | Bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|---|---|
-| 16 | 9, 33 | 3.01 | 0.22 | 10, 31 | 2.85 | 0.23 |
-| 17 | 8, 33 | 2.98 | 0.22 | 9, 31 | 2.85 | 0.23 |
-| 18 | 7, 33 | 3.11 | 0.22 | 8, 31 | 2.81 | 0.23 |
-| 19 | 7, 32 | 2.95 | 0.23 | 6, 34 | 3.10 | 0.22 |
-| 20 | 6, 32 | 2.97 | 0.23 | 5, 35 | 3.18 | 0.22 |
-| 21 | 5, 33 | 3.03 | 0.22 | 6, 31 | 2.80 | 0.23 |
-| 22 | 5, 32 | 2.89 | 0.23 | 4, 35 | 3.05 | 0.22 |
-| 23 | 4, 33 | 2.93 | 0.23 | 5, 31 | 2.76 | 0.23 |
-| 24 | 4, 32 | 2.79 | 0.23 | 3, 35 | 3.10 | 0.22 |
+| 16 | 8, 31 | 2.63 | 0.24 | 7, 34 | 3.12 | 0.22 |
+| 17 | 7, 32 | 2.93 | 0.23 | 6, 35 | 3.11 | 0.22 |
+| 18 | 6, 33 | 2.94 | 0.23 | 7, 31 | 2.74 | 0.24 |
+| 19 | 6, 31 | 2.76 | 0.23 | 5, 35 | 3.08 | 0.22 |
+| 20 | 5, 33 | 2.92 | 0.23 | 6, 30 | 2.58 | 0.24 |
+| 21 | 5, 32 | 2.76 | 0.23 | 4, 34 | 2.95 | 0.23 |
+| 22 | 4, 33 | 2.80 | 0.23 | 5, 30 | 2.60 | 0.24 |
+| 23 | 4, 31 | 2.65 | 0.24 | 3, 37 | 3.17 | 0.22 |
+| 24 | 4, 30 | 2.50 | 0.25 | 3, 35 | 3.03 | 0.22 |
 
 At ss:
 
 | N | Kept band, count | Bandwidth (MHz) | Peaking (dB) | Other band, count | Bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|---|---|
-| 16 | 4, 31 | 2.76 | 0.20 | 3, 35 | 3.04 | 0.25 |
-| 17 | 3, 33 | 2.90 | 0.21 | 4, 30 | 2.61 | 0.20 |
-| 18 | 3, 31 | 2.75 | 0.20 | 2, 34 | 2.92 | 0.22 |
-| 19 | 2, 32 | 2.77 | 0.20 | 1, 36 | 3.01 | 0.24 |
-| 20 | 2, 31 | 2.64 | 0.20 | 1, 34 | 2.89 | 0.21 |
-| 21 | 1, 33 | 2.75 | 0.20 | 2, 29 | 2.50 | 0.20 |
-| 22 | 1, 31 | 2.62 | 0.20 | 0, 35 | 2.80 | 0.20 |
-| 23 | 0, 33 | 2.68 | 0.20 | 1, 30 | 2.51 | 0.20 |
-| 24 | 0, 32 | 2.54 | 0.20 | 1, 29 | 2.37 | 0.21 |
+| 16 | 4, 31 | 2.72 | 0.20 | 3, 37 | 3.21 | 0.33 |
+| 17 | 3, 34 | 3.06 | 0.26 | 4, 29 | 2.52 | 0.20 |
+| 18 | 3, 33 | 2.90 | 0.21 | 4, 28 | 2.32 | 0.21 |
+| 19 | 3, 31 | 2.75 | 0.20 | 2, 34 | 2.90 | 0.21 |
+| 20 | 2, 32 | 2.75 | 0.20 | 1, 37 | 3.07 | 0.27 |
+| 21 | 2, 31 | 2.59 | 0.20 | 1, 36 | 2.94 | 0.22 |
+| 22 | 1, 34 | 2.80 | 0.20 | 2, 29 | 2.44 | 0.21 |
+| 23 | 1, 32 | 2.66 | 0.20 | 0, 35 | 2.70 | 0.20 |
+| 24 | 1, 31 | 2.52 | 0.20 | 0, 34 | 2.56 | 0.20 |
 
 At ff:
 
 | N | Kept band, count | Bandwidth (MHz) | Peaking (dB) | Other band, count | Bandwidth (MHz) | Peaking (dB) |
 |---|---|---|---|---|---|---|
-| 16 | 15, 38 | 3.73 | 0.25 | none |  |  |
-| 17 | 15, 36 | 3.52 | 0.26 | none |  |  |
-| 18 | 15, 34 | 3.32 | 0.26 | none |  |  |
-| 19 | 15, 32 | 3.13 | 0.27 | 14, 34 | 3.25 | 0.27 |
-| 20 | 14, 32 | 3.08 | 0.28 | 13, 34 | 3.21 | 0.27 |
-| 21 | 13, 32 | 3.05 | 0.28 | 12, 34 | 3.15 | 0.27 |
-| 22 | 12, 32 | 3.02 | 0.28 | 11, 34 | 3.24 | 0.27 |
-| 23 | 11, 33 | 3.09 | 0.28 | 12, 31 | 2.86 | 0.29 |
-| 24 | 10, 33 | 3.06 | 0.28 | 11, 31 | 2.94 | 0.28 |
+| 16 | 13, 33 | 2.96 | 0.28 | 14, 31 | 2.77 | 0.29 |
+| 17 | 12, 33 | 2.88 | 0.29 | 13, 31 | 2.75 | 0.29 |
+| 18 | 12, 31 | 2.68 | 0.30 | 11, 34 | 2.98 | 0.28 |
+| 19 | 11, 32 | 2.79 | 0.29 | 10, 34 | 2.93 | 0.28 |
+| 20 | 10, 32 | 2.75 | 0.29 | 9, 35 | 2.99 | 0.28 |
+| 21 | 9, 33 | 2.82 | 0.29 | 10, 31 | 2.59 | 0.31 |
+| 22 | 9, 32 | 2.66 | 0.30 | 8, 34 | 2.81 | 0.29 |
+| 23 | 8, 32 | 2.66 | 0.30 | 7, 37 | 3.18 | 0.27 |
+| 24 | 8, 31 | 2.52 | 0.31 | 7, 35 | 3.03 | 0.28 |
 
 ### 7.2 Jitter
 
-The jitter is estimated at N = 16, 20 and 24, each at the lock point of the band kept, and the row takes the worst. The table gives each figure from the sign-off run of commit 0c778ef, with the largest parts at the worst N from the development runs on branch issue13-model.
+The jitter is estimated at N = 16, 20 and 24, each at the lock point of the band kept, and the row takes the worst. Sign-off estimates it at ss only. The table gives the ss figures from the sign-off run of commit 6de7ee9, beside those of the sign-off run of commit b6a9f59 on the bank of commit 19dc713. The tt and ff estimates of the sign-off run of commit 0c778ef, 10.80 and 10.38 ps, were made on the schematic ring and have not been made again.
 
-| Corner | N = 16 (ps rms) | N = 20 (ps rms) | N = 24 (ps rms) | Ring, replica, resistor, pump at the worst N (ps) |
+| Run | N = 16 (ps rms) | N = 20 (ps rms) | N = 24 (ps rms) | Ring, replica, resistor, pump at N = 16 (ps) |
 |---|---|---|---|---|
-| tt | 10.80 (band 9) | 10.66 (band 6) | 10.42 (band 4) | 8.5, 5.9, 2.9, 1.3 |
-| ss | 13.06 (band 4) | 12.57 (band 2) | 12.43 (band 0) | 10.9, 6.0, 3.5, 1.8 |
-| ff | 10.38 (band 15) | 8.88 (band 14) | 9.40 (band 10) | 7.8, 6.2, 2.5, 1.0 |
+| Commit 6de7ee9, ss | 14.34 (band 4) | 14.00 (band 2) | 12.64 (band 1) | 12.4, 6.0, 3.5, 1.8 |
+| Commit b6a9f59, ss | 13.11 | 12.62 | 12.48 | |
 
-Sign-off now estimates the jitter at ss only (section 8), so the tt and ff rows stay those of the sign-off run of commit 0c778ef. The ss row of the run of commit b6a9f59 gave 13.11 ps at N = 16, 12.62 ps at N = 20 and 12.48 ps at N = 24.
+The narrower bank switches raised the ring's share, as their larger resistance leads one to expect, and leave the row 4.4 % of margin. The ring's flicker noise and the replica amplifier's share must fall for it to regain its margin.
 
 The jitter is an estimate from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in a transient. The ring's noise comes from .noise at the cycle's bias points with the impulse sensitivity from charge kicks, and the pump's from .noise with both switches on, weighted by their overlap. The reference floor (-150 dBc/Hz) and the divider's and detector's 0.5 ps per edge are assumed, not simulated. The pump's overlap at zero error is measured at the N = 20 lock point and used for N = 16 and 24 too, since the pump gives 1.8 ps or less of the total at every corner. Phase noise by source at ss is shown below (doc/img/phase_noise_ss.png, made by doc/plots/phase_noise.py from a development run of benches/noise.py at ss on the working tree on top of commit 3c262f2, with the detector and pump extracted and the other blocks on their schematics, band 2 at vctrl 0.778 V, N = 20). That run estimates 13.13 ps, of which the ring gives 10.90, the replica-bias amplifier 6.05, the filter resistor 3.64 and the pump 1.91 ps. The model bench gives 12.57 ps at ss and N = 20 in the development run above, and gave 12.6 ps in the sign-off run of commit 31e5adc.
 
@@ -470,26 +477,28 @@ Every figure above names its run. Each bench's CPU time is printed by the bench 
 
 `.ci/run` on commit 137972e did not finish within the 7200 s that CI allows: in the sign-off run of commit 40e77c5 the spec group of signoff/whexa.toml alone took 76 minutes, and its faults were still running 26 minutes later. The model bench, which the pump mirror fault reruns at every corner after the spec group, now shares its band scan and each round of lock points among four ngspice processes run at once, and sweeps the pump beside the band scan; the noise bench runs its unkicked and kicked ring runs at once, and the loop bench shares its band scan the same way. `make signoff` starts the two release runs beside the synthesiser's (doc/notes/signoff-run-time-drawn-ring.md). `.ci/run` on a clean clone of commit 21c0f1f then ended with exit 0 after 4169 s (69.5 minutes).
 
-`.ci/run` on a clean clone of commit 1db24ce, with an empty HOME, ended with exit 0 after 4542 s (75.7 minutes) on 8 cores, here called the sign-off run. The spec group of signoff/whexa.toml took 3478 s and its four faults 1048 s, all caught (pump_mirror_half by bandwidth_low, 0.866 MHz at ss; divider_swallow_load by divider_count, 4 miscounts; logic_div_range and logic_lock_tries by logic_bench, 6 and 16 failed checks). signoff/pfdcp.toml and signoff/vco.toml ended SIGNOFF PASS beside it. divider_limits now steps band 15 more finely and runs three ngspice processes at a corner (section 6.4), and with every core busy the divider and divider_limits benches took 10.5 to 15.5 minutes, against 5.7 to 15.0 in the run of commit 21c0f1f. The table gives each bench's wall time in that run, from its run folder's file times, with every core busy. The bands guard was raised from 55 to 60 minutes after it, to twice its longest time, and that change was not run whole.
+`.ci/run` on a clean clone of commit 1db24ce, with an empty HOME, ended with exit 0 after 4542 s (75.7 minutes), and the loop bench at ff (51.0 minutes) set the spec group's length. The project's CI did not finish within its 7200 s on commit 9b1ec27, whose benches took 82 minutes here, so the whole run must stay well under an hour on this machine. The loop bench now makes the specification's two runs in place of the whole loop on transistors, at once (section 5, doc/notes/loop-split-runs.md). The bands bench runs the four runs of each band at once, the pfdcp bench runs its three charge runs at once, and signoff/pfdcp.toml runs it in a gain mode that measures only detector_gain. The noise estimate runs N = 16 and 24 at once after N = 20, with its plain ring run at 100 steps a cycle, and the divider bench's tuning curve reaches 0.24 V either side of the hold voltage (doc/notes/divider-target-curve.md).
+
+`.ci/run` on a clean clone of commit 6de7ee9, with an empty HOME, ended with exit 0 after 4461 s (74.4 minutes) on 8 cores, here called the sign-off run. The spec group of signoff/whexa.toml took 3402 s and its four faults 1045 s, all caught. signoff/pfdcp.toml and signoff/vco.toml ended SIGNOFF PASS beside it. The table gives each bench's wall time in that run, from its run folder's file times, with every core busy for most of the spec group. Sign-off starts the benches in the order of the rows that judge them, at most eight at once, so the divider benches started 41 minutes in and ended the spec group. The run is hardly shorter than that of commit 1db24ce, because the machine was short of cores, not of parallel work: the loop bench's lock point alone took 18 to 22 minutes a corner, against 5 minutes alone.
 
 | Bench | Guard (min) | tt (min) | ss (min) | ff (min) |
 |---|---|---|---|---|
-| bands | 60 | 26.5 | 25.8 | 29.5 |
-| pfdcp, each of 13 runs | 30 | 5.8 | 5.1 | 5.9 |
+| bands | 60 | 26.4 | 24.2 | 25.8 |
+| loop | 125 | 37.1 | 35.5 | 40.6 |
+| model | 80 | 15.3 | 27.1 | 10.5 |
+| pfdcp, corners | 30 | 8.9 | 7.5 | 8.7 |
+| spur | 30 | 3.2 | 3.3 | 4.4 |
 | hold | 5 | 0.1 | 0.1 | 0.0 |
-| standby | 5 | 0.4 | 0.4 | 0.5 |
-| divider | 45 | 11.5 | 10.5 | 13.7 |
-| divider_limits | 65 | 14.0 | 15.5 | 13.8 |
-| phasewin | 5 | 2.4 | 2.4 | 1.8 |
-| spur | 30 | 3.8 | 3.1 | 4.3 |
-| model | 80 | 13.2 | 23.5 | 7.6 |
-| loop | 125 | 43.8 | 40.3 | 51.0 |
-| logic | 5 | 0.6 |  |  |
-| flow | 20 | 5.2 |  |  |
-| pfdcp release (signoff/pfdcp.toml) | 35 | 15.0 | 15.0 | 15.9 |
-| vco release (signoff/vco.toml) | 20 | 6.5 | 6.6 | 6.5 |
+| standby | 5 | 0.6 | 0.6 | 0.8 |
+| divider | 45 | 11.8 | 11.3 | 13.2 |
+| divider_limits | 65 | 12.9 | 13.9 | 12.5 |
+| phasewin | 5 | 2.0 | 1.9 | 1.9 |
+| logic | 5 | 0.5 |  |  |
+| flow | 20 | 5.7 |  |  |
+| vco release (signoff/vco.toml, spec group) | 20 | 7.1 in all | | |
+| pfdcp release (signoff/pfdcp.toml, spec group) | 35 | 9.2 in all | | |
 
-The loop bench at ff sets the spec group's length. Its step run is one transient of the whole synthesiser over 78 reference cycles, and the specification's split into a behavioural settling run and ten cycles on transistors was not built.
+The whole run is still longer than the hour that the CI machine's time asks for. The largest parts of its CPU time are the model bench (1275, 2055 and 1046 s of ngspice CPU time at tt, ss and ff), the loop bench's lock point and two runs (about 1000 s at each corner for the two runs), divider_limits (about 1050 s at each corner) and the bands bench (1093, 1049 and 1211 s), and they were not cut further.
 
 ## 9. Crossings
 
@@ -518,18 +527,18 @@ Three crossings miss, and each stands in signoff/pending. At ff, 105 C and 1.71 
 
 ## 10. Open items
 
-signoff/pending lists every row of the specification that is not met, with its reason and best figure, and the crossings that miss. Three rows of the specification stand there. The reason of pfd_one_shot begins with 'tool:', because the release run does not accept the locked records that carry the row as out of reach (section 11). hold_coverage is missed at ss and ring_start is not given at any corner (section 6.2.2). Three crossings are listed as well (section 9): the bands bench at ff, 105 C and 1.71 V and at tt with the passives high, and the detector's sign at ss and -40 C.
+signoff/pending lists every row of the specification that is not met, with its reason and best figure, and the crossings that miss. Two rows of the specification stand there. The reason of pfd_one_shot begins with 'tool:', because the release run does not accept the locked records that carry the row as out of reach (section 11). ring_start is not given at any corner (section 6.2.2), with three attempts recorded. Three crossings are listed as well (section 9): the bands bench at ff, 105 C and 1.71 V and at tt with the passives high, and the detector's sign at ss and -40 C, from development runs on the bank before the present one. hold_coverage is met at every corner.
 
 divider_count_limits is met. It gave 5 miscounts in band 15 at the hold voltage at ss on the drawn ring before the count runs' time step was bounded at 36 ps, about 100 steps a cycle there (doc/notes/divider-count-limits-timestep.md, section 6.4).
 
 The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, and a one-shot held under the threshold would leave a dead zone of 100 to 200 ps (section 6.3). The locked limits carry the row as out of reach. Both pump switches therefore conduct for about 200 to 460 ps at zero phase error, which the static error, jitter and spur rows include.
 
-At every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band (section 6.2.2), and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within 23.4, 34.2 and 17.6 ns at tt, ss and ff (bands bench, section 6.2.2). A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
+At every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band (section 6.2.2), and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within the times of section 6.2.2. A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
 
 The cold-start model (model/coldstart.py) follows the sequencer as far as lock and has no lock timeout or FAILED state. Every modelled start locks well inside the 20.48 us timeout, so its figures are unaffected, but it does not model a loop that never locks.
 
 ## 11. Release
 
-The drawn ring is held to the release bars in every run of `make test` (signoff/vco.toml, DRC, LVS, extraction and range_high at tt, ss and ff). In the sign-off run of commit 1db24ce, as in that of commit 40e77c5, `signoff run --release signoff/vco.toml` ended SIGNOFF PASS, with range_high at 2800.2, 1955.3 and 3950.4 MHz at tt, ss and ff on the extracted ring.
+The drawn ring is held to the release bars in every run of `make test` (signoff/vco.toml, DRC, LVS, extraction and range_high at tt, ss and ff). In the sign-off run of commit 6de7ee9 `signoff run --release signoff/vco.toml` ended SIGNOFF PASS, with range_high at 3097.1, 2171.9 and 4348.1 MHz at tt, ss and ff on the extracted ring. In the same run `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS, with detector_gain at most 19.31 % (ff) in its gain mode.
 
 The drawn detector and pump are held to the release bars in every run of `make test`. In the sign-off run of commit b6a9f59, whose make test ran both configurations at the release bars, `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS (DRC, LVS, extraction, detector_gain at every corner and the layout fault caught), and `signoff run --release signoff/whexa.toml` ended SIGNOFF FAIL, its spec check ending in error on pfd_one_shot. Its spec group met 33 of its 34 rows, and pfd_one_shot, which the locked limits carry as out of reach, did not stand at the release: the command reported "there is no file analysis, doc/notes/pfdcp-dead-zone.md section 2" for the first of the row's three locked records, reading the words before its colon as a file name. The locked records cannot be edited here, so the row stands in signoff/pending with a reason that begins with 'tool:', make test runs signoff/whexa.toml without the release bars, and the synthesiser is not released. Every other row, and each planted fault, passed in that run.

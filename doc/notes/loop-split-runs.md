@@ -20,3 +20,7 @@ The whole loop on transistors remains a development run (`make loop-whole`).
 ## 4. Result
 
 The loop bench took 13:28 at tt alone (development run of `signoff sim signoff/whexa.toml loop --corner tt`, extracted detector, pump and ring): 30 s of band scan, 4:50 of tune runs, then 3:25 for the settling run beside about 8 minutes for the transistor run's two pump-off runs and its step. The settling run gave 500.29 ps at the first compared edge and 10.79 ps from cycle 40 on, with the model within 3.83 % of the step. The transistor run gave 502.21 ps at its first edge, 20 ring cycles in each of its ten reference cycles, no wrong correction, the model within 3.8 %, and 6.985 mW.
+
+## 5. Whole run
+
+In the sign-off run of commit 6de7ee9 (`.ci/run` on a clean clone, 4461 s on 8 cores) the loop bench met every row at every corner and took 37.1, 35.5 and 40.6 minutes at tt, ss and ff, against 43.8, 40.3 and 51.0 minutes for the whole loop in the run of commit 1db24ce. With every core busy its lock point alone took 18 to 22 minutes a corner, so the split shortened the bench less than it did alone, and the whole run only from 4542 to 4461 s. The machine was short of cores rather than of parallel work.

@@ -113,3 +113,7 @@ Both ring transients of the noise estimate at band 4 and 0.789 V stopped at 129.
 The model bench at ss was then run again on candidate N with the noise bench's STEPS raised from 200 to 400 in the run's own clone (development run of `signoff sim signoff/whexa.toml model --corner ss` on commit 317c4e5 with that one change, not committed). Every noise run ended, and every model row was met. The jitter is 14.35 ps at N = 16 (band 4), of which the ring gives 12.40 ps, 14.00 ps at N = 20 and 12.65 ps at N = 24, so the row keeps 4.4 % of its 15 ps. bandwidth_low is 2.323 MHz (1.773 on the bank of commit 19dc713, where N = 23 and 24 locked in band 0 below the hold voltage), bandwidth_high 3.215 MHz, peaking 0.332 dB and cold start 14.7 us. The N = 20 figure equals that of the run at 200 steps a cycle within 0.001 ps.
 
 The loop and spur rows at ss came from development runs of `signoff sim` on commit 317c4e5. The bank of commit 19dc713 stays in circuits/vco.spice, and hold_coverage stays in signoff/pending, because candidate N needs the noise bench's finer step with it, leaves the jitter row 4.4 % of margin, and was not run in a whole sign-off run, nor in the loop bench at tt and ff or the divider bench, before the session's time ran out. Built together with the finer step, it meets every row that was run on it. The ring's and the replica's noise must fall for the jitter to regain its margin.
+
+## 8. Built
+
+Candidate N was built with the noise estimate at 400 steps a cycle and the divider bench's wider tuning curve (doc/notes/divider-target-curve.md). In the sign-off run of commit 6de7ee9 hold_coverage was 40.59, 6.29 and 6.69 % at tt, ss and ff, every other row of the bands, model, loop, spur and divider benches was met at every corner, and the jitter at ss was 14.34 ps. hold_coverage has left signoff/pending.
