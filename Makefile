@@ -42,7 +42,8 @@ loop: layout
 	echo "loop at $(CORNER): every row met"
 
 # Development only: the whole loop on transistors over 73 compared cycles, in
-# place of the settling run and the short transistor run (about 45 minutes)
+# place of the settling run and the short transistor run (29 minutes at tt
+# alone on the bank of commit 19dc713)
 loop-whole: layout
 	WHEXA_CORNER=$(CORNER) $(PYTHON) benches/loop.py --whole
 

@@ -81,7 +81,7 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 | `make layout` | draws the detector, pump and ring (build/gds), extracts them with Magic and merges their parallel fingers (build/pex) |
 | `make test` | the layout, unit tests, then `signoff run --release` of signoff/pfdcp.toml (the drawn detector and pump) and of signoff/vco.toml (the drawn ring), which are released, and `signoff run` of signoff/whexa.toml, over every corner, bench and fault |
 | `CORNER=ss make loop` | the closed loop at another corner |
-| `make loop-whole` | the whole loop on transistors over 73 compared cycles at CORNER, in place of the settling run and the ten cycles on transistors alone (about 45 minutes), outside sign-off |
+| `make loop-whole` | the whole loop on transistors over 73 compared cycles at CORNER, in place of the settling run and the ten cycles on transistors alone, outside sign-off (29 minutes at tt alone on the bank of commit 19dc713, doc/notes/signoff-run-time-drawn-ring.md) |
 | `make flow` | the control logic through the OpenROAD flow on sky130hd, with its slack at the slow and fast corners and the router's violations |
 | `make dead-zone` | the charge that pulses of 10 ps to 1 ns at the phase buffer's input move through the pump, at tt, ss and ff, outside sign-off |
 | `make crossings` | each block's shortest bench at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and low, outside sign-off |

@@ -232,7 +232,7 @@ The table gives the loop bench's figures from the sign-off run of `.ci/run` on a
 | Supply power, last 8 cycles (mW) | transistors alone | at most 9 at tt | 6.985 | 5.202 | 10.003 |
 | CPU time of both runs (s) | both | | 1020.1 | 970.6 | 1084.1 |
 
-Every row is met at every corner. The model follows the settling run within 3.4 to 4.2 % of the step, and the run on transistors alone within 2.4 to 3.8 % over its ten cycles, so the stand-in changes the loop's response by less than the model's own error. The run on transistors alone counted 20 ring cycles in every reference cycle and corrected in the right sense every cycle at every corner. The error at ss from cycle 40 on, 29.1 ps, follows the model's 20.3 ps, which a preset 0.027 % slow leaves as a slow tail. In the sign-off run of commit 1db24ce, where the whole loop ran on transistors with the bank of commit 19dc713, the error from cycle 40 on was 3.3, 27.9 and 14.8 ps, the model within 4.11, 2.57 and 4.11 % and the power 7.39 mW at tt.
+Every row is met at every corner. The model follows the settling run within 3.4 to 4.2 % of the step, and the run on transistors alone within 2.4 to 3.8 % over its ten cycles. The settling run and the run on transistors alone were not compared with each other directly. The run on transistors alone counted 20 ring cycles in every reference cycle and corrected in the right sense every cycle at every corner. The error at ss from cycle 40 on, 29.1 ps, follows the model's 20.3 ps, which a preset 0.027 % slow leaves as a slow tail. In the sign-off run of commit 1db24ce, where the whole loop ran on transistors with the bank of commit 19dc713, the error from cycle 40 on was 3.3, 27.9 and 14.8 ps, the model within 4.11, 2.57 and 4.11 % and the power 7.39 mW at tt.
 
 Supply power at ff is 10.003 mW, above 9 mW, where the specification sets its limit at the typical corner alone. Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. The attempts at the lock row are recorded in doc/notes/lock-attempts.md, and the split in doc/notes/loop-split-runs.md.
 
