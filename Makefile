@@ -103,18 +103,15 @@ test: setup layout pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration is run, and the target fails if any of them does. The
-# drawn detector and pump and the drawn ring are held to the release bars. The
-# synthesiser is not, because its release rejects the locked records of
-# pfd_one_shot (signoff/pending). The two short release runs start beside the
-# synthesiser's and share its cores, and the output of each is printed once
-# it has ended.
+# Every configuration is run at the release bars, and the target fails if any
+# of them does. The two short release runs start beside the synthesiser's and
+# share its cores, and the output of each is printed once it has ended.
 signoff:
 	@mkdir -p build/release
 	@status=0; \
 	signoff run --release signoff/pfdcp.toml > build/release/pfdcp.log 2>&1 & pfdcp=$$!; \
 	signoff run --release signoff/vco.toml > build/release/vco.log 2>&1 & vco=$$!; \
-	signoff run signoff/whexa.toml || status=1; \
+	signoff run --release signoff/whexa.toml || status=1; \
 	wait $$pfdcp || status=1; cat build/release/pfdcp.log; \
 	wait $$vco || status=1; cat build/release/vco.log; \
 	exit $$status
