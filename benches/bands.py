@@ -593,8 +593,8 @@ def main():
 
     # hold voltage and control window
     hold = kit.hold_voltage(BENCH, vdd)
-    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=SWEEP_STEP)
-    low, high, middle = pfdcp.control_window(sweep, source, sink)
+    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=SWEEP_STEP, clamp=True)
+    low, high, middle = pfdcp.control_window(sweep, source, sink, start=hold)
     if not low + KVCO_STEP < hold < high - KVCO_STEP:
         raise MeasurementError(f"hold voltage {hold:.3f} V is outside the window "
                                f"{low:.3f} to {high:.3f} V")

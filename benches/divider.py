@@ -691,8 +691,9 @@ def main(mode="all"):
     print(f"hold_v = {hold:.4f}")
     fast_end = None
     if "window" in parts:
-        sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=WINDOW_SWEEP_STEP)
-        fast_end, slow_end, _ = pfdcp.control_window(sweep, source, sink)
+        sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=WINDOW_SWEEP_STEP,
+                                                   clamp=True)
+        fast_end, slow_end, _ = pfdcp.control_window(sweep, source, sink, start=hold)
         print(f"window_low_v = {fast_end:.3f}")
         print(f"window_high_v = {slow_end:.3f}")
     slowest, fastest, fastest_window = scan(vdd, hold, fast_end)

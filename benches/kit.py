@@ -39,7 +39,7 @@ CROSSINGS = {
 }
 CORNERS.update(CROSSINGS)
 
-LEAVES = ["bias", "pfd", "cp", "lpf", "phasewin", "vco", "cml2cmos", "prescaler", "counters"]
+LEAVES = ["bias", "pfd", "cp", "lpf", "vclamp", "phasewin", "vco", "cml2cmos", "prescaler", "counters"]
 PARENTS = ["whexa"]
 
 

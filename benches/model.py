@@ -251,7 +251,7 @@ wrdata {folder / ('pump_' + name + '.txt')} i(vmeas)""")
     blocks = "\n".join(blocks)
     deck = f"""Whexa pump current against vctrl
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "cp", "lpf"])}
+{kit.netlist(["bias", "cp", "lpf", "vclamp"])}
 vsup   vdd   0  dc {vdd:g}
 vbias  bias_en 0 dc {vdd:g}
 ven    en    0  dc {vdd:g}
@@ -263,6 +263,7 @@ vdnb   dn_b  0  dc {vdd:g}
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 xcp    vdd 0 up up_b dn dn_b vctrl vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
+xclamp vdd 0 vctrl en  vclamp
 vmeas  vctrl 0 dc 0.9
 xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -323,7 +324,7 @@ def detector(vdd, vctrl, icp):
         measures.append(f"meas tran q{index} integ i(vmeas) from={start:.6e} to={start + PERIOD:.6e}")
     deck = f"""Whexa detector and pump gain
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "pfd", "cp", "lpf"])}
+{kit.netlist(["bias", "pfd", "cp", "lpf", "vclamp"])}
 vsup   vdd   0  dc {vdd:g}
 vbias  bias_en 0 dc {vdd:g}
 ven    en    0  dc {vdd:g}
@@ -340,6 +341,7 @@ xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 xpfd   vdd 0 ref_clk fb_clk vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
+xclamp vdd 0 vctrl en  vclamp
 vmeas  vctrl 0 dc {vctrl:.6f}
 xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
