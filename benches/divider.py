@@ -34,7 +34,7 @@ TARGET_TOLERANCE      = 0.01
 TARGET_RUNS           = 2
 POWER_PAIR            = (4, 4)
 WINDOW_PAIRS          = ((4, 0), (5, 4), (6, 0))
-WINDOW_SWEEP_STEP     = 0.04
+WINDOW_SWEEP_STEP     = 0.01
 
 # ------------------------------------------------------------------ count limit
 # The converter is driven by sine waves at the ring's own levels from the

@@ -7,11 +7,11 @@
 * above inm, so the clamp device it drives is fully off inside the window.
 .subckt vclamp_amp vdd vss inp inm out nbias
 xt    tail  nbias  vss   vss  sky130_fd_pr__nfet_01v8      w=2     l=2     as=0.58  ad=0.58  ps=4.58   pd=4.58   $ same unit as the bias diode
-xi1   d1    inp    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   as=1.16  ad=1.16  ps=8.58   pd=8.58   $ low Vgs leaves the tail in saturation at ss and -40 C
-xi2   d2    inm    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   as=1.16  ad=1.16  ps=8.58   pd=8.58
+xi1   d1    inp    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     as=0.29  ad=0.29  ps=2.58   pd=2.58   $ lvt leaves the tail in saturation at ss and -40 C, low W/L lowers the gain
+xi2   d2    inm    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=1     as=0.29  ad=0.29  ps=2.58   pd=2.58
 xp1   d1    d1     vdd   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.5   as=0.58  ad=0.58  ps=4.58   pd=4.58
 xp2   d2    d2     vdd   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.5   as=0.58  ad=0.58  ps=4.58   pd=4.58
-xp3   out   d1     vdd   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.5   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ unity mirrors keep the gain near 60
+xp3   out   d1     vdd   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.5   as=0.58  ad=0.58  ps=4.58   pd=4.58   $ unity mirrors
 xp4   m     d2     vdd   vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.5   as=0.58  ad=0.58  ps=4.58   pd=4.58
 xn1   m     m      vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=1     as=0.29  ad=0.29  ps=2.58   pd=2.58
 xn2   out   m      vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=1     as=0.29  ad=0.29  ps=2.58   pd=2.58
@@ -51,12 +51,13 @@ xah   vdd  vss  vf  th  gdn  nbias  vclamp_amp
 xal   vdd  vss  vf  tl  gup  nbias  vclamp_amp
 
 * ------------------------------------------------------------------ clamp devices
-* The gate capacitors set the dominant pole. The filter's zero resistor is
-* all that loads vctrl above 50 kHz, so the loop must cross unity near 1 MHz.
+* The gate capacitors set the dominant pole, because above 50 kHz only the
+* filter's zero resistor and C2 load vctrl. With 2 pF and a wider input pair
+* the clamp engaged so slowly at ss and -40 C that vctrl overshot by 80 mV.
 xndn  vctrl  gdn    vss   vss  sky130_fd_pr__nfet_01v8      w=1     l=2     as=0.29  ad=0.29  ps=2.58   pd=2.58   $ about 100 uA at full gate drive
 xpup  vctrl  gup    vdd   vdd  sky130_fd_pr__pfet_01v8      w=4     l=2     as=1.16  ad=1.16  ps=8.58   pd=8.58
-xcdn  gdn    vss    sky130_fd_pr__cap_mim_m3_1  w=32 l=32
-xcup  gup    vdd    sky130_fd_pr__cap_mim_m3_1  w=32 l=32
+xcdn  gdn    vss    sky130_fd_pr__cap_mim_m3_1  w=16 l=16                                             $ 0.5 pF
+xcup  gup    vdd    sky130_fd_pr__cap_mim_m3_1  w=16 l=16
 
 * ------------------------------------------------------------------ parked gates
 xndk  gdn    en_b   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  as=0.12  ad=0.12  ps=1.42   pd=1.42
