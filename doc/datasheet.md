@@ -369,6 +369,30 @@ The ten mismatch samples at tt gave worst static errors of 31.0 to 142.5 ps on t
 
 The hold bench (`hold`) charges both filter capacitors from 0 V through the hold path and gave 0.001, 0.001 and 0.004 mV from the hold voltage after 2 us at tt, ss and ff (0.006, 0.001 and 0.000 mV on the schematic). The spur bench (`spur`) locks the detector, pump and filter at 50 MHz with the static error placed, takes vctrl's ripple at fref over whole cycles and the ring's Kvco at 1.2 GHz, and gave -79.3, -78.6 and -81.1 dBc (-85.3, -83.5 and -82.4 dBc on the schematic); the longer overlap of the drawn detector and its larger static error raise the ripple. These are figures of a noiseless, mismatch-free run of the same `.ci/run`, so they bound only the deterministic ripple.
 
+#### 6.3.1 Control-voltage clamp
+
+The clamp (circuits/vclamp.spice) keeps vctrl inside a window in which every band starts and runs. An lvt PMOS follower on vctrl, of the same size, well and current density as the pump's hold replica, sits one Vgs above vctrl. Two symmetric amplifiers compare it with taps at 0.72 vdd and vdd/2 of a resistor string. Above the top level an NMOS of 1/2 um pulls vctrl down, and below the bottom level a PMOS of 4/2 um pulls it up, each able to carry about 100 uA, four times the pump current. Since the hold voltage is one such Vgs below 5/8 vdd, the window lies about 0.23 V below and 0.17 V above the hold voltage at every corner. Each amplifier's output carries 0.5 pF, which sets the clamp's dominant pole, because above 50 kHz only the filter's zero resistor and C2 load vctrl. The clamp is biased from its own res_high_po, and every branch is switched off while en is low. The clamp is on the schematic in every bench.
+
+The ports are given in the table below.
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | |
+| vctrl | inout | control voltage, held inside the window |
+| en | input | enables the clamp, driven by the ring's enable |
+
+The synthesiser's benches take the control window from the pump's DC sweep in 10 mV steps with the clamp on vctrl, as the span over which the pump's source and sink currents stay within 5 % of their values at its middle. The pump's own window (section 6.3) contains it. The table gives development runs of the clamp on its schematic with the extracted pump (doc/notes/vco-window-study.md). Leakage is the clamp's current at the hold voltage +-0.1 V, and the supply current is taken with en high.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Control window with the clamp (V) | 0.580 to 0.990 | 0.580 to 0.970 | 0.590 to 1.020 |
+| Hold voltage (V) | 0.8144 | 0.7998 | 0.8490 |
+| vctrl held at the top with the pump's source fully on (V) | 1.002 | 0.984 | 1.033 |
+| Leakage (pA) | under 1 | under 3 | under 1 |
+| Supply current (uA) | 19.6 | 16.2 | 24.0 |
+
+With the pump fully on, vctrl settles up to 21 mV beyond the window at every corner and crossing and passes it by up to 39 mV for about 1 us, without ringing.
+
 ### 6.4 Divider
 
 The divider benches count every one of the 11 legal P, S pairs on the ring and converter, at N x 50 MHz (`divider`) and at bands 15 and 0 at the hold voltage (`divider_limits`), and found no miss at tt, ss or ff (doc/divider.md; `.ci/run` of commit 31e5adc). fb's rising edge into the drawn detector is 63.8, 75.1 and 54.2 ps (20 to 80 %, pfdcp bench, same run) against the reference's 60 ps, and was 59.6, 70.4 and 50.3 ps into the schematic. The prescaler and counters drew 0.19 mW at 1 GHz at tt in that run.
