@@ -300,31 +300,44 @@ In the first floorplan, with the first bank and its 3.75 um fixed capacitor, ban
 
 #### 6.2.2 Bands
 
-The bands bench (`bands`) runs the bias cell, the pump (for the hold voltage and the control window), the extracted ring, the converter and the prescaler. The bands, model and loop benches build the bias cell, ring and converter from one fixture (benches/kit.py) with the loads of the top (the prescaler and 10 fF on clk_div, four clkbuf_4 cells and 100 fF on clk_out), start the ring from a rising en, and take each band's frequency at the hold voltage over the same window, 24 to 44 ns after en. Each of them chooses the band for N through the logic's search of section 3.3. The bands bench measures every band at five points of the pump's control window, and starts every band from en at the window's fast end, at the hold voltage, three quarters of the way up and at the slow end. Its project row hold_coverage is the smaller of band 0's frequency at the hold voltage over 1200 MHz less one and one less band 15's over 800 MHz, and ring_start is the longest of those starts.
+The bands bench (`bands`) runs the bias cell, the pump (for the hold voltage and the control window), the extracted ring, the converter and the prescaler. The bands, model and loop benches build the bias cell, ring and converter from one fixture (benches/kit.py) with the loads of the top (the prescaler and 10 fF on clk_div, four clkbuf_4 cells and 100 fF on clk_out), start the ring from a rising en, and take each band's frequency at the hold voltage over the same window, 24 to 44 ns after en. Each of them chooses the band for N through the logic's search of section 3.3. The bands bench measures every band at five points of the control window that the clamp leaves (section 6.3.1), and starts every band from en at the window's fast end, at the hold voltage, three quarters of the way up and at the slow end. Its project row hold_coverage is the smaller of band 0's frequency at the hold voltage over 1200 MHz less one and one less band 15's over 800 MHz, and ring_start is the longest of those starts.
 
-The table gives its figures from the sign-off run of commit 6de7ee9 (extracted ring, detector and pump).
+The table gives the bench's figures at ss with the clamp, from a development run of `signoff sim signoff/whexa.toml bands --corner ss` on commit a77fef0 with the 10 mV sweep of commit ace7cdf (extracted ring and pump, clamp on its schematic). The clamp of commit ace7cdf gives the same window. The CPU time was taken on a machine shared with other runs. The runs at tt and ff did not finish.
 
-| Figure | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Control window (V) | | 0.320 to 1.440 | 0.360 to 1.360 | 0.280 to 1.560 |
-| Hold voltage (V) | | 0.8144 | 0.7998 | 0.8483 |
-| Band 0 at the hold voltage (MHz) | | 1785.4 | 1275.5 | 2533.8 |
-| Band 15 at the hold voltage (MHz) | | 475.3 | 312.3 | 746.5 |
-| hold_coverage, smaller margin (%) | at least 5 | 40.59 | 6.29 | 6.69 |
-| Lowest frequency in the window (MHz, range_low) | at most 800 | 175.6 | 159.2 | 224.4 |
-| Highest frequency in the window (MHz, range_high) | at least 1200 | 3006.7 | 2100.2 | 4346.5 |
-| Least overlap of adjacent bands (% of step, band_overlap) | at least 20 | 1013.8 | 954.8 | 1143.8 |
-| Largest step between bands at the hold voltage (%) | | 14.02 | 14.63 | 13.47 |
-| Points where the ring stops | | 18 | 20 | 16 |
-| Longest start from en at the hold voltage (ns) | | 22.80 | 33.11 | 17.12 |
-| Longest start from en, three quarters up (ns) | | 50.79 | 68.81 | 38.73 |
-| ring_start, longest start from en (ns) | at most 50 | not given | not given | not given |
-| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | | 91.0 to 103.7 | 96.1 to 113.0 | 89.6 to 103.3 |
-| CPU time (s) | | 1093 | 1049 | 1211 |
+| Figure | Limit | ss |
+|---|---|---|
+| Control window with the clamp (V) |  | 0.580 to 0.970 |
+| Hold voltage (V) |  | 0.7998 |
+| Band 0 at the hold voltage (MHz) |  | 1277.1 |
+| Band 15 at the hold voltage (MHz) |  | 312.4 |
+| hold_coverage, smaller margin (%) | at least 5 | 6.43 |
+| Lowest frequency in the window (MHz, range_low) | at most 800 | 199.5 |
+| Highest frequency in the window (MHz, range_high) | at least 1200 | 1726.9 |
+| Least overlap of adjacent bands (% of step, band_overlap) | at least 20 | 367.9 |
+| Largest step between bands at the hold voltage (%) |  | 14.93 |
+| Points where the ring stops |  | 0 |
+| Longest start from en at the fast end (ns) |  | 27.21 |
+| Longest start from en at the hold voltage (ns) |  | 33.11 |
+| Longest start from en, three quarters up (ns) |  | 35.33 |
+| Longest start from en at the slow end (ns) |  | 46.32 |
+| ring_start, longest start from en (ns) | at most 50 | 46.32 |
+| Kvco/N at the hold point, N = 16 to 24 (MHz/V) |  | 97.8 to 114.7 |
+| CPU time (s) |  | 2513 |
 
-hold_coverage is met at every corner, with band 0 at ss (6.29 %) and band 15 at ff (6.69 %) the two ends that set it. Four attempts are recorded in doc/notes/vco-band-plan.md. The fourth, built here, halved the bank's switches (0.8 um a unit) and shrank its unit to 2.72 um, which raised band 0 at ss from 1148.9 to 1275.5 MHz at the hold voltage, because an open switch's junction loads the ring node through its capacitor. The noise estimate needs 400 steps a cycle with it (doc/notes/noise-kick-timestep.md), and the jitter at ss rose from 12.72 to 14.34 ps (section 7.2). The divider's margin does not hold band 0 down. The rate sweep of divider_limits reaches only 1.2 times the ring's fastest point, so its margin is a lower bound.
+hold_coverage is met at every corner, with band 0 at ss (6.29 %) and band 15 at ff (6.69 %) the two ends that set it in the sign-off run of commit 6de7ee9. Four attempts are recorded in doc/notes/vco-band-plan.md. The fourth, built here, halved the bank's switches (0.8 um a unit) and shrank its unit to 2.72 um, which raised band 0 at ss from 1148.9 to 1275.5 MHz at the hold voltage, because an open switch's junction loads the ring node through its capacitor. The noise estimate needs 400 steps a cycle with it (doc/notes/noise-kick-timestep.md), and the jitter at ss rose from 12.72 to 14.34 ps (section 7.2). The divider's margin does not hold band 0 down. The rate sweep of divider_limits reaches only 1.2 times the ring's fastest point, so its margin is a lower bound.
 
-ring_start is not met. No band oscillates when started from en at the window's slow end at any corner, so the bench prints no figure, and from three quarters of the way up the slow bands take 42 to 76 ns. Near the top of the window the drawn ring has no full-swing cycle to start into. Band 0's small-signal loop gain falls under one above about 1.41 V at tt, and band 0 comes to rest even from a kicked state, while band 15 settles into an oscillation of about 23 MHz and 200 mV, so no start circuit can meet the row (doc/notes/vco-start-slow-end.md). A kick from a released park and a boost of vbn took the start three quarters up at ss to 56 ns and stopped the bench at ss -40 C (doc/notes/vco-start-kick.md). Both rows stand in signoff/pending.
+ring_start is met at ss with 46.32 ns, set by band 15 started at the window's slow end (0.970 V). The clamp keeps vctrl about 0.23 V below and 0.17 V above the hold voltage, where every band runs, so no point of the bench stops the ring. At tt and ff the starts of band 15 and band 0 at the window's points were taken from development decks on the bench's fixture with vctrl a DC source, on commit ace7cdf (doc/notes/vco-window-study.md). The table gives them.
+
+| Corner | Band | vctrl (V) | Start (ns) |
+|---|---|---|---|
+| tt, slow end | 15 | 0.990 | 31.24 |
+| tt, three quarters up | 15 | 0.887 | 24.07 |
+| ff, slow end | 15 | 1.020 | 20.38 |
+| ff, three quarters up | 15 | 0.912 | 17.70 |
+| ff, fast end | 0 | 0.590 | 9.48 |
+| ff, slow end | 0 | 1.020 | 9.47 |
+
+Without the clamp, band 0's small-signal loop gain falls under one above about 1.41 V at tt, 1.34 V at ss and 1.49 V at ff, inside the pump's window, and band 15 settles into an oscillation of about 23 MHz there (doc/notes/vco-start-slow-end.md).
 
 The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the bands bench of the sign-off run of commit 6de7ee9, extracted ring and pump).
 
@@ -551,13 +564,13 @@ Three crossings miss, and each stands in signoff/pending. At ff, 105 C and 1.71 
 
 ## 10. Open items
 
-signoff/pending lists every row of the specification that is not met, with its reason and best figure, and the crossings that miss. Two rows of the specification stand there. The reason of pfd_one_shot begins with 'tool:', because the release run does not accept the locked records that carry the row as out of reach (section 11). ring_start is not given at any corner (section 6.2.2), with three attempts recorded. Three crossings are listed as well (section 9): the bands bench at ff, 105 C and 1.71 V and at tt with the passives high, and the detector's sign at ss and -40 C, from development runs on the bank before the present one. hold_coverage is met at every corner.
+signoff/pending lists every row of the specification that is not met, with its reason and best figure, and the crossings that miss. Two rows of the specification stand there. The reason of pfd_one_shot begins with 'tool:', because the release run does not accept the locked records that carry the row as out of reach (section 11). ring_start is met at ss with the clamp, and its runs at tt and ff did not finish (section 6.2.2). Three crossings are listed as well (section 9): the bands bench at ff, 105 C and 1.71 V and at tt with the passives high, and the detector's sign at ss and -40 C, from development runs on the bank before the present one. hold_coverage is met at every corner.
 
 divider_count_limits is met. It gave 5 miscounts in band 15 at the hold voltage at ss on the drawn ring before the count runs' time step was bounded at 36 ps, about 100 steps a cycle there (doc/notes/divider-count-limits-timestep.md, section 6.4).
 
 The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, and a one-shot held under the threshold would leave a dead zone of 100 to 200 ps (section 6.3). The locked limits carry the row as out of reach. Both pump switches therefore conduct for about 200 to 460 ps at zero phase error, which the static error, jitter and spur rows include.
 
-At every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band (section 6.2.2), and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within the times of section 6.2.2. A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
+The clamp (section 6.3.1) keeps vctrl about 0.17 V above the hold voltage at most. Without it, at every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band, and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within the times of section 6.2.2. A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
 
 The cold-start model (model/coldstart.py) follows the sequencer as far as lock and has no lock timeout or FAILED state. Every modelled start locks well inside the 20.48 us timeout, so its figures are unaffected, but it does not model a loop that never locks.
 

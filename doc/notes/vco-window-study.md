@@ -34,13 +34,19 @@ The clamped window lies inside the pump's at every corner and crossing. Over the
 
 ### 3.1 Clamp
 
-The table gives starts from en (kit.ring_fixture, vctrl a DC source, start counted as in the bands bench) at the clamped window's points at ss and at the four crossings. Band 15 is the slowest to start and band 0 the band that stopped at the ends of the pump's window. The fast end is taken at the clamp's 25 uA level, the lowest vctrl that the clamp allows.
+The table gives starts from en (kit.ring_fixture, vctrl a DC source, start counted as in the bands bench) at the clamped window's points at tt, ss, ff and the four crossings. Band 15 is the slowest to start and band 0 the band that stopped at the ends of the pump's window. The fast end is taken at the clamp's 25 uA level, the lowest vctrl that the clamp allows.
 
 | Case | Band | vctrl (V) | Start (ns) |
 |---|---|---|---|
+| tt, slow end | 15 | 0.990 | 31.24 |
+| tt, three quarters up | 15 | 0.887 | 24.07 |
 | ss, slow end | 15 | 0.970 | 46.42 |
 | ss, three quarters up | 15 | 0.873 | 35.44 |
 | ss, slow end | 0 | 0.970 | 15.11 |
+| ff, slow end | 15 | 1.020 | 20.38 |
+| ff, three quarters up | 15 | 0.912 | 17.70 |
+| ff, fast end | 0 | 0.590 | 9.48 |
+| ff, slow end | 0 | 1.020 | 9.47 |
 | ss, -40 C, slow end | 15 | 0.700 | 33.76 |
 | ss, -40 C, three quarters up | 15 | 0.603 | 29.56 |
 | ss, -40 C, fast end | 0 | 0.270 | 13.60 |
@@ -85,3 +91,7 @@ A comparator needs the same follower, string and amplifiers as the clamp, so its
 ## 4. Choice
 
 The clamp was built (circuits/vclamp.spice), because it keeps vctrl inside a window of about 0.4 V around the hold voltage at every corner and crossing, needs no change to the drawn ring or to the logic, and lets the loop go on tracking while it acts. Its window holds the lock points with room for the search's reach, which is about 0.11 to 0.14 V for the 25 % that cal_fail allows, since d ln f/dV is about 2 /V.
+
+## 5. Result
+
+The bands bench at ss with the clamp gave a window of 0.580 to 0.970 V, ring_start 46.32 ns (band 15 at the slow end) and no stopped point (development run of `signoff sim` on commit a77fef0 with the 10 mV sweep). From its tuning curves the lock points of N = 16 to 24 in both bands of the search's last comparison lie between 0.724 and 0.867 V, 0.144 V above the window's bottom and 0.103 V below its top at the least. The window reaches 0.220 V below and 0.170 V above the hold voltage there, beyond the search's reach of 0.11 to 0.14 V. The hold bench at tt gave a hold error of 0 mV and 2.798 mW, and the standby bench at tt 0.0154 uA in all, 0.0004 uA of it in the clamp (development runs of `signoff sim` on commit ace7cdf).
