@@ -94,4 +94,6 @@ The clamp was built (circuits/vclamp.spice), because it keeps vctrl inside a win
 
 ## 5. Result
 
-The bands bench at ss with the clamp gave a window of 0.580 to 0.970 V, ring_start 46.32 ns (band 15 at the slow end) and no stopped point (development run of `signoff sim` on commit a77fef0 with the 10 mV sweep). From its tuning curves the lock points of N = 16 to 24 in both bands of the search's last comparison lie between 0.724 and 0.867 V, 0.144 V above the window's bottom and 0.103 V below its top at the least. The window reaches 0.220 V below and 0.170 V above the hold voltage there, beyond the search's reach of 0.11 to 0.14 V. The hold bench at tt gave a hold error of 0 mV and 2.798 mW, and the standby bench at tt 0.0154 uA in all, 0.0004 uA of it in the clamp (development runs of `signoff sim` on commit ace7cdf).
+The bands bench at ss with the clamp gave a window of 0.580 to 0.970 V, ring_start 46.32 ns (band 15 at the slow end) and no stopped point (development run of `signoff sim` on commit a77fef0 with the 10 mV sweep). From its tuning curves the lock points of N = 16 to 24 in both bands of the search's last comparison lie between 0.724 and 0.867 V, 0.144 V above the window's bottom and 0.103 V below its top at the least. The window reaches 0.220 V below and 0.170 V above the hold voltage there, beyond the search's reach of 0.11 to 0.14 V. The hold bench at tt gave a hold error of 0 mV and 2.798 mW, and the standby bench at tt 0.0154 uA in all, 0.0004 uA of it in the clamp (development runs of `signoff sim` on commit ace7cdf). divider_limits at tt counted every pair with no error at the clamped window's fast end (0.580 V, band 0 at 2431.0 MHz) and gave a margin of 18.44 % (development run of `signoff sim` on commit ace7cdf).
+
+The bands bench at tt stopped at its 60 minute guard after 13 of 16 bands, on a machine shared with other runs, and the run at ff was stopped by hand to free the cores, so ring_start at tt and ff rests on the development decks of section 3.1.
