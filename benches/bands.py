@@ -222,6 +222,15 @@ def hold_margins(fastest_hz, slowest_hz, low=OUTPUT_LOW_HZ, high=OUTPUT_HIGH_HZ)
     return 100 * (fastest_hz / high - 1), 100 * (1 - slowest_hz / low)
 
 
+def stop_voltage(points):
+    """Lowest vctrl of {vctrl: hz} at which the ring was stopped or under
+    the floor, or None where it ran at every point."""
+    stops = [vctrl for vctrl, hz in points.items() if hz in (STOPPED, SLOW)]
+    if any(not np.isfinite(hz) or (hz < 0 and hz != SLOW) for hz in points.values()):
+        raise MeasurementError("a band's frequencies hold a value that is neither a rate nor a stop")
+    return min(stops) if stops else None
+
+
 def longest_start(starts):
     """Longest of the start times {label: seconds} of every band.
 
@@ -641,6 +650,9 @@ def main():
         print(f"band{band:02d}_kvco_mhz_per_v = {gain / 1e6:.0f}")
         started = [start for start in starts[band].values() if start is not None]
         print(f"band{band:02d}_start_ns = {max(started) * 1e9:.2f}")
+        stop = stop_voltage(at)
+        if stop is not None:
+            print(f"band{band:02d}_stop_v = {stop:.3f}")
     steps = band_steps([mid for _, mid, _ in triples])
     for band, step in zip(BANDS, steps):
         print(f"band{band:02d}_step_pct = {100 * step:.2f}")

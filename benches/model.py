@@ -407,10 +407,13 @@ def cold_start_us(hold_v, scan, gains, curves, loop):
     """Longest cold start over every N, from the sequencer's copy in the model.
 
     The time loop takes Kvco/N as fref Kvco/f of the end bands at the hold
-    voltage.
+    voltage, and the pump's swept currents outside the control window. This
+    bench does not find where the ring stops, so the model's ring stops only
+    where its overdrive runs out.
     """
     low, high = control_window(curves, hold_v)
     up, down = currents_at(curves, hold_v)
+    volts, source, sink = curves
     fastest, slowest = BANDS[0], BANDS[-1]
     corner = timeloop.Corner(
         name=kit.corner()[0], f_ref=F_REF,
@@ -418,7 +421,9 @@ def cold_start_us(hold_v, scan, gains, curves, loop):
         kvco_per_n_fastest=float(F_REF * gains[fastest] / scan[fastest]),
         kvco_per_n_slowest=float(F_REF * gains[slowest] / scan[slowest]),
         hold_v=hold_v, window_low_v=low, window_high_v=high, icp=(up + down) / 2,
-        r=loop.r, c1=loop.c1, c2=loop.c2, detector_gain=loop.detector_gain, bands=len(BANDS))
+        r=loop.r, c1=loop.c1, c2=loop.c2, detector_gain=loop.detector_gain, bands=len(BANDS),
+        pump_volts=tuple(map(float, volts)), pump_source=tuple(map(float, source)),
+        pump_sink=tuple(-float(x) for x in sink))
     return max(coldstart.cold_start_us(corner, n) for n in DIVIDES), (low, high)
 
 

@@ -287,14 +287,14 @@ module whexa_ctrl
   end
 
   // ------------------------------------------------------------- lock timeout
-  // The timeout runs only on a searched band, since a manual band has no
-  // search to repeat.
+  // A manual band times out too. Its repeat skips the search but still holds
+  // vctrl at the hold voltage, which restarts a ring stopped at either end.
   wait_t  wait_windows;
   tries_t lock_tries;
   logic   timeout;
 
   assign timeout = state == ST_TRACK && window_end && !locked && !qualified &&
-                   !ctrl_manual_band && wait_windows == WAIT_LAST;
+                   wait_windows == WAIT_LAST;
 
   // ------------------------------------------------------------- next state
   assign restart = ctrl_enable &&
@@ -442,7 +442,7 @@ module whexa_ctrl
       wait_windows <= '0;
       lock_tries   <= '0;
     end else begin
-      if (state != ST_TRACK || locked || ctrl_manual_band)
+      if (state != ST_TRACK || locked)
         wait_windows <= '0;
       else if (window_end)
         wait_windows <= wait_windows + 1'b1;

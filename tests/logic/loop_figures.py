@@ -18,10 +18,30 @@ import pfdcp         # noqa: E402
 
 STEP_V = 0.05
 F_REF = 50e6
+SWEEP_V = 0.04
+
+
+def pump_curve(vdd):
+    """Signed currents into vctrl of the pump sourcing and sinking, at every
+    SWEEP_V of the sweep, with the window that the same sweep gives."""
+    v, source, sink = pfdcp.pump_currents(vdd, bench="loop_figures", step=SWEEP_V)
+    folder = kit.workdir("loop_figures")
+    signed = [pfdcp.read_columns(folder / f"pump_{name}.txt", 1)[1][0] for name in ("source", "sink")]
+    if not (np.allclose(np.abs(signed[0]), source) and np.allclose(np.abs(signed[1]), sink)):
+        raise pfdcp.MeasurementError("pump records changed under the sweep")
+    low, high, _ = pfdcp.control_window(v, source, sink, start=0.85)
+    print(f"# pump window {low:.3f} to {high:.3f} V on this sweep")
+    print("pump_v        = [" + ", ".join(f"{x:.2f}" for x in v) + "]")
+    print("pump_source_ua = [" + ", ".join(f"{x * 1e6:.2f}" for x in signed[0]) + "]")
+    print("pump_sink_ua   = [" + ", ".join(f"{x * 1e6:.2f}" for x in signed[1]) + "]")
 
 
 def main():
     corner, vdd, temp = kit.corner()
+    if "--pump" in sys.argv[1:]:
+        print(f"# corner {corner}, vdd {vdd:g} V, {temp:g} C, pump as drawn where extracted")
+        pump_curve(vdd)
+        return 0
     print(f"# corner {corner}, vdd {vdd:g} V, {temp:g} C, schematic")
 
     # hold voltage and tuning there

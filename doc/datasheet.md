@@ -132,7 +132,7 @@ Each search step sets a band, waits 8 cycles (SETTLE_CYCLES) for the ring, and c
 
 The search ends on the slowest band whose count is above 32 and its slower neighbour, which lies on the other side of the target. The logic keeps whichever of the two has its count nearer 32, and the faster one on a tie. Where the last step leaves only one of the two counted, the other is counted in NEIGHBOUR. If no band counts above 32, bands 1 and 0 are compared in this way. A search in which every band counts above 32 ends on band 15, which has no neighbour and is kept.
 
-cal_fail is set when the kept band's count misses 32 by more than 8 (CAL_REACH, 25 %), because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's control window (0.300 to 1.475 V at tt, model bench, sign-off run). locked stays low while cal_fail is set, so the lock timeout repeats the search (section 3.4), and after three tries the sequencer stops in FAILED with cal_fail still set. cal_fail is cleared when a new search starts, when manual_band skips the search, and at power-down.
+cal_fail is set when the kept band's count misses 32 by more than 8 (CAL_REACH, 25 %), because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, which then drives vctrl to an end of its control window (0.300 to 1.475 V at tt, model bench, sign-off run) and on past it with a falling current. locked stays low while cal_fail is set, so the lock timeout repeats the search (section 3.4), and after three tries the sequencer stops in FAILED with cal_fail still set. cal_fail is cleared when a new search starts, when manual_band skips the search, and at power-down.
 
 ### 3.4 Lock detection
 
@@ -143,12 +143,12 @@ In TRACK the logic counts fb_clk edges over consecutive windows of 32 reference 
 | lock declared | at the end of a window, when the four windows just ended sum to a slip of at most 1 edge, phase_wide was low throughout them, and cal_fail is clear |
 | lock lost | phase_wide is seen high, or the slip count has moved by 2 edges or more since lock was declared |
 | after a loss | locked falls and lol is set, and lock must again be earned over four new windows |
-| lock timeout | 32 windows (1024 cycles, 20.48 us, LOCK_TIMEOUT_WINDOWS) have ended in TRACK with locked low and manual_band clear. The sequencer returns to HOLD, so the search is repeated, and counts a try |
+| lock timeout | 32 windows (1024 cycles, 20.48 us, LOCK_TIMEOUT_WINDOWS) have ended in TRACK with locked low. The sequencer returns to HOLD, so vctrl is held and the search repeated (skipped with manual_band set), and counts a try |
 | tries run out | the third timeout in a row (LOCK_TRIES) enters FAILED in place of HOLD and sets lock_fail |
 
 locked falls on the third rising ref_clk edge after phase_wide rises, two of them in the synchroniser. A slip is seen at the end of the window in which it completes. The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (one edge in four windows), for example a band that tops out at 995 MHz at N = 20. The phase window rules this out. It raises phase_wide when an up or dn pulse lasts longer than its threshold, 2.75, 4.0 and 2.0 ns at tt, ss and ff (phasewin bench, sign-off run, against the project's limits of 1.5 to 5 ns), and holds it until just after the next rising edge of ref_clk. The package's PHASE_WINDOW_PS of 3 ns is used only by the model and the logic bench.
 
-The timeout is set by the slowest lock. The longest cold start of the model, 14.06 us at ss (model bench, sign-off run), spends at most 7.84 us of it in TRACK, and a start that meets the 20 us stretch row can spend at most 13.78 us there. Windows are counted from the edge that enters TRACK and the count is cleared while locked is high, so a loss without auto_relock also starts a timeout. A repeat passes through HOLD, where vctrl is held again before the band is counted, so a ring that ran past the divider's counting range at the top of the control window starts again from the hold voltage. The try count is cleared by a lock, by a restart (CTRL.restart or a change of N) and at power-down. When every try times out, FAILED is entered 3902 cycles (78.04 us) after the edge that first enters BIAS, or 4022 cycles (80.44 us) when every search counts the neighbouring band. With manual_band set no timeout runs, since there is no search to repeat, and locked low is then the only sign of a loop that does not lock.
+The timeout is set by the slowest lock. The longest cold start of the model, 14.06 us at ss (model bench, sign-off run), spends at most 7.84 us of it in TRACK, and a start that meets the 20 us stretch row can spend at most 13.78 us there. Windows are counted from the edge that enters TRACK and the count is cleared while locked is high, so a loss without auto_relock also starts a timeout. A repeat passes through HOLD, where vctrl is held again before the band is counted, so a ring that ran past the divider's counting range at the top of the control window starts again from the hold voltage. The try count is cleared by a lock, by a restart (CTRL.restart or a change of N) and at power-down. When every try times out, FAILED is entered 3902 cycles (78.04 us) after the edge that first enters BIAS, or 4022 cycles (80.44 us) when every search counts the neighbouring band. The timeout also runs with manual_band set. Its repeat skips the search but still holds vctrl at the hold voltage for 2 us, which restarts a ring that stopped at either end of its running range, and the third timeout enters FAILED with lock_fail set and cal_fail clear.
 
 ### 3.5 Modes
 
@@ -158,7 +158,7 @@ In normal operation CTRL.enable is set with manual_band clear, the loop runs thr
 |---|---|---|---|
 | normal | writing CTRL.enable = 1 | sequence of section 3.2, then bias_en, en and pump_en high, hold low, band the kept band, locked as in section 3.4 | any of the modes below |
 | bypass | CTRL.bypass = 1, with enable set | bypass high, so clk_out carries ref_clk. The loop runs on and keeps lock, because fb_clk still comes from the ring. With en low clk_out stays low, bypass or not. | CTRL.bypass = 0, after which clk_out carries the ring's clock again |
-| manual band | BAND written, then CTRL.manual_band = 1 | band follows BAND in every state. From enable, HOLD leads straight to TRACK after its 2 us, with no search and cal_fail clear. A change of N starts no search. If the band cannot reach N x 50 MHz, locked stays low and vctrl rests at an end of the control window. | CTRL.manual_band = 0. band returns on the next edge to the last search's result (band 0 if none has run since reset), and once in TRACK no search runs until a restart |
+| manual band | BAND written, then CTRL.manual_band = 1 | band follows BAND in every state. From enable, HOLD leads straight to TRACK after its 2 us, with no search and cal_fail clear. A change of N starts no search. If the band cannot reach N x 50 MHz, locked stays low and the lock timeout runs its three tries, each from the hold voltage in the written band, before FAILED (section 3.4). | CTRL.manual_band = 0. band returns on the next edge to the last search's result (band 0 if none has run since reset), and once in TRACK no search runs until a restart |
 | power-down | CTRL.enable = 0, or rst_n low | state OFF from any state. bias_en, en, hold and pump_en low, div_rst high, locked low, cal_fail cleared. clk_out, the divider's clock and fb_clk are low. The pump and hold path no longer drive vctrl and vc1. The other register bits, band, p and s keep their values, where rst_n sets them to their reset values. | CTRL.enable = 1, which runs the whole sequence from BIAS |
 | auto relock | CTRL.auto_relock = 1 | on a loss of lock, locked falls and lol is set, and the sequencer returns to HOLD on the same edge: pump_en falls, hold rises and the search runs again | lock in the new band, or any other mode |
 | restart | CTRL.restart = 1 with enable set, or an accepted DIV write that changes N while manual_band is clear | from SEARCH, NEIGHBOUR, TRACK or FAILED, the sequencer returns to HOLD as in auto relock and the try count is cleared. restart reads 0. In BIAS and HOLD the request is ignored, since the search has not run. | lock in the new band |

@@ -84,7 +84,7 @@ Each search step sets a band, waits 8 cycles and counts fb_clk edges over the ne
 
 The search ends on the slowest band b whose count is still above 32, and its neighbour b + 1 lies on the other side of the target. The logic keeps whichever of the two has the count nearer 32, and the faster one on a tie. One of the two counts is known from the last step in every case but one, and at most one band is counted again (state NEIGHBOUR). The exception is a search that ends on band 15, which has no neighbour.
 
-cal_fail is set when the kept band's count misses 32 by more than 8 (25 %). A larger miss cannot be pulled in, because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's window. locked stays low, so the lock timeout of section 6 repeats the search and ends in FAILED with cal_fail set.
+cal_fail is set when the kept band's count misses 32 by more than 8 (25 %). A larger miss cannot be pulled in, because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, which then drives vctrl to an end of its window and on past it. locked stays low, so the lock timeout of section 6 repeats the search and ends in FAILED with cal_fail set.
 
 ## 6. Lock detector
 
@@ -98,7 +98,9 @@ In TRACK the logic compares fb with ref over consecutive windows of 32 cycles. T
 
 The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (0.64 edges over four windows at 49.75 MHz), which the phase window rules out. phase_wide must come from a window circuit beside the detector that goes high when an up or dn pulse lasts longer than 3 ns (PHASE_WINDOW_PS in the package) and stays high over the next reference cycle. The phase window (circuits/phasewin.spice) is that circuit: either pulse charges a capacitor through a res_high_po resistor and sets a latch once the ramp crosses an inverter's threshold, and the flag is held until just after the next rising edge of ref. Its threshold is 2.75, 4.0 and 2.0 ns at tt, ss and ff (development runs of benches/phasewin.py, schematic). In the testbench phase_wide is driven from the model's detector pulse widths in this way.
 
-A lock timeout ends TRACK after 32 windows (20.48 us, LOCK_TIMEOUT_WINDOWS) in which locked stayed low, counted from entry and cleared while locked is high. The slowest cold start of the model (14.06 us at ss) spends at most 7.84 us of it in TRACK, and a start within the 20 us stretch row at most 13.78 us. The timeout returns to HOLD, so vctrl is held again and the band searched again, and counts a try. The third timeout in a row (LOCK_TRIES) enters FAILED instead and sets STATUS.lock_fail. The count is cleared by a lock, a restart (CTRL.restart or a change of N) and power-down. No timeout runs with manual_band set, since there is then no search to repeat (doc/notes/logic-no-lock-timeout.md).
+A lock timeout ends TRACK after 32 windows (20.48 us, LOCK_TIMEOUT_WINDOWS) in which locked stayed low, counted from entry and cleared while locked is high. The slowest cold start of the model (14.06 us at ss) spends at most 7.84 us of it in TRACK, and a start within the 20 us stretch row at most 13.78 us. The timeout returns to HOLD, so vctrl is held again and the band searched again, and counts a try. The third timeout in a row (LOCK_TRIES) enters FAILED instead and sets STATUS.lock_fail. The count is cleared by a lock, a restart (CTRL.restart or a change of N) and power-down (doc/notes/logic-no-lock-timeout.md).
+
+The timeout runs in manual band too, with the same count of tries. A manual try returns to HOLD and goes on to TRACK in the written band after 2 us, with no search. The repeat is kept because HOLD drives vctrl back to the hold voltage, which restarts a ring that stopped at either end of its running range. A stopped ring gives no fb edges, so the detector drives it faster, and at the fast end nothing else would restart it (doc/notes/logic-manual-band-timeout.md). The third timeout enters FAILED with STATUS.lock_fail set and cal_fail clear.
 
 ## 7. Modes
 
@@ -107,11 +109,11 @@ In normal operation the loop runs through the sequence of section 4 and stays in
 | Mode | Set by | Behaviour |
 |---|---|---|
 | bypass | CTRL.bypass | the bypass output follows the bit on the next edge and the loop runs on. The converter gates ref_clk with en, so clk_out carries ref_clk only while en is high. |
-| manual band | CTRL.manual_band | band follows the value written to BAND, the search is skipped (HOLD leads to TRACK) and cal_fail stays clear |
+| manual band | CTRL.manual_band | band follows the value written to BAND, the search is skipped (HOLD leads to TRACK) and cal_fail stays clear. The lock timeout and its tries run as in section 6. |
 | power-down | CTRL.enable clear | the next edge returns to OFF from any state. bias_en, en, hold and pump_en fall together, div_rst rises and locked falls. |
 | auto relock | CTRL.auto_relock | a loss of lock returns to HOLD, where vctrl and vc1 are held for 2 us before the search runs again |
 | restart | CTRL.restart | from SEARCH, NEIGHBOUR, TRACK or FAILED, returns to HOLD as auto relock does and clears the try count |
-| failed | three lock timeouts in a row | the ring stops with the bias kept (en, hold and pump_en low, div_rst high), lock_fail is set and cal_fail keeps the last search's result. Left by a restart, a change of N or a new enable. |
+| failed | three lock timeouts in a row, with or without manual_band | the ring stops with the bias kept (en, hold and pump_en low, div_rst high), lock_fail is set and cal_fail keeps the last search's result. Left by a restart, a new enable or, with manual_band clear, a change of N. |
 
 An accepted DIV write that changes N also returns to HOLD from SEARCH, NEIGHBOUR or TRACK whenever the loop is enabled and manual_band is clear, whatever auto_relock says. Relocking in the old band could leave the loop gain outside its budget. A write that keeps N (P = 4, S = 4 in place of P = 5, S = 0) changes p and s only. Without auto_relock a loss leaves the loop in TRACK, where the lock timeout repeats the search if lock is not earned again within 32 windows. A failed calibration ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first.
 
@@ -119,7 +121,7 @@ An accepted DIV write that changes N also returns to HOLD from SEARCH, NEIGHBOUR
 
 ### 8.1 Loop model
 
-The testbench closes its loops around model/timeloop.py, a phase-domain model stepped through each reference cycle in 40 sub-steps. The ring's frequency is that of its band at the hold voltage, scaled by the load overdrive that vctrl leaves (Kvco/N = fref/Vov). The bank adds equal capacitors, and the period grows linearly with the band code between band 0 and band 15. The detector is a three-state machine on ref and fb edges, and its up state drives the pump's sink. The filter is solved exactly between edges, with no pump current where the pump would leave its control window. The figures of each corner are typed into tests/cases/timeloop_CORNER.toml, each naming the development run of tests/logic/loop_figures.py that produced it on the schematic. The hold path was being changed while those runs were made, and the files record the hold voltages they saw (0.8203, 0.8115 and 0.8343 V at tt, ss and ff).
+The testbench closes its loops around model/timeloop.py, a phase-domain model stepped through each reference cycle in 40 sub-steps. The ring's frequency is that of its band at the hold voltage, scaled by the load overdrive that vctrl leaves (Kvco/N = fref/Vov). The bank adds equal capacitors, and the period grows linearly with the band code between band 0 and band 15. The detector is a three-state machine on ref and fb edges, and its up state drives the pump's sink. The filter is solved exactly between edges. Inside the control window the pump gives Icp, and outside it the current that a DC sweep of the extracted pump gives at that vctrl, so the pump keeps driving vctrl toward a rail as the transistors do. The ring gives no fb edges at or beyond the vctrl at which the bands bench found each band stopped or under its 200 MHz floor. In the sign-off run of commit 6de7ee9 every band did so at the pump window's slow end (1.440, 1.360 and 1.560 V at tt, ss and ff) and ran three quarters of the way up, and no band stopped at the fast end. A ring under the floor at the slow end is taken as stopped, since band 15 there settles into about 23 MHz at 200 mV, which the converter is not known to pass. The figures of each corner are typed into tests/cases/timeloop_CORNER.toml, each naming its run. The loop figures come from development runs of tests/logic/loop_figures.py on the schematic, and the pump's currents from development runs of `tests/logic/loop_figures.py --pump` on the extracted pump. The hold path was being changed while those runs were made, and the files record the hold voltages they saw (0.8203, 0.8115 and 0.8343 V at tt, ss and ff).
 
 At those voltages the slowest band runs at 986.5 MHz at ff, 23 % above the 800 MHz of N = 16, and the fastest runs at 1174 MHz at ss, 2 % below the 1.2 GHz of N = 24. Both still lie within the search's reach, but the lock point at ff and N = 16 is outside the share of plus or minus 7 % that the loop-gain budget of "Whexa architecture" (section 2) allows for the lock point within its band.
 
