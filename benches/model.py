@@ -409,9 +409,10 @@ def cold_start_us(hold_v, scan, gains, curves, loop):
     """Longest cold start over every N, from the sequencer's copy in the model.
 
     The time loop takes Kvco/N as fref Kvco/f of the end bands at the hold
-    voltage, and the pump's swept currents outside the control window. This
-    bench does not find where the ring stops, so the model's ring stops only
-    where its overdrive runs out.
+    voltage, and the swept currents outside the control window. The clamp is
+    on vctrl in that sweep, so they hold its current while the detector
+    pumps, though not while it is idle. This bench does not find where the
+    ring stops, so the model's ring stops only where its overdrive runs out.
     """
     low, high = control_window(curves, hold_v)
     up, down = currents_at(curves, hold_v)

@@ -29,10 +29,12 @@ TABLES = {
     "pump_v":         ("pump_volts", 1.0),
     "pump_source_ua": ("pump_source", 1e-6),
     "pump_sink_ua":   ("pump_sink", 1e-6),
+    "clamp_ua":       ("clamp", 1e-6),
     "stops_slow_v":   ("stops_slow_v", 1.0),
     "stops_fast_v":   ("stops_fast_v", 1.0),
 }
 CURVES = ("pump_volts", "pump_source", "pump_sink")
+CLAMP = ("clamp",)
 STOPS = ("stops_slow_v", "stops_fast_v")
 
 
@@ -46,7 +48,9 @@ class Corner:
     hold voltage, given for band 0 and band 15.
 
     The pump's currents into vctrl against vctrl (source positive, sink
-    negative) apply beyond the control window. stops_slow_v and stops_fast_v
+    negative) apply beyond the control window. The clamp's current into
+    vctrl, on the same sweep, flows whenever en is high and hold low, and
+    an empty table means no clamp. stops_slow_v and stops_fast_v
     give, for each band, the vctrl at or above and at or below which the
     ring gives no fb edges. An empty table means no stop was found.
     """
@@ -68,13 +72,14 @@ class Corner:
     pump_volts: tuple = ()
     pump_source: tuple = ()
     pump_sink: tuple = ()
+    clamp: tuple = ()
     stops_slow_v: tuple = ()
     stops_fast_v: tuple = ()
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.name == "name" or field.name in CURVES + STOPS:
+            if field.name == "name" or field.name in CURVES + CLAMP + STOPS:
                 continue
             if not isinstance(value, (int, float)) or isinstance(value, bool):
                 raise ParameterError(f"{field.name} is not a number: {value!r}")
@@ -87,7 +92,7 @@ class Corner:
         self.check_tables()
 
     def check_tables(self):
-        for name in CURVES + STOPS:
+        for name in CURVES + CLAMP + STOPS:
             values = getattr(self, name)
             if not isinstance(values, tuple) or not all(
                     isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
@@ -102,6 +107,8 @@ class Corner:
                 raise ParameterError("the pump's volts must be two or more rising values")
             if not (volts[0] <= self.window_low_v and self.window_high_v <= volts[-1]):
                 raise ParameterError("the pump's sweep must span the control window")
+        if self.clamp and len(self.clamp) != len(self.pump_volts):
+            raise ParameterError("the clamp's table must lie on the pump's sweep")
         for name in STOPS:
             if len(getattr(self, name)) not in (0, self.bands):
                 raise ParameterError(f"{name} needs one value a band, or none")
@@ -142,7 +149,14 @@ class Corner:
         if not self.pump_volts:
             raise ParameterError(f"no measured pump current at {vctrl:.3f} V, "
                                  f"outside the window {self.window_low_v:.3f} to {self.window_high_v:.3f} V")
-        curve = self.pump_source if sourcing else self.pump_sink
+        return self.on_sweep(self.pump_source if sourcing else self.pump_sink, vctrl)
+
+    def clamp_current(self, vctrl):
+        """Clamp current into vctrl, none where there is no clamp."""
+        return self.on_sweep(self.clamp, vctrl) if self.clamp else 0.0
+
+    def on_sweep(self, curve, vctrl):
+        """Linear between the sweep's points, and its end values beyond them."""
         volts = self.pump_volts
         if vctrl <= volts[0]:
             return curve[0]
@@ -267,7 +281,10 @@ class TimeLoop:
         for k in range(SUBSTEPS):
             left = step
             while left > 0:
-                current = self.pump_current() if pump_en and not hold else 0.0
+                current = 0.0
+                if not hold:
+                    current = self.pump_current() if pump_en else 0.0
+                    current += self.corner.clamp_current(self.vctrl) if en else 0.0
                 if hold:
                     vctrl, vc1 = self.corner.hold_v, self.corner.hold_v
                     self.vctrl, self.vc1 = vctrl, vc1

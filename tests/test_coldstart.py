@@ -160,11 +160,44 @@ def test_stopped_ring_gives_no_fb_edges():
     assert sum(len(loop.cycle(5, 20, pump_en=False).fb_edges) for _ in range(10)) > 5
 
 
+# Clamp pulls 40 uA up at 0 V and 0.3 V, none from 0.5 to 1.2 V, 60 uA down above
+CLAMPED = dataclasses.replace(
+    MEASURED, pump_volts=(0.0, 0.3, 0.5, 1.2, 1.4, 1.8),
+    pump_source=(22e-6,) * 5 + (0.0,), pump_sink=(0.0,) + (-22e-6,) * 5,
+    clamp=(40e-6, 40e-6, 0.0, 0.0, -60e-6, -60e-6))
+
+
+def test_clamp_current_known_values():
+    assert CLAMPED.clamp_current(0.4) == pytest.approx(20e-6)
+    assert CLAMPED.clamp_current(1.3) == pytest.approx(-30e-6)
+    assert CLAMPED.clamp_current(0.8) == 0.0
+    assert MEASURED.clamp_current(0.1) == 0.0
+
+
+def test_clamp_holds_a_stopped_ring_against_the_sink():
+    # No fb, so the detector sinks 22 uA, which the clamp meets at 0.39 V.
+    loop = timeloop.TimeLoop(dataclasses.replace(CLAMPED, stops_fast_v=(0.6,) * 16), vctrl=0.58)
+    settle(loop, 5, 20, 1500)
+    assert loop.vctrl == pytest.approx(0.5 - 22 / 40 * 0.2, abs=0.01)
+
+
+def test_clamp_needs_en_and_no_hold():
+    loop = timeloop.TimeLoop(CLAMPED, vctrl=1.6)
+    settle(loop, 5, 20, 50, pump_en=False, en=False)
+    assert loop.vctrl == pytest.approx(1.6)
+    settle(loop, 5, 20, 50, pump_en=False)
+    assert loop.vctrl < 1.45
+    loop = timeloop.TimeLoop(CLAMPED, vctrl=1.6)
+    settle(loop, 5, 20, 3, pump_en=False, hold=True)
+    assert loop.vctrl == pytest.approx(CLAMPED.hold_v)
+
+
 @pytest.mark.parametrize("change", [
     {"pump_sink": (0.0, -22e-6, -22e-6)},
     {"pump_volts": (0.0, 1.5, 0.3, 1.8)},
     {"pump_volts": (0.4, 0.5, 1.5, 1.8)},
     {"stops_slow_v": (1.2,) * 15},
+    {"clamp": (1e-6, 0.0)},
     {"stops_fast_v": (float("nan"),) * 16},
 ])
 def test_garbled_tables_fail(change):

@@ -16,11 +16,14 @@ r_kohm                   = { value = 4.499,  run = "tests/logic/loop_figures.py,
 c1_pf                    = { value = 700,    run = "tests/logic/loop_figures.py, development run at tt on the schematic, filter bench" }
 c2_pf                    = { value = 6.271,  run = "tests/logic/loop_figures.py, development run at tt on the schematic, filter bench" }
 
-# ------------------------------------------------------------------ pump beyond the window
+# ------------------------------------------------------------------ pump and clamp
 # Currents into vctrl, source positive, on a 40 mV sweep
 pump_v         = { run = "tests/logic/loop_figures.py --pump, development run at tt on the extracted pump", values = [0.00, 0.04, 0.08, 0.12, 0.16, 0.20, 0.24, 0.28, 0.32, 0.36, 0.40, 0.44, 0.48, 0.52, 0.56, 0.60, 0.64, 0.68, 0.72, 0.76, 0.80, 0.84, 0.88, 0.92, 0.96, 1.00, 1.04, 1.08, 1.12, 1.16, 1.20, 1.24, 1.28, 1.32, 1.36, 1.40, 1.44, 1.48, 1.52, 1.56, 1.60, 1.64, 1.68, 1.72, 1.76, 1.80] }
 pump_source_ua = { run = "tests/logic/loop_figures.py --pump, development run at tt on the extracted pump", values = [21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.97, 21.96, 21.96, 21.96, 21.96, 21.96, 21.96, 21.96, 21.96, 21.95, 21.95, 21.95, 21.95, 21.94, 21.93, 21.93, 21.91, 21.89, 21.81, 21.65, 21.35, 20.81, 19.91, 18.56, 16.70, 14.32, 11.44, 8.08, 4.26, -0.00] }
 pump_sink_ua   = { run = "tests/logic/loop_figures.py --pump, development run at tt on the extracted pump", values = [0.00, -4.84, -9.06, -12.63, -15.54, -17.80, -19.44, -20.54, -21.20, -21.55, -21.71, -21.79, -21.83, -21.87, -21.89, -21.90, -21.92, -21.93, -21.94, -21.95, -21.96, -21.96, -21.97, -21.97, -21.97, -21.97, -21.97, -21.98, -21.98, -21.98, -21.98, -21.98, -21.98, -21.98, -21.98, -21.98, -21.98, -21.98, -21.98, -21.99, -21.99, -21.99, -21.99, -21.99, -21.99, -21.99] }
+
+# Clamp alone, the difference of sweeps with and without it
+clamp_ua       = { run = "tests/logic/loop_figures.py --pump, development run at tt on the extracted pump and the clamp's schematic of commit a77fef0", values = [39.83, 39.82, 39.80, 39.78, 39.76, 39.74, 39.72, 39.70, 39.66, 39.60, 39.47, 39.16, 38.45, 36.77, 31.37, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, 0.00, -0.00, -21.90, -61.73, -63.53, -64.34, -64.78, -65.08, -65.30, -65.48, -65.63, -65.75, -65.86, -65.97, -66.06, -66.15, -66.23, -66.31, -66.38, -66.45, -66.51, -66.57, -66.63] }
 
 # ------------------------------------------------------------------ ring stops
 # Every band stopped at the pump window's slow end and ran three quarters of

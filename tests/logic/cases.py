@@ -224,9 +224,10 @@ async def manual_band_short(dut):
 async def manual_band_stopped(dut):
     """In manual band, vctrl is thrown below the fast end of the ring's
     running range after lock. The ring stops, and the pump holds it there
-    until the lock timeout's repeat restores the hold voltage."""
+    against the clamp until the lock timeout's repeat restores the hold
+    voltage. The stop is set inside the clamp's window, as a ring fault."""
     base = corner("tt")
-    stop = base.hold_v - 0.3
+    stop = base.hold_v - 0.15
     loop_corner = dataclasses.replace(base, stops_fast_v=(stop,) * base.bands)
     harness = await Harness.begin(dut, loop_corner, "manual_band_stopped")
     record = harness.record
@@ -246,9 +247,9 @@ async def manual_band_stopped(dut):
         stuck = harness.trace[kicked:held]
         record.check("ring held stopped until then", all(x["vctrl"] <= stop for x in stuck),
                      f"vctrl {max(x['vctrl'] for x in stuck):.3f} V at most")
-        # the pump sinks its measured current past the window's foot
+        # the clamp meets the pump's sink above the pump's own window
         lowest = min(x["vctrl"] for x in stuck)
-        record.check("vctrl driven past the window's foot", lowest < base.window_low_v,
+        record.check("vctrl held by the clamp", base.window_low_v < lowest < stop - 0.05,
                      f"{lowest:.3f} V")
         record.note(f"vctrl fell to {lowest:.3f} V with the ring stopped")
         record.note(f"HOLD {held - kicked} cycles after the ring stopped")
