@@ -127,7 +127,11 @@ At those voltages the slowest band runs at 986.5 MHz at ff, 23 % above the 800 M
 
 ### 8.2 Testbench
 
-The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. A fault case can replace the ring's fb rate in the model by a fixed one, so that fb stops or runs off frequency whatever the band and vctrl, while the model's detector and pump still see those edges. Each check that fails counts once in the figure failures. The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog at commit 0ef64c3, which gave failures = 0 and unknown_outputs = 0.
+The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s and its state register on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. A fault case can replace the ring's fb rate in the model by a fixed one, so that fb stops or runs off frequency whatever the band and vctrl, while the model's detector and pump still see those edges. Each check that fails counts once in the figure failures.
+
+Every case also checks the output order at each entry to HOLD in its trace, whether from the first enable, a restart, a lock timeout, auto relock, a DIV write or manual band. At the entry edge bias_en must have been high for at least BIAS_CYCLES edges, hold and en must be high and div_rst and pump_en low, and en and div_rst must change on that edge if they change at all. The band must be the written one in manual band and must not move until HOLD ends. Outside an entry en and hold never rise and div_rst never falls. The state upset cases check from the edge after the upset.
+
+The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue21-logic at commit 8ed1b42, which gave failures = 0 and unknown_outputs = 0 over 44 cases, 422 checks and 81 entries to HOLD.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
@@ -135,7 +139,8 @@ The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives r
 | band boundary, 2 runs | target 0.08 and 0.85 of a step above the slower of bands 6 and 7 | the nearer band kept (7, then 6) and lock | all passed |
 | calibration fails, 2 runs | every band too slow at N = 24, or too fast at N = 16 | cal_fail set, locked low for 16 windows, lol clear, band 0 or band 15 kept, then the failed state as below with cal_fail kept | all passed, FAILED 80.48 and 78.08 us after enable |
 | frequency error | pump output lost after lock, ring 1 % fast | loss within 64 cycles, lol set, no search without auto_relock, lol cleared by writing 1 | all passed |
-| manual band at 995 MHz | manual band whose top is 995 MHz at N = 20 | locked low for 60 us, fb pinned at 49.75 MHz, no search, cal_fail clear | all passed |
+| manual band short | manual band under 995 MHz at every vctrl that the pump reaches, N = 20 | three tries of HOLD and exactly 1024 cycles of TRACK, band held and no search, fb below the reference at each timeout, then the failed state as below with cal_fail clear. The tt ring restored, the nearest band written and CTRL.restart with manual_band kept: lock_fail cleared and lock in that band | all passed, FAILED 68.48 us after enable, lock 5.86 us after the restart |
+| manual band, ring stopped | locked in manual band at N = 20 on a ring that stops 0.15 V below the hold voltage, inside the clamp's window, then vctrl thrown 20 mV below that stop | loss within 64 cycles, vctrl held between the pump's window and the stop while the ring stays stopped, HOLD after the lock timeout, lock again in the same band, lol set and lock_fail clear | all passed, vctrl held at 0.572 V, HOLD 1023 cycles after the stop |
 | cycle slip | one fb edge lost after lock, auto_relock set | loss within 64 cycles, lol set, search restarted, lock again | all passed |
 | refused DIV | P, S = 6, 4 and 4, 5 and 3, 3 and 6, 1 while locked, then 4, 4 | div_error, DIV, p and s unchanged, no restart, then accepted with lock kept | all passed |
 | DIV change | N from 20 to 22 while locked, with and without manual_band | search restarted and lock in the nearest band for N = 22, or no search in manual band | all passed |
@@ -149,7 +154,14 @@ The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives r
 | lock on a repeat | fb stopped for the first try only, auto_relock set, then stopped for good after lock | the first try times out after 1024 cycles and the repeat locks. The loss then restarts the search, and all three tries run again before FAILED, with lol and cal_fail set | all passed, FAILED 79.46 us after the loss's HOLD |
 | state upset, 16 runs | state register set to each code 0 to 7 80 cycles into HOLD, fb running or stopped from then on | locked (fb running) or FAILED (fb stopped, or code 6) within 4086 cycles, then held for 4 windows | all passed, lock 443 to 1588 cycles after the upset, FAILED 3641 to 4024 cycles after it with fb stopped, or at once from code 6 |
 
-Each time to FAILED is to the first edge at which STATUS reads it, one cycle after the state is entered. The whole bench, reset test included, takes about 35 s. A planted fault (tests/faults/logic_div_range.patch) compares 4P + S with 24 by < in place of <=, which refuses both pairs of N = 24. A development run of benches/logic.py on a copy with the patch applied reported it as 6 failures, in the three N = 24 lock runs.
+Each time to FAILED is to the first edge at which STATUS reads it, one cycle after the state is entered. The whole bench, reset test included, takes about 75 s. Development runs of benches/logic.py on copies of commit 8ed1b42 with a change applied gave the failures in the table below.
+
+| Change | Failures | Cases that failed |
+|---|---|---|
+| tests/faults/logic_div_range.patch, 4P + S compared with 24 by < in place of <=, refusing both pairs of N = 24 | 6 | the three N = 24 lock runs |
+| tests/faults/logic_lock_tries.patch, FAILED entered after four timeouts | 17 | the 15 cases that end in FAILED |
+| the RTL of commit f5e6127, whose lock timeout is gated off by manual_band | 4 | both manual band cases |
+| en raised with bias_en on entering BIAS | 42 | 33 cases in the order check, all but the state upsets of codes 1 to 6, which are checked only from the upset on |
 
 ### 8.3 Reset test
 

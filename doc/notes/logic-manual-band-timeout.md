@@ -10,4 +10,4 @@ The lock timeout was gated off by manual_band, on the reasoning that a manual ba
 
 ## 3. Fix
 
-The timeout now runs in manual band with the same 32 windows and three tries. A manual try goes from HOLD straight to TRACK in the written band, and the third timeout enters FAILED with STATUS.lock_fail set and cal_fail clear. The logic bench has two new cases. In the first, a manual band that stays under 1 GHz at every vctrl that the pump reaches times out three times and ends in FAILED, and locks once a reachable band is written and CTRL.restart is set. In the second, vctrl is thrown below the stop of a ring locked in manual band, and the timeout's repeat restores lock in the same band. With the timeout still gated off, both cases fail (4 failed checks in a development run of benches/logic.py on a copy of the previous RTL).
+The timeout now runs in manual band with the same 32 windows and three tries. A manual try goes from HOLD straight to TRACK in the written band, and the third timeout enters FAILED with STATUS.lock_fail set and cal_fail clear. The logic bench has two new cases. In the first, a manual band that stays under 1 GHz at every vctrl that the pump reaches times out three times and ends in FAILED, and locks once a reachable band is written and CTRL.restart is set. In the second, vctrl is thrown below the stop of a ring locked in manual band, and the timeout's repeat restores lock in the same band. With the RTL of commit f5e6127, whose timeout is gated off, both cases fail (4 failed checks in a development run of benches/logic.py on a copy of commit 8ed1b42 with that RTL).
