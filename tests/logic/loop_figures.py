@@ -18,7 +18,7 @@ import pfdcp         # noqa: E402
 
 STEP_V = 0.05
 F_REF = 50e6
-SWEEP_V = 0.04
+SWEEP_V = 0.01
 
 
 def signed_currents(vdd, clamp):

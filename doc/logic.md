@@ -121,7 +121,7 @@ An accepted DIV write that changes N also returns to HOLD from SEARCH, NEIGHBOUR
 
 ### 8.1 Loop model
 
-The testbench closes its loops around model/timeloop.py, a phase-domain model stepped through each reference cycle in 40 sub-steps. The ring's frequency is that of its band at the hold voltage, scaled by the load overdrive that vctrl leaves (Kvco/N = fref/Vov). The bank adds equal capacitors, and the period grows linearly with the band code between band 0 and band 15. The detector is a three-state machine on ref and fb edges, and its up state drives the pump's sink. The filter is solved exactly between edges. Inside the control window the pump gives Icp, and outside it the current that a DC sweep of the extracted pump gives at that vctrl, so the pump keeps driving vctrl toward a rail as the transistors do. The clamp on vctrl adds its own swept current whenever en is high and hold low. It is the difference of two sweeps with vctrl forced, with and without the clamp (circuits/vclamp.spice on its schematic, as first committed), and at tt it sources about 39 uA below 0.56 V and sinks 62 to 67 uA above 1.04 V, with nothing from 0.60 to 0.96 V. The sweep has a 40 mV step, so the model ramps each clamp edge over one step. The ring gives no fb edges at or beyond the vctrl at which the bands bench found each band stopped or under its 200 MHz floor. In the sign-off run of commit 6de7ee9 every band did so at the pump window's slow end (1.440, 1.360 and 1.560 V at tt, ss and ff) and ran three quarters of the way up, and no band stopped at the fast end. A ring under the floor at the slow end is taken as stopped, since band 15 there settles into about 23 MHz at 200 mV, which the converter is not known to pass. The figures of each corner are typed into tests/cases/timeloop_CORNER.toml, each naming its run. The loop figures come from development runs of tests/logic/loop_figures.py on the schematic, and the pump's and clamp's currents from development runs of `tests/logic/loop_figures.py --pump` on the extracted pump. The hold path was being changed while those runs were made, and the files record the hold voltages they saw (0.8203, 0.8115 and 0.8343 V at tt, ss and ff).
+The testbench closes its loops around model/timeloop.py, a phase-domain model stepped through each reference cycle in 40 sub-steps. The ring's frequency is that of its band at the hold voltage, scaled by the load overdrive that vctrl leaves (Kvco/N = fref/Vov). The bank adds equal capacitors, and the period grows linearly with the band code between band 0 and band 15. The detector is a three-state machine on ref and fb edges, and its up state drives the pump's sink. The filter is solved exactly between edges. Inside the control window the pump gives Icp, and outside it the current that a DC sweep of the extracted pump gives at that vctrl, so the pump keeps driving vctrl toward a rail as the transistors do. The clamp on vctrl adds its own swept current whenever en is high and hold low. It is the difference of two sweeps with vctrl forced, with and without the clamp (circuits/vclamp.spice on its schematic at commit ace7cdf). At tt it sources 29 to 40 uA below 0.56 V and sinks 57 to 67 uA above 1.02 V, with under 0.01 uA from 0.58 to 0.99 V. The sweep has a 10 mV step, and the model takes the current as linear between its points. The ring gives no fb edges at or beyond the vctrl at which the bands bench found each band stopped or under its 200 MHz floor. In the sign-off run of commit 6de7ee9 every band did so at the pump window's slow end (1.440, 1.360 and 1.560 V at tt, ss and ff) and ran three quarters of the way up, and no band stopped at the fast end. A ring under the floor at the slow end is taken as stopped, since band 15 there settles into about 23 MHz at 200 mV, which the converter is not known to pass. The figures of each corner are typed into tests/cases/timeloop_CORNER.toml, each naming its run. The loop figures come from development runs of tests/logic/loop_figures.py on the schematic, and the pump's and clamp's currents from development runs of `tests/logic/loop_figures.py --pump` on the extracted pump. The hold path was being changed while those runs were made, and the files record the hold voltages they saw (0.8203, 0.8115 and 0.8343 V at tt, ss and ff).
 
 At those voltages the slowest band runs at 986.5 MHz at ff, 23 % above the 800 MHz of N = 16, and the fastest runs at 1174 MHz at ss, 2 % below the 1.2 GHz of N = 24. Both still lie within the search's reach, but the lock point at ff and N = 16 is outside the share of plus or minus 7 % that the loop-gain budget of "Whexa architecture" (section 2) allows for the lock point within its band.
 
