@@ -131,7 +131,7 @@ The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives r
 
 Every case also checks the output order at each entry to HOLD in its trace, whether from the first enable, a restart, a lock timeout, auto relock, a DIV write or manual band. At the entry edge bias_en must have been high for at least BIAS_CYCLES edges, hold and en must be high and div_rst and pump_en low, and en and div_rst must change on that edge if they change at all. The band must be the written one in manual band and must not move until HOLD ends. Outside an entry en and hold never rise and div_rst never falls. The state upset cases check from the edge after the upset.
 
-The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue21-logic at commit 8ed1b42, which gave failures = 0 and unknown_outputs = 0 over 44 cases, 422 checks and 81 entries to HOLD.
+The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue21-logic at commit 6d6544e, which gave failures = 0 and unknown_outputs = 0 over 44 cases, 422 checks and 81 entries to HOLD.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
@@ -140,7 +140,7 @@ The table gives the cases and the result of the development run of `signoff sim 
 | calibration fails, 2 runs | every band too slow at N = 24, or too fast at N = 16 | cal_fail set, locked low for 16 windows, lol clear, band 0 or band 15 kept, then the failed state as below with cal_fail kept | all passed, FAILED 80.48 and 78.08 us after enable |
 | frequency error | pump output lost after lock, ring 1 % fast | loss within 64 cycles, lol set, no search without auto_relock, lol cleared by writing 1 | all passed |
 | manual band short | manual band under 995 MHz at every vctrl that the pump reaches, N = 20 | three tries of HOLD and exactly 1024 cycles of TRACK, band held and no search, fb below the reference at each timeout, then the failed state as below with cal_fail clear. The tt ring restored, the nearest band written and CTRL.restart with manual_band kept: lock_fail cleared and lock in that band | all passed, FAILED 68.48 us after enable, lock 5.86 us after the restart |
-| manual band, ring stopped | locked in manual band at N = 20 on a ring that stops 0.15 V below the hold voltage, inside the clamp's window, then vctrl thrown 20 mV below that stop | loss within 64 cycles, vctrl held between the pump's window and the stop while the ring stays stopped, HOLD after the lock timeout, lock again in the same band, lol set and lock_fail clear | all passed, vctrl held at 0.572 V, HOLD 1023 cycles after the stop |
+| manual band, ring stopped | locked in manual band at N = 20 on a ring that stops 0.15 V below the hold voltage, inside the clamp's window, then vctrl thrown 20 mV below that stop | loss within 64 cycles, vctrl held between the pump's window and the stop while the ring stays stopped, HOLD after the lock timeout, lock again in the same band, lol set and lock_fail clear | all passed, vctrl held at 0.564 V, HOLD 1023 cycles after the stop |
 | cycle slip | one fb edge lost after lock, auto_relock set | loss within 64 cycles, lol set, search restarted, lock again | all passed |
 | refused DIV | P, S = 6, 4 and 4, 5 and 3, 3 and 6, 1 while locked, then 4, 4 | div_error, DIV, p and s unchanged, no restart, then accepted with lock kept | all passed |
 | DIV change | N from 20 to 22 while locked, with and without manual_band | search restarted and lock in the nearest band for N = 22, or no search in manual band | all passed |
