@@ -97,8 +97,8 @@ def order_faults(trace, bias_cycles, start=1):
     At the entry bias_en must have been high for bias_cycles edges, hold
     and en high, div_rst and pump_en low, and en and div_rst must change on
     that edge if they change at all. band must hold still through HOLD and
-    match the manual band where one is set. en never rises, and div_rst
-    and hold never fall and rise, outside an entry.
+    match the manual band where one is set. Outside an entry en and hold
+    never rise and div_rst never falls.
     """
     faults = []
     for index in range(max(start, 1), len(trace)):
