@@ -166,7 +166,7 @@ In normal operation CTRL.enable is set with manual_band clear, the loop runs thr
 
 Without auto_relock, a loss leaves the sequencer in TRACK with the pump on, and locked is earned again if the loop recovers within the lock timeout. After it the search is repeated as in section 3.4. A failed calibration keeps locked low, so it ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first. A CTRL write that keeps enable set, for example to change bypass, does not leave FAILED. After a loss with auto_relock, or a restart, lock takes at least 100 + 160 + 128 = 388 cycles (7.76 us) from the edge that enters HOLD, or 428 cycles (8.56 us) with the neighbouring band counted (RTL parameters). In the logic bench a lost fb edge after lock at tt and N = 20 was relocked 10.48 us after the loss (cycle_slip case, sign-off run). The bypass selector in the converter is a NAND multiplexer with no synchroniser, so clk_out can carry a short pulse when bypass changes. That change-over has not been simulated. The supply current in power-down is given in section 5.1.
 
-The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank. Four more cases stop fb when TRACK is entered, hold fb 5 % fast or 5 % slow for good, and open the pump's output with the target midway between two bands. Each of them and each failed calibration ends in FAILED after three tries of exactly 1024 cycles in TRACK, and leaves it by CTRL.restart or by a new enable, to lock again once the fault is removed or to run all three tries again while it stays. A further case locks on the second try and then stops fb, and all three tries run again, since the lock cleared the count. The bench also sets the state register to each of its eight codes 80 cycles into HOLD, with fb running and with fb stopped there, and every run ends locked or in FAILED within 4024 cycles of the upset (4086 allowed). The development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog at commit 0ef64c3 ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset).
+The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank. Four more cases stop fb when TRACK is entered, hold fb 5 % fast or 5 % slow for good, and open the pump's output with the target midway between two bands. Each of them and each failed calibration ends in FAILED after three tries of exactly 1024 cycles in TRACK, and leaves it by CTRL.restart or by a new enable, to lock again once the fault is removed or to run all three tries again while it stays. A further case locks on the second try and then stops fb, and all three tries run again, since the lock cleared the count. In manual band, a band that cannot reach the target ends in FAILED after three tries, and a ring stopped after lock is restarted by the timeout's repeat through HOLD. Every case also checks the output order at each entry to HOLD (Control logic, section 8.2). The bench also sets the state register to each of its eight codes 80 cycles into HOLD, with fb running and with fb stopped there, and every run ends locked or in FAILED within 4024 cycles of the upset (4086 allowed). The development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue21-logic at commit 6d6544e ended with 0 failed checks of 422 in 44 cases and no unknown output after reset (rows logic_bench and logic_reset).
 
 ### 3.6 Implementation
 
