@@ -73,7 +73,7 @@ flow:
 # the extracted detector, pump and ring as in sign-off. Logs and a summary land in
 # build/crossings; failures are listed, not hidden.
 CROSSINGS      := ss_cold ff_hot tt_rc_high tt_rc_low
-BLOCK_BENCHES  := bands pfdcp hold divider
+BLOCK_BENCHES  := bands pfdcp hold divider sequence
 CROSSING_CORES ?= 6
 
 crossings: layout
