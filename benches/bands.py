@@ -40,7 +40,7 @@ DRIFT_LIMIT       = 1e-2     # period change between the halves of a plateau
 DRIFT_LIMIT_KVCO  = 2e-3
 STOPPED_S         = 5e-9
 FLOOR_HZ          = 200e6
-SWEEP_STEP        = 0.04     # pump sweep (V)
+SWEEP_STEP        = 0.01     # pump and clamp sweep (V)
 ATTEMPTS          = 3
 STOPPED           = 0.0
 SLOW              = -1.0
@@ -593,8 +593,8 @@ def main():
 
     # hold voltage and control window
     hold = kit.hold_voltage(BENCH, vdd)
-    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=SWEEP_STEP)
-    low, high, middle = pfdcp.control_window(sweep, source, sink)
+    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=SWEEP_STEP, clamp=True)
+    low, high, middle = pfdcp.control_window(sweep, source, sink, start=hold)
     if not low + KVCO_STEP < hold < high - KVCO_STEP:
         raise MeasurementError(f"hold voltage {hold:.3f} V is outside the window "
                                f"{low:.3f} to {high:.3f} V")
