@@ -37,6 +37,7 @@ BIAS_GAP    = 2e-3        # largest bias node step between the two runs
 CASES = {"low": 0.0, "high": None}   # filter start, None for vdd
 
 TOP      = kit.ROOT / "circuits" / "whexa.spice"
+CELLS    = [cell for cell in kit.LEAVES if cell not in ("pfd", "phasewin", "counters")]
 LEFT_OUT = ["xpfd", "xwin", "xcnt", "cw_fb_clk"]
 BIAS_NODES = ["ib_cp", "ib_vco", "ib_buf"]
 LOADS    = ["sky130_fd_sc_hd__clkbuf_4"]
@@ -121,7 +122,7 @@ def deck(vdd, part, filter_volts, name):
     outputs = "\n".join(outputs)
     return f"""Whexa start in the sequencer's order, {part}
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "cp", "lpf", "vco", "cml2cmos", "prescaler"])}
+{kit.netlist(CELLS)}
 .include {top}
 {kit.std_cells(LOADS)}
 
