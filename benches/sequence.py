@@ -71,7 +71,8 @@ def start_top(text):
     inputs are tied at the detector's rest levels and the prescaler's
     modulus input low.
     """
-    ties = ["rtie_up    up          vss  1k", "rtie_up_b  up_b        vdd  1k",
+    ties = ["* ------------------------------------------------------------------ rest levels",
+            "rtie_up    up          vss  1k", "rtie_up_b  up_b        vdd  1k",
             "rtie_dn    dn          vss  1k", "rtie_dn_b  dn_b        vdd  1k",
             "rtie_mc    mc          vss  1k", "rtie_fb    fb_clk      vss  1k",
             "rtie_win   phase_wide  vss  1k"]
