@@ -36,11 +36,11 @@ BIAS_GAP    = 2e-3        # largest bias node step between the two runs
 
 CASES = {"low": 0.0, "high": None}   # filter start, None for vdd
 
-TOP      = kit.ROOT / "circuits" / "whexa.spice"
-CELLS    = [cell for cell in kit.LEAVES if cell not in ("pfd", "phasewin", "counters")]
-LEFT_OUT = ["xpfd", "xwin", "xcnt", "cw_fb_clk"]
+TOP        = kit.ROOT / "circuits" / "whexa.spice"
+CELLS      = [cell for cell in kit.LEAVES if cell not in ("pfd", "phasewin", "counters")]
+LEFT_OUT   = ["xpfd", "xwin", "xcnt", "cw_fb_clk"]
 BIAS_NODES = ["ib_cp", "ib_vco", "ib_buf"]
-LOADS    = ["sky130_fd_sc_hd__clkbuf_4"]
+LOADS      = ["sky130_fd_sc_hd__clkbuf_4"]
 
 
 class MeasurementError(ValueError):
