@@ -23,10 +23,13 @@ FIRST_EDGE = 10e-9       # first reference rise of each run
 CLOCK_TO_Q = 200e-12     # outputs follow their reference edge by a register delay
 
 # ------------------------------------------------------------------ time steps
-# BIAS has no clock but ref_clk, so it runs on coarse steps. HOLD needs about
-# 50 steps a cycle of band 0 for periods good to 0.1 %.
+# BIAS has no clock but ref_clk, so it runs on coarse steps. In HOLD a step
+# of 25 ps scatters single periods of band 0 by about 0.4 %, and the rate is
+# judged over groups of eight periods, which keeps the scatter well inside
+# the 1 % tolerance at under half the CPU of a 10 ps step.
 BIAS_STEP = 1e-9
-HOLD_STEP = 10e-12
+HOLD_STEP = 25e-12
+GROUP     = 8             # clk_div periods in each judged rate
 
 # ------------------------------------------------------------------ measure
 TOLERANCE   = 0.01        # share of the steady rate
@@ -98,14 +101,14 @@ def deck(vdd, part, filter_volts, name):
     if part == "bias":
         stop = FIRST_EDGE + bias_cycles * PERIOD
         controls = [step_source("bias_en", vdd, switch, True), level_source("en", vdd, False),
-                    level_source("hold", vdd, False), level_source("div_rst", vdd, True)]
+                    step_source("hold", vdd, switch, True), level_source("div_rst", vdd, True)]
         analysis = f"tran 1p {stop:.6e} 0 {BIAS_STEP:g}"
         outputs = [f"meas tran end_{node} find v(xdut.{node}) at={stop:.6e}"
                    for node in ["vctrl", "vc1"] + BIAS_NODES]
     elif part == "hold":
         stop = FIRST_EDGE + hold_cycles * PERIOD
         controls = [level_source("bias_en", vdd, True), step_source("en", vdd, switch, True),
-                    step_source("hold", vdd, switch, True), step_source("div_rst", vdd, switch, False)]
+                    level_source("hold", vdd, True), step_source("div_rst", vdd, switch, False)]
         analysis = f"tran 1p {stop:.6e} 0 {HOLD_STEP:g}"
         outputs = [f"meas tran begin_{node} find v(xdut.{node}) at={FIRST_EDGE / 2:.6e}"
                    for node in BIAS_NODES]
@@ -160,13 +163,15 @@ set num_threads=1
 # ==============================================================================
 # measure
 # ==============================================================================
-def start_time(t, clk_div, threshold, entry, steady_from, tolerance=TOLERANCE, min_steady=MIN_STEADY):
+def start_time(t, clk_div, threshold, entry, steady_from, tolerance=TOLERANCE, min_steady=MIN_STEADY,
+               group=GROUP):
     """Start of one case, timed from the reference edge that enters HOLD.
 
-    Returns the time to the end of the first clk_div period from which every
-    later period stays within tolerance of the steady rate, the steady rate
-    (the mean from steady_from to the end of the record) and the time to
-    clk_div's first rise.
+    Returns the time to the end of the first group of clk_div periods from
+    which the rate of every later group (each group periods long, one
+    starting at each rise) stays within tolerance of the steady rate, the
+    steady rate (the mean from steady_from to the end of the record) and the
+    time to clk_div's first rise.
     """
     t = np.asarray(t, dtype=float)
     clk_div = np.asarray(clk_div, dtype=float)
@@ -180,10 +185,12 @@ def start_time(t, clk_div, threshold, entry, steady_from, tolerance=TOLERANCE, m
         raise MeasurementError("HOLD's entry and the steady span must lie inside the record, in order")
     if not (0 < tolerance < 1):
         raise MeasurementError(f"tolerance {tolerance!r} is not a share")
+    if not (isinstance(group, int) and group >= 1):
+        raise MeasurementError(f"group {group!r} is not a count of periods")
 
     rises = phase.crossings(t, clk_div, threshold, "rise")
     rises = rises[rises > entry]
-    if rises.size < 2:
+    if rises.size < group + 1:
         raise MeasurementError("clk_div does not run after HOLD's entry")
 
     # steady rate
@@ -195,13 +202,13 @@ def start_time(t, clk_div, threshold, entry, steady_from, tolerance=TOLERANCE, m
     if t[-1] - rises[-1] > 2 / rate:
         raise MeasurementError("clk_div stops before the end of the record")
 
-    # last period outside the tolerance
-    rates = 1 / np.diff(rises)
+    # last group outside the tolerance
+    rates = group / (rises[group:] - rises[:-group])
     outside = np.nonzero(np.abs(rates / rate - 1) > tolerance)[0]
     if outside.size and outside[-1] == rates.size - 1:
-        raise MeasurementError("clk_div's last period is not within the tolerance")
+        raise MeasurementError("clk_div's last periods are not within the tolerance")
     first = outside[-1] + 1 if outside.size else 0
-    return rises[first + 1] - entry, rate, rises[0] - entry
+    return rises[first + group] - entry, rate, rises[0] - entry
 
 
 def worst_case(times):

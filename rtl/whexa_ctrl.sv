@@ -471,7 +471,7 @@ module whexa_ctrl
     end else begin
       bias_en <= state_next != ST_OFF;
       en      <= state_next != ST_OFF && state_next != ST_BIAS && state_next != ST_FAILED;
-      hold    <= state_next == ST_HOLD || state_next == ST_SEARCH || state_next == ST_NEIGHBOUR;
+      hold    <= state_next != ST_OFF && state_next != ST_TRACK;
       pump_en <= state_next == ST_TRACK;
       div_rst <= state_next == ST_OFF || state_next == ST_BIAS || state_next == ST_FAILED;
       bypass  <= ctrl_bypass;

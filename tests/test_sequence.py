@@ -31,6 +31,7 @@ def clock(start, switch, early_f, late_f=STEADY_F, stop=END):
 
 
 def measure(t, volts, **options):
+    options.setdefault("group", 1)
     return sequence.start_time(t, volts, VDD / 2, ENTRY, STEADY, **options)
 
 
@@ -77,6 +78,26 @@ def test_edges_before_the_entry_are_ignored():
     settle, _, ring = measure(t, volts)
     assert 0 <= ring < 1 / 2.2e9
     assert settle == pytest.approx(turn + 1 / STEADY_F - ENTRY, abs=2e-12)
+
+
+def test_start_of_a_group_ends_with_its_last_period():
+    t, volts, turn = clock(ENTRY + 4e-9, ENTRY + 0.6e-6, 2.2e9)
+    settle, _, _ = measure(t, volts, group=8)
+    assert settle == pytest.approx(turn + 8 / STEADY_F - ENTRY, abs=2e-12)
+
+
+def test_group_rate_passes_period_scatter():
+    # periods alternately 2 % long and short: every single period is out,
+    # while each group of eight runs at the steady rate
+    periods = np.tile([1.02, 0.98], 2000) / STEADY_F
+    rises = ENTRY + 4e-9 + np.concatenate([[0.0], np.cumsum(periods)])
+    t = np.arange(0, END + STEP / 2, STEP)
+    cycles = np.interp(t, rises, np.arange(rises.size), left=-1.0)
+    volts = np.where(t < rises[0], 0.0, VDD / 2 * (1 - np.cos(2 * np.pi * (cycles + 0.25))))
+    settle, _, ring = measure(t, volts, group=8)
+    assert settle < ring + 9 / STEADY_F
+    with pytest.raises(sequence.MeasurementError):
+        measure(t, volts, group=1)
 
 
 # ------------------------------------------------------------------ worst case

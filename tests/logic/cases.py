@@ -431,9 +431,9 @@ async def check_failure(harness, start, prefix="", cal_fail=None, lol=False):
     await harness.cycles(FAILED_CYCLES)
     held = harness.since(end)
     record.check(prefix + "failed state held", all(failed(x) for x in held))
-    record.check(prefix + "ring stopped, bias kept",
-                 all(x["bias_en"] and x["div_rst"] and not (x["en"] or x["hold"] or x["pump_en"]
-                                                           or x["locked"]) for x in held))
+    record.check(prefix + "ring stopped, bias kept, filter held",
+                 all(x["bias_en"] and x["div_rst"] and x["hold"] and not (x["en"] or x["pump_en"]
+                                                                         or x["locked"]) for x in held))
     status = await harness.status()
     record.check(prefix + "lock_fail set", status & LOCK_FAIL, f"status {status:#04x}")
     record.check(prefix + ("lol set" if lol else "lol clear"), bool(status & LOL) == lol,

@@ -81,8 +81,9 @@ def tracks(trace):
 
 
 def searches(trace):
-    """hold stays high from HOLD to the end of the search, so each run is one try."""
-    return len(runs(trace, "hold"))
+    """hold and en stay high together from HOLD to the end of the search, so
+    each run is one try. hold alone is also high in BIAS and FAILED."""
+    return len(runs([dict(x, searching=x["hold"] and x["en"]) for x in trace], "searching"))
 
 
 def hold_entries(trace):
@@ -96,9 +97,11 @@ def order_faults(trace, bias_cycles, start=1):
 
     At the entry bias_en must have been high for bias_cycles edges, hold
     and en high, div_rst and pump_en low, and en and div_rst must change on
-    that edge if they change at all. band must hold still through HOLD and
-    match the manual band where one is set. Outside an entry en and hold
-    never rise and div_rst never falls.
+    that edge if they change at all. An entry from BIAS must find hold high
+    through the whole of BIAS, so the filter starts at the hold voltage.
+    band must hold still through HOLD and match the manual band where one is
+    set. Outside an entry en never rises and div_rst never falls, and hold
+    rises only on entering BIAS or FAILED.
     """
     faults = []
     for index in range(max(start, 1), len(trace)):
@@ -109,18 +112,21 @@ def order_faults(trace, bias_cycles, start=1):
         reset_fall = previous["div_rst"] and not sample["div_rst"]
         hold_rise = sample["hold"] and not previous["hold"]
         if not entry:
-            if en_rise or reset_fall or hold_rise:
+            parked = sample["state"] in (BIAS, FAILED) and previous["state"] != sample["state"]
+            if en_rise or reset_fall or (hold_rise and not parked):
                 faults.append(f"cycle {cycle}: en, div_rst or hold changed outside an entry to HOLD")
             continue
 
         before = trace[max(index - bias_cycles, 0):index]
         if len(before) < bias_cycles or not all(x["bias_en"] for x in before):
             faults.append(f"cycle {cycle}: bias_en high for under {bias_cycles} cycles")
+        if previous["state"] == BIAS and not all(x["hold"] for x in before if x["state"] == BIAS):
+            faults.append(f"cycle {cycle}: hold low during BIAS")
         if not (sample["hold"] and sample["en"]) or sample["div_rst"] or sample["pump_en"]:
             faults.append(f"cycle {cycle}: hold {sample['hold']} en {sample['en']} "
                           f"div_rst {sample['div_rst']} pump_en {sample['pump_en']} at the entry")
-        if en_rise != reset_fall or (en_rise and previous["hold"]):
-            faults.append(f"cycle {cycle}: en, hold and div_rst changed on different edges")
+        if en_rise != reset_fall:
+            faults.append(f"cycle {cycle}: en and div_rst changed on different edges")
         if sample["manual"] is not None and sample["band"] != sample["manual"]:
             faults.append(f"cycle {cycle}: band {sample['band']}, manual band {sample['manual']}")
         held = next((k for k in range(index, len(trace)) if trace[k]["state"] != HOLD), len(trace))

@@ -92,18 +92,18 @@ Setting CTRL.enable starts the sequence below. Each state follows the last witho
 | State | Code | Length (cycles) | Length (us) | Entered at (us) | bias_en | en | hold | pump_en | div_rst |
 |---|---|---|---|---|---|---|---|---|---|
 | OFF | 0 | until enable is set | | | 0 | 0 | 0 | 0 | 1 |
-| BIAS | 1 | 50 (BIAS_CYCLES) | 1.00 | 0.02 | 1 | 0 | 0 | 0 | 1 |
+| BIAS | 1 | 50 (BIAS_CYCLES) | 1.00 | 0.02 | 1 | 0 | 1 | 0 | 1 |
 | HOLD | 2 | 100 (HOLD_CYCLES) | 2.00 | 1.02 | 1 | 1 | 1 | 0 | 0 |
 | SEARCH | 3 | 4 steps of 8 + 32 (SETTLE_CYCLES, WINDOW_CYCLES), 160 | 3.20 | 3.02 | 1 | 1 | 1 | 0 | 0 |
 | NEIGHBOUR | 4 | 0 or 40 | 0 or 0.80 | 6.22 | 1 | 1 | 1 | 0 | 0 |
 | TRACK | 5 | until disabled or restarted, or 1024 without lock (LOCK_TIMEOUT_WINDOWS) | 20.48 without lock | 6.22 or 7.02 | 1 | 1 | 0 | 1 | 0 |
-| FAILED | 6 | until restarted or disabled | | 78.06 to 80.46 | 1 | 0 | 0 | 0 | 1 |
+| FAILED | 6 | until restarted or disabled | | 78.06 to 80.46 | 1 | 0 | 1 | 0 | 1 |
 
 FAILED is entered only after three tries in a row end without lock (section 3.4), and its entry time is that of a start in which every try times out. Code 7 is not used and leads to OFF on the next edge.
 
 locked can rise at the earliest after four lock windows (LOCK_WINDOWS, WINDOW_CYCLES) of 32 cycles in TRACK, 2.56 us. The shortest cold start is therefore 439 cycles (8.78 us), or 479 cycles (9.58 us) when the neighbouring band is counted. A longer one is set by the loop's own settling in TRACK.
 
-The analog blocks follow the outputs as the next table shows. en rises from a low level on the edge that leaves BIAS, so the ring always starts from a definite edge, with the bias up for 1 us. hold stays high through the search, so every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. In FAILED en is low, so clk_out and fb_clk are low and no clock at a wrong frequency leaves the synthesiser. The bias stays up there, so a restart can enter HOLD at once.
+The analog blocks follow the outputs as the next table shows. hold rises with bias_en, so the filter, which floats in OFF and may start anywhere from 0 V to vdd, is driven toward the hold voltage through BIAS as well as HOLD. en rises from a low level on the edge that leaves BIAS, so the ring always starts from a definite edge, with the bias up for 1 us. hold stays high through the search, so every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. In FAILED en is low, so clk_out and fb_clk are low and no clock at a wrong frequency leaves the synthesiser. The bias and the hold path stay up there, so a restart can enter HOLD at once with the filter at the hold voltage.
 
 | State | What the synthesiser does | Figure, tt, ss, ff | Source |
 |---|---|---|---|
@@ -162,7 +162,7 @@ In normal operation CTRL.enable is set with manual_band clear, the loop runs thr
 | power-down | CTRL.enable = 0, or rst_n low | state OFF from any state. bias_en, en, hold and pump_en low, div_rst high, locked low, cal_fail cleared. clk_out, the divider's clock and fb_clk are low. The pump and hold path no longer drive vctrl and vc1. The other register bits, band, p and s keep their values, where rst_n sets them to their reset values. | CTRL.enable = 1, which runs the whole sequence from BIAS |
 | auto relock | CTRL.auto_relock = 1 | on a loss of lock, locked falls and lol is set, and the sequencer returns to HOLD on the same edge: pump_en falls, hold rises and the search runs again | lock in the new band, or any other mode |
 | restart | CTRL.restart = 1 with enable set, or an accepted DIV write that changes N while manual_band is clear | from SEARCH, NEIGHBOUR, TRACK or FAILED, the sequencer returns to HOLD as in auto relock and the try count is cleared. restart reads 0. In BIAS and HOLD the request is ignored, since the search has not run. | lock in the new band |
-| failed | three lock timeouts in a row (section 3.4) | state FAILED and lock_fail set. bias_en and div_rst high, en, hold, pump_en and locked low, so clk_out and fb_clk are low. cal_fail keeps the last search's result, which tells a band that cannot reach the target from a loop that does not settle. | a restart as above, or CTRL.enable cleared and set again, which runs the whole sequence from BIAS |
+| failed | three lock timeouts in a row (section 3.4) | state FAILED and lock_fail set. bias_en, hold and div_rst high, en, pump_en and locked low, so clk_out and fb_clk are low. cal_fail keeps the last search's result, which tells a band that cannot reach the target from a loop that does not settle. | a restart as above, or CTRL.enable cleared and set again, which runs the whole sequence from BIAS |
 
 Without auto_relock, a loss leaves the sequencer in TRACK with the pump on, and locked is earned again if the loop recovers within the lock timeout. After it the search is repeated as in section 3.4. A failed calibration keeps locked low, so it ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first. A CTRL write that keeps enable set, for example to change bypass, does not leave FAILED. After a loss with auto_relock, or a restart, lock takes at least 100 + 160 + 128 = 388 cycles (7.76 us) from the edge that enters HOLD, or 428 cycles (8.56 us) with the neighbouring band counted (RTL parameters). In the logic bench a lost fb edge after lock at tt and N = 20 was relocked 10.48 us after the loss (cycle_slip case, sign-off run). The bypass selector in the converter is a NAND multiplexer with no synchroniser, so clk_out can carry a short pulse when bypass changes. That change-over has not been simulated. The supply current in power-down is given in section 5.1.
 

@@ -57,14 +57,14 @@ Writing CTRL.enable starts the sequence below. All times are counted in referenc
 | State | Code | Length | bias_en | en | hold | pump_en | div_rst |
 |---|---|---|---|---|---|---|---|
 | OFF | 0 | until enable is set | 0 | 0 | 0 | 0 | 1 |
-| BIAS | 1 | 50 cycles (1 us) | 1 | 0 | 0 | 0 | 1 |
+| BIAS | 1 | 50 cycles (1 us) | 1 | 0 | 1 | 0 | 1 |
 | HOLD | 2 | 100 cycles (2 us) | 1 | 1 | 1 | 0 | 0 |
 | SEARCH | 3 | four steps of 40 cycles | 1 | 1 | 1 | 0 | 0 |
 | NEIGHBOUR | 4 | none or 40 cycles | 1 | 1 | 1 | 0 | 0 |
 | TRACK | 5 | until disabled or restarted, or 32 windows without lock | 1 | 1 | 0 | 1 | 0 |
-| FAILED | 6 | until restarted or disabled | 1 | 0 | 0 | 0 | 1 |
+| FAILED | 6 | until restarted or disabled | 1 | 0 | 1 | 0 | 1 |
 
-en rises from a low level on the edge that leaves BIAS. The ring therefore always starts from a definite edge, after the bias has had 1 us. hold stays high through the search, and every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. Lock needs at least four windows of TRACK, which makes the shortest cold start 439 cycles (8.78 us). FAILED stops the ring and keeps the bias, so clk_out is low and a restart can enter HOLD at once. Code 7 is unused and leads to OFF.
+hold is high whenever the bias runs and the pump does not. It rises with bias_en, so the filter, which floats in OFF and may sit anywhere from 0 V to vdd after power-up, is driven toward the hold voltage through BIAS. From vdd at ss the hold path needs about 1.7 us to bring clk_div within 1 % of its final rate, which HOLD's 2 us alone would not leave room for (doc/notes/sequence-ss-from-vdd.md). en rises from a low level on the edge that leaves BIAS. The ring therefore always starts from a definite edge, after the bias has had 1 us. hold stays high through the search, and every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. Lock needs at least four windows of TRACK, which makes the shortest cold start 439 cycles (8.78 us). FAILED stops the ring and keeps the bias and the hold path, so clk_out is low and a restart can enter HOLD at once with the filter at the hold voltage. Code 7 is unused and leads to OFF.
 
 Each state ends once the timer has reached its length rather than on the exact count. A state register upset that leaves the timer past the end of its new state then ends that state on the next edge, where an exact compare would wait for ever on the saturated timer (doc/notes/logic-upset-timer.md).
 
@@ -113,7 +113,7 @@ In normal operation the loop runs through the sequence of section 4 and stays in
 | power-down | CTRL.enable clear | the next edge returns to OFF from any state. bias_en, en, hold and pump_en fall together, div_rst rises and locked falls. |
 | auto relock | CTRL.auto_relock | a loss of lock returns to HOLD, where vctrl and vc1 are held for 2 us before the search runs again |
 | restart | CTRL.restart | from SEARCH, NEIGHBOUR, TRACK or FAILED, returns to HOLD as auto relock does and clears the try count |
-| failed | three lock timeouts in a row, with or without manual_band | the ring stops with the bias kept (en, hold and pump_en low, div_rst high), lock_fail is set and cal_fail keeps the last search's result. Left by a restart, a new enable or, with manual_band clear, a change of N. |
+| failed | three lock timeouts in a row, with or without manual_band | the ring stops with the bias and the hold path kept (en and pump_en low, hold and div_rst high), lock_fail is set and cal_fail keeps the last search's result. Left by a restart, a new enable or, with manual_band clear, a change of N. |
 
 An accepted DIV write that changes N also returns to HOLD from SEARCH, NEIGHBOUR or TRACK whenever the loop is enabled and manual_band is clear, whatever auto_relock says. Relocking in the old band could leave the loop gain outside its budget. A write that keeps N (P = 4, S = 4 in place of P = 5, S = 0) changes p and s only. Without auto_relock a loss leaves the loop in TRACK, where the lock timeout repeats the search if lock is not earned again within 32 windows. A failed calibration ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first.
 
@@ -129,7 +129,7 @@ At those voltages the slowest band runs at 986.5 MHz at ff, 23 % above the 800 M
 
 The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s and its state register on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. A fault case can replace the ring's fb rate in the model by a fixed one, so that fb stops or runs off frequency whatever the band and vctrl, while the model's detector and pump still see those edges. Each check that fails counts once in the figure failures.
 
-Every case also checks the output order at each entry to HOLD in its trace, whether from the first enable, a restart, a lock timeout, auto relock, a DIV write or manual band. At the entry edge bias_en must have been high for at least BIAS_CYCLES edges, hold and en must be high and div_rst and pump_en low, and en and div_rst must change on that edge if they change at all. The band must be the written one in manual band and must not move until HOLD ends. Outside an entry en and hold never rise and div_rst never falls. The state upset cases check from the edge after the upset.
+Every case also checks the output order at each entry to HOLD in its trace, whether from the first enable, a restart, a lock timeout, auto relock, a DIV write or manual band. At the entry edge bias_en must have been high for at least BIAS_CYCLES edges, hold and en must be high and div_rst and pump_en low, and en and div_rst must change on that edge if they change at all. An entry from BIAS must find hold high through the whole of BIAS. The band must be the written one in manual band and must not move until HOLD ends. Outside an entry en never rises and div_rst never falls, and hold rises only on entering BIAS or FAILED. The state upset cases check from the edge after the upset.
 
 The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue21-logic at commit 6d6544e, which gave failures = 0 and unknown_outputs = 0 over 44 cases, 422 checks and 81 entries to HOLD.
 
