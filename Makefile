@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/whexa.toml
 CORNER  ?= tt
 
-.PHONY: all setup layout loop loop-whole loop-behavioural flow plots crossings dead-zone test pytest signoff clean
+.PHONY: all setup layout loop loop-whole loop-behavioural flow plots crossings recovery dead-zone test pytest signoff clean
 
 all: setup loop
 
@@ -82,6 +82,17 @@ crossings: layout
 	xargs -P $(CROSSING_CORES) -L 1 sh -c 'WHEXA_CORNER=$$0 $(PYTHON) benches/$$1.py \
 		> build/crossings/$$0.$$1.log 2>&1 && echo "$$0 $$1 ran" || echo "$$0 $$1 FAILED"' \
 		| sort | tee build/crossings/summary.txt
+
+# ------------------------------------------------------------------ recovery
+# The whole synthesiser on transistors in TRACK, with vctrl and vc1 preset
+# beyond each end of the control window in bands 0 and 15, at tt and at the
+# crossings where a band stops. Records and the summary land in
+# build/recovery, and the target fails if any case has not returned within
+# 3 us. A case takes up to about an hour of CPU time.
+RECOVERY_CORES ?= 2
+
+recovery: layout
+	$(PYTHON) benches/recovery.py --jobs $(RECOVERY_CORES)
 
 # ------------------------------------------------------------------ dead zone
 # Pump charge against the width of a pulse driven onto node x of each
