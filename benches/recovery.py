@@ -42,6 +42,7 @@ LONGEST_PERIOD = PERIOD     # every band runs far faster inside the window
 FULL_SWING     = 0.1        # of vdd, from each rail
 PRESET_MARGIN  = 0.10       # beyond the window's ends (V)
 SWEEP_STEP     = 0.04       # pump sweep, as the bands bench
+CLAMP_SWEEP_STEP = 0.005    # the clamp turns on within 20 mV
 JOBS           = 2
 
 PROBES = ["xdut.vctrl", "xdut.clk_div", "fb_clk"]
@@ -54,11 +55,26 @@ class BenchError(RuntimeError):
 # ==============================================================================
 # measurement
 # ==============================================================================
+def cycle_mean(time, values, period=PERIOD):
+    """Mean of values over the period before each sample, or since the
+    record's start for the first period."""
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    start = np.maximum(time - period, time[0])
+    span = time - start
+    mean = values.astype(float).copy()
+    later = span > 0
+    mean[later] = (integral[later] - np.interp(start[later], time, integral)) / span[later]
+    return mean
+
+
 def recovery_time(time, vctrl, clock, window, vdd, limit=LIMIT, longest=LONGEST_PERIOD,
-                  swing=FULL_SWING):
+                  swing=FULL_SWING, average=PERIOD):
     """Time from which vctrl stays inside window and clock runs at full swing
     to the end of the record, or None if that time is later than limit.
 
+    vctrl is taken as its mean over the reference cycle before each point,
+    so that the pump's pulses on the shunt capacitor, a few mV each, do not
+    count as leaving the window while the loop rests against the clamp.
     A cycle of clock, from one rising crossing of vdd/2 to the next, counts
     when it lasts at most longest and reaches within swing vdd of each rail.
     The time is that of the first edge of the run of good cycles that lasts
@@ -76,10 +92,11 @@ def recovery_time(time, vctrl, clock, window, vdd, limit=LIMIT, longest=LONGEST_
     low, high = window
     if not (np.isfinite(low) and np.isfinite(high) and 0 <= low < high <= vdd):
         raise BenchError(f"window {low!r} to {high!r} V is not a window within the supply")
-    if not (longest > 0 and 0 < swing < 0.5 and limit > 0):
-        raise BenchError("limit, longest period and swing must be positive")
+    if not (longest > 0 and 0 < swing < 0.5 and limit > 0 and average > 0):
+        raise BenchError("limit, longest period, swing and average must be positive")
 
     # vctrl back inside the window for good
+    vctrl = cycle_mean(time, vctrl, average)
     outside = np.nonzero((vctrl < low) | (vctrl > high))[0]
     if outside.size == 0:
         t_window = time[0]
@@ -125,16 +142,28 @@ def windows(vdd):
     """The pump's own control window, and the window that the design keeps.
 
     The two are the same without the vctrl clamp. With it, the kept window
-    comes from the pump's sweep with the clamp on the node, as in the bands
-    bench.
+    reaches to where the clamp takes the whole of the pump's current, which
+    is where the pump leaves vctrl when the loop pushes against the clamp.
+    The 5 % window of that sweep ends a step or two inside those points.
     """
     sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=SWEEP_STEP)
     pump = pfdcp.control_window(sweep, source, sink)[:2]
     if "vclamp" not in kit.LEAVES:
         return pump, pump
     hold = kit.hold_voltage(BENCH, vdd)
-    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=SWEEP_STEP, clamp=True)
-    return pump, pfdcp.control_window(sweep, source, sink, start=hold)[:2]
+    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=CLAMP_SWEEP_STEP, clamp=True)
+    return pump, held_limits(sweep, source, sink, hold)
+
+
+def held_limits(sweep, source, sink, hold):
+    """Lowest and highest vctrl that the pump can hold against the clamp,
+    from the magnitudes of the pump's currents with the clamp on the node."""
+    low, high, _ = pfdcp.control_window(sweep, source, sink, start=hold)
+    sweep, source, sink = (np.asarray(values, dtype=float) for values in (sweep, source, sink))
+    above, below = sweep > high, sweep < low
+    if not above.any() or not below.any():
+        raise BenchError("the clamped sweep does not reach past the window")
+    return float(sweep[below][np.argmin(sink[below])]), float(sweep[above][np.argmin(source[above])])
 
 
 def preset(window, end):
@@ -219,8 +248,10 @@ def judge(case):
 
 
 def collected():
-    """Every case whose result is kept under OUT, in corner, band and end order."""
+    """Every case kept under OUT, judged again from its record and window, in
+    corner, band and end order."""
     cases = [json.loads(path.read_text()) for path in sorted(OUT.glob("*/*.json"))]
+    cases = [case if case.get("error") else judge(case) for case in cases]
     if not cases:
         raise BenchError(f"no case results under {OUT}")
     order = {name: index for index, name in enumerate(list(kit.CORNERS))}
@@ -286,14 +317,18 @@ def table(cases):
 
 
 def main(argv=None):
+    global OUT
     parser = argparse.ArgumentParser(description="Restart of the loop from a ring stopped "
                                                  "beyond either end of the control window.")
     parser.add_argument("--corners", default=",".join(CORNERS))
     parser.add_argument("--bands", default=",".join(map(str, BANDS)))
     parser.add_argument("--ends", default=",".join(ENDS))
     parser.add_argument("--jobs", type=int, default=JOBS)
+    parser.add_argument("--out", type=pathlib.Path, default=OUT,
+                        help="folder of the cases' decks, records and summary")
     parser.add_argument("--table", action="store_true",
-                        help="print the table of every case kept under build/recovery, run none")
+                        help="judge every case kept under --out again from its record and print "
+                             "the table, running none")
     arguments = parser.parse_args(argv)
     corners = [name for name in arguments.corners.split(",") if name]
     bands = [int(band) for band in arguments.bands.split(",") if band]
@@ -303,6 +338,7 @@ def main(argv=None):
         parser.error("unknown corner, band or end")
     if arguments.jobs < 1:
         parser.error("--jobs must be positive")
+    OUT = arguments.out.resolve()
 
     try:
         if arguments.table:

@@ -15,6 +15,7 @@ WINDOW = (0.32, 1.44)
 STEP   = 0.1e-9
 TIME   = np.arange(0, 1.2e-6, STEP)
 RING   = 500e6
+LAG    = recovery.PERIOD / 2    # of a ramp's mean over one reference cycle
 
 
 def clock(start, stop=None, low=0.0, high=VDD):
@@ -36,12 +37,12 @@ def ramp(preset, entered, edge):
 # ------------------------------------------------------------------ known answers
 def test_return_from_the_slow_end_is_timed_by_vctrl():
     returned = recovery.recovery_time(TIME, ramp(1.54, 0.4e-6, 1.44), clock(0.2e-6), WINDOW, VDD)
-    assert returned == pytest.approx(0.4e-6, abs=1e-9)
+    assert returned == pytest.approx(0.4e-6 + LAG, abs=1e-9)
 
 
 def test_return_from_the_fast_end_is_timed_by_vctrl():
     returned = recovery.recovery_time(TIME, ramp(0.22, 0.25e-6, 0.32), clock(0.1e-6), WINDOW, VDD)
-    assert returned == pytest.approx(0.25e-6, abs=1e-9)
+    assert returned == pytest.approx(0.25e-6 + LAG, abs=1e-9)
 
 
 def test_return_is_timed_by_the_first_full_cycle_when_the_ring_starts_last():
@@ -53,7 +54,23 @@ def test_the_later_of_the_two_is_taken_in_both_orders():
     first = recovery.recovery_time(TIME, ramp(1.54, 0.3e-6, 1.44), clock(0.5e-6), WINDOW, VDD)
     second = recovery.recovery_time(TIME, ramp(1.54, 0.5e-6, 1.44), clock(0.3e-6), WINDOW, VDD)
     assert first == pytest.approx(0.5e-6 + 0.5 / RING, abs=2 * STEP)
-    assert second == pytest.approx(0.5e-6, abs=1e-9)
+    assert second == pytest.approx(0.5e-6 + LAG, abs=1e-9)
+
+
+def test_cycle_mean_of_a_ramp_lags_half_a_cycle():
+    mean = recovery.cycle_mean(TIME, 1e6 * TIME)
+    later = TIME > recovery.PERIOD
+    assert mean[later] == pytest.approx(1e6 * (TIME[later] - LAG), abs=1e-9)
+    assert mean[0] == 0
+
+
+def test_pump_pulses_at_the_clamp_are_not_an_exit():
+    vctrl = np.full_like(TIME, 1.43)
+    vctrl[(TIME % recovery.PERIOD) < 1e-9] = 1.45
+    assert recovery.recovery_time(TIME, vctrl, clock(0.1e-6), WINDOW, VDD) == \
+        pytest.approx(0.1e-6 + 0.5 / RING, abs=2 * STEP)
+    vctrl[:] = 1.45
+    assert recovery.recovery_time(TIME, vctrl, clock(0.1e-6), WINDOW, VDD) is None
 
 
 # ------------------------------------------------------------------ no return
@@ -89,6 +106,19 @@ def test_a_gap_in_the_clock_moves_the_return_past_it():
 def test_a_return_after_the_limit_is_no_return():
     vctrl = ramp(1.54, 0.4e-6, 1.44)
     assert recovery.recovery_time(TIME, vctrl, clock(0.2e-6), WINDOW, VDD, limit=0.3e-6) is None
+
+
+# ------------------------------------------------------------------ windows
+def test_held_limits_are_where_the_clamp_takes_the_whole_current():
+    sweep = np.arange(0.40, 1.20, 0.005)
+    source = np.where(sweep < 1.0, 22e-6, np.abs(22e-6 - 2e-3 * (sweep - 1.0)))
+    sink = np.where(sweep > 0.57, 22e-6, np.abs(22e-6 - 2e-3 * (0.57 - sweep)))
+    low, high = recovery.held_limits(sweep, source, sink, 0.8)
+    assert low == pytest.approx(0.559, abs=0.003)
+    assert high == pytest.approx(1.011, abs=0.003)
+    with pytest.raises(recovery.BenchError):
+        recovery.held_limits(sweep[20:-20], np.full(sweep.size - 40, 22e-6),
+                             np.full(sweep.size - 40, 22e-6), 0.8)
 
 
 # ------------------------------------------------------------------ presets
