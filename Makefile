@@ -88,7 +88,8 @@ crossings: layout
 # beyond each end of the control window in bands 0 and 15, at tt and at the
 # crossings where a band stops. Records and the summary land in
 # build/recovery, and the target fails if any case has not returned within
-# 3 us. A case takes up to about an hour of CPU time.
+# 3 us. A case takes from 8 minutes to over an hour of CPU time, so the
+# whole set of 16 cases takes about 8 hours on 2 cores.
 RECOVERY_CORES ?= 2
 
 recovery: layout

@@ -85,6 +85,7 @@ The project needs ngspice, Icarus Verilog, yosys, Magic and netgen (through `sig
 | `make flow` | the control logic through the OpenROAD flow on sky130hd, with its slack at the slow and fast corners and the router's violations |
 | `make dead-zone` | the charge that pulses of 10 ps to 1 ns at the phase buffer's input move through the pump, at tt, ss and ff, outside sign-off |
 | `make crossings` | each block's shortest bench at ss and -40 C, at ff and 105 C with 1.71 V, and at tt with the passives high and low, outside sign-off |
+| `make recovery` | the whole synthesiser on transistors in TRACK with the ring stopped beyond either end of the control window, bands 0 and 15, at tt, ss and -40 C, ff and 105 C with 1.71 V, and tt with the passives high, outside sign-off |
 | `make plots` | the lock transient, tuning curves and routed logic picture from the last runs |
 | `make loop-behavioural` | the development loop with behavioural stand-ins (benches/behavioural), outside sign-off |
 

@@ -182,6 +182,22 @@ ref_clk is constrained at 20 ns. fb_clk is constrained at 5.5 ns, faster than th
 
 ![Routed control logic](img/logic_layout.png)
 
+### 3.7 Recovery from a stopped ring
+
+A ring that stops gives no fb edges, so the detector holds its up output and the pump's sink stays on, which lowers vctrl and speeds the ring. From beyond the slow end of the window this restarts the ring. Beyond the fast end it would keep a stopped ring stopped, which is why the design holds vctrl with the clamp (circuits/vclamp.spice) and why the lock timeout of section 3.4 repeats the search.
+
+`make recovery` (benches/recovery.py) runs the whole synthesiser on transistors in TRACK, with the extracted detector, pump and ring and every other block on its schematic. bias_en and pump_en are high, hold is low, N = 20 (P = 4, S = 4) and ref_clk runs at 50 MHz. The ring starts from en's rise with vctrl and vc1 preset 0.1 V beyond an end of the pump's own control window, in band 0 and in band 15. A case has returned once vctrl, averaged over a reference cycle, stays inside the window that the clamp holds and clk_div makes full-swing cycles to the end of the run, and it must return within 3 us of en. The window that the clamp holds is taken where the clamp takes the whole pump current in a DC sweep with the clamp on vctrl, and is 0.570 to 1.000 V at tt, 0.300 to 0.720 V at ss_cold, 0.760 to 1.175 V at ff_hot and 0.580 to 1.010 V at tt_rc_high. The bench, its time step and every run are described in doc/notes/recovery-runs.md.
+
+The table gives each case that was run on the design with the clamp (development runs of benches/recovery.py on the circuits of commit a9decc1, extracted detector, pump and ring). Times are from en's rise.
+
+| Case | Preset (V) | Result | CPU time (s) |
+|---|---|---|---|
+| tt, band 0, slow end | 1.540 | not returned within 3 us. The ring ran at full swing from 1.022 us, but vctrl rested at 1.053 to 1.058 V from 2.5 us, above the 1.000 V that the clamp holds | 1828 |
+| tt, band 0, fast end | 0.220 | no verdict: the run had reached 0.92 us of its 3.1 us when the work ended | 1391 by then |
+| tt_rc_high, band 0, fast end | 0.180 | no verdict: the run had reached 2.30 us of its 3.1 us when the work ended | 3236 by then |
+
+No case has yet been shown to return within 3 us with the clamp, and the other 13 cases were not run. At tt from the slow end the clamp conducted only about 0.75 us after en, and in the loop it held vctrl at least 53 mV above the limit of its DC sweep (doc/notes/recovery-runs.md section 3.1). On the design before the clamp, the same case returned into the pump's own window (0.320 to 1.440 V) at 2.377 us, since band 0 restarted only once the pump had brought vctrl down to about 1.40 V.
+
 ## 4. Loop design point
 
 The loop is sized from the oscillator gain measured at each corner, as Kvco/N = fref/Vov. The filter was chosen with the model over loop gains of 0.78 to 1.26 of nominal and R C of 0.74 to 1.33 (`python3 -m model.study`): R = 4.5 kOhm, C1 = 700 pF and C2 = 6.25 pF give 1.71 to 3.24 MHz of bandwidth, at most 0.40 dB of peaking and a phase margin of at least 59 degrees over that spread, with 22.4 ps left at cycle 40 after a 0.5 ns step at its worst. The table gives the loop's elements as measured by the loop bench at N = 20 in the band that the search takes at the hold voltage (sign-off run of `.ci/run` on a clean clone of commit 0c778ef, extracted detector and pump, other blocks on their schematics).
@@ -533,7 +549,7 @@ divider_count_limits is met. It gave 5 miscounts in band 15 at the hold voltage 
 
 The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, and a one-shot held under the threshold would leave a dead zone of 100 to 200 ps (section 6.3). The locked limits carry the row as out of reach. Both pump switches therefore conduct for about 200 to 460 ps at zero phase error, which the static error, jitter and spur rows include.
 
-At every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band (section 6.2.2), and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within the times of section 6.2.2. A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
+At every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band (section 6.2.2), and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within the times of section 6.2.2. A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped. The runs on transistors with a stopped ring are given in section 3.7.
 
 The cold-start model (model/coldstart.py) follows the sequencer as far as lock and has no lock timeout or FAILED state. Every modelled start locks well inside the 20.48 us timeout, so its figures are unaffected, but it does not model a loop that never locks.
 
