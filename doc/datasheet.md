@@ -193,7 +193,7 @@ The table gives each case that was run on the design with the clamp (development
 | Case | Preset (V) | Result | CPU time (s) |
 |---|---|---|---|
 | tt, band 0, slow end | 1.540 | not returned within 3 us. The ring ran at full swing from 1.022 us, but vctrl rested at 1.053 to 1.058 V from 2.5 us, above the 1.000 V that the clamp holds | 1828 |
-| tt, band 0, fast end | 0.220 | no verdict: the run was ended at 1.92 us of its 3.1 us, when the work ended | about 2700 by then |
+| tt, band 0, fast end | 0.220 | no verdict: the run was ended at 1.92 us of its 3.1 us, when the work ended | not recorded (46 minutes of wall time) |
 | tt_rc_high, band 0, fast end | 0.180 | not returned within 3 us. The ring ran at full swing from 1.052 us, but vctrl averaged over a cycle rose only to 0.551 V by 3.09 us, under the 0.580 V that the clamp holds | 4334 |
 
 Neither finished case returned within 3 us with the clamp, although the ring ran in both, and the other 13 cases were not run. At tt from the slow end the clamp conducted only about 0.75 us after en, and in the loop it held vctrl at least 53 mV above the limit of its DC sweep (doc/notes/recovery-runs.md section 3.1). On the design before the clamp, the same case returned into the pump's own window (0.320 to 1.440 V) at 2.377 us, since band 0 restarted only once the pump had brought vctrl down to about 1.40 V.

@@ -39,7 +39,7 @@ The table gives the cases run with the clamp. A case whose run was still going w
 | Case | Preset (V) | Result | Wall, CPU (s) |
 |---|---|---|---|
 | tt, band 0, slow end | 1.540 | not returned: vctrl at 1.056 V and ring at 1018.2 MHz at 3.1 us, above the 1.000 V that the clamp holds | 1850, 1828 |
-| tt, band 0, fast end | 0.220 | no verdict: the run was ended at 1.92 us of its 3.1 us, when the work ended | about 2750, 2700 by then |
+| tt, band 0, fast end | 0.220 | no verdict: the run was ended at 1.92 us of its 3.1 us, when the work ended | about 2760 wall, CPU not recorded |
 | tt_rc_high, band 0, fast end | 0.180 | not returned within 3 us. The ring ran at full swing from 1.052 us, but vctrl averaged over a cycle rose only to 0.551 V by 3.09 us, under the 0.580 V that the clamp holds | 4418, 4334 |
 
 ### 3.1 Failure at tt from the slow end
