@@ -497,11 +497,68 @@ pfd_one_shot, out of reach, left in signoff/pending.
      - met: 0.0147, 0.183 and 0.0006 uA at tt, ss and ff, from 32.99,
        20.89 and 130.88 uA before
 
-5. Planted faults
+5. Review of the drawn ring
+==========================
+
+The drawn ring, back in every bench, was reviewed by reading its netlists,
+the logic, the benches, the notes and the sign-off run of a clean clone of
+commit f674ab4, with runs of the sequencer's start order and of the whole
+loop on transistors at ss. The status column gives the sign-off run named
+in the README unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 18 22 16
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - 27
+     - The sequencer raised en and hold on the edge that enters HOLD, in
+       band 0, with the filter left floating in OFF and BIAS, so after
+       power-up the ring started from en with vctrl wherever the filter
+       was. Every bench preset vctrl, so the chip's own start was never
+       run.
+     - a cold start unverified at most corners and on every later change
+     - A bench of the sequencer's order (benches/sequence.py) from a
+       filter at 0 V and at vdd. At ss from vdd it missed 1.5 us
+       (1.70 us), because the hold path brings vctrl down on C1 too
+       slowly, so hold now rises with bias_en and stays high in FAILED,
+       and the filter reaches the hold voltage through BIAS
+       (doc/notes/sequence-ss-from-vdd.md).
+     - project row start_sequence (sequence bench); the logic bench's
+       order check at every entry to HOLD (row logic_bench); fault
+       logic_hold_order; ``make crossings``
+     - STATUS_27
+   * - 28
+     - The ring stopped inside the pump's control window at its slow end
+       at every corner (band 0's loop gain under one above 1.41, 1.34 and
+       1.49 V at tt, ss and ff), so ring_start could not be met over the
+       window, and a ring stopped at the fast end would stay stopped,
+       since no fb edges keep the detector driving it faster. Manual band
+       had no lock timeout.
+     - ring_start unmet; a short loss of fb could lock the loop up, in
+       manual band for good
+     - A clamp on vctrl (circuits/vclamp.spice) whose levels track the
+       hold voltage through a copy of the pump's hold replica, keeping
+       vctrl about 0.23 V below and 0.17 V above it, chosen over a ring
+       change and a window comparator (doc/notes/vco-window-study.md).
+       Manual band has the lock timeout and ends in FAILED with
+       STATUS.lock_fail. The model's ring stops where the bands bench
+       stops it and its pump and clamp give their swept currents.
+     - row ring_start over the clamped window (bands bench); logic bench
+       cases manual_band_short and manual_band_stopped; ``make recovery``
+       on transistors (datasheet section 3.7)
+     - STATUS_28
+
+6. Planted faults
 =================
 
 Each configuration plants its faults in a copy and requires the named item
-to fail. The table gives the five faults and their result in the run above.
+to fail. The table gives the six faults and their result in the run above.
 
 .. list-table::
    :header-rows: 1
@@ -522,6 +579,11 @@ to fail. The table gives the five faults and their result in the run above.
        never locks is searched four times
      - logic_bench, caught in the sign-off run of commit 0c778ef, with 16
        failed checks in a development run (finding 21)
+   * - logic_hold_order
+     - signoff/whexa.toml
+     - hold raised only on the edge that enters HOLD, as before the filter
+       was held through BIAS
+     - logic_bench, STATUS_FAULT, with 42 failed checks in a development run (finding 27)
    * - pump_mirror_half
      - signoff/whexa.toml
      - pump mirror master at twice its copies' size in the schematic and
