@@ -23,13 +23,13 @@ FIRST_EDGE = 10e-9       # first reference rise of each run
 CLOCK_TO_Q = 200e-12     # outputs follow their reference edge by a register delay
 
 # ------------------------------------------------------------------ time steps
-# BIAS has no clock but ref_clk, so it runs on coarse steps. In HOLD a step
-# of 25 ps scatters single periods of band 0 by about 0.4 %, and the rate is
-# judged over groups of eight periods, which keeps the scatter well inside
-# the 1 % tolerance at under half the CPU of a 10 ps step.
+# BIAS has no clock but ref_clk, so it runs on coarse steps. In HOLD the
+# step is left to the truncation error above 50 ps, which moves single clk_div
+# edges by a few per cent of a period. The rate is judged over groups of 32
+# periods, where that error falls to about 0.2 %, well inside the tolerance.
 BIAS_STEP = 1e-9
-HOLD_STEP = 25e-12
-GROUP     = 8             # clk_div periods in each judged rate
+HOLD_STEP = 50e-12
+GROUP     = 32            # clk_div periods in each judged rate
 
 # ------------------------------------------------------------------ measure
 TOLERANCE   = 0.01        # share of the steady rate

@@ -15,4 +15,6 @@ Every time point of the top costs several milliseconds, whether or not the ring 
 
 ## 3. Fix
 
-The bench now runs BIAS and HOLD as two transients. BIAS runs on steps of up to 1 ns and hands vctrl and vc1 at its end to the HOLD run as initial conditions. The HOLD run starts from the operating point with bias_en high, and fails if any bias output (ib_cp, ib_vco, ib_buf) differs by more than 2 mV from its value at the end of BIAS. The first development run at tt gave 6 uV. HOLD keeps a step of at most 10 ps. The detector, phase window and counters are left out, because the pump is off and clk_div is taken ahead of the divider. The pump's switch inputs are tied at the detector's rest levels.
+The bench now runs BIAS and HOLD as two transients. BIAS runs on steps of up to 1 ns and hands vctrl and vc1 at its end to the HOLD run as initial conditions. The HOLD run starts from the operating point with bias_en high, and fails if any bias output (ib_cp, ib_vco, ib_buf) differs by more than 2 mV from its value at the end of BIAS. The first development run at tt gave 6 uV. The detector, phase window and counters are left out, because the pump is off and clk_div is taken ahead of the divider. The pump's switch inputs are tied at the detector's rest levels.
+
+A HOLD step of at most 10 ps still cost about 44 CPU minutes a case at ss. The table of section 2 shows that above about 50 ps the step is set by the truncation error, and that the error moves single edges, not the rate. The rate is therefore judged over groups of 32 clk_div periods (about 25 ns), where an edge error of a few per cent of a period is about 0.2 % of the group, and HOLD runs on steps of at most 50 ps. At ss, with hold raised through BIAS, the start was 0.9572 us with steps of 25 ps and groups of 8 (3070 s of CPU for both cases) and 0.9653 us with steps of 50 ps and groups of 32 (2027 s), and the steady rate moved from 1272.5 to 1263.3 MHz (development runs of `signoff sim` on commit cdc0bb5 and its successor, extracted pump and ring).

@@ -17,4 +17,4 @@ Raising en later does not help, because the rate follows vctrl and vctrl is stil
 
 ## 3. Fix
 
-Not made. The filter must reach the hold voltage sooner from vdd, either by a hold path that sinks more current at the slow corner or by raising hold during BIAS, so that the filter starts toward the hold voltage 1 us earlier. Either change must be rerun at tt, ss and ff from both starts.
+hold now rises with bias_en and stays high in FAILED (rtl/whexa_ctrl.sv), so the hold path works on the filter through BIAS as well. From vdd at ss vctrl is 1.139 V at the end of BIAS, and clk_div is within 1 % of its steady rate 0.957 us after the edge that enters HOLD, and 0.020 us from 0 V (development run of `signoff sim` of the sequence bench at ss on commit cdc0bb5, extracted pump and ring). The logic bench checks the new order at every entry to HOLD, and the fault logic_hold_order plants the old one.
