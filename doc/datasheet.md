@@ -555,7 +555,7 @@ The whole run is still longer than the hour that the CI machine's time asks for.
 
 ## 9. Crossings
 
-`make crossings` runs the bands, pfdcp, hold and divider benches once at each crossing of the specification's ranges, outside sign-off: ss at -40 C, ff at 105 C with 1.71 V, and tt with the passives high and with them low. It builds the layout first and, as sign-off does, simulates the extracted detector, pump and ring, with the other blocks on their schematics. The bands, pfdcp and hold figures come from the development run of `make crossings CROSSING_CORES=3` on commit 7af0621, and the divider figures from `make crossings CROSSING_CORES=4 BLOCK_BENCHES=divider` on commit 30dc77d, which simulates the same cells (doc/notes/crossings-drawn-ring.md). The table gives them.
+`make crossings` runs the bands, pfdcp, hold, divider and sequence benches once at each crossing of the specification's ranges, outside sign-off: ss at -40 C, ff at 105 C with 1.71 V, and tt with the passives high and with them low. It builds the layout first and, as sign-off does, simulates the extracted detector, pump and ring, with the other blocks on their schematics. The bands, pfdcp and hold figures come from the development run of `make crossings CROSSING_CORES=3` on commit 7af0621, and the divider figures from `make crossings CROSSING_CORES=4 BLOCK_BENCHES=divider` on commit 30dc77d, which simulates the same cells (doc/notes/crossings-drawn-ring.md). The table gives them.
 
 | Figure | ss, -40 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
 |---|---|---|---|---|
@@ -577,6 +577,8 @@ The whole run is still longer than the hour that the CI machine's time asks for.
 | Divider margin over the ring's fastest point (%) | at least 18.66 | at least 18.63 | at least 18.55 | at least 18.77 |
 
 Three crossings miss, and each stands in signoff/pending. At ff, 105 C and 1.71 V the bands bench stopped on band 4's start from en at the window's slow end, where the drawn ring has no full-swing cycle (section 6.2.2), because the ring kept growing slowly through the bench's three runs. At tt with the passives high the pump's window reaches 0.280 V, and band 0 started from en there does not run. At ss and -40 C the detector gave one wrong-sign case, +8.4 uA of pump current at a +19 ns error, 1 ns short of the reference period, so its linear range there ends between 15 and 19 ns. At ss and -40 C every band stopped when started from en anywhere in the window's top quarter, and at tt with the passives low at its slow end, as at the corners. The other figures of both crossings meet the corners' rows. pfd_one_shot misses at every crossing by about as much as at the corners (doc/notes/pfdcp-crossing-one-shot.md).
+
+The table was made before the clamp on vctrl and the present start order, and `make crossings` has not been run on the built design, so no crossing figure of the sequence bench exists and the bands figures above are those of the pump's own window. Development decks on the extracted ring with the clamp on its schematic started every band from en within the clamped window at each crossing, the longest in 35.97 ns (band 15 at 1.000 V, tt with the passives high), and band 0 at the clamp's fast level there (0.575 V) in 11.63 ns. The clamped window is 0.310 to 0.700 V at ss and -40 C, 0.780 to 1.160 V at ff, 105 C and 1.71 V, 0.590 to 1.000 V at tt with the passives high and 0.570 to 0.980 V with them low (doc/notes/vco-window-study.md). Each crossing not yet rerun stands in signoff/pending.
 
 ## 10. Open items
 
