@@ -40,7 +40,7 @@ DRIFT_LIMIT       = 1e-2     # period change between the halves of a plateau
 DRIFT_LIMIT_KVCO  = 2e-3
 STOPPED_S         = 5e-9
 FLOOR_HZ          = 200e6
-SWEEP_STEP        = 0.01     # pump and clamp sweep (V)
+SWEEP_STEP        = 0.04     # pump sweep (V)
 ATTEMPTS          = 3
 STOPPED           = 0.0
 SLOW              = -1.0
@@ -220,15 +220,6 @@ def hold_margins(fastest_hz, slowest_hz, low=OUTPUT_LOW_HZ, high=OUTPUT_HIGH_HZ)
     if not (slowest_hz < fastest_hz and low < high):
         raise MeasurementError("the fastest band or the top of the range is the lower frequency")
     return 100 * (fastest_hz / high - 1), 100 * (1 - slowest_hz / low)
-
-
-def stop_voltage(points):
-    """Lowest vctrl of {vctrl: hz} at which the ring was stopped or under
-    the floor, or None where it ran at every point."""
-    stops = [vctrl for vctrl, hz in points.items() if hz in (STOPPED, SLOW)]
-    if any(not np.isfinite(hz) or (hz < 0 and hz != SLOW) for hz in points.values()):
-        raise MeasurementError("a band's frequencies hold a value that is neither a rate nor a stop")
-    return min(stops) if stops else None
 
 
 def longest_start(starts):
@@ -602,8 +593,8 @@ def main():
 
     # hold voltage and control window
     hold = kit.hold_voltage(BENCH, vdd)
-    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=SWEEP_STEP, clamp=True)
-    low, high, middle = pfdcp.control_window(sweep, source, sink, start=hold)
+    sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=SWEEP_STEP)
+    low, high, middle = pfdcp.control_window(sweep, source, sink)
     if not low + KVCO_STEP < hold < high - KVCO_STEP:
         raise MeasurementError(f"hold voltage {hold:.3f} V is outside the window "
                                f"{low:.3f} to {high:.3f} V")
@@ -650,9 +641,6 @@ def main():
         print(f"band{band:02d}_kvco_mhz_per_v = {gain / 1e6:.0f}")
         started = [start for start in starts[band].values() if start is not None]
         print(f"band{band:02d}_start_ns = {max(started) * 1e9:.2f}")
-        stop = stop_voltage(at)
-        if stop is not None:
-            print(f"band{band:02d}_stop_v = {stop:.3f}")
     steps = band_steps([mid for _, mid, _ in triples])
     for band, step in zip(BANDS, steps):
         print(f"band{band:02d}_step_pct = {100 * step:.2f}")

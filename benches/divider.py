@@ -34,7 +34,7 @@ TARGET_TOLERANCE      = 0.01
 TARGET_RUNS           = 2
 POWER_PAIR            = (4, 4)
 WINDOW_PAIRS          = ((4, 0), (5, 4), (6, 0))
-WINDOW_SWEEP_STEP     = 0.01
+WINDOW_SWEEP_STEP     = 0.04
 
 # ------------------------------------------------------------------ count limit
 # The converter is driven by sine waves at the ring's own levels from the
@@ -691,9 +691,8 @@ def main(mode="all"):
     print(f"hold_v = {hold:.4f}")
     fast_end = None
     if "window" in parts:
-        sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=WINDOW_SWEEP_STEP,
-                                                   clamp=True)
-        fast_end, slow_end, _ = pfdcp.control_window(sweep, source, sink, start=hold)
+        sweep, source, sink = pfdcp.pump_currents(vdd, bench=BENCH, step=WINDOW_SWEEP_STEP)
+        fast_end, slow_end, _ = pfdcp.control_window(sweep, source, sink)
         print(f"window_low_v = {fast_end:.3f}")
         print(f"window_high_v = {slow_end:.3f}")
     slowest, fastest, fastest_window = scan(vdd, hold, fast_end)

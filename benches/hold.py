@@ -59,7 +59,7 @@ def deck(vdd):
                              f"r{name:<6} d_{name:<6} {name:<6} 1k" for name, level in statics)
     return f"""Whexa hold settling from 0 V
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "cp", "lpf", "vclamp"])}
+{kit.netlist(["bias", "cp", "lpf"])}
 
 * ------------------------------------------------------------------ supply and controls
 vsup     vdd     0  dc {vdd:g}
@@ -73,7 +73,6 @@ rhold    d_hold  hold    1k
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 xcp    vdd 0 up up_b dn dn_b vctrl vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
-xclamp vdd 0 vctrl hold  vclamp
 rvco   vdd ib_vco  10k
 rbuf   vdd ib_buf  10k
 

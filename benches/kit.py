@@ -39,18 +39,8 @@ CROSSINGS = {
 }
 CORNERS.update(CROSSINGS)
 
-LEAVES = ["bias", "pfd", "cp", "lpf", "vclamp", "phasewin", "vco", "cml2cmos", "prescaler", "counters"]
+LEAVES = ["bias", "pfd", "cp", "lpf", "phasewin", "vco", "cml2cmos", "prescaler", "counters"]
 PARENTS = ["whexa"]
-
-
-# The top as benches place it, with clk_out's loads (supplied from vload)
-TOP_INSTANCE = """xdut vdd 0 ref_clk bias_en en pump_en hold div_rst bypass band3 band2 band1 band0
-+ p2 p1 p0 s2 s1 s0 clk_out fb_clk phase_wide whexa"""
-OUTPUT_LOADS = """xout1  clk_out 0 0 vload vload out1 sky130_fd_sc_hd__clkbuf_4
-xout2  clk_out 0 0 vload vload out2 sky130_fd_sc_hd__clkbuf_4
-xout3  clk_out 0 0 vload vload out3 sky130_fd_sc_hd__clkbuf_4
-xout4  clk_out 0 0 vload vload out4 sky130_fd_sc_hd__clkbuf_4
-cwout  clk_out 0 100f"""
 
 
 class SimulationError(RuntimeError):
@@ -156,31 +146,6 @@ def netlist(cells, parents=()):
         lines += [f".include {source(cell)}" for cell in cells]
     lines += [f".include {ROOT / 'circuits' / (parent + '.spice')}" for parent in parents]
     return "\n".join(lines)
-
-
-def replace_instances(text, names, lines):
-    """Text of a subcircuit file with the named instances, their continuation
-    lines included, taken out and lines put in before its .ends."""
-    kept, removed, dropping = [], set(), False
-    for line in text.splitlines():
-        if line.startswith("+"):
-            if not dropping:
-                kept.append(line)
-            continue
-        words = line.split()
-        dropping = bool(words) and words[0].lower() in names
-        if dropping:
-            removed.add(words[0].lower())
-        else:
-            kept.append(line)
-    missing = [name for name in names if name not in removed]
-    if missing:
-        raise SimulationError(f"the top has no {', '.join(missing)} to take out")
-    ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
-    if len(ends) != 1:
-        raise SimulationError(f"the top has {len(ends)} .ends lines, one is expected")
-    kept[ends[0]:ends[0]] = lines
-    return "\n".join(kept) + "\n"
 
 
 def inner(cell, path):

@@ -110,10 +110,15 @@ vref     d_ref  0  pulse(0 {vdd:g} {ref_delay:.6e} 100p 100p {PERIOD / 2 - 100e-
 rref     d_ref  ref_clk  50
 
 * ------------------------------------------------------------------ synthesiser
-{kit.TOP_INSTANCE}
+xdut vdd 0 ref_clk bias_en en pump_en hold div_rst bypass band3 band2 band1 band0
++ p2 p1 p0 s2 s1 s0 clk_out fb_clk phase_wide whexa
 
 * ------------------------------------------------------------------ loads
-{kit.OUTPUT_LOADS}
+xout1  clk_out 0 0 vload vload out1 sky130_fd_sc_hd__clkbuf_4
+xout2  clk_out 0 0 vload vload out2 sky130_fd_sc_hd__clkbuf_4
+xout3  clk_out 0 0 vload vload out3 sky130_fd_sc_hd__clkbuf_4
+xout4  clk_out 0 0 vload vload out4 sky130_fd_sc_hd__clkbuf_4
+cwout  clk_out 0 100f
 xlogic fb_clk  0 0 0 vload vload fbq sky130_fd_sc_hd__dfxtp_1
 xwinff ref_clk phase_wide 0 0 vload vload pwq sky130_fd_sc_hd__dfxtp_1
 
@@ -365,12 +370,29 @@ def settling_top(text, f0, v0, kvco):
     if not (isinstance(v0, (int, float)) and np.isfinite(v0)):
         raise BenchError(f"the stand-in needs a finite v0, not {v0!r}")
 
+    kept, removed, dropping = [], set(), False
+    for line in text.splitlines():
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        words = line.split()
+        dropping = bool(words) and words[0].lower() in REPLACED
+        if dropping:
+            removed.add(words[0].lower())
+        else:
+            kept.append(line)
+    missing = [name for name in REPLACED if name not in removed]
+    if missing:
+        raise BenchError(f"the top has no {', '.join(missing)} to replace")
+    ends = [index for index, line in enumerate(kept) if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise BenchError(f"the top has {len(ends)} .ends lines, one is expected")
+
     instance = (f"xosc   vdd vss vctrl ib_vco ib_buf fb_clk clk_out  osc_divider f0={f0:.9e} v0={v0:.6f} "
                 f"kvco={kvco:.6e} n={N}")
-    try:
-        return kit.replace_instances(text, REPLACED, [instance])
-    except kit.SimulationError as error:
-        raise BenchError(str(error)) from None
+    kept.insert(ends[0], instance)
+    return "\n".join(kept) + "\n"
 
 
 def settling_cells(point):

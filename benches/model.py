@@ -251,7 +251,7 @@ wrdata {folder / ('pump_' + name + '.txt')} i(vmeas)""")
     blocks = "\n".join(blocks)
     deck = f"""Whexa pump current against vctrl
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "cp", "lpf", "vclamp"])}
+{kit.netlist(["bias", "cp", "lpf"])}
 vsup   vdd   0  dc {vdd:g}
 vbias  bias_en 0 dc {vdd:g}
 ven    en    0  dc {vdd:g}
@@ -263,7 +263,6 @@ vdnb   dn_b  0  dc {vdd:g}
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 xcp    vdd 0 up up_b dn dn_b vctrl vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
-xclamp vdd 0 vctrl en  vclamp
 vmeas  vctrl 0 dc 0.9
 xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -324,7 +323,7 @@ def detector(vdd, vctrl, icp):
         measures.append(f"meas tran q{index} integ i(vmeas) from={start:.6e} to={start + PERIOD:.6e}")
     deck = f"""Whexa detector and pump gain
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "pfd", "cp", "lpf", "vclamp"])}
+{kit.netlist(["bias", "pfd", "cp", "lpf"])}
 vsup   vdd   0  dc {vdd:g}
 vbias  bias_en 0 dc {vdd:g}
 ven    en    0  dc {vdd:g}
@@ -341,7 +340,6 @@ xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 xpfd   vdd 0 ref_clk fb_clk vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
-xclamp vdd 0 vctrl en  vclamp
 vmeas  vctrl 0 dc {vctrl:.6f}
 xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
@@ -409,14 +407,10 @@ def cold_start_us(hold_v, scan, gains, curves, loop):
     """Longest cold start over every N, from the sequencer's copy in the model.
 
     The time loop takes Kvco/N as fref Kvco/f of the end bands at the hold
-    voltage, and the swept currents outside the control window. The clamp is
-    on vctrl in that sweep, so they hold its current while the detector
-    pumps, though not while it is idle. This bench does not find where the
-    ring stops, so the model's ring stops only where its overdrive runs out.
+    voltage.
     """
     low, high = control_window(curves, hold_v)
     up, down = currents_at(curves, hold_v)
-    volts, source, sink = curves
     fastest, slowest = BANDS[0], BANDS[-1]
     corner = timeloop.Corner(
         name=kit.corner()[0], f_ref=F_REF,
@@ -424,9 +418,7 @@ def cold_start_us(hold_v, scan, gains, curves, loop):
         kvco_per_n_fastest=float(F_REF * gains[fastest] / scan[fastest]),
         kvco_per_n_slowest=float(F_REF * gains[slowest] / scan[slowest]),
         hold_v=hold_v, window_low_v=low, window_high_v=high, icp=(up + down) / 2,
-        r=loop.r, c1=loop.c1, c2=loop.c2, detector_gain=loop.detector_gain, bands=len(BANDS),
-        pump_volts=tuple(map(float, volts)), pump_source=tuple(map(float, source)),
-        pump_sink=tuple(-float(x) for x in sink))
+        r=loop.r, c1=loop.c1, c2=loop.c2, detector_gain=loop.detector_gain, bands=len(BANDS))
     return max(coldstart.cold_start_us(corner, n) for n in DIVIDES), (low, high)
 
 

@@ -207,24 +207,20 @@ def read_columns(path, count):
 # ==============================================================================
 # pump currents
 # ==============================================================================
-def pump_currents(vdd, bench=BENCH, step=0.01, clamp=False):
+def pump_currents(vdd, bench=BENCH, step=0.01):
     """DC source and sink currents of the pump against vctrl, on the bias cell.
 
     Returns vctrl and the two magnitudes, source (pump up, the detector's dn)
-    first. The detector is replaced by fixed levels on the switches. With
-    clamp, the window clamp is on vctrl as in the top, so its current adds to
-    the pump's beyond the clamped window.
+    first. The detector is replaced by fixed levels on the switches.
     """
     folder = kit.workdir(bench)
-    cells = ["bias", "cp", "vclamp"] if clamp else ["bias", "cp"]
-    clamp_line = "xclamp vdd 0 vctrl pump_en  vclamp" if clamp else ""
     currents = {}
     for name, source_on in [("source", True), ("sink", False)]:
         up = vdd if source_on else 0
         dn = 0 if source_on else vdd
         deck = f"""pump {name} current against vctrl
 .include {kit.header(bench)}
-{kit.netlist(cells)}
+{kit.netlist(["bias", "cp"])}
 .options method=trap
 
 * ------------------------------------------------------------------ supply and controls
@@ -242,7 +238,6 @@ xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 rvco   vdd ib_vco  10k
 rbuf   vdd ib_buf  10k
 xcp    vdd 0 pdn pdn_b pup pup_b vctrl vc1 ib_cp pump_en hold  cp
-{clamp_line}
 vmeas  vctrl 0 {vdd / 2:g}
 rc1    vc1   0 1g
 

@@ -230,7 +230,7 @@ def pump_deck(vdd, band, vctrl, offset, stop):
                              f"r{name:<8} d_{name:<8} {name:<8} 1k" for name, level in statics)
     return f"""Whexa locked pump ripple, fb {offset * 1e12:.2f} ps after ref
 .include {kit.header(BENCH)}
-{kit.netlist(["bias", "pfd", "cp", "lpf", "vclamp", "vco"])}
+{kit.netlist(["bias", "pfd", "cp", "lpf", "vco"])}
 {kit.std_cells(LOADS)}
 
 * ------------------------------------------------------------------ supply and controls
@@ -255,7 +255,6 @@ rbuf   vdd ib_buf  10k
 xpfd   vdd 0 ref_clk fb_clk vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp pump_en hold  cp
 xlpf   vctrl vc1 0  lpf
-xclamp vdd 0 vctrl pump_en  vclamp
 xvco   vdd 0 vctrl band3 band2 band1 band0 en ib_vco ring_p ring_n ring_n1p ring_n1n ring_n2p ring_n2n  vco
 
 .ic v(vctrl)={vctrl:.6f} v(vc1)={vctrl:.6f}

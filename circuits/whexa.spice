@@ -13,7 +13,6 @@ xbias  vdd vss bias_en ib_cp ib_vco ib_buf  bias
 xpfd   vdd vss ref_clk fb_clk en up up_b dn dn_b  pfd
 xcp    vdd vss dn dn_b up up_b vctrl vc1 ib_cp pump_en hold  cp
 xlpf   vctrl vc1 vss  lpf
-xclamp vdd vss vctrl en  vclamp
 
 * ------------------------------------------------------------------ phase window
 xwin   vdd vss up dn ref_clk en phase_wide  phasewin

@@ -498,13 +498,16 @@ pfd_one_shot, out of reach, left in signoff/pending.
        20.89 and 130.88 uA before
 
 5. Review of the drawn ring
-==========================
+===========================
 
 The drawn ring, back in every bench, was reviewed by reading its netlists,
 the logic, the benches, the notes and the sign-off run of a clean clone of
 commit f674ab4, with runs of the sequencer's start order and of the whole
-loop on transistors at ss. The status column gives the sign-off run named
-in the README unless another run is named.
+loop on transistors at ss. The fixes below are built on branch
+issue21-full (commit be19e3b) and held off main, because with them the
+sign-off run took well over 80 minutes on 8 cores
+(doc/notes/signoff-run-time-clamp.md). The status column gives the
+development runs made there.
 
 .. list-table::
    :header-rows: 1
@@ -528,11 +531,14 @@ in the README unless another run is named.
        (1.70 us), because the hold path brings vctrl down on C1 too
        slowly, so hold now rises with bias_en and stays high in FAILED,
        and the filter reaches the hold voltage through BIAS
-       (doc/notes/sequence-ss-from-vdd.md).
+       (doc/notes/sequence-ss-from-vdd.md on the branch).
      - project row start_sequence (sequence bench); the logic bench's
        order check at every entry to HOLD (row logic_bench); fault
        logic_hold_order; ``make crossings``
-     - STATUS_27
+     - open on main. On the branch, 0.9653 us at ss (development run of
+       ``signoff sim``, extracted pump and ring), with tt and ff not run
+       alone; the logic bench passed with the order check and caught the
+       planted fault with 42 failed checks
    * - 28
      - The ring stopped inside the pump's control window at its slow end
        at every corner (band 0's loop gain under one above 1.41, 1.34 and
@@ -545,20 +551,25 @@ in the README unless another run is named.
      - A clamp on vctrl (circuits/vclamp.spice) whose levels track the
        hold voltage through a copy of the pump's hold replica, keeping
        vctrl about 0.23 V below and 0.17 V above it, chosen over a ring
-       change and a window comparator (doc/notes/vco-window-study.md).
+       change and a window comparator (doc/notes/vco-window-study.md on the branch).
        Manual band has the lock timeout and ends in FAILED with
        STATUS.lock_fail. The model's ring stops where the bands bench
        stops it and its pump and clamp give their swept currents.
      - row ring_start over the clamped window (bands bench); logic bench
        cases manual_band_short and manual_band_stopped; ``make recovery``
-       on transistors (datasheet section 3.7)
-     - STATUS_28
+       on transistors (datasheet section 3.7 on the branch)
+     - open on main. On the branch, ring_start 31.15 ns at tt and
+       46.32 ns at ss (development runs of ``signoff sim`` of the bands
+       bench), 20.38 ns at ff from development decks; the logic bench
+       passed its manual band cases; 3 of 16 recovery cases ran, on the
+       first clamp, and in both finished ones vctrl stayed outside the
+       clamped window
 
 6. Planted faults
 =================
 
 Each configuration plants its faults in a copy and requires the named item
-to fail. The table gives the six faults and their result in the run above.
+to fail. The table gives the five faults and their result in the run above.
 
 .. list-table::
    :header-rows: 1
@@ -579,11 +590,6 @@ to fail. The table gives the six faults and their result in the run above.
        never locks is searched four times
      - logic_bench, caught in the sign-off run of commit 0c778ef, with 16
        failed checks in a development run (finding 21)
-   * - logic_hold_order
-     - signoff/whexa.toml
-     - hold raised only on the edge that enters HOLD, as before the filter
-       was held through BIAS
-     - logic_bench, STATUS_FAULT, with 42 failed checks in a development run (finding 27)
    * - pump_mirror_half
      - signoff/whexa.toml
      - pump mirror master at twice its copies' size in the schematic and

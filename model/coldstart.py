@@ -219,7 +219,7 @@ class Sequencer:
         self.outputs = Outputs(
             bias_en=following != OFF,
             en=following not in (OFF, BIAS),
-            hold=following not in (OFF, TRACK),
+            hold=following in (HOLD, SEARCH, NEIGHBOUR),
             pump_en=following == TRACK,
             div_rst=following in (OFF, BIAS),
             band=self.band,

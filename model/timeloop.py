@@ -24,19 +24,6 @@ FIGURES = {
     "c2_pf":            ("c2", 1e-12),
 }
 
-# case-file table: (field, unit scale)
-TABLES = {
-    "pump_v":         ("pump_volts", 1.0),
-    "pump_source_ua": ("pump_source", 1e-6),
-    "pump_sink_ua":   ("pump_sink", 1e-6),
-    "clamp_ua":       ("clamp", 1e-6),
-    "stops_slow_v":   ("stops_slow_v", 1.0),
-    "stops_fast_v":   ("stops_fast_v", 1.0),
-}
-CURVES = ("pump_volts", "pump_source", "pump_sink")
-CLAMP = ("clamp",)
-STOPS = ("stops_slow_v", "stops_fast_v")
-
 
 class ParameterError(ValueError):
     pass
@@ -45,15 +32,7 @@ class ParameterError(ValueError):
 @dataclasses.dataclass(frozen=True)
 class Corner:
     """Loop figures of one corner in SI units. Kvco/N is fref Kvco/f at the
-    hold voltage, given for band 0 and band 15.
-
-    The pump's currents into vctrl against vctrl (source positive, sink
-    negative) apply beyond the control window. The clamp's current into
-    vctrl, on the same sweep, flows whenever en is high and hold low, and
-    an empty table means no clamp. stops_slow_v and stops_fast_v
-    give, for each band, the vctrl at or above and at or below which the
-    ring gives no fb edges. An empty table means no stop was found.
-    """
+    hold voltage, given for band 0 and band 15."""
     name: str
     f_ref: float
     fastest_hz: float
@@ -69,17 +48,11 @@ class Corner:
     c2: float
     detector_gain: float = 1.0
     bands: int = 16
-    pump_volts: tuple = ()
-    pump_source: tuple = ()
-    pump_sink: tuple = ()
-    clamp: tuple = ()
-    stops_slow_v: tuple = ()
-    stops_fast_v: tuple = ()
 
     def __post_init__(self):
         for field in dataclasses.fields(self):
             value = getattr(self, field.name)
-            if field.name == "name" or field.name in CURVES + CLAMP + STOPS:
+            if field.name == "name":
                 continue
             if not isinstance(value, (int, float)) or isinstance(value, bool):
                 raise ParameterError(f"{field.name} is not a number: {value!r}")
@@ -89,29 +62,6 @@ class Corner:
             raise ParameterError("the slowest band must be slower than band 0")
         if not self.window_low_v < self.hold_v < self.window_high_v:
             raise ParameterError("the hold voltage must lie inside the control window")
-        self.check_tables()
-
-    def check_tables(self):
-        for name in CURVES + CLAMP + STOPS:
-            values = getattr(self, name)
-            if not isinstance(values, tuple) or not all(
-                    isinstance(x, (int, float)) and not isinstance(x, bool) and math.isfinite(x)
-                    for x in values):
-                raise ParameterError(f"{name} must be a tuple of finite numbers")
-        lengths = {len(getattr(self, name)) for name in CURVES}
-        if len(lengths) != 1:
-            raise ParameterError("the pump's volts, source and sink tables differ in length")
-        if self.pump_volts:
-            volts = self.pump_volts
-            if len(volts) < 2 or any(b <= a for a, b in zip(volts, volts[1:])):
-                raise ParameterError("the pump's volts must be two or more rising values")
-            if not (volts[0] <= self.window_low_v and self.window_high_v <= volts[-1]):
-                raise ParameterError("the pump's sweep must span the control window")
-        if self.clamp and len(self.clamp) != len(self.pump_volts):
-            raise ParameterError("the clamp's table must lie on the pump's sweep")
-        for name in STOPS:
-            if len(getattr(self, name)) not in (0, self.bands):
-                raise ParameterError(f"{name} needs one value a band, or none")
 
     @property
     def period(self):
@@ -132,39 +82,9 @@ class Corner:
         fast, slow = 1 / self.fastest_hz, 1 / self.slowest_hz
         return 1 / (fast + band * (slow - fast) / (self.bands - 1))
 
-    def stopped(self, band, vctrl):
-        """True where the band's ring was found stopped."""
-        if self.stops_slow_v and vctrl >= self.stops_slow_v[band]:
-            return True
-        return bool(self.stops_fast_v) and vctrl <= self.stops_fast_v[band]
-
     def ring_hz(self, band, vctrl):
-        """Ring frequency, proportional to the load overdrive left by vctrl,
-        and zero where the ring stops."""
-        hz = self.band_hz(band) * max(0.0, 1 - (vctrl - self.hold_v) / self.vov(band))
-        return 0.0 if self.stopped(band, vctrl) else hz
-
-    def pump_beyond(self, vctrl, sourcing):
-        """Measured pump current into vctrl outside the control window."""
-        if not self.pump_volts:
-            raise ParameterError(f"no measured pump current at {vctrl:.3f} V, "
-                                 f"outside the window {self.window_low_v:.3f} to {self.window_high_v:.3f} V")
-        return self.on_sweep(self.pump_source if sourcing else self.pump_sink, vctrl)
-
-    def clamp_current(self, vctrl):
-        """Clamp current into vctrl, none where there is no clamp."""
-        return self.on_sweep(self.clamp, vctrl) if self.clamp else 0.0
-
-    def on_sweep(self, curve, vctrl):
-        """Linear between the sweep's points, and its end values beyond them."""
-        volts = self.pump_volts
-        if vctrl <= volts[0]:
-            return curve[0]
-        if vctrl >= volts[-1]:
-            return curve[-1]
-        k = next(index for index, v in enumerate(volts) if v >= vctrl) - 1
-        share = (vctrl - volts[k]) / (volts[k + 1] - volts[k])
-        return curve[k] + share * (curve[k + 1] - curve[k])
+        """Ring frequency, proportional to the load overdrive left by vctrl."""
+        return self.band_hz(band) * max(0.0, 1 - (vctrl - self.hold_v) / self.vov(band))
 
 
 def load(path):
@@ -186,23 +106,7 @@ def load(path):
         if not isinstance(entry["value"], (int, float)) or isinstance(entry["value"], bool):
             raise ParameterError(f"{path}: figure {key} is not a number")
         values[field] = entry["value"] * scale
-
-    # Every table must be given with its run, and a stop table may be empty.
-    for key, (field, scale) in TABLES.items():
-        entry = data.get(key)
-        if not isinstance(entry, dict) or not isinstance(entry.get("values"), list):
-            raise ParameterError(f"{path}: table {key} is missing")
-        if not str(entry.get("run", "")).strip():
-            raise ParameterError(f"{path}: table {key} names no run")
-        if not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in entry["values"]):
-            raise ParameterError(f"{path}: table {key} holds a value that is not a number")
-        values[field] = tuple(x * scale for x in entry["values"])
-    if not values["pump_volts"]:
-        raise ParameterError(f"{path}: table pump_v is empty")
-    try:
-        return Corner(**values)
-    except ParameterError as error:
-        raise ParameterError(f"{path}: {error}") from None
+    return Corner(**values)
 
 
 # ==============================================================================
@@ -237,14 +141,15 @@ class TimeLoop:
 
     # ------------------------------------------------------------------ elements
     def pump_current(self):
-        """The up pulse drives the sink, since the ring speeds up as vctrl falls.
-        Outside the control window the pump gives its measured current."""
-        c = self.corner
-        if self.loop_open or self.detector == 0:
+        """The up pulse drives the sink, since the ring speeds up as vctrl falls."""
+        if self.loop_open:
             return 0.0
-        if c.window_low_v <= self.vctrl <= c.window_high_v:
-            return -self.detector * c.icp * c.detector_gain
-        return c.pump_beyond(self.vctrl, sourcing=self.detector < 0) * c.detector_gain
+        current = -self.detector * self.corner.icp * self.corner.detector_gain
+        if current < 0 and self.vctrl <= self.corner.window_low_v:
+            return 0.0
+        if current > 0 and self.vctrl >= self.corner.window_high_v:
+            return 0.0
+        return current
 
     def filter_after(self, current, duration):
         """vctrl and vc1 after a constant pump current. The charge on C1 and
@@ -281,10 +186,7 @@ class TimeLoop:
         for k in range(SUBSTEPS):
             left = step
             while left > 0:
-                current = 0.0
-                if not hold:
-                    current = self.pump_current() if pump_en else 0.0
-                    current += self.corner.clamp_current(self.vctrl) if en else 0.0
+                current = self.pump_current() if pump_en and not hold else 0.0
                 if hold:
                     vctrl, vc1 = self.corner.hold_v, self.corner.hold_v
                     self.vctrl, self.vc1 = vctrl, vc1

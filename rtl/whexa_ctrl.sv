@@ -287,14 +287,14 @@ module whexa_ctrl
   end
 
   // ------------------------------------------------------------- lock timeout
-  // A manual band times out too. Its repeat skips the search but still holds
-  // vctrl at the hold voltage, which restarts a ring stopped at either end.
+  // The timeout runs only on a searched band, since a manual band has no
+  // search to repeat.
   wait_t  wait_windows;
   tries_t lock_tries;
   logic   timeout;
 
   assign timeout = state == ST_TRACK && window_end && !locked && !qualified &&
-                   wait_windows == WAIT_LAST;
+                   !ctrl_manual_band && wait_windows == WAIT_LAST;
 
   // ------------------------------------------------------------- next state
   assign restart = ctrl_enable &&
@@ -442,7 +442,7 @@ module whexa_ctrl
       wait_windows <= '0;
       lock_tries   <= '0;
     end else begin
-      if (state != ST_TRACK || locked)
+      if (state != ST_TRACK || locked || ctrl_manual_band)
         wait_windows <= '0;
       else if (window_end)
         wait_windows <= wait_windows + 1'b1;
@@ -471,7 +471,7 @@ module whexa_ctrl
     end else begin
       bias_en <= state_next != ST_OFF;
       en      <= state_next != ST_OFF && state_next != ST_BIAS && state_next != ST_FAILED;
-      hold    <= state_next != ST_OFF && state_next != ST_TRACK;
+      hold    <= state_next == ST_HOLD || state_next == ST_SEARCH || state_next == ST_NEIGHBOUR;
       pump_en <= state_next == ST_TRACK;
       div_rst <= state_next == ST_OFF || state_next == ST_BIAS || state_next == ST_FAILED;
       bypass  <= ctrl_bypass;

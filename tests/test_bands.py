@@ -468,25 +468,3 @@ def test_a_failed_run_of_a_band_fails_the_band(monkeypatch):
                 {label: 5e-9 for label in RUNS})]
     with pytest.raises(bench.MeasurementError, match="band01_slow"):
         bench.measure_band(1, RUNS, history, 0.80, 1.8, "header.spice")
-
-
-def test_stop_voltage_is_the_lowest_stopped_point():
-    points = {0.32: 2.9e9, 0.81: 1.8e9, 1.16: 0.6e9, 1.44: bench.STOPPED}
-    assert bench.stop_voltage(points) == pytest.approx(1.44)
-    points[1.16] = bench.SLOW
-    assert bench.stop_voltage(points) == pytest.approx(1.16)
-
-
-def test_stop_voltage_of_a_ring_stopped_at_the_fast_end():
-    points = {0.28: bench.STOPPED, 0.81: 1.8e9, 1.44: 0.2e9}
-    assert bench.stop_voltage(points) == pytest.approx(0.28)
-
-
-def test_stop_voltage_of_a_running_band_is_none():
-    assert bench.stop_voltage({0.32: 2.9e9, 1.44: 0.2e9}) is None
-
-
-@pytest.mark.parametrize("hz", [-2.0, float("nan")])
-def test_stop_voltage_refuses_garbled_rates(hz):
-    with pytest.raises(bench.MeasurementError):
-        bench.stop_voltage({0.32: 2.9e9, 1.44: hz})

@@ -104,108 +104,6 @@ def test_swapped_pump_sign_runs_away():
 
 
 # ==============================================================================
-# pump beyond the window and stopped ring
-# ==============================================================================
-# Source falls from 22 to 0 uA over 1.5 to 1.8 V, the sink from -22 to 0 uA
-# over 0.3 to 0 V, with a narrower window so that 0.25 V lies outside it.
-MEASURED = dataclasses.replace(
-    CORNER, window_low_v=0.35, window_high_v=1.45,
-    pump_volts=(0.0, 0.3, 1.5, 1.8), pump_source=(22e-6, 22e-6, 22e-6, 0.0),
-    pump_sink=(0.0, -22e-6, -22e-6, -22e-6))
-
-
-def pumping(corner, vctrl, detector):
-    loop = timeloop.TimeLoop(corner, vctrl=vctrl)
-    loop.detector = detector
-    return loop.pump_current()
-
-
-def test_measured_current_beyond_the_window():
-    # up drives the sink, dn the source, each read from its own curve
-    assert pumping(MEASURED, 0.15, +1) == pytest.approx(-11e-6)
-    assert pumping(MEASURED, 1.65, -1) == pytest.approx(11e-6)
-    assert pumping(MEASURED, 0.15, -1) == pytest.approx(22e-6)
-    assert pumping(MEASURED, 1.65, +1) == pytest.approx(-22e-6)
-    # inside the window the pump gives Icp, and nothing when idle
-    assert pumping(MEASURED, 0.8, +1) == pytest.approx(-CORNER.icp)
-    assert pumping(MEASURED, 0.15, 0) == 0.0
-
-
-def test_pump_drives_vctrl_on_past_the_window():
-    loop = timeloop.TimeLoop(MEASURED, vctrl=0.36)
-    settle(loop, 0, 20, 400, en=False)
-    assert loop.vctrl < 0.30
-
-
-def test_pump_beyond_the_window_without_a_curve_fails():
-    with pytest.raises(timeloop.ParameterError, match="outside the window"):
-        pumping(CORNER, 0.2, +1)
-
-
-def test_ring_stops_at_its_measured_points():
-    stops = dataclasses.replace(MEASURED, stops_slow_v=(1.2,) * 16,
-                                stops_fast_v=(0.0,) * 15 + (0.5,))
-    assert stops.ring_hz(3, 1.19) > 0
-    assert stops.ring_hz(3, 1.2) == 0.0
-    assert stops.ring_hz(15, 0.5) == 0.0
-    assert stops.ring_hz(15, 0.51) > 0
-    assert stops.ring_hz(3, 0.3) > stops.ring_hz(3, 0.8)
-
-
-def test_stopped_ring_gives_no_fb_edges():
-    stops = dataclasses.replace(MEASURED, stops_slow_v=(1.0,) * 16)
-    loop = timeloop.TimeLoop(stops, vctrl=1.05)
-    assert all(not loop.cycle(5, 20, pump_en=False).fb_edges for _ in range(10))
-    loop = timeloop.TimeLoop(stops, vctrl=0.95)
-    assert sum(len(loop.cycle(5, 20, pump_en=False).fb_edges) for _ in range(10)) > 5
-
-
-# Clamp pulls 40 uA up at 0 V and 0.3 V, none from 0.5 to 1.2 V, 60 uA down above
-CLAMPED = dataclasses.replace(
-    MEASURED, pump_volts=(0.0, 0.3, 0.5, 1.2, 1.4, 1.8),
-    pump_source=(22e-6,) * 5 + (0.0,), pump_sink=(0.0,) + (-22e-6,) * 5,
-    clamp=(40e-6, 40e-6, 0.0, 0.0, -60e-6, -60e-6))
-
-
-def test_clamp_current_known_values():
-    assert CLAMPED.clamp_current(0.4) == pytest.approx(20e-6)
-    assert CLAMPED.clamp_current(1.3) == pytest.approx(-30e-6)
-    assert CLAMPED.clamp_current(0.8) == 0.0
-    assert MEASURED.clamp_current(0.1) == 0.0
-
-
-def test_clamp_holds_a_stopped_ring_against_the_sink():
-    # No fb, so the detector sinks 22 uA, which the clamp meets at 0.39 V.
-    loop = timeloop.TimeLoop(dataclasses.replace(CLAMPED, stops_fast_v=(0.6,) * 16), vctrl=0.58)
-    settle(loop, 5, 20, 1500)
-    assert loop.vctrl == pytest.approx(0.5 - 22 / 40 * 0.2, abs=0.01)
-
-
-def test_clamp_needs_en_and_no_hold():
-    loop = timeloop.TimeLoop(CLAMPED, vctrl=1.6)
-    settle(loop, 5, 20, 50, pump_en=False, en=False)
-    assert loop.vctrl == pytest.approx(1.6)
-    settle(loop, 5, 20, 50, pump_en=False)
-    assert loop.vctrl < 1.45
-    loop = timeloop.TimeLoop(CLAMPED, vctrl=1.6)
-    settle(loop, 5, 20, 3, pump_en=False, hold=True)
-    assert loop.vctrl == pytest.approx(CLAMPED.hold_v)
-
-
-@pytest.mark.parametrize("change", [
-    {"pump_sink": (0.0, -22e-6, -22e-6)},
-    {"pump_volts": (0.0, 1.5, 0.3, 1.8)},
-    {"pump_volts": (0.4, 0.5, 1.5, 1.8)},
-    {"stops_slow_v": (1.2,) * 15},
-    {"clamp": (1e-6, 0.0)},
-    {"stops_fast_v": (float("nan"),) * 16},
-])
-def test_garbled_tables_fail(change):
-    with pytest.raises(timeloop.ParameterError):
-        dataclasses.replace(MEASURED, **change)
-
-
-# ==============================================================================
 # case files
 # ==============================================================================
 @pytest.mark.parametrize("name", ["tt", "ss", "ff"])
@@ -230,15 +128,6 @@ def test_case_file_figure_without_run_fails(tmp_path):
     broken = tmp_path / "broken.toml"
     broken.write_text("\n".join(lines))
     with pytest.raises(timeloop.ParameterError, match="icp_ua names no run"):
-        timeloop.load(broken)
-
-
-def test_case_file_without_a_table_fails(tmp_path):
-    text = (CASES / "timeloop_tt.toml").read_text()
-    broken = tmp_path / "broken.toml"
-    broken.write_text("\n".join(line for line in text.splitlines()
-                                if not line.startswith("pump_sink_ua")))
-    with pytest.raises(timeloop.ParameterError, match="pump_sink_ua is missing"):
         timeloop.load(broken)
 
 

@@ -328,8 +328,8 @@ def stand_in_bench(monkeypatch):
     seen = {}
     monkeypatch.setattr(bench.kit, "corner", lambda: ("tt", 1.8, 27.0))
     monkeypatch.setattr(bench.kit, "hold_voltage", lambda name, vdd: 0.8)
-    monkeypatch.setattr(bench.pfdcp, "pump_currents", lambda vdd, bench, step, clamp: (None, None, None))
-    monkeypatch.setattr(bench.pfdcp, "control_window", lambda sweep, source, sink, start: (0.3, 1.4, None))
+    monkeypatch.setattr(bench.pfdcp, "pump_currents", lambda vdd, bench, step: (None, None, None))
+    monkeypatch.setattr(bench.pfdcp, "control_window", lambda sweep, source, sink: (0.3, 1.4, None))
     monkeypatch.setattr(bench, "scan", lambda vdd, hold, fast_end=None: (300e6, 1.6e9, 3.0e9))
     curve = [(0.64, 1.3e9), (0.72, 1.15e9), (0.8, 1.0e9), (0.88, 0.85e9), (0.96, 0.7e9)]
     monkeypatch.setattr(bench, "tune", lambda vdd, hold, slowest, fastest: (7, curve, np.array([60e-12])))

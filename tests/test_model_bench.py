@@ -321,39 +321,3 @@ def test_jitter_rows_without_a_lock_point_give_no_worst(monkeypatch, capsys):
     assert sorted(calls) == [(16, "n16_", None), (24, "n24_", None)]
     assert "note: jitter_n20_ps is not estimated" in out
     assert "jitter_ps =" not in out and "jitter_n16_ps = 14.350" in out
-
-
-# ------------------------------------------------------------------------------
-# Cold start from the bench's figures
-# ------------------------------------------------------------------------------
-def typed_corner_inputs(corner):
-    """Band scan, end-band gains, pump sweep and loop that give back a typed corner."""
-    scan = np.array([corner.band_hz(band) for band in bench.BANDS])
-    gains = {0: corner.kvco_per_n_fastest * scan[0] / bench.F_REF,
-             15: corner.kvco_per_n_slowest * scan[15] / bench.F_REF}
-    volts = np.round(np.arange(0.20, 1.60, 0.01), 2)
-    inside = (volts >= corner.window_low_v - 1e-9) & (volts <= corner.window_high_v + 1e-9)
-    source = np.where(inside, corner.icp, 0.5 * corner.icp)
-    loop = bench.Loop(bench.F_REF, 20, corner.icp, 1e9, corner.r, corner.c1, corner.c2,
-                      corner.detector_gain)
-    return scan, gains, (volts, source, source.copy()), loop
-
-
-def test_cold_start_of_the_typed_tt_corner():
-    from model import coldstart, timeloop
-    corner = timeloop.load(ROOT / "tests" / "cases" / "timeloop_tt.toml")
-    scan, gains, curves, loop = typed_corner_inputs(corner)
-    microseconds, window = bench.cold_start_us(corner.hold_v, scan, gains, curves, loop)
-    assert window == pytest.approx((corner.window_low_v, corner.window_high_v))
-    wanted = max(coldstart.cold_start_us(corner, n) for n in bench.DIVIDES)
-    assert microseconds == pytest.approx(wanted, abs=0.03)
-    assert microseconds == pytest.approx(11.50, abs=0.03)
-
-
-def test_cold_start_with_a_garbled_sweep_fails():
-    from model import timeloop
-    corner = timeloop.load(ROOT / "tests" / "cases" / "timeloop_tt.toml")
-    scan, gains, (volts, source, sink), loop = typed_corner_inputs(corner)
-    sink[5] = np.nan
-    with pytest.raises(timeloop.ParameterError):
-        bench.cold_start_us(corner.hold_v, scan, gains, (volts, source, sink), loop)

@@ -435,39 +435,3 @@ def test_level_figures_gain_only_still_lists_a_failed_gain(capsys):
     run = (run[0], -run[1]) + run[2:]
     gain_error, _ = bench.level_figures("low", 0.4, 25e-6, run, failures, static_error=False)
     assert gain_error is None and len(failures) == 1
-
-
-# ------------------------------------------------------------------ pump sweep with the clamp
-def sweep_stand_in(monkeypatch, tmp_path, decks):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt bias vdd\n.ends\n.subckt cp vdd\n.ends\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    monkeypatch.setattr(bench.kit, "header", lambda name: tmp_path / "header.spice")
-
-    def run(deck, name, tag):
-        decks[tag] = deck
-        volts = np.linspace(0, 1.8, 5)
-        np.savetxt(tmp_path / f"{tag}.txt", np.column_stack([volts, -20e-6 * np.ones(5)]))
-        return ""
-    monkeypatch.setattr(bench.kit, "run", run)
-
-
-def test_pump_sweep_places_the_clamp_only_when_asked(monkeypatch, tmp_path):
-    decks = {}
-    sweep_stand_in(monkeypatch, tmp_path, decks)
-    bench.pump_currents(1.8, step=0.45)
-    assert not any("vclamp" in deck for deck in decks.values())
-    bench.pump_currents(1.8, step=0.45, clamp=True)
-    for tag in ("pump_source", "pump_sink"):
-        lines = [line.split() for line in decks[tag].splitlines()]
-        assert ["xclamp", "vdd", "0", "vctrl", "pump_en", "vclamp"] in lines
-        assert any(line[:1] == [".include"] and line[-1].endswith("vclamp.spice") for line in lines)
-
-
-def test_pump_sweep_with_a_missing_record_fails(monkeypatch, tmp_path):
-    decks = {}
-    sweep_stand_in(monkeypatch, tmp_path, decks)
-    monkeypatch.setattr(bench.kit, "run", lambda deck, name, tag: decks.setdefault(tag, deck))
-    with pytest.raises(bench.MeasurementError):
-        bench.pump_currents(1.8, step=0.45, clamp=True)

@@ -6,16 +6,15 @@ import dataclasses
 import cocotb
 
 from harness import (ADDR_BAND, ADDR_CTRL, ADDR_DIV, ADDR_STATUS, AUTO_RELOCK, BYPASS,
-                     CAL_FAIL, DIV_ERROR, ENABLE, FAILED, LOCK_FAIL, LOL, MANUAL_BAND, NEIGHBOUR,
-                     OFF, PERIOD_NS, RESTART, SEARCH, TRACK, VALUES, Harness, Record, coldstart,
-                     corner, divider_pair, expected_bands, failed, searches, state_of, tracks)
+                     CAL_FAIL, DIV_ERROR, ENABLE, FAILED, LOCK_FAIL, LOL, MANUAL_BAND, OFF,
+                     PERIOD_NS, RESTART, TRACK, VALUES, Harness, Record, coldstart, corner,
+                     divider_pair, expected_bands, failed, searches, state_of, tracks)
 
 UPSETS = [f"state_{code}_fb_{fb}" for code in range(8) for fb in ("running", "stopped")]
 
 PLAN = ([f"lock_{c}_n{n}" for c in ("tt", "ss", "ff") for n in (16, 20, 24)]
         + ["band_boundary_0.08", "band_boundary_0.85", "calibration_fails_slow",
-           "calibration_fails_fast", "frequency_error", "manual_band_short",
-           "manual_band_stopped", "cycle_slip",
+           "calibration_fails_fast", "frequency_error", "manual_band_short", "cycle_slip",
            "divider_refused", "divider_change", "divider_change_manual", "bypass", "power_down",
            "restart", "fb_stopped_in_track", "fb_fast_for_good", "fb_slow_for_good",
            "lock_never_reached", "lock_on_a_repeat"]
@@ -181,84 +180,31 @@ async def frequency_error(dut):
 
 @cocotb.test()
 async def manual_band_short(dut):
-    """A manual band under 995 MHz at every vctrl that the pump reaches, at
-    N = 20. Every try times out, and a band that reaches locks after a restart."""
+    """A manual band that tops out at 995 MHz at N = 20 must never lock."""
     base = corner("tt")
     band = 5
-    scale = 995e6 / base.ring_hz(band, base.pump_volts[0])
+    scale = 995e6 / base.ring_hz(band, base.window_low_v)
     loop_corner = dataclasses.replace(base, fastest_hz=base.fastest_hz * scale,
                                       slowest_hz=base.slowest_hz * scale)
     harness = await Harness.begin(dut, loop_corner, "manual_band_short")
     record = harness.record
     await harness.write(ADDR_BAND, band)
-    start = await harness.enable(20, ENABLE | MANUAL_BAND)
-    end = await check_failure(harness, start, cal_fail=False)
-
+    # The pump slews vctrl from the hold voltage to the bottom of its window
+    # for about 20 us, so the case runs 60 us to see the pinned loop.
+    start, _ = await harness.lock(20, control=ENABLE | MANUAL_BAND, limit=3000)
+    trace = harness.since(start)
+    record.check("locked low", not any(x["locked"] for x in trace))
     # band follows manual_band one edge after the write, as every output does
     trace = harness.since(start + 1)
     record.check("band held", all(x["band"] == band for x in trace))
-    record.check("no search", not any(x["state"] in (SEARCH, NEIGHBOUR) for x in trace))
-
-    ends = [x["vctrl"] for x, after in zip(trace, trace[1:]) if x["pump_en"] and not after["pump_en"]]
-    slow = [loop_corner.ring_hz(band, v) / 20 < loop_corner.f_ref for v in ends]
-    record.check("fb below the reference at each timeout", len(ends) == TRIES and all(slow),
-                 ", ".join(f"{v:.3f} V" for v in ends))
-
-    # the ring as at tt again, and the nearest band written
-    if end is not None:
-        harness.corner = harness.loop.corner = base
-        good = min(expected_bands(base, 20))
-        await harness.write(ADDR_BAND, good)
-        written = await harness.write(ADDR_CTRL, ENABLE | MANUAL_BAND | RESTART)
-        status = await harness.status()
-        record.check("restart: lock_fail cleared", not status & LOCK_FAIL, f"status {status:#04x}")
-        again = await harness.until(lambda x: x["locked"], LOCK_LIMIT)
-        record.check("restart: locks in the written band",
-                     again is not None and harness.trace[again]["band"] == good)
-        if again is not None:
-            record.note(f"restart: locked {(again - written) * PERIOD_NS / 1000:.2f} us after the write")
-    harness.finish()
-
-
-@cocotb.test()
-async def manual_band_stopped(dut):
-    """In manual band, vctrl is thrown below the fast end of the ring's
-    running range after lock. The ring stops, and the pump holds it there
-    against the clamp until the lock timeout's repeat restores the hold
-    voltage. The stop is set inside the clamp's window, as a ring fault."""
-    base = corner("tt")
-    stop = base.hold_v - 0.15
-    loop_corner = dataclasses.replace(base, stops_fast_v=(stop,) * base.bands)
-    harness = await Harness.begin(dut, loop_corner, "manual_band_stopped")
-    record = harness.record
-    band = min(expected_bands(base, 20))
-    await harness.write(ADDR_BAND, band)
-    start, locked = await harness.lock(20, control=ENABLE | MANUAL_BAND)
-    record.check("locks", locked is not None)
-    await harness.cycles(WINDOW)
-
-    harness.loop.vctrl = harness.loop.vc1 = stop - 0.02
-    kicked = harness.now
-    lost = await harness.until(lambda x: not x["locked"], DETECT_LIMIT)
-    record.check("loss within two windows", lost is not None)
-    held = await harness.until(lambda x: x["hold"], TIMEOUT_CYCLES + 2 * WINDOW)
-    record.check("HOLD after the lock timeout", held is not None)
-    if held is not None:
-        stuck = harness.trace[kicked:held]
-        record.check("ring held stopped until then", all(x["vctrl"] <= stop for x in stuck),
-                     f"vctrl {max(x['vctrl'] for x in stuck):.3f} V at most")
-        # the clamp meets the pump's sink above the pump's own window
-        lowest = min(x["vctrl"] for x in stuck)
-        record.check("vctrl held by the clamp", base.window_low_v < lowest < stop - 0.05,
-                     f"{lowest:.3f} V")
-        record.note(f"vctrl fell to {lowest:.3f} V with the ring stopped")
-        record.note(f"HOLD {held - kicked} cycles after the ring stopped")
-    again = await harness.until(lambda x: x["locked"], LOCK_LIMIT)
-    record.check("locks again in the manual band",
-                 again is not None and harness.trace[again]["band"] == band)
+    record.check("no search", not any(x["hold"] and x["band"] != band for x in trace))
     status = await harness.status()
-    record.check("lol set", status & LOL, f"status {status:#04x}")
-    record.check("lock_fail clear", not status & LOCK_FAIL, f"status {status:#04x}")
+    record.check("cal_fail clear", not status & CAL_FAIL, f"status {status:#04x}")
+    last = harness.since(harness.now - 4 * VALUES["WINDOW_CYCLES"])
+    pinned = harness.corner.ring_hz(band, harness.loop.vctrl) / 20
+    record.check("fb pinned at 49.75 MHz", abs(pinned / 49.75e6 - 1) < 1e-3, f"{pinned / 1e6:.3f} MHz")
+    record.check("vctrl at the window's foot",
+                 all(x["vctrl"] <= harness.corner.window_low_v + 1e-3 for x in last))
     harness.finish()
 
 
@@ -431,9 +377,9 @@ async def check_failure(harness, start, prefix="", cal_fail=None, lol=False):
     await harness.cycles(FAILED_CYCLES)
     held = harness.since(end)
     record.check(prefix + "failed state held", all(failed(x) for x in held))
-    record.check(prefix + "ring stopped, bias kept, filter held",
-                 all(x["bias_en"] and x["div_rst"] and x["hold"] and not (x["en"] or x["pump_en"]
-                                                                         or x["locked"]) for x in held))
+    record.check(prefix + "ring stopped, bias kept",
+                 all(x["bias_en"] and x["div_rst"] and not (x["en"] or x["hold"] or x["pump_en"]
+                                                           or x["locked"]) for x in held))
     status = await harness.status()
     record.check(prefix + "lock_fail set", status & LOCK_FAIL, f"status {status:#04x}")
     record.check(prefix + ("lol set" if lol else "lol clear"), bool(status & LOL) == lol,
@@ -561,7 +507,7 @@ async def state_upset(dut, code, fb):
     settled = await harness.until(lambda x: x["locked"] or failed(x), FAIL_LIMIT)
     record.check("ends locked or failed", settled is not None, f"not within {FAIL_LIMIT} cycles")
     if settled is None:
-        harness.finish(order_from=upset + 1)
+        harness.finish()
         return
     ending = "locked" if harness.trace[settled]["locked"] else "failed"
     record.note(f"{ending} {settled - upset} cycles after the upset")
@@ -571,4 +517,4 @@ async def state_upset(dut, code, fb):
     held = harness.since(settled)
     stays = (lambda x: x["locked"]) if ending == "locked" else failed
     record.check("stays", all(stays(x) for x in held))
-    harness.finish(order_from=upset + 1)
+    harness.finish()

@@ -81,59 +81,8 @@ def tracks(trace):
 
 
 def searches(trace):
-    """hold and en stay high together from HOLD to the end of the search, so
-    each run is one try. hold alone is also high in BIAS and FAILED."""
-    return len(runs([dict(x, searching=x["hold"] and x["en"]) for x in trace], "searching"))
-
-
-def hold_entries(trace):
-    """Cycles at which the state register enters HOLD."""
-    return [sample["cycle"] for previous, sample in zip(trace, trace[1:])
-            if sample["state"] == HOLD and previous["state"] != HOLD]
-
-
-def order_faults(trace, bias_cycles, start=1):
-    """Breaks of the output order at each entry to HOLD from trace[start] on.
-
-    At the entry bias_en must have been high for bias_cycles edges, hold
-    and en high, div_rst and pump_en low, and en and div_rst must change on
-    that edge if they change at all. An entry from BIAS must find hold high
-    through the whole of BIAS, so the filter starts at the hold voltage.
-    band must hold still through HOLD and match the manual band where one is
-    set. Outside an entry en never rises and div_rst never falls, and hold
-    rises only on entering BIAS or FAILED.
-    """
-    faults = []
-    for index in range(max(start, 1), len(trace)):
-        previous, sample = trace[index - 1], trace[index]
-        cycle = sample["cycle"]
-        entry = sample["state"] == HOLD and previous["state"] != HOLD
-        en_rise = sample["en"] and not previous["en"]
-        reset_fall = previous["div_rst"] and not sample["div_rst"]
-        hold_rise = sample["hold"] and not previous["hold"]
-        if not entry:
-            parked = sample["state"] in (BIAS, FAILED) and previous["state"] != sample["state"]
-            if en_rise or reset_fall or (hold_rise and not parked):
-                faults.append(f"cycle {cycle}: en, div_rst or hold changed outside an entry to HOLD")
-            continue
-
-        before = trace[max(index - bias_cycles, 0):index]
-        if len(before) < bias_cycles or not all(x["bias_en"] for x in before):
-            faults.append(f"cycle {cycle}: bias_en high for under {bias_cycles} cycles")
-        if previous["state"] == BIAS and not all(x["hold"] for x in before if x["state"] == BIAS):
-            faults.append(f"cycle {cycle}: hold low during BIAS")
-        if not (sample["hold"] and sample["en"]) or sample["div_rst"] or sample["pump_en"]:
-            faults.append(f"cycle {cycle}: hold {sample['hold']} en {sample['en']} "
-                          f"div_rst {sample['div_rst']} pump_en {sample['pump_en']} at the entry")
-        if en_rise != reset_fall:
-            faults.append(f"cycle {cycle}: en and div_rst changed on different edges")
-        if sample["manual"] is not None and sample["band"] != sample["manual"]:
-            faults.append(f"cycle {cycle}: band {sample['band']}, manual band {sample['manual']}")
-        held = next((k for k in range(index, len(trace)) if trace[k]["state"] != HOLD), len(trace))
-        moved = [x["band"] for x in trace[index:held] if x["band"] != sample["band"]]
-        if moved:
-            faults.append(f"cycle {cycle}: band moved from {sample['band']} to {moved[0]} in HOLD")
-    return faults
+    """hold stays high from HOLD to the end of the search, so each run is one try."""
+    return len(runs(trace, "hold"))
 
 
 def value_of(handle):
@@ -196,8 +145,6 @@ class Harness:
         self.trace = []
         self.tick = Event()
         self.unknown = []
-        self.control = 0
-        self.band_register = 0
 
     @classmethod
     async def begin(cls, dut, loop_corner, case):
@@ -234,8 +181,6 @@ class Harness:
                 sample.update({name: 0 for name in missing})
             sample["cycle"] = len(self.trace)
             sample["status"] = sample["rdata"] if sample["addr"] == ADDR_STATUS else None
-            sample["state"] = value_of(dut.state)
-            sample["manual"] = self.band_register if self.control & MANUAL_BAND else None
 
             n = max(4 * sample["p"] + sample["s"], 1)
             result = self.loop.cycle(sample["band"], n, hold=bool(sample["hold"]),
@@ -310,10 +255,6 @@ class Harness:
         await FallingEdge(dut.ref_clk)
         dut.wr_en.value = 0
         dut.addr.value = ADDR_STATUS
-        if address == ADDR_CTRL:
-            self.control = data
-        elif address == ADDR_BAND:
-            self.band_register = data & 15
         return self.now - 1
 
     async def read(self, address):
@@ -341,14 +282,7 @@ class Harness:
         locked = await self.until(lambda sample: sample["locked"], limit)
         return start, locked
 
-    def finish(self, order_from=1):
-        """Closing checks. order_from leaves out the cycles before it, such
-        as those around a deliberate upset of the state register."""
+    def finish(self):
         self.record.check("outputs known", not self.unknown,
                           f"first unknown {self.unknown[0]}" if self.unknown else "")
-        entries = [cycle for cycle in hold_entries(self.trace) if cycle >= order_from]
-        faults = order_faults(self.trace, VALUES["BIAS_CYCLES"], order_from)
-        self.record.check("order at every entry to HOLD", (entries or order_from > 1) and not faults,
-                          "; ".join(faults[:3]) if faults else f"{len(entries)} entries")
-        self.record.note(f"HOLD entered {len(entries)} times")
         self.record.finish()

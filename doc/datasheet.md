@@ -92,18 +92,18 @@ Setting CTRL.enable starts the sequence below. Each state follows the last witho
 | State | Code | Length (cycles) | Length (us) | Entered at (us) | bias_en | en | hold | pump_en | div_rst |
 |---|---|---|---|---|---|---|---|---|---|
 | OFF | 0 | until enable is set | | | 0 | 0 | 0 | 0 | 1 |
-| BIAS | 1 | 50 (BIAS_CYCLES) | 1.00 | 0.02 | 1 | 0 | 1 | 0 | 1 |
+| BIAS | 1 | 50 (BIAS_CYCLES) | 1.00 | 0.02 | 1 | 0 | 0 | 0 | 1 |
 | HOLD | 2 | 100 (HOLD_CYCLES) | 2.00 | 1.02 | 1 | 1 | 1 | 0 | 0 |
 | SEARCH | 3 | 4 steps of 8 + 32 (SETTLE_CYCLES, WINDOW_CYCLES), 160 | 3.20 | 3.02 | 1 | 1 | 1 | 0 | 0 |
 | NEIGHBOUR | 4 | 0 or 40 | 0 or 0.80 | 6.22 | 1 | 1 | 1 | 0 | 0 |
 | TRACK | 5 | until disabled or restarted, or 1024 without lock (LOCK_TIMEOUT_WINDOWS) | 20.48 without lock | 6.22 or 7.02 | 1 | 1 | 0 | 1 | 0 |
-| FAILED | 6 | until restarted or disabled | | 78.06 to 80.46 | 1 | 0 | 1 | 0 | 1 |
+| FAILED | 6 | until restarted or disabled | | 78.06 to 80.46 | 1 | 0 | 0 | 0 | 1 |
 
 FAILED is entered only after three tries in a row end without lock (section 3.4), and its entry time is that of a start in which every try times out. Code 7 is not used and leads to OFF on the next edge.
 
 locked can rise at the earliest after four lock windows (LOCK_WINDOWS, WINDOW_CYCLES) of 32 cycles in TRACK, 2.56 us. The shortest cold start is therefore 439 cycles (8.78 us), or 479 cycles (9.58 us) when the neighbouring band is counted. A longer one is set by the loop's own settling in TRACK.
 
-The analog blocks follow the outputs as the next table shows. hold rises with bias_en, so the filter, which floats in OFF and may start anywhere from 0 V to vdd, is driven toward the hold voltage through BIAS as well as HOLD. en rises from a low level on the edge that leaves BIAS, so the ring always starts from a definite edge, with the bias up for 1 us. hold stays high through the search, so every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. In FAILED en is low, so clk_out and fb_clk are low and no clock at a wrong frequency leaves the synthesiser. The bias and the hold path stay up there, so a restart can enter HOLD at once with the filter at the hold voltage.
+The analog blocks follow the outputs as the next table shows. en rises from a low level on the edge that leaves BIAS, so the ring always starts from a definite edge, with the bias up for 1 us. hold stays high through the search, so every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. In FAILED en is low, so clk_out and fb_clk are low and no clock at a wrong frequency leaves the synthesiser. The bias stays up there, so a restart can enter HOLD at once.
 
 | State | What the synthesiser does | Figure, tt, ss, ff | Source |
 |---|---|---|---|
@@ -132,7 +132,7 @@ Each search step sets a band, waits 8 cycles (SETTLE_CYCLES) for the ring, and c
 
 The search ends on the slowest band whose count is above 32 and its slower neighbour, which lies on the other side of the target. The logic keeps whichever of the two has its count nearer 32, and the faster one on a tie. Where the last step leaves only one of the two counted, the other is counted in NEIGHBOUR. If no band counts above 32, bands 1 and 0 are compared in this way. A search in which every band counts above 32 ends on band 15, which has no neighbour and is kept.
 
-cal_fail is set when the kept band's count misses 32 by more than 8 (CAL_REACH, 25 %), because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, which then drives vctrl to an end of its control window (0.300 to 1.475 V at tt, model bench, sign-off run) and on past it with a falling current. locked stays low while cal_fail is set, so the lock timeout repeats the search (section 3.4), and after three tries the sequencer stops in FAILED with cal_fail still set. cal_fail is cleared when a new search starts, when manual_band skips the search, and at power-down.
+cal_fail is set when the kept band's count misses 32 by more than 8 (CAL_REACH, 25 %), because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's control window (0.300 to 1.475 V at tt, model bench, sign-off run). locked stays low while cal_fail is set, so the lock timeout repeats the search (section 3.4), and after three tries the sequencer stops in FAILED with cal_fail still set. cal_fail is cleared when a new search starts, when manual_band skips the search, and at power-down.
 
 ### 3.4 Lock detection
 
@@ -143,12 +143,12 @@ In TRACK the logic counts fb_clk edges over consecutive windows of 32 reference 
 | lock declared | at the end of a window, when the four windows just ended sum to a slip of at most 1 edge, phase_wide was low throughout them, and cal_fail is clear |
 | lock lost | phase_wide is seen high, or the slip count has moved by 2 edges or more since lock was declared |
 | after a loss | locked falls and lol is set, and lock must again be earned over four new windows |
-| lock timeout | 32 windows (1024 cycles, 20.48 us, LOCK_TIMEOUT_WINDOWS) have ended in TRACK with locked low. The sequencer returns to HOLD, so vctrl is held and the search repeated (skipped with manual_band set), and counts a try |
+| lock timeout | 32 windows (1024 cycles, 20.48 us, LOCK_TIMEOUT_WINDOWS) have ended in TRACK with locked low and manual_band clear. The sequencer returns to HOLD, so the search is repeated, and counts a try |
 | tries run out | the third timeout in a row (LOCK_TRIES) enters FAILED in place of HOLD and sets lock_fail |
 
 locked falls on the third rising ref_clk edge after phase_wide rises, two of them in the synchroniser. A slip is seen at the end of the window in which it completes. The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (one edge in four windows), for example a band that tops out at 995 MHz at N = 20. The phase window rules this out. It raises phase_wide when an up or dn pulse lasts longer than its threshold, 2.75, 4.0 and 2.0 ns at tt, ss and ff (phasewin bench, sign-off run, against the project's limits of 1.5 to 5 ns), and holds it until just after the next rising edge of ref_clk. The package's PHASE_WINDOW_PS of 3 ns is used only by the model and the logic bench.
 
-The timeout is set by the slowest lock. The longest cold start of the model, 14.06 us at ss (model bench, sign-off run), spends at most 7.84 us of it in TRACK, and a start that meets the 20 us stretch row can spend at most 13.78 us there. Windows are counted from the edge that enters TRACK and the count is cleared while locked is high, so a loss without auto_relock also starts a timeout. A repeat passes through HOLD, where vctrl is held again before the band is counted, so a ring that ran past the divider's counting range at the top of the control window starts again from the hold voltage. The try count is cleared by a lock, by a restart (CTRL.restart or a change of N) and at power-down. When every try times out, FAILED is entered 3902 cycles (78.04 us) after the edge that first enters BIAS, or 4022 cycles (80.44 us) when every search counts the neighbouring band. The timeout also runs with manual_band set. Its repeat skips the search but still holds vctrl at the hold voltage for 2 us, which restarts a ring that stopped at either end of its running range, and the third timeout enters FAILED with lock_fail set and cal_fail clear.
+The timeout is set by the slowest lock. The longest cold start of the model, 14.06 us at ss (model bench, sign-off run), spends at most 7.84 us of it in TRACK, and a start that meets the 20 us stretch row can spend at most 13.78 us there. Windows are counted from the edge that enters TRACK and the count is cleared while locked is high, so a loss without auto_relock also starts a timeout. A repeat passes through HOLD, where vctrl is held again before the band is counted, so a ring that ran past the divider's counting range at the top of the control window starts again from the hold voltage. The try count is cleared by a lock, by a restart (CTRL.restart or a change of N) and at power-down. When every try times out, FAILED is entered 3902 cycles (78.04 us) after the edge that first enters BIAS, or 4022 cycles (80.44 us) when every search counts the neighbouring band. With manual_band set no timeout runs, since there is no search to repeat, and locked low is then the only sign of a loop that does not lock.
 
 ### 3.5 Modes
 
@@ -158,15 +158,15 @@ In normal operation CTRL.enable is set with manual_band clear, the loop runs thr
 |---|---|---|---|
 | normal | writing CTRL.enable = 1 | sequence of section 3.2, then bias_en, en and pump_en high, hold low, band the kept band, locked as in section 3.4 | any of the modes below |
 | bypass | CTRL.bypass = 1, with enable set | bypass high, so clk_out carries ref_clk. The loop runs on and keeps lock, because fb_clk still comes from the ring. With en low clk_out stays low, bypass or not. | CTRL.bypass = 0, after which clk_out carries the ring's clock again |
-| manual band | BAND written, then CTRL.manual_band = 1 | band follows BAND in every state. From enable, HOLD leads straight to TRACK after its 2 us, with no search and cal_fail clear. A change of N starts no search. If the band cannot reach N x 50 MHz, locked stays low and the lock timeout runs its three tries, each from the hold voltage in the written band, before FAILED (section 3.4). | CTRL.manual_band = 0. band returns on the next edge to the last search's result (band 0 if none has run since reset), and once in TRACK no search runs until a restart |
+| manual band | BAND written, then CTRL.manual_band = 1 | band follows BAND in every state. From enable, HOLD leads straight to TRACK after its 2 us, with no search and cal_fail clear. A change of N starts no search. If the band cannot reach N x 50 MHz, locked stays low and vctrl rests at an end of the control window. | CTRL.manual_band = 0. band returns on the next edge to the last search's result (band 0 if none has run since reset), and once in TRACK no search runs until a restart |
 | power-down | CTRL.enable = 0, or rst_n low | state OFF from any state. bias_en, en, hold and pump_en low, div_rst high, locked low, cal_fail cleared. clk_out, the divider's clock and fb_clk are low. The pump and hold path no longer drive vctrl and vc1. The other register bits, band, p and s keep their values, where rst_n sets them to their reset values. | CTRL.enable = 1, which runs the whole sequence from BIAS |
 | auto relock | CTRL.auto_relock = 1 | on a loss of lock, locked falls and lol is set, and the sequencer returns to HOLD on the same edge: pump_en falls, hold rises and the search runs again | lock in the new band, or any other mode |
 | restart | CTRL.restart = 1 with enable set, or an accepted DIV write that changes N while manual_band is clear | from SEARCH, NEIGHBOUR, TRACK or FAILED, the sequencer returns to HOLD as in auto relock and the try count is cleared. restart reads 0. In BIAS and HOLD the request is ignored, since the search has not run. | lock in the new band |
-| failed | three lock timeouts in a row (section 3.4) | state FAILED and lock_fail set. bias_en, hold and div_rst high, en, pump_en and locked low, so clk_out and fb_clk are low. cal_fail keeps the last search's result, which tells a band that cannot reach the target from a loop that does not settle. | a restart as above, or CTRL.enable cleared and set again, which runs the whole sequence from BIAS |
+| failed | three lock timeouts in a row (section 3.4) | state FAILED and lock_fail set. bias_en and div_rst high, en, hold, pump_en and locked low, so clk_out and fb_clk are low. cal_fail keeps the last search's result, which tells a band that cannot reach the target from a loop that does not settle. | a restart as above, or CTRL.enable cleared and set again, which runs the whole sequence from BIAS |
 
 Without auto_relock, a loss leaves the sequencer in TRACK with the pump on, and locked is earned again if the loop recovers within the lock timeout. After it the search is repeated as in section 3.4. A failed calibration keeps locked low, so it ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first. A CTRL write that keeps enable set, for example to change bypass, does not leave FAILED. After a loss with auto_relock, or a restart, lock takes at least 100 + 160 + 128 = 388 cycles (7.76 us) from the edge that enters HOLD, or 428 cycles (8.56 us) with the neighbouring band counted (RTL parameters). In the logic bench a lost fb edge after lock at tt and N = 20 was relocked 10.48 us after the loss (cycle_slip case, sign-off run). The bypass selector in the converter is a NAND multiplexer with no synchroniser, so clk_out can carry a short pulse when bypass changes. That change-over has not been simulated. The supply current in power-down is given in section 5.1.
 
-The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank. Four more cases stop fb when TRACK is entered, hold fb 5 % fast or 5 % slow for good, and open the pump's output with the target midway between two bands. Each of them and each failed calibration ends in FAILED after three tries of exactly 1024 cycles in TRACK, and leaves it by CTRL.restart or by a new enable, to lock again once the fault is removed or to run all three tries again while it stays. A further case locks on the second try and then stops fb, and all three tries run again, since the lock cleared the count. In manual band, a band that cannot reach the target ends in FAILED after three tries, and a ring stopped after lock is restarted by the timeout's repeat through HOLD. Every case also checks the output order at each entry to HOLD (Control logic, section 8.2). The bench also sets the state register to each of its eight codes 80 cycles into HOLD, with fb running and with fb stopped there, and every run ends locked or in FAILED within 4024 cycles of the upset (4086 allowed). The development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue21-logic at commit 6d6544e ended with 0 failed checks of 422 in 44 cases and no unknown output after reset (rows logic_bench and logic_reset).
+The logic bench checks each of these modes, the refused DIV pairs and a calibration that cannot succeed at either end of the bank. Four more cases stop fb when TRACK is entered, hold fb 5 % fast or 5 % slow for good, and open the pump's output with the target midway between two bands. Each of them and each failed calibration ends in FAILED after three tries of exactly 1024 cycles in TRACK, and leaves it by CTRL.restart or by a new enable, to lock again once the fault is removed or to run all three tries again while it stays. A further case locks on the second try and then stops fb, and all three tries run again, since the lock cleared the count. The bench also sets the state register to each of its eight codes 80 cycles into HOLD, with fb running and with fb stopped there, and every run ends locked or in FAILED within 4024 cycles of the upset (4086 allowed). The development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog at commit 0ef64c3 ended with 0 failed checks and no unknown output after reset (rows logic_bench and logic_reset).
 
 ### 3.6 Implementation
 
@@ -181,22 +181,6 @@ whexa_ctrl is synthesised, placed and routed on sky130hd by the stock OpenROAD f
 ref_clk is constrained at 20 ns. fb_clk is constrained at 5.5 ns, faster than the fastest that the band search can meet, which is band 0 at the hold voltage at ff (2827.8 MHz in the bands bench) divided by 16. The two clocks are asynchronous. Each bit of the Gray-coded fb count is bounded to one fb_clk period into its first synchroniser stage, with no hold check, which keeps the bus skew under one count (worst slack 4.33 ns at slow). rst_n and phase_wide carry the same bound. Register inputs and every output are budgeted 6 ns from the mean clock arrival at the registers. No DRC, LVS or antenna check of the routed logic was run. The routed layout is shown below (doc/img/logic_layout.png, made by doc/plots/logic_layout.py from the flow's own picture in the development run), with the power straps across the rows and the ports on the die's edge.
 
 ![Routed control logic](img/logic_layout.png)
-
-### 3.7 Recovery from a stopped ring
-
-A ring that stops gives no fb edges, so the detector holds its up output and the pump's sink stays on, which lowers vctrl and speeds the ring. From beyond the slow end of the window this restarts the ring. Beyond the fast end it would keep a stopped ring stopped, which is why the design holds vctrl with the clamp (circuits/vclamp.spice) and why the lock timeout of section 3.4 repeats the search.
-
-`make recovery` (benches/recovery.py) runs the whole synthesiser on transistors in TRACK, with the extracted detector, pump and ring and every other block on its schematic. bias_en and pump_en are high, hold is low, N = 20 (P = 4, S = 4) and ref_clk runs at 50 MHz. The ring starts from en's rise with vctrl and vc1 preset 0.1 V beyond an end of the pump's own control window, in band 0 and in band 15. A case has returned once vctrl, averaged over a reference cycle, stays inside the window that the clamp holds and clk_div makes full-swing cycles to the end of the run, and it must return within 3 us of en. The window that the clamp holds is taken where the clamp takes the whole pump current in a DC sweep with the clamp on vctrl, and is 0.570 to 1.000 V at tt, 0.300 to 0.720 V at ss_cold, 0.760 to 1.175 V at ff_hot and 0.580 to 1.010 V at tt_rc_high. The bench, its time step and every run are described in doc/notes/recovery-runs.md.
-
-The table gives each case that was run on the design with the clamp (development runs of benches/recovery.py on the circuits of commit a9decc1, extracted detector, pump and ring). Times are from en's rise.
-
-| Case | Preset (V) | Result | CPU time (s) |
-|---|---|---|---|
-| tt, band 0, slow end | 1.540 | not returned within 3 us. The ring ran at full swing from 1.022 us, but vctrl rested at 1.053 to 1.058 V from 2.5 us, above the 1.000 V that the clamp holds | 1828 |
-| tt, band 0, fast end | 0.220 | no verdict: the run was ended at 1.92 us of its 3.1 us, when the work ended | not recorded (46 minutes of wall time) |
-| tt_rc_high, band 0, fast end | 0.180 | not returned within 3 us. The ring ran at full swing from 1.052 us, but vctrl averaged over a cycle rose only to 0.551 V by 3.09 us, under the 0.580 V that the clamp holds | 4334 |
-
-Neither finished case returned within 3 us with the clamp, although the ring ran in both, and the other 13 cases were not run. At tt from the slow end the clamp conducted only about 0.75 us after en, and in the loop it held vctrl at least 53 mV above the limit of its DC sweep (doc/notes/recovery-runs.md section 3.1). On the design before the clamp, the same case returned into the pump's own window (0.320 to 1.440 V) at 2.377 us, since band 0 restarted only once the pump had brought vctrl down to about 1.40 V.
 
 ## 4. Loop design point
 
@@ -316,44 +300,31 @@ In the first floorplan, with the first bank and its 3.75 um fixed capacitor, ban
 
 #### 6.2.2 Bands
 
-The bands bench (`bands`) runs the bias cell, the pump (for the hold voltage and the control window), the extracted ring, the converter and the prescaler. The bands, model and loop benches build the bias cell, ring and converter from one fixture (benches/kit.py) with the loads of the top (the prescaler and 10 fF on clk_div, four clkbuf_4 cells and 100 fF on clk_out), start the ring from a rising en, and take each band's frequency at the hold voltage over the same window, 24 to 44 ns after en. Each of them chooses the band for N through the logic's search of section 3.3. The bands bench measures every band at five points of the control window that the clamp leaves (section 6.3.1), and starts every band from en at the window's fast end, at the hold voltage, three quarters of the way up and at the slow end. Its project row hold_coverage is the smaller of band 0's frequency at the hold voltage over 1200 MHz less one and one less band 15's over 800 MHz, and ring_start is the longest of those starts.
+The bands bench (`bands`) runs the bias cell, the pump (for the hold voltage and the control window), the extracted ring, the converter and the prescaler. The bands, model and loop benches build the bias cell, ring and converter from one fixture (benches/kit.py) with the loads of the top (the prescaler and 10 fF on clk_div, four clkbuf_4 cells and 100 fF on clk_out), start the ring from a rising en, and take each band's frequency at the hold voltage over the same window, 24 to 44 ns after en. Each of them chooses the band for N through the logic's search of section 3.3. The bands bench measures every band at five points of the pump's control window, and starts every band from en at the window's fast end, at the hold voltage, three quarters of the way up and at the slow end. Its project row hold_coverage is the smaller of band 0's frequency at the hold voltage over 1200 MHz less one and one less band 15's over 800 MHz, and ring_start is the longest of those starts.
 
-The table gives the bench's figures at ss with the clamp, from a development run of `signoff sim signoff/whexa.toml bands --corner ss` on commit a77fef0 with the 10 mV sweep of commit ace7cdf (extracted ring and pump, clamp on its schematic). The clamp of commit ace7cdf gives the same window. The CPU time was taken on a machine shared with other runs. The runs at tt and ff did not finish.
+The table gives its figures from the sign-off run of commit 6de7ee9 (extracted ring, detector and pump).
 
-| Figure | Limit | ss |
-|---|---|---|
-| Control window with the clamp (V) |  | 0.580 to 0.970 |
-| Hold voltage (V) |  | 0.7998 |
-| Band 0 at the hold voltage (MHz) |  | 1277.1 |
-| Band 15 at the hold voltage (MHz) |  | 312.4 |
-| hold_coverage, smaller margin (%) | at least 5 | 6.43 |
-| Lowest frequency in the window (MHz, range_low) | at most 800 | 199.5 |
-| Highest frequency in the window (MHz, range_high) | at least 1200 | 1726.9 |
-| Least overlap of adjacent bands (% of step, band_overlap) | at least 20 | 367.9 |
-| Largest step between bands at the hold voltage (%) |  | 14.93 |
-| Points where the ring stops |  | 0 |
-| Longest start from en at the fast end (ns) |  | 27.21 |
-| Longest start from en at the hold voltage (ns) |  | 33.11 |
-| Longest start from en, three quarters up (ns) |  | 35.33 |
-| Longest start from en at the slow end (ns) |  | 46.32 |
-| ring_start, longest start from en (ns) | at most 50 | 46.32 |
-| Kvco/N at the hold point, N = 16 to 24 (MHz/V) |  | 97.8 to 114.7 |
-| CPU time (s) |  | 2513 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| Control window (V) | | 0.320 to 1.440 | 0.360 to 1.360 | 0.280 to 1.560 |
+| Hold voltage (V) | | 0.8144 | 0.7998 | 0.8483 |
+| Band 0 at the hold voltage (MHz) | | 1785.4 | 1275.5 | 2533.8 |
+| Band 15 at the hold voltage (MHz) | | 475.3 | 312.3 | 746.5 |
+| hold_coverage, smaller margin (%) | at least 5 | 40.59 | 6.29 | 6.69 |
+| Lowest frequency in the window (MHz, range_low) | at most 800 | 175.6 | 159.2 | 224.4 |
+| Highest frequency in the window (MHz, range_high) | at least 1200 | 3006.7 | 2100.2 | 4346.5 |
+| Least overlap of adjacent bands (% of step, band_overlap) | at least 20 | 1013.8 | 954.8 | 1143.8 |
+| Largest step between bands at the hold voltage (%) | | 14.02 | 14.63 | 13.47 |
+| Points where the ring stops | | 18 | 20 | 16 |
+| Longest start from en at the hold voltage (ns) | | 22.80 | 33.11 | 17.12 |
+| Longest start from en, three quarters up (ns) | | 50.79 | 68.81 | 38.73 |
+| ring_start, longest start from en (ns) | at most 50 | not given | not given | not given |
+| Kvco/N at the hold point, N = 16 to 24 (MHz/V) | | 91.0 to 103.7 | 96.1 to 113.0 | 89.6 to 103.3 |
+| CPU time (s) | | 1093 | 1049 | 1211 |
 
-hold_coverage is met at every corner, with band 0 at ss (6.29 %) and band 15 at ff (6.69 %) the two ends that set it in the sign-off run of commit 6de7ee9. Four attempts are recorded in doc/notes/vco-band-plan.md. The fourth, built here, halved the bank's switches (0.8 um a unit) and shrank its unit to 2.72 um, which raised band 0 at ss from 1148.9 to 1275.5 MHz at the hold voltage, because an open switch's junction loads the ring node through its capacitor. The noise estimate needs 400 steps a cycle with it (doc/notes/noise-kick-timestep.md), and the jitter at ss rose from 12.72 to 14.34 ps (section 7.2). The divider's margin does not hold band 0 down. The rate sweep of divider_limits reaches only 1.2 times the ring's fastest point, so its margin is a lower bound.
+hold_coverage is met at every corner, with band 0 at ss (6.29 %) and band 15 at ff (6.69 %) the two ends that set it. Four attempts are recorded in doc/notes/vco-band-plan.md. The fourth, built here, halved the bank's switches (0.8 um a unit) and shrank its unit to 2.72 um, which raised band 0 at ss from 1148.9 to 1275.5 MHz at the hold voltage, because an open switch's junction loads the ring node through its capacitor. The noise estimate needs 400 steps a cycle with it (doc/notes/noise-kick-timestep.md), and the jitter at ss rose from 12.72 to 14.34 ps (section 7.2). The divider's margin does not hold band 0 down. The rate sweep of divider_limits reaches only 1.2 times the ring's fastest point, so its margin is a lower bound.
 
-ring_start is met at ss with 46.32 ns, set by band 15 started at the window's slow end (0.970 V). The clamp keeps vctrl about 0.23 V below and 0.17 V above the hold voltage, where every band runs, so no point of the bench stops the ring. At tt and ff the starts of band 15 and band 0 at the window's points were taken from development decks on the bench's fixture with vctrl a DC source, on commit ace7cdf (doc/notes/vco-window-study.md). The table gives them.
-
-| Corner | Band | vctrl (V) | Start (ns) |
-|---|---|---|---|
-| tt, slow end | 15 | 0.990 | 31.24 |
-| tt, three quarters up | 15 | 0.887 | 24.07 |
-| ff, slow end | 15 | 1.020 | 20.38 |
-| ff, three quarters up | 15 | 0.912 | 17.70 |
-| ff, fast end | 0 | 0.590 | 9.48 |
-| ff, slow end | 0 | 1.020 | 9.47 |
-
-Without the clamp, band 0's small-signal loop gain falls under one above about 1.41 V at tt, 1.34 V at ss and 1.49 V at ff, inside the pump's window, and band 15 settles into an oscillation of about 23 MHz there (doc/notes/vco-start-slow-end.md).
+ring_start is not met. No band oscillates when started from en at the window's slow end at any corner, so the bench prints no figure, and from three quarters of the way up the slow bands take 42 to 76 ns. Near the top of the window the drawn ring has no full-swing cycle to start into. Band 0's small-signal loop gain falls under one above about 1.41 V at tt, and band 0 comes to rest even from a kicked state, while band 15 settles into an oscillation of about 23 MHz and 200 mV, so no start circuit can meet the row (doc/notes/vco-start-slow-end.md). A kick from a released park and a boost of vbn took the start three quarters up at ss to 56 ns and stopped the bench at ss -40 C (doc/notes/vco-start-kick.md). Both rows stand in signoff/pending.
 
 The tuning curves are shown below (doc/img/tuning_curves.png, made by doc/plots/tuning_curves.py from the bands bench of the sign-off run of commit 6de7ee9, extracted ring and pump).
 
@@ -397,30 +368,6 @@ The cells' sizes and extracted wiring capacitance are listed below (the same run
 The ten mismatch samples at tt gave worst static errors of 31.0 to 142.5 ps on the extracted cells in the sign-off run of commit 0c778ef (19.9 to 79.7 ps in that of commit 31e5adc, 15.2 to 45.5 ps on the schematic of commit ff4a775). The worst, sample 6, is -142.5 ps at the bottom of the three vctrl points (0.417 V), where the same sample's gain departs 31.6 % from its mean, 8 ps inside the limit. The pump gained two devices since the earlier run (the divider's switch and its gate diode, section 5.1). Whether the larger figure comes from them or from a different draw of the samples was not analysed. The bench now finds the static error with unequal slews from errors of 0, +-50 and +-150 ps; with +-50 ps alone three samples of the drawn cells lay beyond the span and the bench stopped. The reset one-shot is not held below the buffer's threshold: three attempts at doing so either left a dead zone or missed detector_gain (doc/notes/pfdcp-one-shot-attempts.md), so the voltage divider only cuts the overlap as far as the gain row allows.
 
 The hold bench (`hold`) charges both filter capacitors from 0 V through the hold path and gave 0.001, 0.001 and 0.004 mV from the hold voltage after 2 us at tt, ss and ff (0.006, 0.001 and 0.000 mV on the schematic). The spur bench (`spur`) locks the detector, pump and filter at 50 MHz with the static error placed, takes vctrl's ripple at fref over whole cycles and the ring's Kvco at 1.2 GHz, and gave -79.3, -78.6 and -81.1 dBc (-85.3, -83.5 and -82.4 dBc on the schematic); the longer overlap of the drawn detector and its larger static error raise the ripple. These are figures of a noiseless, mismatch-free run of the same `.ci/run`, so they bound only the deterministic ripple.
-
-#### 6.3.1 Control-voltage clamp
-
-The clamp (circuits/vclamp.spice) keeps vctrl inside a window in which every band starts and runs. An lvt PMOS follower on vctrl, of the same size, well and current density as the pump's hold replica, sits one Vgs above vctrl. Two symmetric amplifiers compare it with taps at 0.72 vdd and vdd/2 of a resistor string. Above the top level an NMOS of 1/2 um pulls vctrl down, and below the bottom level a PMOS of 4/2 um pulls it up, each able to carry about 100 uA, four times the pump current. Since the hold voltage is one such Vgs below 5/8 vdd, the window lies about 0.23 V below and 0.17 V above the hold voltage at every corner. Each amplifier's output carries 0.5 pF, which sets the clamp's dominant pole, because above 50 kHz only the filter's zero resistor and C2 load vctrl. The clamp is biased from its own res_high_po, and every branch is switched off while en is low. The clamp is on the schematic in every bench.
-
-The ports are given in the table below.
-
-| Port | Direction | Function |
-|---|---|---|
-| vdd, vss | supply | |
-| vctrl | inout | control voltage, held inside the window |
-| en | input | enables the clamp, driven by the ring's enable |
-
-The synthesiser's benches take the control window from the pump's DC sweep in 10 mV steps with the clamp on vctrl, as the span over which the pump's source and sink currents stay within 5 % of their values at its middle. The pump's own window (section 6.3) contains it. The table gives development runs of the clamp on its schematic with the extracted pump (doc/notes/vco-window-study.md). Leakage is the clamp's current at the hold voltage +-0.1 V, and the supply current is taken with en high.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Control window with the clamp (V) | 0.580 to 0.990 | 0.580 to 0.970 | 0.590 to 1.020 |
-| Hold voltage (V) | 0.8144 | 0.7998 | 0.8490 |
-| vctrl held at the top with the pump's source fully on (V) | 1.002 | 0.984 | 1.033 |
-| Leakage (pA) | under 1 | under 3 | under 1 |
-| Supply current (uA) | 19.6 | 16.2 | 24.0 |
-
-With the pump fully on, vctrl settles up to 21 mV beyond the window at every corner and crossing and passes it by up to 39 mV for about 1 us, without ringing.
 
 ### 6.4 Divider
 
@@ -555,7 +502,7 @@ The whole run is still longer than the hour that the CI machine's time asks for.
 
 ## 9. Crossings
 
-`make crossings` runs the bands, pfdcp, hold, divider and sequence benches once at each crossing of the specification's ranges, outside sign-off: ss at -40 C, ff at 105 C with 1.71 V, and tt with the passives high and with them low. It builds the layout first and, as sign-off does, simulates the extracted detector, pump and ring, with the other blocks on their schematics. The bands, pfdcp and hold figures come from the development run of `make crossings CROSSING_CORES=3` on commit 7af0621, and the divider figures from `make crossings CROSSING_CORES=4 BLOCK_BENCHES=divider` on commit 30dc77d, which simulates the same cells (doc/notes/crossings-drawn-ring.md). The table gives them.
+`make crossings` runs the bands, pfdcp, hold and divider benches once at each crossing of the specification's ranges, outside sign-off: ss at -40 C, ff at 105 C with 1.71 V, and tt with the passives high and with them low. It builds the layout first and, as sign-off does, simulates the extracted detector, pump and ring, with the other blocks on their schematics. The bands, pfdcp and hold figures come from the development run of `make crossings CROSSING_CORES=3` on commit 7af0621, and the divider figures from `make crossings CROSSING_CORES=4 BLOCK_BENCHES=divider` on commit 30dc77d, which simulates the same cells (doc/notes/crossings-drawn-ring.md). The table gives them.
 
 | Figure | ss, -40 C | ff, 105 C, 1.71 V | tt, passives high | tt, passives low |
 |---|---|---|---|---|
@@ -578,17 +525,15 @@ The whole run is still longer than the hour that the CI machine's time asks for.
 
 Three crossings miss, and each stands in signoff/pending. At ff, 105 C and 1.71 V the bands bench stopped on band 4's start from en at the window's slow end, where the drawn ring has no full-swing cycle (section 6.2.2), because the ring kept growing slowly through the bench's three runs. At tt with the passives high the pump's window reaches 0.280 V, and band 0 started from en there does not run. At ss and -40 C the detector gave one wrong-sign case, +8.4 uA of pump current at a +19 ns error, 1 ns short of the reference period, so its linear range there ends between 15 and 19 ns. At ss and -40 C every band stopped when started from en anywhere in the window's top quarter, and at tt with the passives low at its slow end, as at the corners. The other figures of both crossings meet the corners' rows. pfd_one_shot misses at every crossing by about as much as at the corners (doc/notes/pfdcp-crossing-one-shot.md).
 
-The table was made before the clamp on vctrl and the present start order, and `make crossings` has not been run on the built design, so no crossing figure of the sequence bench exists and the bands figures above are those of the pump's own window. Development decks on the extracted ring with the clamp on its schematic started every band from en within the clamped window at each crossing, the longest in 35.97 ns (band 15 at 1.000 V, tt with the passives high), and band 0 at the clamp's fast level there (0.575 V) in 11.63 ns. The clamped window is 0.310 to 0.700 V at ss and -40 C, 0.780 to 1.160 V at ff, 105 C and 1.71 V, 0.590 to 1.000 V at tt with the passives high and 0.570 to 0.980 V with them low (doc/notes/vco-window-study.md). Each crossing not yet rerun stands in signoff/pending.
-
 ## 10. Open items
 
-signoff/pending lists every row of the specification that is not met, with its reason and best figure, and the crossings that miss. Two rows of the specification stand there. The reason of pfd_one_shot begins with 'tool:', because the release run does not accept the locked records that carry the row as out of reach (section 11). ring_start is met at ss with the clamp, and its runs at tt and ff did not finish (section 6.2.2). Three crossings are listed as well (section 9): the bands bench at ff, 105 C and 1.71 V and at tt with the passives high, and the detector's sign at ss and -40 C, from development runs on the bank before the present one. hold_coverage is met at every corner.
+signoff/pending lists every row of the specification that is not met, with its reason and best figure, and the crossings that miss. Two rows of the specification stand there. pfd_one_shot is out of reach in the locked limits, which now name its three records as files (section 11). ring_start is not given at any corner (section 6.2.2), with three attempts recorded. Three crossings are listed as well (section 9): the bands bench at ff, 105 C and 1.71 V and at tt with the passives high, and the detector's sign at ss and -40 C, from development runs on the bank before the present one. hold_coverage is met at every corner.
 
 divider_count_limits is met. It gave 5 miscounts in band 15 at the hold voltage at ss on the drawn ring before the count runs' time step was bounded at 36 ps, about 100 steps a cycle there (doc/notes/divider-count-limits-timestep.md, section 6.4).
 
 The reset one-shot is not held below the phase buffer's threshold (pfd_one_shot, best margin -930 mV at ss). Three attempts on the voltage divider show that holding it there costs either a dead zone, wrong-sign cases or a detector gain error over 25 %, and a one-shot held under the threshold would leave a dead zone of 100 to 200 ps (section 6.3). The locked limits carry the row as out of reach. Both pump switches therefore conduct for about 200 to 460 ps at zero phase error, which the static error, jitter and spur rows include.
 
-The clamp (section 6.3.1) keeps vctrl about 0.17 V above the hold voltage at most. Without it, at every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band, and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within the times of section 6.2.2. A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped. The runs on transistors with a stopped ring are given in section 3.7.
+At every corner the drawn ring stops at the slow end of the pump's control window when it is enabled there, in every band (section 6.2.2), and at ss and -40 C the drawn ring stops in the whole top quarter (section 9). The drawn ring has no full-swing cycle at the window's slow end (doc/notes/vco-start-slow-end.md). The band search always enables the ring at the hold voltage, where the drawn ring starts within the times of section 6.2.2. A loop that drives vctrl into the top quarter after lock loses its fb edges, so the lock detector sees the slip and, with CTRL.auto_relock set, returns to HOLD, which restores the hold voltage (section 3). Without auto_relock the lock timeout returns to HOLD after 20.48 us, and after three tries the sequencer stops in FAILED with STATUS.lock_fail. Both recoveries were run in the logic bench with fb lost or stopped, not on transistors with a stopped ring.
 
 The cold-start model (model/coldstart.py) follows the sequencer as far as lock and has no lock timeout or FAILED state. Every modelled start locks well inside the 20.48 us timeout, so its figures are unaffected, but it does not model a loop that never locks.
 
@@ -596,4 +541,4 @@ The cold-start model (model/coldstart.py) follows the sequencer as far as lock a
 
 The drawn ring is held to the release bars in every run of `make test` (signoff/vco.toml, DRC, LVS, extraction and range_high at tt, ss and ff). In the sign-off run of commit 6de7ee9 `signoff run --release signoff/vco.toml` ended SIGNOFF PASS, with range_high at 3097.1, 2171.9 and 4348.1 MHz at tt, ss and ff on the extracted ring. In the same run `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS, with detector_gain at most 19.31 % (ff) in its gain mode.
 
-The drawn detector and pump are held to the release bars in every run of `make test`. In the sign-off run of commit b6a9f59, whose make test ran both configurations at the release bars, `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS (DRC, LVS, extraction, detector_gain at every corner and the layout fault caught), and `signoff run --release signoff/whexa.toml` ended SIGNOFF FAIL, its spec check ending in error on pfd_one_shot. Its spec group met 33 of its 34 rows, and pfd_one_shot, which the locked limits carry as out of reach, did not stand at the release: the command reported "there is no file analysis, doc/notes/pfdcp-dead-zone.md section 2" for the first of the row's three locked records, reading the words before its colon as a file name. The locked records cannot be edited here, so the row stands in signoff/pending with a reason that begins with 'tool:', make test runs signoff/whexa.toml without the release bars, and the synthesiser is not released. Every other row, and each planted fault, passed in that run.
+The drawn detector and pump are held to the release bars in every run of `make test`. In the sign-off run of commit b6a9f59, whose make test ran both configurations at the release bars, `signoff run --release signoff/pfdcp.toml` ended SIGNOFF PASS (DRC, LVS, extraction, detector_gain at every corner and the layout fault caught), and `signoff run --release signoff/whexa.toml` ended SIGNOFF FAIL, its spec check ending in error on pfd_one_shot. Its spec group met 33 of its 34 rows, and pfd_one_shot, which the locked limits carry as out of reach, did not stand at the release: the command reported "there is no file analysis, doc/notes/pfdcp-dead-zone.md section 2" for the first of the row's three locked records, reading the words before its colon as a file name. Every other row, and each planted fault, passed in that run. That was an error of the locked file, which now names the three records as files (doc/notes/pfdcp-one-shot-attempts.md, doc/notes/pfdcp-ff-gain-attempts.md and doc/notes/pfdcp-dead-zone.md), and pfd_one_shot stands in signoff/pending as out of reach with its best figure. ring_start is still open, so make test runs signoff/whexa.toml without the release bars, and the synthesiser is not released.

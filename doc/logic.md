@@ -57,14 +57,14 @@ Writing CTRL.enable starts the sequence below. All times are counted in referenc
 | State | Code | Length | bias_en | en | hold | pump_en | div_rst |
 |---|---|---|---|---|---|---|---|
 | OFF | 0 | until enable is set | 0 | 0 | 0 | 0 | 1 |
-| BIAS | 1 | 50 cycles (1 us) | 1 | 0 | 1 | 0 | 1 |
+| BIAS | 1 | 50 cycles (1 us) | 1 | 0 | 0 | 0 | 1 |
 | HOLD | 2 | 100 cycles (2 us) | 1 | 1 | 1 | 0 | 0 |
 | SEARCH | 3 | four steps of 40 cycles | 1 | 1 | 1 | 0 | 0 |
 | NEIGHBOUR | 4 | none or 40 cycles | 1 | 1 | 1 | 0 | 0 |
 | TRACK | 5 | until disabled or restarted, or 32 windows without lock | 1 | 1 | 0 | 1 | 0 |
-| FAILED | 6 | until restarted or disabled | 1 | 0 | 1 | 0 | 1 |
+| FAILED | 6 | until restarted or disabled | 1 | 0 | 0 | 0 | 1 |
 
-hold is high whenever the bias runs and the pump does not. It rises with bias_en, so the filter, which floats in OFF and may sit anywhere from 0 V to vdd after power-up, is driven toward the hold voltage through BIAS. From vdd at ss the hold path needs about 1.7 us to bring clk_div within 1 % of its final rate, which HOLD's 2 us alone would not leave room for (doc/notes/sequence-ss-from-vdd.md). en rises from a low level on the edge that leaves BIAS. The ring therefore always starts from a definite edge, after the bias has had 1 us. hold stays high through the search, and every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. Lock needs at least four windows of TRACK, which makes the shortest cold start 439 cycles (8.78 us). FAILED stops the ring and keeps the bias and the hold path, so clk_out is low and a restart can enter HOLD at once with the filter at the hold voltage. Code 7 is unused and leads to OFF.
+en rises from a low level on the edge that leaves BIAS. The ring therefore always starts from a definite edge, after the bias has had 1 us. hold stays high through the search, and every band is counted at the hold voltage. hold falls, pump_en rises and band takes the kept value on the same edge. Lock needs at least four windows of TRACK, which makes the shortest cold start 439 cycles (8.78 us). FAILED stops the ring and keeps the bias, so clk_out is low and a restart can enter HOLD at once. Code 7 is unused and leads to OFF.
 
 Each state ends once the timer has reached its length rather than on the exact count. A state register upset that leaves the timer past the end of its new state then ends that state on the next edge, where an exact compare would wait for ever on the saturated timer (doc/notes/logic-upset-timer.md).
 
@@ -84,7 +84,7 @@ Each search step sets a band, waits 8 cycles and counts fb_clk edges over the ne
 
 The search ends on the slowest band b whose count is still above 32, and its neighbour b + 1 lies on the other side of the target. The logic keeps whichever of the two has the count nearer 32, and the faster one on a tie. One of the two counts is known from the last step in every case but one, and at most one band is counted again (state NEIGHBOUR). The exception is a search that ends on band 15, which has no neighbour.
 
-cal_fail is set when the kept band's count misses 32 by more than 8 (25 %). A larger miss cannot be pulled in, because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, which then drives vctrl to an end of its window and on past it. locked stays low, so the lock timeout of section 6 repeats the search and ends in FAILED with cal_fail set.
+cal_fail is set when the kept band's count misses 32 by more than 8 (25 %). A larger miss cannot be pulled in, because each band tunes about 30 % either way over the control window. The sequencer still releases hold and enables the pump, and vctrl then rests at an end of the pump's window. locked stays low, so the lock timeout of section 6 repeats the search and ends in FAILED with cal_fail set.
 
 ## 6. Lock detector
 
@@ -98,9 +98,7 @@ In TRACK the logic compares fb with ref over consecutive windows of 32 cycles. T
 
 The slip count alone would keep locked high at a steady frequency error of up to 0.78 % (0.64 edges over four windows at 49.75 MHz), which the phase window rules out. phase_wide must come from a window circuit beside the detector that goes high when an up or dn pulse lasts longer than 3 ns (PHASE_WINDOW_PS in the package) and stays high over the next reference cycle. The phase window (circuits/phasewin.spice) is that circuit: either pulse charges a capacitor through a res_high_po resistor and sets a latch once the ramp crosses an inverter's threshold, and the flag is held until just after the next rising edge of ref. Its threshold is 2.75, 4.0 and 2.0 ns at tt, ss and ff (development runs of benches/phasewin.py, schematic). In the testbench phase_wide is driven from the model's detector pulse widths in this way.
 
-A lock timeout ends TRACK after 32 windows (20.48 us, LOCK_TIMEOUT_WINDOWS) in which locked stayed low, counted from entry and cleared while locked is high. The slowest cold start of the model (14.06 us at ss) spends at most 7.84 us of it in TRACK, and a start within the 20 us stretch row at most 13.78 us. The timeout returns to HOLD, so vctrl is held again and the band searched again, and counts a try. The third timeout in a row (LOCK_TRIES) enters FAILED instead and sets STATUS.lock_fail. The count is cleared by a lock, a restart (CTRL.restart or a change of N) and power-down (doc/notes/logic-no-lock-timeout.md).
-
-The timeout runs in manual band too, with the same count of tries. A manual try returns to HOLD and goes on to TRACK in the written band after 2 us, with no search. The repeat is kept because HOLD drives vctrl back to the hold voltage, which restarts a ring that stopped at either end of its running range. A stopped ring gives no fb edges, so the detector drives it faster, and at the fast end nothing else would restart it (doc/notes/logic-manual-band-timeout.md). The third timeout enters FAILED with STATUS.lock_fail set and cal_fail clear.
+A lock timeout ends TRACK after 32 windows (20.48 us, LOCK_TIMEOUT_WINDOWS) in which locked stayed low, counted from entry and cleared while locked is high. The slowest cold start of the model (14.06 us at ss) spends at most 7.84 us of it in TRACK, and a start within the 20 us stretch row at most 13.78 us. The timeout returns to HOLD, so vctrl is held again and the band searched again, and counts a try. The third timeout in a row (LOCK_TRIES) enters FAILED instead and sets STATUS.lock_fail. The count is cleared by a lock, a restart (CTRL.restart or a change of N) and power-down. No timeout runs with manual_band set, since there is then no search to repeat (doc/notes/logic-no-lock-timeout.md).
 
 ## 7. Modes
 
@@ -109,11 +107,11 @@ In normal operation the loop runs through the sequence of section 4 and stays in
 | Mode | Set by | Behaviour |
 |---|---|---|
 | bypass | CTRL.bypass | the bypass output follows the bit on the next edge and the loop runs on. The converter gates ref_clk with en, so clk_out carries ref_clk only while en is high. |
-| manual band | CTRL.manual_band | band follows the value written to BAND, the search is skipped (HOLD leads to TRACK) and cal_fail stays clear. The lock timeout and its tries run as in section 6. |
+| manual band | CTRL.manual_band | band follows the value written to BAND, the search is skipped (HOLD leads to TRACK) and cal_fail stays clear |
 | power-down | CTRL.enable clear | the next edge returns to OFF from any state. bias_en, en, hold and pump_en fall together, div_rst rises and locked falls. |
 | auto relock | CTRL.auto_relock | a loss of lock returns to HOLD, where vctrl and vc1 are held for 2 us before the search runs again |
 | restart | CTRL.restart | from SEARCH, NEIGHBOUR, TRACK or FAILED, returns to HOLD as auto relock does and clears the try count |
-| failed | three lock timeouts in a row, with or without manual_band | the ring stops with the bias and the hold path kept (en and pump_en low, hold and div_rst high), lock_fail is set and cal_fail keeps the last search's result. Left by a restart, a new enable or, with manual_band clear, a change of N. |
+| failed | three lock timeouts in a row | the ring stops with the bias kept (en, hold and pump_en low, div_rst high), lock_fail is set and cal_fail keeps the last search's result. Left by a restart, a change of N or a new enable. |
 
 An accepted DIV write that changes N also returns to HOLD from SEARCH, NEIGHBOUR or TRACK whenever the loop is enabled and manual_band is clear, whatever auto_relock says. Relocking in the old band could leave the loop gain outside its budget. A write that keeps N (P = 4, S = 4 in place of P = 5, S = 0) changes p and s only. Without auto_relock a loss leaves the loop in TRACK, where the lock timeout repeats the search if lock is not earned again within 32 windows. A failed calibration ends in FAILED after three tries unless a restart, a change of N or a power cycle comes first.
 
@@ -121,17 +119,13 @@ An accepted DIV write that changes N also returns to HOLD from SEARCH, NEIGHBOUR
 
 ### 8.1 Loop model
 
-The testbench closes its loops around model/timeloop.py, a phase-domain model stepped through each reference cycle in 40 sub-steps. The ring's frequency is that of its band at the hold voltage, scaled by the load overdrive that vctrl leaves (Kvco/N = fref/Vov). The bank adds equal capacitors, and the period grows linearly with the band code between band 0 and band 15. The detector is a three-state machine on ref and fb edges, and its up state drives the pump's sink. The filter is solved exactly between edges. Inside the control window the pump gives Icp, and outside it the current that a DC sweep of the extracted pump gives at that vctrl, so the pump keeps driving vctrl toward a rail as the transistors do. The clamp on vctrl adds its own swept current whenever en is high and hold low. It is the difference of two sweeps with vctrl forced, with and without the clamp (circuits/vclamp.spice on its schematic at commit ace7cdf). At tt it sources 29 to 40 uA below 0.56 V and sinks 57 to 67 uA above 1.02 V, with under 0.01 uA from 0.58 to 0.99 V. The sweep has a 10 mV step, and the model takes the current as linear between its points. The ring gives no fb edges at or beyond the vctrl at which the bands bench found each band stopped or under its 200 MHz floor. In the sign-off run of commit 6de7ee9 every band did so at the pump window's slow end (1.440, 1.360 and 1.560 V at tt, ss and ff) and ran three quarters of the way up, and no band stopped at the fast end. A ring under the floor at the slow end is taken as stopped, since band 15 there settles into about 23 MHz at 200 mV, which the converter is not known to pass. The figures of each corner are typed into tests/cases/timeloop_CORNER.toml, each naming its run. The loop figures come from development runs of tests/logic/loop_figures.py on the schematic, and the pump's and clamp's currents from development runs of `tests/logic/loop_figures.py --pump` on the extracted pump. The hold path was being changed while those runs were made, and the files record the hold voltages they saw (0.8203, 0.8115 and 0.8343 V at tt, ss and ff).
+The testbench closes its loops around model/timeloop.py, a phase-domain model stepped through each reference cycle in 40 sub-steps. The ring's frequency is that of its band at the hold voltage, scaled by the load overdrive that vctrl leaves (Kvco/N = fref/Vov). The bank adds equal capacitors, and the period grows linearly with the band code between band 0 and band 15. The detector is a three-state machine on ref and fb edges, and its up state drives the pump's sink. The filter is solved exactly between edges, with no pump current where the pump would leave its control window. The figures of each corner are typed into tests/cases/timeloop_CORNER.toml, each naming the development run of tests/logic/loop_figures.py that produced it on the schematic. The hold path was being changed while those runs were made, and the files record the hold voltages they saw (0.8203, 0.8115 and 0.8343 V at tt, ss and ff).
 
 At those voltages the slowest band runs at 986.5 MHz at ff, 23 % above the 800 MHz of N = 16, and the fastest runs at 1174 MHz at ss, 2 % below the 1.2 GHz of N = 24. Both still lie within the search's reach, but the lock point at ff and N = 16 is outside the share of plus or minus 7 % that the loop-gain budget of "Whexa architecture" (section 2) allows for the lock point within its band.
 
 ### 8.2 Testbench
 
-The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s and its state register on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. A fault case can replace the ring's fb rate in the model by a fixed one, so that fb stops or runs off frequency whatever the band and vctrl, while the model's detector and pump still see those edges. Each check that fails counts once in the figure failures.
-
-Every case also checks the output order at each entry to HOLD in its trace, whether from the first enable, a restart, a lock timeout, auto relock, a DIV write or manual band. At the entry edge bias_en must have been high for at least BIAS_CYCLES edges, hold and en must be high and div_rst and pump_en low, and en and div_rst must change on that edge if they change at all. An entry from BIAS must find hold high through the whole of BIAS. The band must be the written one in manual band and must not move until HOLD ends. Outside an entry en never rises and div_rst never falls, and hold rises only on entering BIAS or FAILED. The state upset cases check from the edge after the upset.
-
-The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue21-logic at commit 6d6544e, which gave failures = 0 and unknown_outputs = 0 over 44 cases, 422 checks and 81 entries to HOLD.
+The cocotb testbench (tests/logic/cases.py with tests/logic/harness.py) drives ref_clk, reads the logic's band, hold, pump_en, en, div_rst, p and s on every edge, steps the model one cycle and drives back its fb_clk edges and phase_wide. A fault case can replace the ring's fb rate in the model by a fixed one, so that fb stops or runs off frequency whatever the band and vctrl, while the model's detector and pump still see those edges. Each check that fails counts once in the figure failures. The table gives the cases and the result of the development run of `signoff sim signoff/whexa.toml logic --corner tt` on branch issue13-watchdog at commit 0ef64c3, which gave failures = 0 and unknown_outputs = 0.
 
 | Case | Stimulus | Checks | Result |
 |---|---|---|---|
@@ -139,8 +133,7 @@ The table gives the cases and the result of the development run of `signoff sim 
 | band boundary, 2 runs | target 0.08 and 0.85 of a step above the slower of bands 6 and 7 | the nearer band kept (7, then 6) and lock | all passed |
 | calibration fails, 2 runs | every band too slow at N = 24, or too fast at N = 16 | cal_fail set, locked low for 16 windows, lol clear, band 0 or band 15 kept, then the failed state as below with cal_fail kept | all passed, FAILED 80.48 and 78.08 us after enable |
 | frequency error | pump output lost after lock, ring 1 % fast | loss within 64 cycles, lol set, no search without auto_relock, lol cleared by writing 1 | all passed |
-| manual band short | manual band under 995 MHz at every vctrl that the pump reaches, N = 20 | three tries of HOLD and exactly 1024 cycles of TRACK, band held and no search, fb below the reference at each timeout, then the failed state as below with cal_fail clear. The tt ring restored, the nearest band written and CTRL.restart with manual_band kept: lock_fail cleared and lock in that band | all passed, FAILED 68.48 us after enable, lock 5.86 us after the restart |
-| manual band, ring stopped | locked in manual band at N = 20 on a ring that stops 0.15 V below the hold voltage, inside the clamp's window, then vctrl thrown 20 mV below that stop | loss within 64 cycles, vctrl held between the pump's window and the stop while the ring stays stopped, HOLD after the lock timeout, lock again in the same band, lol set and lock_fail clear | all passed, vctrl held at 0.564 V, HOLD 1023 cycles after the stop |
+| manual band at 995 MHz | manual band whose top is 995 MHz at N = 20 | locked low for 60 us, fb pinned at 49.75 MHz, no search, cal_fail clear | all passed |
 | cycle slip | one fb edge lost after lock, auto_relock set | loss within 64 cycles, lol set, search restarted, lock again | all passed |
 | refused DIV | P, S = 6, 4 and 4, 5 and 3, 3 and 6, 1 while locked, then 4, 4 | div_error, DIV, p and s unchanged, no restart, then accepted with lock kept | all passed |
 | DIV change | N from 20 to 22 while locked, with and without manual_band | search restarted and lock in the nearest band for N = 22, or no search in manual band | all passed |
@@ -154,14 +147,7 @@ The table gives the cases and the result of the development run of `signoff sim 
 | lock on a repeat | fb stopped for the first try only, auto_relock set, then stopped for good after lock | the first try times out after 1024 cycles and the repeat locks. The loss then restarts the search, and all three tries run again before FAILED, with lol and cal_fail set | all passed, FAILED 79.46 us after the loss's HOLD |
 | state upset, 16 runs | state register set to each code 0 to 7 80 cycles into HOLD, fb running or stopped from then on | locked (fb running) or FAILED (fb stopped, or code 6) within 4086 cycles, then held for 4 windows | all passed, lock 443 to 1588 cycles after the upset, FAILED 3641 to 4024 cycles after it with fb stopped, or at once from code 6 |
 
-Each time to FAILED is to the first edge at which STATUS reads it, one cycle after the state is entered. The whole bench, reset test included, takes about 75 s. Development runs of benches/logic.py on copies of commit 8ed1b42 with a change applied gave the failures in the table below.
-
-| Change | Failures | Cases that failed |
-|---|---|---|
-| tests/faults/logic_div_range.patch, 4P + S compared with 24 by < in place of <=, refusing both pairs of N = 24 | 6 | the three N = 24 lock runs |
-| tests/faults/logic_lock_tries.patch, FAILED entered after four timeouts | 17 | the 15 cases that end in FAILED |
-| the RTL of commit f5e6127, whose lock timeout is gated off by manual_band | 4 | both manual band cases |
-| en raised with bias_en on entering BIAS | 42 | 33 cases in the order check, all but the state upsets of codes 1 to 6, which are checked only from the upset on |
+Each time to FAILED is to the first edge at which STATUS reads it, one cycle after the state is entered. The whole bench, reset test included, takes about 35 s. A planted fault (tests/faults/logic_div_range.patch) compares 4P + S with 24 by < in place of <=, which refuses both pairs of N = 24. A development run of benches/logic.py on a copy with the patch applied reported it as 6 failures, in the three N = 24 lock runs.
 
 ### 8.3 Reset test
 

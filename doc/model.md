@@ -34,7 +34,7 @@ Every parameter comes from a short simulation in the same run, through $SIGNOFF_
 | Noise sources | benches/noise.py at the lock points of N = 16, 20 and 24 in the kept band | measure_sources, then model.noise.jitter_s. The ring's period is taken from the lock point in place of the pilot run, and the pump's overlap at zero error is measured at N = 20 and used at all three. N = 16 and 24 run at once after N = 20, each with its own file names |
 | Cold start | model.coldstart with the measured band ends, Kvco/N of bands 0 and 15, window, Icp, R, C1, C2 | longest over N = 16 to 24 |
 
-The control window given to the cold start is the same span. Outside it the cold start's pump gives the swept currents at that vctrl, which include the clamp's while the detector pumps. This bench does not find where the ring stops, so its ring stops only where its overdrive runs out, and the logic bench's corners carry the bands bench's stop points instead (Control logic, section 8.1). The cold starts keep vctrl within 0.12 V of the hold voltage, so neither changes their figures. The cold start's detector is an ideal three-state detector scaled by the measured gain. The pfdcp bench's wide-range curve (errors over a whole reference period and a 10 % frequency offset each way) is used only to confirm its sign through the row detector_sign, and is not yet read into the cold start.
+The control window given to the cold start is the same span. The cold start's detector is an ideal three-state detector scaled by the measured gain. The pfdcp bench's wide-range curve (errors over a whole reference period and a 10 % frequency offset each way) is used only to confirm its sign through the row detector_sign, and is not yet read into the cold start.
 
 ### 2.1 Cases
 
