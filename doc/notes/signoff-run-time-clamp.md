@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The whole sign-off run must stay under 80 minutes on 8 cores, so that it fits the 2-hour limit of a CI machine about 1.5 times slower. With the clamp on vctrl (circuits/vclamp.spice), the sequence bench and the manual band's timeout (branch issue21-full, commit 03bf73e), `.ci/run` on a clean clone with an empty HOME had finished only the model bench at tt after 60 minutes, with the bands, loop and model benches still running at every other corner, and a load of 16 to 22 on the 8 cores. The sign-off run of commit 6de7ee9 had taken 74.4 minutes in all.
+The whole sign-off run must stay under 80 minutes on 8 cores, so that it fits the 2-hour limit of a CI machine about 1.5 times slower. With the clamp on vctrl (circuits/vclamp.spice), the sequence bench and the manual band's timeout (branch issue21-full, commit 03bf73e), `.ci/run` on a clean clone with an empty HOME had finished only the model bench at tt after 60 minutes, with the bands, loop and model benches still running at every other corner, and a load of 16 to 22 on the 8 cores. After 81 minutes it had also finished the bands bench at every corner (ring_start 31.15, 46.32 and 20.31 ns and hold_coverage 40.58, 6.43 and 6.68 % at tt, ss and ff, all met), while the loop bench and the model bench at ss and ff were still running and the sequence, divider, divider_limits, spur, hold, standby, phase window, logic and flow benches had not started. The sign-off run of commit 6de7ee9 had taken 74.4 minutes in all.
 
 ## 2. Cause
 
@@ -10,8 +10,9 @@ Three benches grew. The table gives their CPU time a corner.
 
 | Bench | Before the clamp (s) | With the clamp (s) | Run |
 |---|---|---|---|
-| bands, tt | about 1100 | 2999 | development run of `signoff sim` on commit cdc0bb5, load about 8 |
-| bands, ss | 1049 | 2513 | development run of `signoff sim` on commit a77fef0, shared machine |
+| bands, tt | about 1100 | 3499 | `.ci/run` of commit 03bf73e |
+| bands, ss | 1049 | 3081 | `.ci/run` of commit 03bf73e |
+| bands, ff | about 1100 | 3874 | `.ci/run` of commit 03bf73e |
 | sequence, ss (both starts) | none | 2027 | development run of `signoff sim`, steps of at most 50 ps |
 | model, tt | 1046 | 3496 | `.ci/run` of commit 03bf73e |
 
