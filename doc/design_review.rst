@@ -505,7 +505,7 @@ the logic, the benches, the notes and the sign-off run of a clean clone of
 commit f674ab4, with runs of the sequencer's start order and of the whole
 loop on transistors at ss. The fixes below are built on branch
 issue21-full (commit be19e3b) and held off main, because with them the
-sign-off run took well over 80 minutes on 8 cores
+sign-off run had not ended after 92 minutes on 8 cores
 (doc/notes/signoff-run-time-clamp.md). The status column gives the
 development runs made there.
 
@@ -558,9 +558,9 @@ development runs made there.
      - row ring_start over the clamped window (bands bench); logic bench
        cases manual_band_short and manual_band_stopped; ``make recovery``
        on transistors (datasheet section 3.7 on the branch)
-     - open on main. On the branch, ring_start 31.15 ns at tt and
-       46.32 ns at ss (development runs of ``signoff sim`` of the bands
-       bench), 20.38 ns at ff from development decks; the logic bench
+     - open on main. On the branch, ring_start 31.15, 46.32 and
+       20.31 ns at tt, ss and ff (bands bench in ``.ci/run`` of commit
+       03bf73e, extracted ring and pump); the logic bench
        passed its manual band cases; 3 of 16 recovery cases ran, on the
        first clamp, and in both finished ones vctrl stayed outside the
        clamped window

@@ -14,9 +14,9 @@ Three benches grew. The table gives their CPU time a corner.
 | bands, ss | 1049 | 3081 | `.ci/run` of commit 03bf73e |
 | bands, ff | about 1100 | 3874 | `.ci/run` of commit 03bf73e |
 | sequence, ss (both starts) | none | 2027 | development run of `signoff sim`, steps of at most 50 ps |
-| model, tt | 1046 | 3496 | `.ci/run` of commit 03bf73e |
+| model, tt | 1046 to 2055 over the three corners | 3496 | `.ci/run` of commit 03bf73e |
 
-The bands bench's rings now run at every point of the clamped window, where before the runs at the pump window's slow end found them stopped. Every bench that drives vctrl with the pump now also holds the clamp, and the model bench's growth was not traced further. The sequence bench adds two 2 us runs of the extracted ring a corner. Together they add about 5 CPU hours to a run that already kept every core busy.
+The bands bench's rings now run at every point of the clamped window, where before the runs at the pump window's slow end found them stopped. Every bench that drives vctrl with the pump now also holds the clamp, and the model bench's growth was not traced further. The sequence bench adds two 2 us runs of the extracted ring a corner. Together they add an estimated 5 CPU hours to a run that already kept every core busy.
 
 ## 3. Fix
 
