@@ -504,7 +504,7 @@ The drawn ring, back in every bench, was reviewed by reading its netlists,
 the logic, the benches, the notes and the sign-off run of a clean clone of
 commit f674ab4, with runs of the sequencer's start order and of the whole
 loop on transistors at ss. The fixes below are built on branch
-issue21-full (commit be19e3b) and held off main, because with them the
+vctrl-clamp (commit be19e3b) and held off main, because with them the
 sign-off run had not ended after 92 minutes on 8 cores
 (doc/notes/signoff-run-time-clamp.md). The status column gives the
 development runs made there.

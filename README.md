@@ -65,7 +65,7 @@ pfd_one_shot is carried as out of reach in the locked limits: a one-shot held un
 
 The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench, run in its gain mode, meets detector_gain at every corner on the extracted netlists (19.31 % at ff), so their release passes. The pfd, with its enable, is 741 um2 with 124.4 fF of extracted wiring and the cp 39 018 um2 with 1 652 fF (the same run). The drawn ring (signoff/vco.toml) passes DRC, LVS and extraction, and its vco bench gives range_high on the extracted ring (3097.1, 2171.9 and 4348.1 MHz at tt, ss and ff). It is 13 893 um2, with 28.8 to 29.6 fF of extracted wiring on each ring node, within 2.80 % of one another (doc/datasheet.md section 6.2.1).
 
-Rows not met are listed in signoff/pending, which CI prints. Two rows of the specification stand there, with three crossings. The locked limits now name the three records of pfd_one_shot as files, so that row stands at a release as out of reach, but ring_start is still open, so the synthesiser is not released (doc/datasheet.md section 11) and make test runs signoff/whexa.toml without the release bars. A clamp on vctrl that meets ring_start, the bench of the sequencer's start order, the manual band's lock timeout and the recovery runs on transistors are built on branch issue21-full and held off main, because with them the sign-off run had not ended after 92 minutes on 8 cores, against the 80 that the CI machine's limit allows (doc/notes/signoff-run-time-clamp.md). ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2, three attempts in doc/notes/vco-start-slow-end.md, doc/notes/vco-start-kick.md and doc/notes/vco-start-window-clamp.md). hold_coverage is met at every corner since the bank's switches were halved. At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9, development runs on the bank before this one).
+Rows not met are listed in signoff/pending, which CI prints. Two rows of the specification stand there, with three crossings. The locked limits now name the three records of pfd_one_shot as files, so that row stands at a release as out of reach, but ring_start is still open, so the synthesiser is not released (doc/datasheet.md section 11) and make test runs signoff/whexa.toml without the release bars. A clamp on vctrl that meets ring_start, the bench of the sequencer's start order, the manual band's lock timeout and the recovery runs on transistors are built on branch vctrl-clamp and held off main, because with them the sign-off run had not ended after 92 minutes on 8 cores, against the 80 that the CI machine's limit allows (doc/notes/signoff-run-time-clamp.md). ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2, three attempts in doc/notes/vco-start-slow-end.md, doc/notes/vco-start-kick.md and doc/notes/vco-start-window-clamp.md). hold_coverage is met at every corner since the bank's switches were halved. At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9, development runs on the bank before this one).
 
 The whole sign-off run took 4461 s (74.4 minutes) on 8 cores: the spec group of signoff/whexa.toml 3402 s and its faults 1045 s, with the two release runs beside it. Every core was busy for most of the spec group, and divider_limits at ss, among the last benches that sign-off starts, ended it (doc/datasheet.md section 8). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the sign-off run, extracted detector and pump, behavioural oscillator and dividers).
 

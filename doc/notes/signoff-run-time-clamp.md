@@ -2,7 +2,7 @@
 
 ## 1. Failure
 
-The whole sign-off run must stay under 80 minutes on 8 cores, so that it fits the 2-hour limit of a CI machine about 1.5 times slower. With the clamp on vctrl (circuits/vclamp.spice), the sequence bench and the manual band's timeout (branch issue21-full, commit 03bf73e), `.ci/run` on a clean clone with an empty HOME had finished only the model bench at tt after 60 minutes, with the bands, loop and model benches still running at every other corner, and a load of 16 to 22 on the 8 cores. After 92 minutes it had also finished the model bench at ff (3357 s of CPU) and the bands bench at every corner (ring_start 31.15, 46.32 and 20.31 ns and hold_coverage 40.58, 6.43 and 6.68 % at tt, ss and ff, all met), while the loop bench at every corner and the model bench at ss were still running and the sequence, divider, divider_limits, spur, hold, standby, phase window, logic and flow benches had not started. The sign-off run of commit 6de7ee9 had taken 74.4 minutes in all.
+The whole sign-off run must stay under 80 minutes on 8 cores, so that it fits the 2-hour limit of a CI machine about 1.5 times slower. With the clamp on vctrl (circuits/vclamp.spice), the sequence bench and the manual band's timeout (branch vctrl-clamp, commit 03bf73e), `.ci/run` on a clean clone with an empty HOME had finished only the model bench at tt after 60 minutes, with the bands, loop and model benches still running at every other corner, and a load of 16 to 22 on the 8 cores. After 92 minutes it had also finished the model bench at ff (3357 s of CPU) and the bands bench at every corner (ring_start 31.15, 46.32 and 20.31 ns and hold_coverage 40.58, 6.43 and 6.68 % at tt, ss and ff, all met), while the loop bench at every corner and the model bench at ss were still running and the sequence, divider, divider_limits, spur, hold, standby, phase window, logic and flow benches had not started. The sign-off run of commit 6de7ee9 had taken 74.4 minutes in all.
 
 ## 2. Cause
 
@@ -20,4 +20,4 @@ The bands bench's rings now run at every point of the clamped window, where befo
 
 ## 3. Fix
 
-Not made. The clamp, the sequence bench, the manual band's timeout and the recovery runs are held on branch issue21-full, and main keeps the design of the last sign-off run. Before they return, the benches that take most CPU (the model bench's lock points, the bands bench, divider_limits and the loop bench's lock point) must be made cheaper, and the cost of the clamp in each deck measured.
+Not made. The clamp, the sequence bench, the manual band's timeout and the recovery runs are held on branch vctrl-clamp, and main keeps the design of the last sign-off run. Before they return, the benches that take most CPU (the model bench's lock points, the bands bench, divider_limits and the loop bench's lock point) must be made cheaper, and the cost of the clamp in each deck measured.
