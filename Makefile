@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CONFIG  := signoff/whexa.toml
 CORNER  ?= tt
 
-.PHONY: all setup layout loop loop-whole loop-behavioural flow plots crossings dead-zone test pytest signoff clean
+.PHONY: all setup layout loop loop-whole loop-behavioural flow plots tables crossings dead-zone test pytest signoff clean
 
 all: setup loop
 
@@ -62,6 +62,11 @@ plots:
 		build/signoff/whexa/spec/bands/tt build/signoff/whexa/spec/bands/ss \
 		build/signoff/whexa/spec/bands/ff
 	$(PYTHON) doc/plots/logic_layout.py build/signoff/whexa/spec/flow/tt doc/img/logic_layout.png
+
+# ------------------------------------------------------------------ tables
+# The README's result tables from the last whole sign-off run (make test first)
+tables:
+	$(PYTHON) doc/tables.py --run build/signoff --document README.md
 
 # ------------------------------------------------------------------ flow
 # The control logic through the OpenROAD flow, outside sign-off

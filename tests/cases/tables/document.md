@@ -1,0 +1,7 @@
+# Results
+
+<!-- tables: whexa -->
+old table
+<!-- end of tables: whexa -->
+
+After the table.
