@@ -34,8 +34,23 @@ CORRECTION_FLOOR = 25e-12  # smaller errors are not judged for their correction
 MAX_STEP     = 20e-12      # 50 points a cycle at 1 GHz
 SEARCH_RUNS  = 10
 KVCO_STEP    = 15e-3       # deliberate vctrl step for Kvco
+PLACEMENT_TOLERANCE = 50e-12   # reference carried over from an earlier pump-off run
+RESET_RELEASE = 5e-9           # div_rst falls, and the counters start
 
 LOADS = ["sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__dfxtp_1"]
+
+# KLU takes the same time points as the default solver on these decks, in
+# about 0.6 of its CPU time on the whole synthesiser. No deck here runs
+# .noise, which KLU breaks.
+SOLVER = ".options klu"
+
+# The settling run has no ring, and its stand-in's fb edge is an ideal source
+# whose 50 ps edge the default charge tolerance does not see, so a 200 ps
+# step would straddle it. A charge tolerance of 1e-16 C, 360 times below the
+# charge that fb_clk swings on its wire load, makes the step control resolve
+# every edge, and the longest step can then be 200 ps.
+SETTLING_OPTIONS  = ".options chgtol=1e-16"
+SETTLING_MAX_STEP = 200e-12
 
 # The settling run keeps these blocks on transistors and replaces the rest of
 # the top by the oscillator-and-divider stand-in.
@@ -102,7 +117,7 @@ vpump    d_pump   0  {pump}
 rpump    d_pump   pump_en  1k
 ven      d_en     0  pulse(0 {vdd:g} 1n 100p 100p 1 2)
 ren      d_en     en       1k
-vrst     d_rst    0  pulse({vdd:g} 0 5n 100p 100p 1 2)
+vrst     d_rst    0  pulse({vdd:g} 0 {RESET_RELEASE:g} 100p 100p 1 2)
 rrst     d_rst    div_rst  1k
 
 * ------------------------------------------------------------------ reference
@@ -124,6 +139,7 @@ xwinff ref_clk phase_wide 0 0 vload vload pwq sky130_fd_sc_hd__dfxtp_1
 
 .ic v(xdut.vctrl)={vctrl:.6f} v(xdut.vc1)={vctrl:.6f}
 .options method=trap
+{SOLVER if include is None else SETTLING_OPTIONS}
 {stop}
 .control
 set num_threads=1
@@ -144,6 +160,7 @@ def ring_deck(vdd, vctrl, control, behavioural=(), stop=""):
 {kit.ring_fixture(vdd, cells=cells(behavioural))}
 vctrl    vctrl 0  dc {vctrl:.6f}
 .options method=trap
+{SOLVER}
 {stop}
 .control
 set num_threads=1
@@ -154,17 +171,24 @@ set num_threads=1
 
 
 def band_frequencies(vdd, vctrl, behavioural):
-    """Oscillator frequency of every band at vctrl, from the fixture's runs
-    of the band scan that the model bench makes too. The bands are shared
-    among kit.RUN_JOBS decks, run at once."""
-    runs = [kit.RingRun(f"scan{band:02d}", band, vctrl) for band in range(kit.BANDS)]
-    decks = {}
-    for index, part in enumerate(kit.split(runs, kit.RUN_JOBS)):
-        control = "\n".join(["set wr_singlescale"] + [kit.ring_run_lines(run, vdd) for run in part])
-        decks[f"bands_{index}"] = ring_deck(vdd, vctrl, control, behavioural)
-    kit.run_all(decks, BENCH)
-    folder = kit.workdir(BENCH)
-    return np.array([kit.ring_run_frequency(run, folder, vdd) for run in runs])
+    """Oscillator frequency of a band at vctrl, from the fixture's run of the
+    band scan that the model bench makes too, as a function of the band.
+
+    The search calls it for the bands that the logic counts, five of the
+    sixteen, and each band is run once.
+    """
+    found = {}
+
+    def frequency(band):
+        if band not in found:
+            run = kit.RingRun(f"scan{band:02d}", band, vctrl)
+            control = "\n".join(["set wr_singlescale", kit.ring_run_lines(run, vdd)])
+            kit.run(ring_deck(vdd, vctrl, control, behavioural), BENCH, f"bands_{band:02d}")
+            found[band] = kit.ring_run_frequency(run, kit.workdir(BENCH), vdd)
+        return found[band]
+
+    frequency.found = found
+    return frequency
 
 
 def ring_gain(vdd, band, vctrl, behavioural):
@@ -185,19 +209,20 @@ print span_{name}""")
     return (f_low - f_high) / KVCO_STEP
 
 
-def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
+def fb_frequency(vdd, band, vctrl, estimate, behavioural, name, ref_delay=0.0):
     """Divided clock's frequency over fb edges 5 to 8, pump off.
 
     The ring's start draws vctrl down by about 1 mV, and the bank's plates
     take some 100 ns to settle, so the first four fb cycles are passed over.
     The run is long enough for eight fb edges at 0.85 of the estimated
-    oscillator frequency.
+    oscillator frequency. The record keeps ref_clk beside fb_clk, so that a
+    run with its reference at ref_delay can place the step's reference.
     """
     t_stop = 20e-9 + 7.6 * N / (0.85 * estimate)
     control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
 wrdata {name}.txt v(ref_clk) v(fb_clk)"""
     stop = kit.stop_at("v(fb_clk)", vdd / 2, 8)
-    kit.run(deck(vdd, band, vctrl, t_stop, 0, None, control, behavioural, stop), BENCH, name)
+    kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, None, control, behavioural, stop), BENCH, name)
     t, waves = phase.read_wrdata(kit.workdir(BENCH) / f"{name}.txt", ["ref_clk", "fb_clk"])
     edges = phase.crossings(t, waves["fb_clk"], vdd / 2, "rise")
     if len(edges) < 8:
@@ -205,54 +230,96 @@ wrdata {name}.txt v(ref_clk) v(fb_clk)"""
     return 3 / (edges[7] - edges[4])
 
 
+def wrapped(delay):
+    """A reference delay folded into one period around zero."""
+    return (delay + PERIOD / 2) % PERIOD - PERIOD / 2
+
+
+def predicted_delay(vdd, record, ref_delay, error, next_error=0.0):
+    """Reference delay that puts the reference STEP ahead of the first fb edge
+    after the pump-off cycles in the next pump-off run.
+
+    record is a pump-off run's record with its reference at ref_delay and an
+    fb rate error of error. The next run's fb edges are taken as this one's,
+    stretched about the counters' start by the ratio of the two rates.
+    """
+    t_fb, lag = pump_off_edge(vdd, record, ref_delay)
+    t_next = RESET_RELEASE + (t_fb - RESET_RELEASE) * (1 + error) / (1 + next_error)
+    return (t_next - STEP - lag) % PERIOD
+
+
 def lock_point(vdd, behavioural=()):
     """Band that the logic's search keeps at the hold voltage, and the preset in it.
 
     The preset is searched on the whole synthesiser with the pump off, until
-    the divided clock is within TOLERANCE of the reference.
+    the divided clock is within TOLERANCE of the reference. Every run after
+    the first has its reference where the step run will put it, so that the
+    last run places the transistor run's reference too.
     """
     target = N * F_REF
     hold_v = kit.hold_voltage(BENCH, vdd)
     frequencies = band_frequencies(vdd, hold_v, behavioural)
     band, _ = kit.search_band(frequencies, N)
-    print(f"band_scan_mhz = {' '.join(f'{f / 1e6:.1f}' for f in frequencies)}", file=sys.stderr)
+    if callable(frequencies):
+        scanned = sorted(frequencies.found.items())
+        estimate = frequencies(band)
+    else:
+        scanned = list(enumerate(frequencies))
+        estimate = frequencies[band]
+    print(f"# bands counted by the search at the hold voltage (MHz): "
+          f"{', '.join(f'{b} {f / 1e6:.1f}' for b, f in scanned)}", file=sys.stderr)
 
     # The ring speeds up as vctrl falls; a first guess of 2 GHz/V at the ring.
-    points = []
-    estimate = frequencies[band]
     preset = hold_v + (estimate - target) / 2e9
-    for run in range(SEARCH_RUNS):
-        if not 0.2 <= preset <= vdd - 0.2:
-            raise BenchError(f"band {band} needs vctrl {preset:.3f} V, outside the pump's reach")
-        frequency = fb_frequency(vdd, band, preset, min(estimate, target), behavioural,
-                                 f"tune{run}")
-        points.append((preset, frequency))
-        error = frequency / F_REF - 1
-        estimate = N * frequency
-        if abs(error) <= TOLERANCE:
-            break
-        if len(points) == 1:
-            preset += error * target / 2e9
+    ref_delay = 0.0
+    gain = None
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        for run in range(SEARCH_RUNS):
+            if not 0.2 <= preset <= vdd - 0.2:
+                raise BenchError(f"band {band} needs vctrl {preset:.3f} V, outside the pump's reach")
+            if gain is None:
+                gain = pool.submit(ring_gain, vdd, band, preset, behavioural)
+            name = f"tune{run}"
+            frequency = fb_frequency(vdd, band, preset, min(estimate, target), behavioural, name,
+                                     ref_delay)
+            kvco = gain.result()
+            if not kvco > 0:
+                raise BenchError(f"band {band} does not speed up as vctrl falls ({kvco:.3g} Hz/V)")
+            error = frequency / F_REF - 1
+            estimate = N * frequency
+            record = kit.workdir(BENCH) / f"{name}.txt"
+
+            # The step's reference comes from this run when it lay close enough.
+            placed = run > 0 and abs(wrapped(
+                predicted_delay(vdd, record, ref_delay, 0.0, 0.0) - ref_delay)) <= PLACEMENT_TOLERANCE
+            if abs(error) <= TOLERANCE and placed:
+                break
+            ref_delay = predicted_delay(vdd, record, ref_delay, error)
+            preset += error * target / kvco
         else:
-            (v0, f0), (v1, f1) = points[-2], points[-1]
-            preset = v1 - (f1 - F_REF) * (v1 - v0) / (f1 - f0)
-    else:
-        raise BenchError(f"no vctrl in band {band} within {TOLERANCE:.2%} of {F_REF / 1e6:g} MHz "
-                         f"after {SEARCH_RUNS} runs")
+            raise BenchError(f"no vctrl in band {band} within {TOLERANCE:.2%} of {F_REF / 1e6:g} MHz "
+                             f"with its reference placed after {SEARCH_RUNS} runs")
 
     return {
         "band":         band,
         "vctrl":        preset,
         "preset_error": error,
         "hold_v":       hold_v,
-        "kvco_over_n":  ring_gain(vdd, band, preset, behavioural) / N,
-        "tune_run":     f"tune{run}",
+        "kvco_over_n":  kvco / N,
+        "tune_run":     name,
+        "tune_delay":   ref_delay,
+        "tune_runs":    run + 1,
     }
 
 
 # ==============================================================================
 # phase step
 # ==============================================================================
+def longest_step(include):
+    """Longest time step of a run: the settling run's where include holds its stand-in."""
+    return MAX_STEP if include is None else SETTLING_MAX_STEP
+
+
 def first_fb_edge(vdd, band, vctrl, ref_delay, behavioural, include=None, tag=""):
     """First fb edge after the pump-off cycles, from a run with the pump off,
     and the delay of the reference's crossing behind its source edge."""
@@ -262,7 +329,7 @@ def first_fb_edge(vdd, band, vctrl, ref_delay, behavioural, include=None, tag=""
     # edge whose time step straddles start, so the limit lies a period past
     # the edges that are searched, and the stop always comes.
     t_stop = end + PERIOD
-    control = f"""tran 1p {t_stop:.6e} 0 {MAX_STEP:g}
+    control = f"""tran 1p {t_stop:.6e} 0 {longest_step(include):g}
 wrdata {tag}fb_edges.txt v(ref_clk) v(fb_clk)"""
     stop = kit.stop_at("v(fb_clk)", vdd / 2, 1, after=start)
     kit.run(deck(vdd, band, vctrl, t_stop, ref_delay, None, control, behavioural, stop, include),
@@ -285,23 +352,29 @@ def pump_off_edge(vdd, path, ref_delay):
     return float(late[0]), float(ref_edges[0] - ref_delay)
 
 
-def place_reference(vdd, band, vctrl, behavioural, include=None, tag="", first=None):
+def place_reference(vdd, band, vctrl, behavioural, include=None, tag="", first=None,
+                    ref_delay=0.0):
     """Source edge that puts the reference's crossing STEP ahead of the fb
     edge, found with the pump off.
 
     The detector's pulses reach vctrl through the idle pump, so the fb edge
-    depends a little on where the reference edges fall. The second pump-off
-    run has its reference where the step run will put it. first, where
-    given, is the first run's result, taken from another record of it.
+    depends a little on where the reference edges fall, by about 5 ps for
+    each nanosecond. A pump-off run with its reference at ref_delay places
+    it, and where that run's own reference lay more than PLACEMENT_TOLERANCE
+    away, a second run is made with the reference where the step run will
+    put it. first, where given, is the first run's result, taken from
+    another record of it.
     """
-    t_fb, lag = first or first_fb_edge(vdd, band, vctrl, 0.0, behavioural, include, tag)
+    t_fb, lag = first or first_fb_edge(vdd, band, vctrl, ref_delay, behavioural, include, tag)
     source = t_fb - STEP - lag
-    t_fb, lag = first_fb_edge(vdd, band, vctrl, source % PERIOD, behavioural, include, tag)
-    return t_fb - STEP - lag, t_fb - STEP
+    if abs(wrapped(source - ref_delay)) > PLACEMENT_TOLERANCE:
+        t_fb, lag = first_fb_edge(vdd, band, vctrl, source % PERIOD, behavioural, include, tag)
+        source = t_fb - STEP - lag
+    return source, t_fb - STEP
 
 
 def phase_step(vdd, band, vctrl, compared, behavioural=(), include=None, tag="", probes=(),
-               power_cycles=None, first=None):
+               power_cycles=None, first=None, ref_delay=0.0):
     """Reference STEP ahead of fb from the preset vctrl, the pump enabled half
     a period before the first compared reference edge.
 
@@ -309,12 +382,12 @@ def phase_step(vdd, band, vctrl, compared, behavioural=(), include=None, tag="",
     power_cycles is given, the supply current is averaged over the run's
     last power_cycles reference periods.
     """
-    source, t_ref = place_reference(vdd, band, vctrl, behavioural, include, tag, first)
+    source, t_ref = place_reference(vdd, band, vctrl, behavioural, include, tag, first, ref_delay)
     ref_delay = source % PERIOD
     pump_on = t_ref - PERIOD / 2
     t_stop = t_ref + (compared - 1) * PERIOD + PERIOD / 4
     columns = " ".join(f"v({probe})" for probe in probes)
-    control = [f"tran 1p {t_stop:.6e} 0 {MAX_STEP:g}",
+    control = [f"tran 1p {t_stop:.6e} 0 {longest_step(include):g}",
                f"wrdata {tag}loop_edges.txt v(ref_clk) v(fb_clk) {columns}".rstrip(),
                f"wrdata {tag}loop_vctrl.txt v(xdut.vctrl)"]
     if power_cycles:
@@ -426,10 +499,25 @@ def wrong_corrections(errors, floor=CORRECTION_FLOOR):
     return int(np.count_nonzero((np.abs(errors[:-1]) > floor) & (change > 0)))
 
 
+def stand_in_delay(point, lag=50e-12):
+    """Reference delay of the settling run's pump-off run, from the
+    stand-in's fb edges at whole multiples of N cycles of f0.
+
+    vctrl drifts a little with the pump off, which moved the edge after
+    the pump-off cycles by 24 to 38 ps from this at the sign-off corners,
+    and lag is about the reference's rise to its crossing.
+    """
+    period = N / (N * F_REF * (1 + point["preset_error"]))
+    start = (PUMP_OFF + 0.5) * PERIOD
+    t_fb = (np.floor(start / period) + 1) * period
+    return (t_fb - STEP - lag) % PERIOD
+
+
 def settling_run(vdd, point):
     """Phase step over COMPARED cycles, oscillator and dividers behavioural,
     fitted to the lock point's transistor runs."""
-    run = phase_step(vdd, point["band"], point["vctrl"], COMPARED, include=settling_cells(point))
+    run = phase_step(vdd, point["band"], point["vctrl"], COMPARED, include=settling_cells(point),
+                     ref_delay=stand_in_delay(point))
     figures = phase.loop_figures(run["errors"])
     if figures["compared_cycles"] < 70:
         raise BenchError(f"settling run: {figures['compared_cycles']} compared cycles, "
@@ -444,15 +532,16 @@ def transistor_run(vdd, point, behavioural=()):
     """The same step over SHORT_CYCLES cycles with every block on transistors:
     the divider's count and the sign of each correction.
 
-    The last tune run of the lock point is the first pump-off run of this
-    one, the same deck with the reference at zero delay, so its record
-    places the reference and that run is not repeated.
+    The last tune run of the lock point is the pump-off run of this one,
+    the same deck with the reference already where this run puts it, so
+    its record places the reference and no pump-off run is repeated.
     """
-    first = None
+    first, ref_delay = None, point.get("tune_delay", 0.0)
     if point.get("tune_run"):
-        first = pump_off_edge(vdd, kit.workdir(BENCH) / f"{point['tune_run']}.txt", 0.0)
+        first = pump_off_edge(vdd, kit.workdir(BENCH) / f"{point['tune_run']}.txt", ref_delay)
     run = phase_step(vdd, point["band"], point["vctrl"], SHORT_CYCLES, behavioural, tag="short_",
-                     probes=["xdut.clk_div"], power_cycles=SHORT_POWER, first=first)
+                     probes=["xdut.clk_div"], power_cycles=SHORT_POWER, first=first,
+                     ref_delay=ref_delay)
     errors = run["errors"]
     if len(errors) != SHORT_CYCLES:
         raise BenchError(f"transistor run: {len(errors)} compared cycles, {SHORT_CYCLES} are needed")
@@ -472,11 +561,19 @@ def transistor_run(vdd, point, behavioural=()):
     }
 
 
-def split_runs(vdd, point, behavioural=()):
-    """Settling run and transistor run, at once."""
+def split_runs(vdd, point, behavioural=(), settled=None):
+    """Settling run and transistor run, at once. settled, where given, is an
+    event that is set once the settling run has ended, well or not."""
+    def settle():
+        try:
+            return settling_run(vdd, point)
+        finally:
+            if settled is not None:
+                settled.set()
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        settling = pool.submit(settling_run, vdd, point)
+        settling = pool.submit(settle)
         transistors = pool.submit(transistor_run, vdd, point, behavioural)
         concurrent.futures.wait([settling, transistors])
     figures = settling.result(), transistors.result()
@@ -533,6 +630,7 @@ def print_lock_point(point):
     print(f"vctrl_v = {point['vctrl']:.5f}")
     print(f"preset_error_pct = {point['preset_error'] * 100:.4f}")
     print(f"kvco_over_n_mhz_per_v = {point['kvco_over_n'] / 1e6:.2f}")
+    print(f"tune_runs = {point['tune_runs']}")
 
 
 def print_figures(figures):

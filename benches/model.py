@@ -4,9 +4,11 @@
 # ==============================================================================
 import argparse
 import concurrent.futures
+import dataclasses
 import pathlib
 import resource
 import sys
+import threading
 
 import numpy as np
 
@@ -21,7 +23,7 @@ from model import coldstart, timeloop                            # noqa: E402
 import filter_bench                                              # noqa: E402
 import kit                                                       # noqa: E402
 import loop as transistor_loop                                   # noqa: E402
-from waveform import MeasurementError  # noqa: E402
+from waveform import MeasurementError, check_waveform, rising_edges  # noqa: E402
 
 BENCH = "model"
 
@@ -39,16 +41,23 @@ COMPARED         = 73
 # ------------------------------------------------------------------ ring runs (times from en's rise)
 EDGE             = 100e-12
 MAX_STEP         = kit.SCAN_MAX_STEP_S
-LOCK_SETTLE      = 34e-9
-LOCK_CYCLES      = 40          # at least two periods of the time step's beat
 KVCO_STEP        = 15e-3
 SLOPE_GUESS      = 2.0         # Kvco/f per volt, first lock run without a measured slope
 LOCK_TOLERANCE   = 3e-3
 LOCK_RUNS        = 4
 
+# ------------------------------------------------------------------ lock plateaus (times from en's rise)
+LOCK_START       = 55e-9       # ring's start settled to 2e-4 of its frequency
+PLATEAU_SETTLE   = 4e-9
+PLATEAU_SETTLE_PER_V = 250e-9
+PLATEAU_CYCLES   = 8
+PLATEAU_SPACING  = 0.03        # widest step between plateaus of a band (V)
+PLATEAU_MARGIN   = 0.9         # slowest expected share of a plateau's estimated frequency
+
 # ------------------------------------------------------------------ pump and detector
 SWEEP_STEP       = 0.005
 SWEEP_MARGIN     = 0.2         # from each rail
+SWEEP_AROUND     = 6           # steps each side of one vctrl, loop bench
 DETECTOR_ERRORS  = [0.0, 100e-12, -100e-12, 300e-12, -300e-12]
 DETECTOR_STEP    = 20e-12
 FIRST_REF        = 5e-9
@@ -141,7 +150,7 @@ def ring_deck(vdd, runs):
 * ------------------------------------------------------------------ control voltage
 vctrl  vctrl  0  dc 0.9
 
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -183,11 +192,13 @@ def band_scan(vdd, hold_v):
 def lock_points(vdd, hold_v, scan, cases, slopes=None):
     """vctrl and Kvco of the lock point of each case (N, band).
 
-    The first run of a case steps from the band's frequency at the hold
+    The first estimate of a case steps from the band's frequency at the hold
     voltage with slopes[band] (Kvco/f per volt there, SLOPE_GUESS if none).
-    Each round runs every unfinished case at vctrl +- KVCO_STEP / 2. Their
-    mean frequency checks the lock point, and their difference gives Kvco.
-    A case that leaves the ring's runs or does not converge gets a reason in
+    Each round runs every band of the unfinished cases once, on plateaus
+    that span the estimates of its cases, and a fit to the plateaus gives
+    each case's lock point and Kvco. A lock point that lies more than
+    KVCO_STEP / 2 beyond the plateaus becomes the next round's estimate. A
+    case that leaves the ring's runs or does not converge gets a reason in
     place of its point, and the caller fails the rows that need it.
     """
     slopes = np.full(len(BANDS), SLOPE_GUESS) if slopes is None else np.asarray(slopes, dtype=float)
@@ -205,40 +216,208 @@ def lock_points(vdd, hold_v, scan, cases, slopes=None):
         if not estimates:
             break
 
-        runs = []
-        for (n, band), vctrl in estimates.items():
-            stop = LOCK_SETTLE + (LOCK_CYCLES + 3) / (0.9 * n * F_REF)
-            for side, sign in (("low", -1), ("high", 1)):
-                runs.append(kit.RingRun(f"lock_n{n}_b{band:02d}_{side}", band,
-                                        vctrl + sign * KVCO_STEP / 2, stop, LOCK_SETTLE,
-                                        LOCK_CYCLES))
-        found = ring_frequencies(vdd, runs, f"lock{round_}")
+        sweeps = []
+        for band in sorted({band for _, band in estimates}):
+            volts = plateau_voltages([vctrl for (_, other), vctrl in estimates.items() if other == band])
+            expected = scan[band] * (1 - slopes[band] * (volts - hold_v))
+            sweeps.append(Sweep(band, tuple(volts), tuple(np.maximum(expected, scan[band] / 4))))
+        found = sweep_frequencies(vdd, sweeps, f"lock{round_}")
 
-        for index, ((n, band), vctrl) in enumerate(list(estimates.items())):
-            f_low, f_high = found[2 * index], found[2 * index + 1]
-            kvco = (f_low - f_high) / KVCO_STEP
-            middle = (f_low + f_high) / 2
-            if kvco <= 0:
-                missed[(n, band)] = f"band {band} does not speed up as vctrl falls at {vctrl:.3f} V"
-                del estimates[(n, band)]
-            elif abs(middle / (n * F_REF) - 1) <= LOCK_TOLERANCE:
-                points[(n, band)] = {"band": band, "vctrl": vctrl, "kvco": kvco,
-                                     "frequency_error": middle / (n * F_REF) - 1}
-                del estimates[(n, band)]
-            else:
-                estimates[(n, band)] = vctrl + (middle - n * F_REF) / kvco
+        for sweep, frequencies in zip(sweeps, found):
+            for n, band in [case for case in estimates if case[1] == sweep.band]:
+                try:
+                    vctrl, kvco = lock_fit(sweep.volts, frequencies, n * F_REF)
+                except BenchError as failure:
+                    missed[(n, band)] = str(failure)
+                    del estimates[(n, band)]
+                    continue
+                if sweep.volts[0] - KVCO_STEP / 2 <= vctrl <= sweep.volts[-1] + KVCO_STEP / 2:
+                    points[(n, band)] = {"band": band, "vctrl": vctrl, "kvco": kvco,
+                                         "frequency_error": 0.0}
+                    del estimates[(n, band)]
+                else:
+                    estimates[(n, band)] = vctrl
 
     for case in estimates:
-        missed[case] = f"no lock point within {LOCK_TOLERANCE:.1%} after {LOCK_RUNS} runs"
+        missed[case] = f"no lock point within {KVCO_STEP / 2 * 1e3:.1f} mV of its plateaus after {LOCK_RUNS} runs"
     return points, missed
+
+
+# ==============================================================================
+# lock plateaus: one ring run a band, vctrl stepped through its lock points
+# ==============================================================================
+@dataclasses.dataclass
+class Sweep:
+    """One run of the ring fixture in band, vctrl held at each of volts in
+    turn, each plateau sized for its expected frequency in Hz."""
+    band: int
+    volts: tuple
+    expected: tuple
+
+
+def plateau_voltages(estimates, spacing=PLATEAU_SPACING):
+    """vctrl of a band's plateaus, evenly spaced by at most spacing from
+    KVCO_STEP / 2 below the lowest estimate to as far above the highest.
+    A lone estimate gets the pair of plateaus around it."""
+    estimates = np.asarray(estimates, dtype=float)
+    if estimates.ndim != 1 or estimates.size == 0 or not np.all(np.isfinite(estimates)):
+        raise BenchError("plateaus need one or more finite lock estimates")
+    low, high = estimates.min() - KVCO_STEP / 2, estimates.max() + KVCO_STEP / 2
+    count = int(np.ceil((high - low) / spacing - 1e-9)) + 1
+    return np.linspace(low, high, max(count, 2))
+
+
+def plateau_windows(volts, expected):
+    """(start, stop) of the measurement on each plateau, from en's rise.
+
+    vctrl steps to the next plateau at each stop. The first plateau is
+    measured from LOCK_START, past the ring's start, and each later one
+    from a settling time that grows with its step. Each window holds
+    PLATEAU_CYCLES + 1 cycles at PLATEAU_MARGIN of the expected frequency.
+    """
+    volts = np.asarray(volts, dtype=float)
+    expected = np.asarray(expected, dtype=float)
+    if volts.ndim != 1 or volts.size == 0 or volts.shape != expected.shape:
+        raise BenchError("each plateau needs one expected frequency")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(expected)) and np.all(expected > 0)):
+        raise BenchError("plateau voltages and frequencies must be finite, frequencies positive")
+    windows, start = [], LOCK_START
+    for index, (vctrl, hz) in enumerate(zip(volts, expected)):
+        if index:
+            start = windows[-1][1] + PLATEAU_SETTLE + PLATEAU_SETTLE_PER_V * abs(vctrl - volts[index - 1])
+        windows.append((start, start + (PLATEAU_CYCLES + 1) / (PLATEAU_MARGIN * hz)))
+    return windows
+
+
+def plateau_source(volts, windows):
+    """PWL of vctrl that steps to each next plateau at the end of a window."""
+    points = [f"0 {volts[0]:.6f}"]
+    for (before, after), (_, stop) in zip(zip(volts[:-1], volts[1:]), windows[:-1]):
+        at = kit.EN_RISE_S + stop
+        points += [f"{at:.6e} {before:.6f}", f"{at + EDGE:.6e} {after:.6f}"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def plateau_frequencies(time, volts, threshold, windows, cycles=PLATEAU_CYCLES):
+    """Mean frequency of the whole cycles of rising crossings in each window."""
+    time, volts = check_waveform(time, volts)
+    edges = rising_edges(time, volts, threshold)
+    found = []
+    for start, stop in windows:
+        if not (np.isfinite(start) and np.isfinite(stop) and time[0] <= start < stop <= time[-1]):
+            raise MeasurementError(f"plateau {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the record")
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size - 1 < cycles:
+            raise MeasurementError(f"{max(inside.size - 1, 0)} cycles from {start * 1e9:.2f} to "
+                                   f"{stop * 1e9:.2f} ns, {cycles} needed")
+        found.append((inside.size - 1) / (inside[-1] - inside[0]))
+    return np.array(found)
+
+
+def sweep_deck(vdd, sweep, windows, name):
+    stop = kit.EN_RISE_S + windows[-1][1] + EDGE
+    return f"""Whexa ring and converter on vctrl plateaus
+.include {kit.header(BENCH)}
+{kit.ring_fixture(vdd, sweep.band)}
+
+* ------------------------------------------------------------------ control voltage
+vctrl  vctrl  0  {plateau_source(sweep.volts, windows)}
+
+.options method=trap klu
+.control
+set num_threads=1
+set wr_singlescale
+tran 1p {stop:.6e} 0 {MAX_STEP:g}
+wrdata {name}.txt v(clk_div)
+.endc
+.end
+"""
+
+
+def sweep_frequencies(vdd, sweeps, deck_name):
+    """Frequency on every plateau of each sweep, one deck a sweep
+    (deck_name_bNN), kit.RUN_JOBS of them at once."""
+    plans = {f"{deck_name}_b{sweep.band:02d}": (sweep, plateau_windows(sweep.volts, sweep.expected))
+             for sweep in sweeps}
+    kit.run_all({name: sweep_deck(vdd, sweep, windows, name) for name, (sweep, windows) in plans.items()},
+                BENCH)
+    folder = kit.workdir(BENCH)
+    found = []
+    for name, (sweep, windows) in plans.items():
+        try:
+            data = np.loadtxt(folder / f"{name}.txt", ndmin=2)
+        except (OSError, ValueError) as error:
+            raise kit.SimulationError(f"{name}: unreadable waveform ({error})") from None
+        if data.shape[1] != 2 or data.shape[0] < 2:
+            raise kit.SimulationError(f"{name}: unexpected waveform shape {data.shape}")
+
+        # ngspice repeats the time point at each source breakpoint
+        keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+        shifted = [(kit.EN_RISE_S + start, kit.EN_RISE_S + stop) for start, stop in windows]
+        try:
+            found.append(plateau_frequencies(data[keep, 0], data[keep, 1], vdd / 2, shifted))
+        except MeasurementError as error:
+            raise kit.SimulationError(f"{name}: {error}") from None
+    return found
+
+
+def lock_fit(volts, frequencies, target):
+    """vctrl at which a band's plateaus give target, and Kvco there.
+
+    Two plateaus are joined by a line and more are fitted by a parabola, so
+    Kvco at the lock point is the slope of a secant centred on it. The
+    point may lie beyond the plateaus, where the caller runs again. A band
+    that does not speed up as vctrl falls, or a parabola that misses a
+    plateau by more than LOCK_TOLERANCE, raises.
+    """
+    volts = np.asarray(volts, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if volts.ndim != 1 or volts.size < 2 or volts.shape != frequencies.shape:
+        raise BenchError("a lock fit needs two or more plateaus, each with its frequency")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(frequencies)) and np.isfinite(target)):
+        raise BenchError("plateau voltages or frequencies hold a non-finite value")
+    if np.any(np.diff(volts) <= 0):
+        raise BenchError("plateau voltages must rise")
+    if np.any(np.diff(frequencies) >= 0):
+        raise BenchError(f"band does not speed up as vctrl falls between {volts[0]:.3f} and {volts[-1]:.3f} V")
+
+    centre = volts.mean()
+    fit = np.polynomial.Polynomial.fit(volts - centre, frequencies, min(2, volts.size - 1),
+                                       domain=[-1, 1], window=[-1, 1])
+    if np.max(np.abs(fit(volts - centre) / frequencies - 1)) > LOCK_TOLERANCE:
+        raise BenchError(f"plateaus from {volts[0]:.3f} to {volts[-1]:.3f} V do not lie on a smooth curve")
+    secant = (volts[0] - centre) + (frequencies[0] - target) * (volts[-1] - volts[0]) \
+        / (frequencies[0] - frequencies[-1])
+
+    # Newton steps from the secant, since the roots of a nearly straight parabola are ill-conditioned
+    slope, offset = fit.deriv(), secant
+    for _ in range(50):
+        if not slope(offset) < 0:
+            raise BenchError(f"band does not speed up as vctrl falls at {centre + offset:.3f} V")
+        step = (fit(offset) - target) / slope(offset)
+        offset -= step
+        if abs(step) < 1e-12:
+            return float(centre + offset), float(-slope(offset))
+    raise BenchError(f"no lock point near the plateaus from {volts[0]:.3f} to {volts[-1]:.3f} V")
 
 
 # ==============================================================================
 # pump, detector and filter
 # ==============================================================================
-def pump_currents(vdd):
-    """Source and sink current into vctrl against vctrl, pump fed by the bias cell."""
+def pump_currents(vdd, around=None):
+    """Source and sink current into vctrl against vctrl, pump fed by the bias cell.
+
+    Where around is given, the sweep keeps to the points of the same grid
+    within SWEEP_AROUND steps of that vctrl, which is all that the loop
+    bench reads from it.
+    """
     start, stop, step = SWEEP_MARGIN, vdd - SWEEP_MARGIN, SWEEP_STEP
+    if around is not None:
+        index, last = int(np.floor((around - start) / step)), round((stop - start) / step)
+        if not 0 <= index <= last:
+            raise BenchError(f"vctrl {around:.3f} V is outside the pump sweep")
+        low = min(max(index - SWEEP_AROUND, 0), last - 2 * SWEEP_AROUND - 1)
+        start, stop = start + low * step, start + (low + 2 * SWEEP_AROUND + 1) * step
     folder = kit.workdir(BENCH)
     blocks = []
     for name, up, dn in (("source", 1, 0), ("sink", 0, 1)):
@@ -266,6 +445,7 @@ xlpf   vctrl vc1 0  lpf
 vmeas  vctrl 0 dc 0.9
 xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
+.options klu
 .control
 set num_threads=1
 {blocks}
@@ -343,7 +523,7 @@ xlpf   vctrl vc1 0  lpf
 vmeas  vctrl 0 dc {vctrl:.6f}
 xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
-.options method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-17
+.options method=trap reltol=1e-4 abstol=1e-13 chgtol=1e-17 klu
 .control
 set num_threads=1
 tran 1p {stop:.6e} 0 {DETECTOR_STEP:g}
@@ -604,10 +784,14 @@ def loop_bench(vdd):
     point = transistor_loop.lock_point(vdd)
     transistor_loop.print_lock_point(point)
 
-    # The pump's and detector's runs for the model go beside the two loop runs.
+    # The pump's and detector's runs for the model follow the settling run,
+    # beside the longer transistor run, so that no more runs than the two
+    # loop runs share the cores at once.
+    settled = threading.Event()
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
-        runs = pool.submit(transistor_loop.split_runs, vdd, point)
-        curves = pump_currents(vdd)
+        runs = pool.submit(transistor_loop.split_runs, vdd, point, (), settled)
+        settled.wait()
+        curves = pump_currents(vdd, point["vctrl"])
         source, sink = currents_at(curves, point["vctrl"])
         (gain, static), _ = detector(vdd, point["vctrl"], (source + sink) / 2)
         r, c1, c2 = filter_values()
@@ -667,8 +851,7 @@ def main(argv=None):
             kit.SimulationError, ValueError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
-    if not arguments.loop:
-        show("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)
+    show("cpu_s", resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before, 1)
     return 0
 
 

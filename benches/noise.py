@@ -22,7 +22,7 @@ from model.loop import Loop  # noqa: E402
 # ------------------------------------------------------------------ ring runs
 EN_RISE       = 1e-9
 SETTLE_CYCLES = 30          # from en to the first kick
-KICKS         = 32
+KICKS         = 24
 KICK_SPACING  = 4           # cycles between kicks, before each kick's share of a cycle
 KICK_CURRENT  = 50e-6
 KICK_EDGE     = 5e-12
@@ -107,7 +107,7 @@ def ring_deck(bench, vdd, band, vctrl, stop, max_step, body, control):
     return f"""Whexa ring, started by en
 {ring_cells(bench, vdd, band, vctrl, rising_enable(vdd))}
 {body}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran {max_step / 10:.3e} {stop:.6e} 0 {max_step:.3e}
@@ -226,7 +226,7 @@ xpfd   vdd 0 ref fb vdd up up_b dn dn_b  pfd
 xcp    vdd 0 dn dn_b up up_b vctrl vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
 vout   vctrl  0  dc {vctrl:.6f}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 tran 1p {stop:.6e} 0 2p
@@ -557,7 +557,7 @@ def measure_vbn_gain(bench, vdd, band, vctrl, vbn, tag=""):
     deck = f"""Whexa ring with vbn held
 {ring_cells(bench, vdd, band, vctrl, rising_enable(vdd))}
 vtail  xvco.vbn  0  dc {vbn:.6f}
-.options method=trap
+.options method=trap klu
 .control
 set num_threads=1
 {chr(10).join(control)}

@@ -16,15 +16,26 @@ HOLD = 0.8
 GAIN = 2e9     # Hz/V, ring slowing as vctrl rises
 
 
-def ring(monkeypatch, scan):
-    """Straight tuning curves through scan at the hold voltage, in place of the runs."""
+def ring(monkeypatch, scan, lag=50e-12):
+    """Straight tuning curves through scan at the hold voltage, in place of the
+    runs, and tune runs whose fb edge after the pump-off cycles follows the
+    rate. Returns the tune runs' (vctrl, ref_delay) in order."""
     monkeypatch.setattr(kit, "hold_voltage", lambda bench, vdd: HOLD)
     monkeypatch.setattr(loop, "band_frequencies", lambda vdd, vctrl, behavioural: np.array(scan))
     monkeypatch.setattr(loop, "ring_gain", lambda vdd, band, vctrl, behavioural: GAIN)
+    runs, rates = [], {}
 
-    def fb_frequency(vdd, band, vctrl, estimate, behavioural, name):
-        return (scan[band] - GAIN * (vctrl - HOLD)) / loop.N
+    def fb_frequency(vdd, band, vctrl, estimate, behavioural, name, ref_delay=0.0):
+        runs.append((vctrl, ref_delay))
+        rates[name] = (scan[band] - GAIN * (vctrl - HOLD)) / loop.N
+        return rates[name]
+
+    def pump_off_edge(vdd, path, ref_delay):
+        rate = rates[pathlib.Path(path).stem]
+        return loop.RESET_RELEASE + 6 * loop.F_REF / rate * (loop.PERIOD - 1e-9), lag
     monkeypatch.setattr(loop, "fb_frequency", fb_frequency)
+    monkeypatch.setattr(loop, "pump_off_edge", pump_off_edge)
+    return runs
 
 
 def test_lock_point_is_in_the_band_that_the_search_keeps(monkeypatch):
@@ -37,6 +48,37 @@ def test_lock_point_is_in_the_band_that_the_search_keeps(monkeypatch):
     assert point["band"] == 5 == kit.search_band(scan, loop.N)[0]
     assert point["vctrl"] == pytest.approx(HOLD + 12e6 / GAIN, abs=2e-4)
     assert abs(point["preset_error"]) <= loop.TOLERANCE
+
+
+def test_lock_point_places_the_reference_of_its_last_run(monkeypatch):
+    # The first run is 4 % fast with its reference at zero delay, and the
+    # second lands on the rate with its reference where the step puts it.
+    scan = 1.25e9 / 1.045 ** np.arange(16)
+    scan[4:7] = [1.04e9, 1.012e9, 0.99e9]
+    runs = ring(monkeypatch, scan)
+    point = loop.lock_point(1.8)
+    assert len(runs) == point["tune_runs"] == 2
+    assert runs[0][1] == 0.0
+    t_fb = loop.RESET_RELEASE + 6 * (loop.PERIOD - 1e-9)
+    placed = (t_fb - loop.STEP - 50e-12) % loop.PERIOD
+    assert runs[1][1] == pytest.approx(placed, abs=1e-12)
+    assert point["tune_delay"] == runs[1][1]
+    assert point["kvco_over_n"] == pytest.approx(GAIN / loop.N)
+
+
+def test_lock_point_repeats_a_run_whose_reference_lay_too_far(monkeypatch):
+    # An fb edge that comes 0.1 ns later in every run keeps the placement off.
+    scan = 1.25e9 / 1.045 ** np.arange(16)
+    scan[4:7] = [1.04e9, 1.012e9, 0.99e9]
+    runs = ring(monkeypatch, scan)
+    steady = loop.pump_off_edge
+
+    def moving(vdd, path, ref_delay):
+        t_fb, lag = steady(vdd, path, ref_delay)
+        return t_fb + 0.1e-9 * len(runs), lag
+    monkeypatch.setattr(loop, "pump_off_edge", moving)
+    with pytest.raises(loop.BenchError, match="placed"):
+        loop.lock_point(1.8)
 
 
 def test_lock_point_in_a_band_that_cannot_reach_the_target_fails(monkeypatch):
@@ -190,3 +232,74 @@ def test_pump_off_record_without_an_edge_after_the_pump_off_cycles_fails(tmp_pat
 def test_missing_pump_off_record_fails(tmp_path):
     with pytest.raises(ValueError):
         loop.pump_off_edge(1.8, tmp_path / "tune9.txt", 0.0)
+
+
+# ------------------------------------------------------------------ reference placement
+def test_predicted_delay_stretches_the_fb_edge_about_the_counters_start(tmp_path):
+    # This run is 0.1 % fast, so the next one's edge comes 0.1 % later after release.
+    record = tmp_path / "tune0.txt"
+    edges = [12.3e-9 + k * 20.01e-9 for k in range(8)]
+    pump_off_record(record, edges)
+    t_next = loop.RESET_RELEASE + (edges[5] - loop.RESET_RELEASE) * 1.001
+    expected = (t_next - loop.STEP - 0.35e-9) % loop.PERIOD
+    assert loop.predicted_delay(1.8, record, 0.0, 1e-3) == pytest.approx(expected, abs=11e-12)
+    slower = loop.predicted_delay(1.8, record, 0.0, -1e-3)
+    assert loop.wrapped(slower - expected) == pytest.approx(-2e-3 * (edges[5] - 5e-9), abs=11e-12)
+
+
+@pytest.mark.parametrize("delay, folded", [(0.0, 0.0), (19.9e-9, -0.1e-9), (10.1e-9, -9.9e-9),
+                                           (-0.3e-9, -0.3e-9), (45e-9, 5e-9)])
+def test_wrapped_folds_a_delay_into_a_period_around_zero(delay, folded):
+    assert loop.wrapped(delay) == pytest.approx(folded, abs=1e-15)
+
+
+def test_stand_in_delay_leads_the_stand_ins_edge_after_the_pump_off_cycles():
+    # At the rate, the stand-in's edges fall on whole periods, so the one
+    # after 110 ns is at 120 ns, and 1e-3 fast moves it 120 ps earlier.
+    assert loop.stand_in_delay({"preset_error": 0.0}) == pytest.approx(19.45e-9, abs=1e-15)
+    assert loop.stand_in_delay({"preset_error": 1e-3}) == pytest.approx(
+        (120e-9 / 1.001 - 0.55e-9) % loop.PERIOD, abs=1e-15)
+
+
+@pytest.mark.parametrize("t_fb, runs", [(118.0e-9 + 0.55e-9 + 0.04e-9, 1),
+                                        (118.0e-9 + 0.55e-9 - 0.04e-9, 1),
+                                        (118.0e-9 + 0.55e-9 + 0.06e-9, 2),
+                                        (118.0e-9 + 0.55e-9 - 0.06e-9, 2)])
+def test_place_reference_repeats_only_a_run_that_lay_too_far(monkeypatch, t_fb, runs):
+    made = []
+
+    def first_fb_edge(vdd, band, vctrl, ref_delay, behavioural, include, tag):
+        made.append(ref_delay)
+        return t_fb, 50e-12
+    monkeypatch.setattr(loop, "first_fb_edge", first_fb_edge)
+    source, t_ref = loop.place_reference(1.8, 5, 0.83, (), ref_delay=18e-9)
+    assert len(made) == runs and made[0] == 18e-9
+    assert source == pytest.approx(t_fb - 0.55e-9, abs=1e-15)
+    assert t_ref == pytest.approx(t_fb - 0.5e-9, abs=1e-15)
+
+
+def test_band_frequencies_run_each_band_that_is_asked_for_once(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(kit, "header", lambda bench: tmp_path / "header.spice")
+    monkeypatch.setattr(loop, "ring_deck", lambda vdd, vctrl, control, behavioural: control)
+    decks = []
+    monkeypatch.setattr(kit, "run", lambda deck, bench, name: decks.append(name))
+    monkeypatch.setattr(kit, "ring_run_frequency", lambda run, folder, vdd: 1.3e9 - 0.05e9 * run.band)
+    frequency = loop.band_frequencies(1.8, HOLD, ())
+    assert frequency(6) == pytest.approx(1.0e9)
+    assert frequency(2) > frequency(6)
+    assert decks == ["bands_06", "bands_02"]
+    assert sorted(frequency.found) == [2, 6]
+
+
+def test_split_runs_sets_the_event_when_the_settling_run_fails(monkeypatch):
+    import threading
+
+    def failing(vdd, point):
+        raise loop.BenchError("settling run: no fb edge")
+    monkeypatch.setattr(loop, "settling_run", failing)
+    monkeypatch.setattr(loop, "transistor_run", lambda vdd, point, behavioural: {"cpu_s": 0.0})
+    settled = threading.Event()
+    with pytest.raises(loop.BenchError, match="settling"):
+        loop.split_runs(1.8, {}, (), settled)
+    assert settled.is_set()

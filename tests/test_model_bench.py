@@ -62,16 +62,21 @@ HOLD = 0.8
 SCAN = 1.6e9 / 1.08 ** np.arange(16)
 
 
-def ring(monkeypatch, slope):
-    """Straight tuning curves through SCAN at the hold voltage, f falling by
-    slope per volt. Returns the list of decks run."""
+def ring(monkeypatch, slope, bow=0.0):
+    """Tuning curves through SCAN at the hold voltage, f falling by slope per
+    volt there and bending by bow per volt squared. Returns the list of
+    rounds run."""
     decks = []
 
-    def frequencies(vdd, runs, deck_name):
+    def frequencies(vdd, sweeps, deck_name):
         decks.append(deck_name)
-        return np.array([SCAN[run.band] * (1 - slope * (run.vctrl - HOLD)) for run in runs])
-    monkeypatch.setattr(bench, "ring_frequencies", frequencies)
+        return [SCAN[sweep.band] * curve(np.array(sweep.volts), slope, bow) for sweep in sweeps]
+    monkeypatch.setattr(bench, "sweep_frequencies", frequencies)
     return decks
+
+
+def curve(vctrl, slope, bow=0.0):
+    return 1 - slope * (vctrl - HOLD) + bow * (vctrl - HOLD) ** 2
 
 
 def test_lock_points_of_known_curves(monkeypatch):
@@ -107,6 +112,135 @@ def test_lock_points_beyond_the_ring_or_of_wrong_sign_are_missed(monkeypatch):
     points, missed = bench.lock_points(VDD, HOLD, SCAN, [(20, 6)])
     assert not points
     assert "does not speed up" in missed[(20, 6)]
+
+
+def test_lock_points_far_from_their_estimate_take_a_second_round(monkeypatch):
+    decks = ring(monkeypatch, 0.6)
+    points, missed = bench.lock_points(VDD, HOLD, SCAN, [(22, 4), (23, 4)], np.full(16, 1.5))
+    assert decks == ["lock0", "lock1"] and not missed
+    for (n, band), point in points.items():
+        assert point["vctrl"] == pytest.approx(HOLD + (1 - n * 50e6 / SCAN[band]) / 0.6, abs=1e-6)
+        assert point["kvco"] == pytest.approx(0.6 * SCAN[band], rel=1e-6)
+
+
+def test_lock_points_on_a_bent_curve(monkeypatch):
+    ring(monkeypatch, 1.5, bow=3.0)
+    points, missed = bench.lock_points(VDD, HOLD, SCAN, [(20, 6), (21, 6), (22, 6), (23, 6)],
+                                       np.full(16, 1.5))
+    assert not missed
+    for (n, band), point in points.items():
+        vctrl = point["vctrl"]
+        assert curve(vctrl, 1.5, 3.0) * SCAN[band] == pytest.approx(n * 50e6, rel=1e-9)
+        assert point["kvco"] == pytest.approx(SCAN[band] * (1.5 - 6.0 * (vctrl - HOLD)), rel=1e-9)
+
+
+# ------------------------------------------------------------------ lock plateaus
+def test_plateaus_of_one_estimate_are_its_pair():
+    assert bench.plateau_voltages([0.8]) == pytest.approx([0.8 - 7.5e-3, 0.8 + 7.5e-3])
+
+
+def test_plateaus_span_every_estimate_in_even_steps():
+    volts = bench.plateau_voltages([0.85, 0.78, 0.83, 0.8])
+    assert volts[0] == pytest.approx(0.7725) and volts[-1] == pytest.approx(0.8575)
+    assert np.all(np.diff(volts) <= bench.PLATEAU_SPACING + 1e-12)
+    assert np.ptp(np.diff(volts)) < 1e-12 and volts.size == 4
+
+
+def test_plateaus_of_garbled_estimates_fail():
+    for estimates in ([], [0.8, np.nan]):
+        with pytest.raises(bench.BenchError):
+            bench.plateau_voltages(estimates)
+
+
+def test_plateau_windows_settle_after_each_step():
+    windows = bench.plateau_windows([0.77, 0.80, 0.83], [1.1e9, 1.0e9, 0.9e9])
+    assert windows[0][0] == bench.LOCK_START
+    for (_, stop), (start, _), step in zip(windows[:-1], windows[1:], [0.03, 0.03]):
+        assert start - stop == pytest.approx(bench.PLATEAU_SETTLE + bench.PLATEAU_SETTLE_PER_V * step)
+    for (start, stop), hz in zip(windows, [1.1e9, 1.0e9, 0.9e9]):
+        assert (stop - start) * bench.PLATEAU_MARGIN * hz == pytest.approx(bench.PLATEAU_CYCLES + 1)
+
+
+def test_plateau_windows_of_garbled_input_fail():
+    for volts, expected in (([0.8, 0.82], [1e9]), ([0.8], [0.0]), ([np.nan], [1e9])):
+        with pytest.raises(bench.BenchError):
+            bench.plateau_windows(volts, expected)
+
+
+def test_plateau_source_holds_each_voltage_over_its_window():
+    volts = [0.77, 0.80, 0.83]
+    windows = bench.plateau_windows(volts, [1.1e9, 1.0e9, 0.9e9])
+    text = bench.plateau_source(volts, windows)
+    values = np.array(text[4:-1].split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(values[:, 0]) > 0)
+    for vctrl, (start, stop) in zip(volts, windows):
+        middle = 0.2e-9 + (start + stop) / 2
+        assert np.interp(middle, values[:, 0], values[:, 1]) == pytest.approx(vctrl)
+        assert np.interp(0.2e-9 + start, values[:, 0], values[:, 1]) == pytest.approx(vctrl)
+
+
+def stepped_clock(frequencies, windows, step=5e-12):
+    """Square wave at frequencies[k] from the start of window k."""
+    stop = windows[-1][1] + 2e-9
+    t = np.arange(0.0, stop, step)
+    phase = np.zeros_like(t)
+    starts = [start for start, _ in windows]
+    rate = np.array(frequencies)[np.clip(np.searchsorted(starts, t, side="right") - 1, 0, None)]
+    phase[1:] = np.cumsum(rate[:-1] * step)
+    return t, np.where(phase % 1 < 0.5, VDD, 0.0)
+
+
+def test_plateau_frequencies_of_known_steps():
+    windows = [(20e-9, 40e-9), (45e-9, 65e-9)]
+    t, v = stepped_clock([1.0e9, 0.5e9], windows)
+    found = bench.plateau_frequencies(t, v, VDD / 2, windows, cycles=8)
+    assert found == pytest.approx([1.0e9, 0.5e9], rel=2e-3)
+
+
+def test_plateau_frequencies_with_too_few_cycles_or_outside_the_record_fail():
+    windows = [(20e-9, 40e-9), (45e-9, 65e-9)]
+    t, v = stepped_clock([1.0e9, 0.3e9], windows)
+    with pytest.raises(MeasurementError):
+        bench.plateau_frequencies(t, v, VDD / 2, windows, cycles=8)
+    t, v = stepped_clock([1.0e9, 1.0e9], windows)
+    with pytest.raises(MeasurementError):
+        bench.plateau_frequencies(t, v, VDD / 2, windows + [(66e-9, 90e-9)], cycles=8)
+    v[200] = np.nan
+    with pytest.raises(MeasurementError):
+        bench.plateau_frequencies(t, v, VDD / 2, windows, cycles=8)
+
+
+# ------------------------------------------------------------------ lock fit
+def test_lock_fit_of_a_line_and_a_pair():
+    volts = np.array([0.7925, 0.8075])
+    vctrl, kvco = bench.lock_fit(volts, 1.0e9 * (1 - 2.0 * (volts - 0.8)), 1.002e9)
+    assert vctrl == pytest.approx(0.799, abs=1e-9)
+    assert kvco == pytest.approx(2.0e9, rel=1e-9)
+
+
+def test_lock_fit_of_a_parabola():
+    volts = np.linspace(0.77, 0.86, 4)
+    hz = 1.0e9 * (1 - 2.0 * (volts - 0.8) - 4.0 * (volts - 0.8) ** 2)
+    vctrl, kvco = bench.lock_fit(volts, hz, 0.95e9)
+    assert 1 - 2.0 * (vctrl - 0.8) - 4.0 * (vctrl - 0.8) ** 2 == pytest.approx(0.95, rel=1e-12)
+    assert kvco == pytest.approx(1.0e9 * (2.0 + 8.0 * (vctrl - 0.8)), rel=1e-9)
+
+
+def test_lock_fit_of_wrong_sign_or_garbled_plateaus_fails():
+    volts = np.linspace(0.77, 0.86, 4)
+    hz = 1.0e9 * (1 - 2.0 * (volts - 0.8))
+    with pytest.raises(bench.BenchError, match="does not speed up"):
+        bench.lock_fit(volts, hz[::-1], 1.0e9)
+    bumped = hz.copy()
+    bumped[1] *= 0.99
+    with pytest.raises(bench.BenchError):
+        bench.lock_fit(volts, bumped, 1.0e9)
+    with pytest.raises(bench.BenchError):
+        bench.lock_fit(volts[:3], hz, 1.0e9)
+    with pytest.raises(bench.BenchError):
+        bench.lock_fit(volts[::-1], hz[::-1], 1.0e9)
+    with pytest.raises(bench.BenchError):
+        bench.lock_fit(volts, np.where(volts > 0.8, np.nan, hz), 1.0e9)
 
 
 @pytest.mark.parametrize("vctrl, outside", [(0.30, False), (1.47, False), (0.29, True), (1.48, True)])
@@ -321,3 +455,47 @@ def test_jitter_rows_without_a_lock_point_give_no_worst(monkeypatch, capsys):
     assert sorted(calls) == [(16, "n16_", None), (24, "n24_", None)]
     assert "note: jitter_n20_ps is not estimated" in out
     assert "jitter_ps =" not in out and "jitter_n16_ps = 14.350" in out
+
+
+# ------------------------------------------------------------------ pump sweep near the lock point
+def pump_sweep(monkeypatch, tmp_path, around):
+    """dc lines of the pump deck, with currents of 20 uA written in place of the runs."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.kit, "header", lambda name: tmp_path / "header.spice")
+    monkeypatch.setattr(bench.kit, "netlist", lambda cells, parents=(): "")
+    lines = []
+
+    def run(deck, name, tag):
+        for line in deck.splitlines():
+            if line.startswith("dc "):
+                lines.append(line)
+                _, _, start, stop, step = line.split()
+                volts = np.arange(float(start), float(stop) + float(step) / 2, float(step))
+                sign = 1 if len(lines) == 1 else -1
+                path = tmp_path / f"pump_{'source' if sign > 0 else 'sink'}.txt"
+                np.savetxt(path, np.column_stack([volts, sign * 20e-6 * np.ones_like(volts)]))
+        return ""
+    monkeypatch.setattr(bench.kit, "run", run)
+    return bench.pump_currents(1.8, around), lines
+
+
+def test_pump_sweep_near_a_vctrl_keeps_to_the_full_sweeps_grid(monkeypatch, tmp_path):
+    (volts, source, sink), lines = pump_sweep(monkeypatch, tmp_path, 0.83234)
+    assert lines == ["dc vmeas 0.8 0.865 0.005"] * 2
+    assert volts[0] <= 0.83234 <= volts[-1] and len(volts) == 14
+    assert bench.currents_at((volts, source, sink), 0.83234) == pytest.approx((20e-6, 20e-6))
+
+
+def test_pump_sweep_near_a_rail_stays_inside_the_full_sweep(monkeypatch, tmp_path):
+    (volts, _, _), lines = pump_sweep(monkeypatch, tmp_path, 1.598)
+    assert lines[0] == "dc vmeas 1.535 1.6 0.005" and len(volts) == 14
+
+
+def test_whole_pump_sweep_without_a_vctrl(monkeypatch, tmp_path):
+    (volts, _, _), lines = pump_sweep(monkeypatch, tmp_path, None)
+    assert lines[0] == "dc vmeas 0.2 1.6 0.005" and len(volts) == 281
+
+
+def test_pump_sweep_around_a_vctrl_outside_it_fails(monkeypatch, tmp_path):
+    with pytest.raises(bench.BenchError):
+        pump_sweep(monkeypatch, tmp_path, 1.75)
