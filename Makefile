@@ -64,9 +64,10 @@ plots:
 	$(PYTHON) doc/plots/logic_layout.py build/signoff/whexa/spec/flow/tt doc/img/logic_layout.png
 
 # ------------------------------------------------------------------ tables
-# The README's result tables from the last whole sign-off run (make test first)
+# The README's result tables and the datasheet's bench times from the last
+# whole sign-off run (make test first)
 tables:
-	$(PYTHON) doc/tables.py --run build/signoff --document README.md
+	$(PYTHON) doc/tables.py --run build/signoff --document README.md --times doc/datasheet.md
 
 # ------------------------------------------------------------------ flow
 # The control logic through the OpenROAD flow, outside sign-off

@@ -188,6 +188,32 @@ def replace(text, name, body):
 
 
 # ==============================================================================
+# bench times
+# ==============================================================================
+def bench_times(spec):
+    """Markdown table of every bench run in a spec folder, SPEC/BENCH/WHERE.
+
+    The wall time runs from the command's script to the last line of its log,
+    and the CPU time is the bench's own cpu_s where it prints one.
+    """
+    rows = []
+    for folder in sorted(path for path in pathlib.Path(spec).glob("*/*") if path.is_dir()):
+        script, log = folder / "command.log.cmd", folder / "command.log"
+        if not (script.exists() and log.exists()):
+            raise TableError(f"{folder} has no command log")
+        minutes = (log.stat().st_mtime - script.stat().st_mtime) / 60
+        if minutes < 0:
+            raise TableError(f"{folder}: its log is older than its script")
+        cpu = re.findall(r"^cpu_s = ([0-9.]+)$", log.read_text(), re.M)
+        rows.append((folder.parent.name, folder.name, f"{minutes:.1f}", cpu[-1] if cpu else "not printed"))
+    if not rows:
+        raise TableError(f"no bench runs in {spec}")
+    lines = ["| Bench | Run | Wall (min) | CPU (s) |", "|---|---|---|---|"]
+    lines += [f"| {bench} | {where} | {wall} | {cpu} |" for bench, where, wall, cpu in rows]
+    return "\n".join(lines)
+
+
+# ==============================================================================
 # main
 # ==============================================================================
 def tables(run, configurations, pending_path):
@@ -212,6 +238,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Rewrite the result tables from a sign-off run.")
     parser.add_argument("--run", default="build/signoff", help="folder of the run's reports")
     parser.add_argument("--document", default="README.md")
+    parser.add_argument("--times", metavar="DOCUMENT",
+                        help="also write the synthesiser's bench times into this document")
     arguments = parser.parse_args(argv)
 
     configurations = {
@@ -225,10 +253,16 @@ def main(argv=None):
         text = document.read_text()
         for name, body in blocks.items():
             text = replace(text, name, body)
+        if arguments.times:
+            times = pathlib.Path(arguments.times)
+            timed = replace(times.read_text(), "times",
+                            bench_times(pathlib.Path(arguments.run) / "whexa" / "spec"))
     except TableError as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1
     document.write_text(text)
+    if arguments.times:
+        times.write_text(timed)
     return 0
 
 

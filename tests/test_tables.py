@@ -2,6 +2,7 @@
 # test_tables.py   Result tables from a sign-off run
 # ==============================================================================
 import json
+import os
 import pathlib
 import shutil
 import sys
@@ -130,3 +131,32 @@ def test_row_of_an_unknown_bench_fails():
     rows = {"a": {"name": "a", "figure": "nobench.x", "max": 1}}
     with pytest.raises(tables.TableError):
         tables.table(rows, ["a"], {"a": {"tt": (0.5, "0.5")}}, {"a": "pass"}, {})
+
+
+# ------------------------------------------------------------------ bench times
+def bench_run(spec, bench, where, start, end, log):
+    folder = spec / bench / where
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("python3 benches/x.py\n")
+    (folder / "command.log").write_text(log)
+    os.utime(folder / "command.log.cmd", (start, start))
+    os.utime(folder / "command.log", (end, end))
+
+
+def test_bench_times_give_wall_and_cpu(tmp_path):
+    bench_run(tmp_path, "bands", "tt", 1000.0, 1000.0 + 26.4 * 60, "x = 1\ncpu_s = 1913\n")
+    bench_run(tmp_path, "phasewin", "ss", 50.0, 50.0 + 114, "x = 2\n")
+    lines = tables.bench_times(tmp_path).splitlines()
+    assert lines[2] == "| bands | tt | 26.4 | 1913 |"
+    assert lines[3] == "| phasewin | ss | 1.9 | not printed |"
+
+
+def test_bench_times_of_an_empty_or_broken_run_fail(tmp_path):
+    with pytest.raises(tables.TableError):
+        tables.bench_times(tmp_path)
+    bench_run(tmp_path, "bands", "tt", 2000.0, 1000.0, "cpu_s = 1\n")
+    with pytest.raises(tables.TableError):
+        tables.bench_times(tmp_path)
+    (tmp_path / "bands" / "tt" / "command.log").unlink()
+    with pytest.raises(tables.TableError):
+        tables.bench_times(tmp_path)
