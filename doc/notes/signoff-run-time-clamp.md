@@ -20,4 +20,17 @@ The bands bench's rings now run at every point of the clamped window, where befo
 
 ## 3. Fix
 
-Not made. The clamp, the sequence bench, the manual band's timeout and the recovery runs are held on branch vctrl-clamp, and main keeps the design of the last sign-off run. Before they return, the benches that take most CPU (the model bench's lock points, the bands bench, divider_limits and the loop bench's lock point) must be made cheaper, and the cost of the clamp in each deck measured.
+The benches were cut on branch vctrl-clamp, each alone on one or two cores of its own in development runs of `signoff sim` on the extracted cells (doc/notes/model-cpu-time.md, bands-cpu-time.md, loop-cpu-time.md, sequence-cpu-time.md and divider-cpu-time.md on that branch). The table gives the CPU time a corner before and after. The ss jitter estimate makes the model bench's ss run the longest.
+
+| Bench | Before, tt (s) | After, tt (s) | After, ss (s) | After, ff (s) |
+|---|---|---|---|---|
+| model | 3517.7 | 959.6 | 2364.4 | not run |
+| bands | 2886 | 1913 | 1966 | 2723 |
+| loop | 3236.2 | 1254.9 | 1358 | 1544 |
+| sequence | not run (2317.3 at ss) | 762.7 | 635.9 | 1655.9 |
+| divider_limits | not measured alone | 2522 | not run | not run |
+| divider | not measured alone | 1214 | not run | not run |
+
+The model bench now takes its lock points from one run a band on vctrl plateaus, the loop bench counts only the bands that the search counts and places its reference from its tune runs, the bands bench sizes its runs so that none is repeated, and the sequence bench ends its HOLD runs once the rate has settled. Most of their ring decks run on KLU. Added over the three corners, with tt's figure standing in where a corner was not run and the model and divider benches counted twice for the faults that rerun them, these six benches still come to about 37 000 s of CPU, 77 minutes of all 8 cores, before the pfdcp bench's three corners and ten mismatch samples, the spur bench and the two release runs. The clamp therefore stays on branch vctrl-clamp.
+
+Main takes the cuts of the model and loop benches without the clamp. On main's design the model bench took 801.7 s of CPU at tt with the same bandwidths, peaking and cold start as on the branch, and the loop bench 1264.5 s with every row met (development runs of `signoff sim` at tt on commit 01bc271, extracted detector, pump and ring).
