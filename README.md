@@ -17,7 +17,7 @@ ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos 
 
 ## Results
 
-The table gives every row of the specification at each corner. The figures come from the run of `.ci/run` on a clean clone of commit 6de7ee9 with an empty HOME, here called the sign-off run: `signoff run --release` of signoff/pfdcp.toml and of signoff/vco.toml ended SIGNOFF PASS, and `signoff run signoff/whexa.toml` ended SIGNOFF OPEN, every failed row standing in signoff/pending, with all four planted faults caught. Every bench simulates the detector, pump and ring as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The jitter is estimated at ss only in sign-off, the corner of its row. The loop bench works at N = 20 after a 0.5 ns phase step from the band that the search keeps at the hold voltage. The whole loop on transistors took over 30 minutes a corner, so two runs stand in its place, as the specification allows: a settling run over 73 cycles with the oscillator and dividers behavioural, fitted to the ring's measured frequency and gain at that corner, and ten reference cycles on transistors alone. doc/datasheet.md names the run of each figure.
+The run of `.ci/run` on a clean clone of commit 5c1c7b5 with an empty HOME, the one run of this design, had not ended when this was written. Its spec group ended SIGNOFF OPEN after 6025 s, with 37 of its 39 items passed, every row met but ring_start and pfd_one_shot, both in signoff/pending, and its four faults were still running 114 minutes into the run. `make tables` writes the tables of all three configurations from one run's spec/values.csv and report.json, and the synthesiser's report is written only when the run ends, so the two tables below still give the sign-off run of `.ci/run` on a clean clone of commit 6de7ee9, on the same circuits. The figures of the loop and model benches of commit 5c1c7b5, whose methods changed, are in doc/datasheet.md sections 5 and 7. Every bench simulates the detector, pump and ring as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The jitter is estimated at ss only in sign-off, the corner of its row. The loop bench works at N = 20 after a 0.5 ns phase step from the band that the search keeps at the hold voltage. The whole loop on transistors took over 30 minutes a corner, so two runs stand in its place, as the specification allows: a settling run over 73 cycles with the oscillator and dividers behavioural, fitted to the ring's measured frequency and gain at that corner, and ten reference cycles on transistors alone.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -45,7 +45,7 @@ The table gives every row of the specification at each corner. The figures come 
 | logic_hold, worst hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.088 | | | flow, routed logic | met |
 | logic_routed, violations left by the detailed router | 0 | 0 | | | flow, routed logic | met |
 
-pfd_one_shot is carried as out of reach in the locked limits: a one-shot held under the phase buffer's threshold would leave a dead zone of 100 to 200 ps (doc/datasheet.md section 6.3). The project adds rows of its own, each at every corner. The table gives them with their figures from the same run. "At least" marks a margin whose divider still counted exactly at the top of the rate sweep.
+The project adds rows of its own, each at every corner. The table gives them with their figures from the same run. "At least" marks a margin whose divider still counted exactly at the top of the rate sweep.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -63,11 +63,32 @@ pfd_one_shot is carried as out of reach in the locked limits: a one-shot held un
 | loop_correction, cycles of that run whose error over 25 ps grows away from zero | 0 | 0 | 0 | 0 | met |
 | loop_agreement_transistors, model against that run over cycles 0 to 9 (% of step) | at most 20 | 3.80 | 2.35 | 3.58 | met |
 
-The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench, run in its gain mode, meets detector_gain at every corner on the extracted netlists (19.31 % at ff), so their release passes. The pfd, with its enable, is 741 um2 with 124.4 fF of extracted wiring and the cp 39 018 um2 with 1 652 fF (the same run). The drawn ring (signoff/vco.toml) passes DRC, LVS and extraction, and its vco bench gives range_high on the extracted ring (3097.1, 2171.9 and 4348.1 MHz at tt, ss and ff). It is 13 893 um2, with 28.8 to 29.6 fF of extracted wiring on each ring node, within 2.80 % of one another (doc/datasheet.md section 6.2.1).
+<!-- tables: whexa -->
+<!-- end of tables: whexa -->
 
-Rows not met are listed in signoff/pending, which CI prints. Two rows of the specification stand there, with three crossings. The locked limits now name the three records of pfd_one_shot as files, so that row stands at a release as out of reach, but ring_start is still open, so the synthesiser is not released (doc/datasheet.md section 11) and make test runs signoff/whexa.toml without the release bars. A clamp on vctrl that meets ring_start, the bench of the sequencer's start order, the manual band's lock timeout and the recovery runs on transistors are built on branch vctrl-clamp and held off main, because with them the sign-off run had not ended after 92 minutes on 8 cores, against the 80 that the CI machine's limit allows (doc/notes/signoff-run-time-clamp.md). ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2, three attempts in doc/notes/vco-start-slow-end.md, doc/notes/vco-start-kick.md and doc/notes/vco-start-window-clamp.md). hold_coverage is met at every corner since the bank's switches were halved. At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9, development runs on the bank before this one).
+pfd_one_shot is carried as out of reach in the locked limits: a one-shot held under the phase buffer's threshold would leave a dead zone of 100 to 200 ps (doc/datasheet.md section 6.3). divider_margin is the margin at the top of the rate sweep where the divider still counted exactly there, so the true margin is at least that.
 
-The whole sign-off run took 4461 s (74.4 minutes) on 8 cores: the spec group of signoff/whexa.toml 3402 s and its faults 1045 s, with the two release runs beside it. Every core was busy for most of the spec group, and divider_limits at ss, among the last benches that sign-off starts, ended it (doc/datasheet.md section 8). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the sign-off run, extracted detector and pump, behavioural oscillator and dividers).
+The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout deck and Magic's rules, LVS and extraction, and their pfdcp bench, run in its gain mode, gives detector_gain on the extracted netlists. The pfd, with its enable, is 741 um2 with 124.4 fF of extracted wiring and the cp 39 018 um2 with 1 652 fF. The drawn ring (signoff/vco.toml) passes DRC, LVS and extraction, and its vco bench gives range_high on the extracted ring. It is 13 893 um2, with 28.8 to 29.6 fF of extracted wiring on each ring node, within 2.80 % of one another (doc/datasheet.md section 6.2.1). The two tables give their rows from the release runs beside the run of commit 5c1c7b5, written by `make tables`.
+
+<!-- tables: pfdcp -->
+`signoff run --release` of pfdcp ended SIGNOFF PASS.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| detector_gain, largest departure of detector-and-pump gain from its mean, phase errors 10 ps to 1 ns of both signs, extracted layout | at most 25 % | 16.18 | 12.96 | 19.31 | pfdcp bench, extracted detector and pump | met |
+<!-- end of tables: pfdcp -->
+
+<!-- tables: vco -->
+`signoff run --release` of vco ended SIGNOFF PASS.
+
+| Row | Limit | tt | ss | ff | Source | Status |
+|---|---|---|---|---|---|---|
+| range_high, highest frequency of the fastest band within the pump's control window, extracted layout | at least 1200 MHz | 3097.1 | 2171.9 | 4348.1 | vco bench, extracted ring | met |
+<!-- end of tables: vco -->
+
+Rows not met are listed in signoff/pending, which CI prints. Two rows of the specification stand there, with three crossings. The locked limits name the three records of pfd_one_shot as files, so that row stands at a release as out of reach, but ring_start is still open, so the synthesiser is not released (doc/datasheet.md section 11) and make test runs signoff/whexa.toml without the release bars. ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2, three attempts in doc/notes/vco-start-slow-end.md, doc/notes/vco-start-kick.md and doc/notes/vco-start-window-clamp.md). A clamp on vctrl that meets ring_start, the bench of the sequencer's start order, the manual band's lock timeout and the recovery runs on transistors are built on branch vctrl-clamp and held off main. The CPU time of the model, bands, loop and sequence benches was cut there by a factor of 1.5 to 3.7 a bench, but with the clamp the sign-off run would still take more than the CI machine's two hours, by an estimate from each bench's development run (doc/notes/signoff-run-time-clamp.md). hold_coverage is met at every corner since the bank's switches were halved. At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9, development runs on the bank before this one).
+
+The run of commit 5c1c7b5 had not ended after 114 minutes on 8 cores, so it does not fit the 80 minutes that the CI machine's two hours allow. The spec group of signoff/whexa.toml took 6025 s, and the bands bench (50 to 52 minutes a corner) and the pfdcp bench's thirteen runs (10 to 17 minutes each) held most of the machine until the divider benches started, 64 minutes in (doc/datasheet.md section 8, doc/notes/signoff-run-time-bands-pfdcp.md). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the run of commit 5c1c7b5, extracted detector and pump, behavioural oscillator and dividers).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 

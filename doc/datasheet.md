@@ -203,7 +203,7 @@ Kvco/N at the hold point of the band that the search takes for each N is printed
 
 ## 5. Closed loop
 
-The loop bench (`loop`, benches/model.py --loop with benches/loop.py) works at N = 20 (P = 4, S = 4). It finds the hold voltage, scans every band there on the ring and converter (started by a rising en), keeps the band that the search keeps, and searches the preset of vctrl on the whole synthesiser with the pump off until fb_clk is within 0.03 % of 50 MHz. The ring's gain is measured there with a 15 mV step of vctrl. The whole loop on transistors over 73 compared cycles took 40 to 51 minutes a corner in the sign-off run of commit 1db24ce, over the 30 minutes that the specification allows it, so two runs serve in its place and run at once. They are listed in the table below.
+The loop bench (`loop`, benches/model.py --loop with benches/loop.py) works at N = 20 (P = 4, S = 4). It finds the hold voltage, runs the bands that the search counts there on the ring and converter (started by a rising en), keeps the band that the search keeps, and searches the preset of vctrl on the whole synthesiser with the pump off until fb_clk is within 0.03 % of 50 MHz. The ring's gain is measured with a 15 mV step of vctrl at the first preset, beside the first tune run, and each later preset is a Newton step on it. Every tune run after the first places the reference where the step run will put it, so the last one also places the run on transistors alone (doc/notes/loop-cpu-time.md). The whole loop on transistors over 73 compared cycles took 40 to 51 minutes a corner in the sign-off run of commit 1db24ce, over the 30 minutes that the specification allows it, so two runs serve in its place and run at once. They are listed in the table below.
 
 | Run | Blocks | Cycles | Figures |
 |---|---|---|---|
@@ -212,27 +212,28 @@ The loop bench (`loop`, benches/model.py --loop with benches/loop.py) works at N
 
 Both runs preset C1 and C2, keep the pump off for five reference cycles, and place the reference's crossing 0.5 ns ahead of the fb edge. The phase error is the raw time from the reference edge to the fb edge at the detector's inputs, with nothing subtracted. The transistor run counts the converter's clk_div edges between consecutive fb edges, which must be N in each of its ten cycles (project row loop_count), and an error of over 25 ps must never grow away from zero from one cycle to the next (project row loop_correction). Its supply power is averaged over its last eight cycles. The whole loop on transistors remains a development run (`make loop-whole`).
 
-The table gives the loop bench's figures from the sign-off run of `.ci/run` on a clean clone of commit 6de7ee9, with the extracted detector, pump and ring and the other blocks on their schematics. Each figure names its run.
+The table gives the loop bench's figures from the run of `.ci/run` on a clean clone of commit 5c1c7b5, with the extracted detector, pump and ring and the other blocks on their schematics. Each figure names its run.
 
 | Figure | Run | Limit | tt | ss | ff |
 |---|---|---|---|---|---|
 | Band kept at the hold voltage | lock point, transistors | | 5 | 2 | 10 |
-| Preset vctrl (V) | lock point, transistors | | 0.83236 | 0.80695 | 0.85233 |
-| Preset frequency error (%) | lock point, transistors | within 0.03 | 0.0069 | -0.0270 | -0.0046 |
-| Kvco/N at the preset (MHz/V) | lock point, transistors | | 104.40 | 104.04 | 98.00 |
-| Error at the first compared edge (ps) | settling | 450 to 550 | 500.292 | 499.619 | 500.609 |
-| Largest error from cycle 40 on (ps) | settling | at most 50 | 10.788 | 29.097 | 18.965 |
-| Model's largest error from cycle 40 on (ps) | model | | 6.4 | 20.3 | 5.5 |
-| Model against the settling run, cycles 0 to 40 (% of step) | model and settling | at most 20 | 3.83 | 4.12 | 3.43 |
+| Preset vctrl (V) | lock point, transistors | | 0.83239 | 0.80686 | 0.85231 |
+| Preset frequency error (%) | lock point, transistors | within 0.03 | -0.0045 | -0.0073 | -0.0117 |
+| Kvco/N at the first preset (MHz/V) | lock point, transistors | | 104.37 | 104.14 | 97.89 |
+| Error at the first compared edge (ps) | settling | 450 to 550 | 499.691 | 499.366 | 500.135 |
+| Largest error from cycle 40 on (ps) | settling | at most 50 | 16.485 | 17.676 | 21.140 |
+| Model's largest error from cycle 40 on (ps) | model | | 3.3 | 5.2 | 9.1 |
+| Model against the settling run, cycles 0 to 40 (% of step) | model and settling | at most 20 | 3.94 | 4.08 | 3.38 |
 | Cycles after cycle 40 | settling | at least 20 | 32 | 32 | 32 |
-| Error at the first compared edge (ps) | transistors alone | | 502.209 | 499.438 | 500.516 |
+| Error at the first compared edge (ps) | transistors alone | | 501.231 | 499.544 | 501.492 |
 | Cycles with other than 20 ring cycles (loop_count) | transistors alone | 0 | 0 | 0 | 0 |
 | Errors over 25 ps growing away from zero (loop_correction) | transistors alone | 0 | 0 | 0 | 0 |
-| Model against the run on transistors alone, cycles 0 to 9 (% of step) | model and transistors alone | at most 20 | 3.80 | 2.35 | 3.58 |
-| Supply power, last 8 cycles (mW) | transistors alone | at most 9 at tt | 6.985 | 5.202 | 10.003 |
-| CPU time of both runs (s) | both | | 1020.1 | 970.6 | 1084.1 |
+| Model against the run on transistors alone, cycles 0 to 9 (% of step) | model and transistors alone | at most 20 | 3.21 | 2.30 | 2.67 |
+| Supply power, last 8 cycles (mW) | transistors alone | at most 9 at tt | 6.985 | 5.203 | 10.003 |
+| CPU time of both runs (s) | both | | 804.6 | 772.7 | 847.3 |
+| CPU time of the bench (s) | all | | 1413.8 | 1352.7 | 1549.0 |
 
-Every row is met at every corner. The model follows the settling run within 3.4 to 4.2 % of the step, and the run on transistors alone within 2.4 to 3.8 % over its ten cycles. The settling run and the run on transistors alone were not compared with each other directly. The run on transistors alone counted 20 ring cycles in every reference cycle and corrected in the right sense every cycle at every corner. The error at ss from cycle 40 on, 29.1 ps, follows the model's 20.3 ps, which a preset 0.027 % slow leaves as a slow tail. In the sign-off run of commit 1db24ce, where the whole loop ran on transistors with the bank of commit 19dc713, the error from cycle 40 on was 3.3, 27.9 and 14.8 ps, the model within 4.11, 2.57 and 4.11 % and the power 7.39 mW at tt.
+Every row is met at every corner. The model follows the settling run within 3.4 to 4.1 % of the step, and the run on transistors alone within 2.3 to 3.3 % over its ten cycles. The settling run and the run on transistors alone were not compared with each other directly. The run on transistors alone counted 20 ring cycles in every reference cycle and corrected in the right sense every cycle at every corner. The errors from cycle 40 on, 16.5, 17.7 and 21.1 ps, were 10.8, 29.1 and 19.0 ps in the sign-off run of commit 6de7ee9. The preset now comes from tune runs with the reference placed as in the step run, and a leftover preset error anywhere within the 0.03 % tolerance can move this figure by about 20 ps, because the loop removes it only over some 150 reference cycles (doc/notes/loop-cpu-time.md). The model's own figure, 3.3 to 9.1 ps, was not traced against it further. In the sign-off run of commit 1db24ce, where the whole loop ran on transistors with the bank of commit 19dc713, the error from cycle 40 on was 3.3, 27.9 and 14.8 ps, the model within 4.11, 2.57 and 4.11 % and the power 7.39 mW at tt.
 
 Supply power at ff is 10.003 mW, above 9 mW, where the specification sets its limit at the typical corner alone. Most of the rise over the first loop (4.29 mW at tt) is the ring's replica bias, enlarged for the jitter row. The attempts at the lock row are recorded in doc/notes/lock-attempts.md, and the split in doc/notes/loop-split-runs.md.
 
@@ -396,17 +397,17 @@ The phase window (circuits/phasewin.spice) charges a capacitor through a res_hig
 
 ## 7. Model
 
-The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the pump's currents and control window, R, C1 and C2, and the detector's gain, and then runs the model (doc/model.md). For each N it gives every band the count that the band search makes at the hold voltage and applies the search's rule (section 3.3) to find the band kept and the other band of the last comparison. A window can hold one edge more or fewer than that count, so the chip can keep either band, and the loop is judged in both. Each of these cases gets its own lock point and Kvco from a 15 mV step and its own pump current. A case whose lock point lies outside the control window fails the bandwidth and peaking rows. The table gives the rows' figures from the sign-off run of `.ci/run` on a clean clone of commit 6de7ee9 (extracted detector, pump and ring, other blocks on their schematics). The jitter is estimated at ss only, the corner of its row.
+The model's bench (`model`) measures, at each corner, the hold voltage, every band's frequency there, the pump's currents and control window, R, C1 and C2, and the detector's gain, and then runs the model (doc/model.md). For each N it gives every band the count that the band search makes at the hold voltage and applies the search's rule (section 3.3) to find the band kept and the other band of the last comparison. A window can hold one edge more or fewer than that count, so the chip can keep either band, and the loop is judged in both. Each of these cases gets its own lock point, Kvco and pump current. A band's lock points come from one run of the ring that steps vctrl through plateaus at most 30 mV apart around them, each measured over 8 cycles, and a parabola through the plateaus gives the vctrl of each case at N fref and, from its slope there, Kvco (doc/notes/model-cpu-time.md). A case whose lock point lies outside the control window fails the bandwidth and peaking rows. The table gives the rows' figures from the run of `.ci/run` on a clean clone of commit 5c1c7b5 (extracted detector, pump and ring, other blocks on their schematics). The jitter is estimated at ss only, the corner of its row.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| Least bandwidth over every N and band (MHz) | at least 1.5 | 2.505 | 2.323 | 2.519 |
-| Greatest bandwidth over every N and band (MHz) | at most 4.0 | 3.167 | 3.215 | 3.176 |
-| Greatest peaking (dB) | at most 2.0 | 0.249 | 0.332 | 0.311 |
-| Integrated jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | | 14.343 | |
+| Least bandwidth over every N and band (MHz) | at least 1.5 | 2.497 | 2.276 | 2.509 |
+| Greatest bandwidth over every N and band (MHz) | at most 4.0 | 3.153 | 3.238 | 3.175 |
+| Greatest peaking (dB) | at most 2.0 | 0.249 | 0.345 | 0.311 |
+| Integrated jitter, 10 kHz to 25 MHz, worst of N = 16, 20 and 24 (ps rms) | at most 15 at ss | | 14.308 | |
 | Cold start to locked (us) | stretch, under 20 | 11.50 | 14.70 | 10.22 |
-| Detector gain, fitted over +-300 ps | | 1.1095 | 1.1049 | 1.1104 |
-| CPU time of the bench (s) | | 1275.2 | 2055.3 | 1046.4 |
+| Detector gain, fitted over +-300 ps | | 1.1096 | 1.1052 | 1.1104 |
+| CPU time of the bench (s) | | 947.0 | 2370.1 | 1190.3 |
 
 Every row is met at every corner. The neighbouring bands widen the spread of the bandwidth, because a faster band locks at a higher vctrl, where the ring's overdrive is smaller and Kvco/N larger. The extracted detector and pump raise the detector gain that the model measures, and the bandwidth with it, by 6 to 10 % over the schematic. Before the divider was lengthened the gain at ff was 1.21 and the greatest bandwidth 4.10 MHz, over its limit. The runt that caused both is described in doc/notes/pfdcp-ff-gain-attempts.md.
 
@@ -458,10 +459,11 @@ At ff:
 
 ### 7.2 Jitter
 
-The jitter is estimated at N = 16, 20 and 24, each at the lock point of the band kept, and the row takes the worst. Sign-off estimates it at ss only. The table gives the ss figures from the sign-off run of commit 6de7ee9, beside those of the sign-off run of commit b6a9f59 on the bank of commit 19dc713. The tt and ff estimates of the sign-off run of commit 0c778ef, 10.80 and 10.38 ps, were made on the schematic ring and have not been made again.
+The jitter is estimated at N = 16, 20 and 24, each at the lock point of the band kept, and the row takes the worst. Sign-off estimates it at ss only. The table gives the ss figures from the run of `.ci/run` on commit 5c1c7b5, whose noise estimate takes 24 kicks in place of 32 (doc/notes/model-cpu-time.md), and from the sign-off run of commit 6de7ee9, beside those of the sign-off run of commit b6a9f59 on the bank of commit 19dc713. The tt and ff estimates of the sign-off run of commit 0c778ef, 10.80 and 10.38 ps, were made on the schematic ring and have not been made again.
 
 | Run | N = 16 (ps rms) | N = 20 (ps rms) | N = 24 (ps rms) | Ring, replica, resistor, pump at N = 16 (ps) |
 |---|---|---|---|---|
+| Commit 5c1c7b5, ss, 24 kicks | 14.31 (band 4) | 14.03 (band 2) | 12.72 (band 1) | 12.4, 6.0, 3.6, 1.8 |
 | Commit 6de7ee9, ss | 14.34 (band 4) | 14.00 (band 2) | 12.64 (band 1) | 12.4, 6.0, 3.5, 1.8 |
 | Commit b6a9f59, ss | 13.11 | 12.62 | 12.48 | |
 
@@ -479,26 +481,58 @@ Every figure above names its run. Each bench's CPU time is printed by the bench 
 
 `.ci/run` on a clean clone of commit 1db24ce, with an empty HOME, ended with exit 0 after 4542 s (75.7 minutes), and the loop bench at ff (51.0 minutes) set the spec group's length. The project's CI did not finish within its 7200 s on commit 9b1ec27, whose benches took 82 minutes here, so the whole run must stay well under an hour on this machine. The loop bench now makes the specification's two runs in place of the whole loop on transistors, at once (section 5, doc/notes/loop-split-runs.md). The bands bench runs the four runs of each band at once, the pfdcp bench runs its three charge runs at once, and signoff/pfdcp.toml runs it in a gain mode that measures only detector_gain. The noise estimate runs N = 16 and 24 at once after N = 20, with its plain ring run at 100 steps a cycle, and the divider bench's tuning curve reaches 0.24 V either side of the hold voltage (doc/notes/divider-target-curve.md).
 
-`.ci/run` on a clean clone of commit 6de7ee9, with an empty HOME, ended with exit 0 after 4461 s (74.4 minutes) on 8 cores, here called the sign-off run. The spec group of signoff/whexa.toml took 3402 s and its four faults 1045 s, all caught. signoff/pfdcp.toml and signoff/vco.toml ended SIGNOFF PASS beside it. The table gives each bench's wall time in that run, from its run folder's file times, with every core busy for most of the spec group. Sign-off starts the benches in the order of the rows that judge them, at most eight at once, so the divider benches started 41 minutes in and ended the spec group. The run is hardly shorter than that of commit 1db24ce, because the machine was short of cores, not of parallel work: the loop bench's lock point alone took 18 to 22 minutes a corner, against 5 minutes alone.
+`.ci/run` on a clean clone of commit 6de7ee9, with an empty HOME, ended with exit 0 after 4461 s (74.4 minutes) on 8 cores, and the project's CI did not finish the same design within its 7200 s later (commit c97d41a). The clamp on vctrl and the sequence bench would have added about 5 CPU hours (doc/notes/signoff-run-time-clamp.md). The model bench now takes its lock points from one plateau run a band (section 7), and the loop bench runs only the bands that the search counts, measures Kvco beside its first tune run and places its reference from its tune runs (section 5). Both run their ring and synthesiser decks on KLU. In development runs of `signoff sim` at tt on commit 01bc271 the model bench took 801.7 s of CPU, against 1275.2 s in the sign-off run of commit 6de7ee9, and the loop bench 1264.5 s, against 3236.2 s in a development run on the clamp's branch before the change.
 
-| Bench | Guard (min) | tt (min) | ss (min) | ff (min) |
-|---|---|---|---|---|
-| bands | 60 | 26.4 | 24.2 | 25.8 |
-| loop | 125 | 37.1 | 35.5 | 40.6 |
-| model | 80 | 15.3 | 27.1 | 10.5 |
-| pfdcp, corners | 30 | 8.9 | 7.5 | 8.7 |
-| spur | 30 | 3.2 | 3.3 | 4.4 |
-| hold | 5 | 0.1 | 0.1 | 0.0 |
-| standby | 5 | 0.6 | 0.6 | 0.8 |
-| divider | 45 | 11.8 | 11.3 | 13.2 |
-| divider_limits | 65 | 12.9 | 13.9 | 12.5 |
-| phasewin | 5 | 2.0 | 1.9 | 1.9 |
-| logic | 5 | 0.5 |  |  |
-| flow | 20 | 5.7 |  |  |
-| vco release (signoff/vco.toml, spec group) | 20 | 7.1 in all | | |
-| pfdcp release (signoff/pfdcp.toml, spec group) | 35 | 9.2 in all | | |
+`.ci/run` on a clean clone of commit 5c1c7b5, with an empty HOME, had not ended after 114 minutes on 8 cores, far over the 80 minutes that the CI machine allows, with its four faults still running. Its spec group took 6025 s, with every row met but ring_start and pfd_one_shot, both in signoff/pending. The bands bench took 50 to 52 minutes a corner and 2537 to 2897 s of CPU, over twice what the same bench gave on the same circuits in the sign-off run of commit 6de7ee9, which was not traced, and the pfdcp bench's thirteen runs 10 to 17 minutes each (doc/notes/signoff-run-time-bands-pfdcp.md).
 
-The whole run is still longer than the hour that the CI machine's time asks for. The largest parts of its CPU time are the model bench (1275, 2055 and 1046 s of ngspice CPU time at tt, ss and ff), the loop bench's lock point and two runs (about 1000 s at each corner for the two runs), divider_limits (about 1050 s at each corner) and the bands bench (1093, 1049 and 1211 s), and they were not cut further.
+The table gives each bench's wall time in the spec group of that run, from its run folder's file times, and its CPU time where the bench prints cpu_s. `make tables` writes it.
+
+<!-- tables: times -->
+| Bench | Run | Wall (min) | CPU (s) |
+|---|---|---|---|
+| bands | ff | 51.8 | 2897 |
+| bands | ss | 50.2 | 2546 |
+| bands | tt | 52.7 | 2537 |
+| divider | ff | 32.6 | 1535 |
+| divider | ss | 24.8 | 1079 |
+| divider | tt | 26.3 | 1187 |
+| divider_limits | ff | 27.9 | 2649 |
+| divider_limits | ss | 35.0 | 2888 |
+| divider_limits | tt | 29.3 | 2534 |
+| flow | tt | 11.8 | not printed |
+| hold | ff | 0.1 | 3.5 |
+| hold | ss | 0.1 | 2.9 |
+| hold | tt | 0.1 | 3.2 |
+| logic | tt | 0.8 | not printed |
+| loop | ff | 40.7 | 1549.0 |
+| loop | ss | 35.7 | 1352.7 |
+| loop | tt | 36.3 | 1413.8 |
+| model | ff | 11.1 | 1190.3 |
+| model | ss | 35.8 | 2370.1 |
+| model | tt | 13.7 | 947.0 |
+| pfdcp | ff | 16.1 | not printed |
+| pfdcp | ss | 13.4 | not printed |
+| pfdcp | tt | 17.0 | not printed |
+| pfdcp | tt_sample_1 | 13.5 | not printed |
+| pfdcp | tt_sample_10 | 10.2 | not printed |
+| pfdcp | tt_sample_2 | 14.3 | not printed |
+| pfdcp | tt_sample_3 | 13.4 | not printed |
+| pfdcp | tt_sample_4 | 12.6 | not printed |
+| pfdcp | tt_sample_5 | 12.2 | not printed |
+| pfdcp | tt_sample_6 | 12.0 | not printed |
+| pfdcp | tt_sample_7 | 11.5 | not printed |
+| pfdcp | tt_sample_8 | 11.5 | not printed |
+| pfdcp | tt_sample_9 | 11.0 | not printed |
+| phasewin | ff | 3.8 | not printed |
+| phasewin | ss | 3.8 | not printed |
+| phasewin | tt | 4.2 | not printed |
+| spur | ff | 13.1 | not printed |
+| spur | ss | 9.8 | not printed |
+| spur | tt | 10.1 | not printed |
+| standby | ff | 1.1 | 62.9 |
+| standby | ss | 1.0 | 59.3 |
+| standby | tt | 1.0 | 58.0 |
+<!-- end of tables: times -->
 
 ## 9. Crossings
 
