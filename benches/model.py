@@ -20,10 +20,11 @@ from model.loop import (Loop, ParameterError, bandwidth_hz, crossover_hz,  # noq
                         peaking_db, phase_margin_deg)
 from model.step import Pump, step_errors                         # noqa: E402
 from model import coldstart, timeloop                            # noqa: E402
+import bands                                                     # noqa: E402
 import filter_bench                                              # noqa: E402
 import kit                                                       # noqa: E402
 import loop as transistor_loop                                   # noqa: E402
-from waveform import MeasurementError, check_waveform, rising_edges  # noqa: E402
+from waveform import MeasurementError  # noqa: E402
 
 BENCH = "model"
 
@@ -300,18 +301,8 @@ def plateau_source(volts, windows):
 
 def plateau_frequencies(time, volts, threshold, windows, cycles=PLATEAU_CYCLES):
     """Mean frequency of the whole cycles of rising crossings in each window."""
-    time, volts = check_waveform(time, volts)
-    edges = rising_edges(time, volts, threshold)
-    found = []
-    for start, stop in windows:
-        if not (np.isfinite(start) and np.isfinite(stop) and time[0] <= start < stop <= time[-1]):
-            raise MeasurementError(f"plateau {start * 1e9:.2f} to {stop * 1e9:.2f} ns is outside the record")
-        inside = edges[(edges >= start) & (edges <= stop)]
-        if inside.size - 1 < cycles:
-            raise MeasurementError(f"{max(inside.size - 1, 0)} cycles from {start * 1e9:.2f} to "
-                                   f"{stop * 1e9:.2f} ns, {cycles} needed")
-        found.append((inside.size - 1) / (inside[-1] - inside[0]))
-    return np.array(found)
+    return np.array([bands.frequency(time, volts, threshold, start, stop, cycles)
+                     for start, stop in windows])
 
 
 def sweep_deck(vdd, sweep, windows, name):
