@@ -7,12 +7,16 @@ for a named corner and includes the cell files itself: the extracted netlist
 of every drawn cell, as sign-off does, and the circuits/ file of the rest."""
 
 import concurrent.futures
+import contextlib
 import dataclasses
+import fcntl
 import os
 import pathlib
 import re
 import subprocess
 import sys
+import tempfile
+import time
 import tomllib
 
 import numpy as np
@@ -172,13 +176,47 @@ def failures(log):
             and any(word in line.lower() for word in ("error", " failed", "aborted", "too small"))]
 
 
+# Sign-off runs up to eight benches at once and most benches start several
+# runs at once, so every ngspice run takes one of a machine-wide set of slots,
+# one a core. On this machine a deck took 45 s of CPU time with eight copies
+# at once and 53 s with sixteen.
+SLOT_FOLDER = pathlib.Path(tempfile.gettempdir()) / "whexa-ngspice-slots"
+SLOT_POLL_S = 0.2
+
+
+@contextlib.contextmanager
+def core_slot(count=None, folder=None):
+    """Hold one of count machine-wide slots (a lock file each) while the block runs,
+    waiting while every slot is held."""
+    count = count or os.cpu_count() or 1
+    folder = pathlib.Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    first = os.getpid() % count
+    while True:
+        for index in [(first + k) % count for k in range(count)]:
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
 def run(deck, bench, name, timeout_s=None):
     """Run one deck in batch mode and return its log. A failed run raises."""
     folder = workdir(bench)
     path = folder / f"{name}.sp"
     path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
-                            text=True, timeout=timeout_s)
+    with core_slot():
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout_s)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or failures(log):

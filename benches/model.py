@@ -24,6 +24,7 @@ import bands                                                     # noqa: E402
 import filter_bench                                              # noqa: E402
 import kit                                                       # noqa: E402
 import loop as transistor_loop                                   # noqa: E402
+import ramp                                                      # noqa: E402
 from waveform import MeasurementError  # noqa: E402
 
 BENCH = "model"
@@ -396,7 +397,8 @@ def lock_fit(volts, frequencies, target):
 # pump, detector and filter
 # ==============================================================================
 def pump_currents(vdd, around=None):
-    """Source and sink current into vctrl against vctrl, pump fed by the bias cell.
+    """Source and sink current into vctrl against vctrl, pump fed by the bias cell,
+    from a ramp of vctrl up and down (benches/ramp.py).
 
     Where around is given, the sweep keeps to the points of the same grid
     within SWEEP_AROUND steps of that vctrl, which is all that the loop
@@ -416,8 +418,8 @@ def pump_currents(vdd, around=None):
 alter vupb dc = {level(not up, vdd)}
 alter vdn dc = {level(dn, vdd)}
 alter vdnb dc = {level(not dn, vdd)}
-dc vmeas {start:g} {stop:g} {step:g}
-wrdata {folder / ('pump_' + name + '.txt')} i(vmeas)""")
+{ramp.tran(start, stop)}
+wrdata {folder / ('pump_' + name + '.txt')} i(vmeas) v(vctrl)""")
     blocks = "\n".join(blocks)
     deck = f"""Whexa pump current against vctrl
 .include {kit.header(BENCH)}
@@ -431,9 +433,10 @@ vupb   up_b  0  dc {vdd:g}
 vdn    dn    0  dc 0
 vdnb   dn_b  0  dc {vdd:g}
 xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
-xcp    vdd 0 up up_b dn dn_b vctrl vc1 ib_cp en hold  cp
+xcp    vdd 0 up up_b dn dn_b pump_out vc1 ib_cp en hold  cp
 xlpf   vctrl vc1 0  lpf
-vmeas  vctrl 0 dc 0.9
+vmeas  pump_out vctrl dc 0
+vramp  vctrl 0  {ramp.pwl(start, stop)}
 xlvco  ib_vco ib_vco vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 xlbuf  ib_buf ib_buf vdd vdd  sky130_fd_pr__pfet_01v8  w=4 l=1 as=1.16 ad=1.16 ps=8.58 pd=8.58
 .options klu
@@ -450,12 +453,14 @@ set num_threads=1
             data = np.loadtxt(folder / f"pump_{name}.txt", ndmin=2)
         except (OSError, ValueError) as error:
             raise BenchError(f"pump sweep unreadable ({error})") from None
-        if data.shape[1] != 2 or data.shape[0] < 10:
+        if data.shape[1] != 4 or data.shape[0] < 10:
             raise BenchError(f"pump sweep has shape {data.shape}")
-        curves[name] = data
-    volts = curves["source"][:, 0]
-    source = curves["source"][:, 1]
-    sink = -curves["sink"][:, 1]
+        try:
+            curves[name] = ramp.sweep(data[:, 0], data[:, 3], data[:, 1], start, stop, step)
+        except MeasurementError as error:
+            raise BenchError(f"pump {name} sweep: {error}") from None
+    volts, source = curves["source"]
+    sink = -curves["sink"][1]
     return volts, source, sink
 
 

@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import kit    # noqa: E402
 import phase  # noqa: E402
+import ramp   # noqa: E402
 
 BENCH          = "pfdcp"
 
@@ -208,10 +209,11 @@ def read_columns(path, count):
 # pump currents
 # ==============================================================================
 def pump_currents(vdd, bench=BENCH, step=0.01):
-    """DC source and sink currents of the pump against vctrl, on the bias cell.
+    """Static source and sink currents of the pump against vctrl, on the bias cell.
 
     Returns vctrl and the two magnitudes, source (pump up, the detector's dn)
-    first. The detector is replaced by fixed levels on the switches.
+    first. The detector is replaced by fixed levels on the switches, and
+    vctrl is ramped up and down (benches/ramp.py).
     """
     folder = kit.workdir(bench)
     currents = {}
@@ -238,18 +240,23 @@ xbias  vdd 0 bias_en ib_cp ib_vco ib_buf  bias
 rvco   vdd ib_vco  10k
 rbuf   vdd ib_buf  10k
 xcp    vdd 0 pdn pdn_b pup pup_b vctrl vc1 ib_cp pump_en hold  cp
-vmeas  vctrl 0 {vdd / 2:g}
+vmeas  vctrl ramp 0
+vramp  ramp  0 {ramp.pwl(0.0, vdd)}
 rc1    vc1   0 1g
 
 .control
 set num_threads=1
-dc vmeas 0 {vdd:g} {step:g}
-wrdata {folder}/pump_{name}.txt i(vmeas)
+{ramp.tran(0.0, vdd)}
+wrdata {folder}/pump_{name}.txt i(vmeas) v(ramp)
 .endc
 .end
 """
         kit.run(deck, bench, f"pump_{name}")
-        v, (current,) = read_columns(folder / f"pump_{name}.txt", 1)
+        time, (current, level) = read_columns(folder / f"pump_{name}.txt", 2)
+        try:
+            v, current = ramp.sweep(time, level, current, 0.0, vdd, step)
+        except ramp.MeasurementError as error:
+            raise MeasurementError(f"pump {name} sweep: {error}") from None
         currents[name] = np.abs(current)
     return v, currents["source"], currents["sink"]
 

@@ -467,3 +467,34 @@ def test_ring_run_frequency_refuses_a_garbled_file(tmp_path, text):
 def test_ring_run_frequency_refuses_a_missing_file(tmp_path):
     with pytest.raises(kit.SimulationError, match="scan07"):
         kit.ring_run_frequency(kit.RingRun("scan07", 7, 0.8), tmp_path, 1.8)
+
+
+# ------------------------------------------------------------------ core slots
+def test_core_slots_hold_at_most_their_count(tmp_path):
+    import threading
+    import time as clock
+    held, peak, lock = [], [0], threading.Lock()
+
+    def work():
+        with kit.core_slot(2, tmp_path) as index:
+            with lock:
+                held.append(index)
+                peak[0] = max(peak[0], len(held))
+            clock.sleep(0.3)
+            with lock:
+                held.remove(index)
+
+    threads = [threading.Thread(target=work) for _ in range(5)]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join(10)
+    assert peak[0] == 2 and not held
+
+
+def test_a_core_slot_is_freed_when_its_block_raises(tmp_path):
+    with pytest.raises(RuntimeError):
+        with kit.core_slot(1, tmp_path):
+            raise RuntimeError("run failed")
+    with kit.core_slot(1, tmp_path) as index:
+        assert index == 0

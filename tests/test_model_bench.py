@@ -458,42 +458,46 @@ def test_jitter_rows_without_a_lock_point_give_no_worst(monkeypatch, capsys):
 
 
 # ------------------------------------------------------------------ pump sweep near the lock point
-def pump_sweep(monkeypatch, tmp_path, around):
-    """dc lines of the pump deck, with currents of 20 uA written in place of the runs."""
+def pump_sweep(monkeypatch, tmp_path, around, source_ua=20.0, sink_ua=20.0):
+    """Ramp ranges of the pump deck, (start, stop), with constant currents
+    written in place of the runs."""
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(bench.kit, "header", lambda name: tmp_path / "header.spice")
     monkeypatch.setattr(bench.kit, "netlist", lambda cells, parents=(): "")
-    lines = []
+    ranges = []
 
     def run(deck, name, tag):
         for line in deck.splitlines():
-            if line.startswith("dc "):
-                lines.append(line)
-                _, _, start, stop, step = line.split()
-                volts = np.arange(float(start), float(stop) + float(step) / 2, float(step))
-                sign = 1 if len(lines) == 1 else -1
-                path = tmp_path / f"pump_{'source' if sign > 0 else 'sink'}.txt"
-                np.savetxt(path, np.column_stack([volts, sign * 20e-6 * np.ones_like(volts)]))
+            if line.startswith("vramp"):
+                levels = [float(value) for value in line.split("pwl(")[1].rstrip(")").split()[1::2]]
+                ranges.append((min(levels), max(levels)))
+        start, stop = ranges[-1]
+        corners = bench.ramp.times(start, stop)
+        time = np.linspace(0, corners[-1], 4001)
+        volts = np.interp(time, corners, [start, start, stop, stop, start, start])
+        for name, current in (("source", source_ua), ("sink", -sink_ua)):
+            values = current * 1e-6 * np.ones_like(time)
+            np.savetxt(tmp_path / f"pump_{name}.txt", np.column_stack([time, values, time, volts]))
         return ""
     monkeypatch.setattr(bench.kit, "run", run)
-    return bench.pump_currents(1.8, around), lines
+    return bench.pump_currents(1.8, around), ranges
 
 
 def test_pump_sweep_near_a_vctrl_keeps_to_the_full_sweeps_grid(monkeypatch, tmp_path):
-    (volts, source, sink), lines = pump_sweep(monkeypatch, tmp_path, 0.83234)
-    assert lines == ["dc vmeas 0.8 0.865 0.005"] * 2
+    (volts, source, sink), ranges = pump_sweep(monkeypatch, tmp_path, 0.83234, 20.0, 30.0)
+    assert ranges == [pytest.approx((0.8, 0.865))]
     assert volts[0] <= 0.83234 <= volts[-1] and len(volts) == 14
-    assert bench.currents_at((volts, source, sink), 0.83234) == pytest.approx((20e-6, 20e-6))
+    assert bench.currents_at((volts, source, sink), 0.83234) == pytest.approx((20e-6, 30e-6))
 
 
 def test_pump_sweep_near_a_rail_stays_inside_the_full_sweep(monkeypatch, tmp_path):
-    (volts, _, _), lines = pump_sweep(monkeypatch, tmp_path, 1.598)
-    assert lines[0] == "dc vmeas 1.535 1.6 0.005" and len(volts) == 14
+    (volts, _, _), ranges = pump_sweep(monkeypatch, tmp_path, 1.598)
+    assert ranges == [pytest.approx((1.535, 1.6))] and len(volts) == 14
 
 
 def test_whole_pump_sweep_without_a_vctrl(monkeypatch, tmp_path):
-    (volts, _, _), lines = pump_sweep(monkeypatch, tmp_path, None)
-    assert lines[0] == "dc vmeas 0.2 1.6 0.005" and len(volts) == 281
+    (volts, _, _), ranges = pump_sweep(monkeypatch, tmp_path, None)
+    assert ranges == [pytest.approx((0.2, 1.6))] and len(volts) == 281
 
 
 def test_pump_sweep_around_a_vctrl_outside_it_fails(monkeypatch, tmp_path):
