@@ -47,6 +47,7 @@ SLOW              = -1.0
 
 # ------------------------------------------------------------------ start
 START_S        = 8e-9
+FIRST_START_S  = 16e-9       # first band, over its slowest start (15 ns at ss)
 START_CYCLES   = 5
 START_LEVEL    = 0.8         # share of the settled differential amplitude
 MIN_SWING_V    = 0.1
@@ -66,7 +67,7 @@ GUESS_OVERDRIVE_V  = 0.5
 GUESS_FIRST_LOW    = 0.4
 GUESS_FIRST_HIGH   = 1.15
 GUESS_EXTRAPOLATED = 0.8
-GUESS_NEXT_BAND    = 0.95
+GUESS_NEXT_BAND    = 0.85
 GUESS_LOW_SHARE    = 0.95
 GUESS_HIGH_SHARE   = 1.05
 
@@ -484,6 +485,31 @@ def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vd
     raise MeasurementError(f"{name} after {ATTEMPTS} runs: {'; '.join(problems)}")
 
 
+def next_guess(faster):
+    """(low, high) frequency guess at one plateau from the same plateau of
+    the faster bands, fastest first, or None where the last one was stopped.
+
+    The band step alternates between about 7 and 14 %, so the low guess
+    takes the larger of the last two steps, and GUESS_NEXT_BAND while fewer
+    are known. Every band is slower than the one before it, so the last
+    band bounds the high guess and the time step needs no repeat.
+    """
+    if not faster:
+        raise MeasurementError("no faster band to guess from")
+    last = faster[-1]
+    if last == SLOW:
+        return sizing(FLOOR_HZ)
+    if last == STOPPED:
+        return None
+    if not (np.isfinite(last) and last > 0):
+        raise MeasurementError(f"band frequency {last!r} is neither a rate nor a stop")
+    tail = [hz for hz in faster[-3:] if hz > 0]
+    ratios = [slow / fast for fast, slow in zip(tail[:-1], tail[1:])]
+    if len(ratios) < 2:
+        ratios.append(GUESS_NEXT_BAND)
+    return GUESS_LOW_SHARE * last * min(ratios), last
+
+
 def first_guess(vctrl, hold, main=None):
     """Guess for the first band, whose runs have no faster band to start from.
 
@@ -509,8 +535,8 @@ def measure_band(band, runs, history, hold, vdd, header):
     """Frequencies of every run of one band, {label: [hz, ...]}, its start
     times and the plateaus on which the converter missed edges.
 
-    history holds (found, starts) of the faster bands measured before it.
-    The next band is guessed from the last one, scaled by the last step.
+    history holds (found, starts) of the faster bands measured before it,
+    from which next_guess sizes each plateau.
     A band's runs depend only on the bands before it, so they run at once,
     but for the first band, whose other runs are guessed from its main run.
     """
@@ -525,21 +551,12 @@ def measure_band(band, runs, history, hold, vdd, header):
             if not history:
                 guesses.append(first_guess(vctrl, hold, found.get("main")))
                 continue
-            last = history[-1][0][label][index]
-            ratio = GUESS_NEXT_BAND
-            if len(history) > 1 and last > 0 and history[-2][0][label][index] > 0:
-                ratio = last / history[-2][0][label][index]
-            if last > 0:
-                guesses.append(sizing(last * ratio, ceiling=last))
-            elif last == SLOW:
-                guesses.append(sizing(FLOOR_HZ))
-            else:
-                guesses.append(None)
+            guesses.append(next_guess([earlier[label][index] for earlier, _ in history]))
         limits = [DRIFT_LIMIT_KVCO if label == "main" and index else DRIFT_LIMIT
                   for index in range(len(voltages))]
         stoppable = set(range(len(voltages))) if label in ("slow", "top") else set()
         last_start = history[-1][1][label] if history else None
-        start_wait = START_S if last_start is None else max(START_S, 1.15 * last_start)
+        start_wait = FIRST_START_S if last_start is None else max(START_S, 1.15 * last_start)
         return measure_run(f"band{band:02d}_{label}", band, voltages, guesses, limits, stoppable,
                            start_wait, vdd, header)
 

@@ -468,3 +468,57 @@ def test_a_failed_run_of_a_band_fails_the_band(monkeypatch):
                 {label: 5e-9 for label in RUNS})]
     with pytest.raises(bench.MeasurementError, match="band01_slow"):
         bench.measure_band(1, RUNS, history, 0.80, 1.8, "header.spice")
+
+
+# ------------------------------------------------------------------ next band
+def test_next_guess_takes_the_larger_of_the_last_two_steps():
+    # Steps of 14 % and then 7 %: the next step may be 14 % again.
+    low, high = bench.next_guess([1000e6, 860e6, 800e6])
+    assert low == pytest.approx(bench.GUESS_LOW_SHARE * 800e6 * 0.86)
+    assert high == pytest.approx(800e6)
+    low, high = bench.next_guess([1000e6, 900e6, 800e6])
+    assert low == pytest.approx(bench.GUESS_LOW_SHARE * 800e6 * 8 / 9)
+
+
+def test_next_guess_holds_a_band_of_the_larger_step():
+    # Every band of the series ran 14 % below the one before it, after 7 %.
+    series = [1000e6]
+    for step in [0.07, 0.14] * 4:
+        series.append(series[-1] * (1 - step))
+    for index in range(1, len(series)):
+        low, high = bench.next_guess(series[:index])
+        assert low < series[index] < high
+
+
+def test_next_guess_of_the_second_and_third_bands_uses_the_default_step():
+    low, high = bench.next_guess([1000e6])
+    assert low == pytest.approx(bench.GUESS_LOW_SHARE * bench.GUESS_NEXT_BAND * 1000e6)
+    assert high == pytest.approx(1000e6)
+    low, _ = bench.next_guess([1000e6, 950e6])
+    assert low == pytest.approx(bench.GUESS_LOW_SHARE * bench.GUESS_NEXT_BAND * 950e6)
+
+
+def test_next_guess_after_a_stopped_or_slow_band():
+    assert bench.next_guess([600e6, bench.STOPPED]) is None
+    assert bench.next_guess([300e6, bench.SLOW]) == pytest.approx(bench.sizing(bench.FLOOR_HZ))
+
+
+@pytest.mark.parametrize("faster", [[], [np.nan], [1e9, -3.0]])
+def test_next_guess_refuses_garbled_bands(faster):
+    with pytest.raises(bench.MeasurementError):
+        bench.next_guess(faster)
+
+
+def test_first_band_waits_longer_for_its_start(monkeypatch):
+    waits = {}
+
+    def measure_run(name, band, voltages, guesses, limits, stoppable, start_wait, vdd, header):
+        waits[name] = start_wait
+        return [1e9] * len(voltages), 5e-9, []
+    monkeypatch.setattr(bench, "measure_run", measure_run)
+    bench.measure_band(0, RUNS, [], 0.80, 1.8, "header.spice")
+    assert set(waits.values()) == {bench.FIRST_START_S}
+    history = [({label: [1.1e9] * len(volts) for label, volts in RUNS.items()},
+                {label: 10e-9 for label in RUNS})]
+    bench.measure_band(1, RUNS, history, 0.80, 1.8, "header.spice")
+    assert waits["band01_main"] == pytest.approx(11.5e-9)
