@@ -542,7 +542,8 @@ def filter_values():
 def jitter(vdd, point, loop, on_time_s=None, tag=""):
     """Integrated jitter (s) at one lock point, its noise sources and the
     noise bench's details. on_time_s, where given, is the pump's overlap
-    taken from another lock point. tag heads the noise runs' file names."""
+    taken from another lock point, or a function that returns it. tag heads
+    the noise runs' file names."""
     import noise as noise_bench
     from model import noise as noise_model
 
@@ -553,6 +554,13 @@ def jitter(vdd, point, loop, on_time_s=None, tag=""):
     for source, seconds in noise_model.jitter_by_source(loop, sources).items():
         details[f"jitter_{source}_ps"] = seconds * 1e12
     return noise_model.jitter_s(loop, sources), sources, details
+
+
+def overlap_s(vdd, point, tag=""):
+    """Time (s) for which both pump switches conduct at zero error at a lock point."""
+    import noise as noise_bench
+
+    return noise_bench.measure_overlap(BENCH, vdd, point["vctrl"], tag)
 
 
 def control_window(curves, centre, tolerance=WINDOW_TOLERANCE):
@@ -721,41 +729,38 @@ def jitter_rows(vdd, cases, points, loops, missed):
     Noise is measured at the kept band of three N only, since its ring runs
     dominate the bench's time. The pump's overlap at zero error is taken at
     N = 20 and reused, because its run is long and it moves the jitter little.
-    The other two N then run at once, each on files of its own tag.
+    Every N and that overlap run at once, each on files of its own tag, and
+    each N waits for the overlap only once its own runs have ended.
     """
-    def estimate(n, on_time_s):
-        return jitter(vdd, points[cases[n]], loops[cases[n]], on_time_s, tag=f"n{n}_")
-
     def report(n, seconds, details):
         for key, value in details.items():
             show(f"noise_n{n}_{key}", value)
         jitters[n] = seconds
         show(f"jitter_n{n}_ps", seconds * 1e12)
 
-    def skip(n):
-        print(f"note: jitter_n{n}_ps is not estimated, since {case_name(*cases[n])} has no lock point")
-
-    first, *others = sorted(cases, key=lambda divide: divide != LOOP_DIVIDE)
-    jitters, failures, on_time = {}, [], None
-    if cases[first] in missed:
-        skip(first)
-    else:
-        seconds, sources, details = estimate(first, None)
-        on_time = sources.pump_on_time
-        report(first, seconds, details)
+    order = sorted(cases, key=lambda divide: divide != LOOP_DIVIDE)
+    measured = [n for n in order if cases[n] not in missed]
+    jitters, failures = {}, []
 
     # Child CPU time is counted for the whole process, so the cpu_s detail
-    # of each of these two N includes the other's runs.
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, len(others))) as pool:
-        futures = {n: pool.submit(estimate, n, on_time) for n in others if cases[n] not in missed}
-    for n in others:
+    # of each N includes the other N's runs.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(measured) + 1) as pool:
+        on_time = None
+        if LOOP_DIVIDE in measured:
+            overlap = pool.submit(overlap_s, vdd, points[cases[LOOP_DIVIDE]], f"n{LOOP_DIVIDE}_")
+            on_time = overlap.result
+        futures = {n: pool.submit(jitter, vdd, points[cases[n]], loops[cases[n]], on_time, f"n{n}_")
+                   for n in measured}
+
+    for n in order:
         if n not in futures:
-            skip(n)
+            print(f"note: jitter_n{n}_ps is not estimated, since {case_name(*cases[n])} has no lock point")
             continue
         try:
             seconds, _, details = futures[n].result()
-        except Exception as failure:  # raised below, once the other N is shown
-            failures.append(failure)
+        except Exception as failure:  # raised below, once every other N is shown
+            if not any(failure is other for other in failures):
+                failures.append(failure)
             continue
         report(n, seconds, details)
     for failure in failures[1:]:

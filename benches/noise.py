@@ -35,6 +35,8 @@ SPARE_CYCLES  = 5           # plain run past the last kick's cycle, for drift
 ISF_HARMONICS = 6
 BIAS_POINTS   = 16
 VBN_STEP      = 5e-3
+VBN_STOP      = 30e-9       # from en, the rate measured from 20 ns
+VBN_MAX_STEP  = 10e-12
 
 # ------------------------------------------------------------------ noise runs
 NOISE_START   = 1e3
@@ -45,7 +47,7 @@ WHITE_FROM    = 300e6       # the held ring's spectra are flat from here up
 # ------------------------------------------------------------------ detector and pump
 F_REF         = 50e6
 PUMP_EDGE     = 80e-12
-PUMP_CYCLES   = 4
+PUMP_CYCLES   = 2           # the first left out as the start, one measured
 
 # ------------------------------------------------------------------ stated floors
 # Neither the divider's and detector's edge noise nor the reference is
@@ -102,16 +104,21 @@ def kick_source(kicks, charge):
     return f"ikick  0  ring_p  pwl({' '.join(points)})"
 
 
-def ring_deck(bench, vdd, band, vctrl, stop, max_step, body, control):
-    """Transient of the started ring. body adds elements, control follows the run."""
+def ring_deck(bench, vdd, band, vctrl, stop, max_step, body, name, probes="v(ring_p) v(ring_n)"):
+    """Transient of the started ring, written to name.txt. body adds elements.
+
+    Only the probes are kept, which leaves every written point as it was
+    and saves about a seventh of the run's CPU time.
+    """
     return f"""Whexa ring, started by en
 {ring_cells(bench, vdd, band, vctrl, rising_enable(vdd))}
 {body}
 .options method=trap klu
 .control
 set num_threads=1
+save {probes}
 tran {max_step / 10:.3e} {stop:.6e} 0 {max_step:.3e}
-{control}
+wrdata {name}.txt {probes}
 .endc
 .end
 """
@@ -229,6 +236,7 @@ vout   vctrl  0  dc {vctrl:.6f}
 .options method=trap klu
 .control
 set num_threads=1
+save v(up) v(dn)
 tran 1p {stop:.6e} 0 2p
 wrdata {name}.txt v(up) v(dn)
 .endc
@@ -465,8 +473,8 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None, tag=""):
     # pilot run for the period, then a plain run that places the kicks
     if period is None:
         pilot_stop = EN_RISE + 40e-9
-        kit.run(ring_deck(bench, vdd, band, vctrl, pilot_stop, 5e-12, "",
-                          f"wrdata {tag}noise_pilot.txt v(ring_p) v(ring_n)"), bench, f"{tag}noise_pilot")
+        kit.run(ring_deck(bench, vdd, band, vctrl, pilot_stop, 5e-12, "", f"{tag}noise_pilot"),
+                bench, f"{tag}noise_pilot")
         time, (positive, negative) = read_waves(folder / f"{tag}noise_pilot.txt", 2)
         period = 1 / frequency(crossings(time, positive - negative)[0], EN_RISE + 20e-9, pilot_stop)
     elif not (math.isfinite(period) and 0.2e-9 < period < 5e-9):
@@ -480,8 +488,8 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None, tag=""):
     # the kicks leave their even shares. kick_response reads each phase from
     # the kicked run, and KICK_GAP bounds how unevenly the phases fall.
     stop = start + (KICK_SPACING * (KICKS - 1) + SPARE_CYCLES) * period
-    kit.run(ring_deck(bench, vdd, band, vctrl, stop, period / PLAIN_STEPS, "",
-                      f"wrdata {tag}noise_plain.txt v(ring_p) v(ring_n)"), bench, f"{tag}noise_plain")
+    kit.run(ring_deck(bench, vdd, band, vctrl, stop, period / PLAIN_STEPS, "", f"{tag}noise_plain"),
+            bench, f"{tag}noise_plain")
     time, (positive, negative) = read_waves(folder / f"{tag}noise_plain.txt", 2)
     kicks = kick_times(crossings(time, positive - negative)[0], start)
     stop = kicks[-1] + (KICK_SPACING + 1) * period
@@ -489,8 +497,7 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None, tag=""):
     # reference and kicked runs, alike but for the kicks' charge, run at once
     probes = " ".join(f"v({node})" for node in RING_NODES)
     charges = {f"{tag}noise_unkicked": 0.0, f"{tag}noise_kicked": KICK_CHARGE}
-    kit.run_all({name: ring_deck(bench, vdd, band, vctrl, stop, step, kick_source(kicks, charge),
-                                 f"wrdata {name}.txt {probes}")
+    kit.run_all({name: ring_deck(bench, vdd, band, vctrl, stop, step, kick_source(kicks, charge), name, probes)
                  for name, charge in charges.items()}, bench)
     runs = {name: read_waves(folder / f"{name}.txt", len(RING_NODES)) for name in charges}
     time, waves = runs[f"{tag}noise_unkicked"]
@@ -545,14 +552,19 @@ def measure_ring(bench, vdd, band, vctrl, details, period=None, tag=""):
 
 
 def measure_vbn_gain(bench, vdd, band, vctrl, vbn, tag=""):
-    """Ring frequency per volt of vbn, from two runs with vbn held either side."""
+    """Ring frequency per volt of vbn, from two runs with vbn held either side.
+
+    The two runs differ in vbn alone, so the error of their coarse step in
+    the ring's frequency cancels in the gain. At ss, 10 ps steps to 30 ns
+    gave a gain within 0.03 % of 5 ps steps to 40 ns.
+    """
     folder = kit.workdir(bench)
     tag = check_tag(tag)
-    stop = EN_RISE + 40e-9
-    control = []
+    stop = EN_RISE + VBN_STOP
+    control = ["save v(ring_p) v(ring_n)"]
     for name, volts in (("low", vbn - VBN_STEP / 2), ("high", vbn + VBN_STEP / 2)):
         control += [f"alter vtail dc = {volts:.6f}",
-                    f"tran 0.5p {stop:.6e} 0 5p",
+                    f"tran 0.5p {stop:.6e} 0 {VBN_MAX_STEP:.3e}",
                     f"wrdata {tag}noise_vbn_{name}.txt v(ring_p) v(ring_n)"]
     deck = f"""Whexa ring with vbn held
 {ring_cells(bench, vdd, band, vctrl, rising_enable(vdd))}
@@ -580,24 +592,34 @@ def measure_pump(bench, vdd, vctrl, overlap=True, tag=""):
     log = kit.run(pump_noise_deck(bench, vdd, vctrl, f"{tag}noise_pump"), bench, f"{tag}noise_pump")
     frequencies, density = read_spectrum(folder / f"{tag}noise_pump.txt")
     net = kit.measure(log, "pump_dc_a")
-    if not overlap:
-        return frequencies, density, None, net
+    on_time = measure_overlap(bench, vdd, vctrl, tag) if overlap else None
+    return frequencies, density, on_time, net
 
+
+def measure_overlap(bench, vdd, vctrl, tag=""):
+    """Time for which both pump switches conduct in a cycle at zero error.
+
+    At ss and N = 20 each of the three cycles after the first gave 444.8 ps
+    to the 0.1 ps of the measure, so one cycle is measured after the first.
+    """
+    folder = kit.workdir(bench)
+    tag = check_tag(tag)
     kit.run(overlap_deck(bench, vdd, vctrl, f"{tag}noise_overlap"), bench, f"{tag}noise_overlap")
     time, (up, down) = read_waves(folder / f"{tag}noise_overlap.txt", 2)
     start, stop = 1.25 / F_REF, (PUMP_CYCLES + 0.25) / F_REF
-    on_time = both_high_time(time, up, down, vdd / 2, start, stop) / (PUMP_CYCLES - 1)
-    return frequencies, density, on_time, net
+    return both_high_time(time, up, down, vdd / 2, start, stop) / (PUMP_CYCLES - 1)
 
 
 def measure_sources(bench, vdd, band, vctrl, on_time_s=None, details=None, period_s=None, tag=""):
     """Noise sources of the lock point (band, vctrl) at this run's corner.
 
     on_time_s, where given, replaces the time for which both pump switches
-    conduct, and its run is left out. period_s, where given, replaces the
-    ring's pilot run. details, where given, is filled with figures for the
-    report. tag heads every file name, so that calls with their own tags can
-    share a run folder at once.
+    conduct, and its run is left out. It may be a function that returns
+    that time, called once this point's own runs have ended, so that an
+    overlap run of another thread can go on beside them. period_s, where
+    given, replaces the ring's pilot run. details, where given, is filled
+    with figures for the report. tag heads every file name, so that calls
+    with their own tags can share a run folder at once.
     """
     details = {} if details is None else details
     tag = check_tag(tag)
@@ -609,7 +631,9 @@ def measure_sources(bench, vdd, band, vctrl, on_time_s=None, details=None, perio
                                                               overlap=on_time_s is None, tag=tag)
     if not np.array_equal(pump_frequencies, frequencies):
         raise MeasurementError("pump noise is on another frequency grid")
-    if on_time_s is not None:
+    if callable(on_time_s):
+        on_time = on_time_s()
+    elif on_time_s is not None:
         on_time = on_time_s
     details.update({
         "vbn_v":                  vbn,
@@ -640,8 +664,7 @@ def ring_frequency(bench, vdd, band, vctrl, name):
     """Frequency of the started ring over 20 to 40 ns after en."""
     folder = kit.workdir(bench)
     stop = EN_RISE + 40e-9
-    kit.run(ring_deck(bench, vdd, band, vctrl, stop, 10e-12, "",
-                      f"wrdata {name}.txt v(ring_p) v(ring_n)"), bench, name)
+    kit.run(ring_deck(bench, vdd, band, vctrl, stop, 10e-12, "", name), bench, name)
     time, (positive, negative) = read_waves(folder / f"{name}.txt", 2)
     return frequency(crossings(time, positive - negative)[0], EN_RISE + 20e-9, stop)
 

@@ -390,23 +390,33 @@ CASES  = {16: (16, 4), 20: (20, 7), 24: (24, 9)}
 LOOPS  = {case: None for case in CASES.values()}
 
 
-def fake_jitter(monkeypatch, picoseconds, failing=(), together=True):
-    """jitter() that gives picoseconds[n] for each N and records its calls.
-    With together, N = 16 and 24 must be running at once to pass a barrier."""
-    calls = []
-    barrier = threading.Barrier(2, timeout=10)
+def fake_jitter(monkeypatch, picoseconds, failing=(), together=True, overlap_fails=False):
+    """jitter() that gives picoseconds[n] for each N and records its calls,
+    each with the overlap that it was given, and an overlap run at N = 20 of
+    20 ps. With together, the three N must be running at once to pass a
+    barrier."""
+    calls, overlaps = [], []
+    barrier = threading.Barrier(3, timeout=10)
+
+    def overlap_s(vdd, point, tag=""):
+        overlaps.append((point, tag))
+        if overlap_fails:
+            raise MeasurementError("no overlap run")
+        return 20e-12
 
     def jitter(vdd, point, loop, on_time_s=None, tag=""):
         n = point
-        calls.append((n, tag, on_time_s))
-        if together and n != bench.LOOP_DIVIDE:
+        if together:
             barrier.wait()
+        on_time = on_time_s() if callable(on_time_s) else on_time_s
+        calls.append((n, tag, on_time))
         if n in failing:
             raise MeasurementError(f"no run at N = {n}")
-        return (picoseconds[n] * 1e-12, types.SimpleNamespace(pump_on_time=1e-12 * n),
+        return (picoseconds[n] * 1e-12, types.SimpleNamespace(pump_on_time=on_time),
                 {"ring_mhz": 50.0 * n})
     monkeypatch.setattr(bench, "jitter", jitter)
-    return calls
+    monkeypatch.setattr(bench, "overlap_s", overlap_s)
+    return calls, overlaps
 
 
 def figures(text):
@@ -417,11 +427,11 @@ def figures(text):
                                                 ({16: 12.65, 20: 14.0, 24: 14.35}, "14.350"),
                                                 ({16: 12.65, 20: 14.35, 24: 14.0}, "14.350")])
 def test_jitter_rows_in_order_with_the_largest_last(monkeypatch, capsys, picoseconds, worst):
-    calls = fake_jitter(monkeypatch, picoseconds)
+    calls, overlaps = fake_jitter(monkeypatch, picoseconds)
     points = {case: n for n, case in CASES.items()}
     bench.jitter_rows(VDD, CASES, points, LOOPS, {})
-    assert calls[0] == (20, "n20_", None)
-    assert sorted(calls[1:]) == [(16, "n16_", 20e-12), (24, "n24_", 20e-12)]
+    assert overlaps == [(20, "n20_")]
+    assert sorted(calls) == [(16, "n16_", 20e-12), (20, "n20_", 20e-12), (24, "n24_", 20e-12)]
     assert figures(capsys.readouterr().out) == [
         ["noise_n20_ring_mhz", "1000.000"], ["jitter_n20_ps", f"{picoseconds[20]:.3f}"],
         ["noise_n16_ring_mhz", "800.000"], ["jitter_n16_ps", f"{picoseconds[16]:.3f}"],
@@ -429,29 +439,32 @@ def test_jitter_rows_in_order_with_the_largest_last(monkeypatch, capsys, picosec
         ["jitter_ps", worst]]
 
 
-def test_jitter_rows_show_the_other_n_before_a_failure(monkeypatch, capsys):
-    fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, failing=(16,))
+@pytest.mark.parametrize("failing", [16, 20])
+def test_jitter_rows_show_the_other_n_before_a_failure(monkeypatch, capsys, failing):
+    fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, failing=(failing,))
     points = {case: n for n, case in CASES.items()}
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match=f"N = {failing}"):
         bench.jitter_rows(VDD, CASES, points, LOOPS, {})
-    names = [name for name, _ in figures(capsys.readouterr().out)]
-    assert "jitter_n24_ps" in names and "jitter_n20_ps" in names
-    assert "jitter_n16_ps" not in names and "jitter_ps" not in names
+    names = [name for name, _ in figures(capsys.readouterr().out) if name.startswith("jitter")]
+    assert names == [f"jitter_n{n}_ps" for n in (20, 16, 24) if n != failing]
 
 
-def test_jitter_rows_fail_at_once_without_n20(monkeypatch):
-    calls = fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, failing=(20,))
+def test_a_failed_overlap_run_fails_the_rows_once(monkeypatch, capsys):
+    calls, overlaps = fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, overlap_fails=True)
     points = {case: n for n, case in CASES.items()}
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="no overlap run"):
         bench.jitter_rows(VDD, CASES, points, LOOPS, {})
-    assert calls == [(20, "n20_", None)]
+    captured = capsys.readouterr()
+    assert overlaps == [(20, "n20_")]
+    assert "jitter" not in captured.out and "no overlap run" not in captured.err
 
 
 def test_jitter_rows_without_a_lock_point_give_no_worst(monkeypatch, capsys):
-    calls = fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, together=False)
+    calls, overlaps = fake_jitter(monkeypatch, {16: 14.35, 20: 14.0, 24: 12.65}, together=False)
     points = {case: n for n, case in CASES.items()}
     bench.jitter_rows(VDD, CASES, points, LOOPS, {CASES[20]: "outside the window"})
     out = capsys.readouterr().out
+    assert overlaps == []
     assert sorted(calls) == [(16, "n16_", None), (24, "n24_", None)]
     assert "note: jitter_n20_ps is not estimated" in out
     assert "jitter_ps =" not in out and "jitter_n16_ps = 14.350" in out

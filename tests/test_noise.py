@@ -482,3 +482,112 @@ def test_plain_run_is_coarser_than_the_kicked_runs(monkeypatch, tmp_path):
     assert bench.PLAIN_STEPS < bench.STEPS
     times = [deck.split("pwl(")[1].split(")")[0].split()[::2] for deck in kicked.values()]
     assert times[0] == times[1]
+
+
+# ==============================================================================
+# pump overlap and an overlap given by another thread
+# ==============================================================================
+def fake_overlap_run(monkeypatch, tmp_path, both_on, text=None):
+    """kit.run that writes up and dn of the overlap deck, both high for
+    both_on each 20 ns cycle after the first, which has twice as long, or
+    text in place of the waves."""
+    names = []
+
+    def run(deck, bench_name, name, timeout_s=None):
+        names.append(name)
+        if text is not None:
+            (tmp_path / f"{name}.txt").write_text(text)
+            return ""
+        stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+        time = np.arange(0.0, stop, 1e-12)
+        phase = (time - 10e-9) % 20e-9
+        up = np.where(phase < 2e-9, 1.8, 0.0)
+        down = np.where(phase < np.where(time < 25e-9, 2 * both_on, both_on), 1.8, 0.0)
+        np.savetxt(tmp_path / f"{name}.txt", np.stack([time, up, time, down], axis=1))
+        return ""
+
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.kit, "header", lambda name: tmp_path / "header.spice")
+    monkeypatch.setattr(bench.kit, "netlist", lambda cells, parents=(): "")
+    monkeypatch.setattr(bench.kit, "run", run)
+    return names
+
+
+@pytest.mark.parametrize("both_on", [300e-12, 600e-12])
+def test_overlap_of_a_known_cycle(monkeypatch, tmp_path, both_on):
+    names = fake_overlap_run(monkeypatch, tmp_path, both_on)
+    assert bench.measure_overlap("noise", 1.8, 0.8, tag="n20_") == pytest.approx(both_on, abs=2e-12)
+    assert names == ["n20_noise_overlap"]
+
+
+def test_overlap_of_a_missing_or_garbled_record_fails(monkeypatch, tmp_path):
+    fake_overlap_run(monkeypatch, tmp_path, 300e-12, text="0 0 0\n")
+    with pytest.raises(bench.MeasurementError):
+        bench.measure_overlap("noise", 1.8, 0.8)
+    monkeypatch.setattr(bench.kit, "run", lambda deck, bench_name, name, timeout_s=None: "")
+    with pytest.raises(bench.MeasurementError):
+        bench.measure_overlap("noise", 1.8, 0.8, tag="n24_")
+
+
+def fake_sources_runs(monkeypatch, order):
+    def ring(bench_name, vdd, band, vctrl, details, period, tag):
+        order.append("ring")
+        return GRID, 1e-3, np.zeros(GRID.size), np.zeros(GRID.size), 0.85
+
+    def gain(bench_name, vdd, band, vctrl, vbn, tag):
+        order.append("gain")
+        return 3e9
+
+    def pump(bench_name, vdd, vctrl, overlap=True, tag=""):
+        order.append("pump with overlap" if overlap else "pump")
+        return GRID, np.full(GRID.size, 4e-23), 400e-12 if overlap else None, 1.5e-8
+
+    monkeypatch.setattr(bench, "measure_ring", ring)
+    monkeypatch.setattr(bench, "measure_vbn_gain", gain)
+    monkeypatch.setattr(bench, "measure_pump", pump)
+    monkeypatch.setattr(bench.kit, "corner", lambda: ("ss", 1.71, 105.0))
+
+
+def test_an_overlap_function_is_called_after_the_point_s_own_runs(monkeypatch):
+    order = []
+    fake_sources_runs(monkeypatch, order)
+
+    def overlap():
+        order.append("overlap")
+        return 444.8e-12
+
+    details = {}
+    found = bench.measure_sources("noise", 1.71, 2, 0.8, on_time_s=overlap, details=details, tag="n16_")
+    assert order == ["ring", "gain", "pump", "overlap"]
+    assert found.pump_on_time == pytest.approx(444.8e-12)
+    assert details["pump_on_time_ps"] == pytest.approx(444.8)
+
+
+def test_a_failed_overlap_function_fails_the_sources(monkeypatch):
+    order = []
+    fake_sources_runs(monkeypatch, order)
+
+    def overlap():
+        raise bench.MeasurementError("overlap run failed")
+
+    with pytest.raises(bench.MeasurementError, match="overlap run failed"):
+        bench.measure_sources("noise", 1.71, 2, 0.8, on_time_s=overlap)
+
+
+def test_sources_without_an_overlap_run_their_own(monkeypatch):
+    order = []
+    fake_sources_runs(monkeypatch, order)
+    found = bench.measure_sources("noise", 1.71, 2, 0.8)
+    assert order == ["ring", "gain", "pump with overlap"]
+    assert found.pump_on_time == pytest.approx(400e-12)
+
+
+def test_ring_decks_keep_exactly_the_vectors_they_write():
+    deck = bench.ring_deck("noise", 1.8, 6, 0.8, 50e-9, 5e-12, "", "n20_noise_kicked",
+                           "v(ring_p) v(ring_n) v(ring_n1p)")
+    lines = deck.splitlines()
+    saved = next(line for line in lines if line.startswith("save "))
+    written = next(line for line in lines if line.startswith("wrdata "))
+    assert lines.index(saved) < lines.index(next(line for line in lines if line.startswith("tran ")))
+    assert saved.split()[1:] == written.split()[2:] == ["v(ring_p)", "v(ring_n)", "v(ring_n1p)"]
+    assert written.split()[1] == "n20_noise_kicked.txt"
