@@ -107,8 +107,8 @@ def kick_source(kicks, charge):
 def ring_deck(bench, vdd, band, vctrl, stop, max_step, body, name, probes="v(ring_p) v(ring_n)"):
     """Transient of the started ring, written to name.txt. body adds elements.
 
-    Only the probes are kept, which leaves every written point as it was
-    and saves about a seventh of the run's CPU time.
+    Only the probes are kept. Every written point stays the same to the
+    last digit, and the plain run takes about 14 % less CPU time.
     """
     return f"""Whexa ring, started by en
 {ring_cells(bench, vdd, band, vctrl, rising_enable(vdd))}
@@ -556,7 +556,7 @@ def measure_vbn_gain(bench, vdd, band, vctrl, vbn, tag=""):
 
     The two runs differ in vbn alone, so the error of their coarse step in
     the ring's frequency cancels in the gain. At ss, 10 ps steps to 30 ns
-    gave a gain within 0.03 % of 5 ps steps to 40 ns.
+    gave the gain within 0.06 % of 5 ps steps to 40 ns at N = 16, 20 and 24.
     """
     folder = kit.workdir(bench)
     tag = check_tag(tag)
