@@ -729,8 +729,9 @@ def jitter_rows(vdd, cases, points, loops, missed):
     Noise is measured at the kept band of three N only, since its ring runs
     dominate the bench's time. The pump's overlap at zero error is taken at
     N = 20 and reused, because its run is long and it moves the jitter little.
-    Every N and that overlap run at once, each on files of its own tag, and
-    each N waits for the overlap only once its own runs have ended.
+    The three N run at once beside that overlap run, each on files of its
+    own tag, and each N waits for the overlap only once its own runs have
+    ended.
     """
     def report(n, seconds, details):
         for key, value in details.items():
