@@ -76,7 +76,7 @@ The three N now run at once, each under file names of its own, and the pump's ov
 
 The ring runs keep only the vectors that they write (`save`). The plain and unkicked runs of N = 20 then wrote the same waveforms to the last digit, and the kicked run's memory fell from 400 to 158 MB. It saves CPU time in the plain run, but in the kicked run it was within the scatter of two pairs (section 8).
 
-The replica gain is taken from the frequency over 20 to 30 ns after en in place of 20 to 40 ns, at a largest step of 10 ps in place of 5 ps. The low and high runs differ only in vbn, so the step's error in the ring's frequency (2.2e-4 at N = 20) cancels in their difference. From the sign-off run's own waveforms the shorter window alone moved the gain by +0.05 % at N = 20.
+The replica gain is taken from the frequency over 20 to 30 ns after en in place of 20 to 40 ns, at a largest step of 10 ps in place of 5 ps. The low and high runs differ only in vbn, so the coarser step's shift of the ring's frequency (2.2e-4 at N = 20) cancels in their difference. From the sign-off run's own waveforms the shorter window alone moved the gain by +0.05 % at N = 20.
 
 The overlap run measures one cycle after the first in place of three. In the sign-off run's waveform each of the three cycles after the first gave 444.8 ps, and the first 446.8 ps.
 
@@ -85,7 +85,7 @@ The following were tried on the sign-off run's waveforms and not taken.
 - Kicks 3 cycles apart. The delay after a kick still creeps for 2 to 3 cycles (2043, 2049 and 2053 fs at 1.7, 2.2 and 2.7 cycles after kick 3 of N = 16), and the crossings from 1.5 to 3 cycles after each kick gave the ISF rms 0.46 % lower at N = 16.
 - Kicks placed by the lock point's period without the plain run. The largest gap between phases rose from 0.059 to between 0.092 and 0.102 of a cycle, near the limit of 0.125.
 - The kicked run alone, with a polynomial for the ring's drift and a step at each kick in place of the unkicked run. The ISF rms stayed within 0.4 %, but the mean ISF moved from -0.0011 to between -0.0006 and -0.0007 rad/fC at N = 16, because an equal shift at every kick cannot be told from a change of the ring's frequency. The mean ISF sets the flicker upconversion.
-- 200 steps a cycle, which failed at a kick's breakpoint (doc/notes/noise-kick-timestep.md).
+- 200 steps a cycle, which stopped a ring run at a kick's breakpoint (the note "Noise estimate: time step too small at a kick's breakpoint", section 1).
 
 ## 8. Noise estimate at ss: results
 
@@ -99,29 +99,30 @@ The next table compares the changed decks of N = 20 with those of the sign-off r
 | n20_noise_vbn | 2 x 41 ns at 5 ps | 52.6 | 2 x 31 ns at 10 ps | 20.7 |
 | n20_noise_overlap | 90 ns | 85.5 | 50 ns | 39.0 |
 
-The next table gives the bench's figures at ss from the sign-off run of commit 5c1c7b5 (before) and from the development run of `taskset -c 4,5 signoff sim signoff/whexa.toml model --corner ss -j 1` on commit 4a00317 (after), both with the detector, pump and ring extracted. Every other figure of the bench, including each N's ISF, node capacitance and swing, ring and replica noise, pump noise and on-time and the jitter of the ring, resistor, pump, detector and reference, is the same to its printed digits.
+The next table gives the bench's figures at ss from three runs, each with the detector, pump and ring extracted: the sign-off run of commit 5c1c7b5, and two development runs of `taskset -c 4,5 signoff sim signoff/whexa.toml model --corner ss -j 1`, one with the benches of commit e4536e7 (before) and one on commit 4a00317 (after). The run before gave every figure of the sign-off run but cpu_s. Every figure not in the table, including each N's ISF, node capacitance and swing, ring and replica noise, pump noise and on-time and the jitter of the ring, resistor, pump, detector and reference, is the same in all three runs to its printed digits.
 
-| Figure | Before | After |
-|---|---|---|
-| jitter_ps | 14.308 | 14.308 |
-| jitter_n16_ps | 14.308 | 14.308 |
-| jitter_n20_ps | 14.032 | 14.031 |
-| jitter_n24_ps | 12.719 | 12.718 |
-| noise_n16_replica_gain_mhz_per_v | 2575.586 | 2575.704 |
-| noise_n20_replica_gain_mhz_per_v | 3351.822 | 3350.970 |
-| noise_n24_replica_gain_mhz_per_v | 3482.640 | 3480.746 |
-| noise_n16_jitter_replica_ps | 5.990 | 5.991 |
-| noise_n20_jitter_replica_ps | 6.232 | 6.230 |
-| noise_n24_jitter_replica_ps | 5.720 | 5.717 |
-| noise_n20_pump_on_time_ps | 444.800 | 444.800 |
-| cpu_s | 2370.1 | 2334.0 |
-| wall time of the bench (min) | 35.8 | 20.4 |
-| wall time of the noise runs (min) | 23.1 | 12.8 |
+| Figure | Sign-off run | Before | After |
+|---|---|---|---|
+| jitter_ps | 14.308 | 14.308 | 14.308 |
+| jitter_n16_ps | 14.308 | 14.308 | 14.308 |
+| jitter_n20_ps | 14.032 | 14.032 | 14.031 |
+| jitter_n24_ps | 12.719 | 12.719 | 12.718 |
+| noise_n16_replica_gain_mhz_per_v | 2575.586 | 2575.586 | 2575.704 |
+| noise_n20_replica_gain_mhz_per_v | 3351.822 | 3351.822 | 3350.970 |
+| noise_n24_replica_gain_mhz_per_v | 3482.640 | 3482.640 | 3480.746 |
+| noise_n16_jitter_replica_ps | 5.990 | 5.990 | 5.991 |
+| noise_n20_jitter_replica_ps | 6.232 | 6.232 | 6.230 |
+| noise_n24_jitter_replica_ps | 5.720 | 5.720 | 5.717 |
+| noise_n20_pump_on_time_ps | 444.800 | 444.800 | 444.800 |
+| cpu_s | 2370.1 | 2213.2 | 2334.0 |
+| CPU time of the noise runs (s) | about 1530 | about 1390 | about 1510 |
+| wall time of the bench (min) | 35.8 | 21.2 | 20.4 |
+| wall time of the noise runs (min) | 23.1 | 13.7 | 12.8 |
 
 The replica gain moved by at most 0.054 % and the jitter by at most 0.001 ps, against the 0.69 ps between jitter_ps and its limit of 15 ps.
 
-The bench's CPU time fell little, because the development run had the seven noise processes on two cores. Its six ring runs of 400 steps a cycle ran together for 10 minutes, each at a third of a core, and took about 195 s of CPU each, against 98 to 154 s in pairs. The noise runs took 1514 s of CPU in all (noise_n24_cpu_s, which counts every N's runs), where the pairs above add up to about 960 s. The sign-off run's figures were taken with up to 24 ngspice processes on 8 cores.
+On two cores the change saved no CPU time, because the runs that it puts side by side share the two cores. In the run after, the six ring runs of 400 steps a cycle ran together for 10 minutes, each at a third of a core, which is about 195 s of CPU each. In the run before, the pair of N = 20 ran for 2.7 minutes with a core each, and the four runs of N = 16 and 24 for 6.1 minutes at half a core each. The decks' own savings (section 7) add up to about 45 s a lock point and 46 s for the overlap, less than that rise. The wall time fell by less than a minute, since both runs kept the two cores busy. The bench is meant for 8 cores, where the three N can take cores that sign-off leaves idle in its fault phase, and where a limit of one ngspice process a core would keep each run near its CPU time in a pair.
 
 ## 9. Noise estimate at ss: not run
 
-The bench was not run before the change on cores 4 and 5, so its before figures and CPU time are those of the sign-off run. It was not run at tt or ff, where it estimates no jitter and its runs are unchanged. The fault pump_mirror_half, the loop bench and the whole sign-off run were not run.
+The bench was run at ss only, where it estimates the jitter. At tt and ff its runs are unchanged. Neither development run was repeated, and the decks' CPU times of section 8 come from one or two pairs each. The fault pump_mirror_half, the loop bench and the whole sign-off run were not run, nor the bench with a limit of one ngspice process a core.
