@@ -5,6 +5,7 @@
 import argparse
 import pathlib
 import re
+import resource
 import sys
 
 import numpy as np
@@ -681,9 +682,18 @@ def main(argv=None):
     return 1 if failures else 0
 
 
+def child_cpu():
+    """CPU time of the ngspice runs so far, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 if __name__ == "__main__":
+    start = child_cpu()
     try:
-        sys.exit(main())
+        status = main()
     except (MeasurementError, kit.SimulationError, ValueError) as failure:
         print(f"pfdcp: {failure}", file=sys.stderr)
-        sys.exit(1)
+        status = 1
+    print(f"cpu_s = {child_cpu() - start:.0f}")
+    sys.exit(status)
