@@ -29,6 +29,7 @@ MAX_STEP       = 250e-12
 # 0.016 fC of scatter, so the charge runs tighten it.
 PRECISE        = "reltol=1e-4 chgtol=3e-15"
 COARSE         = "reltol=1e-3"
+CHARGE_OPTIONS = PRECISE + " klu"
 
 # ------------------------------------------------------------------ sources
 REF_EDGE       = 100e-12       # as the loop bench drives ref_clk
@@ -38,6 +39,11 @@ SOURCE_OHMS    = 50
 
 # ------------------------------------------------------------------ cases
 GAIN_ERRORS_PS = [0, -10, 10, -20, 20, -50, 50, -100, 100, -300, 300, -1000, 1000]
+
+# A mismatch sample needs only the static error, and the row fails past
+# 150 ps, so its charge runs stop before the last two cases. Being the
+# head of the gain list, the cases it keeps are simulated exactly as before.
+SAMPLE_ERRORS_PS = [0, -10, 10, -20, 20, -50, 50, -100, 100, -300, 300]
 SLEW_ERRORS_PS = [0, -50, 50, -150, 150]   # spans the static_phase limit, so a mismatch sample up to it is found
 SIGN_ERRORS_NS = [0.5, 2, 5, 10, 15, 19]
 OFFSET         = 0.10
@@ -203,6 +209,26 @@ def read_columns(path, count):
     if data.shape[1] != 2 * count or data.shape[0] < 2:
         raise MeasurementError(f"{path} has {data.shape[1]} columns, expected {2 * count}")
     return data[:, 0], [data[:, 2 * k + 1] for k in range(count)]
+
+
+def sample_run(path):
+    """True for a mismatch sample's model header, False for a corner's.
+
+    The first line is "* CORNER" or "* CORNER sample K", and MC_MM_SWITCH
+    must agree with it. Anything else raises."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"cannot read the model header {path}: {error}") from error
+    lines = text.splitlines()
+    title = re.fullmatch(r"\*\s*\w+(\s+sample\s+\d+)?\s*", lines[0]) if lines else None
+    switches = re.findall(r"^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", text, re.M | re.I)
+    if title is None or len(switches) != 1 or switches[0] not in ("0", "1"):
+        raise MeasurementError(f"model header {path} names neither a corner nor a sample")
+    sample = title.group(1) is not None
+    if sample != (switches[0] == "1"):
+        raise MeasurementError(f"model header {path}: its first line and MC_MM_SWITCH disagree")
+    return sample
 
 
 # ==============================================================================
@@ -457,7 +483,7 @@ def charge_runs(vdd, first_fb, plans):
     for tag, vctrl, cases in plans:
         fb, edges, stop = charge_plan(first_fb, cases)
         probes = f"v(xpfd.{kit.inner('pfd', 'xup.x')}) v(xpfd.{kit.inner('pfd', 'xdn.x')})"
-        decks[tag], names = transient_deck(vdd, vctrl, edges, stop, tag, probes)
+        decks[tag], names = transient_deck(vdd, vctrl, edges, stop, tag, probes, CHARGE_OPTIONS)
         placed[tag] = (fb, edges, len(names))
     kit.run_all(decks, BENCH)
 
@@ -541,30 +567,33 @@ def mean_current_curve(vdd, vctrl, first_fb=None, tag="sign"):
     return result
 
 
-def level_figures(label, level, icp, run, failures, static_error=True):
+def level_figures(label, level, icp, run, failures, static_error=True, gain=True,
+                  cases_ps=GAIN_ERRORS_PS):
     """Gain and static error of one vctrl from its charge run; a failed figure is listed.
 
-    With static_error False the static error is neither found nor printed.
+    With static_error or gain False that figure is neither found nor printed.
+    cases_ps are the run's phase errors in the order of the run.
     """
     errors, charges, pairs, lead, time, waves = run
-    zero = GAIN_ERRORS_PS.index(0)
+    zero = cases_ps.index(0)
     others = [j for j in range(len(errors)) if j != zero]
     print(f"vctrl_{label}_v = {level:.3f}")
     print(f"icp_{label}_ua = {icp * 1e6:.3f}")
     for j in others:
         print(f"# {label}  error {errors[j] * 1e12:8.2f} ps  charge {charges[j] * 1e15:9.3f} fC")
     gain_error = static = None
-    try:
-        # The zero-error charge is averaged with the aligned lead-in cycle,
-        # since a 10 ps error moves only about 0.2 fC.
-        values = gains(errors[others] - errors[zero], charges[others], icp,
-                       (charges[zero] + lead) / 2)
-        print(f"# {label}  gains {' '.join(f'{g:.3f}' for g in values)}")
-        gain_error = gain_error_pct(values)
-        print(f"gain_{label} = {values.mean():.4f}")
-        print(f"gain_error_pct_{label} = {gain_error:.2f}")
-    except MeasurementError as failure:
-        failures.append(f"gain at {label} vctrl: {failure}")
+    if gain:
+        try:
+            # The zero-error charge is averaged with the aligned lead-in cycle,
+            # since a 10 ps error moves only about 0.2 fC.
+            values = gains(errors[others] - errors[zero], charges[others], icp,
+                           (charges[zero] + lead) / 2)
+            print(f"# {label}  gains {' '.join(f'{g:.3f}' for g in values)}")
+            gain_error = gain_error_pct(values)
+            print(f"gain_{label} = {values.mean():.4f}")
+            print(f"gain_error_pct_{label} = {gain_error:.2f}")
+        except MeasurementError as failure:
+            failures.append(f"gain at {label} vctrl: {failure}")
     if not static_error:
         return gain_error, None
     try:
@@ -575,13 +604,14 @@ def level_figures(label, level, icp, run, failures, static_error=True):
     return gain_error, static
 
 
-def level_plans(levels, gain_only=False):
+def level_plans(levels, gain_only=False, cases_ps=GAIN_ERRORS_PS):
     """Charge run plans, (tag, vctrl, cases), of the three vctrl levels.
 
-    Every level runs the gain cases. In a full run the mid level leads with
-    the slow and fast ref edges, so that its static error is found with them.
+    Every level runs cases_ps, the gain cases unless given. In a full run the
+    mid level leads with the slow and fast ref edges, so that its static
+    error is found with them.
     """
-    loop_cases = [(error * 1e-12, REF_EDGE) for error in GAIN_ERRORS_PS]
+    loop_cases = [(error * 1e-12, REF_EDGE) for error in cases_ps]
     slew_cases = [(error * 1e-12, SLOW_EDGE) for error in SLEW_ERRORS_PS]
     slew_cases += [(error * 1e-12, FAST_EDGE) for error in SLEW_ERRORS_PS]
     plans = []
@@ -604,9 +634,16 @@ def arguments(argv=None):
 def main(argv=None):
     options = arguments(argv)
     name, vdd, temp = kit.corner()
+    sample = sample_run(kit.header(BENCH))
     print(f"# corner {name}, vdd {vdd:g} V, {temp:g} C")
     if options.gain:
         print("# gain only: slew cases, static error, one-shot, overlap and sign curve skipped")
+        sample = False
+    elif sample:
+        print("# mismatch sample: static error alone, so gain, buffer threshold, one-shot, "
+              "overlap and sign curve skipped and the +-1000 ps cases not run")
+    cases_ps = SAMPLE_ERRORS_PS if sample else GAIN_ERRORS_PS
+    corner_figures = not (options.gain or sample)
     failures = []
 
     # control window on the bias cell
@@ -618,12 +655,12 @@ def main(argv=None):
     levels = [("low", low + 0.1 * span), ("mid", middle), ("high", high - 0.1 * span)]
 
     first_fb = first_fb_edge(vdd, middle)
-    if not options.gain:
+    if corner_figures:
         vth = buffer_threshold(vdd)
         print(f"buffer_threshold_v = {vth:.4f}")
 
     # charge runs at three vctrl
-    plans = level_plans(levels, options.gain)
+    plans = level_plans(levels, options.gain, cases_ps)
     runs = charge_runs(vdd, first_fb, plans)
 
     # gain and static error at each
@@ -633,18 +670,20 @@ def main(argv=None):
         k = int(np.argmin(np.abs(v - level)))
         icp = 0.5 * (source[k] + sink[k])
         errors, charges, pairs, lead, time, waves = runs[tag]
-        first = len(cases) - len(GAIN_ERRORS_PS)
+        first = len(cases) - len(cases_ps)
         run = (errors[first:], charges[first:], pairs[first:], lead, time, waves)
         gain_error, static = level_figures(label, level, icp, run, failures,
-                                           static_error=not options.gain)
+                                           static_error=not options.gain, gain=not sample,
+                                           cases_ps=cases_ps)
         gain_errors.append(gain_error)
         if options.gain:
             continue
         statics.append(static)
-        t_ref, t_fb = pairs[first + GAIN_ERRORS_PS.index(0)]
-        peak, overlap = zero_cycle(time, waves, vdd, t_fb)
-        peaks.append(peak)
-        overlaps.append(overlap)
+        t_ref, t_fb = pairs[first + cases_ps.index(0)]
+        if corner_figures:
+            peak, overlap = zero_cycle(time, waves, vdd, t_fb)
+            peaks.append(peak)
+            overlaps.append(overlap)
 
         if label == "mid":
             print(f"ref_slew_ps = {slew(time, waves[0], vdd, t_ref) * 1e12:.1f}")
@@ -660,12 +699,13 @@ def main(argv=None):
                     static = None
                 statics.append(static)
 
-    if None not in gain_errors:
+    if not sample and None not in gain_errors:
         print(f"gain_error_pct = {max(gain_errors):.2f}")
 
-    if not options.gain:
-        if None not in statics:
-            print(f"static_error_ps = {max(abs(s) for s in statics) * 1e12:.2f}")
+    if not options.gain and None not in statics:
+        print(f"static_error_ps = {max(abs(s) for s in statics) * 1e12:.2f}")
+
+    if corner_figures:
         peak = max(peaks)
         print(f"one_shot_peak_v = {peak:.4f}")
         print(f"one_shot_margin_mv = {(vth - peak) * 1e3:.1f}")

@@ -435,3 +435,139 @@ def test_level_figures_gain_only_still_lists_a_failed_gain(capsys):
     run = (run[0], -run[1]) + run[2:]
     gain_error, _ = bench.level_figures("low", 0.4, 25e-6, run, failures, static_error=False)
     assert gain_error is None and len(failures) == 1
+
+
+# ------------------------------------------------------------------ run kind
+CORNER_HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.temp 27\n"
+SAMPLE_HEADER = "* tt sample 7\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.temp 27\n"
+
+
+def test_sample_run_tells_a_sample_from_a_corner(tmp_path):
+    corner, sample = tmp_path / "corner.spice", tmp_path / "sample.spice"
+    corner.write_text(CORNER_HEADER)
+    sample.write_text(SAMPLE_HEADER)
+    assert bench.sample_run(corner) is False
+    assert bench.sample_run(sample) is True
+
+
+def test_sample_run_of_a_development_header(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert bench.sample_run(bench.kit.header(bench.BENCH)) is False
+
+
+@pytest.mark.parametrize("text", [
+    None,
+    "",
+    "* tt sample 7\n.param MC_MM_SWITCH=0\n",
+    "* tt\n.param MC_MM_SWITCH=1\n",
+    "* tt\n.param MC_PR_SWITCH=0\n",
+    "* tt\n.param MC_MM_SWITCH=0\n.param MC_MM_SWITCH=1\n",
+    "* tt\n.param MC_MM_SWITCH=yes\n",
+    "* tt sample\n.param MC_MM_SWITCH=1\n",
+    ".param MC_MM_SWITCH=0\n* tt\n",
+])
+def test_sample_run_refuses_a_missing_or_garbled_header(tmp_path, text):
+    path = tmp_path / "header.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(bench.MeasurementError):
+        bench.sample_run(path)
+
+
+def test_sample_cases_are_the_head_of_the_gain_cases():
+    cases = bench.SAMPLE_ERRORS_PS
+    assert cases == bench.GAIN_ERRORS_PS[:len(cases)] and len(cases) < len(bench.GAIN_ERRORS_PS)
+    assert cases[0] == 0 and min(cases) <= -150 and max(cases) >= 150
+
+
+def test_sample_plans_shorten_only_the_gain_cases():
+    full = bench.level_plans(LEVELS)
+    short = bench.level_plans(LEVELS, cases_ps=bench.SAMPLE_ERRORS_PS)
+    size = len(bench.SAMPLE_ERRORS_PS)
+    slew = 2 * len(bench.SLEW_ERRORS_PS)
+    for (tag, vctrl, cases), (full_tag, full_vctrl, full_cases) in zip(short, full):
+        extra = slew if tag == "gain_mid" else 0
+        assert (tag, vctrl) == (full_tag, full_vctrl)
+        assert cases == full_cases[:extra + size]
+
+
+# ------------------------------------------------------------------ whole bench
+def run_bench(monkeypatch, tmp_path, capsys, header, offset_ps=-10.0):
+    """main() on ideal waveforms with a static error of offset_ps; returns
+    the printed figures, the plans run and the names of the runs made."""
+    path = tmp_path / "header.spice"
+    path.write_text(header)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    icp = 25e-6
+    made, planned = [], {}
+
+    def currents(vdd):
+        made.append("pump")
+        v = np.round(np.arange(0, 1.801, 0.01), 3)
+        return v, np.full_like(v, icp), np.full_like(v, icp)
+
+    def charge_runs(vdd, first_fb, plans):
+        made.append("charge")
+        results = {}
+        for tag, vctrl, cases in plans:
+            planned[tag] = cases
+            fb, edges, stop = bench.charge_plan(first_fb, cases)
+            time = np.arange(0, stop, 2e-12)
+            waves = charge_waves(time, edges, fb, icp, -icp * offset_ps * 1e-12)
+            waves += [np.zeros_like(time), np.full_like(time, vdd),
+                      np.full_like(time, 0.2), np.full_like(time, 0.3)]
+            results[tag] = bench.charge_figures(time, waves, vdd, edges, fb) + (time, waves)
+        return results
+
+    def threshold(vdd):
+        made.append("threshold")
+        return 0.9
+
+    def curve(vdd, vctrl, first_fb):
+        made.append("sign")
+        return [("+1 ns", 1e-9, -1.0, -1e-6), ("-1 ns", -1e-9, 1.0, 1e-6)]
+
+    monkeypatch.setattr(bench, "pump_currents", currents)
+    monkeypatch.setattr(bench, "first_fb_edge", lambda vdd, vctrl: 20e-9)
+    monkeypatch.setattr(bench, "charge_runs", charge_runs)
+    monkeypatch.setattr(bench, "buffer_threshold", threshold)
+    monkeypatch.setattr(bench, "mean_current_curve", curve)
+    status = bench.main([])
+    printed = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in printed.splitlines() if " = " in line
+                   and not line.startswith("#"))
+    return status, figures, planned, made, printed
+
+
+def test_sample_run_measures_the_static_error_alone(monkeypatch, tmp_path, capsys):
+    status, figures, planned, made, printed = run_bench(monkeypatch, tmp_path, capsys,
+                                                        SAMPLE_HEADER)
+    assert status == 0 and made == ["pump", "charge"]
+    assert float(figures["static_error_ps"]) == pytest.approx(10.0, abs=0.1)
+    assert float(figures["static_error_ps_low"]) == pytest.approx(-10.0, abs=0.1)
+    for name in ("gain_error_pct", "one_shot_margin_mv", "overlap_ps", "wrong_sign_cases",
+                 "buffer_threshold_v", "gain_mid"):
+        assert name not in figures
+    assert "# mismatch sample" in printed
+    assert [error for error, _ in planned["gain_low"]] == \
+        pytest.approx([error * 1e-12 for error in bench.SAMPLE_ERRORS_PS])
+
+
+def test_corner_run_measures_every_figure(monkeypatch, tmp_path, capsys):
+    status, figures, planned, made, printed = run_bench(monkeypatch, tmp_path, capsys,
+                                                        CORNER_HEADER, offset_ps=12.0)
+    assert status == 0 and made == ["pump", "threshold", "charge", "sign"]
+    assert float(figures["static_error_ps"]) == pytest.approx(12.0, abs=0.1)
+    assert float(figures["static_error_ps_ref_fast"]) == pytest.approx(12.0, abs=0.1)
+    assert float(figures["one_shot_margin_mv"]) == pytest.approx(600.0)
+    assert figures["wrong_sign_cases"] == "0" and "gain_error_pct" in figures
+    assert "# mismatch sample" not in printed
+    assert [error for error, _ in planned["gain_high"]] == \
+        pytest.approx([error * 1e-12 for error in bench.GAIN_ERRORS_PS])
+
+
+def test_bench_fails_on_a_garbled_header(monkeypatch, tmp_path, capsys):
+    with pytest.raises(bench.MeasurementError):
+        run_bench(monkeypatch, tmp_path, capsys, "* tt sample 7\n")
