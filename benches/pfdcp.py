@@ -29,7 +29,6 @@ MAX_STEP       = 250e-12
 # 0.016 fC of scatter, so the charge runs tighten it.
 PRECISE        = "reltol=1e-4 chgtol=3e-15"
 COARSE         = "reltol=1e-3"
-CHARGE_OPTIONS = PRECISE + " klu"
 
 # ------------------------------------------------------------------ sources
 REF_EDGE       = 100e-12       # as the loop bench drives ref_clk
@@ -483,7 +482,7 @@ def charge_runs(vdd, first_fb, plans):
     for tag, vctrl, cases in plans:
         fb, edges, stop = charge_plan(first_fb, cases)
         probes = f"v(xpfd.{kit.inner('pfd', 'xup.x')}) v(xpfd.{kit.inner('pfd', 'xdn.x')})"
-        decks[tag], names = transient_deck(vdd, vctrl, edges, stop, tag, probes, CHARGE_OPTIONS)
+        decks[tag], names = transient_deck(vdd, vctrl, edges, stop, tag, probes)
         placed[tag] = (fb, edges, len(names))
     kit.run_all(decks, BENCH)
 
