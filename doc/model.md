@@ -28,10 +28,10 @@ Every parameter comes from a short simulation in the same run, through $SIGNOFF_
 | Band frequency at the hold voltage | bias, vco and cml2cmos, loaded by the prescaler and four clkbuf_4 with 100 fF | transient per band, ring started by a rising en after bias_en, clk_div cycles from 25 to 45 ns |
 | Bands for each N | from the band scan | the logic's search rule (section 2.1) on the counts that each band gives at the hold voltage: the band kept, and the other band of the last comparison |
 | Lock point and Kvco of each case | same ring deck | runs at vctrl +-7.5 mV, 40 clk_div cycles after 35 ns. The mean of the two is within 0.3 % of N fref, and their difference over 15 mV is Kvco |
-| Icp up and down, control window | bias, cp and lpf, en high | DC sweep of vctrl from 0.2 V to 0.2 V below vdd with the pump steered to vctrl, read at each lock point. The window is the span around the hold voltage over which both currents stay within 5 % of their values there |
+| Icp up and down, control window | bias, cp and lpf, en high | vctrl ramped from 0.2 V to 0.2 V below vdd and back at 1 V/us with the pump steered to vctrl, the mean of the two ramps read at each lock point (benches/ramp.py). The window is the span around the hold voltage over which both currents stay within 5 % of their values there |
 | Detector gain and static error | bias, pfd, cp and lpf wired as in the top, vctrl held at the N = 20 lock point | net charge per cycle at 0, +-100 and +-300 ps, each held two cycles, 100 ps edges through 50 Ohm. A straight-line fit gives the gain and the error of zero charge |
 | R, C1, C2 | lpf | R from the DC current, C1 and C2 from the 1 kHz admittance with the other node grounded |
-| Noise sources | benches/noise.py at the lock points of N = 16, 20 and 24 in the kept band | measure_sources, then model.noise.jitter_s. The ring's period is taken from the lock point in place of the pilot run, and the pump's overlap at zero error is measured at N = 20 and used at all three. N = 16 and 24 run at once after N = 20, each with its own file names |
+| Noise sources | benches/noise.py at the lock points of N = 16, 20 and 24 in the kept band | measure_sources, then model.noise.jitter_s. The ring's period is taken from the lock point in place of the pilot run, and the pump's overlap at zero error is measured at N = 20 and used at all three. The three N run at once, each with its own file names, beside the overlap run at N = 20 |
 | Cold start | model.coldstart with the measured band ends, Kvco/N of bands 0 and 15, window, Icp, R, C1, C2 | longest over N = 16 to 24 |
 
 The control window given to the cold start is the same span. The cold start's detector is an ideal three-state detector scaled by the measured gain. The pfdcp bench's wide-range curve (errors over a whole reference period and a 10 % frequency offset each way) is used only to confirm its sign through the row detector_sign, and is not yet read into the cold start.

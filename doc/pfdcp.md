@@ -137,4 +137,4 @@ The following points apply when the blocks are connected in the loop:
 
 The reset one-shot is not held below the buffer threshold, so pfd_one_shot is not met. Three attempts at holding it there are recorded in the note on the reset one-shot held below the buffer threshold, and each either left a dead zone or missed detector_gain.
 
-The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. The hold path is exercised by its own bench (benches/hold.py). The crossings of process and temperature have not been run on this bench. The ten mismatch samples at tt gave worst static errors of 15.2 to 45.5 ps on the schematic (`signoff run signoff/whexa.toml`, commit ff4a775); the figures on the extracted cells are in the datasheet (section 6.3).
+The bench places the reference edges from a first run of the counters alone, but fb can land up to 25 ps away from that time in a later run. Every figure therefore uses the measured crossings, and the zero-error case can sit that far from zero. The dummy-node buffer cannot follow vctrl below about 0.45 V, so the low measurement point keeps the dummy node up to 65 mV above vctrl. In a mismatch sample, which the model header marks, the bench measures the static error alone. It skips the buffer threshold, the sign curve, the gains, the one-shot and the overlap, and ends each charge run before its +-1000 ps cases, which lie far outside the 150 ps within which the row needs a sign change (doc/notes/pfdcp-cpu-time.md). The hold path is exercised by its own bench (benches/hold.py). The crossings of process and temperature have not been run on this bench. The ten mismatch samples at tt gave worst static errors of 15.2 to 45.5 ps on the schematic (`signoff run signoff/whexa.toml`, commit ff4a775); the figures on the extracted cells are in the datasheet (section 6.3).
