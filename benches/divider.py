@@ -46,13 +46,19 @@ LIMIT_PAIRS           = ((4, 0), (5, 4))
 CHIRP_RATIO           = 1.01
 CHIRP_TOP             = 1.2
 SINE_SOURCE_OHM       = 100
+TAIL_CYCLES           = 10
 
 # ------------------------------------------------------------------ schedule (ring cycles)
-RESET_CYCLES          = 11
+# The code changes LOAD_CYCLES after rst rises and is held under reset for a
+# whole prescaler period (5 cycles) before rst falls, so mc is tied to the new
+# code and the counters load it on the first edge after the release. The first
+# fb edge then comes at most N + 2 cycles after the release, fb's own delay
+# included, and at most N - 2 in the sign-off run of commit 5c1c7b5.
+RESET_CYCLES          = 8
 LOAD_CYCLES           = 3
 COUNTED_PERIODS       = 2
-FIRST_EDGE_CYCLES     = 10
-MARGIN                = 1.05
+FIRST_EDGE_CYCLES     = 3
+MARGIN                = 1.04
 
 # The count runs judge only the order of edges, so they take half the usual
 # 50 steps a cycle to save CPU time. Each target vctrl is set from the tuning
@@ -64,17 +70,22 @@ MARGIN                = 1.05
 COUNT_STEPS_PER_CYCLE = 25
 COUNT_STEP_MAX_S      = 36e-12
 
+# Band 15 is counted in two transients at once, so that its slow clock does
+# not set the bench's wall time. Both take the step of the whole set.
+COUNT_RUNS            = {"slowest": 2}
+
 # ------------------------------------------------------------------ scan and tuning runs (s)
 # The drawn ring's slowest band takes up to 35 ns to start at ss, and keeps
 # slowing for a few ns more, so the tuning run opens its first window later
 # than the scan does.
 START_S               = 40e-9
 TUNE_START_S          = 46e-9
+SWEEP_START_S         = 10e-9
 
 SETTLE_S              = 3e-9
 WINDOW_S              = 5e-9
 SLOW_WINDOW_S         = 10e-9
-SCAN_STEP_S           = 10e-12
+SCAN_STEP_S           = 20e-12
 EDGE_STEP_S           = 5e-12
 EN_RISE_S             = 1e-9
 EDGE_S                = 100e-12
@@ -537,10 +548,22 @@ def schedule(cases):
 
 
 def count_run(label, cases, vdd):
-    """Counts, frequency and fb edges of every case, from one transient."""
-    segments, windows = schedule(cases)
+    """Counts, frequency and fb edges of every case, from one transient, or
+    from COUNT_RUNS[label] transients at once, in the order of cases."""
     fastest = max(case[4] for case in cases)
     step = min(1.0 / (COUNT_STEPS_PER_CYCLE * fastest), COUNT_STEP_MAX_S)
+    parts = kit.split(cases, COUNT_RUNS.get(label, 1))
+    if len(parts) == 1:
+        return count_part(label, cases, vdd, step)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(parts)) as pool:
+        jobs = [pool.submit(count_part, f"{label}_{index + 1}", part, vdd, step)
+                for index, part in enumerate(parts)]
+    return [result for job in jobs for result in job.result()]
+
+
+def count_part(label, cases, vdd, step):
+    """Counts, frequency and fb edges of every case, from one transient at step."""
+    segments, windows = schedule(cases)
     time, clock, fb, i_pre, i_cnt, ring_p, ring_n = simulate(f"divider bench, {label}", segments,
                                                              vdd, step, windows[-1][1], label)
     clock_edges = rising_edges(time, clock, vdd / 2)
@@ -572,7 +595,7 @@ def chirp_schedule(pairs, start_hz, ratio=CHIRP_RATIO, top=CHIRP_TOP):
     and the rate then rises by ratio every n cycles up to top times start_hz.
     The rate falls back to start_hz for the next pair's reset.
     """
-    moment = START_S
+    moment = SWEEP_START_S
     pieces = [(0.0, moment, start_hz)]
     segments, windows = [], []
     for p, s in pairs:
@@ -592,7 +615,7 @@ def chirp_schedule(pairs, start_hz, ratio=CHIRP_RATIO, top=CHIRP_TOP):
         moment = time
 
     # a tail, so the last fb edge has a clock edge after it
-    pieces.append((moment, moment + FIRST_EDGE_CYCLES / start_hz, start_hz))
+    pieces.append((moment, moment + TAIL_CYCLES / start_hz, start_hz))
     return pieces, segments, windows
 
 

@@ -176,6 +176,66 @@ def test_schedule_counts_every_case_after_its_release():
     assert all(earlier[1] <= later["reset"] for earlier, later in zip(windows, segments[1:]))
 
 
+# first fb edge N + 1 cycles after the release (the bound) or N - 2 (as measured)
+@pytest.mark.parametrize("first, slow", [(1, 1.0), (1, 0.96), (-2, 0.92)])
+def test_schedule_holds_the_latest_first_edge_and_two_periods(first, slow):
+    cases = [(p, s, 15, 0.8, 475e6) for p, s in bench.legal_pairs()]
+    segments, windows = bench.schedule(cases)
+    for segment, (start, stop), case in zip(segments, windows, cases):
+        n = 4 * case[0] + case[1]
+        cycles = (stop - start) * case[4] * slow
+        assert cycles >= (n + first) + bench.COUNTED_PERIODS * n + 1
+        assert cycles < 1.2 * (bench.COUNTED_PERIODS + 1) * n
+
+
+def test_reset_holds_a_whole_prescaler_period_after_the_code_changes():
+    cases = [(4, 0, 0, 0.8, 1.8e9), (5, 4, 0, 0.8, 1.8e9), (6, 0, 0, 0.8, 1.8e9)]
+    segments, _ = bench.schedule(cases)
+    for segment in segments[1:]:
+        assert (segment["load"] - segment["reset"]) * 1.8e9 == pytest.approx(bench.LOAD_CYCLES)
+        assert (segment["release"] - segment["load"]) * 1.8e9 >= 5 - 1e-6
+        assert (segment["release"] - segment["reset"]) * 1.8e9 < 2 * bench.RESET_CYCLES
+
+
+def split_stand_in(monkeypatch):
+    calls = []
+
+    def count_part(label, cases, vdd, step):
+        calls.append((label, cases, step))
+        if label == "broken_2":
+            raise bench.MeasurementError("garbled waveform")
+        return [{"p": p, "s": s, "label": label} for p, s, *_ in cases]
+
+    monkeypatch.setattr(bench, "count_part", count_part)
+    monkeypatch.setattr(bench, "COUNT_RUNS", {"slowest": 2, "broken": 2})
+    return calls
+
+
+def test_band_15_count_runs_in_two_parts_at_one_step(monkeypatch):
+    calls = split_stand_in(monkeypatch)
+    cases = [(p, s, 15, 0.8, 470e6 + 1e6 * k) for k, (p, s) in enumerate(bench.legal_pairs())]
+    results = bench.count_run("slowest", cases, 1.8)
+    assert sorted(label for label, _, _ in calls) == ["slowest_1", "slowest_2"]
+    assert sorted(len(part) for _, part, _ in calls) == [5, 6]
+    assert {step for _, _, step in calls} == {36e-12}
+    assert [(result["p"], result["s"]) for result in results] == bench.legal_pairs()
+
+
+def test_other_counts_run_in_one_transient(monkeypatch):
+    calls = split_stand_in(monkeypatch)
+    cases = [(p, s, 0, 0.8, 1.78e9) for p, s in bench.legal_pairs()]
+    bench.count_run("fastest", cases, 1.8)
+    assert [(label, len(part)) for label, part, _ in calls] == [("fastest", 11)]
+    assert calls[0][2] == pytest.approx(1 / (25 * 1.78e9))
+
+
+def test_a_failed_part_fails_the_count(monkeypatch):
+    split_stand_in(monkeypatch)
+    cases = [(p, s, 15, 0.8, 470e6) for p, s in bench.legal_pairs()]
+    with pytest.raises(bench.MeasurementError):
+        bench.count_run("broken", cases, 1.8)
+
+
 class Stepped(Exception):
     pass
 
@@ -311,6 +371,14 @@ def test_chirp_rises_to_its_top_for_each_pair():
     for segment, (start, stop) in zip(segments, windows):
         assert segment["reset"] < segment["release"] == start < stop
     assert windows[0][1] <= segments[1]["reset"]
+
+
+def test_sweep_starts_after_its_lead():
+    pieces, segments, windows = bench.chirp_schedule([(4, 0)], 3e9)
+    assert pieces[0] == (0.0, bench.SWEEP_START_S, 3e9)
+    assert segments[0]["reset"] == bench.SWEEP_START_S
+    assert (segments[0]["release"] - segments[0]["reset"]) * 3e9 == pytest.approx(bench.RESET_CYCLES)
+    assert (pieces[-1][1] - pieces[-1][0]) * 3e9 == pytest.approx(bench.TAIL_CYCLES)
 
 
 def test_phase_source_accumulates_cycles():
