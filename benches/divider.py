@@ -53,7 +53,7 @@ TAIL_CYCLES           = 10
 # whole prescaler period (5 cycles) before rst falls, so mc is tied to the new
 # code and the counters load it on the first edge after the release. The first
 # fb edge then comes at most N + 2 cycles after the release, fb's own delay
-# included, and at most N - 2 in the sign-off run of commit 5c1c7b5.
+# included.
 RESET_CYCLES          = 8
 LOAD_CYCLES           = 3
 COUNTED_PERIODS       = 2
