@@ -27,16 +27,16 @@ The transients of divider_limits fell from 127140 to 110437 points (13.1 %) and 
 The following changes were made to benches/divider.py.
 
 - A case is held under reset for 8 ring cycles in place of 11. The code still changes 3 cycles after rst rises, so rst stays high for a whole prescaler period (5 cycles) after the change. In that period the counters' ties set mc to the new code, and the counters load it on the first edge after the release ("Divider: TSPC prescaler and pulse-swallow counters", section 1.3).
-- A case ends 1.04 (3 + 3N) cycles after its release, at the frequency that the scan or the target gives. The retiming flip-flop takes the release on the next prescaler edge, and the first fb edge follows P - 1 prescaler periods later, of which at most S are of 5 cycles. The first edge therefore comes at most N + 2 cycles after the release, fb's own delay included, and the third at most 3N + 2. The window holds that bound with 4 % of the frequency to spare.
+- A case ends 1.04 (3 + 3N) cycles after its release, at the frequency that the scan or the target gives. The retiming flip-flop takes the release on the next prescaler edge, and the first fb edge follows P - 1 prescaler periods later, of which at most S are of 5 cycles. The first edge therefore comes at most N + 2 cycles after the release, fb's own delay included, and the third at most 3N + 2. The window holds that bound with at least 5 % of the frequency to spare.
 - The sweep holds its start rate for N + 3 cycles after the release in place of N + 10, with the same 8 cycles of reset, and its first reset comes 10 ns after time zero in place of 40 ns. The sine drive has no ring to start, and en rises at 1 ns. The sweep's steps and top are unchanged.
-- The scan steps at 20 ps in place of 10 ps. It only places the count windows and picks the target band.
+- The scan steps at 20 ps in place of 10 ps. It only places the count windows, sets the count runs' steps and picks the target band.
 - Band 15 is counted in two transients at once (5 and 6 pairs), each with its own 40 ns start, at the step of the whole set. Its 11 pairs had taken half of divider_limits, so the bench's wall time was that run's.
 
 The pairs, the bands, the periods counted, the steps of the count runs, the tuning run and the target's tolerance are unchanged.
 
 ## 3. Accuracy
 
-In the runs after the change the first fb edge came at most N - 1 cycles after the release (P, S = 4, 1 and 5, 1 in band 0), and every case ended at least 6 cycles after its third fb edge, 10 % of its window. No case was short of its two periods, and none showed a runt.
+In the development runs after the change at tt (section 1) the first fb edge came at most N - 1 cycles after the release (P, S = 4, 1 and 5, 1 in band 0), and every case ended at least 6 cycles after its third fb edge, 10 % of its window. No case was short of its two periods, and none showed a runt.
 
 The count windows are now shorter, so each case's frequency is a mean over fewer cycles. This moved the band frequencies by at most 0.4 MHz (0.013 %), against the 1 % that the target cases allow.
 
@@ -65,10 +65,26 @@ The next table gives the figures of the development runs of section 1 at tt, wit
 | target_min_mhz, target_max_mhz | 794.0, 1194.0 | 794.0, 1193.9 |
 | prescaler_power_mw, counters_power_mw, fb_rise_ps | 0.246, 0.079, 63.6 | 0.246, 0.079, 63.6 |
 
-The figures before are those of the sign-off run of commit 5c1c7b5 at tt.
+The figures before are the same as those of the sign-off run of commit 5c1c7b5 at tt.
+
+divider_limits was also run at ss after the change on the same two cores, for its first 9 minutes beside the end of divider's run at tt (`taskset -c 2,3 signoff sim signoff/whexa.toml divider_limits --corner ss -j 1`, commit 1b05ac9, extracted detector, pump and ring). The next table compares it with the sign-off run of commit 5c1c7b5 at ss, whose CPU time was measured under heavier load and is an upper bound.
+
+| Figure | Sign-off run, commit 5c1c7b5 | Development run, commit 1b05ac9 |
+|---|---|---|
+| cpu_s | 2888 | 2489 |
+| points of the transients | 152074 | 132653 |
+| band 15 count, points | 86073 | 31484 and 44854 at once (597.1 and 800.0 s) |
+| count_errors, of 25 | 0 | 0 |
+| window_min_mhz, window_max_mhz | 2093.6, 2094.7 | 2093.3, 2094.6 |
+| slowest_min_mhz, fastest_min_mhz, fastest_max_mhz | 312.6, 1270.1, 1271.2 | 312.6, 1269.8, 1271.2 |
+| count_limit_p4_s0_mhz, count_limit_p5_s4_mhz | at least 2483.5, at least 2489.8 | at least 2490.9, at least 2496.8 |
+| count_margin_pct | at least 18.56 | at least 18.92 |
+| clk_div_rise_ps_ring, clk_div_rise_ps_sine | 47.5, 46.9 | 47.5, 46.9 |
+
+At ss too the first fb edge came at most N - 1 cycles after the release, and every case ended at least 6 cycles after its third fb edge.
 
 ## 5. Not run
 
-SS_RESULT Neither bench was run at ff, divider was not run at ss, and neither bench was run before the change at ss or ff outside the sign-off run of commit 5c1c7b5. The fault divider_swallow_load and the whole sign-off run were not run.
+Neither bench was run at ff after the change, and divider was not run at ss. Neither bench was run before the change at ss or ff other than in the sign-off run of commit 5c1c7b5. The fault divider_swallow_load and the whole sign-off run were not run.
 
 The step of the count runs was not changed. A step of 50 points a cycle in band 15 would halve its run at ss, where its 36 ps bound gives 89, but the time-step study ("Divider limits: miscounts in band 15 at ss from the count run's time step", section 2) ran that step on five pairs only.
