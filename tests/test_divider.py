@@ -229,6 +229,22 @@ def test_other_counts_run_in_one_transient(monkeypatch):
     assert calls[0][2] == pytest.approx(1 / (25 * 1.78e9))
 
 
+def test_target_count_runs_in_three_parts_in_order(monkeypatch):
+    calls = []
+
+    def count_part(label, cases, vdd, step):
+        calls.append((label, len(cases), step))
+        return [{"p": p, "s": s} for p, s, *_ in cases]
+
+    monkeypatch.setattr(bench, "count_part", count_part)
+    cases = [(p, s, 4, 0.8, (4 * p + s) * 50e6) for p, s in bench.legal_pairs()]
+    results = bench.count_run("target", cases, 1.8)
+    assert sorted(calls) == [("target_1", 3, pytest.approx(1 / (25 * 1.2e9))),
+                             ("target_2", 4, pytest.approx(1 / (25 * 1.2e9))),
+                             ("target_3", 4, pytest.approx(1 / (25 * 1.2e9)))]
+    assert [(result["p"], result["s"]) for result in results] == bench.legal_pairs()
+
+
 def test_a_failed_part_fails_the_count(monkeypatch):
     split_stand_in(monkeypatch)
     cases = [(p, s, 15, 0.8, 470e6) for p, s in bench.legal_pairs()]
