@@ -83,8 +83,14 @@ divider_limits was also run at ss after the change on the same two cores, for it
 
 At ss too the first fb edge came at most N - 1 cycles after the release, and every case ended at least 6 cycles after its third fb edge.
 
-## 5. Not run
+## 5. Targets in three runs
 
-Neither bench was run at ff after the change, and divider was not run at ss. Neither bench was run before the change at ss or ff other than in the sign-off run of commit 5c1c7b5. The fault divider_swallow_load and the whole sign-off run were not run.
+The fault divider_swallow_load reruns divider at every corner on two of sign-off's jobs, so two corners run at once and the third after them, and the bench's wall time counts twice in the fault phase. The target set is therefore counted in three transients at once (3, 4 and 4 pairs, commit 29c83da), each with its own 40 ns start at the step of the whole set. In the sign-off run of commit 5c1c7b5 the target errors of the 11 cases, read again from its target runs, lay from -0.75 to -0.50 % at tt, -0.85 to -0.61 % at ss and -0.51 to -0.43 % at ff, and the first case, the only one after a fresh start, was not the worst at any corner, so a part's fresh start was not expected to leave the 1 % tolerance.
+
+A development run of `signoff sim signoff/whexa.toml divider --corner ss` on commit 29c83da, alone on the machine with its runs in the machine-wide slots, took 9.3 minutes and 956 s of CPU. It gave count_errors 0 of 11, target_error_pct 0.906 (0.853 in the sign-off run of commit 5c1c7b5), target_min_mhz 792.9, target_max_mhz 1192.7, prescaler_power_mw 0.228, counters_power_mw 0.074 and fb_rise_ps 74.9, with the extracted detector, pump and ring. The target error met its tolerance at the first pass.
+
+## 6. Not run
+
+Neither bench was run at ff after the change, and divider was run at ss only with its targets in three runs (section 5). Neither bench was run before the change at ss or ff other than in the sign-off run of commit 5c1c7b5. The fault divider_swallow_load and the whole sign-off run were not run.
 
 The step of the count runs was not changed. A step of 50 points a cycle in band 15 would halve its run at ss, where its 36 ps bound gives 89, but the time-step study ("Divider limits: miscounts in band 15 at ss from the count run's time step", section 2) ran that step on five pairs only.
