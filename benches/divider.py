@@ -70,12 +70,12 @@ MARGIN                = 1.04
 COUNT_STEPS_PER_CYCLE = 25
 COUNT_STEP_MAX_S      = 36e-12
 
-# Band 15 is counted in two transients at once, so that its slow clock does
+# Band 15 is counted in three transients at once, so that its slow clock does
 # not set the bench's wall time, and the targets in three, because the fault
 # divider_swallow_load reruns the target bench at every corner on two of
 # sign-off's jobs. Every part takes the step of the whole set, and its first
 # case waits START_S for the ring as the first case of the set did.
-COUNT_RUNS            = {"slowest": 2, "target": 3}
+COUNT_RUNS            = {"slowest": 3, "target": 3}
 
 # ------------------------------------------------------------------ scan and tuning runs (s)
 # The drawn ring's slowest band takes up to 35 ns to start at ss, and keeps

@@ -211,12 +211,13 @@ def split_stand_in(monkeypatch):
     return calls
 
 
-def test_band_15_count_runs_in_two_parts_at_one_step(monkeypatch):
+def test_band_15_count_runs_in_three_parts_at_one_step(monkeypatch):
     calls = split_stand_in(monkeypatch)
+    monkeypatch.setattr(bench, "COUNT_RUNS", {"slowest": 3})
     cases = [(p, s, 15, 0.8, 470e6 + 1e6 * k) for k, (p, s) in enumerate(bench.legal_pairs())]
     results = bench.count_run("slowest", cases, 1.8)
-    assert sorted(label for label, _, _ in calls) == ["slowest_1", "slowest_2"]
-    assert sorted(len(part) for _, part, _ in calls) == [5, 6]
+    assert sorted(label for label, _, _ in calls) == ["slowest_1", "slowest_2", "slowest_3"]
+    assert sorted(len(part) for _, part, _ in calls) == [3, 4, 4]
     assert {step for _, _, step in calls} == {36e-12}
     assert [(result["p"], result["s"]) for result in results] == bench.legal_pairs()
 

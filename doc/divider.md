@@ -86,7 +86,7 @@ The hold voltage is taken from the pump's hold path at the corner (an operating 
 - fastest, band 0 at the hold voltage;
 - window, band 0 at the fast end of the control window (its lowest vctrl), the ring's fastest point, at N = 16 and 24 (P, S = 4, 0; 5, 4; 6, 0).
 
-Each set is one transient that steps through its pairs (all 11 in the first three), but band 15 is split into two transients and the target set into three, run at once, each part waiting for the ring's start as the whole set did (doc/notes/divider-cpu-time.md). For each pair rst is raised, the code changes three VCO cycles later, and rst falls eight cycles after it rose, so a whole prescaler period passes after the change. Two whole fb periods from the first fb rising edge after the release are counted, each as the phase difference of its fb edges on the clk_div clock, rounded to whole cycles. Edges are not counted between fb edges, because fb's delay after clk_div can lie within a few ps of a whole clk_div period, where jitter alone would read N + 1 and then N - 1 (doc/notes/divider-crossing-count.md). The tuning run opens its first window at 16 ns, after the ring has settled. A case misses if it shows fewer than two periods, if either period differs from N, or if fb shows a runt pulse. count_errors is the number of missed cases out of 36, and each miss is printed by name.
+Each set is one transient that steps through its pairs (all 11 in the first three), but band 15 and the target set are each split into three transients, run at once, each part waiting for the ring's start as the whole set did (doc/notes/divider-cpu-time.md). For each pair rst is raised, the code changes three VCO cycles later, and rst falls eight cycles after it rose, so a whole prescaler period passes after the change. Two whole fb periods from the first fb rising edge after the release are counted, each as the phase difference of its fb edges on the clk_div clock, rounded to whole cycles. Edges are not counted between fb edges, because fb's delay after clk_div can lie within a few ps of a whole clk_div period, where jitter alone would read N + 1 and then N - 1 (doc/notes/divider-crossing-count.md). The tuning run opens its first window at 16 ns, after the ring has settled. A case misses if it shows fewer than two periods, if either period differs from N, or if fb shows a runt pulse. count_errors is the number of missed cases out of 36, and each miss is printed by name.
 
 The bench then finds the highest rate at which the prescaler and counters count exactly. The ring cannot run faster than its window allows, so the converter is driven instead by two antiphase sine waves through 100 Ohm, at the middle level and amplitude that the ring's outputs showed in the window cases. The rate starts at the ring's fastest point and rises by 1 % every fb period up to 1.2 times that point, at P = 4, S = 0 and then at P = 5, S = 4 (both moduli and both edges of mc), each after its own reset. Cycles are counted on the sine's own phase, so an edge that the converter loses counts against the divider, as it would on the ring. The count limit of a pair is the highest rate of an exact fb period before the first wrong one, and an fb edge missing for more than N + 1 cycles counts as a wrong period. count_limit_mhz is the lower of the two, and count_margin_pct is its margin over the ring's fastest point (ring_fastest_mhz). A pair that counts every period up to the top gives only a lower bound, which the bench says in a comment line. clk_div's rise time (20 to 80 %) is printed for the ring (clk_div_rise_ps_ring) and for the sine drive at the same rate (clk_div_rise_ps_sine), as a check that the sine drive gives the converter's own edge. Steps of 3 and 5 % per fb period gave miscounts at rates that steps of 0.5 % counted exactly, so the sweep moves in steps of 1 %. Outside sign-off, `--window` leaves out the cases at the target and at the search's extremes, which the window's fast end does not move, and runs the rest. The count runs use 25 time steps per VCO cycle, because they judge the order of edges. The tuning curve and the edges of fb are measured in one transient with a step of at most 5 ps, while the divider counts at N = 20.
 
