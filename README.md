@@ -17,7 +17,7 @@ ref_clk --->| pfd |---->| cp |----->| lpf |------>| vco (ring,   |-->| cml2cmos 
 
 ## Results
 
-The run of `.ci/run` on a clean clone of commit 5c1c7b5 with an empty HOME, the one run of this design, had not ended when this was written. Its spec group ended SIGNOFF OPEN after 6025 s, with 37 of its 39 items passed, every row met but ring_start and pfd_one_shot, both in signoff/pending, and its four faults were still running 114 minutes into the run. `make tables` writes the tables of all three configurations from one run's spec/values.csv and report.json, and the synthesiser's report is written only when the run ends, so the two tables below still give the sign-off run of `.ci/run` on a clean clone of commit 6de7ee9, on the same circuits. The figures of the loop and model benches of commit 5c1c7b5, whose methods changed, are in doc/datasheet.md sections 5 and 7. Every bench simulates the detector, pump and ring as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The jitter is estimated at ss only in sign-off, the corner of its row. The loop bench works at N = 20 after a 0.5 ns phase step from the band that the search keeps at the hold voltage. The whole loop on transistors took over 30 minutes a corner, so two runs stand in its place, as the specification allows: a settling run over 73 cycles with the oscillator and dividers behavioural, fitted to the ring's measured frequency and gain at that corner, and ten reference cycles on transistors alone.
+The run of `.ci/run` on a clean clone of commit dcf7179 with an empty HOME had not ended when this was written. The run of commit 29c83da before it ended its spec group in 4192 s with 32 of its 39 items passed. The items that did not pass were ring_start and pfd_one_shot, both in signoff/pending, and the five phase window rows at tt, whose bench waited past its 5-minute guard for a core slot and gave no figure; its faults were stopped before they ended (doc/datasheet.md section 8). `make tables` writes the tables of all three configurations from one run's spec/values.csv and report.json, and neither run had written the synthesiser's report, so the two tables below still give the sign-off run of `.ci/run` on a clean clone of commit 6de7ee9, on the same circuits. Every bench simulates the detector, pump and ring as extracted from their layouts, and the other blocks on their schematics with junction areas and estimated wire loads. The model rows come from the phase-domain model with parameters that the same bench measures at that corner, over every N from 16 to 24 in both bands of the search's last comparison. The jitter is estimated at ss only in sign-off, the corner of its row. The loop bench works at N = 20 after a 0.5 ns phase step from the band that the search keeps at the hold voltage. The whole loop on transistors took over 30 minutes a corner, so two runs stand in its place, as the specification allows: a settling run over 73 cycles with the oscillator and dividers behavioural, fitted to the ring's measured frequency and gain at that corner, and ten reference cycles on transistors alone.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout d
 
 Rows not met are listed in signoff/pending, which CI prints. Two rows of the specification stand there, with three crossings. The locked limits name the three records of pfd_one_shot as files, so that row stands at a release as out of reach, but ring_start is still open, so the synthesiser is not released (doc/datasheet.md section 11) and make test runs signoff/whexa.toml without the release bars. ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2, three attempts in doc/notes/vco-start-slow-end.md, doc/notes/vco-start-kick.md and doc/notes/vco-start-window-clamp.md). A clamp on vctrl that meets ring_start, the bench of the sequencer's start order, the manual band's lock timeout and the recovery runs on transistors are built on branch vctrl-clamp and held off main. The CPU time of the model, bands, loop and sequence benches was cut there by a factor of 1.5 to 3.7 a bench, but with the clamp the sign-off run would still take more than the CI machine's two hours, by an estimate from each bench's development run (doc/notes/signoff-run-time-clamp.md). hold_coverage is met at every corner since the bank's switches were halved. At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9, development runs on the bank before this one).
 
-The run of commit 5c1c7b5 had not ended after 114 minutes on 8 cores, so it does not fit the 80 minutes that the CI machine's two hours allow. The spec group of signoff/whexa.toml took 6025 s, and the bands bench (50 to 52 minutes a corner) and the pfdcp bench's thirteen runs (10 to 17 minutes each) held most of the machine until the divider benches started, 64 minutes in (doc/datasheet.md section 8, doc/notes/signoff-run-time-bands-pfdcp.md). The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the run of commit 5c1c7b5, extracted detector and pump, behavioural oscillator and dividers).
+The spec group of the run of commit 29c83da took 69.9 minutes on 8 cores, against 100.4 minutes on commit 5c1c7b5, with the pump's sweeps taken from a transient ramp, every ngspice run in one of eight machine-wide core slots and the bands, pfdcp, model and divider benches cut (doc/datasheet.md section 8, doc/notes/signoff-run-time-load.md). With its faults the whole run is expected to take about 86 minutes, still over the 80 minutes that the CI machine's two hours allow. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the run of commit 5c1c7b5, extracted detector and pump, behavioural oscillator and dividers).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 

@@ -485,7 +485,9 @@ Every figure above names its run. Each bench's CPU time is printed by the bench 
 
 `.ci/run` on a clean clone of commit 5c1c7b5, with an empty HOME, had not ended after 114 minutes on 8 cores, far over the 80 minutes that the CI machine allows, with its four faults still running. Its spec group took 6025 s, with every row met but ring_start and pfd_one_shot, both in signoff/pending. The bands bench took 50 to 52 minutes a corner and 2537 to 2897 s of CPU, over twice what the same bench gave on the same circuits in the sign-off run of commit 6de7ee9, which was not traced, and the pfdcp bench's thirteen runs 10 to 17 minutes each (doc/notes/signoff-run-time-bands-pfdcp.md).
 
-The table gives each bench's wall time in the spec group of that run, from its run folder's file times, and its CPU time where the bench prints cpu_s. `make tables` writes it.
+`.ci/run` on a clean clone of commit 29c83da, with an empty HOME, ran its spec group in 4192 s (69.9 minutes), against 6025 s on commit 5c1c7b5. Under sign-off's start-up file every point of the pump's DC sweeps had needed dynamic gmin stepping, so the pump's static currents now come from a transient ramp of vctrl up and down, and every ngspice run holds one of eight machine-wide core slots, because up to 24 ngspice processes had shared the 8 cores (doc/notes/signoff-run-time-load.md). The bands bench sizes its runs so that none is repeated (doc/notes/signoff-run-time-bands-pfdcp.md), the pfdcp bench's mismatch samples measure only the static error (doc/notes/pfdcp-cpu-time.md), the model bench estimates the jitter of its three N at once (doc/notes/model-cpu-time.md), and the divider benches count shorter cases and split their band 15 and target counts (doc/notes/divider-cpu-time.md). In that run the phasewin bench at tt waited past its 5-minute guard for a core slot, so the spec group ended in error, and it was stopped before its faults had ended. The short benches' guards are now 15 minutes. `.ci/run` on a clean clone of commit dcf7179 had not ended when this was written.
+
+The table gives each bench's wall time in the spec group of the run of commit 5c1c7b5, from its run folder's file times, and its CPU time where the bench prints cpu_s. `make tables` writes it.
 
 <!-- tables: times -->
 | Bench | Run | Wall (min) | CPU (s) |
