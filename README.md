@@ -88,7 +88,7 @@ The drawn detector and pump (signoff/pfdcp.toml) pass DRC in the kit's KLayout d
 
 Rows not met are listed in signoff/pending, which CI prints. Two rows of the specification stand there, with three crossings. The locked limits name the three records of pfd_one_shot as files, so that row stands at a release as out of reach, but ring_start is still open, so the synthesiser is not released (doc/datasheet.md section 11) and make test runs signoff/whexa.toml without the release bars. ring_start is not given, because the drawn ring has no full-swing cycle at the slow end of the control window, so no band starts from en there (doc/datasheet.md section 6.2.2, three attempts in doc/notes/vco-start-slow-end.md, doc/notes/vco-start-kick.md and doc/notes/vco-start-window-clamp.md). A clamp on vctrl that meets ring_start, the bench of the sequencer's start order, the manual band's lock timeout and the recovery runs on transistors are built on branch vctrl-clamp and held off main. The CPU time of the model, bands, loop and sequence benches was cut there by a factor of 1.5 to 3.7 a bench, but with the clamp the sign-off run would still take more than the CI machine's two hours, by an estimate from each bench's development run (doc/notes/signoff-run-time-clamp.md). hold_coverage is met at every corner since the bank's switches were halved. At the crossings the bands bench stops at ff, 105 C and 1.71 V and at tt with the passives high, and the detector gives one wrong-sign case at ss and -40 C (doc/datasheet.md section 9, development runs on the bank before this one).
 
-The spec group of the run of commit 29c83da took 69.9 minutes on 8 cores, against 100.4 minutes on commit 5c1c7b5, with the pump's sweeps taken from a transient ramp, every ngspice run in one of eight machine-wide core slots and the bands, pfdcp, model and divider benches cut (doc/datasheet.md section 8, doc/notes/signoff-run-time-load.md). With its faults the whole run is expected to take about 86 minutes, still over the 80 minutes that the CI machine's two hours allow. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the run of commit 5c1c7b5, extracted detector and pump, behavioural oscillator and dividers).
+The spec group of the run of commit 29c83da took 69.9 minutes on 8 cores, against 100.4 minutes on commit 5c1c7b5, with the pump's sweeps taken from a transient ramp, every ngspice run in one of eight machine-wide core slots and the bands, pfdcp, model and divider benches cut (doc/datasheet.md section 8, doc/notes/signoff-run-time-load.md). Its faults, which rerun the model and divider benches at every corner, were stopped before they ended, so the whole run's length was not measured, and with them it is expected to exceed the 80 minutes that the CI machine's two hours allow. The lock transient at tt is shown below (doc/img/lock_transient.png, made by doc/plots/lock_transient.py from the settling run at tt of the run of commit 5c1c7b5, extracted detector and pump, behavioural oscillator and dividers).
 
 ![Lock transient at tt](doc/img/lock_transient.png)
 
