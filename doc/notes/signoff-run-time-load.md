@@ -26,3 +26,20 @@ The table compares the two methods on the pump at tt, extracted pump (developmen
 | model source and sink, 0.2 to 1.6 V in 5 mV | not printed | 10.0 for both | 12.0 | 22.0 |
 
 The two ramps parted by up to 0.37 uA. The pfdcp bench's control window at tt stayed at 0.300 to 1.470 V, and its gain figures at tt (pfdcp bench with --gain) were the same to every printed digit.
+
+## 5. Sign-off run
+
+`.ci/run` on a clean clone of commit 29c83da, with an empty HOME, ran the spec group of signoff/whexa.toml in 4192 s, against 6025 s on commit 5c1c7b5, with at most 8 ngspice processes at once. The table gives the CPU time that the benches printed in the two runs.
+
+| Bench | tt, 5c1c7b5 | tt, 29c83da | ss, 5c1c7b5 | ss, 29c83da | ff, 5c1c7b5 | ff, 29c83da |
+|---|---|---|---|---|---|---|
+| bands | 2537 | 1536 | 2546 | 1526 | 2897 | 1920 |
+| loop | 1413.8 | 1171.2 | 1352.7 | 1157.2 | 1549.0 | 1319.8 |
+| model | 947.0 | 562.0 | 2370.1 | 1562.9 | 1190.3 | 701.5 |
+| divider | 1187 | 942 | 1079 | 865 | 1535 | 1223 |
+| divider_limits | 2534 | 1946 | 2888 | 2134 | 2649 | 2059 |
+| pfdcp | not printed | 574 | not printed | 521 | not printed | 627 |
+
+The pfdcp bench's ten mismatch samples took 396 to 482 s each. The phasewin bench at tt started near the end of the spec group, when the divider benches held every slot, and its runs waited past the bench's 5-minute guard, so its five rows gave no figure and the spec group ended in error. A slot goes to whichever waiting run asks first after it is freed, so a bench of short runs can wait long behind benches that keep several runs queued. The short benches' guards are now 15 minutes (commit dcf7179). The run was stopped during its faults, so its whole length was not measured.
+
+The last bench of the spec group was divider_limits at ss, whose band 15 count ran alone for about 9 minutes after every other bench had ended. That count now runs in three parts at once.
