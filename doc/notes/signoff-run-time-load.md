@@ -42,4 +42,4 @@ The two ramps parted by up to 0.37 uA. The pfdcp bench's control window at tt st
 
 The pfdcp bench's ten mismatch samples took 396 to 482 s each. The phasewin bench at tt started near the end of the spec group, when the divider benches held every slot, and its runs waited past the bench's 5-minute guard, so its five rows gave no figure and the spec group ended in error. A slot goes to whichever waiting run asks first after it is freed, so a bench of short runs can wait long behind benches that keep several runs queued. The short benches' guards are now 15 minutes (commit dcf7179). The run was stopped during its faults, so its whole length was not measured.
 
-The last bench of the spec group was divider_limits at ss, whose band 15 count ran alone for about 9 minutes after every other bench had ended. That count now runs in three parts at once.
+The last bench of the spec group was divider_limits at ss, and in its last minutes the second part of its band 15 count was the only ngspice run on the machine. That count now runs in three parts at once.
