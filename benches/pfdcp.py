@@ -43,7 +43,7 @@ GAIN_ERRORS_PS = [0, -10, 10, -20, 20, -50, 50, -100, 100, -300, 300, -1000, 100
 # A mismatch sample needs only the static error, and the row fails past
 # 150 ps, so its charge runs stop before the last two cases. Being the
 # head of the gain list, the cases it keeps are simulated exactly as before.
-SAMPLE_ERRORS_PS = [0, -10, 10, -20, 20, -50, 50, -100, 100, -300, 300]
+SAMPLE_ERRORS_PS = GAIN_ERRORS_PS[:-2]
 SLEW_ERRORS_PS = [0, -50, 50, -150, 150]   # spans the static_phase limit, so a mismatch sample up to it is found
 SIGN_ERRORS_NS = [0.5, 2, 5, 10, 15, 19]
 OFFSET         = 0.10
